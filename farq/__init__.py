@@ -1,0 +1,1 @@
+"""FARQ phase-domain model, divider sizing and waveform measurements."""

@@ -1,0 +1,93 @@
+"""Running ngspice decks for the command benches."""
+
+import math
+import os
+import re
+import subprocess
+import time
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+VALUE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+0-9.eE]+|nan|inf|-inf)\s*$")
+FAILED = re.compile(r"error|failed|aborted|singular|timestep too small|not found|no such", re.I)
+
+
+class SimError(RuntimeError):
+    pass
+
+
+def corner_files():
+    """Model header and cell netlist that signoff hands to a command bench."""
+    paths = []
+    for var in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        value = os.environ.get(var)
+        if not value or not Path(value).is_file():
+            raise SimError(f"{var} is not set to a file; run the bench through signoff")
+        paths.append(Path(value))
+    return paths
+
+
+def workdir():
+    path = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "bench")
+    path.mkdir(parents=True, exist_ok=True)
+    return path
+
+
+def corner_name():
+    name = os.environ.get("SIGNOFF_CORNER")
+    if not name:
+        raise SimError("SIGNOFF_CORNER is not set; run the bench through signoff")
+    return name
+
+
+def deck(title, body, includes=(), params=None):
+    """A whole deck: title, model header, cells, upper levels, parameters, body."""
+    header, netlist = corner_files()
+    lines = [title, f".include {header}", f".include {netlist}"]
+    lines += [f".include {ROOT / p}" for p in includes]
+    for key, value in (params or {}).items():
+        lines.append(f".param {key}={value}")
+    lines.append(body)
+    lines.append(".end")
+    return "\n".join(lines) + "\n"
+
+
+def run(name, text, expect, cwd=None, timeout_s=None):
+    """Run one deck in batch mode; return every 'name = value' it printed.
+
+    Raises SimError when ngspice fails, prints an error, or leaves any
+    expected value unprinted or not finite.
+    """
+    cwd = Path(cwd or workdir())
+    path = cwd / f"{name}.sp"
+    path.write_text(text)
+    log = cwd / f"{name}.log"
+    start = time.time()
+    proc = subprocess.run(["ngspice", "-b", path.name], cwd=cwd, capture_output=True,
+                          text=True, timeout=timeout_s)
+    log.write_text(proc.stdout + proc.stderr)
+    elapsed = time.time() - start
+    values = {}
+    errors = []
+    for line in (proc.stdout + proc.stderr).splitlines():
+        match = VALUE.match(line)
+        if match:
+            values[match.group(1)] = float(match.group(2))
+        elif FAILED.search(line) and "warning" not in line.lower():
+            errors.append(line.strip())
+    if proc.returncode != 0:
+        raise SimError(f"{name}: ngspice exited {proc.returncode}; see {log}")
+    if errors:
+        raise SimError(f"{name}: {errors[0]}; see {log}")
+    missing = [key for key in expect if key not in values or not math.isfinite(values[key])]
+    if missing:
+        raise SimError(f"{name}: no value for {', '.join(missing)}; see {log}")
+    values["_wall_s"] = elapsed
+    return values
+
+
+def figure(name, value):
+    """Print a figure the way signoff reads it."""
+    if value is None or not math.isfinite(value):
+        raise SimError(f"figure {name} has no finite value")
+    print(f"{name} = {value:.6g}", flush=True)
