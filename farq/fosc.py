@@ -5,6 +5,8 @@ of four latch delays (6.38 RC), so Fosc = 0.157/RC. A divide-by-2 divides
 fastest near an input of 2 Fosc, which is how each cell is sized.
 """
 
+import math
+
 LATCH_DELAY_RC = 1.594
 PERIOD_RC = 4 * LATCH_DELAY_RC
 FOSC_RC = 1 / PERIOD_RC
@@ -16,10 +18,15 @@ class FoscError(ValueError):
 
 def _check_rc(r, c):
     for name, value in (("R", r), ("C", c)):
-        if not isinstance(value, (int, float)) or value != value:
-            raise FoscError(f"{name} must be a number, got {value!r}")
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise FoscError(f"{name} must be a finite number, got {value!r}")
         if value <= 0:
             raise FoscError(f"{name} must be positive, got {value!r}")
+
+
+def _check_input(f_in):
+    if isinstance(f_in, bool) or not isinstance(f_in, (int, float)) or not math.isfinite(f_in) or f_in <= 0:
+        raise FoscError(f"input frequency must be positive, got {f_in!r}")
 
 
 def latch_delay(r, c, k=FOSC_RC):
@@ -37,8 +44,7 @@ def fosc(r, c, k=FOSC_RC):
 
 def rc_for_input(f_in, k=FOSC_RC):
     """RC product that puts 2 Fosc on the divider's input frequency."""
-    if f_in <= 0:
-        raise FoscError(f"input frequency must be positive, got {f_in!r}")
+    _check_input(f_in)
     return 2 * k / f_in
 
 
@@ -63,8 +69,7 @@ def check_fosc(r, c, f_claimed, rtol=0.05, k=FOSC_RC):
 
 def check_sizing(f_in, r, c, rtol=0.25, k=FOSC_RC):
     """Raise unless 2 Fosc lies within rtol of the divider's input frequency."""
-    if f_in <= 0:
-        raise FoscError(f"input frequency must be positive, got {f_in!r}")
+    _check_input(f_in)
     f_self = fosc(r, c, k)
     if abs(f_self / f_in - 1) <= rtol:
         raise FoscError(

@@ -1,0 +1,123 @@
+import math
+
+import pytest
+
+from farq import spice
+
+DIVIDER = """resistor divider
+v1 in 0 1.8
+r1 in mid 1k
+r2 mid 0 3k
+.control
+set num_threads=1
+op
+let vmid = v(mid)
+echo "vmid = $&vmid"
+{extra}
+.endc
+.end
+"""
+
+
+def divider(extra=""):
+    return DIVIDER.format(extra=extra)
+
+
+# figure
+
+def test_figure_prints_name_and_value(capsys):
+    spice.figure("loop.pm_deg", 63.13)
+    line = capsys.readouterr().out
+    assert line == "loop.pm_deg = 63.13\n"
+    match = spice.VALUE.match(line.strip())
+    assert match and match.group(1) == "loop.pm_deg" and float(match.group(2)) == 63.13
+
+
+def test_figure_keeps_sign_and_exponent(capsys):
+    spice.figure("spur_dbc", -6.25e-5)
+    assert float(capsys.readouterr().out.split("=")[1]) == -6.25e-5
+
+
+@pytest.mark.parametrize("value", [math.nan, math.inf, -math.inf, None])
+def test_figure_refuses_missing_value(value, capsys):
+    with pytest.raises(spice.SimError, match="no finite value"):
+        spice.figure("vco.f_low", value)
+    assert capsys.readouterr().out == ""
+
+
+# run
+
+def test_run_reads_value(tmp_path):
+    values = spice.run("divider", divider(), expect=["vmid"], cwd=tmp_path)
+    assert values["vmid"] == pytest.approx(1.35, rel=1e-6)
+    assert (tmp_path / "divider.sp").is_file()
+    assert (tmp_path / "divider.log").is_file()
+
+
+def test_run_rejected_deck(tmp_path):
+    text = divider().replace("r2 mid 0 3k", "r2 mid 0 3k\nx1 mid 0 nosuchcell")
+    with pytest.raises(spice.SimError, match="divider"):
+        spice.run("divider", text, expect=["vmid"], cwd=tmp_path)
+
+
+def test_run_error_in_control(tmp_path):
+    text = divider().replace("v(mid)", "v(nonode)")
+    with pytest.raises(spice.SimError, match="invalid|no such"):
+        spice.run("divider", text, expect=["vmid"], cwd=tmp_path)
+
+
+def test_run_missing_expected_value(tmp_path):
+    with pytest.raises(spice.SimError, match="no value for vtop"):
+        spice.run("divider", divider(), expect=["vmid", "vtop"], cwd=tmp_path)
+
+
+def test_run_nan_value(tmp_path):
+    with pytest.raises(spice.SimError, match="no value for vbad"):
+        spice.run("divider", divider('echo "vbad = nan"'), expect=["vmid", "vbad"], cwd=tmp_path)
+
+
+# corner files
+
+@pytest.fixture
+def corner(tmp_path, monkeypatch):
+    header = tmp_path / "header.spice"
+    netlist = tmp_path / "cells.spice"
+    header.write_text("* models\n")
+    netlist.write_text("* cells\n")
+    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
+    return header, netlist
+
+
+def test_corner_files_found(corner):
+    assert spice.corner_files() == list(corner)
+
+
+def test_corner_files_without_header(corner, monkeypatch):
+    monkeypatch.delenv("SIGNOFF_HEADER")
+    with pytest.raises(spice.SimError, match="SIGNOFF_HEADER"):
+        spice.corner_files()
+    with pytest.raises(spice.SimError, match="SIGNOFF_HEADER"):
+        spice.deck("title", "")
+
+
+def test_corner_files_with_missing_file(corner, tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "absent.spice"))
+    with pytest.raises(spice.SimError, match="SIGNOFF_NETLIST"):
+        spice.corner_files()
+
+
+def test_corner_name_unset(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_CORNER", raising=False)
+    with pytest.raises(spice.SimError, match="SIGNOFF_CORNER"):
+        spice.corner_name()
+
+
+def test_deck_order(corner):
+    header, netlist = corner
+    text = spice.deck("title line", "r1 a 0 1k", includes=["netlist/coil.spice"], params={"vdd": 1.8})
+    lines = text.splitlines()
+    assert lines[0] == "title line"
+    assert lines[1:3] == [f".include {header}", f".include {netlist}"]
+    assert lines[3].endswith("netlist/coil.spice")
+    assert lines[4:] == [".param vdd=1.8", "r1 a 0 1k", ".end"]
