@@ -23,7 +23,11 @@ xcoil tp tn ct vss coil
 * divide-by-2, chain, retimer
 xdiv2 tp tn en ib_div2 ip in qp qn vdd vss div2
 xmmd ip in p0 p1 p2 en ib_mmd1 ib_mmd2 ib_mmd3 mop mon vdd vss mmd
-xret mop mon in ip rp rn en ib_ret vdd vss retime
+xret mop mon qn qp rp rn en ib_ret vdd vss retime
+
+* unbiased twins of the chain and retimer clock inputs, so I and Q carry equal loads
+xtwin_mmd qp qn vss vss vss twin_fp twin_fn twin_mp twin_mn vss vss vdd vss div23 units=4
+xtwin_ret vss vss ip in twin_rp twin_rn vss vss vdd vss retime
 
 * feedback converter at mid codes
 xc2cfb rp rn vss vss vss vss vdd vss vss vss vss vdd en ib_c2cfb fb vdd vss cml2cmos

@@ -1,0 +1,267 @@
+import math
+import os
+import re
+import sys
+from concurrent.futures import ThreadPoolExecutor
+
+import numpy as np
+
+from farq import divcount, edges, fosc, spice
+
+F_VCO = 4.0e9
+SENSE_FREQUENCIES = (3.92e9, 4.08e9)
+RATIOS = range(8, 16)
+INCLUDES = ["netlist/mmd.spice", "netlist/coil.spice"]
+VCO_BAND = (0, 0, 1)  # b0, b1, b2: band 4, near 4.0 GHz at vdd/2
+LOAD_SCALES = (1.0, 1.2, 1.45)
+
+# the divide-by-2 and the bias are settled by then; the chain's first cycle may still be short or long
+START = 2.3e-9
+
+# latch outputs, load top node and clock device, as paths in the chain deck
+LATCHES = {
+    "div2_master": ("ip", "in", "vdd", "xdiv2.xm1c1"),
+    "div2_slave": ("qp", "qn", "vdd", "xdiv2.xm2c1"),
+    "retime_master": ("xret.mp", "xret.mn", "vdd", "xret.xm1c1"),
+    "retime_slave": ("rp", "rn", "vdd", "xret.xm2c1"),
+}
+for cell, (fo, mo) in enumerate((("xmmd.f1", "mo"), ("xmmd.f2", "xmmd.mod2"), ("xmmd.f3", "xmmd.mod3")), 1):
+    inner = f"xmmd.xcell{cell}"
+    LATCHES[f"mmd{cell}_prescaler"] = (f"{inner}.q1p", f"{inner}.q1n", "vdd", f"{inner}.xm1c1")
+    LATCHES[f"mmd{cell}_output"] = (f"{fo}p", f"{fo}n", f"{inner}.top2", f"{inner}.xm2c1")
+    LATCHES[f"mmd{cell}_modulus"] = (f"{mo}p", f"{mo}n", "vdd", f"{inner}.xm3c1")
+    LATCHES[f"mmd{cell}_swallow"] = (f"{inner}.q4p", f"{inner}.q4n", "vdd", f"{inner}.xm4c1")
+
+
+def log(message):
+    print(message, file=sys.stderr, flush=True)
+
+
+def supply():
+    return float(os.environ.get("SIGNOFF_VDD") or 1.8)
+
+
+def body(name):
+    return (spice.ROOT / "benches" / name).read_text()
+
+
+def chain_deck(tag, fin, amp, bits, stop, trace, parts, full):
+    """A transient of the divide-by-2 and the given parts; full adds the operating point and latch figures."""
+    vdd = supply()
+    vectors = ["inp", "inn", "ip", "in", "qp", "qn"]
+    if "divider_chain.sp" in parts:
+        vectors += ["mop", "mon", "rp", "rn", "fb"]
+    step = 1 / (50 * fin)
+    control = [".control", "set num_threads=1"]
+    saved = [f"v({vector})" for vector in vectors]
+    if full:
+        # At the operating point the clock pair splits the tail current evenly, so the clock device
+        # shows the overdrive at IB/2, and the two load drops add up to VSW = IB R in any latch state.
+        control.append("op")
+        for name, (plus, minus, top, device) in LATCHES.items():
+            path = f"@m.{device}.msky130_fd_pr__nfet_01v8_lvt"
+            control += [f"let vov = {path}[vgs] - {path}[vth]", f"echo vov_{name} = $&vov",
+                        f"let vsw = 2 * v({top}) - v({plus}) - v({minus})", f"echo vsw_{name} = $&vsw"]
+        for cell in (1, 2, 3):
+            control += [f"let tail = @m.xmmd.xcell{cell}.xm1tail.msky130_fd_pr__nfet_01v8[id]",
+                        f"echo tail_mmd{cell} = $&tail"]
+        saved += ["i(vmeter_div2)", "i(vmeter_mmd)", "i(vmeter_ret)"]
+    control += [f"save {' '.join(dict.fromkeys(saved))}",
+                f"tran {step:.4g} {stop:.4g} 0 {step:.4g}",
+                "set wr_singlescale", "set wr_vecnames",
+                f"wrdata {trace} {' '.join(f'v({vector})' for vector in vectors)}"]
+    if full:
+        start = stop / 2
+        for block in ("div2", "mmd", "ret"):
+            control += [f"meas tran idd_{block} avg i(vmeter_{block}) from={start:.4g}",
+                        f"echo idd_{block} = $&idd_{block}"]
+    control.append(".endc")
+    params = {"fin": f"{fin:.6g}", "amp": amp, "tankcm": f"{vdd / 2:.3f}",
+              "p0v": bits[0], "p1v": bits[1], "p2v": bits[2]}
+    text = "".join(body(part) + "\n" for part in ("divider_drive.sp",) + parts)
+    return spice.deck(f"* divider bench, {tag}", text + "\n".join(control), INCLUDES, params)
+
+
+def ratio_run(ratio):
+    """Counts at one ratio; P = 8 runs with every load in place and gives the margins and latch figures."""
+    bits = [(ratio - 8) >> k & 1 for k in range(3)]
+    full = ratio == 8
+    period = 2 * ratio / F_VCO
+    stop = START + 0.3e-9 + (3 if full else 2) * period
+    tag = f"p{ratio}"
+    trace = f"divider_{tag}.txt"
+    parts = ("divider_chain.sp", "divider_loads.sp") if full else ("divider_chain.sp",)
+    expect = []
+    if full:
+        expect = [f"{kind}_{name}" for kind in ("vov", "vsw") for name in LATCHES]
+        expect += ["idd_div2", "idd_mmd", "idd_ret", "tail_mmd1", "tail_mmd2", "tail_mmd3"]
+    values = spice.run(f"divider_{tag}", chain_deck(tag, F_VCO, 0.4, bits, stop, trace, parts, full), expect)
+    traces = edges.read_wrdata(spice.workdir() / trace, ["v(inp)", "v(inn)", "v(mop)", "v(mon)", "v(qp)",
+                                                          "v(qn)", "v(fb)"])
+    time = traces["time"]
+    vdd = supply()
+    inputs = edges.crossings(time, traces["v(inp)"] - traces["v(inn)"], 0.0, True, 0.02)
+    outputs = edges.crossings(time, traces["v(fb)"], vdd / 2, True, 0.1 * vdd)
+    counts = divcount.cycle_counts(inputs, outputs[outputs > START])
+    wrong = divcount.ratio_error(counts, 2 * ratio, settle=0, least=1)
+    log(f"P = {ratio}: counts {counts}, expected {2 * ratio}" + (" WRONG" if wrong else ""))
+    if not full:
+        return wrong, None
+
+    data = traces["v(mop)"] - traces["v(mon)"]
+    data_edges = np.sort(np.concatenate([edges.crossings(time, data, 0.0, rising, 0.05) for rising in (True, False)]))
+    clock = edges.crossings(time, traces["v(qn)"] - traces["v(qp)"], 0.0, True, 0.05)
+    values["setup"], values["hold"] = divcount.margins(data_edges[data_edges > START], clock)
+    return wrong, values
+
+
+def divides(fin, amp, tag):
+    """True when the divide-by-2 gives two input cycles an output cycle and stays locked; also its pin swing."""
+    stop = 0.5e-9 + 12 / fin
+    trace = f"divider_sense_{tag}.txt"
+    deck = chain_deck(f"sensitivity {tag}", fin, amp, (0, 0, 0), stop, trace,
+                      ("divider_loads.sp", "divider_twins.sp"), False)
+    spice.run(f"divider_sense_{tag}", deck, [])
+    traces = edges.read_wrdata(spice.workdir() / trace, ["v(inp)", "v(inn)", "v(ip)", "v(in)"])
+    time = traces["time"]
+    pins = traces["v(inp)"] - traces["v(inn)"]
+    inputs = edges.crossings(time, pins, 0.0, True, 0.2 * amp)
+    outputs = edges.crossings(time, traces["v(ip)"] - traces["v(in)"], 0.0, True, 0.02)
+    outputs = outputs[outputs > 0.5e-9]
+    counts = divcount.cycle_counts(inputs, outputs)
+    swing = float(np.max(np.abs(pins[time > 0.4e-9])))
+    if divcount.ratio_error(counts, 2, settle=0, least=5):
+        return False, swing
+    return divcount.phase_drift(inputs, outputs, 2) < 0.1, swing
+
+
+def least_swing(fin):
+    """Least differential swing at the divider pins that still divides, by bisection in log amplitude."""
+    low, high = 0.01, 0.4
+    tag = f"{fin / 1e9:.2f}".replace(".", "g")
+    passed, high_swing = divides(fin, high, f"{tag}_top")
+    if not passed:
+        raise spice.SimError(f"the divide-by-2 fails at {fin / 1e9:.2f} GHz even with {high} V drive")
+    for step in range(4):
+        middle = math.sqrt(low * high)
+        passed, swing = divides(fin, middle, f"{tag}_{step}")
+        log(f"{fin / 1e9:.2f} GHz, drive {middle * 1e3:.1f} mV: {'divides' if passed else 'fails'}")
+        if passed:
+            high, high_swing = middle, swing
+        else:
+            low = middle
+    return high_swing
+
+
+def vco_swing():
+    vdd = supply()
+    control = [".control", "set num_threads=1", "tran 5p 14n 0 5p",
+               "meas tran t1 when v(tp)=v(tn) rise=30", "meas tran t2 when v(tp)=v(tn) rise=46",
+               "let f_vco = 16 / (t2 - t1)", "echo f_vco = $&f_vco",
+               "let tank = v(tp) - v(tn)", "meas tran swing max tank from=t1 to=t2", "echo swing = $&swing", ".endc"]
+    params = {"vtunev": f"{vdd / 2:.3f}", "b0v": VCO_BAND[0], "b1v": VCO_BAND[1], "b2v": VCO_BAND[2]}
+    deck = spice.deck("* divider bench, tank swing", body("divider_vco.sp") + "\n".join(control), INCLUDES, params)
+    values = spice.run("divider_vco", deck, ["f_vco", "swing"])
+    return values["swing"], values["f_vco"]
+
+
+def scaled_div2(scale):
+    """The div2 subcircuit under another name, with its load resistors lengthened by scale."""
+    text = spice.corner_files()[1].read_text()
+    match = re.search(r"(?ims)^\.subckt\s+div2\s.*?^\.ends", text)
+    if not match:
+        raise spice.SimError("the cell netlist holds no subcircuit div2")
+    cell = re.sub(r"(?im)^\.subckt\s+div2\s", ".subckt div2_fosc ", match.group(0))
+    loads = re.findall(r"(?im)^xrl\w*\s.*$", cell)
+    if len(loads) != 4:
+        raise spice.SimError(f"expected four load resistors XRL* in div2, found {len(loads)}")
+    sizes = [re.search(rf"(?i)\b{key}=([\d.]+)", loads[0]) for key in ("w", "l")]
+    if not all(sizes):
+        raise spice.SimError(f"no W and L on the div2 load resistor: {loads[0]}")
+    width, length = (float(size.group(1)) for size in sizes)
+    cell = re.sub(r"(?im)^(xrl\w*\s.*?\bl=)[\d.]+", lambda m: f"{m.group(1)}{length * scale:.4g}", cell)
+    return cell, width, length * scale
+
+
+def fosc_run(index, scale):
+    """Load resistance, node capacitance and free-running frequency of the div2 latch pair.
+
+    The node capacitance is read from the admittance at 50 GHz: the pair's own
+    feedback has rolled off there, while near Fosc it swamps the capacitive part.
+    """
+    cell, width, length = scaled_div2(scale)
+    control = [".control", "set num_threads=1", "op",
+               "let rload = 0.2 / abs(i(vrcopy))", "echo rload = $&rload",
+               "ac lin 1 50e9 50e9", "let cnode = imag(1 / v(ip)) / (2 * pi * 50e9)", "echo cnode = $&cnode",
+               "tran 5p 7n 0 5p", "meas tran t1 when v(ip)=v(in) rise=2", "meas tran t2 when v(ip)=v(in) rise=6",
+               "let fself = 4 / (t2 - t1)", "echo fself = $&fself",
+               "let diff = v(ip) - v(in)", "meas tran swing max diff from=t1 to=t2", "echo swing = $&swing", ".endc"]
+    params = {"loadw": width, "loadl": f"{length:.4g}"}
+    text = cell + "\n" + "".join(body(part) + "\n" for part in ("divider_fosc.sp", "divider_loads.sp",
+                                                                  "divider_twins.sp"))
+    deck = spice.deck(f"* divider bench, self-oscillation {index}", text + "\n".join(control), INCLUDES, params)
+    values = spice.run(f"divider_fosc{index}", deck, ["rload", "cnode", "fself", "swing"])
+    if values["swing"] < 0.05:
+        raise spice.SimError(f"divider_fosc{index}: the latch pair does not oscillate (swing {values['swing']:.3g} V)")
+    return values["rload"], values["cnode"], values["fself"]
+
+
+def main():
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        ratio_jobs = [pool.submit(ratio_run, ratio) for ratio in RATIOS]
+        sense_jobs = [pool.submit(least_swing, fin) for fin in SENSE_FREQUENCIES]
+        vco_job = pool.submit(vco_swing)
+        fosc_jobs = [pool.submit(fosc_run, i, scale) for i, scale in enumerate(LOAD_SCALES)]
+        ratios = [job.result() for job in ratio_jobs]
+        least = [job.result() for job in sense_jobs]
+        tank, f_vco = vco_job.result()
+        self_runs = [job.result() for job in fosc_jobs]
+
+    errors = sum(wrong for wrong, _ in ratios)
+    spice.figure("ratio_errors", errors)
+
+    for fin, swing in zip(SENSE_FREQUENCIES, least):
+        spice.figure(f"least_swing_{fin / 1e9:.2f}ghz_mv".replace(".", "p"), 1e3 * swing)
+    spice.figure("vco_swing_mv", 1e3 * tank)
+    spice.figure("vco_frequency_ghz", f_vco / 1e9)
+    spice.figure("sensitivity_margin_db", min(20 * math.log10(tank / swing) for swing in least))
+
+    values = ratios[0][1]
+    spice.figure("retime_setup_ps", 1e12 * values["setup"])
+    spice.figure("retime_hold_ps", 1e12 * values["hold"])
+
+    for cell in (1, 2):
+        halving = values[f"tail_mmd{cell}"] / values[f"tail_mmd{cell + 1}"]
+        if abs(halving - 2) > 0.3:
+            raise spice.SimError(f"mmd cell {cell} carries {halving:.2f} times the tail current of the next, not 2:"
+                                 " the units parameter did not reach div23")
+    ratio_least = math.inf
+    for name in LATCHES:
+        overdrive = values[f"vov_{name}"]
+        if overdrive <= 0:
+            raise spice.SimError(f"latch {name}: clock device below threshold at the operating point")
+        gain = values[f"vsw_{name}"] / overdrive
+        ratio_least = min(ratio_least, gain)
+        spice.figure(f"latch_ratio_{name}", gain)
+    spice.figure("latch_ratio_min", ratio_least)
+
+    resistances, capacitances, frequencies = zip(*self_runs)
+    k = fosc.refit(resistances, capacitances, frequencies)
+    spice.figure("fosc_k", k)
+    spice.figure("div2_rc_ps", 1e12 * resistances[0] * capacitances[0])
+    spice.figure("div2_rc_target_ps", 1e12 * fosc.rc_for_input(F_VCO, k))
+    spice.figure("div2_2fosc_ghz", 2 * frequencies[0] / 1e9)
+    spice.figure("div2_load_ohm", resistances[0])
+    spice.figure("div2_node_ff", 1e15 * capacitances[0])
+
+    for block in ("div2", "mmd", "ret"):
+        spice.figure(f"current_{block}_ma", 1e3 * values[f"idd_{block}"])
+    spice.figure("current_ma", 1e3 * sum(values[f"idd_{block}"] for block in ("div2", "mmd", "ret")))
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (spice.SimError, divcount.CountError, edges.TraceError, fosc.FoscError) as error:
+        log(f"divider bench: {error}")
+        sys.exit(1)
