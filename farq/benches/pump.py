@@ -1,0 +1,330 @@
+"""Pump bench: static phase error, overlap, reference spur, hold drift and slip flag."""
+
+import os
+import sys
+from concurrent.futures import ThreadPoolExecutor
+
+import numpy as np
+
+from farq import pumpmeas, spice
+from farq.edges import crossings, read_wrdata, window_mean
+
+FREF = 250e6
+PERIOD = 1 / FREF
+EDGE = 100e-12
+START = 2e-9
+OFFSETS = (-120e-12, -40e-12, 40e-12, 120e-12, 0.0)
+CYCLES_EACH = 3
+WARMUP = 2
+VCO_BAND = (1, 1, 0)
+VCO_TUNE = (-0.05, 0.05)
+VCO_STEP = "4.4p"
+VCO_SETTLE = 28e-9
+VCO_STOP = 40e-9
+VCO_CYCLES = 32
+HOLD_STOP = 2.2e-6
+HOLD_SLOW = 1.05
+SPUR_RELEASE = 5
+SPUR_CYCLES = 8
+SLIP_STEP = 2e-9
+SLIP_LOCK = 4
+SLIP_SET = 3
+SLIP_NAMES = ("lock_first", "lag_set", "lock_again", "lead_set")
+# a 0.53 pF plate stands in for the varactor on vtune
+CVARACTOR = (16, 16)
+
+
+def ns(seconds):
+    return f"{seconds * 1e9:.3f}n"
+
+
+def log(message):
+    print(message, file=sys.stderr, flush=True)
+
+
+def clock_pwl(rises, stop, slow=1.0):
+    """CMOS clock with 50 % duty and EDGE-wide ramps; one rise time per cycle."""
+    half = 0.5 * PERIOD * slow
+    points = [(0.0, 0.0)]
+    for rise in rises:
+        points += [(rise - EDGE / 2, 0.0), (rise + EDGE / 2, "{vdd}"),
+                   (rise + half - EDGE / 2, "{vdd}"), (rise + half + EDGE / 2, 0.0)]
+    points.append((stop, 0.0))
+    return "pwl(" + " ".join(f"{t * 1e12:.3f}p {v}" for t, v in points) + ")"
+
+
+def drive(name, net, pwl):
+    """Bench clock through 100 ohm into two kit inverters, as a CMOS driver would be."""
+    return (f"v{name} {name}_src 0 {pwl}\n"
+            f"r{name} {name}_src {name}_in 100\n"
+            f"x{name}1 {name}_in vss vss vdd vdd {name}_mid sky130_fd_sc_hd__inv_2\n"
+            f"x{name}2 {name}_mid vss vss vdd vdd {net} sky130_fd_sc_hd__inv_2\n")
+
+
+# the varactor gates are ac coupled through about 9 ns of RC, so each run settles 28 ns;
+# the divide-by-2 input stands in as its coupling capacitor into 20 fF of gate per side
+DIVIDER_LOAD = """ckp tp loadp 100f
+ckn tn loadn 100f
+cgp loadp vss 20f
+cgn loadn vss 20f
+rbp loadp vmid 20k
+rbn loadn vmid 20k
+vmid vmid 0 {vdd/2}
+"""
+
+BIAS = """vdd vdd 0 {vdd}
+vss vss 0 0
+ven en 0 {vdd}
+xbias en ib_cp ib_vco ib_div2 ib_mmd1 ib_mmd2 ib_mmd3 ib_ret ib_c2c0 ib_c2c1 ib_c2c2 ib_c2c3
++ ib_c2cfb ib_qdet vdd vss bias
+"""
+
+# each unused bias output sinks into a diode like its own block's
+LOADS = "".join(f"xload{k} {net} {net} vss vss sky130_fd_pr__nfet_01v8 L=1 W=4 nf=1\n" for k, net in enumerate(
+    ["ib_div2", "ib_mmd1", "ib_mmd2", "ib_mmd3", "ib_ret", "ib_c2c0", "ib_c2c1", "ib_c2c2", "ib_c2c3",
+     "ib_c2cfb", "ib_qdet"]))
+
+PUMP = """xpfd ref fb hold slip_clr up upb dn dnb slip vdd vss pfd
+xcp up upb dn dnb hold icp0 icp1 ib_cp vctrl vdd vss cp
+vicp0 icp0 0 {vdd}
+vicp1 icp1 0 0
+vclr slip_clr 0 0
+"""
+
+
+def offset_schedule():
+    rises, offsets = [], []
+    count = WARMUP + CYCLES_EACH * len(OFFSETS)
+    for k in range(count):
+        rises.append(START + k * PERIOD)
+        index = max(0, (k - WARMUP) // CYCLES_EACH)
+        offsets.append(OFFSETS[index])
+    return np.array(rises), np.array(offsets)
+
+
+def static_deck(vctrl):
+    rises, offsets = offset_schedule()
+    stop = rises[-1] + PERIOD
+    body = (BIAS + LOADS + "xvload ib_vco ib_vco vss vss sky130_fd_pr__nfet_01v8 L=1 W=4 nf=1\n" + PUMP
+            + "vhold_src hold 0 0\n"
+            + "* the bench source holds vctrl and takes the pump's charge\n"
+            + f"vpin vctrl 0 {vctrl}\n"
+            + drive("ref", "ref", clock_pwl(rises, stop))
+            + drive("fb", "fb", clock_pwl(rises + offsets, stop))
+            + ".save v(ref) v(fb) v(up) v(dn) v(xcp.vbuf) v(vctrl) i(vpin)\n"
+            + ".control\nset num_threads=1\n"
+            + f"tran 2p {stop * 1e9:.3f}n 0 10p\n"
+            + "set wr_singlescale\nset wr_vecnames\n"
+            + "wrdata static.txt v(ref) v(fb) v(up) v(dn) v(xcp.vbuf) v(vctrl) i(vpin)\n"
+            + 'echo "static_done = 1"\n.endc\n')
+    return body, rises, offsets
+
+
+def static_phase_error(folder, vdd, vctrl):
+    body, rises, offsets = static_deck(vctrl)
+    text = spice.deck("pump net charge against phase offset", body)
+    spice.run("static", text, expect=["static_done"], cwd=folder)
+    trace = read_wrdata(folder / "static.txt",
+                        ["v(ref)", "v(fb)", "v(up)", "v(dn)", "v(xcp.vbuf)", "v(vctrl)", "i(vpin)"])
+    time = trace["time"]
+    ref_edges = crossings(time, trace["v(ref)"], vdd / 2, True)
+    fb_edges = crossings(time, trace["v(fb)"], vdd / 2, True)
+    if len(ref_edges) != len(rises) or len(fb_edges) != len(rises):
+        raise spice.SimError(f"static: {len(ref_edges)} ref and {len(fb_edges)} fb edges, "
+                             f"{len(rises)} expected")
+
+    charge_of = trace["i(vpin)"]
+    measured, charges, overlaps = [], [], []
+    for group in range(len(OFFSETS)):
+        k = WARMUP + group * CYCLES_EACH + CYCLES_EACH - 1
+        start, stop = rises[k] - PERIOD / 2, rises[k] + PERIOD / 2
+        charges.append(pumpmeas.cycle_charges(time, charge_of, [start, stop])[0])
+        measured.append(fb_edges[k] - ref_edges[k])
+        overlaps.append(pumpmeas.overlap(time, trace["v(up)"], trace["v(dn)"], vdd / 2, start, stop))
+    error = pumpmeas.zero_charge_offset(measured, charges)
+    icp = pumpmeas.charge_slope(measured, charges)
+    nearest = int(np.argmin(np.abs(np.array(measured) - error)))
+    last = rises[-1]
+    track = window_mean(time, trace["v(xcp.vbuf)"] - trace["v(vctrl)"], last + 1.5e-9, last + 3.5e-9)
+    log(f"static: offsets {np.round(np.array(measured) * 1e12, 2)} ps, "
+        f"charges {np.round(np.array(charges) * 1e15, 3)} fC")
+    return {"error": error, "icp": icp, "overlap": overlaps[nearest], "track": track}
+
+
+def spur_deck(vdd, error):
+    count = SPUR_RELEASE + SPUR_CYCLES + 2
+    rises = START + PERIOD * np.arange(count)
+    stop = rises[-1] + PERIOD
+    release = rises[SPUR_RELEASE] - PERIOD / 2
+    body = (BIAS + LOADS + "xvload ib_vco ib_vco vss vss sky130_fd_pr__nfet_01v8 L=1 W=4 nf=1\n" + PUMP
+            + "vhold_src hold 0 0\n"
+            + "xlpf vctrl vtune vss lpf\n"
+            + f"xvaractor vtune vss sky130_fd_pr__cap_mim_m3_1 W={CVARACTOR[0]} L={CVARACTOR[1]} MF=1 m=1\n"
+            + "* a bench switch holds vctrl at vdd/2 for the first cycles, then lets the filter float\n"
+            + "vset vset 0 {vdd/2}\n"
+            + f"vgate gate 0 pwl(0 1 {release * 1e9:.3f}n 1 {release * 1e9 + 0.01:.3f}n 0)\n"
+            + "sset vctrl vset gate 0 benchswitch\n"
+            + ".model benchswitch sw vt=0.5 vh=0.1 ron=10 roff=1e12\n"
+            + drive("ref", "ref", clock_pwl(rises, stop))
+            + drive("fb", "fb", clock_pwl(rises + error, stop))
+            + ".save v(vtune) v(vctrl) v(ref)\n"
+            + ".control\nset num_threads=1\n"
+            + f"tran 2p {stop * 1e9:.3f}n 0 10p\n"
+            + "set wr_singlescale\nset wr_vecnames\n"
+            + "wrdata spur.txt v(vtune) v(vctrl) v(ref)\n"
+            + 'echo "spur_done = 1"\n.endc\n')
+    return body, rises
+
+
+def ripple(folder, vdd, error):
+    body, rises = spur_deck(vdd, error)
+    spice.run("spur", spice.deck("pump ripple at lock", body), expect=["spur_done"], cwd=folder)
+    trace = read_wrdata(folder / "spur.txt", ["v(vtune)", "v(vctrl)", "v(ref)"])
+    start = rises[SPUR_RELEASE + 2] - PERIOD / 2
+    amplitude = pumpmeas.tone_amplitude(trace["time"], trace["v(vtune)"], FREF, start, SPUR_CYCLES - 2)
+    log(f"spur: vtune ripple {amplitude * 1e6:.3f} uV at 250 MHz")
+    return amplitude
+
+
+def vco_deck(vdd):
+    bits = " ".join("vdd" if bit else "vss" for bit in VCO_BAND)
+    body = (BIAS + LOADS + "xcpload ib_cp ib_cp vss vss sky130_fd_pr__nfet_01v8 L=1 W=4 nf=1\n"
+            + f"vtune vtune 0 {vdd / 2}\n"
+            + f"xvco vtune {bits} en ib_vco tp tn ct vdd vss vco\n"
+            + "xcoil tp tn ct vss coil\n"
+            + DIVIDER_LOAD
+            + "ikick tn tp pulse(0 5m 10p 10p 10p 50p 1)\n"
+            + ".save v(tp) v(tn)\n.control\nset num_threads=1\n")
+    for k, offset in enumerate(VCO_TUNE):
+        start = f"{VCO_SETTLE * 1e9:.1f}n"
+        body += (f"alter vtune dc = {vdd / 2 + offset:.4f}\n"
+                 f"tran {VCO_STEP} {VCO_STOP * 1e9:.1f}n {start} {VCO_STEP}\n"
+                 f"meas tran first{k} when v(tp)=v(tn) rise=2 td={start}\n"
+                 f"meas tran last{k} when v(tp)=v(tn) rise={2 + VCO_CYCLES} td={start}\n"
+                 f"let f{k} = {VCO_CYCLES} / (last{k} - first{k})\n"
+                 f'echo "f{k} = $&f{k}"\n')
+    return body + ".endc\n"
+
+
+def vco_gain(folder, vdd):
+    names = [f"f{k}" for k in range(len(VCO_TUNE))]
+    text = spice.deck("pump bench oscillator gain", vco_deck(vdd), includes=["netlist/coil.spice"])
+    values = spice.run("vco", text, expect=names, cwd=folder)
+    freqs = [values[name] for name in names]
+    gain = (freqs[1] - freqs[0]) / (VCO_TUNE[1] - VCO_TUNE[0])
+    log(f"vco: {freqs[0] / 1e9:.4f} and {freqs[1] / 1e9:.4f} GHz at vdd/2 {VCO_TUNE[0]:+} and {VCO_TUNE[1]:+} V")
+    return gain
+
+
+def hold_deck():
+    ref = START + PERIOD * np.arange(int(HOLD_STOP / PERIOD) - 1)
+    fb = START + PERIOD * HOLD_SLOW * np.arange(int(HOLD_STOP / PERIOD / HOLD_SLOW) - 1)
+    body = (BIAS + LOADS + "xvload ib_vco ib_vco vss vss sky130_fd_pr__nfet_01v8 L=1 W=4 nf=1\n" + PUMP
+            + "vhold_src hold 0 {vdd}\n"
+            + "xlpf vctrl vtune vss lpf\n"
+            + f"xvaractor vtune vss sky130_fd_pr__cap_mim_m3_1 W={CVARACTOR[0]} L={CVARACTOR[1]} MF=1 m=1\n"
+            + drive("ref", "ref", clock_pwl(ref, HOLD_STOP))
+            + drive("fb", "fb", clock_pwl(fb, HOLD_STOP, HOLD_SLOW))
+            + ".save v(vctrl)\n"
+            + ".option reltol=2e-3 trtol=20\n"
+            + ".control\nset num_threads=1\n"
+            + f"tran 10p {HOLD_STOP * 1e9:.1f}n 0 1n\n"
+            + "let start = v(vctrl)[0]\n"
+            + "let drift = vecmax(abs(v(vctrl) - start))\n"
+            + 'echo "hold_start = $&start"\n'
+            + 'echo "hold_drift = $&drift"\n.endc\n')
+    return body
+
+
+def hold_drift(folder):
+    values = spice.run("hold", spice.deck("pump hold drift", hold_deck()),
+                       expect=["hold_start", "hold_drift"], cwd=folder)
+    log(f"hold: vctrl starts at {values['hold_start']:.4f} V")
+    return values["hold_drift"]
+
+
+def slip_schedule():
+    """Phase of fb against ref for each cycle: lock, lag, lock, lead."""
+    phases = [0.0] * SLIP_LOCK + [SLIP_STEP] * SLIP_SET + [0.0] * SLIP_LOCK + [-SLIP_STEP] * SLIP_SET
+    return START + PERIOD * np.arange(len(phases)), np.array(phases)
+
+
+def slip_deck():
+    rises, phases = slip_schedule()
+    stop = rises[-1] + PERIOD
+    ends = [rises[k] + PERIOD / 2 for k in (SLIP_LOCK - 1, SLIP_LOCK + SLIP_SET - 1,
+                                          2 * SLIP_LOCK + SLIP_SET - 1, len(rises) - 1)]
+    clear_again = rises[SLIP_LOCK + SLIP_SET + 1] + PERIOD / 4
+    body = (BIAS + LOADS + "xvload ib_vco ib_vco vss vss sky130_fd_pr__nfet_01v8 L=1 W=4 nf=1\n"
+            + "xpfd ref fb hold slip_clr up upb dn dnb slip vdd vss pfd\n"
+            + "xcp up upb dn dnb hold icp0 icp1 ib_cp vctrl vdd vss cp\n"
+            + "vicp0 icp0 0 {vdd}\nvicp1 icp1 0 0\n"
+            + "vpin vctrl 0 {vdd/2}\n"
+            + f"vhold_src hold 0 pwl(0 {{vdd}} {ns(START - 1e-9)} {{vdd}} {ns(START - 0.9e-9)} 0)\n"
+            + f"vclr slip_clr 0 pwl(0 {{vdd}} {ns(START + 1e-9)} {{vdd}} {ns(START + 1.1e-9)} 0 "
+            + f"{ns(clear_again)} 0 {ns(clear_again + 0.1e-9)} {{vdd}} "
+            + f"{ns(clear_again + 1e-9)} {{vdd}} {ns(clear_again + 1.1e-9)} 0)\n"
+            + drive("ref", "ref", clock_pwl(rises, stop))
+            + drive("fb", "fb", clock_pwl(rises + phases, stop))
+            + ".save v(slip)\n.control\nset num_threads=1\n"
+            + f"tran 5p {stop * 1e9:.3f}n 0 50p\n"
+            + f"meas tran lock_first max v(slip) from={ns(START + 2e-9)} to={ns(ends[0])}\n"
+            + f"meas tran lag_set find v(slip) at={ns(ends[1])}\n"
+            + f"meas tran lock_again max v(slip) from={ns(clear_again + 2e-9)} to={ns(ends[2])}\n"
+            + f"meas tran lead_set find v(slip) at={ns(ends[3])}\n")
+    for name in SLIP_NAMES:
+        body += f'echo "{name} = $&{name}"\n'
+    return body + ".endc\n"
+
+
+def slip_checks(folder, vdd):
+    values = spice.run("slip", spice.deck("pump slip flag", slip_deck()), expect=SLIP_NAMES, cwd=folder)
+    high = {name: values[name] > vdd / 2 for name in SLIP_NAMES}
+    log("slip: " + ", ".join(f"{name} {values[name]:.3f} V" for name in SLIP_NAMES))
+    return {
+        "slip_set_lag": float(high["lag_set"] and not high["lock_first"]),
+        "slip_set_lead": float(high["lead_set"] and not high["lock_again"]),
+        "slip_clear_lock": float(not high["lock_first"] and not high["lock_again"]),
+    }
+
+
+def main():
+    folder = spice.workdir()
+    spice.corner_name()
+    vdd = float(os.environ.get("SIGNOFF_VDD") or 0)
+    if vdd <= 0:
+        raise spice.SimError("SIGNOFF_VDD is not set; run the bench through signoff")
+    vctrl = os.environ.get("SIGNOFF_VCTRL")
+
+    if vctrl:
+        result = static_phase_error(folder, vdd, float(vctrl))
+        spice.figure("static_phase_error_ps", result["error"] * 1e12)
+        spice.figure("overlap_ps", result["overlap"] * 1e12)
+        spice.figure("buffer_track_mv", result["track"] * 1e3)
+        spice.figure("icp_ua", result["icp"] * 1e6)
+        return
+
+    # the 2 us hold run takes longest, so the others follow one another beside it
+    with ThreadPoolExecutor(max_workers=1) as pool:
+        hold_job = pool.submit(hold_drift, folder)
+        static = static_phase_error(folder, vdd, vdd / 2)
+        amplitude = ripple(folder, vdd, static["error"])
+        gain = vco_gain(folder, vdd)
+        slips = slip_checks(folder, vdd)
+        drift = hold_job.result()
+
+    spice.figure("spur_dbc", pumpmeas.spur_dbc(gain, amplitude, FREF))
+    spice.figure("kvco_mhz_per_v", gain / 1e6)
+    spice.figure("ripple_uv", amplitude * 1e6)
+    spice.figure("static_phase_error_mid_ps", static["error"] * 1e12)
+    spice.figure("hold_drift_mv", drift * 1e3)
+    for name, value in slips.items():
+        spice.figure(name, value)
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (spice.SimError, pumpmeas.PumpError, ValueError, OSError) as error:
+        log(f"pump bench failed: {error}")
+        sys.exit(1)
