@@ -38,7 +38,8 @@ check: setup netlists test
 
 lock: setup netlists
 	signoff sim signoff/farq.toml loop --corner tt_27c_1v80
-	$(PYTHON) -m farq.plots $(LOCK_RUN) doc/img/lock_tt.png
+	$(PYTHON) -m farq.plots $(LOCK_RUN) --run settle --output doc/img/lock_settle_tt.png
+	$(PYTHON) -m farq.plots $(LOCK_RUN) --run whole --output doc/img/lock_tt.png
 
 clean:
 	rm -rf build

@@ -17,7 +17,7 @@ C {devices/iopin.sym} -2000 -1700 0 0 {name=p10 lab=vdd}
 C {devices/iopin.sym} -2000 -1670 0 0 {name=p11 lab=vss}
 T {Icp = (1 + code)/2 of 305 uA: icp 00 152 uA, 01 305 uA, 10 457 uA, 11 610 uA} 0 -500 0 0 0.3 0.3 {}
 T {ib is the bias cell's V/R output (vdd/3 across four R1 units), so Icp R1 holds with vdd} 0 -460 0 0 0.3 0.3 {}
-T {hold pulls pref to vdd and vn to vss, and ties vctrl to vdd/2 through RHT and RHB} 0 -420 0 0 0.3 0.3 {}
+T {hold ties vctrl to vdd/2 through RHT and RHB, and the PFD held in reset keeps every switch off, so the mirrors stay biased and the pump works at once on release} 0 -420 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=MN0 L=1 W=8 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 -30 0 0 {name=l1 lab=ib}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l2 lab=ib}
@@ -338,18 +338,6 @@ C {devices/lab_pin.sym} 1980 1800 0 0 {name=l210 lab=hold}
 C {devices/lab_pin.sym} 2020 1830 0 0 {name=l211 lab=vss}
 C {devices/lab_pin.sym} 2020 1800 0 0 {name=l212 lab=vss}
 T {hold inverter pull-down} 2060 1850 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2400 1800 0 0 {name=MHP L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2420 1830 0 0 {name=l213 lab=pref}
-C {devices/lab_pin.sym} 2380 1800 0 0 {name=l214 lab=holdb}
-C {devices/lab_pin.sym} 2420 1770 0 0 {name=l215 lab=vdd}
-C {devices/lab_pin.sym} 2420 1800 0 0 {name=l216 lab=vdd}
-T {hold turns the sources off} 2460 1850 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2800 1800 0 0 {name=MHN L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2820 1770 0 0 {name=l217 lab=vn}
-C {devices/lab_pin.sym} 2780 1800 0 0 {name=l218 lab=hold}
-C {devices/lab_pin.sym} 2820 1830 0 0 {name=l219 lab=vss}
-C {devices/lab_pin.sym} 2820 1800 0 0 {name=l220 lab=vss}
-T {hold turns the sinks off} 2860 1850 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 2100 0 0 {name=MHT L=0.15 W=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 2130 0 0 {name=l221 lab=dtop}
 C {devices/lab_pin.sym} -20 2100 0 0 {name=l222 lab=holdb}

@@ -1,0 +1,178 @@
+"""Lock judgement of a closed-loop transient, one reference cycle at a time."""
+
+import argparse
+import csv
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from farq import edges
+
+VCO_PERIODS = 16
+PHASE_WINDOW = 10e-12
+CHARGE_DEADBAND = 2e-12
+FINAL_CYCLES = 8
+MIN_CYCLES = 30
+
+TRACE_FILE = "loop.dat"
+CYCLE_FILE = "cycles.csv"
+COLUMNS = {
+    "ref": "v(ref)",
+    "fb": "v(fb)",
+    "tank_p": "v(x1.tp)",
+    "tank_n": "v(x1.tn)",
+    "vctrl": "v(x1.vctrl)",
+    "vtune": "v(x1.vtune)",
+    "up": "v(x1.up)",
+    "dn": "v(x1.dn)",
+    "supply": "i(vdd)",
+}
+
+
+@dataclass
+class Lock:
+    ref_edges: np.ndarray
+    phase_error: np.ndarray
+    deviation: np.ndarray
+    net_up: np.ndarray
+    vco_periods: np.ndarray
+    locked: np.ndarray
+    locked_cycles: int
+    phase_error_final: float
+    settle_time: float
+    vctrl_final: float
+    power: float
+    window: tuple
+
+
+def load_run(folder, max_step=None):
+    """Traces of a finished loop run, keyed by role."""
+    raw = edges.read_wrdata(Path(folder) / TRACE_FILE, list(COLUMNS.values()), max_step)
+    traces = {role: raw[column] for role, column in COLUMNS.items()}
+    traces["time"] = raw["time"]
+    return traces
+
+
+def trailing_run(flags):
+    count = 0
+    for flag in flags[::-1]:
+        if not flag:
+            break
+        count += 1
+    return count
+
+
+def judge(traces, vdd, vco_edges=None, min_cycles=MIN_CYCLES):
+    """Locked cycles and end figures of one run.
+
+    A cycle is locked when it holds exactly VCO_PERIODS VCO periods, its phase error
+    (fb minus ref, positive when fb lags) is within PHASE_WINDOW of the mean over the last
+    FINAL_CYCLES, and the pump's net charge opposes any deviation beyond CHARGE_DEADBAND.
+    The settle time counts from the first reference edge. VCO edges come from the tank
+    traces unless given.
+    """
+    time = traces["time"]
+    ref_edges = edges.crossings(time, traces["ref"], 0.5 * vdd, True, 0.1 * vdd)
+    fb_edges = edges.crossings(time, traces["fb"], 0.5 * vdd, True, 0.1 * vdd)
+    if vco_edges is None:
+        tank = traces["tank_p"] - traces["tank_n"]
+        swing = np.percentile(np.abs(tank), 99)
+        if swing <= 0:
+            raise edges.TraceError("the tank does not swing")
+        vco_edges = edges.crossings(time, tank, 0.0, True, 0.1 * swing)
+
+    if len(ref_edges) < 3:
+        raise edges.TraceError(f"only {len(ref_edges)} reference edges")
+    ref_periods = edges.periods(ref_edges)
+    period = float(np.median(ref_periods))
+    if np.any(np.abs(ref_periods - period) > 0.01 * period):
+        raise edges.TraceError("reference period is not constant")
+
+    # whole cycles whose charge window lies inside the trace
+    starts = ref_edges[:-1]
+    keep = (starts - 0.5 * period >= time[0]) & (starts + 0.5 * period <= time[-1])
+    starts = starts[keep]
+    stops = ref_edges[1:][keep]
+    if len(starts) < min_cycles:
+        raise edges.TraceError(f"run too short to judge: {len(starts)} reference cycles, "
+                               f"{min_cycles} needed")
+
+    phase_error = edges.phase_errors(starts, fb_edges, period)
+    vco_periods = edges.counts_per_cycle(np.append(starts, stops[-1]), vco_edges)
+
+    up = np.clip(traces["up"] / vdd, 0.0, 1.0)
+    dn = np.clip(traces["dn"] / vdd, 0.0, 1.0)
+    left = starts - 0.5 * period
+    right = starts + 0.5 * period
+    net_up = (edges.window_integrals(time, up, left, right)
+              - edges.window_integrals(time, dn, left, right))
+
+    # The pump's net charge is taken as UP time minus DN time (times Icp), less its mean over
+    # the final cycles. The offset that cancels pump mismatch in lock is then no correction.
+    final = slice(-FINAL_CYCLES, None)
+    phase_error_final = float(np.mean(phase_error[final]))
+    deviation = phase_error - phase_error_final
+    correction = net_up - np.mean(net_up[final])
+    with np.errstate(invalid="ignore"):
+        opposes = (np.abs(deviation) <= CHARGE_DEADBAND) | (np.sign(correction) == np.sign(deviation))
+        within = np.abs(deviation) <= PHASE_WINDOW
+    locked = (vco_periods == VCO_PERIODS) & within & opposes
+    locked_cycles = trailing_run(locked)
+
+    settled = trailing_run(within)
+    settle_time = float(starts[-settled] - ref_edges[0]) if settled else float("nan")
+
+    first = len(starts) - (locked_cycles or FINAL_CYCLES)
+    window = (float(starts[first]), float(stops[-1]))
+    power = vdd * -edges.window_mean(time, traces["supply"], *window)
+    vctrl_final = edges.window_mean(time, traces["vctrl"], *window)
+
+    return Lock(starts, phase_error, deviation, net_up, vco_periods, locked, locked_cycles,
+                phase_error_final, settle_time, vctrl_final, power, window)
+
+
+def figures(result):
+    """Figures in the loop bench's units; a value that could not be found is nan."""
+    return {
+        "locked_cycles": result.locked_cycles,
+        "power_mw": result.power * 1e3,
+        "phase_error_final_ps": result.phase_error_final * 1e12,
+        "settle_time_ns": result.settle_time * 1e9,
+        "vctrl_final_v": result.vctrl_final,
+        "vco_periods_last": int(result.vco_periods[-1]),
+    }
+
+
+def write_cycles(result, folder, name=CYCLE_FILE):
+    path = Path(folder) / name
+    with path.open("w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(["ref_edge_ns", "phase_error_ps", "net_up_ps", "vco_periods", "locked"])
+        for row in zip(result.ref_edges, result.phase_error, result.net_up,
+                       result.vco_periods, result.locked):
+            writer.writerow([f"{row[0] * 1e9:.6f}", f"{row[1] * 1e12:.4f}",
+                             f"{row[2] * 1e12:.4f}", int(row[3]), int(row[4])])
+    return path
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="judge lock in a finished loop run folder")
+    parser.add_argument("folder")
+    parser.add_argument("--vdd", type=float, default=1.8)
+    parser.add_argument("--max-step", type=float, default=5e-12)
+    args = parser.parse_args(argv)
+    try:
+        result = judge(load_run(args.folder, args.max_step), args.vdd)
+    except edges.TraceError as error:
+        print(f"lock: {error}", file=sys.stderr)
+        return 1
+    write_cycles(result, args.folder)
+    for name, value in figures(result).items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,223 @@
+import numpy as np
+import pytest
+
+from farq import edges, lock
+
+VDD = 1.8
+PERIOD = 4e-9
+FIRST = 10e-9
+EDGE = 50e-12
+OVERLAP = 100e-12
+SUPPLY = 16e-3
+
+
+def pulses(time, spans):
+    points, levels = [time[0]], [0.0]
+    for start, stop in spans:
+        points += [start, start + EDGE, stop + EDGE, stop + 2 * EDGE]
+        levels += [0.0, VDD, VDD, 0.0]
+    points.append(time[-1])
+    levels.append(0.0)
+    return np.interp(time, points, levels)
+
+
+def loop_traces(errors, counts=None, swap=False, step=5e-12):
+    """Closed-loop waveforms with a given fb phase error and VCO count in every cycle.
+    A nan error leaves that cycle without an fb edge."""
+    cycles = len(errors)
+    counts = np.full(cycles, 16) if counts is None else np.asarray(counts)
+    stop = FIRST + (cycles + 0.75) * PERIOD
+    time = np.arange(0, stop, step)
+    ref_edges = FIRST + PERIOD * np.arange(cycles + 1)
+    fb_edges = ref_edges[:-1] + np.asarray(errors)
+    ref = pulses(time, [(t - 0.5 * EDGE, t - 0.5 * EDGE + 0.5 * PERIOD) for t in ref_edges])
+    present = np.isfinite(fb_edges)
+    fb = pulses(time, [(t - 0.5 * EDGE, t - 0.5 * EDGE + 0.5 * PERIOD) for t in fb_edges[present]])
+
+    # UP from the ref edge and DN from the fb edge, both reset after the later one
+    ends = np.where(present, np.maximum(ref_edges[:-1], fb_edges), ref_edges[:-1]) + OVERLAP
+    up = pulses(time, list(zip(ref_edges[:-1] - 0.5 * EDGE, ends)))
+    dn = pulses(time, list(zip(fb_edges[present] - 0.5 * EDGE, ends[present])))
+    if swap:
+        up, dn = dn, up
+
+    # tank phase rises by the cycle's count across each reference cycle
+    phase_points = np.concatenate(([0.0], ref_edges, [stop]))
+    turns = np.concatenate(([FIRST / PERIOD * 16], counts, [16 * 0.75]))
+    phase = np.interp(time, phase_points, np.cumsum(np.concatenate(([0.0], turns))) + 0.3)
+    tank = 0.4 * np.sin(2 * np.pi * phase)
+    return {
+        "time": time,
+        "ref": ref,
+        "fb": fb,
+        "tank_p": 1.2 + tank,
+        "tank_n": 1.2 - tank,
+        "vctrl": np.full(len(time), 0.85),
+        "vtune": np.full(len(time), 0.85),
+        "up": up,
+        "dn": dn,
+        "supply": np.full(len(time), -SUPPLY),
+    }
+
+
+def step_errors():
+    errors = np.full(50, 5e-12)
+    errors[:20] = 205e-12
+    errors[20:25] = 35e-12
+    return errors
+
+
+def test_phase_step_settling():
+    result = lock.judge(loop_traces(step_errors()), VDD)
+    assert result.locked_cycles == 25
+    assert result.phase_error_final == pytest.approx(5e-12, abs=0.05e-12)
+    assert result.settle_time == pytest.approx(25 * PERIOD, abs=1e-12)
+    assert result.power == pytest.approx(VDD * SUPPLY)
+    assert result.vctrl_final == pytest.approx(0.85)
+    assert result.phase_error[0] == pytest.approx(205e-12, abs=0.05e-12)
+    figures = lock.figures(result)
+    assert figures["vco_periods_last"] == 16
+    assert figures["settle_time_ns"] == pytest.approx(100, abs=1e-3)
+    assert figures["power_mw"] == pytest.approx(28.8)
+
+
+def test_fb_leading_gives_a_negative_phase_error():
+    errors = -step_errors()
+    result = lock.judge(loop_traces(errors), VDD)
+    assert result.phase_error_final == pytest.approx(-5e-12, abs=0.05e-12)
+    assert result.phase_error[0] == pytest.approx(-205e-12, abs=0.05e-12)
+    assert result.locked_cycles == 25
+
+
+@pytest.mark.parametrize("wrong", [15, 17])
+def test_a_cycle_with_the_wrong_count_breaks_lock(wrong):
+    counts = np.full(50, 16)
+    counts[40] = wrong
+    result = lock.judge(loop_traces(np.full(50, 5e-12), counts), VDD)
+    assert result.vco_periods[40] == wrong
+    assert result.locked_cycles == 9
+
+
+def test_wrong_count_in_the_last_cycle():
+    counts = np.full(50, 16)
+    counts[-1] = 17
+    result = lock.judge(loop_traces(np.full(50, 5e-12), counts), VDD)
+    assert result.locked_cycles == 0
+    assert lock.figures(result)["vco_periods_last"] == 17
+
+
+def dither():
+    """Locked at zero with fb alternately 6 ps late and 6 ps early over the last 20 cycles."""
+    errors = np.zeros(50)
+    errors[:10] = 150e-12
+    errors[30:] = 6e-12 * (-1) ** np.arange(20)
+    return errors
+
+
+def test_charge_that_opposes_the_deviation_counts():
+    result = lock.judge(loop_traces(dither()), VDD)
+    assert result.phase_error_final == pytest.approx(0, abs=0.05e-12)
+    assert result.net_up[-2] > result.net_up[-1]
+    assert result.locked_cycles == 40
+
+
+def test_swapped_pump_sign_breaks_lock():
+    result = lock.judge(loop_traces(dither(), swap=True), VDD)
+    assert result.locked_cycles == 0
+    assert not result.locked[30:].any()
+    assert result.locked[10:30].all()
+
+
+def test_deviation_inside_the_deadband_needs_no_charge():
+    errors = np.zeros(50)
+    errors[30:] = 1.5e-12 * (-1) ** np.arange(20)
+    result = lock.judge(loop_traces(errors, swap=True), VDD)
+    assert result.locked_cycles == 50
+
+
+def test_loop_that_never_settles():
+    errors = 50e-12 * np.cos(np.arange(50))
+    result = lock.judge(loop_traces(errors), VDD)
+    assert result.locked_cycles <= 1
+    figures = lock.figures(result)
+    assert np.isnan(figures["settle_time_ns"]) or figures["settle_time_ns"] > 180
+
+
+def test_missing_fb_edge_is_not_locked():
+    errors = np.zeros(50)
+    errors[35] = np.nan
+    result = lock.judge(loop_traces(errors), VDD)
+    assert np.isnan(result.phase_error[35])
+    assert not result.locked[35]
+    assert result.locked_cycles == 14
+
+
+def test_missing_fb_edge_in_the_final_cycles_leaves_no_final_value():
+    errors = np.zeros(50)
+    errors[45] = np.nan
+    result = lock.judge(loop_traces(errors), VDD)
+    assert np.isnan(result.phase_error_final)
+    assert result.locked_cycles == 0
+
+
+def test_short_run_is_refused():
+    with pytest.raises(edges.TraceError, match="too short"):
+        lock.judge(loop_traces(np.zeros(20)), VDD)
+
+
+def test_dead_tank_is_refused():
+    traces = loop_traces(np.zeros(50))
+    traces["tank_p"] = traces["tank_n"].copy()
+    with pytest.raises(edges.TraceError):
+        lock.judge(traces, VDD)
+
+
+def test_irregular_reference_is_refused():
+    traces = loop_traces(np.zeros(50))
+    traces["ref"] = np.where((traces["time"] > 60e-9) & (traces["time"] < 62e-9), VDD,
+                             traces["ref"])
+    with pytest.raises(edges.TraceError, match="reference"):
+        lock.judge(traces, VDD)
+
+
+def write_run(folder, traces):
+    columns = list(lock.COLUMNS.values())
+    data = np.column_stack([traces["time"]] + [traces[role] for role in lock.COLUMNS])
+    header = " ".join(["time"] + columns)
+    np.savetxt(folder / lock.TRACE_FILE, data, header=header, comments=" ", fmt="%.12e")
+
+
+def test_run_folder_round_trip(tmp_path, capsys):
+    write_run(tmp_path, loop_traces(step_errors()))
+    assert lock.main([str(tmp_path), "--vdd", "1.8"]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["locked_cycles"]) == 25
+    assert float(printed["phase_error_final_ps"]) == pytest.approx(5, abs=0.05)
+    assert (tmp_path / lock.CYCLE_FILE).is_file()
+
+
+def test_run_folder_with_a_gap_fails(tmp_path):
+    traces = loop_traces(step_errors())
+    keep = (traces["time"] < 100e-9) | (traces["time"] > 100.5e-9)
+    write_run(tmp_path, {role: value[keep] for role, value in traces.items()})
+    assert lock.main([str(tmp_path)]) == 1
+
+
+def test_run_folder_without_traces_fails(tmp_path):
+    assert lock.main([str(tmp_path)]) == 1
+
+
+def test_lock_figure_from_a_run_folder(tmp_path):
+    from farq import plots
+
+    write_run(tmp_path, loop_traces(step_errors()))
+    assert lock.main([str(tmp_path)]) == 0
+    output = plots.lock_figure(tmp_path, tmp_path / "img" / "lock.png")
+    assert output.read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"
+
+
+def test_lock_figure_needs_a_judged_run(tmp_path):
+    from farq import plots
+
+    write_run(tmp_path, loop_traces(step_errors()))
+    assert plots.main([str(tmp_path), "--output", str(tmp_path / "lock.png")]) == 1
