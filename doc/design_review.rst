@@ -99,7 +99,11 @@ Plan review
        run is likely over 30 minutes a corner.
      - high
      - The quad bench is split into short runs with the full trim transient
-       as a make target. The loop run is cut to about 0.6 µs.
+       as a make target. The whole IP on transistors ran at about 7300 s of
+       CPU a simulated microsecond at tt_27c_1v80 (74 minutes for 0.6 µs), so
+       the loop bench splits as the specification allows: a settling run from
+       200 ps with the oscillator and dividers fitted at the corner, and 40
+       reference cycles of the whole IP from a 20 ps offset.
      - Every bench logs its wall time. The loop bench records its CPU time a
        microsecond. The quad bench is not yet built.
    * - R8
@@ -151,8 +155,10 @@ Second review
      - The delay through the 2/3 chain can spread over more than one
        retimer period, so the retimer can sample the wrong cycle.
      - The MMD output is the first cell's modulus output, which is latched
-       on the 2 GHz clock.
-     - The divider bench prints the setup and hold margin.
+       on the 2 GHz clock, and the retimer samples it on the falling Q edge.
+     - The divider bench prints the setup and hold margin (246 and 204 ps at
+       tt_27c_1v80). A sweep of R by +-20 % and C by +-11.5 % at tt kept
+       at least 203 ps of setup and 189 ps of hold.
    * - S2
      - XOR averages align pulse centres
      - An XOR average measures the spacing between pulse centres, so a duty
@@ -169,7 +175,12 @@ Second review
      - Band reach at low Kvco and supply
      - At the lowest Kvco and supply a band cannot move by the reach rule's
        ±80 MHz within vtune 0.5 to 1.3 V.
-     - Kvco is raised to about 260 MHz/V.
+     - Kvco is raised. The vco bench measures 326 to 392 MHz/V at the three
+       corners, and the varactor bias tracks temperature, which holds the
+       drift within 14 MHz there. With the full 35 MHz drift allowance the
+       upward reach at ss_125c_1v71 is 80.5 MHz against 91 MHz, and at two
+       crossings of the corner ranges the rule fails even with the measured
+       drift. The case stays open on the pending list.
      - The vco bench prints the reach and the temperature drift.
    * - S5
      - Chopped one-bit decisions

@@ -235,9 +235,15 @@ def fit_oscillator(top, vdd, folder, band, preset):
 
 
 def vtune_current(path):
-    traces = edges.read_wrdata(path, ["i(vtune)"], STEP)
+    """Mean vtune current over whole oscillator cycles, so the ripple drops out."""
+    traces = edges.read_wrdata(path, ["v(tp)", "v(tn)", "i(vtune)"], STEP)
     time = traces["time"]
-    return edges.window_mean(time, traces["i(vtune)"], time[0], time[-1])
+    tank = traces["v(tp)"] - traces["v(tn)"]
+    swing = np.percentile(np.abs(tank), 99)
+    rises = edges.crossings(time, tank, 0.0, True, 0.2 * swing)
+    if swing < 0.05 or len(rises) < 5:
+        raise spice.SimError(f"{path}: the oscillator does not run")
+    return edges.window_mean(time, traces["i(vtune)"], rises[0], rises[-1])
 
 
 def settle_body(preset, gain, capacitance, nets, first_fb):

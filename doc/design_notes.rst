@@ -1,0 +1,205 @@
+Design notes
+============
+
+Each entry is a failure met while the first cut was designed, with its cause
+and the fix that was kept. Figures are from the schematic at the corner named.
+
+Oscillator
+----------
+
+PMOS tail mirror in triode
+   The 4/1 PMOS diode could not carry the 100 uA of the first mirror stage,
+   so its gate sat at 0.13 V, the tail mirror went into triode and the tail
+   gave 2.2 mA instead of 3.5 mA. The mirror units were made 10/0.5.
+
+Varactor in its flat region
+   With the varactor gates wired to the tank, which sits near 0.77 V, vtune
+   from 0.9 to 1.3 V fell in the flat part of the C-V curve and band 0 moved
+   only 23 MHz there. The gates are now AC coupled through 1.8 pF and biased
+   separately.
+
+Temperature drift of 88 MHz
+   A varactor gate bias taken as a fraction of vdd gave 88 MHz of drift from
+   -40 to 125 C at fixed band and vtune, because the C-V curve shifts about
+   1.6 mV/K. The gate bias is now one lvt diode drop below vdd, which tracks
+   it, and the drift is within 14 MHz at the three corners.
+
+Frequency error from the start-up kick
+   An .ic kick left charge on the varactor coupling capacitors and moved the
+   gate bias by 0.35 V, a 50 MHz error, and a 20 to 100 kohm gate feed settled
+   too slowly for 12 ns runs. The bench now starts the tank with a
+   differential current kick, the gate feed is 4 kohm (about 9 ns) and every
+   frequency is read after 28 ns.
+
+Bank switch over-stress
+   With 10 um switches the on-switch gate-to-drain voltage reached 1.96 V at
+   ff_m40c_1v89, above the 1.95 V rating of the 1.8 V devices. The switches
+   are 20 um a unit and the off-drain dividers are fed from local inverted
+   bit lines, which gives 1.93 V.
+
+Divider chain
+-------------
+
+Starved lvt switches
+   A 2 um nfet_01v8_lvt carries only about 70 uA at VGS = 0.8 V, so a 1 mA
+   latch starved its tail. The divide-by-2 switches are 8 um (nf = 4) and the
+   clock bias was raised to about 1.07 V.
+
+2/3 cells too slow for the modulus loop
+   Sized at 2 Fosc = 1.3 times their input, the first cell's modulus latch
+   never fired at tt_27c_1v80 and the chain gave no output. The next cell's
+   modulus arrives one of its own latch delays after the output edge and
+   missed the window. The 2/3 cells are now sized at about three times their
+   input (4 kohm and 100 uA a latch in the first cell).
+
+Metastable start in short runs
+   Started from the balanced operating point, the divide-by-2 stayed
+   metastable for about 3 ns at low drive, so the sensitivity search failed
+   good drives. The bench sets an initial condition on the outputs.
+
+Counts of the first output cycles
+   The first output cycle after start-up is long or short, and at
+   ss_125c_1v71 the first edge came after about 6 ns. Counting starts after
+   2.3 ns, and each output interval is divided by the input period and
+   rounded, so an edge that drifts across an input edge doesn't give 17.
+
+Retimer latch gain at ss
+   The retimer read VSW/(VGS-VTH) = 0.96 at ss_125c_1v71. Its switches are
+   4 um with 2.5 kohm loads, which gives 1.86. VSW is read as I R at the
+   operating point.
+
+Node capacitance read at 1 GHz
+   The admittance of a latch output at 1 GHz gave a negative capacitance
+   because the latch pair's own loop dominates there. It is read at 50 GHz.
+
+Phase detector, pump and bias
+-----------------------------
+
+Replica loop with two stable states
+   With the replica amplifier referred to the buffered vctrl, the loop had a
+   second stable state with the buffer output latched near a rail. The
+   amplifier now reads vctrl itself.
+
+Switch drop at 1.3 V
+   The 6 um PMOS switch dropped 0.29 V at vctrl = 1.3 V. It is 24 um.
+
+Buffer pairs in triode
+   The NMOS pairs of the buffer and replica amplifier, loaded by pfet_01v8
+   mirrors, went into triode at vctrl = 1.3 V. The mirrors are
+   pfet_01v8_lvt.
+
+UP and DN skew
+   The slip flip-flops loaded the ref pin and skewed UP against DN by
+   29 ps, and drivers with different stage counts skewed the switches by a
+   further 78 ps. Dummy loads balance fb against the reference, upb takes
+   three stages and dn uses a nand2_2 to slow its falling edge.
+
+Ripple from switches inside the cascodes
+   Switches placed inside the cascodes made the PMOS cascode slow to turn
+   on, which gave 5.7 mV of ripple (-48 dBc). The switches sit at the output
+   after always-on cascodes, which gives 0.5 mV (-69 dBc) at tt_27c_1v80.
+
+No model at ff and -40 C
+   An nfet_01v8 of 3 um a finger at L = 0.15 um has no valid model at
+   ff_m40c_1v89 (its mobility goes negative). Those switches use 4 um
+   fingers.
+
+Slip sample inside the lock pulse
+   A slip sample 0.8 ns after the reference edge caught the normal lock
+   pulses. It samples at about 1.2 ns.
+
+Nonlinear charge near lock
+   With one buffer in the reset path, the net charge was nonlinear near zero
+   offset under mismatch (-38.5 ps in one sample at vctrl = 1.3 V). Two
+   buffers make it linear (5.2 ps in that sample).
+
+Bias start-up stuck when cold
+   The start-up shorted the PMOS gate line to the NMOS gate line and stuck at
+   -40 C. It now pulls the PMOS gate line low.
+
+VCO run too short at ss
+   The pump bench's 37 ns VCO run was too short at ss_125c_1v71, where the
+   band ran at 3.75 GHz. It is 40 ns.
+
+Loop filter against the measured Kvco
+   The first-cut filter assumed 220 MHz/V, but the vco bench measures 345 to
+   392 MHz/V near vdd/2 at tt_27c_1v80, which would have put the crossover
+   near 7 MHz. The filter impedance was scaled down by 1.68 with every time
+   constant kept (R1 4.46 kohm, C1 37 pF, C2 0.5 pF, R3 595 ohm, C3
+   0.48 pF), which gives 4.6 to 4.8 MHz and 63 degrees in the loop-gain
+   model with the pump's measured 290 uA.
+
+Converters and detector
+-----------------------
+
+Skew bank on one node
+   MOS capacitors switched on one node gave 2.7 ps a step and moved the duty
+   by 4.8 %, because an NMOS switch loads mainly one edge. The skew units
+   are split between two nodes, the least significant on the first, which
+   gives 0.67 ps a step and 0.03 % of duty.
+
+Duty against supply
+   One mirror amplifier into an inverter chain moved the duty by 4.4 % from
+   1.71 to 1.89 V, because the mirror output follows vdd - Vsg while the
+   inverter threshold follows vdd/2. Two opposite-phase mirror amplifiers
+   now drive chains cross-coupled at their second and third stages.
+
+Long inverters too slow
+   Inverters and mirror amplifiers at L = 0.3 um could not convert at
+   2 GHz. They are at minimum length, and only the input pair stays at 0.3 um.
+
+Current when disabled
+   A disabled converter drew 144 uA because the idle pair joined the diode
+   node to the held-low output. 24 um PMOS switches from vdd now hold the
+   mirrors off.
+
+Kit XOR too slow for a 90 degree spacing
+   sky130_fd_sc_hd xor2_1 shrank a 116 ps spacing pulse to 61 ps and and2_1
+   did not pass it, so the decisions were noise. The detector uses its own
+   A AND NOT B gate, which gives a full-swing 167 ps pulse.
+
+Detector gate swing
+   The gate inputs reached only 1.63 V through small pass gates. The pass
+   gates are 1.5 um and the buffers 3 and 6 um.
+
+Duty average rectified by a pass gate
+   A pass gate in front of the averaging resistor rectified the clock on the
+   resistor's end capacitance, and the duty read 65 to 80 mV low. The
+   125 kohm resistor now comes first, then the pass gate, and vdd/2 comes
+   from a matching 125 kohm divider.
+
+Loop
+----
+
+Whole IP too slow for one run
+   The whole IP on transistors ran at 7300 to 7700 s of CPU a simulated
+   microsecond at tt_27c_1v80, so a 0.6 us lock from 200 ps takes over an
+   hour a corner. The loop bench splits into a settling run, with the pump,
+   filter, phase detector and bias as transistors and the oscillator and
+   dividers fitted at the corner, and a whole-IP run from a small offset.
+
+Pump dead for 20 ns after hold
+   Hold pulled the pump's PMOS gate line to vdd and its NMOS gate line to
+   vss, and the replica loop took about 20 ns to recover after release.
+   During that time only UP pulses delivered charge, which kicked vctrl up by
+   about 0.2 V from lock in the whole-IP run. The PFD held in reset already
+   keeps every pump switch off, so hold no longer touches the mirrors.
+
+Settling run unstable with a wrong vtune capacitance
+   The first fit of the vtune capacitance compared a 40 ns flat run with a
+   54 ns ramp run while the varactor bias was still settling, and gave
+   1.05 pF. With that load the settling run went into a limit cycle of
+   +-400 ps. Both runs now have the same length, which gives 0.77 pF, and
+   the settling run locks.
+
+Oscillator settles slowly after start-up
+   The band chosen for lock reads 3.980 GHz 40 ns after start-up and
+   3.972 GHz after 54 ns, so presets are read from runs at least 54 ns long,
+   over their last 10 ns.
+
+Ringing beyond the model
+   From 200 ps the settling run rings at about 10 MHz with +-280 ps before it
+   settles near 450 ns, where the loop-gain model, with the same Icp, Kvco
+   and capacitances, settles in 0.3 us with a 30 ps undershoot. The cause is
+   not found yet. It is a case for the model bench and its comparison with
+   the transistors.
