@@ -298,7 +298,9 @@ def main():
 
     if vctrl:
         result = static_phase_error(folder, vdd, float(vctrl))
-        spice.figure("static_phase_error_ps", result["error"] * 1e12)
+        # the row limits the magnitude; the sign (positive when fb lags) is printed apart
+        spice.figure("static_phase_error_ps", abs(result["error"]) * 1e12)
+        spice.figure("static_phase_error_signed_ps", result["error"] * 1e12)
         spice.figure("overlap_ps", result["overlap"] * 1e12)
         spice.figure("buffer_track_mv", result["track"] * 1e3)
         spice.figure("icp_ua", result["icp"] * 1e6)
