@@ -7,6 +7,7 @@ from concurrent.futures import ThreadPoolExecutor
 import numpy as np
 
 from farq import pumpmeas, spice
+from farq.benches.vco import LOAD
 from farq.edges import crossings, read_wrdata, window_mean
 
 FREF = 250e6
@@ -62,15 +63,8 @@ def drive(name, net, pwl):
 
 
 # the varactor gates are ac coupled through about 9 ns of RC, so each run settles 28 ns;
-# the divide-by-2 input stands in as its coupling capacitor into 20 fF of gate per side
-DIVIDER_LOAD = """ckp tp loadp 100f
-ckn tn loadn 100f
-cgp loadp vss 20f
-cgn loadn vss 20f
-rbp loadp vmid 20k
-rbn loadn vmid 20k
-vmid vmid 0 {vdd/2}
-"""
+# the divide-by-2 input stands in as in the vco bench
+DIVIDER_LOAD = LOAD.lstrip("\n")
 
 BIAS = """vdd vdd 0 {vdd}
 vss vss 0 0

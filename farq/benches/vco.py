@@ -21,8 +21,8 @@ STOP = 40e-9
 # operating voltages where the SPICE models are valid: |VDS| and |VGS| up to 1.95 V.
 RATING_V = 1.95
 
-# The divide-by-2 input is not built yet. It stands here as its coupling capacitor
-# into 20 fF of gate per side, biased through 20 kohm.
+# The divide-by-2 input stands here as its coupling capacitor into 20 fF of gate per
+# side, biased through 20 kohm, so the oscillator is measured without the divider cell.
 LOAD = """
 ckp tp loadp 100f
 ckn tn loadn 100f
