@@ -51,8 +51,10 @@ a 200 ps phase error. Its settling run has the pump, filter, phase detector and 
 transistors with the oscillator and dividers fitted to the oscillator's own runs at that
 corner, and starts 200 ps from lock (doc/img/lock_settle_tt.png). At tt_27c_1v80 it settles
 to -16 ps with 12 locked cycles at its end. Its transistor run is the whole IP for 40
-reference cycles from a 20 ps offset (doc/img/lock_tt.png). Every cycle there counts 16
-oscillator periods and the first correction has the right sign, but the oscillator is still
+reference cycles from a 20 ps offset (doc/img/lock_tt.png). The first correction has the
+right sign and the last cycles count 16 oscillator periods each. One earlier cycle counts 15
+while its phase error moves by only 5 ps, which points at a tank crossing missed by the count
+rather than a slip, though that is not checked yet. The oscillator is still
 drifting down after start-up, so the loop ends tracking it with 164 ps of phase error and
 vctrl at 1.01 V. The 11 cycles counted as locked lie on the flat top of that curve. Each
 figure in the loop bench's log names its run.
