@@ -25,12 +25,9 @@ retimes the chain's output before it returns to the phase detector.
 ## Results
 
 Every figure below is from the schematic (no layout is drawn yet), from the bench and corner
-named, in one whole `signoff run` of this design. Corners are tt_27c_1v80, ss_125c_1v71
-(resistors and capacitors high) and ff_m40c_1v89 (low). The static phase errors are the
-magnitudes of the signed values that run printed. The loop figures at tt_27c_1v80 and
-ss_125c_1v71 come from the loop bench's command run again on that run's model header and
-cells, after a fix to its vtune capacitance fit, and the one at ff_m40c_1v89 from the run
-itself, before that fix. `signoff run` leaves its table in build/signoff/farq/spec/table.md.
+named, in the `signoff run` of `.ci/run` on a clean clone of this design. Corners are
+tt_27c_1v80, ss_125c_1v71 (resistors and capacitors high) and ff_m40c_1v89 (low).
+`signoff run` leaves its table in build/signoff/farq/spec/table.md.
 
 | row | limit | tt_27c_1v80 | ss_125c_1v71 | ff_m40c_1v89 | bench |
 |---|---|---|---|---|---|
@@ -42,21 +39,23 @@ itself, before that fix. `signoff run` leaves its table in build/signoff/farq/sp
 | static phase error, vctrl 0.5 / 0.9 / 1.3 V | ≤ 40 ps | 5.3 / 9.0 / 1.9 | 11.0 / 0.9 / 14.4 | 0.2 / 13.5 / 12.5 | pump |
 | static phase error, 8 mismatch samples | ≤ 40 ps | 56.9 worst, missed | | | pump |
 | reference spur | ≤ -45 dBc | -71.8 | -71.0 | -74.8 | pump |
-| reference cycles locked, whole IP | ≥ 10 | 11 | 0, missed | 15 | loop, transistor run |
-| power in lock, whole IP | ≤ 36 mW | 24.5 | | | loop, transistor run |
+| reference cycles locked, whole IP | ≥ 10 | 13 | 0, missed | 15 | loop, transistor run |
+| power in lock, whole IP | ≤ 36 mW | 23.8 | 20.3 | 27.9 | loop, transistor run |
 
 The loop bench splits as the specification allows, because the whole IP on transistors runs
 at 6200 to 7800 s of CPU for each simulated microsecond, over an hour for a 0.6 us lock from
-a 200 ps phase error. Its settling run has the pump, filter, phase detector and bias as
+a 200 ps phase error, and the CI run took about 35 minutes on 8 cores. Its settling run has the pump, filter, phase detector and bias as
 transistors with the oscillator and dividers fitted to the oscillator's own runs at that
-corner, and starts 200 ps from lock (doc/img/lock_settle_tt.png). At tt_27c_1v80 it settles
-to -16 ps with 12 locked cycles at its end. Its transistor run is the whole IP for 40
+corner, and starts 200 ps from lock (doc/img/lock_settle_tt.png). At tt_27c_1v80 its phase
+error comes down from 200 ps to about -23 ps, but wanders by more than 10 ps between cycles,
+so only its last 2 cycles count as locked. Its transistor run is the whole IP for 40
 reference cycles from a 20 ps offset (doc/img/lock_tt.png). The first correction has the
 right sign and the last cycles count 16 oscillator periods each. One earlier cycle counts 15
 while its phase error moves by only 5 ps, which points at a tank crossing missed by the count
 rather than a slip, though that is not checked yet. The oscillator is still
-drifting down after start-up, so the loop ends tracking it with 164 ps of phase error and
-vctrl at 1.01 V. The 11 cycles counted as locked lie on the flat top of that curve. Each
+drifting down after start-up, so the loop ends tracking it with 144 ps of phase error and
+vctrl at 0.99 V. The 13 cycles counted as locked lie on the flat top of that curve. The whole
+IP ran at 6300 to 6500 s of CPU a simulated microsecond in this run. Each
 figure in the loop bench's log names its run.
 
 Jitter, loop bandwidth, phase margin, cold-start time, the model's agreement with the
