@@ -86,6 +86,16 @@ vclr slip_clr 0 0
 """
 
 
+def traced_run(name, vectors, stop):
+    """Transient to stop that writes vectors to NAME.txt and echoes NAME_done."""
+    return (f".save {vectors}\n"
+            + ".control\nset num_threads=1\n"
+            + f"tran 2p {stop * 1e9:.3f}n 0 10p\n"
+            + "set wr_singlescale\nset wr_vecnames\n"
+            + f"wrdata {name}.txt {vectors}\n"
+            + f'echo "{name}_done = 1"\n.endc\n')
+
+
 def offset_schedule():
     rises, offsets = [], []
     count = WARMUP + CYCLES_EACH * len(OFFSETS)
@@ -105,12 +115,7 @@ def static_deck(vctrl):
             + f"vpin vctrl 0 {vctrl}\n"
             + drive("ref", "ref", clock_pwl(rises, stop))
             + drive("fb", "fb", clock_pwl(rises + offsets, stop))
-            + ".save v(ref) v(fb) v(up) v(dn) v(xcp.vbuf) v(vctrl) i(vpin)\n"
-            + ".control\nset num_threads=1\n"
-            + f"tran 2p {stop * 1e9:.3f}n 0 10p\n"
-            + "set wr_singlescale\nset wr_vecnames\n"
-            + "wrdata static.txt v(ref) v(fb) v(up) v(dn) v(xcp.vbuf) v(vctrl) i(vpin)\n"
-            + 'echo "static_done = 1"\n.endc\n')
+            + traced_run("static", "v(ref) v(fb) v(up) v(dn) v(xcp.vbuf) v(vctrl) i(vpin)", stop))
     return body, rises, offsets
 
 
@@ -161,12 +166,7 @@ def spur_deck(vdd, error):
             + ".model benchswitch sw vt=0.5 vh=0.1 ron=10 roff=1e12\n"
             + drive("ref", "ref", clock_pwl(rises, stop))
             + drive("fb", "fb", clock_pwl(rises + error, stop))
-            + ".save v(vtune) v(vctrl) v(ref)\n"
-            + ".control\nset num_threads=1\n"
-            + f"tran 2p {stop * 1e9:.3f}n 0 10p\n"
-            + "set wr_singlescale\nset wr_vecnames\n"
-            + "wrdata spur.txt v(vtune) v(vctrl) v(ref)\n"
-            + 'echo "spur_done = 1"\n.endc\n')
+            + traced_run("spur", "v(vtune) v(vctrl) v(ref)", stop))
     return body, rises
 
 
