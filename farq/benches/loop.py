@@ -160,13 +160,19 @@ def vco_deck(top, vdd, runs, stop=SWEEP_TIME, vtune_source="vtune vtune 0 {vdd /
     return "\n".join(parts)
 
 
-def tank_frequency(path):
-    traces = edges.read_wrdata(path, ["v(tp)", "v(tn)"], STEP)
+def tank_rises(path, extra=()):
+    """Rising tank crossings of a sweep run, with its traces."""
+    traces = edges.read_wrdata(path, ["v(tp)", "v(tn)", *extra], STEP)
     tank = traces["v(tp)"] - traces["v(tn)"]
     swing = np.percentile(np.abs(tank), 99)
     rises = edges.crossings(traces["time"], tank, 0.0, True, 0.2 * swing)
     if swing < 0.05 or len(rises) < 5:
         raise spice.SimError(f"{path}: the oscillator does not run")
+    return rises, traces
+
+
+def tank_frequency(path):
+    rises, _ = tank_rises(path)
     return (len(rises) - 1) / (rises[-1] - rises[0])
 
 
@@ -236,14 +242,8 @@ def fit_oscillator(top, vdd, folder, band, preset):
 
 def vtune_current(path):
     """Mean vtune current over whole oscillator cycles, so the ripple drops out."""
-    traces = edges.read_wrdata(path, ["v(tp)", "v(tn)", "i(vtune)"], STEP)
-    time = traces["time"]
-    tank = traces["v(tp)"] - traces["v(tn)"]
-    swing = np.percentile(np.abs(tank), 99)
-    rises = edges.crossings(time, tank, 0.0, True, 0.2 * swing)
-    if swing < 0.05 or len(rises) < 5:
-        raise spice.SimError(f"{path}: the oscillator does not run")
-    return edges.window_mean(time, traces["i(vtune)"], rises[0], rises[-1])
+    rises, traces = tank_rises(path, ["i(vtune)"])
+    return edges.window_mean(traces["time"], traces["i(vtune)"], rises[0], rises[-1])
 
 
 def settle_body(preset, gain, capacitance, nets, first_fb):
