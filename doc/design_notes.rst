@@ -173,7 +173,7 @@ Loop
 
 Whole IP too slow for one run
    The whole IP on transistors ran at 7300 to 7700 s of CPU a simulated
-   microsecond at tt_27c_1v80, so a 0.6 us lock from 200 ps takes over an
+   microsecond in development runs of the loop bench at tt_27c_1v80, so a 0.6 us lock from 200 ps takes over an
    hour a corner. The loop bench splits into a settling run, with the pump,
    filter, phase detector and bias as transistors and the oscillator and
    dividers fitted at the corner, and a whole-IP run from a small offset.

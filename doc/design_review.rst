@@ -100,7 +100,9 @@ Plan review
      - high
      - The quad bench is split into short runs with the full trim transient
        as a make target. The whole IP on transistors ran at about 7300 s of
-       CPU a simulated microsecond at tt_27c_1v80 (74 minutes for 0.6 µs), so
+       CPU a simulated microsecond in a development run of the loop bench
+       at tt_27c_1v80 (74 minutes for 0.6 µs), and at 6300 to 6500 s in the
+       CI run, so
        the loop bench splits as the specification allows: a settling run from
        200 ps with the oscillator and dividers fitted at the corner, and 40
        reference cycles of the whole IP from a 20 ps offset.
@@ -156,7 +158,7 @@ Second review
        retimer period, so the retimer can sample the wrong cycle.
      - The MMD output is the first cell's modulus output, which is latched
        on the 2 GHz clock, and the retimer samples it on the falling Q edge.
-     - The divider bench prints the setup and hold margin (246 and 204 ps at
+     - The divider bench prints the setup and hold margin (246 and 204 ps in the CI run at
        tt_27c_1v80). A sweep of R by +-20 % and C by +-11.5 % at tt kept
        at least 203 ps of setup and 189 ps of hold.
    * - S2
