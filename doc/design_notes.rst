@@ -203,3 +203,19 @@ Ringing beyond the model
    and capacitances, settles in 0.3 us with a 30 ps undershoot. The cause is
    not found yet. It is a case for the model bench and its comparison with
    the transistors.
+
+Behavioural loop
+----------------
+
+Phase error in 5 ps stairs
+   Hard tanh clocks switched within one time step, so the behavioural phase
+   error moved on the 5 ps step grid. The clocks are softer and the latches
+   have 10 ps time constants.
+
+Pump with no current
+   limit() in an ngspice B-source is the Monte Carlo function, not a clamp,
+   so the behavioural pump delivered nothing. It uses min and max.
+
+Phase integrator at t = 0
+   u(0) is 0.5 in ngspice, so the integrator's gate is written as
+   time > 0 ? 1 : 0.

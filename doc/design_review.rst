@@ -159,7 +159,7 @@ Second review
      - The MMD output is the first cell's modulus output, which is latched
        on the 2 GHz clock, and the retimer samples it on the falling Q edge.
      - The divider bench prints the setup and hold margin (246 and 204 ps in the CI run at
-       tt_27c_1v80). A sweep of R by +-20 % and C by +-11.5 % at tt kept
+       tt_27c_1v80). A development sweep of R by +-20 % and C by +-11.5 % at tt kept
        at least 203 ps of setup and 189 ps of hold.
    * - S2
      - XOR averages align pulse centres
