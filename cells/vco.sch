@@ -87,27 +87,27 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 200 -300 0 0 {name=C10 model=cap_mim_m3_1 W=30
 C {devices/lab_pin.sym} 200 -330 0 0 {name=l45 lab=tn}
 C {devices/lab_pin.sym} 200 -270 0 0 {name=l46 lab=gn}
 T {matches C9} 260 -260 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 400 -300 0 0 {name=R13 W=0.35 L=3.3 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 400 -300 0 0 {name=R13 W=0.35 L=0.8 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 400 -330 0 0 {name=l47 lab=gp}
 C {devices/lab_pin.sym} 400 -270 0 0 {name=l48 lab=vg}
 C {devices/lab_pin.sym} 380 -300 0 0 {name=l49 lab=vss}
-T {4 kohm, so the gate bias settles in about 9 ns} 460 -260 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 500 -300 0 0 {name=R14 W=0.35 L=3.3 model=res_high_po spiceprefix=X mult=1}
+T {about 1.7 kohm, gate settles in about 4 ns at 7 % swing cost} 460 -260 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 500 -300 0 0 {name=R14 W=0.35 L=0.8 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 500 -330 0 0 {name=l50 lab=gn}
 C {devices/lab_pin.sym} 500 -270 0 0 {name=l51 lab=vg}
 C {devices/lab_pin.sym} 480 -300 0 0 {name=l52 lab=vss}
-T {4 kohm, so the gate bias settles in about 9 ns} 560 -260 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 -450 0 0 {name=M41 L=1 W=10 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+T {matches R13} 560 -260 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 -450 0 0 {name=M41 L=1 W=300 nf=30 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 620 -480 0 1 {name=l53 lab=vdd}
 C {devices/lab_pin.sym} 620 -420 0 1 {name=l54 lab=vg}
 C {devices/lab_pin.sym} 580 -450 0 0 {name=l55 lab=vg}
 C {devices/lab_pin.sym} 620 -450 0 1 {name=l56 lab=vdd}
-T {lvt diode, vg near 1.1 V rising 1.3 mV/K} 660 -410 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 700 -450 0 0 {name=R16 W=0.35 L=79 model=res_high_po spiceprefix=X mult=1}
+T {lvt diode, vg near 1.15 V rising 1.3 mV/K, 30 times the old width and current for a stiff vg at the old density} 660 -410 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 700 -450 0 0 {name=R16 W=0.35 L=2.6 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 700 -480 0 0 {name=l57 lab=vg}
 C {devices/lab_pin.sym} 700 -420 0 0 {name=l58 lab=vss}
 C {devices/lab_pin.sym} 680 -450 0 0 {name=l59 lab=vss}
-T {about 15 uA through the vg diode} 760 -410 0 0 0.2 0.2 {}
+T {about 450 uA through the vg diode} 760 -410 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 800 -450 0 0 {name=C11 model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 800 -480 0 0 {name=l60 lab=vg}
 C {devices/lab_pin.sym} 800 -420 0 0 {name=l61 lab=vss}
@@ -214,12 +214,12 @@ C {devices/lab_pin.sym} -180 580 0 1 {name=l123 lab=vss}
 C {devices/lab_pin.sym} -220 550 0 0 {name=l124 lab=sw1}
 C {devices/lab_pin.sym} -180 550 0 1 {name=l125 lab=vss}
 T {switch, 20 um a unit cap} -140 590 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} -100 500 0 0 {name=R5 W=0.35 L=110 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} -100 500 0 0 {name=R5 W=0.35 L=55 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} -100 470 0 0 {name=l126 lab=off1}
 C {devices/lab_pin.sym} -100 530 0 0 {name=l127 lab=d1p}
 C {devices/lab_pin.sym} -120 500 0 0 {name=l128 lab=vss}
-T {100 kohm, holds the off drain near vdd/2} -40 540 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} -50 600 0 0 {name=R6 W=0.35 L=110 model=res_high_po spiceprefix=X mult=1}
+T {50 kohm, drain settles with the 2-unit cap in about 5 ns} -40 540 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} -50 600 0 0 {name=R6 W=0.35 L=55 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} -50 570 0 0 {name=l129 lab=d1p}
 C {devices/lab_pin.sym} -50 630 0 0 {name=l130 lab=vss}
 C {devices/lab_pin.sym} -70 600 0 0 {name=l131 lab=vss}
@@ -234,12 +234,12 @@ C {devices/lab_pin.sym} 420 580 0 1 {name=l135 lab=vss}
 C {devices/lab_pin.sym} 380 550 0 0 {name=l136 lab=sw1}
 C {devices/lab_pin.sym} 420 550 0 1 {name=l137 lab=vss}
 T {switch, 20 um a unit cap} 460 590 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 500 500 0 0 {name=R7 W=0.35 L=110 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 500 500 0 0 {name=R7 W=0.35 L=55 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 500 470 0 0 {name=l138 lab=off1}
 C {devices/lab_pin.sym} 500 530 0 0 {name=l139 lab=d1n}
 C {devices/lab_pin.sym} 480 500 0 0 {name=l140 lab=vss}
-T {100 kohm, holds the off drain near vdd/2} 560 540 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 550 600 0 0 {name=R8 W=0.35 L=110 model=res_high_po spiceprefix=X mult=1}
+T {50 kohm, as R5} 560 540 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 550 600 0 0 {name=R8 W=0.35 L=55 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 550 570 0 0 {name=l141 lab=d1n}
 C {devices/lab_pin.sym} 550 630 0 0 {name=l142 lab=vss}
 C {devices/lab_pin.sym} 530 600 0 0 {name=l143 lab=vss}
@@ -278,12 +278,12 @@ C {devices/lab_pin.sym} -180 880 0 1 {name=l163 lab=vss}
 C {devices/lab_pin.sym} -220 850 0 0 {name=l164 lab=sw2}
 C {devices/lab_pin.sym} -180 850 0 1 {name=l165 lab=vss}
 T {switch, 20 um a unit cap} -140 890 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} -100 800 0 0 {name=R9 W=0.35 L=110 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} -100 800 0 0 {name=R9 W=0.35 L=30 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} -100 770 0 0 {name=l166 lab=off2}
 C {devices/lab_pin.sym} -100 830 0 0 {name=l167 lab=d2p}
 C {devices/lab_pin.sym} -120 800 0 0 {name=l168 lab=vss}
-T {100 kohm, holds the off drain near vdd/2} -40 840 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} -50 900 0 0 {name=R10 W=0.35 L=110 model=res_high_po spiceprefix=X mult=1}
+T {28 kohm, drain settles with the 4-unit cap in about 5 ns} -40 840 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} -50 900 0 0 {name=R10 W=0.35 L=30 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} -50 870 0 0 {name=l169 lab=d2p}
 C {devices/lab_pin.sym} -50 930 0 0 {name=l170 lab=vss}
 C {devices/lab_pin.sym} -70 900 0 0 {name=l171 lab=vss}
@@ -298,18 +298,18 @@ C {devices/lab_pin.sym} 420 880 0 1 {name=l175 lab=vss}
 C {devices/lab_pin.sym} 380 850 0 0 {name=l176 lab=sw2}
 C {devices/lab_pin.sym} 420 850 0 1 {name=l177 lab=vss}
 T {switch, 20 um a unit cap} 460 890 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 500 800 0 0 {name=R11 W=0.35 L=110 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 500 800 0 0 {name=R11 W=0.35 L=30 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 500 770 0 0 {name=l178 lab=off2}
 C {devices/lab_pin.sym} 500 830 0 0 {name=l179 lab=d2n}
 C {devices/lab_pin.sym} 480 800 0 0 {name=l180 lab=vss}
-T {100 kohm, holds the off drain near vdd/2} 560 840 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 550 900 0 0 {name=R12 W=0.35 L=110 model=res_high_po spiceprefix=X mult=1}
+T {28 kohm, as R9} 560 840 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 550 900 0 0 {name=R12 W=0.35 L=30 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 550 870 0 0 {name=l181 lab=d2n}
 C {devices/lab_pin.sym} 550 930 0 0 {name=l182 lab=vss}
 C {devices/lab_pin.sym} 530 900 0 0 {name=l183 lab=vss}
 T {lower half of the drain bias} 610 940 0 0 0.2 0.2 {}
 T {off switch drains sit at vdd/2 through res_high_po. Pulled to vdd they would swing to about 2.3 V at 1.89 V supply. The divider is fed from off0..off2, so it draws nothing while its switch is on.} -600 1100 0 0 0.3 0.3 {}
-T {the varactor gates are ac coupled so that vg can track the varactor over temperature. At a fixed bias the band drifted 88 MHz from -40 to 125 C.} -600 -900 0 0 0.3 0.3 {}
+T {the varactor gates are ac coupled so that vg can track the varactor over temperature. At a fixed bias the band drifted 88 MHz from -40 to 125 C. Start-up and band changes shift the gate charge, so vg is stiff and the feeds are short: with 4 kohm feeds off a 15 uA diode the frequency took 150 ns to settle.} -600 -900 0 0 0.3 0.3 {}
 C {devices/capa.sym} 600 -300 0 0 {name=cwire1 m=1 value=10f footprint=1206 device="ceramic capacitor"}
 C {devices/lab_pin.sym} 600 -330 0 0 {name=l184 lab=tp}
 C {devices/lab_pin.sym} 600 -270 0 0 {name=l185 lab=vss}

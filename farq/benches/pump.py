@@ -62,8 +62,7 @@ def drive(name, net, pwl):
             f"x{name}2 {name}_mid vss vss vdd vdd {net} sky130_fd_sc_hd__inv_2\n")
 
 
-# the varactor gates are ac coupled through about 9 ns of RC, so each run settles 28 ns;
-# the divide-by-2 input stands in as in the vco bench
+# the divide-by-2 loads the tank as in the vco bench, fed from the bias cell's ib_div2
 DIVIDER_LOAD = LOAD.lstrip("\n")
 
 BIAS = """vdd vdd 0 {vdd}
@@ -75,7 +74,7 @@ xbias en ib_cp ib_vco ib_div2 ib_mmd1 ib_mmd2 ib_mmd3 ib_ret ib_c2c0 ib_c2c1 ib_
 
 # each unused bias output sinks into a diode like its own block's
 LOADS = "".join(f"xload{k} {net} {net} vss vss sky130_fd_pr__nfet_01v8 L=1 W=4 nf=1\n" for k, net in enumerate(
-    ["ib_div2", "ib_mmd1", "ib_mmd2", "ib_mmd3", "ib_ret", "ib_c2c0", "ib_c2c1", "ib_c2c2", "ib_c2c3",
+    ["ib_mmd1", "ib_mmd2", "ib_mmd3", "ib_ret", "ib_c2c0", "ib_c2c1", "ib_c2c2", "ib_c2c3",
      "ib_c2cfb", "ib_qdet"]))
 
 PUMP = """xpfd ref fb hold slip_clr up upb dn dnb slip vdd vss pfd

@@ -5,32 +5,47 @@ import re
 import sys
 from concurrent.futures import ThreadPoolExecutor
 
-from farq import spice, tuning
+from farq import edges, spice, tuning
 
 BANDS = range(8)
 VTUNES = (0.5, 0.9, 1.3)
 TARGET = 4.0e9
+SENSE_LOW, SENSE_HIGH = 3.92e9, 4.08e9
 STEP = "4.4p"
 
-# The varactor gates are ac coupled and biased through about 9 ns of RC. Every run
-# waits 28 ns, so the gate bias has settled to well under a count before measuring.
+# every run waits out the start-up settling before it measures
 SETTLE = 28e-9
 STOP = 40e-9
+
+# settling run: start-up in a neighbour band, then the change into the centre band
+CHANGE = 60e-9
+SETTLING_STOP = 120e-9
+SETTLING_TOLERANCE = 1e6
+SETTLING_SPAN = 10e-9
+SETTLING_CYCLES = 8
+
+# temperature and supply ends of the specification's ranges
+TEMPERATURES = (-40, 125)
+SUPPLY_ENDS = (1.71, 1.89)
+PUSH_STEP = 0.05
+
+# band search: one count of a 128-cycle clk window, and the vdd/2 spread of the hold voltage
+COUNT = TARGET / 512
+HOLD_SPREAD = 7e6
 
 # SkyWater SKY130 PDK documentation, "Device Details", 1.8V NMOS FET and 1.8V PMOS FET,
 # operating voltages where the SPICE models are valid: |VDS| and |VGS| up to 1.95 V.
 RATING_V = 1.95
 
-# The divide-by-2 input stands here as its coupling capacitor into 20 fF of gate per
-# side, biased through 20 kohm, so the oscillator is measured without the divider cell.
+# The divide-by-2 loads the tank. Its outputs carry the 35 fF that the chain, retimer and
+# converter inputs present at 2 GHz: with those stages in full, band 4 at tt moved by 0.14 MHz
+# and each run took 23 times the CPU.
 LOAD = """
-ckp tp loadp 100f
-ckn tn loadn 100f
-cgp loadp vss 20f
-cgn loadn vss 20f
-rbp loadp vmid 20k
-rbn loadn vmid 20k
-vmid vmid 0 {vdd/2}
+xdiv2 tp tn en ib_div2 ip in qp qn vdd vss div2
+cnext_ip ip vss 35f
+cnext_in in vss 35f
+cnext_qp qp vss 35f
+cnext_qn qn vss 35f
 """
 
 # A differential charge kick starts the oscillation. Forcing tp and tn with .ic
@@ -54,34 +69,39 @@ def has_bias_cell():
     return re.search(r"(?im)^\.subckt\s+bias\s", netlist) is not None
 
 
-def reference_current(temp=None):
-    """The current the bias cell sources into the vco's ib pin, or 20 uA without the cell.
+def reference_currents(temp=None, vdd=None):
+    """The currents the bias cell sources into the vco's ib and the divide-by-2's ib pins.
 
-    The transient runs take it from a bench source of that value, because the
+    The transient runs take them from bench sources of these values, because the
     bias cell in every run would triple the bench's time for no change in
-    frequency.
+    frequency. Without the bias cell both are 20 uA.
     """
     if not has_bias_cell():
-        return 20e-6
-    outputs = ["ib_cp", "ib_out", "ib_div2", "ib_mmd1", "ib_mmd2", "ib_mmd3", "ib_ret",
+        return {"ib": 20e-6, "ib_div2": 20e-6}
+    outputs = ["ib_cp", "ib_out", "ib_div2_out", "ib_mmd1", "ib_mmd2", "ib_mmd3", "ib_ret",
                "ib_c2c0", "ib_c2c1", "ib_c2c2", "ib_c2c3", "ib_c2cfb", "ib_qdet"]
+    supply_value, half = ("{vdd}", "{vdd/2}") if vdd is None else (f"{vdd:.4f}", f"{vdd / 2:.4f}")
     lines = [
-        "vdd vdd 0 {vdd}",
+        f"vdd vdd 0 {supply_value}",
         "vss vss 0 0",
-        "ven en 0 {vdd}",
-        "vvt vtune 0 {vdd/2}",
+        f"ven en 0 {supply_value}",
+        f"vvt vtune 0 {half}",
         f"xbias en {' '.join(outputs)} vdd vss bias",
-        *(f"vsink_{name} {name} 0 {{vdd/2}}" for name in outputs if name != "ib_out"),
+        *(f"vsink_{name} {name} 0 {half}" for name in outputs if not name.endswith("_out")),
         "vib ib_out ib 0",
+        "vib_div2 ib_div2_out ib_div2 0",
         "xvco vtune vss vss vss en ib tp tn ct vdd vss vco",
         "xcoil tp tn ct vss coil",
+        LOAD,
         f".temp {temp}" if temp is not None else "",
-        ".control", "set num_threads=1", "op", "let ibias = i(vib)", "echo ibias = $&ibias", ".endc",
+        ".control", "set num_threads=1", "op", "let ibias = i(vib)", "echo ibias = $&ibias",
+        "let idiv = i(vib_div2)", "echo idiv = $&idiv", ".endc",
     ]
-    name = "vco_bias" if temp is None else f"vco_bias_{temp}"
-    deck = spice.deck("* vco bench, reference current from the bias cell", "\n".join(lines),
+    name = "vco_bias" + ("" if temp is None else f"_{temp}") + ("" if vdd is None else f"_{vdd:.2f}v")
+    deck = spice.deck("* vco bench, reference currents from the bias cell", "\n".join(lines),
                       includes=["netlist/coil.spice"])
-    return spice.run(name, deck, ["ibias"])["ibias"]
+    values = spice.run(name, deck, ["ibias", "idiv"])
+    return {"ib": values["ibias"], "ib_div2": values["idiv"]}
 
 
 def device_pairs():
@@ -139,15 +159,26 @@ def frequency_lines(tag, start=SETTLE, cycles=32):
             f"echo f_{tag} = $&f_{tag}"]
 
 
-def circuit(band, vtune, vdd, reference, source=""):
+def circuit(band, vtune, references, source="", vdd=None, bits_source=None):
+    """The oscillator, its coil and the divide-by-2 from bench sources.
+
+    With vdd given, every supply-referred source takes that number in place of
+    the corner's {vdd}.
+    """
+    supply_value = "{vdd}" if vdd is None else f"{vdd:.4f}"
+    level = vdd if vdd is not None else None
     bits = [(band >> k) & 1 for k in range(3)]
+    if bits_source is None:
+        bits_source = [f"vb{k} b{k} 0 {bit * level:.4f}" if level is not None else f"vb{k} b{k} 0 {{{bit}*vdd}}"
+                       for k, bit in enumerate(bits)]
     return "\n".join([
-        "vdd vdd 0 {vdd}",
+        f"vdd vdd 0 {supply_value}",
         "vss vss 0 0",
-        "ven en 0 {vdd}",
-        *(f"vb{k} b{k} 0 {bit * vdd}" for k, bit in enumerate(bits)),
+        f"ven en 0 {supply_value}",
+        *bits_source,
         source or f"vvt vtune 0 {vtune}",
-        f"iib vdd ib {reference:.4g}",
+        f"iib vdd ib {references['ib']:.4g}",
+        f"iib_div2 vdd ib_div2 {references['ib_div2']:.4g}",
         "vsupply vdd vdd_vco 0",
         "xvco vtune b0 b1 b2 en ib tp tn ct vdd_vco vss vco",
         "xcoil tp tn ct vss coil",
@@ -165,7 +196,7 @@ def band_deck(band, vdd, reference, pairs):
         control += [f"let swing_{tag} = vecmax(v(tp) - v(tn))", f"echo swing_{tag} = $&swing_{tag}"]
         control += stress_lines(pairs, tag)
     control += [".endc"]
-    body = circuit(band, VTUNES[1], vdd, reference) + "\n" + "\n".join(control)
+    body = circuit(band, VTUNES[1], reference) + "\n" + "\n".join(control)
     return spice.deck(f"* vco bench, band {band}", body, includes=["netlist/coil.spice"])
 
 
@@ -189,7 +220,7 @@ def ramp_deck(band, vdd, reference, ramp):
         "echo ivt = $&ivt",
         ".endc",
     ]
-    body = circuit(band, low, vdd, reference, source=source) + "\n" + "\n".join(control)
+    body = circuit(band, low, reference, source=source) + "\n" + "\n".join(control)
     return spice.deck(f"* vco bench, band {band} near vdd/2, ramp {ramp} V", body,
                       includes=["netlist/coil.spice"])
 
@@ -207,22 +238,68 @@ def gain_deck(band, vdd, reference):
                         "meas tran swing max vdiff from=ta_hold to=tb_hold",
                         "echo swing = $&swing"]
     control += [".endc"]
-    body = circuit(band, vdd / 2, vdd, reference) + "\n" + "\n".join(control)
+    body = circuit(band, vdd / 2, reference) + "\n" + "\n".join(control)
     return spice.deck(f"* vco bench, band {band} around vdd/2", body, includes=["netlist/coil.spice"])
 
 
-def drift_deck(band, vdd, temp):
-    reference = reference_current(temp)
+def corner_deck(band, vdd, temp):
+    """One band at the low end, the hold voltage and the high end of vtune, at a supply and temperature."""
+    references = reference_currents(temp, vdd)
+    control = [".control", "set num_threads=1"]
+    for tag, vtune in (("low", VTUNES[0]), ("hold", vdd / 2), ("high", VTUNES[-1])):
+        control += [f"alter vvt dc = {vtune:.4f}", f"tran {STEP} {ns(STOP)} {ns(SETTLE)} {STEP}"]
+        control += frequency_lines(tag)
+    control += [".endc"]
+    body = circuit(band, vdd / 2, references, vdd=vdd) + f"\n.temp {temp}\n" + "\n".join(control)
+    return spice.deck(f"* vco bench, band {band} at {temp} C and {vdd} V", body, includes=["netlist/coil.spice"])
+
+
+def push_deck(band, vtune, vdd, references):
     control = [".control", "set num_threads=1", f"tran {STEP} {ns(STOP)} {ns(SETTLE)} {STEP}",
-               *frequency_lines("temp"), ".endc"]
-    body = circuit(band, vdd / 2, vdd, reference) + f"\n.temp {temp}\n" + "\n".join(control)
-    return spice.deck(f"* vco bench, band {band} at {temp} C", body, includes=["netlist/coil.spice"])
+               *frequency_lines("push"), ".endc"]
+    body = circuit(band, vtune, references, vdd=vdd) + "\n" + "\n".join(control)
+    return spice.deck(f"* vco bench, band {band} at vtune {vtune:.3f} V and {vdd:.3f} V", body,
+                      includes=["netlist/coil.spice"])
+
+
+def neighbour(band):
+    """The adjacent band whose code differs from band in the most bits, the lower on a tie."""
+    candidates = [code for code in (band - 1, band + 1) if code in BANDS]
+    return max(candidates, key=lambda code: (bin(code ^ band).count("1"), -code))
+
+
+def settling_deck(start_band, band, vdd, references, trace):
+    """Start-up in start_band, then the change into band at CHANGE, through kit-like 100 ps edges."""
+    bits = []
+    for k in range(3):
+        before, after = ((start_band >> k) & 1) * vdd, ((band >> k) & 1) * vdd
+        bits.append(f"vb{k} b{k} 0 pwl(0 {before:.4f} {ns(CHANGE)} {before:.4f} "
+                    f"{ns(CHANGE + 100e-12)} {after:.4f})")
+    control = [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+               "save v(tp) v(tn)", f"tran {STEP} {ns(SETTLING_STOP)} 0 {STEP}",
+               f"wrdata {trace} v(tp) v(tn)", "echo settling_done = 1", ".endc"]
+    body = circuit(band, vdd / 2, references, bits_source=bits) + "\n" + "\n".join(control)
+    return spice.deck(f"* vco bench, start-up in band {start_band}, change to band {band}", body,
+                      includes=["netlist/coil.spice"])
+
+
+def settling_times(trace):
+    """Settling after start-up and after the band change, and the two final frequencies."""
+    traces = edges.read_wrdata(trace, ["v(tp)", "v(tn)"])
+    time = traces["time"]
+    crossings = edges.crossings(time, traces["v(tp)"] - traces["v(tn)"], 0.0, True, 0.02)
+    results = []
+    for start, stop in ((0.0, CHANGE), (CHANGE, SETTLING_STOP)):
+        inside = [edge for edge in crossings if start < edge < stop]
+        times, freqs = tuning.frequency_trajectory(inside, SETTLING_CYCLES)
+        results.append(tuning.settling_time(times, freqs, start, SETTLING_TOLERANCE, SETTLING_SPAN))
+    return results
 
 
 def main():
     vdd = supply()
     pairs = device_pairs()
-    reference = reference_current()
+    reference = reference_currents()
 
     def run_band(band):
         expect = [f"{kind}_b{band}_{index}" for kind in ("f", "swing", "mos", "mosat", "passive", "passiveat")
@@ -234,22 +311,30 @@ def main():
         results = list(pool.map(run_band, BANDS))
     values = {key: value for result in results for key, value in result.items()}
     table = tuning.table_from_values(values, BANDS, VTUNES)
+    swings = tuning.table_from_values(values, BANDS, VTUNES, name="swing_b{band}_{index}")
     summary = tuning.summarize(table)
 
     hold = vdd / 2
     ramp = 0.1
     band = tuning.nearest_band(table, TARGET, hold)
-    jobs = [("vco_flat", ramp_deck(band, vdd, reference, 0), ["ivt"]),
+    start_band = neighbour(band)
+    trace = spice.workdir() / "vco_settling.txt"
+    jobs = [("vco_settling", settling_deck(start_band, band, vdd, reference, trace.name), ["settling_done"]),
+            ("vco_flat", ramp_deck(band, vdd, reference, 0), ["ivt"]),
             ("vco_ramp", ramp_deck(band, vdd, reference, ramp), ["ivt"]),
             ("vco_gain", gain_deck(band, vdd, reference), ["f_minus", "f_hold", "f_plus", "current", "swing"]),
-            ("vco_hot", drift_deck(band, vdd, 125), ["f_temp"]),
-            ("vco_cold", drift_deck(band, vdd, -40), ["f_temp"])]
+            *((f"vco_push_{tag}", push_deck(band, hold, vdd + offset, reference), ["f_push"])
+              for tag, offset in (("low", -PUSH_STEP), ("high", PUSH_STEP)))]
+    ends = [(supply_end, temp) for supply_end in SUPPLY_ENDS for temp in TEMPERATURES]
+    jobs += [(f"vco_{temp}c_{supply_end:.2f}v".replace(".", "v", 1).replace("-", "m"),
+              corner_deck(band, supply_end, temp), ["f_low", "f_hold", "f_high"]) for supply_end, temp in ends]
     with ThreadPoolExecutor(max_workers=2) as pool:
-        flat_run, ramp_run, gain_run, hot, cold = pool.map(lambda job: spice.run(*job), jobs)
-    for name, temp in (("vco_hot", 125), ("vco_cold", -40)):
+        runs = dict(zip((job[0] for job in jobs), pool.map(lambda job: spice.run(*job), jobs)))
+    for (supply_end, temp), (name, _, _) in zip(ends, jobs[-len(ends):]):
         log = (spice.workdir() / f"{name}.log").read_text()
         if f"TEMP = {float(temp):f}" not in log:
             raise spice.SimError(f"{name} did not run at {temp} C; see its log")
+    flat_run, ramp_run, gain_run = runs["vco_flat"], runs["vco_ramp"], runs["vco_gain"]
 
     spice.figure("f_low_ghz", summary.f_low / 1e9)
     spice.figure("f_high_ghz", summary.f_high / 1e9)
@@ -272,9 +357,43 @@ def main():
     spice.figure("swing_v", gain_run["swing"])
     spice.figure("swing_min_v", min(values[f"swing_b{code}_{index}"] for code in BANDS
                                     for index in range(len(VTUNES))))
+    least, where = tuning.least_swing_in_range(table, swings, SENSE_LOW, SENSE_HIGH)
+    spice.figure("swing_in_range_v", least)
+    spice.figure("swing_in_range_band", where[0])
+    spice.figure("swing_in_range_ghz", where[1] / 1e9)
     spice.figure("current_ma", gain_run["current"] * 1e3)
-    spice.figure("ib_ua", reference * 1e6)
-    spice.figure("drift_mhz", (hot["f_temp"] - cold["f_temp"]) / 1e6)
+    spice.figure("ib_ua", reference["ib"] * 1e6)
+    spice.figure("ib_div2_ua", reference["ib_div2"] * 1e6)
+
+    # settling after start-up and after the band change
+    (startup, startup_final), (change, change_final) = settling_times(trace)
+    spice.figure("settling_band", start_band)
+    spice.figure("settling_startup_ns", startup * 1e9)
+    spice.figure("settling_change_ns", change * 1e9)
+    spice.figure("settling_ns", max(startup, change) * 1e9)
+    if abs(change_final - gain_run["f_hold"]) > 5e6:
+        raise spice.SimError(f"the settling run ends at {change_final / 1e9:.4f} GHz in band {band}, "
+                             f"where the gain run gives {gain_run['f_hold'] / 1e9:.4f} GHz")
+
+    # supply pushing at a fixed vtune
+    pushing = (runs["vco_push_high"]["f_push"] - runs["vco_push_low"]["f_push"]) / (2 * PUSH_STEP)
+    spice.figure("pushing_mhz_v", pushing / 1e6)
+
+    # reach with the band kept over temperature, at each supply end
+    points = {(supply_end, temp): tuple(runs[name][f"f_{tag}"] for tag in ("low", "hold", "high"))
+              for (supply_end, temp), (name, _, _) in zip(ends, jobs[-len(ends):])}
+    step = tuning.band_step(table, band, hold)
+    for (supply_end, temp), (low, middle, high) in points.items():
+        key = f"{supply_end:.2f}v_{temp}c".replace(".", "v", 1).replace("-", "m")
+        spice.figure(f"f_hold_{key}_ghz", middle / 1e9)
+    for supply_end in SUPPLY_ENDS:
+        cold, hot = (points[(supply_end, temp)][1] for temp in TEMPERATURES)
+        spice.figure(f"drift_{supply_end:.2f}v_mhz".replace(".", "v", 1), (hot - cold) / 1e6)
+    up, down = tuning.reach_left(points, TEMPERATURES, step, COUNT, HOLD_SPREAD)
+    spice.figure("band_step_mhz", step / 1e6)
+    spice.figure("reach_up_left_mhz", up / 1e6)
+    spice.figure("reach_down_left_mhz", down / 1e6)
+    spice.figure("reach_left_mhz", min(up, down) / 1e6)
 
     stress = {}
     for group in ("mos", "passive"):
