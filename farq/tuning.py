@@ -151,9 +151,9 @@ def frequency_trajectory(edges, cycles=8):
 def settling_time(times, freqs, start, tolerance, final_span):
     """Time from start until the frequency stays within tolerance of its final value.
 
-    The final value is the mean over the last final_span seconds of the record,
-    which must itself lie within tolerance of that mean, or the record is too
-    short to show settling and ValueError is raised.
+    The final value is the mean over the last final_span seconds of the record.
+    Within that span the frequency must move by no more than half the tolerance,
+    or the record is too short to show settling and ValueError is raised.
     """
     if len(times) != len(freqs) or len(times) < 2:
         raise ValueError("a trajectory needs two or more equal-length points")
@@ -172,8 +172,8 @@ def settling_time(times, freqs, start, tolerance, final_span):
 
     tail = [freq for time, freq in zip(times, freqs) if time >= end - final_span]
     final = sum(tail) / len(tail)
-    if max(abs(freq - final) for freq in tail) > tolerance:
-        raise ValueError(f"the frequency still moves by more than {tolerance:.3g} Hz "
+    if max(tail) - min(tail) > tolerance / 2:
+        raise ValueError(f"the frequency still moves by more than {tolerance / 2:.3g} Hz "
                          f"in the last {final_span:.3g} s of the record")
     outside = [time for time, freq in zip(times, freqs) if abs(freq - final) > tolerance]
     return (max(outside) if outside else times[0]) - start, final
@@ -262,3 +262,22 @@ def reach_left(points, temperatures, step, count, spread):
             up = min(up, high - hold - placement - max(fall, 0.0))
             down = min(down, hold - low - placement - max(-fall, 0.0))
     return up, down
+
+
+def supply_jitter(pushing, density, carrier, bandwidth, f_low=10e3, f_high=100e6):
+    """Rms jitter in seconds that white supply noise adds through the oscillator's pushing.
+
+    The supply noise of density V/rtHz moves the frequency by pushing Hz/V; the
+    loop removes the phase below its bandwidth as a first-order high pass. The
+    phase is integrated from f_low to f_high. An estimate: the loop's own
+    response governs near the bandwidth.
+    """
+    for value in (pushing, density, carrier, bandwidth, f_low, f_high):
+        if not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise ValueError(f"supply_jitter needs finite numbers, got {value!r}")
+    if density < 0 or carrier <= 0 or bandwidth <= 0 or not 0 < f_low < f_high:
+        raise ValueError("density must not be negative; carrier, bandwidth and the band must be positive")
+    # phase noise (pushing density)^2 / (f^2 + bandwidth^2), integrated in closed form
+    scale = (pushing * density) ** 2 / bandwidth
+    phase = scale * (math.atan(f_high / bandwidth) - math.atan(f_low / bandwidth))
+    return math.sqrt(phase) / (2 * math.pi * carrier)

@@ -6,13 +6,13 @@ from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
-from farq import divcount, edges, fosc, spice
+from farq import divcount, edges, fosc, spice, tuning
+from farq.benches import vco
 
 F_VCO = 4.0e9
 SENSE_FREQUENCIES = (3.92e9, 4.08e9)
 RATIOS = range(8, 16)
 INCLUDES = ["netlist/mmd.spice", "netlist/coil.spice"]
-VCO_BAND = (0, 0, 1)  # b0, b1, b2: band 4, near 4.0 GHz at vdd/2
 LOAD_SCALES = (1.0, 1.2, 1.45)
 
 # the divide-by-2 and the bias are settled by then; the chain's first cycle may still be short or long
@@ -154,15 +154,12 @@ def least_swing(fin):
 
 
 def vco_swing():
-    vdd = supply()
-    control = [".control", "set num_threads=1", "tran 5p 14n 0 5p",
-               "meas tran t1 when v(tp)=v(tn) rise=30", "meas tran t2 when v(tp)=v(tn) rise=46",
-               "let f_vco = 16 / (t2 - t1)", "echo f_vco = $&f_vco",
-               "let tank = v(tp) - v(tn)", "meas tran swing max tank from=t1 to=t2", "echo swing = $&swing", ".endc"]
-    params = {"vtunev": f"{vdd / 2:.3f}", "b0v": VCO_BAND[0], "b1v": VCO_BAND[1], "b2v": VCO_BAND[2]}
-    deck = spice.deck("* divider bench, tank swing", body("divider_vco.sp") + "\n".join(control), INCLUDES, params)
-    values = spice.run("divider_vco", deck, ["f_vco", "swing"])
-    return values["swing"], values["f_vco"]
+    """Least tank swing of the bands and vtunes that reach the sensed range, and the frequency where it occurs."""
+    vdd = float(os.environ.get("SIGNOFF_VDD") or vco.supply())
+    _, table, swings = vco.band_tables(vdd, vco.reference_currents(), vco.device_pairs())
+    swing, (band, freq) = tuning.least_swing_in_range(table, swings, *SENSE_FREQUENCIES)
+    log(f"least tank swing {swing * 1e3:.1f} mV in band {band} at {freq / 1e9:.3f} GHz")
+    return swing, freq
 
 
 def scaled_div2(scale):
@@ -207,14 +204,14 @@ def fosc_run(index, scale):
 
 
 def main():
+    # the band table runs two at a time of its own, before the pool
+    tank, f_vco = vco_swing()
     with ThreadPoolExecutor(max_workers=2) as pool:
         ratio_jobs = [pool.submit(ratio_run, ratio) for ratio in RATIOS]
         sense_jobs = [pool.submit(least_swing, fin) for fin in SENSE_FREQUENCIES]
-        vco_job = pool.submit(vco_swing)
         fosc_jobs = [pool.submit(fosc_run, i, scale) for i, scale in enumerate(LOAD_SCALES)]
         ratios = [job.result() for job in ratio_jobs]
         least = [job.result() for job in sense_jobs]
-        tank, f_vco = vco_job.result()
         self_runs = [job.result() for job in fosc_jobs]
 
     errors = sum(wrong for wrong, _ in ratios)

@@ -29,6 +29,10 @@ TEMPERATURES = (-40, 125)
 SUPPLY_ENDS = (1.71, 1.89)
 PUSH_STEP = 0.05
 
+# stated white supply noise for the pushing jitter estimate, and the specification's loop bandwidth
+SUPPLY_NOISE = 100e-9
+LOOP_BANDWIDTH = 5e6
+
 # band search: one count of a 128-cycle clk window, and the vdd/2 spread of the hold voltage
 COUNT = TARGET / 512
 HOLD_SPREAD = 7e6
@@ -262,6 +266,10 @@ def push_deck(band, vtune, vdd, references):
                       includes=["netlist/coil.spice"])
 
 
+def end_key(vdd, temp):
+    return f"{vdd:.2f}_{temp}c".replace(".", "v").replace("-", "m")
+
+
 def neighbour(band):
     """The adjacent band whose code differs from band in the most bits, the lower on a tie."""
     candidates = [code for code in (band - 1, band + 1) if code in BANDS]
@@ -296,11 +304,8 @@ def settling_times(trace):
     return results
 
 
-def main():
-    vdd = supply()
-    pairs = device_pairs()
-    reference = reference_currents()
-
+def band_tables(vdd, reference, pairs):
+    """Every band at every vtune point: the run's values, the frequency table and the swing table."""
     def run_band(band):
         expect = [f"{kind}_b{band}_{index}" for kind in ("f", "swing", "mos", "mosat", "passive", "passiveat")
                   for index in range(len(VTUNES))]
@@ -312,6 +317,15 @@ def main():
     values = {key: value for result in results for key, value in result.items()}
     table = tuning.table_from_values(values, BANDS, VTUNES)
     swings = tuning.table_from_values(values, BANDS, VTUNES, name="swing_b{band}_{index}")
+    return values, table, swings
+
+
+def main():
+    vdd = supply()
+    pairs = device_pairs()
+    reference = reference_currents()
+
+    values, table, swings = band_tables(vdd, reference, pairs)
     summary = tuning.summarize(table)
 
     hold = vdd / 2
@@ -326,7 +340,7 @@ def main():
             *((f"vco_push_{tag}", push_deck(band, hold, vdd + offset, reference), ["f_push"])
               for tag, offset in (("low", -PUSH_STEP), ("high", PUSH_STEP)))]
     ends = [(supply_end, temp) for supply_end in SUPPLY_ENDS for temp in TEMPERATURES]
-    jobs += [(f"vco_{temp}c_{supply_end:.2f}v".replace(".", "v", 1).replace("-", "m"),
+    jobs += [(f"vco_{end_key(supply_end, temp)}",
               corner_deck(band, supply_end, temp), ["f_low", "f_hold", "f_high"]) for supply_end, temp in ends]
     with ThreadPoolExecutor(max_workers=2) as pool:
         runs = dict(zip((job[0] for job in jobs), pool.map(lambda job: spice.run(*job), jobs)))
@@ -378,17 +392,18 @@ def main():
     # supply pushing at a fixed vtune
     pushing = (runs["vco_push_high"]["f_push"] - runs["vco_push_low"]["f_push"]) / (2 * PUSH_STEP)
     spice.figure("pushing_mhz_v", pushing / 1e6)
+    spice.figure("supply_noise_nv_rthz", SUPPLY_NOISE * 1e9)
+    spice.figure("supply_jitter_fs", tuning.supply_jitter(pushing, SUPPLY_NOISE, TARGET, LOOP_BANDWIDTH) * 1e15)
 
     # reach with the band kept over temperature, at each supply end
     points = {(supply_end, temp): tuple(runs[name][f"f_{tag}"] for tag in ("low", "hold", "high"))
               for (supply_end, temp), (name, _, _) in zip(ends, jobs[-len(ends):])}
     step = tuning.band_step(table, band, hold)
     for (supply_end, temp), (low, middle, high) in points.items():
-        key = f"{supply_end:.2f}v_{temp}c".replace(".", "v", 1).replace("-", "m")
-        spice.figure(f"f_hold_{key}_ghz", middle / 1e9)
+        spice.figure(f"f_hold_{end_key(supply_end, temp)}_ghz", middle / 1e9)
     for supply_end in SUPPLY_ENDS:
         cold, hot = (points[(supply_end, temp)][1] for temp in TEMPERATURES)
-        spice.figure(f"drift_{supply_end:.2f}v_mhz".replace(".", "v", 1), (hot - cold) / 1e6)
+        spice.figure(f"drift_{supply_end:.2f}_mhz".replace(".", "v"), (hot - cold) / 1e6)
     up, down = tuning.reach_left(points, TEMPERATURES, step, COUNT, HOLD_SPREAD)
     spice.figure("band_step_mhz", step / 1e6)
     spice.figure("reach_up_left_mhz", up / 1e6)
