@@ -36,6 +36,7 @@ LOOP_BANDWIDTH = 5e6
 # band search: one count of a 128-cycle clk window, and the vdd/2 spread of the hold voltage
 COUNT = TARGET / 512
 HOLD_SPREAD = 7e6
+DRIFT_ALLOWANCE = 35e6
 
 # SkyWater SKY130 PDK documentation, "Device Details", 1.8V NMOS FET and 1.8V PMOS FET,
 # operating voltages where the SPICE models are valid: |VDS| and |VGS| up to 1.95 V.
@@ -409,6 +410,12 @@ def main():
     spice.figure("reach_up_left_mhz", up / 1e6)
     spice.figure("reach_down_left_mhz", down / 1e6)
     spice.figure("reach_left_mhz", min(up, down) / 1e6)
+    # the same rule with the plan's whole drift allowance in place of the measured drift
+    placement = step / 2 + COUNT + HOLD_SPREAD + DRIFT_ALLOWANCE
+    spice.figure("reach_rule_up_mhz", min(high - middle for _, middle, high in points.values()) / 1e6
+                 - placement / 1e6)
+    spice.figure("reach_rule_down_mhz", min(middle - low for low, middle, _ in points.values()) / 1e6
+                 - placement / 1e6)
 
     stress = {}
     for group in ("mos", "passive"):
