@@ -102,12 +102,12 @@ C {devices/lab_pin.sym} 620 -480 0 1 {name=l53 lab=vdd}
 C {devices/lab_pin.sym} 620 -420 0 1 {name=l54 lab=vg}
 C {devices/lab_pin.sym} 580 -450 0 0 {name=l55 lab=vg}
 C {devices/lab_pin.sym} 620 -450 0 1 {name=l56 lab=vdd}
-T {lvt diode, vg near 1.15 V rising 1.3 mV/K, 30 times the old width and current for a stiff vg at the old density} 660 -410 0 0 0.2 0.2 {}
+T {lvt diode, vg near 1.15 V rising 1.3 mV/K, 30 times the old width, 20 times the current, for a stiff vg} 660 -410 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 700 -450 0 0 {name=R16 W=0.35 L=2.6 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 700 -480 0 0 {name=l57 lab=vg}
 C {devices/lab_pin.sym} 700 -420 0 0 {name=l58 lab=vss}
 C {devices/lab_pin.sym} 680 -450 0 0 {name=l59 lab=vss}
-T {about 450 uA through the vg diode} 760 -410 0 0 0.2 0.2 {}
+T {about 320 uA through the vg diode} 760 -410 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 800 -450 0 0 {name=C11 model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 800 -480 0 0 {name=l60 lab=vg}
 C {devices/lab_pin.sym} 800 -420 0 0 {name=l61 lab=vss}
@@ -218,7 +218,7 @@ C {sky130_fd_pr/res_high_po.sym} -100 500 0 0 {name=R5 W=0.35 L=55 model=res_hig
 C {devices/lab_pin.sym} -100 470 0 0 {name=l126 lab=off1}
 C {devices/lab_pin.sym} -100 530 0 0 {name=l127 lab=d1p}
 C {devices/lab_pin.sym} -120 500 0 0 {name=l128 lab=vss}
-T {50 kohm, drain settles with the 2-unit cap in about 5 ns} -40 540 0 0 0.2 0.2 {}
+T {56 kohm, drain settles with the 2-unit cap in about 5 ns} -40 540 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} -50 600 0 0 {name=R6 W=0.35 L=55 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} -50 570 0 0 {name=l129 lab=d1p}
 C {devices/lab_pin.sym} -50 630 0 0 {name=l130 lab=vss}
@@ -282,7 +282,7 @@ C {sky130_fd_pr/res_high_po.sym} -100 800 0 0 {name=R9 W=0.35 L=30 model=res_hig
 C {devices/lab_pin.sym} -100 770 0 0 {name=l166 lab=off2}
 C {devices/lab_pin.sym} -100 830 0 0 {name=l167 lab=d2p}
 C {devices/lab_pin.sym} -120 800 0 0 {name=l168 lab=vss}
-T {28 kohm, drain settles with the 4-unit cap in about 5 ns} -40 840 0 0 0.2 0.2 {}
+T {31 kohm, drain settles with the 4-unit cap in about 5 ns} -40 840 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} -50 900 0 0 {name=R10 W=0.35 L=30 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} -50 870 0 0 {name=l169 lab=d2p}
 C {devices/lab_pin.sym} -50 930 0 0 {name=l170 lab=vss}
