@@ -37,6 +37,43 @@ Bank switch over-stress
    are 20 um a unit and the off-drain dividers are fed from local inverted
    bit lines, which gives 1.93 V.
 
+Frequency falling after start-up
+   As the swing grew, the varactors' average charge moved and pulled both
+   gate nodes down, and with 4 kohm feeds, 1.8 pF coupling capacitors and a
+   15 uA lvt diode the gates recovered with a time constant of about 37 ns.
+   The tank frequency fell 25 MHz and took about 150 ns to come within
+   1 MHz. The diode is now 300 um at about 320 uA and the feeds are
+   1.76 kohm, so the frequency settles in 15 to 22 ns at the three corners.
+   The cost is about 7 % of tank swing and 0.3 mA.
+
+Decoupling the gate bias
+   A 3.6 pF capacitor on the gate bias node slowed its own recovery, and the
+   settling time rose to 33 ns. The node is made stiff by the diode's
+   conductance instead.
+
+Creep after a band change
+   After a band change the drains of the switches that turned off recharged
+   through 50 kohm, which left a 4.5 MHz creep over 50 ns. The drain bias
+   resistors are scaled to each bit's capacitor (100, 56 and 31 kohm), and a
+   band change settles in 3 to 7 ns.
+
+Typed tank load
+   The vco and pump benches loaded the tank with a typed 100 fF into 20 fF a
+   side. The div2 cell itself now loads the tank, fed from the bias cell,
+   with 35 fF on each output for its next stages (their input at 2 GHz in an
+   .ac run at tt). This moved band 4 at tt_27c_1v80 by -7.5 MHz.
+
+Supply pushing
+   The varactor gate bias is one lvt diode drop below vdd, so the oscillator
+   moves with vdd by -296 to -344 MHz/V (vco bench, three corners). An ideal
+   ground-referred gate bias gave +6 MHz/V in a probe run at tt, which
+   confirms the cause. A PMOS follower driven by a constant-gm current
+   through a res_high_po gave +1.11 mV/K where +1.35 mV/K is needed, sat at
+   1.40 V instead of 1.14 V and followed vdd at 0.40 V/V. An NMOS follower
+   lacks headroom at 1.71 V. A ground-referred reference with the varactor's
+   temperature coefficient and a buffer is a new block, and the case stays
+   open.
+
 Divider chain
 -------------
 
