@@ -1,0 +1,1 @@
+"""Phase-domain model of the loop: linear gain, cycle-by-cycle loop and block characterisation."""
