@@ -1,0 +1,187 @@
+"""The analog side as the logic sees it: fb from the cycle-by-cycle loop, slip, det from the detector."""
+
+import math
+import tomllib
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from farq.model import cycles, detector
+from farq.model.loop import LoopParams
+
+REFERENCE_HZ = 250e6
+REFERENCES_PER_CLK = 4
+CLK_S = REFERENCES_PER_CLK / REFERENCE_HZ
+# vctrl cannot leave the pump's output range, so the oscillator stops tuning there
+HEADROOM_V = 0.2
+
+
+def load_loop(path):
+    """(source, LoopParams) from a loop case file; ValueError when missing or garbled."""
+    path = Path(path)
+    if not path.is_file():
+        raise ValueError(f"loop case {path} does not exist")
+    try:
+        data = tomllib.loads(path.read_text())
+    except tomllib.TOMLDecodeError as error:
+        raise ValueError(f"loop case {path} is not valid TOML: {error}") from None
+    source = data.get("source")
+    if not isinstance(source, dict) or not source:
+        raise ValueError(f"loop case {path} must name the runs its values come from in [source]")
+    params = data.get("params")
+    if not isinstance(params, dict):
+        raise ValueError(f"loop case {path} has no [params]")
+    return source, LoopParams.from_dict(params)
+
+
+class Tuning:
+    """A band table's tuning with the pump's range, and shifts a case can apply."""
+
+    def __init__(self, base, vdd_v, shift_hz=0.0, floor_hz=None, ceiling_hz=None):
+        self.base = base
+        self.bands = list(base.bands)
+        self.low = HEADROOM_V
+        self.high = vdd_v - HEADROOM_V
+        self.shift_hz = shift_hz
+        self.floor_hz = dict(floor_hz or {})
+        self.ceiling_hz = dict(ceiling_hz or {})
+
+    def __call__(self, band, vtune_v):
+        frequency = self.base(band, min(max(vtune_v, self.low), self.high)) + self.shift_hz
+        if band in self.floor_hz:
+            frequency = max(frequency, self.floor_hz[band])
+        if band in self.ceiling_hz:
+            frequency = min(frequency, self.ceiling_hz[band])
+        return frequency
+
+
+@dataclass
+class Chunk:
+    fb_edges_s: list
+    slip: int
+    det: int
+    vctrl_v: float = math.nan
+
+
+@dataclass
+class Plant:
+    """One clk period at a time, from the logic's outputs to fb edges, slip and det.
+
+    fb edge times are from the chunk's start; the logic's clk rises half a chunk in.
+    A dead oscillator gives no fb edge at all.
+    """
+
+    params: LoopParams
+    tuning: object
+    clocks: detector.Clocks = None
+    detector: detector.Detector = None
+    dead: bool = False
+    loop: cycles.PhaseLoop = None
+    chunks: int = 0
+    slip_flag: int = 0
+    vctrl_v: float = math.nan
+    det: int = 0
+    history: list = field(default_factory=list)
+
+    def __post_init__(self):
+        if not isinstance(self.params, LoopParams):
+            raise ValueError("params must be LoopParams")
+        if self.params.f_ref_hz != REFERENCE_HZ:
+            raise ValueError(f"the logic's clk is a quarter of 250 MHz, got f_ref_hz {self.params.f_ref_hz}")
+        if self.clocks is None:
+            self.clocks = detector.ideal()
+        if self.detector is None:
+            self.detector = detector.Detector(vdd_v=self.params.vdd_v)
+
+    def chunk(self, en, hold, band, slip_clr, skew_codes, duty_codes, det_sel, det_chop):
+        if slip_clr:
+            self.slip_flag = 0
+        edges = []
+        if not en:
+            self.loop = None
+            self.vctrl_v = math.nan
+        elif not self.dead:
+            if self.loop is None:
+                # the oscillator starts under hold, vctrl at vdd/2
+                self.loop = cycles.PhaseLoop(self.params, self.tuning, band, self.params.vdd_v / 2)
+                self.chunks = 0
+            record = self.loop.advance(REFERENCES_PER_CLK, hold=bool(hold), band=band)
+            start = (self.chunks * REFERENCES_PER_CLK - 0.5) / REFERENCE_HZ
+            edges = [edge - start for edge in record.fb_edges_s]
+            if record.slip.any() and not hold:
+                self.slip_flag = 1
+            self.vctrl_v = float(record.vctrl_v[-1])
+            self.chunks += 1
+
+        if en:
+            outputs = detector.trimmed(self.clocks, skew_codes, duty_codes)
+            self.det = self.detector.strobe(outputs, det_sel, det_chop, CLK_S)
+        else:
+            self.det = 0
+        return Chunk(edges, self.slip_flag, self.det, self.vctrl_v)
+
+
+OUTPUTS = ("en", "hold", "band", "slip_clr", "lock", "det_sel", "det_chop",
+           "skew0", "skew1", "skew2", "skew3", "duty0", "duty1", "duty2", "duty3",
+           "icp", "p", "rdata")
+
+
+def read(dut, name):
+    """An output as an integer, or None when any bit is unknown."""
+    value = getattr(dut, name).value
+    if not value.is_resolvable:
+        return None
+    return int(value)
+
+
+async def drive(dut, plant, watch=None):
+    """Run the plant against the dut from now on, one clk period a chunk.
+
+    Starts the clk half a chunk later. watch(outputs, chunk) is called after each
+    chunk with the outputs read at its start.
+    """
+    from cocotb import start_soon
+    from cocotb.clock import Clock
+    from cocotb.triggers import Timer
+    from cocotb.utils import get_sim_time
+
+    chunk_ps = round(CLK_S * 1e12)
+    start = round(get_sim_time("ps"))
+    pending = []
+    dut.fb.value = 0
+    dut.slip.value = 0
+    dut.det.value = 0
+
+    async def clock():
+        await Timer(chunk_ps // 2, "ps")
+        Clock(dut.clk, chunk_ps, unit="ps").start()
+
+    start_soon(clock())
+    index = 0
+    while True:
+        here = start + index * chunk_ps
+        outputs = {name: read(dut, name) for name in OUTPUTS}
+        value = {name: (0 if outputs[name] is None else outputs[name]) for name in OUTPUTS}
+        result = plant.chunk(value["en"], value["hold"], value["band"], value["slip_clr"],
+                             [value[f"skew{k}"] for k in range(4)],
+                             [value[f"duty{k}"] for k in range(4)],
+                             value["det_sel"], value["det_chop"])
+        dut.slip.value = result.slip
+        dut.det.value = result.det
+        period_ps = round(1e12 / REFERENCE_HZ)
+        for edge in result.fb_edges_s:
+            rise = here + round(edge * 1e12)
+            pending += [(rise, 1), (rise + period_ps // 2, 0)]
+        pending.sort()
+        end = here + chunk_ps
+        while pending and pending[0][0] < end:
+            moment, level = pending.pop(0)
+            now = round(get_sim_time("ps"))
+            if moment > now:
+                await Timer(moment - now, "ps")
+            dut.fb.value = level
+        now = round(get_sim_time("ps"))
+        if end > now:
+            await Timer(end - now, "ps")
+        if watch is not None:
+            watch(outputs, result)
+        index += 1
