@@ -9,7 +9,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 XSCHEM_HOME := $(CURDIR)/build/home
 LOCK_RUN := build/signoff/farq.sim.loop/spec/loop/tt_27c_1v80
 
-.PHONY: all setup netlists test check lock clean
+.PHONY: all setup netlists test check lock logic clean
 
 all: setup netlists
 
@@ -40,6 +40,11 @@ lock: setup netlists
 	signoff sim signoff/farq.toml loop --corner tt_27c_1v80
 	$(PYTHON) -m farq.plots $(LOCK_RUN) --run settle --output doc/img/lock_settle_tt.png
 	$(PYTHON) -m farq.plots $(LOCK_RUN) --run whole --output doc/img/lock_tt.png
+
+logic: setup
+	signoff sim signoff/farq.toml logic --corner tt_27c_1v80
+	verilator --lint-only -Wall --top-module farq_logic rtl/*.sv
+	yosys -q -p "read_slang rtl/*.sv --top farq_logic; synth -top farq_logic"
 
 clean:
 	rm -rf build

@@ -5,7 +5,8 @@ import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from farq.model import cycles, detector
+from farq.model import cycles
+from farq.model.detector import Clocks, Detector, ideal, trimmed
 from farq.model.loop import LoopParams
 
 REFERENCE_HZ = 250e6
@@ -72,8 +73,8 @@ class Plant:
 
     params: LoopParams
     tuning: object
-    clocks: detector.Clocks = None
-    detector: detector.Detector = None
+    clocks: Clocks = None
+    detector: Detector = None
     dead: bool = False
     loop: cycles.PhaseLoop = None
     chunks: int = 0
@@ -88,9 +89,9 @@ class Plant:
         if self.params.f_ref_hz != REFERENCE_HZ:
             raise ValueError(f"the logic's clk is a quarter of 250 MHz, got f_ref_hz {self.params.f_ref_hz}")
         if self.clocks is None:
-            self.clocks = detector.ideal()
+            self.clocks = ideal()
         if self.detector is None:
-            self.detector = detector.Detector(vdd_v=self.params.vdd_v)
+            self.detector = Detector(vdd_v=self.params.vdd_v)
 
     def chunk(self, en, hold, band, slip_clr, skew_codes, duty_codes, det_sel, det_chop):
         if slip_clr:
@@ -113,7 +114,7 @@ class Plant:
             self.chunks += 1
 
         if en:
-            outputs = detector.trimmed(self.clocks, skew_codes, duty_codes)
+            outputs = trimmed(self.clocks, skew_codes, duty_codes)
             self.det = self.detector.strobe(outputs, det_sel, det_chop, CLK_S)
         else:
             self.det = 0

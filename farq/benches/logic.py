@@ -1,0 +1,157 @@
+"""Logic bench: cases around the model in cocotb on Icarus, the Icarus reset test, lint and synthesis."""
+
+import os
+import re
+import shutil
+import subprocess
+import sys
+import time
+import xml.etree.ElementTree as ElementTree
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[2]
+RTL = sorted((ROOT / "rtl").glob("*.sv"))
+TOP = "farq_logic"
+CASES_MODULE = "logic_cases"
+# every case the bench must run; one that does not run counts as failed
+CASES = [
+    "cold_start_tt", "cold_start_ss", "cold_start_ff", "between_bands_upper", "between_bands_lower",
+    "no_band_reaches", "dead_oscillator", "stalled_high", "slip_recalibrates",
+    "slip_without_recalibration", "trim_with_offset", "registers", "reset_during_search",
+]
+TOOLS = ("iverilog", "vvp", "verilator", "yosys")
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def workdir():
+    path = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "logic")
+    path.mkdir(parents=True, exist_ok=True)
+    return path
+
+
+def figure(name, value):
+    print(f"{name} = {value:g}", flush=True)
+
+
+def run(command, log, cwd, env=None):
+    with open(log, "w") as output:
+        result = subprocess.run(command, cwd=cwd, stdout=output, stderr=subprocess.STDOUT, env=env)
+    return result.returncode, Path(log).read_text()
+
+
+def reset_test(folder):
+    vvp = folder / "reset.vvp"
+    code, text = run(["iverilog", "-g2012", "-o", str(vvp), "-s", "reset_tb", *map(str, RTL),
+                      str(ROOT / "tests" / "logic" / "reset_tb.sv")], folder / "reset_build.log", folder)
+    if code != 0:
+        raise BenchError(f"iverilog could not build the reset test; see {folder / 'reset_build.log'}")
+    code, text = run(["vvp", "-n", str(vvp)], folder / "reset.log", folder)
+    unknown = re.search(r"^reset_unknown_bits = (\d+)$", text, re.M)
+    checks = re.search(r"^reset_checks = (\d+)$", text, re.M)
+    if code != 0 or not unknown or not checks or int(checks.group(1)) == 0:
+        raise BenchError(f"the reset test did not finish; see {folder / 'reset.log'}")
+    for line in text.splitlines():
+        if line.startswith("unknown output bit"):
+            print(line, file=sys.stderr)
+    return int(unknown.group(1)), int(checks.group(1))
+
+
+def cases(folder):
+    from cocotb_tools.runner import get_runner
+
+    build = folder / "cases"
+    if build.exists():
+        shutil.rmtree(build)
+    runner = get_runner("icarus")
+    runner.build(sources=RTL, hdl_toplevel=TOP, build_dir=build, timescale=("1ps", "1ps"),
+                 log_file=folder / "cases_build.log")
+    # the runner hands its own sys.path to the simulator's Python
+    for entry in (str(ROOT), str(ROOT / "tests" / "logic")):
+        if entry not in sys.path:
+            sys.path.insert(0, entry)
+    results = build / "results.xml"
+    log = folder / "cases.log"
+    try:
+        runner.test(test_module=CASES_MODULE, hdl_toplevel=TOP, build_dir=build, test_dir=build,
+                    results_xml=str(results), extra_env={"FARQ_ROOT": str(ROOT)},
+                    timescale=("1ps", "1ps"), log_file=log, seed=1)
+    except SystemExit as error:
+        raise BenchError(f"cocotb exited {error.code}; see {log}") from None
+    if not results.is_file():
+        raise BenchError(f"cocotb wrote no results; see {log}")
+
+    outcome = {}
+    for case in ElementTree.parse(results).getroot().iter("testcase"):
+        failed = case.find("failure") is not None or case.find("error") is not None
+        outcome[case.get("name")] = not failed
+    for line in log.read_text().splitlines():
+        if re.match(r"^case \w+: ", line) or re.search(r"\b\w+: (band table|lock after|search windows|"
+                                                          r"vctrl|spacing|skew codes|cal_fail|windows|"
+                                                          r"spacings|\d+ acquisition)", line):
+            print(line.strip(), file=sys.stderr)
+    missing = [name for name in CASES if name not in outcome]
+    extra = [name for name in outcome if name not in CASES]
+    for name in missing:
+        print(f"case {name}: did not run", file=sys.stderr)
+    if extra:
+        raise BenchError(f"cases not listed in the bench: {', '.join(extra)}")
+    ran = len(outcome)
+    failed = sum(1 for passed in outcome.values() if not passed) + len(missing)
+    return ran, failed
+
+
+def lint(folder):
+    code, text = run(["verilator", "--lint-only", "-Wall", "--top-module", TOP, *map(str, RTL)],
+                     folder / "lint.log", folder)
+    warnings = len(re.findall(r"^%(Warning|Error)", text, re.M))
+    if code != 0 and warnings == 0:
+        raise BenchError(f"verilator failed; see {folder / 'lint.log'}")
+    return warnings
+
+
+def synthesis(folder):
+    script = f"read_slang {' '.join(map(str, RTL))} --top {TOP}; synth -top {TOP}; stat"
+    code, text = run(["yosys", "-p", script], folder / "synth.log", folder)
+    cells = re.findall(r"^\s+(\d+) cells$", text, re.M)
+    if code != 0 or not cells:
+        raise BenchError(f"yosys could not synthesise the logic; see {folder / 'synth.log'}")
+    return int(cells[-1])
+
+
+def main():
+    start = time.time()
+    missing = [tool for tool in TOOLS if shutil.which(tool) is None]
+    if missing:
+        print(f"error: missing tools: {', '.join(missing)}", file=sys.stderr)
+        return 1
+    try:
+        import cocotb_tools.runner  # noqa: F401
+    except ImportError:
+        print("error: cocotb is not installed (pip install -r requirements.txt)", file=sys.stderr)
+        return 1
+    if not RTL:
+        print("error: no SystemVerilog in rtl/", file=sys.stderr)
+        return 1
+
+    folder = workdir()
+    try:
+        unknown, checks = reset_test(folder)
+        figure("reset_unknown_bits", unknown)
+        figure("reset_checks", checks)
+        figure("lint_warnings", lint(folder))
+        figure("synth_cells", synthesis(folder))
+        ran, failed = cases(folder)
+    except BenchError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    figure("cases", ran)
+    figure("failures", failed)
+    figure("wall_s", time.time() - start)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

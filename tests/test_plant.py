@@ -1,0 +1,102 @@
+import numpy as np
+import pytest
+
+from farq import plant
+from farq.model import cycles
+from farq.model.detector import Detector, skewed
+
+LOOP_CASE = "tests/cases/logic/loop_tt_27c_1v80.toml"
+
+
+def straight(hold_hz, bands=8, step_hz=90e6, gain=300e6):
+    return {band: {v: hold_hz + step_hz * (band - 4) + gain * (v - 0.9) for v in (0.5, 0.9, 1.3)}
+            for band in range(bands)}
+
+
+def make(hold_hz=4.0e9, **options):
+    _, params = plant.load_loop(LOOP_CASE)
+    tuning = plant.Tuning(cycles.table_tuning(straight(hold_hz)), params.vdd_v)
+    return plant.Plant(params, tuning, **options)
+
+
+def held_chunks(model, count, band=4, **changes):
+    values = dict(en=1, hold=1, band=band, slip_clr=0, skew_codes=[16] * 4, duty_codes=[16] * 4,
+                  det_sel=0, det_chop=0)
+    values.update(changes)
+    return [model.chunk(**values) for _ in range(count)]
+
+
+def test_loop_case_loads_with_its_sources():
+    source, params = plant.load_loop(LOOP_CASE)
+    assert params.icp_a == pytest.approx(299e-6)
+    assert "pump" in source and "oscillator" in source
+
+
+def test_loop_case_fails_when_missing_or_garbled(tmp_path):
+    with pytest.raises(ValueError, match="does not exist"):
+        plant.load_loop(tmp_path / "none.toml")
+    text = open(LOOP_CASE).read()
+    for name, content in {"anonymous.toml": text.split("[params]")[1].join(["[params]", ""]),
+                          "short.toml": text.replace("icp_a", "# icp_a"),
+                          "broken.toml": text.replace("[params]", "[params")}.items():
+        path = tmp_path / name
+        path.write_text(content)
+        with pytest.raises(ValueError):
+            plant.load_loop(path)
+
+
+def test_tuning_stops_at_the_pump_range_and_takes_caps():
+    base = cycles.table_tuning(straight(4.0e9))
+    tuning = plant.Tuning(base, 1.8, floor_hz={4: 4.02e9}, ceiling_hz={3: 3.97e9})
+    assert tuning(5, 1.6) == pytest.approx(base(5, 1.6))
+    assert tuning(5, 1.75) == pytest.approx(base(5, 1.6))
+    assert tuning(5, 0.0) == pytest.approx(base(5, 0.2))
+    assert tuning(4, 0.5) == pytest.approx(4.02e9)
+    assert tuning(3, 1.3) == pytest.approx(3.97e9)
+    tuning.shift_hz = -50e6
+    assert tuning(6, 0.9) == pytest.approx(base(6, 0.9) - 50e6)
+
+
+@pytest.mark.parametrize("hold_hz, per_chunk", [(4.0e9, 4), (8.0e9, 8)])
+def test_fb_edges_follow_the_band_under_hold(hold_hz, per_chunk):
+    model = make(hold_hz)
+    chunks = held_chunks(model, 60)
+    edges = [len(chunk.fb_edges_s) for chunk in chunks[-20:]]
+    assert sum(edges) == 20 * per_chunk
+    times = np.concatenate([np.array(c.fb_edges_s) + k * plant.CLK_S for k, c in enumerate(chunks[-20:])])
+    assert np.diff(times) == pytest.approx(plant.CLK_S / per_chunk, rel=1e-3)
+    assert all(0 <= edge < plant.CLK_S for chunk in chunks for edge in chunk.fb_edges_s)
+
+
+def test_a_band_above_counts_faster():
+    model = make()
+    low = sum(len(c.fb_edges_s) for c in held_chunks(model, 128, band=4)[8:])
+    high = sum(len(c.fb_edges_s) for c in held_chunks(model, 128, band=6)[8:])
+    assert low == pytest.approx(480, abs=1)
+    assert high == pytest.approx(480 * (4.18 / 4.0), abs=2)
+
+
+def test_dead_or_disabled_oscillator_gives_no_edge():
+    assert not any(c.fb_edges_s for c in held_chunks(make(dead=True), 20))
+    chunks = held_chunks(make(), 20, en=0)
+    assert not any(c.fb_edges_s for c in chunks)
+    assert all(c.det == 0 for c in chunks)
+
+
+def test_slip_is_sticky_until_cleared():
+    model = make(3.9e9)
+    held_chunks(model, 10)
+    chunks = held_chunks(model, 40, hold=0)
+    assert chunks[-1].slip == 1
+    assert held_chunks(model, 1, hold=0, slip_clr=1)[0].slip in (0, 1)
+    cleared = held_chunks(model, 1, hold=1, slip_clr=1)[0]
+    assert cleared.slip == 0
+
+
+def test_det_comes_from_the_detector_with_the_codes():
+    clocks = skewed(500e-12, [0, 2, 0, 0], [50] * 4)
+    model = make(clocks=clocks, detector=Detector(1.8))
+    assert held_chunks(model, 60, det_sel=5)[-1].det == 1
+    # six steps earlier (2.4 degrees) turns the answer
+    codes = [16, 10, 16, 16]
+    assert held_chunks(model, 60, det_sel=5, skew_codes=codes)[-1].det == 0
