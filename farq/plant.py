@@ -2,6 +2,7 @@
 
 import math
 import tomllib
+from bisect import bisect_left
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -35,19 +36,36 @@ def load_loop(path):
 
 
 class Tuning:
-    """A band table's tuning with the pump's range, and shifts a case can apply."""
+    """A band table's tuning with the pump's range, and shifts a case can apply.
 
-    def __init__(self, base, vdd_v, shift_hz=0.0, floor_hz=None, ceiling_hz=None):
-        self.base = base
-        self.bands = list(base.bands)
+    It interpolates as the model's table_tuning does, on plain floats, because the
+    loop asks for the tuning several times a piece and numpy's scalar calls
+    dominated the bench's run time.
+    """
+
+    def __init__(self, table, vdd_v, shift_hz=0.0, floor_hz=None, ceiling_hz=None):
+        self.model = cycles.table_tuning(table)
+        self.bands = list(self.model.bands)
+        self.rows = {}
+        for band in self.bands:
+            points = sorted((float(v), float(f)) for v, f in table[band].items())
+            self.rows[band] = ([p[0] for p in points], [p[1] for p in points])
         self.low = HEADROOM_V
         self.high = vdd_v - HEADROOM_V
         self.shift_hz = shift_hz
         self.floor_hz = dict(floor_hz or {})
         self.ceiling_hz = dict(ceiling_hz or {})
 
+    def base(self, band, vtune_v):
+        if band not in self.rows:
+            raise ValueError(f"band {band} is not in the table (bands {self.bands})")
+        vtunes, freqs = self.rows[band]
+        k = min(max(bisect_left(vtunes, vtune_v) - 1, 0), len(vtunes) - 2)
+        slope = (freqs[k + 1] - freqs[k]) / (vtunes[k + 1] - vtunes[k])
+        return freqs[k] + slope * (vtune_v - vtunes[k])
+
     def __call__(self, band, vtune_v):
-        frequency = self.base(band, min(max(vtune_v, self.low), self.high)) + self.shift_hz
+        frequency = self.base(band, min(max(float(vtune_v), self.low), self.high)) + self.shift_hz
         if band in self.floor_hz:
             frequency = max(frequency, self.floor_hz[band])
         if band in self.ceiling_hz:

@@ -15,7 +15,7 @@ def straight(hold_hz, bands=8, step_hz=90e6, gain=300e6):
 
 def make(hold_hz=4.0e9, **options):
     _, params = plant.load_loop(LOOP_CASE)
-    tuning = plant.Tuning(cycles.table_tuning(straight(hold_hz)), params.vdd_v)
+    tuning = plant.Tuning(straight(hold_hz), params.vdd_v)
     return plant.Plant(params, tuning, **options)
 
 
@@ -47,7 +47,7 @@ def test_loop_case_fails_when_missing_or_garbled(tmp_path):
 
 def test_tuning_stops_at_the_pump_range_and_takes_caps():
     base = cycles.table_tuning(straight(4.0e9))
-    tuning = plant.Tuning(base, 1.8, floor_hz={4: 4.02e9}, ceiling_hz={3: 3.97e9})
+    tuning = plant.Tuning(straight(4.0e9), 1.8, floor_hz={4: 4.02e9}, ceiling_hz={3: 3.97e9})
     assert tuning(5, 1.6) == pytest.approx(base(5, 1.6))
     assert tuning(5, 1.75) == pytest.approx(base(5, 1.6))
     assert tuning(5, 0.0) == pytest.approx(base(5, 0.2))
@@ -55,6 +55,19 @@ def test_tuning_stops_at_the_pump_range_and_takes_caps():
     assert tuning(3, 1.3) == pytest.approx(3.97e9)
     tuning.shift_hz = -50e6
     assert tuning(6, 0.9) == pytest.approx(base(6, 0.9) - 50e6)
+
+
+def test_tuning_interpolates_as_the_model_does():
+    table = {0: {0.5: 3.6e9, 0.9: 3.75e9, 1.3: 3.8e9}, 1: {0.5: 3.7e9, 0.9: 3.8e9, 1.3: 3.95e9}}
+    tuning = plant.Tuning(table, 1.8)
+    model = cycles.table_tuning(table)
+    for band in (0, 1):
+        for vtune in np.linspace(0.2, 1.6, 57):
+            assert tuning(band, vtune) == pytest.approx(model(band, vtune), rel=1e-12)
+    with pytest.raises(ValueError):
+        tuning(2, 0.9)
+    with pytest.raises(ValueError):
+        plant.Tuning({0: {0.5: 3.6e9}}, 1.8)
 
 
 @pytest.mark.parametrize("hold_hz, per_chunk", [(4.0e9, 4), (8.0e9, 8)])

@@ -186,7 +186,7 @@ async def wait_for(dut, condition, bound, step=8):
 
 async def cold_start(dut, name, table, params, expect=None):
     outcome = Outcome(name)
-    tuning = plant.Tuning(cycles.table_tuning(table), params.vdd_v)
+    tuning = plant.Tuning(table, params.vdd_v)
     model = plant.Plant(params, tuning)
     watch = await begin(dut, model, control=RUN | AUTO_RECAL)
     expect = expect if expect is not None else nearest_bands(table, params.vdd_v / 2)
@@ -281,7 +281,7 @@ async def no_band_reaches(dut):
     # every band 15 % slow, so even band 7 at the pump's limit stays under 3.92 GHz
     _, table, params = corner_case("tt_27c_1v80")
     slow = {band: {vtune: 0.85 * value for vtune, value in row.items()} for band, row in table.items()}
-    model = plant.Plant(params, plant.Tuning(cycles.table_tuning(slow), params.vdd_v))
+    model = plant.Plant(params, plant.Tuning(slow, params.vdd_v))
     outcome, watch = await failing_calibration(dut, "no_band_reaches", model, nearer=7)
     outcome.finish(watch)
 
@@ -289,7 +289,7 @@ async def no_band_reaches(dut):
 @cocotb.test()
 async def dead_oscillator(dut):
     _, table, params = corner_case("tt_27c_1v80")
-    model = plant.Plant(params, plant.Tuning(cycles.table_tuning(table), params.vdd_v), dead=True)
+    model = plant.Plant(params, plant.Tuning(table, params.vdd_v), dead=True)
     outcome, watch = await failing_calibration(dut, "dead_oscillator", model, nearer=7)
     outcome.check(all(w["count"] == 0 for w in watch.windows), "a dead oscillator gave a count")
     outcome.finish(watch)
@@ -301,7 +301,7 @@ async def stalled_high(dut):
     # cannot pass 3.97 GHz, so neither locks and band 4 stays as the nearer
     _, _, params = corner_case("tt_27c_1v80")
     table = synthetic_table([3.95e9 + 90e6 * (band - 3) for band in range(8)])
-    tuning = plant.Tuning(cycles.table_tuning(table), params.vdd_v,
+    tuning = plant.Tuning(table, params.vdd_v,
                           floor_hz={4: 4.02e9}, ceiling_hz={3: 3.97e9})
     model = plant.Plant(params, tuning)
     outcome, watch = await failing_calibration(dut, "stalled_high", model, nearer=4)
@@ -317,7 +317,7 @@ async def slip_after_lock(dut, name, recalibrate):
     """Lock, then cap the band 7 MHz under the target: about one slip a window, counts near 511."""
     outcome = Outcome(name)
     _, table, params = corner_case("tt_27c_1v80")
-    tuning = plant.Tuning(cycles.table_tuning(table), params.vdd_v)
+    tuning = plant.Tuning(table, params.vdd_v)
     model = plant.Plant(params, tuning)
     control = RUN | (AUTO_RECAL if recalibrate else 0)
     watch = await begin(dut, model, control=control)
@@ -378,7 +378,7 @@ async def trim_with_offset(dut):
     outcome = Outcome("trim_with_offset")
     _, table, params = corner_case("tt_27c_1v80")
     base = detector.skewed(500e-12, [0.0, 0.6, 0.0, 0.6], [51.2, 48.9, 50.8, 49.3])
-    model = plant.Plant(params, plant.Tuning(cycles.table_tuning(table), params.vdd_v), clocks=base,
+    model = plant.Plant(params, plant.Tuning(table, params.vdd_v), clocks=base,
                         detector=detector.Detector(params.vdd_v, offset_v=0.015, path_offset_v=0.004))
     watch = await begin(dut, model, control=RUN | AUTO_RECAL | TRIM_EN)
     locked = await wait_for(dut, lambda s: s["lock"] or s["cal_fail"], COLD_START_BOUND)
@@ -411,7 +411,7 @@ async def trim_with_offset(dut):
 async def registers(dut):
     outcome = Outcome("registers")
     _, table, params = corner_case("tt_27c_1v80")
-    model = plant.Plant(params, plant.Tuning(cycles.table_tuning(table), params.vdd_v))
+    model = plant.Plant(params, plant.Tuning(table, params.vdd_v))
     watch = await begin(dut, model)
     watch.allow_band_change = True
 
@@ -466,7 +466,7 @@ async def registers(dut):
 async def reset_during_search(dut):
     outcome = Outcome("reset_during_search")
     _, table, params = corner_case("tt_27c_1v80")
-    model = plant.Plant(params, plant.Tuning(cycles.table_tuning(table), params.vdd_v))
+    model = plant.Plant(params, plant.Tuning(table, params.vdd_v))
     watch = await begin(dut, model, control=RUN | AUTO_RECAL)
     await ClockCycles(dut.clk, START + 2 * WINDOW + 30)
     outcome.check(status(dut)["hold"] == 1 and int(dut.u_sequencer.state.value) == 2,
