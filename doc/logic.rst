@@ -1,0 +1,115 @@
+Control logic
+=============
+
+The logic (rtl/, top farq_logic) starts the PLL, chooses the oscillator band,
+watches lock and trims the four output converters. It runs on clk, a quarter of
+the 250 MHz reference, and counts fb in one extra domain: a 3-bit Gray counter
+clocked by fb and read in the clk domain through a two-flop synchroniser. The
+slip flag and the detector decision also pass through two flops. rst_n resets
+every flip-flop at once, and the clk domain leaves reset two clk edges after
+rst_n rises.
+
+Start-up and band search
+------------------------
+
+After reset, or when run is set again, the logic enables the bias, oscillator
+and dividers with hold asserted and waits 64 clk. A window counts fb for 128 clk
+after 8 clk of settling, so a locked loop counts 512 and one count is 0.2 %
+(7.8 MHz at the oscillator). The search is a 3-step binary search from band 4,
+keeping a band whose count is below 512, followed by one window on the
+neighbouring band across the target. The band whose count lies nearer 512 is
+kept, the band of the binary search on a tie, and the other one becomes the
+alternate. Every band change happens while hold is asserted, and the chosen
+band stays under hold for 16 clk before release.
+
+Hold and lock
+-------------
+
+The logic releases hold by driving hold low. The analog side opens the vdd/2
+switch and the pump at once, and the PFD leaves reset on the next reference edge
+by itself. Lock detection starts 64 clk after release and runs windows back to
+back. Lock is asserted after two successive windows within 1 count of 512 with
+no slip. It is lost on a count more than 2 away from 512 or on slip in two
+successive windows. slip_clr is asserted during hold and the settling part of
+every window, so each window sees only its own slips.
+
+On loss of lock the search runs again when auto_recal is set. Otherwise the loop
+gets eight windows to lock again at the same band and fails if it does not. Acquisition gives up
+after eight windows, tries the alternate band once, and then asserts cal_fail
+and returns to the nearer band with the loop closed 64 clk later. Every state
+has a bound. The longest path, two full acquisitions, asserts cal_fail 3056 clk
+(48.9 us) after reset in the stalled case of the logic bench.
+
+Trim
+----
+
+The trim starts once the loop is locked when trim_en is set and neither codes
+nor detector are forced. It trims each output's duty first (det_sel[2] low,
+output against vdd/2), then the skews of ck90, ck180 and ck270 (det_sel[2] high,
+two adjacent spacings), and repeats the skew pass until no code moves, at most
+six passes. ck0 is the reference and keeps its skew code. For each code the
+logic runs a 5-step binary search in each chop state, so it finds the code where
+det flips twice, and sets the midpoint of the two, which cancels the detector's
+offset. Each decision waits 32 clk, and 64 clk after a change of output or
+chop state, because the averaging ladder settles with a time constant near
+170 ns. A trim abandoned on loss of lock restores the code it was searching.
+det high means the output is late or its duty above half, and a higher code
+delays the output or raises its duty.
+
+Ports
+-----
+
+======== ===== ============================================================
+port     width function
+======== ===== ============================================================
+clk      in    62.5 MHz control clock, ref/4
+rst_n    in    asynchronous reset, active low
+addr     in 4  register address
+wdata    in 8  register write data
+we       in    write strobe, sampled on the rising clk edge
+rdata    out 8 register read data, registered (valid one clk after addr)
+lock     out   lock status
+fb       in    feedback clock from the divider chain
+det      in    detector decision
+slip     in    sticky slip flag of the PFD
+en       out   bias, oscillator and divider enable
+band     out 3 oscillator band
+hold     out   vctrl to vdd/2, PFD in reset, pump open
+slip_clr out   clears the slip flag
+icp      out 2 pump current setting
+p        out 3 divider setting, P = 8 + p
+skew0-3  out 5 skew trim of ck0 to ck270
+duty0-3  out 5 duty trim of ck0 to ck270
+det_sel  out 3 detector output (bits 1:0) and mode (bit 2 high for skew)
+det_chop out   detector chop state
+======== ===== ============================================================
+
+Registers
+---------
+
+Writes take effect on the clk edge that samples we. A write from the host wins
+over the logic's own update in the same cycle. The band, codes and detector
+select can be forced: with the force bit set, the logic stops writing that
+register and the host's value drives the port. force_band also skips the search.
+
+======= =========== ====== ======= =====================================================
+address name        access reset   contents
+======= =========== ====== ======= =====================================================
+0x0     control     RW     0x07    bit 0 run, 1 auto_recal, 2 trim_en, 3 force_band,
+                                   4 force_trim, 5 force_det, 7:6 spare
+0x1     ratio       RW     0x00    bits 2:0 p
+0x2     band        RW     0x04    bits 2:0 band in use
+0x3     icp         RW     0x01    bits 1:0 icp
+0x4     status      R      0x00    bit 0 lock, 1 cal_fail, 2 slip in the last window,
+                                   3 trim_done, 7:4 state
+0x5     count_low   R      0x00    bits 7:0 of the last window's count
+0x6     count_high  R      0x00    bits 1:0 hold bits 9:8 of the count
+0x7-0xa skew0-3     RW     0x10    bits 4:0 skew code of ck0 to ck270
+0xb-0xe duty0-3     RW     0x10    bits 4:0 duty code of ck0 to ck270
+0xf     detector    RW     0x00    bits 2:0 det_sel and bit 3 det_chop when forced;
+                                   bit 4 reads det
+======= =========== ====== ======= =====================================================
+
+The state field reads 0 off, 1 start, 2 search, 3 release, 4 acquire, 5 locked,
+6 hold before a retry or failure, and 7 failed. Clearing run stops the PLL
+(state 0) and clears cal_fail, and setting it again starts from the beginning.
