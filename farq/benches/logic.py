@@ -49,13 +49,20 @@ def reset_test(folder):
     if code != 0:
         raise BenchError(f"iverilog could not build the reset test; see {folder / 'reset_build.log'}")
     code, text = run(["vvp", "-n", str(vvp)], folder / "reset.log", folder)
-    unknown = re.search(r"^reset_unknown_bits = (\d+)$", text, re.M)
-    checks = re.search(r"^reset_checks = (\d+)$", text, re.M)
-    if code != 0 or not unknown or not checks or int(checks.group(1)) == 0:
-        raise BenchError(f"the reset test did not finish; see {folder / 'reset.log'}")
+    if code != 0:
+        raise BenchError(f"the reset test exited {code}; see {folder / 'reset.log'}")
     for line in text.splitlines():
         if line.startswith("unknown output bit"):
             print(line, file=sys.stderr)
+    return reset_figures(text)
+
+
+def reset_figures(text):
+    """(unknown bits, checks) from the reset test's log."""
+    unknown = re.search(r"^reset_unknown_bits = (\d+)$", text, re.M)
+    checks = re.search(r"^reset_checks = (\d+)$", text, re.M)
+    if not unknown or not checks or int(checks.group(1)) == 0:
+        raise BenchError("the reset test did not finish its checks")
     return int(unknown.group(1)), int(checks.group(1))
 
 
@@ -83,24 +90,36 @@ def cases(folder):
     if not results.is_file():
         raise BenchError(f"cocotb wrote no results; see {log}")
 
-    outcome = {}
-    for case in ElementTree.parse(results).getroot().iter("testcase"):
-        failed = case.find("failure") is not None or case.find("error") is not None
-        outcome[case.get("name")] = not failed
     for line in log.read_text().splitlines():
-        if re.match(r"^case \w+: ", line) or re.search(r"\b\w+: (band table|lock after|search windows|"
-                                                          r"vctrl|spacing|skew codes|cal_fail|windows|"
-                                                          r"spacings|\d+ acquisition)", line):
-            print(line.strip(), file=sys.stderr)
-    missing = [name for name in CASES if name not in outcome]
-    extra = [name for name in outcome if name not in CASES]
+        note = re.search(r"\sINFO\s+test\s+(.*)$", line)
+        if note or line.startswith("case "):
+            print(note.group(1) if note else line, file=sys.stderr)
+    ran, failed, missing = tally(results, CASES)
     for name in missing:
         print(f"case {name}: did not run", file=sys.stderr)
+    return ran, failed
+
+
+def tally(results, expected):
+    """(cases run, cases failed or not run, names not run) from cocotb's results file."""
+    try:
+        root = ElementTree.parse(results).getroot()
+    except (OSError, ElementTree.ParseError) as error:
+        raise BenchError(f"cannot read {results}: {error}") from None
+    outcome = {}
+    for case in root.iter("testcase"):
+        name = case.get("name")
+        if not name:
+            raise BenchError(f"{results} holds a test case without a name")
+        if case.find("skipped") is not None:
+            continue
+        outcome[name] = case.find("failure") is None and case.find("error") is None
+    extra = [name for name in outcome if name not in expected]
     if extra:
         raise BenchError(f"cases not listed in the bench: {', '.join(extra)}")
-    ran = len(outcome)
+    missing = [name for name in expected if name not in outcome]
     failed = sum(1 for passed in outcome.values() if not passed) + len(missing)
-    return ran, failed
+    return len(outcome), failed, missing
 
 
 def lint(folder):
