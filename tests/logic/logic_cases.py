@@ -371,15 +371,12 @@ async def slip_without_recalibration(dut):
     await slip_after_lock(dut, "slip_without_recalibration", recalibrate=False)
 
 
-@cocotb.test()
-async def trim_with_offset(dut):
-    # adjacent spacings 1.2 degrees apart, duties up to 1.2 % off, a 15 mV comparator
-    # offset (3 degrees of spacing difference) and 4 mV between the two paths
-    outcome = Outcome("trim_with_offset")
+async def trim(dut, name, base, offset_v, path_offset_v):
+    outcome = Outcome(name)
     _, table, params = corner_case("tt_27c_1v80")
-    base = detector.skewed(500e-12, [0.0, 0.6, 0.0, 0.6], [51.2, 48.9, 50.8, 49.3])
     model = plant.Plant(params, plant.Tuning(table, params.vdd_v), clocks=base,
-                        detector=detector.Detector(params.vdd_v, offset_v=0.015, path_offset_v=0.004))
+                        detector=detector.Detector(params.vdd_v, offset_v=offset_v,
+                                                   path_offset_v=path_offset_v))
     watch = await begin(dut, model, control=RUN | AUTO_RECAL | TRIM_EN)
     locked = await wait_for(dut, lambda s: s["lock"] or s["cal_fail"], COLD_START_BOUND)
     if not outcome.check(locked is not None and status(dut)["lock"], "no lock before the trim"):
@@ -405,6 +402,21 @@ async def trim_with_offset(dut):
     outcome.check(after_pct <= DUTY_BUDGET_PCT, f"duty error {after_pct:.2f} % after trim")
     outcome.check(skews[0] == 16, f"ck0's skew moved to {skews[0]}; it is the reference")
     outcome.finish(watch)
+
+
+@cocotb.test()
+async def trim_with_offset(dut):
+    # adjacent spacings 1.2 degrees apart, duties up to 1.2 % off, a 15 mV comparator
+    # offset (3 degrees of spacing difference) and 4 mV between the two paths
+    base = detector.skewed(500e-12, [0.0, 0.6, 0.0, 0.6], [51.2, 48.9, 50.8, 49.3])
+    await trim(dut, "trim_with_offset", base, offset_v=0.015, path_offset_v=0.004)
+
+
+@cocotb.test()
+async def trim_wide(dut):
+    # spacings up to 6 degrees and duties up to 3.5 % off, near the ends of the trim range
+    base = detector.skewed(500e-12, [0.0, 3.5, -2.0, 4.0], [53.5, 47.0, 52.0, 48.5])
+    await trim(dut, "trim_wide", base, offset_v=-0.010, path_offset_v=0.006)
 
 
 @cocotb.test()
