@@ -29,7 +29,7 @@ module trim #(
 
   typedef enum logic [1:0] {
     IDLE   = 2'd0,
-    BEGIN  = 2'd1,
+    SETUP  = 2'd1,
     SEARCH = 2'd2
   } state_t;
 
@@ -52,7 +52,8 @@ module trim #(
   logic [4:0] middle;
 
   // det high means the output is late or its duty above half, in both chop
-  // states, and it rises with the code
+  // states, and it rises with the code. A search ends on the last code read
+  // low, so each flip code is one above it.
   always_comb begin
     tried   = 5'b00001 << bit_index;
     decided = det ? code & ~tried : code;
@@ -103,7 +104,7 @@ module trim #(
         case (state)
           IDLE: begin
             if (locked && enable && !done) begin
-              state      <= BEGIN;
+              state      <= SETUP;
               duty_phase <= 1'b1;
               index      <= 2'd0;
               pass       <= 3'd0;
@@ -111,7 +112,7 @@ module trim #(
             end
           end
 
-          BEGIN: begin
+          SETUP: begin
             state      <= SEARCH;
             saved      <= current;
             chop       <= 1'b0;
@@ -144,7 +145,7 @@ module trim #(
               code_load  <= 1'b1;
               code_value <= middle;
               chop       <= 1'b0;
-              state      <= BEGIN;
+              state      <= SETUP;
               if (!duty_phase && middle != saved) moved <= 1'b1;
 
               if (duty_phase && index != 2'd3) begin
