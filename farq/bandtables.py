@@ -1,4 +1,4 @@
-"""Band tables taken from the vco bench's figures, kept as test cases with the run that made them.
+"""Band tables and oscillator figures from the vco bench, kept as test cases with the run that made them.
 
     python3 -m farq.bandtables LOG --corner CORNER --commit SHA --output FILE
 
@@ -18,6 +18,8 @@ ROOT = Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff" / "farq.limits.toml"
 FIGURE = re.compile(r"^\s*f_b(\d+)_v(\d+)p(\d+)_ghz\s*=\s*(\S+)\s*$")
 RUN_KEYS = ("bench", "corner", "commit", "command", "vdd_v")
+# loop parameter: (bench figure, scale)
+OSCILLATOR = {"kvco_hz_per_v": ("kvco_mhz_v", 1e6), "c_vtune_f": ("cvtune_ff", 1e-15)}
 
 
 def corner_supply(corner, limits=LIMITS):
@@ -49,12 +51,28 @@ def parse_figures(text):
     return tuning.check_table(table)
 
 
-def render(table, run):
+def parse_oscillator(text):
+    """The oscillator's gain and vtune capacitance near vdd/2, as loop parameters."""
+    values = {}
+    for name, (figure, scale) in OSCILLATOR.items():
+        found = re.findall(rf"^\s*{figure}\s*=\s*(\S+)\s*$", text, re.M)
+        if len(found) != 1:
+            raise ValueError(f"expected one {figure} figure in the log, found {len(found)}")
+        value = float(found[0]) * scale
+        if not math.isfinite(value) or value <= 0:
+            raise ValueError(f"{figure} is {found[0]}")
+        values[name] = value
+    return values
+
+
+def render(table, run, oscillator):
     lines = ["# Written by python3 -m farq.bandtables from the vco bench run named below; do not edit.",
              "[run]"]
     for key in RUN_KEYS:
         value = run[key]
         lines.append(f"{key} = {value!r}".replace("'", '"') if isinstance(value, str) else f"{key} = {value}")
+    lines += ["", "[oscillator]"]
+    lines += [f"{name} = {oscillator[name]:.6e}" for name in OSCILLATOR]
     for band, row in table.items():
         lines += ["", f"[bands.{band}]"]
         lines += [f'"{vtune:.1f}" = {freq:.6e}' for vtune, freq in row.items()]
@@ -62,7 +80,7 @@ def render(table, run):
 
 
 def load(path):
-    """(run, table) from a band table case file; ValueError on anything missing or garbled."""
+    """(run, table, oscillator) from a band table case file; ValueError on anything missing or garbled."""
     path = Path(path)
     if not path.is_file():
         raise ValueError(f"band table {path} does not exist")
@@ -82,7 +100,14 @@ def load(path):
         table = {int(band): {float(vtune): freq for vtune, freq in row.items()} for band, row in bands.items()}
     except (TypeError, ValueError, AttributeError) as error:
         raise ValueError(f"band table {path} is garbled: {error}") from None
-    return run, tuning.check_table(table)
+    oscillator = data.get("oscillator")
+    if not isinstance(oscillator, dict) or sorted(oscillator) != sorted(OSCILLATOR):
+        raise ValueError(f"band table {path} must give {', '.join(OSCILLATOR)} in [oscillator]")
+    for name, value in oscillator.items():
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) \
+                or value <= 0:
+            raise ValueError(f"band table {path} has {name} = {value!r}")
+    return run, tuning.check_table(table), oscillator
 
 
 def main(argv=None):
@@ -96,13 +121,15 @@ def main(argv=None):
         parser.error(f"commit must be a full 40-digit hash, got {args.commit!r}")
     try:
         vdd = corner_supply(args.corner)
-        table = parse_figures(args.log.read_text())
+        text = args.log.read_text()
+        table = parse_figures(text)
+        oscillator = parse_oscillator(text)
     except (OSError, ValueError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
     run = {"bench": "vco", "corner": args.corner, "commit": args.commit,
            "command": f"signoff sim signoff/farq.toml vco --corner {args.corner}", "vdd_v": vdd}
-    args.output.write_text(render(table, run))
+    args.output.write_text(render(table, run, oscillator))
     return 0
 
 

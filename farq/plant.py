@@ -17,8 +17,12 @@ CLK_S = REFERENCES_PER_CLK / REFERENCE_HZ
 HEADROOM_V = 0.2
 
 
-def load_loop(path):
-    """(source, LoopParams) from a loop case file; ValueError when missing or garbled."""
+def load_loop(path, oscillator):
+    """(source, LoopParams) from a loop case file and the oscillator's figures.
+
+    The oscillator's gain and vtune capacitance come from the band table's run, so
+    the loop case must not give them; ValueError when anything is missing or garbled.
+    """
     path = Path(path)
     if not path.is_file():
         raise ValueError(f"loop case {path} does not exist")
@@ -32,7 +36,10 @@ def load_loop(path):
     params = data.get("params")
     if not isinstance(params, dict):
         raise ValueError(f"loop case {path} has no [params]")
-    return source, LoopParams.from_dict(params)
+    twice = sorted(set(params) & set(oscillator))
+    if twice:
+        raise ValueError(f"loop case {path} gives {', '.join(twice)}, which come from the band table")
+    return source, LoopParams.from_dict({**params, **oscillator})
 
 
 class Tuning:

@@ -1,11 +1,15 @@
+from pathlib import Path
+
 import numpy as np
 import pytest
 
-from farq import plant
+from farq import bandtables, plant
 from farq.model import cycles
 from farq.model.detector import Detector, skewed
 
-LOOP_CASE = "tests/cases/logic/loop_tt_27c_1v80.toml"
+CASES = Path(__file__).resolve().parent / "cases" / "logic"
+LOOP_CASE = CASES / "loop_tt_27c_1v80.toml"
+OSCILLATOR = bandtables.load(CASES / "bands_tt_27c_1v80.toml")[2]
 
 
 def straight(hold_hz, bands=8, step_hz=90e6, gain=300e6):
@@ -14,7 +18,7 @@ def straight(hold_hz, bands=8, step_hz=90e6, gain=300e6):
 
 
 def make(hold_hz=4.0e9, **options):
-    _, params = plant.load_loop(LOOP_CASE)
+    _, params = plant.load_loop(LOOP_CASE, OSCILLATOR)
     tuning = plant.Tuning(straight(hold_hz), params.vdd_v)
     return plant.Plant(params, tuning, **options)
 
@@ -27,14 +31,24 @@ def held_chunks(model, count, band=4, **changes):
 
 
 def test_loop_case_loads_with_its_sources():
-    source, params = plant.load_loop(LOOP_CASE)
+    source, params = plant.load_loop(LOOP_CASE, OSCILLATOR)
     assert params.icp_a == pytest.approx(299e-6)
     assert "pump" in source and "oscillator" in source
+    assert params.kvco_hz_per_v == OSCILLATOR["kvco_hz_per_v"]
+
+
+def test_oscillator_figures_come_from_one_place(tmp_path):
+    path = tmp_path / "twice.toml"
+    path.write_text(open(LOOP_CASE).read().replace("[params]", "[params]\nc_vtune_f = 5e-13"))
+    with pytest.raises(ValueError, match="band table"):
+        plant.load_loop(path, OSCILLATOR)
+    with pytest.raises(ValueError, match="missing"):
+        plant.load_loop(LOOP_CASE, {"kvco_hz_per_v": 3e8})
 
 
 def test_loop_case_fails_when_missing_or_garbled(tmp_path):
     with pytest.raises(ValueError, match="does not exist"):
-        plant.load_loop(tmp_path / "none.toml")
+        plant.load_loop(tmp_path / "none.toml", OSCILLATOR)
     text = open(LOOP_CASE).read()
     for name, content in {"anonymous.toml": text.split("[params]")[1].join(["[params]", ""]),
                           "short.toml": text.replace("icp_a", "# icp_a"),
@@ -42,7 +56,7 @@ def test_loop_case_fails_when_missing_or_garbled(tmp_path):
         path = tmp_path / name
         path.write_text(content)
         with pytest.raises(ValueError):
-            plant.load_loop(path)
+            plant.load_loop(path, OSCILLATOR)
 
 
 def test_tuning_stops_at_the_pump_range_and_takes_caps():

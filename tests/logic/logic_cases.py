@@ -112,8 +112,8 @@ class Outcome:
 
 
 def corner_case(corner):
-    source, params = plant.load_loop(CASES / f"loop_{corner}.toml")
-    run, table = bandtables.load(CASES / f"bands_{corner}.toml")
+    run, table, oscillator = bandtables.load(CASES / f"bands_{corner}.toml")
+    source, params = plant.load_loop(CASES / f"loop_{corner}.toml", oscillator)
     if abs(run["vdd_v"] - params.vdd_v) > 1e-9:
         raise ValueError(f"{corner}: the band table's supply differs from the loop case's")
     return run, table, params

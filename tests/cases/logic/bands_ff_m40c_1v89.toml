@@ -6,6 +6,10 @@ commit = "64968a303ad14f4794439a365c4019b8cb6f0ecb"
 command = "signoff sim signoff/farq.toml vco --corner ff_m40c_1v89"
 vdd_v = 1.89
 
+[oscillator]
+kvco_hz_per_v = 3.673000e+08
+c_vtune_f = 5.841410e-13
+
 [bands.0]
 "0.5" = 3.810570e+09
 "0.9" = 3.882160e+09

@@ -6,6 +6,10 @@ commit = "64968a303ad14f4794439a365c4019b8cb6f0ecb"
 command = "signoff sim signoff/farq.toml vco --corner ss_125c_1v71"
 vdd_v = 1.71
 
+[oscillator]
+kvco_hz_per_v = 3.259000e+08
+c_vtune_f = 3.696470e-13
+
 [bands.0]
 "0.5" = 3.455010e+09
 "0.9" = 3.574380e+09

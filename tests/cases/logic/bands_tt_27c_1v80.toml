@@ -6,6 +6,10 @@ commit = "64968a303ad14f4794439a365c4019b8cb6f0ecb"
 command = "signoff sim signoff/farq.toml vco --corner tt_27c_1v80"
 vdd_v = 1.8
 
+[oscillator]
+kvco_hz_per_v = 3.921000e+08
+c_vtune_f = 5.326560e-13
+
 [bands.0]
 "0.5" = 3.618030e+09
 "0.9" = 3.722860e+09

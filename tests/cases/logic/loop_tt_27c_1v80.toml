@@ -3,18 +3,16 @@
 [source]
 filter = "the first loop's schematic filter (R1 4.46 kohm, C1 37 pF, C2 0.5 pF, R3 595 ohm, C3 0.48 pF), nominal values, not moved with the corner's resistors and capacitors"
 pump = "Icp 299 uA at tt_27c_1v80, pump bench of the first loop's clean-clone CI run"
-oscillator = "kvco_mhz_v 392.1 and cvtune_ff 532.656, vco bench run named in bands_tt_27c_1v80.toml"
+oscillator = "kvco_hz_per_v and c_vtune_f from [oscillator] in bands_tt_27c_1v80.toml, the vco bench run named there"
 delay = "half a reference period for the PFD's sampling"
 
 [params]
 icp_a = 0.000299
-kvco_hz_per_v = 3.921e+08
 r1_ohm = 4460.0
 c1_f = 37e-12
 c2_f = 0.5e-12
 r3_ohm = 595.0
 c3_f = 0.48e-12
-c_vtune_f = 5.32656e-13
 n = 16
 f_ref_hz = 250e6
 delay_s = 2e-9
