@@ -2,50 +2,50 @@
 [run]
 bench = "vco"
 corner = "ss_125c_1v71"
-commit = "64968a303ad14f4794439a365c4019b8cb6f0ecb"
+commit = "92de5ef9603a582e9542bc36bf55180ce3c54a1c"
 command = "signoff sim signoff/farq.toml vco --corner ss_125c_1v71"
 vdd_v = 1.71
 
 [oscillator]
-kvco_hz_per_v = 3.259000e+08
-c_vtune_f = 3.696470e-13
+kvco_hz_per_v = 3.586000e+08
+c_vtune_f = 5.795230e-13
 
 [bands.0]
-"0.5" = 3.455010e+09
-"0.9" = 3.574380e+09
-"1.3" = 3.622760e+09
+"0.5" = 3.437310e+09
+"0.9" = 3.549200e+09
+"1.3" = 3.613570e+09
 
 [bands.1]
-"0.5" = 3.517050e+09
-"0.9" = 3.640500e+09
-"1.3" = 3.691140e+09
+"0.5" = 3.497780e+09
+"0.9" = 3.613450e+09
+"1.3" = 3.681640e+09
 
 [bands.2]
-"0.5" = 3.585590e+09
-"0.9" = 3.713060e+09
-"1.3" = 3.766180e+09
+"0.5" = 3.565980e+09
+"0.9" = 3.685610e+09
+"1.3" = 3.758090e+09
 
 [bands.3]
-"0.5" = 3.654340e+09
-"0.9" = 3.785150e+09
-"1.3" = 3.840710e+09
+"0.5" = 3.633010e+09
+"0.9" = 3.755840e+09
+"1.3" = 3.832460e+09
 
 [bands.4]
-"0.5" = 3.733770e+09
-"0.9" = 3.867260e+09
-"1.3" = 3.925650e+09
+"0.5" = 3.710780e+09
+"0.9" = 3.836600e+09
+"1.3" = 3.917840e+09
 
 [bands.5]
-"0.5" = 3.809670e+09
-"0.9" = 3.944300e+09
-"1.3" = 4.005800e+09
+"0.5" = 3.785010e+09
+"0.9" = 3.912310e+09
+"1.3" = 3.997830e+09
 
 [bands.6]
-"0.5" = 3.892870e+09
-"0.9" = 4.027270e+09
-"1.3" = 4.093670e+09
+"0.5" = 3.868480e+09
+"0.9" = 3.996320e+09
+"1.3" = 4.087290e+09
 
 [bands.7]
-"0.5" = 3.975720e+09
-"0.9" = 4.109380e+09
-"1.3" = 4.183150e+09
+"0.5" = 3.950140e+09
+"0.9" = 4.077480e+09
+"1.3" = 4.175510e+09
