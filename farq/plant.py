@@ -3,6 +3,8 @@
 import math
 import tomllib
 from bisect import bisect_left
+
+import numpy as np
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -131,11 +133,14 @@ class Plant:
                 self.loop = cycles.PhaseLoop(self.params, self.tuning, band, self.params.vdd_v / 2)
                 self.chunks = 0
             record = self.loop.advance(REFERENCES_PER_CLK, hold=bool(hold), band=band)
+            # the model's filter has no rails, so the pump's range is imposed here
+            state = self.loop.state
+            state[:3] = np.clip(state[:3], HEADROOM_V, self.params.vdd_v - HEADROOM_V)
             start = (self.chunks * REFERENCES_PER_CLK - 0.5) / REFERENCE_HZ
             edges = [edge - start for edge in record.fb_edges_s]
             if record.slip.any() and not hold:
                 self.slip_flag = 1
-            self.vctrl_v = float(record.vctrl_v[-1])
+            self.vctrl_v = float(state[0])
             self.chunks += 1
 
         if en:

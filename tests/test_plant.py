@@ -103,6 +103,15 @@ def test_a_band_above_counts_faster():
     assert high == pytest.approx(480 * (4.18 / 4.0), abs=2)
 
 
+def test_vctrl_stops_at_the_pump_range():
+    # 4.3 GHz at every vtune the loop can reach: vctrl runs down to the pump's limit
+    model = make(4.3e9)
+    held_chunks(model, 10)
+    chunks = held_chunks(model, 300, hold=0)
+    assert chunks[-1].vctrl_v == pytest.approx(plant.HEADROOM_V)
+    assert model.loop.state[2] >= plant.HEADROOM_V
+
+
 def test_dead_or_disabled_oscillator_gives_no_edge():
     assert not any(c.fb_edges_s for c in held_chunks(make(dead=True), 20))
     chunks = held_chunks(make(), 20, en=0)

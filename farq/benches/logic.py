@@ -17,7 +17,7 @@ CASES_MODULE = "logic_cases"
 CASES = [
     "cold_start_tt", "cold_start_ss", "cold_start_ff", "between_bands_upper", "between_bands_lower",
     "no_band_reaches", "dead_oscillator", "stalled_high", "slip_recalibrates",
-    "slip_without_recalibration", "trim_with_offset", "trim_wide", "registers", "reset_during_search",
+    "slip_without_recalibration", "drift_after_lock", "trim_with_offset", "trim_wide", "registers", "reset_during_search",
 ]
 TOOLS = ("iverilog", "vvp", "verilator", "yosys")
 

@@ -405,6 +405,42 @@ async def trim(dut, name, base, offset_v, path_offset_v):
 
 
 @cocotb.test()
+async def drift_after_lock(dut):
+    # after lock the oscillator drifts down 20 MHz a microsecond until lock drops, as a
+    # fast stand-in for temperature; the loop tracks it to the pump's limit and the
+    # search then finds a higher band
+    outcome = Outcome("drift_after_lock")
+    _, table, params = corner_case("tt_27c_1v80")
+    tuning = plant.Tuning(table, params.vdd_v)
+    model = plant.Plant(params, tuning)
+    watch = await begin(dut, model, control=RUN | AUTO_RECAL)
+    waited = await wait_for(dut, lambda s: s["lock"] or s["cal_fail"], COLD_START_BOUND)
+    if not outcome.check(waited is not None and status(dut)["lock"], "no first lock"):
+        outcome.finish(watch)
+        return
+    first = status(dut)["band"]
+    step_hz = 20e6 * plant.CLK_S / 1e-6
+    drifted = 0
+    while status(dut)["lock"] and drifted < 4000:
+        tuning.shift_hz -= step_hz
+        await ClockCycles(dut.clk, 1)
+        drifted += 1
+    outcome.check(not status(dut)["lock"], f"still locked after {drifted} clk of drift")
+    outcome.note(f"lock dropped after {-tuning.shift_hz / 1e6:.0f} MHz of drift, vctrl {model.vctrl_v:.3f} V")
+    outcome.check(model.vctrl_v > 1.3, f"lock dropped at vctrl {model.vctrl_v:.3f} V, inside the range")
+
+    waited = await wait_for(dut, lambda s: s["lock"] or s["cal_fail"], COLD_START_BOUND + 2 * WINDOW)
+    final = status(dut)
+    shifted = {band: {v: f + tuning.shift_hz for v, f in row.items()} for band, row in table.items()}
+    expect = nearest_bands(shifted, params.vdd_v / 2)
+    outcome.check(waited is not None and final["lock"] == 1, f"no lock after the drift: {final}")
+    outcome.check(final["band"] in expect and final["band"] > first,
+                  f"locked again on band {final['band']} from band {first}, expected {sorted(expect)}")
+    outcome.note(f"locked on band {first}, then on band {final['band']}")
+    outcome.finish(watch)
+
+
+@cocotb.test()
 async def trim_with_offset(dut):
     # adjacent spacings 1.2 degrees apart, duties up to 1.2 % off, a 15 mV comparator
     # offset (3 degrees of spacing difference) and 4 mV between the two paths
