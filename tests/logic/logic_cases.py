@@ -421,13 +421,16 @@ async def drift_after_lock(dut):
     first = status(dut)["band"]
     step_hz = 20e6 * plant.CLK_S / 1e-6
     drifted = 0
+    vctrl = model.vctrl_v
     while status(dut)["lock"] and drifted < 4000:
+        vctrl = model.vctrl_v
         tuning.shift_hz -= step_hz
         await ClockCycles(dut.clk, 1)
         drifted += 1
     outcome.check(not status(dut)["lock"], f"still locked after {drifted} clk of drift")
-    outcome.note(f"lock dropped after {-tuning.shift_hz / 1e6:.0f} MHz of drift, vctrl {model.vctrl_v:.3f} V")
-    outcome.check(model.vctrl_v > 1.3, f"lock dropped at vctrl {model.vctrl_v:.3f} V, inside the range")
+    outcome.note(f"lock dropped after {-tuning.shift_hz / 1e6:.0f} MHz of drift, "
+                 f"vctrl {vctrl:.3f} V in the last clk of lock")
+    outcome.check(vctrl > 1.3, f"lock dropped at vctrl {vctrl:.3f} V, inside the range")
 
     waited = await wait_for(dut, lambda s: s["lock"] or s["cal_fail"], COLD_START_BOUND + 2 * WINDOW)
     final = status(dut)
