@@ -20,6 +20,7 @@ REHOLD = 64
 COLD_START_BOUND = START + 4 * WINDOW + RELEASE + 8 * WINDOW
 # failure: the above, the other neighbour's eight windows, and the way back to the nearer band
 FAIL_BOUND = COLD_START_BOUND + REHOLD + RELEASE + 8 * WINDOW + REHOLD + 16
+# totals of the quadrature and duty budgets after trim
 QUADRATURE_BUDGET_DEG = 1.1
 DUTY_BUDGET_PCT = 0.75
 
