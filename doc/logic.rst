@@ -113,3 +113,42 @@ address name        access reset   contents
 The state field reads 0 off, 1 start, 2 search, 3 release, 4 acquire, 5 locked,
 6 hold before a retry or failure, and 7 failed. Clearing run stops the PLL
 (state 0) and clears cal_fail, and setting it again starts from the beginning.
+
+Verification
+------------
+
+The logic bench (farq/benches/logic.py, `make logic`) runs the cases of
+tests/logic/logic_cases.py in cocotb on Icarus at 1 ps resolution. The plant
+(farq/plant.py) draws fb from the cycle-by-cycle loop of the model with the band
+tables and oscillator figures of the vco bench at each corner
+(tests/cases/logic), imposes the pump's range of 0.2 V to vdd - 0.2 V on the
+filter, and draws det from the detector model (farq/model/detector.py), whose
+averaging ladder and chopping follow the qdet schematic. Every case also
+checks that no output is unknown after reset and that the band never moves
+without hold. The same bench runs the Icarus reset test (tests/logic/reset_tb.sv),
+Verilator lint and a Yosys synthesis. The results below are from
+`signoff sim signoff/farq.toml logic --corner tt_27c_1v80` at commit 0665277,
+with band tables from the repaired oscillator's vco bench runs at commit 92de5ef.
+
+========================== =============================================================================== ======
+case                       outcome                                                                         result
+========================== =============================================================================== ======
+cold_start_tt_27c_1v80     lock on band 4 after 976 clk (15.6 us), vctrl 0.994 V                           pass
+cold_start_ss_125c_1v71    lock on band 6 after 976 clk, vctrl 0.916 V                                     pass
+cold_start_ff_m40c_1v89    lock on band 2 after 976 clk, vctrl 0.951 V                                     pass
+between_bands_upper        target 75 MHz above band 3 and 15 MHz below band 4, lock on band 4              pass
+between_bands_lower        target 15 MHz above band 3 and 75 MHz below band 4, lock on band 3              pass
+no_band_reaches            cal_fail after 1672 clk, loop closed at band 7                                  pass
+dead_oscillator            cal_fail after 1672 clk, loop closed at band 7                                  pass
+stalled_high               band 4 counts 514 to 515, band 3 tried, cal_fail after 3056 clk, back at band 4 pass
+slip_recalibrates          lock lost on slip with counts of 511, new search, lock again                    pass
+slip_without_recalibration lock lost on slip with counts of 511, no search, cal_fail                       pass
+drift_after_lock           lock lost after 265 MHz of drift with vctrl at 1.6 V, lock again on band 7      pass
+trim_with_offset           15 mV offset, spacing error 0.60 to 0.20 deg, duty error 1.20 to 0.10 %         pass
+trim_wide                  spacing error 6.00 to 0.70 deg, duty error 3.50 to 0.20 %                       pass
+registers                  reset values, write and read back, forced band, codes and detector select       pass
+reset_during_search        outputs at their reset values at once, then lock on band 4                      pass
+========================== =============================================================================== ======
+
+The reset test found 0 unknown output bits in 592 checks, Verilator gave no
+warning and Yosys mapped the logic to 1259 generic cells. The bench took 285 s.
