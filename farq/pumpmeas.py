@@ -149,3 +149,76 @@ def frequency(time, value, level, start):
     if len(edges) < 3:
         raise PumpError(f"only {len(edges)} rising edges after {start:.4g} s")
     return float((len(edges) - 1) / (edges[-1] - edges[0]))
+
+
+def side_currents(offsets, charges, inner):
+    """UP and DN currents from the charge slope beyond inner on each side of zero.
+
+    Past the overlap only one pulse grows: a later fb lengthens UP alone, an earlier
+    one DN alone. Returns (up, dn) in amperes, both positive for a working pump.
+    """
+    offsets = _finite_array("offsets", offsets)
+    charges = _finite_array("charges", charges)
+    if len(offsets) != len(charges):
+        raise PumpError("offsets and charges differ in length")
+    if not inner > 0:
+        raise PumpError("inner must be positive")
+    currents = []
+    for side in (offsets >= inner, offsets <= -inner):
+        if np.count_nonzero(side) < 2:
+            raise PumpError(f"need two offsets beyond {inner:.3g} s on each side of zero")
+        currents.append(charge_slope(offsets[side], charges[side]))
+    return currents[0], currents[1]
+
+
+def local_slopes(offsets, charges):
+    """Charge slope between neighbouring offsets, sorted by offset: (midpoints, slopes)."""
+    offsets = _finite_array("offsets", offsets)
+    charges = _finite_array("charges", charges)
+    if len(offsets) != len(charges) or len(offsets) < 2:
+        raise PumpError("need two or more offsets with a charge each")
+    order = np.argsort(offsets)
+    offsets, charges = offsets[order], charges[order]
+    if np.any(np.diff(offsets) <= 0):
+        raise PumpError("offsets repeat")
+    return (offsets[:-1] + offsets[1:]) / 2, np.diff(charges) / np.diff(offsets)
+
+
+def tone_transfer(times, charges, volts, frequency):
+    """Complex ratio of the charge per cycle to the control voltage at one tone.
+
+    times are the cycle centres, charges the net charge of each cycle and volts the
+    control voltage averaged over the same cycle, so the averaging window cancels.
+    The record must hold a whole number of tone periods, to within one cycle.
+    """
+    times = _finite_array("times", times)
+    charges = _finite_array("charges", charges)
+    volts = _finite_array("volts", volts)
+    if not (len(times) == len(charges) == len(volts)):
+        raise PumpError("times, charges and volts differ in length")
+    if len(times) < 4 or np.any(np.diff(times) <= 0):
+        raise PumpError("need four or more rising cycle times")
+    if not frequency > 0:
+        raise PumpError("frequency must be positive")
+    step = float(np.mean(np.diff(times)))
+    periods = len(times) * step * frequency
+    if abs(periods - round(periods)) * (1 / frequency) > step or round(periods) < 1:
+        raise PumpError(f"record of {len(times)} cycles is not a whole number of periods at "
+                        f"{frequency:.4g} Hz")
+    phasor = np.exp(-2j * math.pi * frequency * times)
+    volt_tone = np.sum((volts - volts.mean()) * phasor)
+    if abs(volt_tone) < 1e-12 * len(times):
+        raise PumpError(f"the control voltage has no tone at {frequency:.4g} Hz")
+    return complex(np.sum((charges - charges.mean()) * phasor) / volt_tone)
+
+
+def admittance(transfer, fref, frequency):
+    """Conductance and capacitance the pump shows at its output, from tone_transfer.
+
+    Charge is positive into the control node, so a pump that adds charge as the
+    voltage rises shows a negative conductance or capacitance.
+    """
+    if not fref > 0 or not frequency > 0:
+        raise PumpError("fref and frequency must be positive")
+    current = -complex(transfer) * fref
+    return current.real, current.imag / (2 * math.pi * frequency)

@@ -3,8 +3,9 @@ import math
 import numpy as np
 import pytest
 
-from farq.pumpmeas import (PumpError, charge_slope, cycle_charges, frequency, overlap, spur_dbc,
-                           tone_amplitude, zero_charge_offset)
+from farq.pumpmeas import (PumpError, admittance, charge_slope, cycle_charges, frequency, local_slopes,
+                           overlap, side_currents, spur_dbc, tone_amplitude, tone_transfer,
+                           zero_charge_offset)
 
 ICP = 305e-6
 PERIOD = 4e-9
@@ -174,3 +175,100 @@ def test_frequency_needs_edges():
     time = np.linspace(0, 5e-9, 501)
     with pytest.raises(PumpError):
         frequency(time, np.full_like(time, 0.9), 0.9, 1e-9)
+
+
+# currents on each side and slopes near lock
+
+def kinked(offsets, up=300e-6, dn=250e-6, skew=6e-12):
+    """Charge of a pump whose UP and DN currents differ, with its zero at skew."""
+    offsets = np.asarray(offsets) - skew
+    return np.where(offsets > 0, up * offsets, dn * offsets)
+
+
+def test_side_currents_known_answer():
+    offsets = [-120e-12, -40e-12, -10e-12, 0.0, 10e-12, 40e-12, 120e-12]
+    up, dn = side_currents(offsets, kinked(offsets), 30e-12)
+    assert up == pytest.approx(300e-6, rel=1e-6)
+    assert dn == pytest.approx(250e-6, rel=1e-6)
+
+
+def test_side_currents_swap_with_the_pump():
+    offsets = [40e-12, -120e-12, 120e-12, -40e-12]
+    up, dn = side_currents(offsets, kinked(offsets, up=250e-6, dn=300e-6), 30e-12)
+    assert (up, dn) == (pytest.approx(250e-6, rel=1e-6), pytest.approx(300e-6, rel=1e-6))
+
+
+def test_side_currents_need_two_offsets_a_side():
+    with pytest.raises(PumpError, match="two offsets"):
+        side_currents([-120e-12, -40e-12, 40e-12], [-1e-14, -5e-15, 5e-15], 30e-12)
+
+
+def test_local_slopes_show_a_kink():
+    offsets = [20e-12, -20e-12, 10e-12, -10e-12, 0.0]
+    middles, slopes = local_slopes(offsets, kinked(offsets, skew=0.0))
+    assert list(middles) == pytest.approx([-15e-12, -5e-12, 5e-12, 15e-12])
+    assert list(slopes) == pytest.approx([250e-6, 250e-6, 300e-6, 300e-6])
+
+
+def test_local_slopes_reject_repeats():
+    with pytest.raises(PumpError):
+        local_slopes([0.0, 0.0, 1e-12], [0.0, 1e-15, 2e-15])
+
+
+# charge against a moving control voltage
+
+def tones(transfer, frequency, cycles=100, extra=None):
+    times = 4e-9 * (np.arange(cycles) + 0.5)
+    volts = 0.9 + 4e-3 * np.sin(2 * math.pi * frequency * times + 0.3)
+    if extra is not None:
+        volts = volts + 4e-3 * np.sin(2 * math.pi * extra * times)
+    tone = 4e-3 * np.exp(1j * (2 * math.pi * frequency * times + 0.3))
+    charges = 2e-15 + np.imag(transfer * tone) / 1.0
+    return times, charges, volts
+
+
+def test_tone_transfer_known_answer():
+    # a charge a cycle in quadrature ahead of vctrl, as a capacitance would give
+    transfer = 3e-14 * np.exp(0.5j * math.pi)
+    times, charges, volts = tones(transfer, 10e6)
+    assert tone_transfer(times, charges, volts, 10e6) == pytest.approx(transfer, rel=1e-6)
+
+
+def test_tone_transfer_separates_tones():
+    transfer = -2e-14 + 1e-14j
+    times, charges, volts = tones(transfer, 5e6, extra=10e6)
+    assert tone_transfer(times, charges, volts, 5e6) == pytest.approx(transfer, rel=1e-3)
+
+
+def test_tone_transfer_rejects_part_of_a_period():
+    times, charges, volts = tones(1e-14, 10e6, cycles=90)
+    with pytest.raises(PumpError, match="whole number"):
+        tone_transfer(times, charges, volts, 3.3e6)
+
+
+def test_tone_transfer_needs_the_tone():
+    times, charges, volts = tones(1e-14, 10e6)
+    with pytest.raises(PumpError, match="no tone"):
+        tone_transfer(times, charges, np.full_like(volts, 0.9), 10e6)
+
+
+@pytest.mark.parametrize("times, charges, volts", [
+    ([], [], []),
+    ([0, 1, 2, 3], [0, 1, 2], [0, 1, 2, 3]),
+    ([0, 1, 1, 3], [0, 1, 2, 3], [0, 1, 2, 3]),
+    ([0, 1, 2, float("nan")], [0, 1, 2, 3], [0, 1, 2, 3]),
+])
+def test_tone_transfer_rejects_garbled_input(times, charges, volts):
+    with pytest.raises(PumpError):
+        tone_transfer(times, charges, volts, 1.0)
+
+
+def test_admittance_of_a_capacitor_and_a_conductance():
+    # a 2 pF load takes charge 2 pF dv, so the pump's transfer is -2 pF jw per cycle rate
+    fref, frequency = 250e6, 10e6
+    omega = 2 * math.pi * frequency
+    conductance, capacitance = admittance(-(5e-6 + 1j * omega * 2e-12) / fref, fref, frequency)
+    assert conductance == pytest.approx(5e-6, rel=1e-9)
+    assert capacitance == pytest.approx(2e-12, rel=1e-9)
+    conductance, capacitance = admittance((5e-6 + 1j * omega * 2e-12) / fref, fref, frequency)
+    assert (conductance, capacitance) == (pytest.approx(-5e-6), pytest.approx(-2e-12))

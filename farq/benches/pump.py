@@ -14,9 +14,17 @@ FREF = 250e6
 PERIOD = 1 / FREF
 EDGE = 100e-12
 START = 2e-9
-OFFSETS = (-120e-12, -40e-12, 40e-12, 120e-12, 0.0)
-CYCLES_EACH = 3
+# small steps first and alternating in sign, so the cycles read near lock follow small
+# charge changes: a change of offset disturbs vbuf for two or three cycles
+OFFSETS = (0.0, 5e-12, -5e-12, 10e-12, -10e-12, 20e-12, -20e-12, 40e-12, -40e-12, 120e-12, -120e-12)
+NEAR_LOCK = 20e-12
+CYCLES_EACH = 2
 WARMUP = 2
+# four tones from 5 to 20 MHz over one 200 ns record, about the loop's crossover and past it
+SMALL_BASE = 5e6
+SMALL_HARMONICS = (1, 2, 3, 4)
+SMALL_AMPLITUDE = 4e-3
+SMALL_SETTLE = 6
 VCO_BAND = (1, 1, 0)
 VCO_TUNE = (-0.05, 0.05)
 VCO_STEP = "4.4p"
@@ -140,14 +148,79 @@ def static_phase_error(folder, vdd, vctrl):
         charges.append(pumpmeas.cycle_charges(time, charge_of, [start, stop])[0])
         measured.append(fb_edges[k] - ref_edges[k])
         overlaps.append(pumpmeas.overlap(time, trace["v(up)"], trace["v(dn)"], vdd / 2, start, stop))
+    measured, charges = np.array(measured), np.array(charges)
+    order = np.argsort(OFFSETS)
+    log("static: offset ps, charge fC: " + ", ".join(
+        f"{measured[k] * 1e12:+.1f} {charges[k] * 1e15:+.3f}" for k in order))
+    near = np.abs(np.array(OFFSETS)) <= NEAR_LOCK
+    middles, slopes = pumpmeas.local_slopes(measured[near], charges[near])
+    log("static: slope near lock uA: " + ", ".join(
+        f"{m * 1e12:+.1f} ps {g * 1e6:.0f}" for m, g in zip(middles, slopes)))
     error = pumpmeas.zero_charge_offset(measured, charges)
-    icp = pumpmeas.charge_slope(measured, charges)
-    nearest = int(np.argmin(np.abs(np.array(measured) - error)))
+    gain = pumpmeas.charge_slope(measured[near], charges[near])
+    up, dn = pumpmeas.side_currents(measured, charges, 30e-12)
+    nearest = int(np.argmin(np.abs(measured - error)))
     last = rises[-1]
     track = window_mean(time, trace["v(xcp.vbuf)"] - trace["v(vctrl)"], last + 1.5e-9, last + 3.5e-9)
-    log(f"static: offsets {np.round(np.array(measured) * 1e12, 2)} ps, "
-        f"charges {np.round(np.array(charges) * 1e15, 3)} fC")
-    return {"error": error, "icp": icp, "overlap": overlaps[nearest], "track": track}
+    return {"error": error, "gain": gain, "up": up, "dn": dn, "overlap": overlaps[nearest],
+            "track": track, "offsets": measured[order], "charges": charges[order],
+            "nominal": np.array(OFFSETS)[order],
+            "slopes": (middles, slopes)}
+
+
+def transfer_deck(vctrl, offset):
+    count = SMALL_SETTLE + round(FREF / SMALL_BASE) + 1
+    rises = START + PERIOD * np.arange(count)
+    stop = rises[-1] + PERIOD
+    tones = "".join(
+        f"vtone{k} tone{k} tone{k + 1} sin(0 {SMALL_AMPLITUDE} {SMALL_BASE * harmonic:.6g} 0)\n"
+        for k, harmonic in enumerate(SMALL_HARMONICS))
+    body = (BIAS + LOADS + "xvload ib_vco ib_vco vss vss sky130_fd_pr__nfet_01v8 L=1 W=4 nf=1\n" + PUMP
+            + "vhold_src hold 0 0\n"
+            + "* the bench sources move vctrl by a sum of small tones and take the pump's charge\n"
+            + "vpin vctrl tone0 0\n" + tones
+            + f"vbase tone{len(SMALL_HARMONICS)} 0 {vctrl}\n"
+            + drive("ref", "ref", clock_pwl(rises, stop))
+            + drive("fb", "fb", clock_pwl(rises + offset, stop))
+            + traced_run("transfer", "v(ref) v(vctrl) i(vpin)", stop))
+    return body, rises
+
+
+def vctrl_transfer(folder, vdd, vctrl, offset):
+    """Charge per cycle against vctrl at each tone, fb held at offset from ref."""
+    body, rises = transfer_deck(vctrl, offset)
+    spice.run("transfer", spice.deck("pump charge against a moving vctrl", body),
+              expect=["transfer_done"], cwd=folder)
+    trace = read_wrdata(folder / "transfer.txt", ["v(ref)", "v(vctrl)", "i(vpin)"])
+    time = trace["time"]
+    ref_edges = crossings(time, trace["v(ref)"], vdd / 2, True)
+    if len(ref_edges) != len(rises):
+        raise spice.SimError(f"transfer: {len(ref_edges)} ref edges, {len(rises)} expected")
+    bounds = ref_edges[SMALL_SETTLE:] - PERIOD / 2
+    charges = pumpmeas.cycle_charges(time, trace["i(vpin)"], bounds)
+    volts = pumpmeas.cycle_charges(time, trace["v(vctrl)"], bounds) / np.diff(bounds)
+    centres = (bounds[:-1] + bounds[1:]) / 2
+    frequencies = [SMALL_BASE * harmonic for harmonic in SMALL_HARMONICS]
+    return frequencies, [pumpmeas.tone_transfer(centres, charges, volts, f) for f in frequencies]
+
+
+def small_signal(folder, vdd, vctrl):
+    """The pump on transistors near lock at one vctrl, for the loop model.
+
+    Returns the net charge a cycle against phase offset (with its slope within
+    NEAR_LOCK, the pump gain in C a cycle per s of offset), and the complex charge a
+    cycle per volt of vctrl at each tone frequency with fb held at the zero-charge
+    offset. Runs in folder with the corner's header and netlist from farq.spice.
+    """
+    static = static_phase_error(folder, vdd, vctrl)
+    frequencies, transfer = vctrl_transfer(folder, vdd, vctrl, static["error"])
+    for frequency, value in zip(frequencies, transfer):
+        conductance, capacitance = pumpmeas.admittance(value, FREF, frequency)
+        log(f"transfer: {frequency / 1e6:5.1f} MHz, {abs(value) * 1e15:.4f} fC/V a cycle, "
+            f"as {conductance * 1e6:+.2f} uS and {capacitance * 1e15:+.1f} fF at vctrl")
+    return {"gain": static["gain"], "error": static["error"], "offsets": static["offsets"],
+            "charges": static["charges"], "frequencies": frequencies, "transfer": transfer,
+            "static": static}
 
 
 def spur_deck(vdd, error):
@@ -292,18 +365,14 @@ def main():
 
     if vctrl:
         result = static_phase_error(folder, vdd, float(vctrl))
-        # the row limits the magnitude; the sign (positive when fb lags) is printed apart
-        spice.figure("static_phase_error_ps", abs(result["error"]) * 1e12)
-        spice.figure("static_phase_error_signed_ps", result["error"] * 1e12)
-        spice.figure("overlap_ps", result["overlap"] * 1e12)
-        spice.figure("buffer_track_mv", result["track"] * 1e3)
-        spice.figure("icp_ua", result["icp"] * 1e6)
+        print_static(result)
         return
 
     # the 2 us hold run takes longest, so the others follow one another beside it
     with ThreadPoolExecutor(max_workers=1) as pool:
         hold_job = pool.submit(hold_drift, folder)
-        static = static_phase_error(folder, vdd, vdd / 2)
+        small = small_signal(folder, vdd, vdd / 2)
+        static = small["static"]
         amplitude = ripple(folder, vdd, static["error"])
         gain = vco_gain(folder, vdd)
         slips = slip_checks(folder, vdd)
@@ -313,9 +382,32 @@ def main():
     spice.figure("kvco_mhz_per_v", gain / 1e6)
     spice.figure("ripple_uv", amplitude * 1e6)
     spice.figure("static_phase_error_mid_ps", static["error"] * 1e12)
+    print_static(static, "mid_")
+    for frequency, value in zip(small["frequencies"], small["transfer"]):
+        conductance, capacitance = pumpmeas.admittance(value, FREF, frequency)
+        tag = f"{frequency / 1e6:g}".replace(".", "p")
+        spice.figure(f"vctrl_path_us_{tag}mhz", conductance * 1e6)
+        spice.figure(f"vctrl_path_ff_{tag}mhz", capacitance * 1e15)
     spice.figure("hold_drift_mv", drift * 1e3)
     for name, value in slips.items():
         spice.figure(name, value)
+
+
+def print_static(result, prefix=""):
+    if not prefix:
+        # the row limits the magnitude; the sign (positive when fb lags) is printed apart
+        spice.figure("static_phase_error_ps", abs(result["error"]) * 1e12)
+        spice.figure("static_phase_error_signed_ps", result["error"] * 1e12)
+    spice.figure(f"{prefix}icp_up_ua", result["up"] * 1e6)
+    spice.figure(f"{prefix}icp_dn_ua", result["dn"] * 1e6)
+    spice.figure(f"{prefix}icp_mismatch_pct", 200 * (result["up"] - result["dn"]) / (result["up"] + result["dn"]))
+    spice.figure(f"{prefix}gain_near_lock_ua", result["gain"] * 1e6)
+    spice.figure(f"{prefix}overlap_ps", result["overlap"] * 1e12)
+    spice.figure(f"{prefix}buffer_track_mv", result["track"] * 1e3)
+    for offset, charge in zip(result["nominal"], result["charges"]):
+        if abs(offset) <= NEAR_LOCK:
+            side = "lag" if offset > 0 else "lead" if offset < 0 else "at"
+            spice.figure(f"{prefix}charge_fc_{side}_{abs(round(offset * 1e12)):d}ps", charge * 1e15)
 
 
 if __name__ == "__main__":

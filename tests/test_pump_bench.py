@@ -1,0 +1,42 @@
+import re
+
+import numpy as np
+import pytest
+
+from farq.benches import pump
+
+
+def test_offset_schedule_holds_each_offset_for_its_cycles():
+    rises, offsets = pump.offset_schedule()
+    assert len(rises) == pump.WARMUP + pump.CYCLES_EACH * len(pump.OFFSETS)
+    assert np.all(np.diff(rises) == pytest.approx(pump.PERIOD))
+    for group, offset in enumerate(pump.OFFSETS):
+        read = pump.WARMUP + group * pump.CYCLES_EACH + pump.CYCLES_EACH - 1
+        assert offsets[read] == offset
+        assert offsets[read - 1] == offset
+
+
+def test_schedule_reaches_both_sides_near_lock_and_far():
+    offsets = np.array(pump.OFFSETS)
+    near = offsets[np.abs(offsets) <= pump.NEAR_LOCK]
+    assert near.min() == -pump.NEAR_LOCK and near.max() == pump.NEAR_LOCK
+    assert np.count_nonzero(offsets > 30e-12) >= 2 and np.count_nonzero(offsets < -30e-12) >= 2
+
+
+def test_transfer_record_holds_whole_periods_of_every_tone():
+    body, rises = pump.transfer_deck(0.9, 3e-12)
+    record = (len(rises) - 1 - pump.SMALL_SETTLE) * pump.PERIOD
+    for harmonic in pump.SMALL_HARMONICS:
+        periods = record * pump.SMALL_BASE * harmonic
+        assert periods == pytest.approx(round(periods)) and round(periods) >= 1
+    tones = re.findall(r"^vtone\d+ .* sin\(0 ([\d.e-]+) ([\d.e+-]+) ", body, re.M)
+    assert [float(f) for _, f in tones] == pytest.approx(
+        [pump.SMALL_BASE * h for h in pump.SMALL_HARMONICS])
+    assert "vbase tone4 0 0.9" in body
+
+
+def test_transfer_deck_moves_fb_by_the_offset():
+    body, rises = pump.transfer_deck(0.9, 7e-12)
+    ref = re.search(r"^vref ref_src 0 pwl\(0.000p 0.0 ([\d.]+)p", body, re.M)
+    fb = re.search(r"^vfb fb_src 0 pwl\(0.000p 0.0 ([\d.]+)p", body, re.M)
+    assert float(fb.group(1)) - float(ref.group(1)) == pytest.approx(7.0, abs=0.002)
