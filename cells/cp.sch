@@ -78,12 +78,12 @@ C {devices/lab_pin.sym} 380 300 0 0 {name=l38 lab=ib}
 C {devices/lab_pin.sym} 420 330 0 0 {name=l39 lab=vss}
 C {devices/lab_pin.sym} 420 300 0 0 {name=l40 lab=vss}
 T {replica amp nmos tail, 20 uA} 460 350 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 800 300 0 0 {name=MT2 L=1 W=8 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 800 300 0 0 {name=MT2 L=1 W=24 nf=6 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 820 270 0 0 {name=l41 lab=tnb}
 C {devices/lab_pin.sym} 780 300 0 0 {name=l42 lab=ib}
 C {devices/lab_pin.sym} 820 330 0 0 {name=l43 lab=vss}
 C {devices/lab_pin.sym} 820 300 0 0 {name=l44 lab=vss}
-T {buffer nmos tail, 20 uA} 860 350 0 0 0.2 0.2 {}
+T {buffer nmos tail, 60 uA, so a few uA of pump mismatch moves vbuf little} 860 350 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1200 300 0 0 {name=MPB L=1 W=15 nf=3 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1220 330 0 0 {name=l45 lab=pb}
 C {devices/lab_pin.sym} 1180 300 0 0 {name=l46 lab=pb}
@@ -96,12 +96,12 @@ C {devices/lab_pin.sym} 1580 300 0 0 {name=l50 lab=pb}
 C {devices/lab_pin.sym} 1620 270 0 0 {name=l51 lab=vdd}
 C {devices/lab_pin.sym} 1620 300 0 0 {name=l52 lab=vdd}
 T {replica amp pmos tail, 20 uA} 1660 350 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2000 300 0 0 {name=MT4 L=1 W=15 nf=3 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2000 300 0 0 {name=MT4 L=1 W=45 nf=9 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2020 330 0 0 {name=l53 lab=tpb}
 C {devices/lab_pin.sym} 1980 300 0 0 {name=l54 lab=pb}
 C {devices/lab_pin.sym} 2020 270 0 0 {name=l55 lab=vdd}
 C {devices/lab_pin.sym} 2020 300 0 0 {name=l56 lab=vdd}
-T {buffer pmos tail, 20 uA} 2060 350 0 0 0.2 0.2 {}
+T {buffer pmos tail, 60 uA} 2060 350 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2400 300 0 0 {name=MB3 L=1 W=7.5 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2420 330 0 0 {name=l57 lab=vcn}
 C {devices/lab_pin.sym} 2380 300 0 0 {name=l58 lab=pb}
@@ -246,10 +246,10 @@ C {devices/lab_pin.sym} 2020 1200 0 0 {name=l150 lab=vss}
 T {lvt pair works from about 0.7 V up} 2060 1250 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 2400 1200 0 0 {name=MA2 L=0.5 W=4 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 2420 1170 0 0 {name=l151 lab=vdd}
-C {devices/lab_pin.sym} 2380 1200 0 0 {name=l152 lab=vctrl}
+C {devices/lab_pin.sym} 2380 1200 0 0 {name=l152 lab=vq}
 C {devices/lab_pin.sym} 2420 1230 0 0 {name=l153 lab=tna}
 C {devices/lab_pin.sym} 2420 1200 0 0 {name=l154 lab=vss}
-T {reads vctrl itself, since a replica held to vbuf can latch with vbuf near a rail} 2460 1250 0 0 0.2 0.2 {}
+T {reads vctrl through RQ and CQ, since a replica held to vbuf can latch with vbuf near a rail} 2460 1250 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2800 1200 0 0 {name=MA3 L=0.5 W=4 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 2820 1230 0 0 {name=l155 lab=pa}
 C {devices/lab_pin.sym} 2780 1200 0 0 {name=l156 lab=pa}
@@ -270,7 +270,7 @@ C {devices/lab_pin.sym} 420 1500 0 0 {name=l166 lab=vdd}
 T {lvt pair works up to about 0.9 V at 1.71 V} 460 1550 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 1500 0 0 {name=MA6 L=0.5 W=8 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 820 1530 0 0 {name=l167 lab=vn}
-C {devices/lab_pin.sym} 780 1500 0 0 {name=l168 lab=vctrl}
+C {devices/lab_pin.sym} 780 1500 0 0 {name=l168 lab=vq}
 C {devices/lab_pin.sym} 820 1470 0 0 {name=l169 lab=tpa}
 C {devices/lab_pin.sym} 820 1500 0 0 {name=l170 lab=vdd}
 T {twin of MA5, drain into vn} 860 1550 0 0 0.2 0.2 {}
@@ -286,13 +286,13 @@ C {devices/lab_pin.sym} 1580 1500 0 0 {name=l176 lab=vbuf}
 C {devices/lab_pin.sym} 1620 1530 0 0 {name=l177 lab=tnb}
 C {devices/lab_pin.sym} 1620 1500 0 0 {name=l178 lab=vss}
 T {twin of MB5, unity feedback} 1660 1550 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2000 1500 0 0 {name=MB7 L=1 W=8 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2000 1500 0 0 {name=MB7 L=1 W=24 nf=6 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 2020 1530 0 0 {name=l179 lab=pc}
 C {devices/lab_pin.sym} 1980 1500 0 0 {name=l180 lab=pc}
 C {devices/lab_pin.sym} 2020 1470 0 0 {name=l181 lab=vdd}
 C {devices/lab_pin.sym} 2020 1500 0 0 {name=l182 lab=vdd}
 T {lvt mirror leaves the nmos pair vds at 1.3 V in} 2060 1550 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2400 1500 0 0 {name=MB8 L=1 W=8 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2400 1500 0 0 {name=MB8 L=1 W=24 nf=6 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 2420 1530 0 0 {name=l183 lab=vbuf}
 C {devices/lab_pin.sym} 2380 1500 0 0 {name=l184 lab=pc}
 C {devices/lab_pin.sym} 2420 1470 0 0 {name=l185 lab=vdd}
@@ -310,13 +310,13 @@ C {devices/lab_pin.sym} -20 1800 0 0 {name=l192 lab=vbuf}
 C {devices/lab_pin.sym} 20 1770 0 0 {name=l193 lab=tpb}
 C {devices/lab_pin.sym} 20 1800 0 0 {name=l194 lab=vdd}
 T {twin of MB9, unity feedback} 60 1850 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 400 1800 0 0 {name=MB11 L=1 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 400 1800 0 0 {name=MB11 L=1 W=12 nf=3 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 420 1770 0 0 {name=l195 lab=nc}
 C {devices/lab_pin.sym} 380 1800 0 0 {name=l196 lab=nc}
 C {devices/lab_pin.sym} 420 1830 0 0 {name=l197 lab=vss}
 C {devices/lab_pin.sym} 420 1800 0 0 {name=l198 lab=vss}
-T {mirror load} 460 1850 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 800 1800 0 0 {name=MB12 L=1 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {mirror load, three times the tail at the same vgs} 460 1850 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 800 1800 0 0 {name=MB12 L=1 W=12 nf=3 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 820 1770 0 0 {name=l199 lab=vbuf}
 C {devices/lab_pin.sym} 780 1800 0 0 {name=l200 lab=nc}
 C {devices/lab_pin.sym} 820 1830 0 0 {name=l201 lab=vss}
@@ -368,3 +368,12 @@ C {devices/capa.sym} 2000 2100 0 0 {name=cwire2 m=1 value=5f footprint=1206 devi
 C {devices/lab_pin.sym} 2000 2070 0 0 {name=l237 lab=vbuf}
 C {devices/lab_pin.sym} 2000 2130 0 0 {name=l238 lab=vss}
 T {route between the idle switches and the buffer} 2060 2150 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 2400 2100 0 0 {name=RQ L=200 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 2400 2070 0 0 {name=l239 lab=vctrl}
+C {devices/lab_pin.sym} 2400 2130 0 0 {name=l240 lab=vq}
+C {devices/lab_pin.sym} 2380 2100 0 0 {name=l241 lab=vss}
+T {about 190 kohm into CQ, a pole near 250 kHz} 2460 2150 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2800 2100 0 0 {name=CQ model=cap_mim_m3_1 W=40 L=40 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 2800 2070 0 0 {name=l242 lab=vq}
+C {devices/lab_pin.sym} 2800 2130 0 0 {name=l243 lab=vss}
+T {amplifier reference, so the replica loop never follows vctrl within a reference cycle or near the loop crossover} 2860 2150 0 0 0.2 0.2 {}
