@@ -20,7 +20,7 @@ C {devices/lab_pin.sym} -90 -20 0 0 {name=l1 lab=ref}
 C {devices/lab_pin.sym} -90 0 0 0 {name=l2 lab=vdd}
 C {devices/lab_pin.sym} -90 20 0 0 {name=l3 lab=rstb}
 C {devices/lab_pin.sym} 90 -20 0 0 {name=l4 lab=qup}
-T {phase flop on ref, d tied high} 60 50 0 0 0.2 0.2 {}
+T {phase flop on ref, d tied high; four flops drive qup together, so their timing mismatch averages} 60 50 0 0 0.2 0.2 {}
 C {sky130_stdcells/dfrtp_1.sym} 400 0 0 0 {name=xdn VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
 C {devices/lab_pin.sym} 310 -20 0 0 {name=l5 lab=fb}
 C {devices/lab_pin.sym} 310 0 0 0 {name=l6 lab=vdd}
@@ -169,3 +169,39 @@ C {devices/capa.sym} 400 1200 0 0 {name=cwire6 m=1 value=5f footprint=1206 devic
 C {devices/lab_pin.sym} 400 1170 0 0 {name=l85 lab=dnb}
 C {devices/lab_pin.sym} 400 1230 0 0 {name=l86 lab=vss}
 T {route to the pump} 460 1250 0 0 0.2 0.2 {}
+C {sky130_stdcells/dfrtp_1.sym} 0 1500 0 0 {name=xup1 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
+C {devices/lab_pin.sym} -90 1480 0 0 {name=l87 lab=ref}
+C {devices/lab_pin.sym} -90 1500 0 0 {name=l88 lab=vdd}
+C {devices/lab_pin.sym} -90 1520 0 0 {name=l89 lab=rstb}
+C {devices/lab_pin.sym} 90 1480 0 0 {name=l90 lab=qup}
+T {twin of xup, output shorted to qup} 60 1550 0 0 0.2 0.2 {}
+C {sky130_stdcells/dfrtp_1.sym} 400 1500 0 0 {name=xup2 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
+C {devices/lab_pin.sym} 310 1480 0 0 {name=l91 lab=ref}
+C {devices/lab_pin.sym} 310 1500 0 0 {name=l92 lab=vdd}
+C {devices/lab_pin.sym} 310 1520 0 0 {name=l93 lab=rstb}
+C {devices/lab_pin.sym} 490 1480 0 0 {name=l94 lab=qup}
+T {twin of xup, output shorted to qup} 460 1550 0 0 0.2 0.2 {}
+C {sky130_stdcells/dfrtp_1.sym} 800 1500 0 0 {name=xup3 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
+C {devices/lab_pin.sym} 710 1480 0 0 {name=l95 lab=ref}
+C {devices/lab_pin.sym} 710 1500 0 0 {name=l96 lab=vdd}
+C {devices/lab_pin.sym} 710 1520 0 0 {name=l97 lab=rstb}
+C {devices/lab_pin.sym} 890 1480 0 0 {name=l98 lab=qup}
+T {twin of xup, output shorted to qup} 860 1550 0 0 0.2 0.2 {}
+C {sky130_stdcells/dfrtp_1.sym} 1200 1500 0 0 {name=xdn1 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
+C {devices/lab_pin.sym} 1110 1480 0 0 {name=l99 lab=fb}
+C {devices/lab_pin.sym} 1110 1500 0 0 {name=l100 lab=vdd}
+C {devices/lab_pin.sym} 1110 1520 0 0 {name=l101 lab=rstb}
+C {devices/lab_pin.sym} 1290 1480 0 0 {name=l102 lab=qdn}
+T {twin of xdn, output shorted to qdn} 1260 1550 0 0 0.2 0.2 {}
+C {sky130_stdcells/dfrtp_1.sym} 1600 1500 0 0 {name=xdn2 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
+C {devices/lab_pin.sym} 1510 1480 0 0 {name=l103 lab=fb}
+C {devices/lab_pin.sym} 1510 1500 0 0 {name=l104 lab=vdd}
+C {devices/lab_pin.sym} 1510 1520 0 0 {name=l105 lab=rstb}
+C {devices/lab_pin.sym} 1690 1480 0 0 {name=l106 lab=qdn}
+T {twin of xdn, output shorted to qdn} 1660 1550 0 0 0.2 0.2 {}
+C {sky130_stdcells/dfrtp_1.sym} 2000 1500 0 0 {name=xdn3 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
+C {devices/lab_pin.sym} 1910 1480 0 0 {name=l107 lab=fb}
+C {devices/lab_pin.sym} 1910 1500 0 0 {name=l108 lab=vdd}
+C {devices/lab_pin.sym} 1910 1520 0 0 {name=l109 lab=rstb}
+C {devices/lab_pin.sym} 2090 1480 0 0 {name=l110 lab=qdn}
+T {twin of xdn, output shorted to qdn} 2060 1550 0 0 0.2 0.2 {}
