@@ -2,7 +2,6 @@
 
 import os
 import sys
-from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
@@ -368,15 +367,13 @@ def main():
         print_static(result)
         return
 
-    # the 2 us hold run takes longest, so the others follow one another beside it
-    with ThreadPoolExecutor(max_workers=1) as pool:
-        hold_job = pool.submit(hold_drift, folder)
-        small = small_signal(folder, vdd, vdd / 2)
-        static = small["static"]
-        amplitude = ripple(folder, vdd, static["error"])
-        gain = vco_gain(folder, vdd)
-        slips = slip_checks(folder, vdd)
-        drift = hold_job.result()
+    # one simulation at a time, so that signoff's -j counts every ngspice run
+    small = small_signal(folder, vdd, vdd / 2)
+    static = small["static"]
+    amplitude = ripple(folder, vdd, static["error"])
+    gain = vco_gain(folder, vdd)
+    slips = slip_checks(folder, vdd)
+    drift = hold_drift(folder)
 
     spice.figure("spur_dbc", pumpmeas.spur_dbc(gain, amplitude, FREF))
     spice.figure("kvco_mhz_per_v", gain / 1e6)
