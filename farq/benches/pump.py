@@ -1,4 +1,4 @@
-"""Pump bench: static phase error, overlap, reference spur, hold drift and slip flag."""
+"""Pump bench: charge against phase offset and against vctrl, static phase error, spur, hold and slip flag."""
 
 import os
 import sys
