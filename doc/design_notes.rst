@@ -166,6 +166,37 @@ Loop filter against the measured Kvco
    0.48 pF), which gives 4.6 to 4.8 MHz and 63 degrees in the loop-gain
    model with the pump's measured 290 uA.
 
+Replica loop as a second path from vctrl
+   The replica amplifier compared the replica node with vctrl itself, so
+   when vctrl moved the DN current moved with it at once, four times over in
+   the main sink. During each overlap this added charge of the same sign,
+   about -2 pF and -24 uS at 5 MHz on a node of about 0.8 pF, and the loop
+   rang near 11 MHz at ss_125c_1v71. The amplifier now reads vctrl through a
+   190 kohm res_high_po into a MIM capacitor, a pole near 250 kHz, and the
+   path measured by the pump bench is a plain 0.16 to 0.26 pF with a few uS
+   from 5 to 20 MHz at the three corners.
+
+Static phase error under mismatch
+   Sample 1 of 8 at tt_27c_1v80 gave 56.9 ps at vctrl 1.3 V. Two causes of
+   similar size were found from the UP and DN currents, the buffer tracking
+   and the PFD's internal edges printed per sample. The kit flip-flops'
+   clock-to-Q and reset-to-Q mismatch spread the UP minus DN width by -26 to
+   +31 ps, and the pump's 1 to 8 % current mismatch flowed into the 20 uA
+   idle buffer and moved its output 20 to 60 mV off vctrl. Four flip-flops
+   now drive each of qup and qdn, so their mismatch averages, and the idle
+   buffer runs at 60 uA. The worst sample gives 30.1 ps.
+
+Servo on the idle node
+   A servo that held the idle-branch node against a filtered vctrl latched
+   with that node at 0.16 V in mismatch sample 1 at vctrl 1.3 V. It was
+   dropped for the replica design above.
+
+Charge read before the bench settled
+   The pump bench read zero offset right after a 120 ps offset, before the
+   idle node had settled, which biased each reading by 0.5 to 2 fC and made
+   a false kink near lock. Offsets now run smallest first and alternate in
+   sign, and the slope near lock is flat within about 15 %.
+
 Converters and detector
 -----------------------
 
