@@ -10,6 +10,8 @@ from pathlib import Path
 import numpy as np
 
 from farq import edges, lock, spice
+from farq.model.blocks import (fit_oscillator, sweep, tank_frequency, tank_rises, vco_deck,
+                               vtune_current)
 
 F_TARGET = 4.0e9
 F_REF = 250e6
@@ -114,136 +116,6 @@ def filter_nets(top_file, lpf_name, lpf_file):
     for tokens in body[1:]:
         inner.update(n.lower() for n in element_nodes(tokens) if n.lower() not in ports | {"0"})
     return ["x1.vctrl", "x1.vtune"] + [f"x1.{instances[0]}.{net}" for net in sorted(inner)]
-
-
-def vco_deck(top, vdd, runs, stop=SWEEP_TIME, vtune_source="vtune vtune 0 {vdd / 2}"):
-    """One deck that runs the oscillator alone at each (band, vtune) in turn."""
-    parts = [
-        "vdd vdd 0 {vdd}",
-        "ven en 0 {vdd}",
-        vtune_source,
-        "vb0 b0 0 0",
-        "vb1 b1 0 0",
-        "vb2 b2 0 0",
-        "* bench reference currents in place of the bias cell",
-        "iib_vco vdd ib_vco 20u",
-        "iib_div2 vdd ib_div2 20u",
-        f"xvco vtune b0 b1 b2 en ib_vco tp tn ct vdd 0 {top['vco']}",
-    ]
-    if top["coil"]:
-        parts.append("xcoil tp tn ct 0 coil")
-    parts += [
-        "* divide-by-2 loads the tank as in the loop",
-        f"xdiv2 tp tn en ib_div2 ip in qp qn vdd 0 {top['div2']}",
-        "* start-up kick, gone after 60 ps",
-        "ikick 0 tp pulse(0 100u 0 10p 10p 40p)",
-        ".options method=trap",
-        ".save v(tp) v(tn) i(vtune)",
-        ".control",
-        "set num_threads=1",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        "option numdgt=12",
-    ]
-    for k, (band, vtune) in enumerate(runs):
-        for bit, level in enumerate(band_bits(band)):
-            parts.append(f"alter vb{bit} dc = {level * vdd}")
-        if vtune is not None:
-            parts.append(f"alter vtune dc = {vtune:.6f}")
-        parts += [
-            f"tran 1p {stop:.4g} {max(stop / 2, stop - SETTLED_WINDOW):.4g} {STEP:.4g}",
-            f"wrdata vco_{k}.dat v(tp) v(tn) i(vtune)",
-            f"let run_{k} = time[length(time) - 1]",
-            f"print run_{k}",
-        ]
-    parts += ["quit", ".endc"]
-    return "\n".join(parts)
-
-
-def tank_rises(path, extra=()):
-    """Rising tank crossings of a sweep run, with its traces."""
-    traces = edges.read_wrdata(path, ["v(tp)", "v(tn)", *extra], STEP)
-    tank = traces["v(tp)"] - traces["v(tn)"]
-    swing = np.percentile(np.abs(tank), 99)
-    rises = edges.crossings(traces["time"], tank, 0.0, True, 0.2 * swing)
-    if swing < 0.05 or len(rises) < 5:
-        raise spice.SimError(f"{path}: the oscillator does not run")
-    return rises, traces
-
-
-def tank_frequency(path):
-    rises, _ = tank_rises(path)
-    return (len(rises) - 1) / (rises[-1] - rises[0])
-
-
-def sweep(top, vdd, folder):
-    """Band nearest F_TARGET at vdd/2, and the preset vtune from two points on it."""
-    runs = [(band, vdd / 2) for band in range(8)]
-    spice.run("vco_bands", spice.deck("* loop bench: oscillator bands at vdd/2",
-                                      vco_deck(top, vdd, runs), top["sweep_includes"]),
-              [f"run_{k}" for k in range(len(runs))], cwd=folder)
-    middle = [tank_frequency(folder / f"vco_{k}.dat") for k in range(len(runs))]
-    for band, frequency in enumerate(middle):
-        log(f"band {band}: {frequency / 1e9:.4f} GHz at vtune {vdd / 2:.3f} V")
-    band = int(np.argmin(np.abs(np.array(middle) - F_TARGET)))
-
-    step = TUNE_STEP if middle[band] < F_TARGET else -TUNE_STEP
-    spice.run("vco_gain", spice.deck("* loop bench: oscillator gain of the chosen band",
-                                     vco_deck(top, vdd, [(band, vdd / 2 + step)]),
-                                     top["sweep_includes"]),
-              ["run_0"], cwd=folder)
-    other = tank_frequency(folder / "vco_0.dat")
-    gain = (other - middle[band]) / step
-    if gain <= 0:
-        raise spice.SimError(f"band {band}: oscillator gain {gain / 1e6:.1f} MHz/V is not positive")
-    preset = vdd / 2 + (F_TARGET - middle[band]) / gain
-    log(f"band {band}, gain {gain / 1e6:.1f} MHz/V, preset vtune {preset:.4f} V")
-    return band, preset, gain
-
-
-def fit_oscillator(top, vdd, folder, band, preset):
-    """Settled frequency, gain and vtune capacitance of the chosen band near its preset.
-
-    Each run lasts long enough for the varactor bias to settle after start-up, and is read
-    over its last SETTLED_WINDOW. The capacitance comes from a run whose vtune ramps by RAMP
-    over RAMP_TIME against a flat one of the same length.
-    """
-    low, high = preset, preset + 0.05
-    start = SETTLED_TIME - SETTLED_WINDOW
-    stop = start + RAMP_TIME
-    spice.run("vco_fit", spice.deck("* loop bench: settled oscillator near the preset",
-                                    vco_deck(top, vdd, [(band, low), (band, high)], stop),
-                                    top["sweep_includes"]),
-              ["run_0", "run_1"], cwd=folder)
-    f_low = tank_frequency(folder / "vco_0.dat")
-    f_high = tank_frequency(folder / "vco_1.dat")
-    gain = (f_high - f_low) / (high - low)
-    if gain <= 0:
-        raise spice.SimError(f"band {band}: settled gain {gain / 1e6:.1f} MHz/V is not positive")
-    flat = vtune_current(folder / "vco_0.dat")
-
-    source = (f"vtune vtune 0 pwl(0 {low - RAMP:.6f} {start:.6e} {low - RAMP:.6f} "
-              f"{stop:.6e} {low:.6f})")
-    spice.run("vco_ramp", spice.deck("* loop bench: oscillator with a vtune ramp",
-                                     vco_deck(top, vdd, [(band, None)], stop, source),
-                                     top["sweep_includes"]),
-              ["run_0"], cwd=folder)
-    ramp = vtune_current(folder / "vco_0.dat")
-
-    # vtune is sourced into the circuit, so a rising vtune draws a negative i(vtune)
-    capacitance = (flat - ramp) / (RAMP / RAMP_TIME)
-    if not 0 < capacitance < 10e-12:
-        raise spice.SimError(f"vtune capacitance {capacitance * 1e15:.0f} fF is not plausible")
-    centre = low + (F_TARGET - f_low) / gain
-    log(f"band {band}: settled {f_low / 1e9:.4f} GHz at {low:.4f} V, gain {gain / 1e6:.1f} MHz/V, "
-        f"vtune capacitance {capacitance * 1e15:.0f} fF, preset {centre:.4f} V")
-    return centre, gain, capacitance
-
-
-def vtune_current(path):
-    """Mean vtune current over whole oscillator cycles, so the ripple drops out."""
-    rises, traces = tank_rises(path, ["i(vtune)"])
-    return edges.window_mean(traces["time"], traces["i(vtune)"], rises[0], rises[-1])
 
 
 def settle_body(preset, gain, capacitance, nets, first_fb):

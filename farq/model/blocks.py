@@ -1,0 +1,424 @@
+"""Block characterisation at a corner for the phase-domain model.
+
+Every deck takes the corner's models and cells from $SIGNOFF_HEADER and $SIGNOFF_NETLIST,
+and every block runs on the current that the bias cell delivers at that corner.
+"""
+
+import functools
+import math
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+from scipy.optimize import least_squares
+
+from farq import edges, pumpmeas, spice
+from farq.model.loop import FilterResponse, LoopError, LoopParams, transimpedance
+
+F_TARGET = 4.0e9
+F_REF = 250e6
+N = 16
+STEP = 1 / (50 * F_TARGET)
+SWEEP_TIME = 12e-9
+SETTLED_TIME = 40e-9
+SETTLED_WINDOW = 10e-9
+RAMP = 0.1
+RAMP_TIME = 24e-9
+TUNE_STEP = 0.2
+TABLE_VTUNES = (0.5, 1.3)
+AC_START, AC_STOP, AC_POINTS = 1e3, 10e9, 40
+
+TRANSISTOR = {
+    "includes": ["netlist/coil.spice", "netlist/mmd.spice", "netlist/farq.spice"],
+    "sweep_includes": ["netlist/coil.spice"],
+    "top_file": "netlist/farq.spice",
+    "vco": "vco",
+    "div2": "div2",
+    "lpf": "lpf",
+    "coil": True,
+    "options": "method=trap klu",
+}
+
+BIAS_OUTPUTS = ["ib_cp", "ib_vco", "ib_div2", "ib_mmd1", "ib_mmd2", "ib_mmd3", "ib_ret", "ib_c2c0",
+                "ib_c2c1", "ib_c2c2", "ib_c2c3", "ib_c2cfb", "ib_qdet"]
+
+
+def log(message):
+    print(message, file=sys.stderr, flush=True)
+
+
+def band_bits(band):
+    return [(band >> k) & 1 for k in range(3)]
+
+
+@functools.lru_cache(maxsize=8)
+def bias_currents(vdd, folder):
+    """Currents the bias cell delivers into the vco and div2 cells at this corner."""
+    sensed = {"ib_vco": "vsense_vco", "ib_div2": "vsense_div2"}
+    lines = ["vdd vdd 0 {vdd}", "ven en 0 {vdd}", "vtune vtune 0 {vdd / 2}",
+             "xbias en " + " ".join(BIAS_OUTPUTS) + " vdd 0 bias",
+             "vsense_vco ib_vco ib_vco_in 0",
+             "xvco vtune 0 0 0 en ib_vco_in tp tn ct vdd 0 vco",
+             "xcoil tp tn ct 0 coil",
+             "vsense_div2 ib_div2 ib_div2_in 0",
+             "xdiv2 tp tn en ib_div2_in ip in qp qn vdd 0 div2"]
+    # every other output sinks into a diode like its own block's
+    lines += [f"xload_{name} {name} {name} 0 0 sky130_fd_pr__nfet_01v8 L=1 W=4 nf=1"
+              for name in BIAS_OUTPUTS if name not in sensed]
+    lines += [".control", "set num_threads=1", "op"]
+    lines += [f"let {name} = i({source})\necho {name} = $&{name}" for name, source in sensed.items()]
+    lines += [".endc"]
+    values = spice.run("model_bias", spice.deck("* model: bias cell currents into vco and div2",
+                                                "\n".join(lines), ["netlist/coil.spice"]),
+                       list(sensed), cwd=folder)
+    currents = {name: values[name] for name in sensed}
+    for name, value in currents.items():
+        if not 1e-6 < value < 1e-3:
+            raise spice.SimError(f"bias cell gives {value * 1e6:.2f} uA into {name}")
+    log("bias cell: " + ", ".join(f"{name} {value * 1e6:.2f} uA" for name, value in currents.items()))
+    return currents
+
+
+def vco_deck(top, vdd, runs, stop=SWEEP_TIME, vtune_source="vtune vtune 0 {vdd / 2}",
+             currents=None, prefix="vco"):
+    """One deck that runs the oscillator alone at each (band, vtune) in turn."""
+    if currents is None:
+        raise spice.SimError("the oscillator deck needs the bias cell's currents at the corner")
+    parts = [
+        "vdd vdd 0 {vdd}",
+        "ven en 0 {vdd}",
+        vtune_source,
+        "vb0 b0 0 0",
+        "vb1 b1 0 0",
+        "vb2 b2 0 0",
+        "* the bias cell's currents at this corner, measured at its operating point",
+        f"iib_vco vdd ib_vco {currents['ib_vco']:.6e}",
+        f"iib_div2 vdd ib_div2 {currents['ib_div2']:.6e}",
+        f"xvco vtune b0 b1 b2 en ib_vco tp tn ct vdd 0 {top['vco']}",
+    ]
+    if top["coil"]:
+        parts.append("xcoil tp tn ct 0 coil")
+    parts += [
+        "* divide-by-2 loads the tank as in the loop",
+        f"xdiv2 tp tn en ib_div2 ip in qp qn vdd 0 {top['div2']}",
+        "* start-up kick, gone after 60 ps",
+        "ikick 0 tp pulse(0 100u 0 10p 10p 40p)",
+        ".options method=trap",
+        ".save v(tp) v(tn) i(vtune)",
+        ".control",
+        "set num_threads=1",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "option numdgt=12",
+    ]
+    for k, (band, vtune) in enumerate(runs):
+        for bit, level in enumerate(band_bits(band)):
+            parts.append(f"alter vb{bit} dc = {level * vdd}")
+        if vtune is not None:
+            parts.append(f"alter vtune dc = {vtune:.6f}")
+        parts += [
+            f"tran 1p {stop:.4g} {max(stop / 2, stop - SETTLED_WINDOW):.4g} {STEP:.4g}",
+            f"wrdata {prefix}_{k}.dat v(tp) v(tn) i(vtune)",
+            f"let run_{k} = time[length(time) - 1]",
+            f"print run_{k}",
+        ]
+    parts += ["quit", ".endc"]
+    return "\n".join(parts)
+
+
+def tank_rises(path, extra=()):
+    """Rising tank crossings of a sweep run, with its traces."""
+    traces = edges.read_wrdata(path, ["v(tp)", "v(tn)", *extra], STEP)
+    tank = traces["v(tp)"] - traces["v(tn)"]
+    swing = np.percentile(np.abs(tank), 99)
+    rises = edges.crossings(traces["time"], tank, 0.0, True, 0.2 * swing)
+    if swing < 0.05 or len(rises) < 5:
+        raise spice.SimError(f"{path}: the oscillator does not run")
+    return rises, traces
+
+
+def tank_frequency(path):
+    rises, _ = tank_rises(path)
+    return (len(rises) - 1) / (rises[-1] - rises[0])
+
+
+def band_frequencies(top, vdd, folder):
+    """Frequency of each band at vdd/2."""
+    folder = Path(folder)
+    currents = bias_currents(vdd, folder)
+    runs = [(band, vdd / 2) for band in range(8)]
+    spice.run("vco_bands", spice.deck("* oscillator bands at vdd/2",
+                                      vco_deck(top, vdd, runs, currents=currents),
+                                      top["sweep_includes"]),
+              [f"run_{k}" for k in range(len(runs))], cwd=folder)
+    middle = [tank_frequency(folder / f"vco_{k}.dat") for k in range(len(runs))]
+    for band, frequency in enumerate(middle):
+        log(f"band {band}: {frequency / 1e9:.4f} GHz at vtune {vdd / 2:.3f} V")
+    return middle
+
+
+def sweep(top, vdd, folder, middle=None):
+    """Band nearest F_TARGET at vdd/2, and the preset vtune from two points on it."""
+    folder = Path(folder)
+    currents = bias_currents(vdd, folder)
+    if middle is None:
+        middle = band_frequencies(top, vdd, folder)
+    band = int(np.argmin(np.abs(np.array(middle) - F_TARGET)))
+
+    step = TUNE_STEP if middle[band] < F_TARGET else -TUNE_STEP
+    spice.run("vco_gain", spice.deck("* oscillator gain of the chosen band",
+                                     vco_deck(top, vdd, [(band, vdd / 2 + step)],
+                                              currents=currents),
+                                     top["sweep_includes"]),
+              ["run_0"], cwd=folder)
+    other = tank_frequency(folder / "vco_0.dat")
+    gain = (other - middle[band]) / step
+    if gain <= 0:
+        raise spice.SimError(f"band {band}: oscillator gain {gain / 1e6:.1f} MHz/V is not positive")
+    preset = vdd / 2 + (F_TARGET - middle[band]) / gain
+    log(f"band {band}, gain {gain / 1e6:.1f} MHz/V, preset vtune {preset:.4f} V")
+    return band, preset, gain
+
+
+def fit_oscillator(top, vdd, folder, band, preset):
+    """Settled frequency, gain and vtune capacitance of the chosen band near its preset.
+
+    Each run lasts long enough for the varactor bias to settle after start-up, and is read
+    over its last SETTLED_WINDOW. The capacitance comes from a run whose vtune ramps by RAMP
+    over RAMP_TIME against a flat one of the same length.
+    """
+    folder = Path(folder)
+    currents = bias_currents(vdd, folder)
+    low, high = preset, preset + 0.05
+    start = SETTLED_TIME - SETTLED_WINDOW
+    stop = start + RAMP_TIME
+    spice.run("vco_fit", spice.deck("* settled oscillator near the preset",
+                                    vco_deck(top, vdd, [(band, low), (band, high)], stop,
+                                             currents=currents),
+                                    top["sweep_includes"]),
+              ["run_0", "run_1"], cwd=folder)
+    f_low = tank_frequency(folder / "vco_0.dat")
+    f_high = tank_frequency(folder / "vco_1.dat")
+    gain = (f_high - f_low) / (high - low)
+    if gain <= 0:
+        raise spice.SimError(f"band {band}: settled gain {gain / 1e6:.1f} MHz/V is not positive")
+    flat = vtune_current(folder / "vco_0.dat")
+
+    source = (f"vtune vtune 0 pwl(0 {low - RAMP:.6f} {start:.6e} {low - RAMP:.6f} "
+              f"{stop:.6e} {low:.6f})")
+    spice.run("vco_ramp", spice.deck("* oscillator with a vtune ramp",
+                                     vco_deck(top, vdd, [(band, None)], stop, source,
+                                              currents=currents),
+                                     top["sweep_includes"]),
+              ["run_0"], cwd=folder)
+    ramp = vtune_current(folder / "vco_0.dat")
+
+    # vtune is sourced into the circuit, so a rising vtune draws a negative i(vtune)
+    capacitance = (flat - ramp) / (RAMP / RAMP_TIME)
+    if not 0 < capacitance < 10e-12:
+        raise spice.SimError(f"vtune capacitance {capacitance * 1e15:.0f} fF is not plausible")
+    centre = low + (F_TARGET - f_low) / gain
+    log(f"band {band}: settled {f_low / 1e9:.4f} GHz at {low:.4f} V, gain {gain / 1e6:.1f} MHz/V, "
+        f"vtune capacitance {capacitance * 1e15:.0f} fF, preset {centre:.4f} V")
+    return centre, gain, capacitance
+
+
+def vtune_current(path):
+    """Mean vtune current over whole oscillator cycles, so the ripple drops out."""
+    rises, traces = tank_rises(path, ["i(vtune)"])
+    return edges.window_mean(traces["time"], traces["i(vtune)"], rises[0], rises[-1])
+
+
+def band_table(top, vdd, folder):
+    """Frequency of every band at vdd/2 and at each of TABLE_VTUNES, from the sweep's runs."""
+    folder = Path(folder)
+    currents = bias_currents(vdd, folder)
+    runs = [(band, vtune) for band in range(8) for vtune in TABLE_VTUNES]
+    spice.run("vco_table", spice.deck("* oscillator bands across vtune",
+                                      vco_deck(top, vdd, runs, currents=currents,
+                                               prefix="table"),
+                                      top["sweep_includes"]),
+              [f"run_{k}" for k in range(len(runs))], cwd=folder)
+    table = {band: {} for band in range(8)}
+    for k, (band, vtune) in enumerate(runs):
+        table[band][vtune] = tank_frequency(folder / f"table_{k}.dat")
+    return table
+
+
+def filter_deck(c_vtune):
+    lines = [
+        "iin 0 vctrl dc 0 ac 1",
+        "* a 10 Tohm leak gives vctrl a DC path and moves nothing above 1 Hz",
+        "rleak vctrl 0 1e13",
+        "xlpf vctrl vtune 0 lpf",
+        "* the oscillator's vtune capacitance, measured at this corner",
+        f"cvtune vtune 0 {c_vtune:.6e}",
+        ".control",
+        "set num_threads=1",
+        f"ac dec {AC_POINTS} {AC_START:g} {AC_STOP:g}",
+        "let fr = real(frequency)",
+        "let zr = real(v(vtune))",
+        "let zi = imag(v(vtune))",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "option numdgt=12",
+        "wrdata filter_ac.dat zr zi fr",
+        "let points = length(fr)",
+        "echo points = $&points",
+        ".endc",
+    ]
+    return spice.deck("* model: loop filter transimpedance into the vtune load", "\n".join(lines))
+
+
+def filter_response(folder, c_vtune):
+    """Measured transimpedance from pump current to vtune, with the vtune capacitance."""
+    folder = Path(folder)
+    spice.run("filter_ac", filter_deck(c_vtune), ["points"], cwd=folder)
+    path = folder / "filter_ac.dat"
+    try:
+        data = np.loadtxt(path, skiprows=1, ndmin=2)
+        header = path.read_text().splitlines()[0].split()
+    except (OSError, ValueError) as error:
+        raise spice.SimError(f"{path}: {error}") from None
+    columns = {name: k for k, name in enumerate(header)}
+    if not {"zr", "zi", "fr"} <= set(columns):
+        raise spice.SimError(f"{path}: columns {header}")
+    f = data[:, columns["fr"]]
+    z = data[:, columns["zr"]] + 1j * data[:, columns["zi"]]
+    try:
+        return FilterResponse(f, z)
+    except LoopError as error:
+        raise spice.SimError(f"{path}: {error}") from None
+
+
+def fit_filter(response, c_vtune, guess):
+    """Element values R1, C1, C2, R3, C3 whose transimpedance matches the measured one.
+
+    Returns the values and the largest relative error of the fit between 10 kHz and
+    1 GHz. C3 comes out without the vtune capacitance, which the fit holds at its
+    measured value.
+    """
+    band = (response.f_hz >= 1e4) & (response.f_hz <= 1e9)
+    f = response.f_hz[band]
+    measured = response.z_ohm[band]
+    names = ("r1_ohm", "c1_f", "c2_f", "r3_ohm", "c3_f")
+
+    def model(logs):
+        values = dict(zip(names, np.exp(logs)))
+        p = LoopParams(icp_a=1.0, kvco_hz_per_v=1.0, c_vtune_f=c_vtune, **values)
+        return transimpedance(p, f)
+
+    def residual(logs):
+        ratio = model(logs) / measured
+        return np.concatenate((np.log(np.abs(ratio)), np.angle(ratio)))
+
+    best = None
+    for scale in (0.5, 1.0, 2.0):
+        start = np.log([guess[name] * (scale if name.startswith("r") else 1) for name in names])
+        centre = np.log([guess[name] for name in names])
+        result = least_squares(residual, start, bounds=(centre - 4, centre + 4), xtol=1e-12,
+                               ftol=1e-12, gtol=1e-12)
+        if best is None or result.cost < best.cost:
+            best = result
+    values = dict(zip(names, np.exp(best.x)))
+    error = float(np.max(np.abs(model(best.x) / measured - 1)))
+    return values, error
+
+
+def pump_at_lock(folder, vdd, vctrl):
+    """Icp, static offset and the 250 MHz current at lock from the pump bench's static deck.
+
+    The pump and PFD run from the bias cell, vctrl held at the lock voltage, the fb edge
+    stepped against the reference. The zero-charge offset is the lock point; the pump's
+    current at the reference frequency there is interpolated between the offsets that
+    bracket it, each taken over its own last cycle.
+    """
+    from farq.benches import pump
+
+    folder = Path(folder)
+    body, rises, offsets = pump.static_deck(vctrl)
+    spice.run("static", spice.deck("* model: pump net charge against phase offset", body),
+              expect=["static_done"], cwd=folder)
+    trace = edges.read_wrdata(folder / "static.txt", ["v(ref)", "v(fb)", "i(vpin)"])
+    time = trace["time"]
+    ref_edges = edges.crossings(time, trace["v(ref)"], vdd / 2, True)
+    fb_edges = edges.crossings(time, trace["v(fb)"], vdd / 2, True)
+    if len(ref_edges) != len(rises) or len(fb_edges) != len(rises):
+        raise spice.SimError(f"static: {len(ref_edges)} ref and {len(fb_edges)} fb edges, "
+                             f"{len(rises)} expected")
+    # the pump's current into vctrl flows on into the bench source
+    current = trace["i(vpin)"]
+    measured, charges, tones = [], [], []
+    for group in range(len(pump.OFFSETS)):
+        k = pump.WARMUP + group * pump.CYCLES_EACH + pump.CYCLES_EACH - 1
+        start, stop = rises[k] - pump.PERIOD / 2, rises[k] + pump.PERIOD / 2
+        charges.append(pumpmeas.cycle_charges(time, current, [start, stop])[0])
+        measured.append(fb_edges[k] - ref_edges[k])
+        tones.append(cycle_tone(time, current, start, F_REF))
+    measured, charges, tones = map(np.array, (measured, charges, tones))
+    offset = pumpmeas.zero_charge_offset(measured, charges)
+    icp = pumpmeas.charge_slope(measured, charges)
+    order = np.argsort(measured)
+    tone = (np.interp(offset, measured[order], tones[order].real)
+            + 1j * np.interp(offset, measured[order], tones[order].imag))
+    log(f"pump at {vctrl:.3f} V: offsets {np.round(measured * 1e12, 1)} ps, "
+        f"charges {np.round(charges * 1e15, 3)} fC, Icp {icp * 1e6:.1f} uA, "
+        f"lock offset {offset * 1e12:.2f} ps")
+    return {"icp": icp, "offset": offset, "tone": abs(tone)}
+
+
+def cycle_tone(time, value, start, frequency):
+    """Complex amplitude of the fundamental of one period from start (peak, not rms)."""
+    grid = start + (np.arange(4096) + 0.5) / (4096 * frequency)
+    wave = np.interp(grid, time, value)
+    return 2 * np.mean(wave * np.exp(-2j * math.pi * frequency * (grid - start)))
+
+
+@dataclass
+class Characterisation:
+    params: LoopParams
+    table: dict
+    band: int
+    preset_v: float
+    response: FilterResponse
+    fit_error: float
+    pump: dict
+    currents: dict
+
+
+def characterise(vdd, folder, top=None):
+    """Every block figure the loop model needs at this corner."""
+    top = top or TRANSISTOR
+    folder = Path(folder)
+    middle = band_frequencies(top, vdd, folder)
+    band, preset, _ = sweep(top, vdd, folder, middle)
+    preset, gain, c_vtune = fit_oscillator(top, vdd, folder, band, preset)
+    # two ngspice runs at a time
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        table_job = pool.submit(band_table, top, vdd, folder)
+        pump_job = pool.submit(pump_at_lock, folder, vdd, preset)
+        response_job = pool.submit(filter_response, folder, c_vtune)
+        table, pump_figures = table_job.result(), pump_job.result()
+        response = response_job.result()
+    for code, frequency in enumerate(middle):
+        table[code][vdd / 2] = frequency
+    guess = {"r1_ohm": 4.5e3, "c1_f": 37e-12, "c2_f": 0.5e-12, "r3_ohm": 600.0, "c3_f": 0.5e-12}
+    values, error = fit_filter(response, c_vtune, guess)
+    if error > 0.02:
+        raise spice.SimError(f"the filter's elements match its .ac response only within "
+                             f"{error * 100:.1f} %")
+    log("filter at this corner: " + ", ".join(f"{k} {v:.4g}" for k, v in values.items())
+        + f", fit within {error * 100:.3f} %")
+    params = LoopParams(icp_a=pump_figures["icp"], kvco_hz_per_v=gain, c_vtune_f=c_vtune,
+                        n=N, f_ref_hz=F_REF, delay_s=0.5 / F_REF, vdd_v=vdd,
+                        vtune_lock_v=preset, **values)
+    return Characterisation(params, table, band, preset, response, error, pump_figures,
+                            bias_currents(vdd, folder))
+
+
+def measure_loop(vdd, folder):
+    """LoopParams at the 4.0 GHz lock point, the band table, the band and its vtune preset."""
+    result = characterise(vdd, folder)
+    return result.params, result.table, result.band, result.preset_v
