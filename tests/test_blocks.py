@@ -5,7 +5,7 @@ import pytest
 
 from farq import spice
 from farq.model import blocks
-from farq.model.loop import FilterResponse, transimpedance, LoopParams
+from farq.model.loop import FilterResponse, LoopParams, transimpedance, vctrl_impedance
 
 ELEMENTS = {"r1_ohm": 3.9e3, "c1_f": 41e-12, "c2_f": 0.45e-12, "r3_ohm": 720.0, "c3_f": 0.37e-12}
 GUESS = {"r1_ohm": 4.5e3, "c1_f": 37e-12, "c2_f": 0.5e-12, "r3_ohm": 600.0, "c3_f": 0.5e-12}
@@ -14,25 +14,25 @@ GUESS = {"r1_ohm": 4.5e3, "c1_f": 37e-12, "c2_f": 0.5e-12, "r3_ohm": 600.0, "c3_
 def response_of(elements, c_vtune):
     p = LoopParams(icp_a=1.0, kvco_hz_per_v=1.0, c_vtune_f=c_vtune, **elements)
     f = np.logspace(3, 10, 281)
-    return FilterResponse(f, transimpedance(p, f))
+    return FilterResponse(f, transimpedance(p, f)), FilterResponse(f, vctrl_impedance(p, f))
 
 
 def test_fit_recovers_known_elements():
-    values, error = blocks.fit_filter(response_of(ELEMENTS, 0.6e-12), 0.6e-12, GUESS)
+    values, error = blocks.fit_filter(*response_of(ELEMENTS, 0.6e-12), 0.6e-12, GUESS)
     assert error < 1e-4
     for name, value in ELEMENTS.items():
         assert values[name] == pytest.approx(value, rel=5e-3)
 
 
 def test_fit_keeps_the_vtune_capacitance_out_of_c3():
-    values, _ = blocks.fit_filter(response_of(ELEMENTS, 0.6e-12), 0.3e-12, GUESS)
+    values, _ = blocks.fit_filter(*response_of(ELEMENTS, 0.6e-12), 0.3e-12, GUESS)
     assert values["c3_f"] == pytest.approx(0.67e-12, rel=1e-3)
 
 
 def test_fit_reports_a_response_no_network_matches():
-    response = response_of(ELEMENTS, 0.6e-12)
+    response, input_response = response_of(ELEMENTS, 0.6e-12)
     bent = FilterResponse(response.f_hz, response.z_ohm * (1 + 0.3 * (response.f_hz > 3e6)))
-    _, error = blocks.fit_filter(bent, 0.6e-12, GUESS)
+    _, error = blocks.fit_filter(bent, input_response, 0.6e-12, GUESS)
     assert error > 0.05
 
 

@@ -15,7 +15,8 @@ import numpy as np
 from scipy.optimize import least_squares
 
 from farq import edges, pumpmeas, spice
-from farq.model.loop import FilterResponse, LoopError, LoopParams, transimpedance
+from farq.model.loop import (FilterResponse, LoopError, LoopParams, transimpedance,
+                             vctrl_impedance)
 
 F_TARGET = 4.0e9
 F_REF = 250e6
@@ -261,10 +262,12 @@ def filter_deck(c_vtune):
         "let fr = real(frequency)",
         "let zr = real(v(vtune))",
         "let zi = imag(v(vtune))",
+        "let yr = real(v(vctrl))",
+        "let yi = imag(v(vctrl))",
         "set wr_singlescale",
         "set wr_vecnames",
         "option numdgt=12",
-        "wrdata filter_ac.dat zr zi fr",
+        "wrdata filter_ac.dat zr zi yr yi fr",
         "let points = length(fr)",
         "echo points = $&points",
         ".endc",
@@ -273,7 +276,7 @@ def filter_deck(c_vtune):
 
 
 def filter_response(folder, c_vtune):
-    """Measured transimpedance from pump current to vtune, with the vtune capacitance."""
+    """Measured transimpedance to vtune and impedance at vctrl, with the vtune capacitance."""
     folder = Path(folder)
     spice.run("filter_ac", filter_deck(c_vtune), ["points"], cwd=folder)
     path = folder / "filter_ac.dat"
@@ -283,32 +286,34 @@ def filter_response(folder, c_vtune):
     except (OSError, ValueError) as error:
         raise spice.SimError(f"{path}: {error}") from None
     columns = {name: k for k, name in enumerate(header)}
-    if not {"zr", "zi", "fr"} <= set(columns):
+    if not {"zr", "zi", "yr", "yi", "fr"} <= set(columns):
         raise spice.SimError(f"{path}: columns {header}")
     f = data[:, columns["fr"]]
     z = data[:, columns["zr"]] + 1j * data[:, columns["zi"]]
+    z_in = data[:, columns["yr"]] + 1j * data[:, columns["yi"]]
     try:
-        return FilterResponse(f, z)
+        return FilterResponse(f, z), FilterResponse(f, z_in)
     except LoopError as error:
         raise spice.SimError(f"{path}: {error}") from None
 
 
-def fit_filter(response, c_vtune, guess):
-    """Element values R1, C1, C2, R3, C3 whose transimpedance matches the measured one.
+def fit_filter(response, input_response, c_vtune, guess):
+    """Element values R1, C1, C2, R3, C3 whose impedances match the measured ones.
 
-    Returns the values and the largest relative error of the fit between 10 kHz and
-    1 GHz. C3 comes out without the vtune capacitance, which the fit holds at its
-    measured value.
+    The transimpedance alone leaves one degree of freedom, so the impedance at vctrl
+    is fitted with it. Returns the values and the largest relative error of either
+    from 10 kHz up. C3 comes out without the vtune capacitance, which the fit holds at
+    its measured value.
     """
-    band = (response.f_hz >= 1e4) & (response.f_hz <= 1e9)
+    band = response.f_hz >= 1e4
     f = response.f_hz[band]
-    measured = response.z_ohm[band]
+    measured = np.concatenate((response.z_ohm[band], input_response.z_ohm[band]))
     names = ("r1_ohm", "c1_f", "c2_f", "r3_ohm", "c3_f")
 
     def model(logs):
         values = dict(zip(names, np.exp(logs)))
         p = LoopParams(icp_a=1.0, kvco_hz_per_v=1.0, c_vtune_f=c_vtune, **values)
-        return transimpedance(p, f)
+        return np.concatenate((transimpedance(p, f), vctrl_impedance(p, f)))
 
     def residual(logs):
         ratio = model(logs) / measured
@@ -401,11 +406,11 @@ def characterise(vdd, folder, top=None):
         pump_job = pool.submit(pump_at_lock, folder, vdd, preset)
         response_job = pool.submit(filter_response, folder, c_vtune)
         table, pump_figures = table_job.result(), pump_job.result()
-        response = response_job.result()
+        response, input_response = response_job.result()
     for code, frequency in enumerate(middle):
         table[code][vdd / 2] = frequency
     guess = {"r1_ohm": 4.5e3, "c1_f": 37e-12, "c2_f": 0.5e-12, "r3_ohm": 600.0, "c3_f": 0.5e-12}
-    values, error = fit_filter(response, c_vtune, guess)
+    values, error = fit_filter(response, input_response, c_vtune, guess)
     if error > 0.02:
         raise spice.SimError(f"the filter's elements match its .ac response only within "
                              f"{error * 100:.1f} %")
