@@ -7,10 +7,12 @@ import os
 import sys
 import time
 
+from concurrent.futures import ThreadPoolExecutor
+
 import numpy as np
 
 from farq import edges, pumpmeas, spice
-from farq.model import blocks, coldstart, cycles, loop
+from farq.model import blocks, coldstart, cycles, loop, noise
 
 
 def log(message):
@@ -25,6 +27,53 @@ def spur_dbc(params, response, tone_a):
     """
     ripple = abs(complex(response(params.f_ref_hz))) * tone_a
     return pumpmeas.spur_dbc(params.kvco_hz_per_v, ripple, params.f_ref_hz), ripple
+
+
+# the reference source, taken as -150 dBc/Hz at 250 MHz, and a stated supply noise
+REFERENCE_DBC = -150.0
+SUPPLY_NOISE = 100e-9
+LOW, HIGH = 1e4, 1e8
+
+
+def noise_budget(folder, vdd, result, pool):
+    """Phase noise of every source at the oscillator, through its own transfer to the output.
+
+    Returns the frequency grid, {source: S_phi (rad^2/Hz) at 4 GHz} and the free-running
+    oscillator's S_phi. Jitter in seconds is the same at ck0, where the phase is halved
+    with the frequency.
+    """
+    params = result.params
+    isf = blocks.oscillator_isf(vdd, folder, result.band, result.preset_v, result.currents, pool)
+    f, s_vco, _ = blocks.oscillator_noise(vdd, folder, result.band, result.preset_v,
+                                          result.currents, isf)
+    pump_job = pool.submit(blocks.pump_noise, folder, params.vtune_lock_v)
+    filter_job = pool.submit(blocks.filter_noise, folder, params.c_vtune_f)
+    f_pump, s_pump = pump_job.result()
+    f_filter, s_filter = filter_job.result()
+    pushing = blocks.supply_pushing(vdd, folder, result.band, result.preset_v)
+    for other in (f_pump, f_filter):
+        if len(other) != len(f) or not np.allclose(other, f, rtol=1e-6):
+            raise spice.SimError("the noise runs do not share one frequency grid")
+
+    gain = loop.open_loop(params, f, result.response)
+    to_vco = np.abs(1 / (1 + gain)) ** 2
+    to_reference = np.abs(params.n * gain / (1 + gain)) ** 2
+
+    # the pump's noise flows only while a switch is on: the overlap and the static offset
+    on_time = result.pump["overlap"] + abs(result.pump["offset"])
+    duty = on_time * params.f_ref_hz
+    pump_phase = s_pump * duty * (2 * math.pi / params.icp_a) ** 2
+    sources = {
+        "vco": s_vco * to_vco,
+        "pump": pump_phase * to_reference,
+        "filter": s_filter * (params.kvco_hz_per_v / f) ** 2 * to_vco,
+    }
+    apart = {
+        "reference": noise.flat_db_to_s_phi(REFERENCE_DBC) * np.ones_like(f) * to_reference,
+        "supply": SUPPLY_NOISE ** 2 * (pushing / f) ** 2 * to_vco,
+    }
+    extra = {"pushing": pushing, "pump_duty": duty, "isf": isf, "free": s_vco}
+    return f, sources, apart, extra
 
 
 def run(folder, vdd, args):
@@ -51,6 +100,28 @@ def run(folder, vdd, args):
     log("band search: " + ", ".join(f"band {band} counts {count}" for band, count in start.searched)
         + f"; acquisition counts {start.acquire_counts}")
 
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        f, sources, apart, extra = noise_budget(folder, vdd, result, pool)
+    carrier = params.n * params.f_ref_hz
+    variances = {name: noise.jitter_s(f, s, carrier, LOW, HIGH) ** 2 for name, s in sources.items()}
+    total = math.sqrt(sum(variances.values()))
+    figures["jitter_ps"] = total * 1e12
+    for name, variance in variances.items():
+        figures[f"jitter_{name}_ps"] = math.sqrt(variance) * 1e12
+        figures[f"share_{name}_pct"] = 100 * variance / total ** 2
+    figures["jitter_reference_source_ps"] = noise.jitter_s(f, apart["reference"], carrier, LOW,
+                                                           HIGH) * 1e12
+    figures["jitter_supply_ps"] = noise.jitter_s(f, apart["supply"], carrier, LOW, HIGH) * 1e12
+    figures["supply_noise_nv_rthz"] = SUPPLY_NOISE * 1e9
+    figures["pushing_mhz_v"] = extra["pushing"] / 1e6
+    figures["pump_on_time_ps"] = extra["pump_duty"] / params.f_ref_hz * 1e12
+    figures["isf_rms_diff"] = noise.rms(extra["isf"]["diff"][1]) * blocks.KICK_CHARGE
+    for offset in (1e5, 1e6, 1e7):
+        index = int(np.argmin(np.abs(np.log(f / offset))))
+        figures[f"vco_free_l_{offset / 1e6:g}mhz_dbc".replace(".", "p")] = \
+            10 * math.log10(extra["free"][index] / 2)
+    write_spectra(folder / SPECTRA_FILE, f, {**sources, **apart})
+
     figures["icp_ua"] = params.icp_a * 1e6
     figures["kvco_mhz_v"] = params.kvco_hz_per_v / 1e6
     figures["cvtune_ff"] = params.c_vtune_f * 1e15
@@ -70,6 +141,19 @@ def run(folder, vdd, args):
          "table": {str(b): {str(v): f for v, f in row.items()} for b, row in result.table.items()}},
         indent=1))
     return figures
+
+
+SPECTRA_FILE = "phase_noise.csv"
+
+
+def write_spectra(path, f, spectra):
+    """Single-sideband phase noise at ck0 (dBc/Hz) of each source, one column each."""
+    names = list(spectra)
+    # ck0 runs at half the oscillator frequency, so its phase spectrum is a quarter
+    columns = [10 * np.log10(spectra[name] / 4 / 2) for name in names]
+    data = np.column_stack([f, *columns])
+    np.savetxt(path, data, delimiter=",", header="frequency_hz," + ",".join(names), comments="",
+               fmt="%.6e")
 
 
 def main(argv=None):

@@ -55,10 +55,15 @@ def band_bits(band):
 
 
 @functools.lru_cache(maxsize=8)
-def bias_currents(vdd, folder):
-    """Currents the bias cell delivers into the vco and div2 cells at this corner."""
+def bias_currents(vdd, folder, supply=None):
+    """Currents the bias cell delivers into the vco and div2 cells at this corner.
+
+    supply replaces the corner's vdd, for the supply pushing runs.
+    """
+    level = "{vdd}" if supply is None else f"{supply:.6f}"
+    tag = "" if supply is None else f"_{round(supply * 1000)}mv"
     sensed = {"ib_vco": "vsense_vco", "ib_div2": "vsense_div2"}
-    lines = ["vdd vdd 0 {vdd}", "ven en 0 {vdd}", "vtune vtune 0 {vdd / 2}",
+    lines = [f"vdd vdd 0 {level}", f"ven en 0 {level}", "vtune vtune 0 {vdd / 2}",
              "xbias en " + " ".join(BIAS_OUTPUTS) + " vdd 0 bias",
              "vsense_vco ib_vco ib_vco_in 0",
              "xvco vtune 0 0 0 en ib_vco_in tp tn ct vdd 0 vco",
@@ -71,14 +76,16 @@ def bias_currents(vdd, folder):
     lines += [".control", "set num_threads=1", "op"]
     lines += [f"let {name} = i({source})\necho {name} = $&{name}" for name, source in sensed.items()]
     lines += [".endc"]
-    values = spice.run("model_bias", spice.deck("* model: bias cell currents into vco and div2",
-                                                "\n".join(lines), ["netlist/coil.spice"]),
+    values = spice.run(f"model_bias{tag}",
+                       spice.deck("* model: bias cell currents into vco and div2",
+                                  "\n".join(lines), ["netlist/coil.spice"]),
                        list(sensed), cwd=folder)
     currents = {name: values[name] for name in sensed}
     for name, value in currents.items():
         if not 1e-6 < value < 1e-3:
             raise spice.SimError(f"bias cell gives {value * 1e6:.2f} uA into {name}")
-    log("bias cell: " + ", ".join(f"{name} {value * 1e6:.2f} uA" for name, value in currents.items()))
+    log("bias cell: " + ", ".join(f"{name} {value * 1e6:.2f} uA" for name, value in currents.items())
+        + ("" if supply is None else f" at {supply:.3f} V"))
     return currents
 
 
@@ -346,7 +353,7 @@ def pump_at_lock(folder, vdd, vctrl):
     body, rises, offsets = pump.static_deck(vctrl)
     spice.run("static", spice.deck("* model: pump net charge against phase offset", body),
               expect=["static_done"], cwd=folder)
-    trace = edges.read_wrdata(folder / "static.txt", ["v(ref)", "v(fb)", "i(vpin)"])
+    trace = edges.read_wrdata(folder / "static.txt", ["v(ref)", "v(fb)", "v(up)", "v(dn)", "i(vpin)"])
     time = trace["time"]
     ref_edges = edges.crossings(time, trace["v(ref)"], vdd / 2, True)
     fb_edges = edges.crossings(time, trace["v(fb)"], vdd / 2, True)
@@ -355,13 +362,14 @@ def pump_at_lock(folder, vdd, vctrl):
                              f"{len(rises)} expected")
     # the pump's current into vctrl flows on into the bench source
     current = trace["i(vpin)"]
-    measured, charges, tones = [], [], []
+    measured, charges, tones, overlaps = [], [], [], []
     for group in range(len(pump.OFFSETS)):
         k = pump.WARMUP + group * pump.CYCLES_EACH + pump.CYCLES_EACH - 1
         start, stop = rises[k] - pump.PERIOD / 2, rises[k] + pump.PERIOD / 2
         charges.append(pumpmeas.cycle_charges(time, current, [start, stop])[0])
         measured.append(fb_edges[k] - ref_edges[k])
         tones.append(cycle_tone(time, current, start, F_REF))
+        overlaps.append(pumpmeas.overlap(time, trace["v(up)"], trace["v(dn)"], vdd / 2, start, stop))
     measured, charges, tones = map(np.array, (measured, charges, tones))
     offset = pumpmeas.zero_charge_offset(measured, charges)
     icp = pumpmeas.charge_slope(measured, charges)
@@ -371,7 +379,8 @@ def pump_at_lock(folder, vdd, vctrl):
     log(f"pump at {vctrl:.3f} V: offsets {np.round(measured * 1e12, 1)} ps, "
         f"charges {np.round(charges * 1e15, 3)} fC, Icp {icp * 1e6:.1f} uA, "
         f"lock offset {offset * 1e12:.2f} ps")
-    return {"icp": icp, "offset": offset, "tone": abs(tone)}
+    overlap = overlaps[int(np.argmin(np.abs(measured - offset)))]
+    return {"icp": icp, "offset": offset, "tone": abs(tone), "overlap": overlap}
 
 
 def cycle_tone(time, value, start, frequency):
@@ -427,3 +436,281 @@ def measure_loop(vdd, folder):
     """LoopParams at the 4.0 GHz lock point, the band table, the band and its vtune preset."""
     result = characterise(vdd, folder)
     return result.params, result.table, result.band, result.preset_v
+
+
+# oscillator noise: kicks for the impulse sensitivity, .noise at bias points along the cycle
+KICKS = 32
+KICK_GAP = 8
+KICK_CHARGE = 10e-15
+KICK_WIDTH = 10e-12
+KICK_SETTLE = 30e-9
+ISF_STEP = 1 / (200 * F_TARGET)
+BIAS_POINTS = 16
+NOISE_START, NOISE_STOP, NOISE_POINTS = 1e3, 10e9, 10
+
+
+def kick_times(vdd=None):
+    period = 1 / F_TARGET
+    return np.array([KICK_SETTLE + k * KICK_GAP * period + (k / KICKS) * period
+                     for k in range(KICKS)])
+
+
+def kick_source(name, plus, minus, times, charge):
+    peak = 2 * charge / KICK_WIDTH
+    points = ["0 0"]
+    for time in times:
+        points += [f"{time - KICK_WIDTH / 2:.6e} 0", f"{time:.6e} {peak:.6e}",
+                   f"{time + KICK_WIDTH / 2:.6e} 0"]
+    return f"{name} {plus} {minus} pwl(" + " ".join(points) + ")"
+
+
+def oscillator_lines(vdd, band, vtune, currents, vdd_value="{vdd}"):
+    bits = band_bits(band)
+    return [
+        f"vdd vdd 0 {vdd_value}",
+        "ven en 0 {vdd}",
+        f"vtune vtune 0 {vtune:.6f}",
+        *(f"vb{k} b{k} 0 {bit * vdd}" for k, bit in enumerate(bits)),
+        "* the bias cell's currents at this corner",
+        f"iib_vco vdd ib_vco {currents['ib_vco']:.6e}",
+        f"iib_div2 vdd ib_div2 {currents['ib_div2']:.6e}",
+        "xvco vtune b0 b1 b2 en ib_vco tp tn ct vdd 0 vco",
+        "xcoil tp tn ct 0 coil",
+        "xdiv2 tp tn en ib_div2 ip in qp qn vdd 0 div2",
+    ]
+
+
+def isf_deck(vdd, band, vtune, currents, mode):
+    """The oscillator with kicks: none (charge 0), differential (into tp, out of tn) or tail."""
+    times = kick_times()
+    charge = 0.0 if mode == "none" else KICK_CHARGE
+    plus, minus = ("tn", "tp") if mode != "tail" else ("0", "ct")
+    stop = times[-1] + (KICK_GAP + 1) / F_TARGET
+    lines = oscillator_lines(vdd, band, vtune, currents)
+    lines += [
+        "* start-up kick, gone after 60 ps",
+        "istart 0 tp pulse(0 100u 0 10p 10p 40p)",
+        "* the kicks: one each 8 cycles, a 32nd of a cycle later each time",
+        kick_source("ikick", plus, minus, times, charge),
+        ".options method=trap",
+        ".save v(tp) v(tn) v(ct)",
+        ".control",
+        "set num_threads=1",
+        f"tran {ISF_STEP:.4g} {stop:.6e} {KICK_SETTLE - 6e-9:.6e} {ISF_STEP:.4g}",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "option numdgt=12",
+        f"wrdata isf_{mode}.dat v(tp) v(tn) v(ct)",
+        "let stop_time = time[length(time) - 1]",
+        "echo stop_time = $&stop_time",
+        ".endc",
+    ]
+    return spice.deck(f"* model: oscillator kicks, {mode}", "\n".join(lines),
+                      ["netlist/coil.spice"])
+
+
+def oscillator_isf(vdd, folder, band, vtune, currents, pool):
+    """Sensitivities to differential and tail kicks, and the tank over one cycle."""
+    from farq.model import noise
+
+    folder = Path(folder)
+    jobs = {mode: pool.submit(spice.run, f"isf_{mode}", isf_deck(vdd, band, vtune, currents, mode),
+                              ["stop_time"], folder) for mode in ("none", "diff", "tail")}
+    for job in jobs.values():
+        job.result()
+    crossings = {}
+    traces = None
+    for mode in jobs:
+        data = edges.read_wrdata(folder / f"isf_{mode}.dat", ["v(tp)", "v(tn)", "v(ct)"],
+                                 ISF_STEP)
+        tank = data["v(tp)"] - data["v(tn)"]
+        crossings[mode] = edges.crossings(data["time"], tank, 0.0, True, 0.05)
+        if mode == "none":
+            traces = data
+    times = kick_times()
+    f0 = (len(crossings["none"]) - 1) / (crossings["none"][-1] - crossings["none"][0])
+    result = {"f0": f0}
+    for mode in ("diff", "tail"):
+        phases, h = noise.isf_from_kicks(crossings["none"], crossings[mode], times, KICK_CHARGE, f0)
+        result[mode] = (phases, h)
+
+    # bias points along the last whole cycle before the first kick
+    rises = crossings["none"][crossings["none"] < times[0]]
+    start, stop = rises[-2], rises[-1]
+    grid = np.arange(BIAS_POINTS) / BIAS_POINTS
+    at = start + grid * (stop - start)
+    result["bias_phases"] = 2 * math.pi * grid
+    result["bias"] = {node: np.interp(at, traces["time"], traces[f"v({node})"])
+                      for node in ("tp", "tn", "ct")}
+    return result
+
+
+def bias_noise_deck(vdd, band, vtune, currents, bias, with_coil=False):
+    """The oscillator held at each bias point; short-circuit noise currents into tp, tn, ct.
+
+    Each node is forced through a noiseless 1 ohm, so its voltage across it reads the
+    current in amperes. The coil stays out, since its series loss is not a current into
+    the nodes at the offset; its noise is taken apart, at the oscillation frequency.
+    """
+    lines = [] if with_coil else oscillator_lines(vdd, band, vtune, currents)[:-2]
+    if with_coil:
+        lines += ["xcoil tp tn ct 0 coil"]
+    else:
+        lines += ["xdiv2 tp tn en ib_div2 ip in qp qn vdd 0 div2"]
+    for node in ("tp", "tn", "ct"):
+        lines += [f"vf{node} f{node} 0 dc {bias[node][0]:.6f} ac 1",
+                  f"rs{node} {node} f{node} 1 noisy=0"]
+    lines += [
+        "* differential current (tp against tn) and the current into the tail node with both",
+        "bdiff dnode 0 v = ((v(tp) - v(ftp)) - (v(tn) - v(ftn))) / 2",
+        "btail tnode 0 v = (v(tp) - v(ftp)) + (v(tn) - v(ftn)) + (v(ct) - v(fct))",
+        ".control",
+        "set num_threads=1",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "option numdgt=8",
+    ]
+    count = 1 if with_coil else len(bias["tp"])
+    plot = 1
+    for k in range(count):
+        for node in ("tp", "tn", "ct"):
+            lines.append(f"alter vf{node} dc = {bias[node][k]:.6f}")
+        for kind, output in (("diff", "dnode"), ("tail", "tnode")):
+            lines += [f"noise v({output}) vftp dec {NOISE_POINTS} {NOISE_START:g} {NOISE_STOP:g}",
+                      f"setplot noise{plot}",
+                      f"let s_{kind}_{k} = onoise_spectrum * onoise_spectrum",
+                      f"wrdata {'coil' if with_coil else 'bias'}_{kind}_{k}.dat s_{kind}_{k}"]
+            plot += 2
+    lines += ["echo noise_done = 1", ".endc"]
+    title = "* model: coil noise currents" if with_coil else "* model: oscillator noise at bias points"
+    return spice.deck(title, "\n".join(lines), ["netlist/coil.spice"])
+
+
+def read_spectrum(path, name):
+    try:
+        header = Path(path).read_text().splitlines()[0].split()
+        data = np.loadtxt(path, skiprows=1, ndmin=2)
+    except (OSError, ValueError, IndexError) as error:
+        raise spice.SimError(f"{path}: {error}") from None
+    if header[:2] != ["frequency", name] or data.shape[1] != 2:
+        raise spice.SimError(f"{path}: columns {header}")
+    if not np.all(np.isfinite(data)) or np.any(data[:, 1] < 0):
+        raise spice.SimError(f"{path}: a noise density that is not finite")
+    return data[:, 0], data[:, 1]
+
+
+def oscillator_noise(vdd, folder, band, vtune, currents, isf):
+    """Phase noise S_phi(f) of the free-running oscillator at the lock band and vtune."""
+    from farq.model import noise
+
+    folder = Path(folder)
+    bias = isf["bias"]
+    spice.run("bias_noise", bias_noise_deck(vdd, band, vtune, currents, bias), ["noise_done"],
+              folder)
+    spice.run("coil_noise", bias_noise_deck(vdd, band, vtune, currents,
+                                            {k: v[:1] for k, v in bias.items()}, with_coil=True),
+              ["noise_done"], folder)
+    total = None
+    parts = {}
+    for kind in ("diff", "tail"):
+        rows = []
+        for k in range(len(bias["tp"])):
+            f, s = read_spectrum(folder / f"bias_{kind}_{k}.dat", f"s_{kind}_{k}")
+            rows.append(s)
+        f_coil, s_coil = read_spectrum(folder / f"coil_{kind}_0.dat", f"s_{kind}_0")
+        f0_index = int(np.argmin(np.abs(np.log(f / isf["f0"]))))
+        h = noise.on_grid(*isf[kind], isf["bias_phases"])
+        parts[kind] = noise.oscillator_phase_noise(f, h, np.array(rows), f0_index,
+                                                   stationary=s_coil[f0_index])
+        total = parts[kind] if total is None else total + parts[kind]
+    return f, total, parts
+
+
+def pushing_deck(vdd, band, vtune, supply, currents):
+    lines = oscillator_lines(vdd, band, vtune, currents, vdd_value=f"{supply:.6f}")
+    lines[1] = f"ven en 0 {supply:.6f}"
+    lines += [
+        "istart 0 tp pulse(0 100u 0 10p 10p 40p)",
+        ".options method=trap",
+        ".save v(tp) v(tn)",
+        ".control",
+        "set num_threads=1",
+        f"tran {STEP:.4g} {SETTLED_TIME:.4g} {SETTLED_TIME - SETTLED_WINDOW:.4g} {STEP:.4g}",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "option numdgt=12",
+        f"wrdata push_{round(supply * 1000)}.dat v(tp) v(tn)",
+        "let stop_time = time[length(time) - 1]",
+        "echo stop_time = $&stop_time",
+        ".endc",
+    ]
+    return spice.deck(f"* model: oscillator at a {supply:.3f} V supply", "\n".join(lines),
+                      ["netlist/coil.spice"])
+
+
+PUSH_STEP = 0.05
+
+
+def supply_pushing(vdd, folder, band, vtune):
+    """Frequency change per volt of supply at fixed band and vtune, the bias cell following."""
+    folder = Path(folder)
+    frequencies = []
+    for supply in (vdd - PUSH_STEP, vdd + PUSH_STEP):
+        currents = bias_currents(vdd, folder, supply)
+        spice.run(f"push_{round(supply * 1000)}",
+                  pushing_deck(vdd, band, vtune, supply, currents), ["stop_time"], folder)
+        frequencies.append(tank_frequency(folder / f"push_{round(supply * 1000)}.dat"))
+    pushing = (frequencies[1] - frequencies[0]) / (2 * PUSH_STEP)
+    log(f"supply pushing {pushing / 1e6:.1f} MHz/V at band {band}, vtune {vtune:.3f} V")
+    return pushing
+
+
+def pump_noise_deck(vctrl):
+    from farq.benches import pump
+
+    lines = [pump.BIAS + pump.LOADS + "xvload ib_vco ib_vco vss vss sky130_fd_pr__nfet_01v8 L=1 W=4 nf=1",
+             "* both switches on, as in the overlap at lock",
+             "vup up 0 {vdd}", "vupb upb 0 0", "vdn dn 0 {vdd}", "vdnb dnb 0 0", "vhold hold 0 0",
+             "vicp0 icp0 0 {vdd}", "vicp1 icp1 0 0",
+             "xcp up upb dn dnb hold icp0 icp1 ib_cp vctrl vdd vss cp",
+             f"vfv fv 0 dc {vctrl:.6f} ac 1",
+             "rsv vctrl fv 1 noisy=0",
+             "bsense sense 0 v = v(vctrl) - v(fv)",
+             ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+             "option numdgt=8",
+             f"noise v(sense) vfv dec {NOISE_POINTS} {NOISE_START:g} {NOISE_STOP:g}",
+             "setplot noise1",
+             "let s_pump = onoise_spectrum * onoise_spectrum",
+             "wrdata pump_noise.dat s_pump",
+             "echo noise_done = 1", ".endc"]
+    return spice.deck("* model: pump output noise with both switches on", "\n".join(lines))
+
+
+def pump_noise(folder, vctrl):
+    """Output noise current (A^2/Hz) of the pump with UP and DN on, vctrl held."""
+    folder = Path(folder)
+    spice.run("pump_noise", pump_noise_deck(vctrl), ["noise_done"], folder)
+    return read_spectrum(folder / "pump_noise.dat", "s_pump")
+
+
+def filter_noise_deck(c_vtune):
+    lines = [
+        "iin 0 vctrl dc 0 ac 1",
+        "rleak vctrl 0 1e13 noisy=0",
+        "xlpf vctrl vtune 0 lpf",
+        f"cvtune vtune 0 {c_vtune:.6e}",
+        ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+        "option numdgt=8",
+        f"noise v(vtune) iin dec {NOISE_POINTS} {NOISE_START:g} {NOISE_STOP:g}",
+        "setplot noise1",
+        "let s_filter = onoise_spectrum * onoise_spectrum",
+        "wrdata filter_noise.dat s_filter",
+        "echo noise_done = 1", ".endc"]
+    return spice.deck("* model: filter noise at vtune with the pump open", "\n".join(lines))
+
+
+def filter_noise(folder, c_vtune):
+    """Noise voltage (V^2/Hz) of the filter's resistors at vtune, the pump open."""
+    folder = Path(folder)
+    spice.run("filter_noise", filter_noise_deck(c_vtune), ["noise_done"], folder)
+    return read_spectrum(folder / "filter_noise.dat", "s_filter")
