@@ -8,8 +8,9 @@ CELLS := bias pfd cp lpf vco div2 div23 retime cml2cmos qdet
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 XSCHEM_HOME := $(CURDIR)/build/home
 LOCK_RUN := build/signoff/farq.sim.loop/spec/loop/tt_27c_1v80
+MODEL_RUN := build/signoff/farq.sim.model/spec/model/tt_27c_1v80
 
-.PHONY: all setup netlists test check lock clean
+.PHONY: all setup netlists test check lock phase-noise clean
 
 all: setup netlists
 
@@ -40,6 +41,10 @@ lock: setup netlists
 	signoff sim signoff/farq.toml loop --corner tt_27c_1v80
 	$(PYTHON) -m farq.plots $(LOCK_RUN) --run settle --output doc/img/lock_settle_tt.png
 	$(PYTHON) -m farq.plots $(LOCK_RUN) --run whole --output doc/img/lock_tt.png
+
+phase-noise: setup netlists
+	signoff sim signoff/farq.toml model --corner tt_27c_1v80
+	$(PYTHON) -m farq.model.plot $(MODEL_RUN) --output doc/img/phase_noise_tt.png
 
 clean:
 	rm -rf build

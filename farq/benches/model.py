@@ -23,7 +23,8 @@ def spur_dbc(params, response, tone_a):
     """Reference sideband from the pump's 250 MHz current at lock through Z(s) and Kvco.
 
     Narrowband FM: a ripple of peak amplitude V at f_ref gives sidebands of
-    Kvco V / (2 f_ref) against the carrier (Razavi, Design of Analog CMOS Integrated Circuits, section 15.3.1, PFD/CP Nonidealities).
+    Kvco V / (2 f_ref) against the carrier (Razavi, Design of Analog CMOS Integrated
+    Circuits, section 15.3.1, PFD/CP Nonidealities).
     """
     ripple = abs(complex(response(params.f_ref_hz))) * tone_a
     return pumpmeas.spur_dbc(params.kvco_hz_per_v, ripple, params.f_ref_hz), ripple
@@ -51,7 +52,9 @@ def noise_budget(folder, vdd, result, pool):
     f_pump, s_pump = pump_job.result()
     f_filter, s_filter = filter_job.result()
     pushing = blocks.supply_pushing(vdd, folder, result.band, result.preset_v)
-    for other in (f_pump, f_filter):
+    f_path, nodes, slews = blocks.path_jitter_inputs(vdd, folder, result.band, result.preset_v,
+                                                     result.currents, pool)
+    for other in (f_pump, f_filter, f_path):
         if len(other) != len(f) or not np.allclose(other, f, rtol=1e-6):
             raise spice.SimError("the noise runs do not share one frequency grid")
 
@@ -68,6 +71,18 @@ def noise_budget(folder, vdd, result, pool):
         "pump": pump_phase * to_reference,
         "filter": s_filter * (params.kvco_hz_per_v / f) ** 2 * to_vco,
     }
+    # edges: the flops and the feedback edge compare once a reference period, the outputs
+    # toggle at 2 GHz; the divide-by-2 and the converter serve both paths
+    carrier = params.n * params.f_ref_hz
+    edge = {}
+    for path, parts, rate in (("reference_path", ["pfd_ref"], params.f_ref_hz),
+                              ("feedback_path", ["div2", "converter", "pfd_fb"], params.f_ref_hz),
+                              ("output_path", ["div2", "converter"], carrier / 2)):
+        edge[path] = sum(noise.edge_spectrum(f, nodes[part], slews[part], rate) for part in parts)
+    radians = (2 * math.pi * carrier) ** 2
+    sources["reference_path"] = radians * edge["reference_path"] * np.abs(gain / (1 + gain)) ** 2
+    sources["feedback_path"] = radians * edge["feedback_path"] * np.abs(gain / (1 + gain)) ** 2
+    sources["output_path"] = radians * edge["output_path"]
     apart = {
         "reference": noise.flat_db_to_s_phi(REFERENCE_DBC) * np.ones_like(f) * to_reference,
         "supply": SUPPLY_NOISE ** 2 * (pushing / f) ** 2 * to_vco,
@@ -115,7 +130,7 @@ def run(folder, vdd, args):
     figures["supply_noise_nv_rthz"] = SUPPLY_NOISE * 1e9
     figures["pushing_mhz_v"] = extra["pushing"] / 1e6
     figures["pump_on_time_ps"] = extra["pump_duty"] / params.f_ref_hz * 1e12
-    figures["isf_rms_diff"] = noise.rms(extra["isf"]["diff"][1]) * blocks.KICK_CHARGE
+    figures["isf_rms_rad_per_pc"] = noise.rms(extra["isf"]["diff"][1]) * 1e-12
     for offset in (1e5, 1e6, 1e7):
         index = int(np.argmin(np.abs(np.log(f / offset))))
         figures[f"vco_free_l_{offset / 1e6:g}mhz_dbc".replace(".", "p")] = \

@@ -714,3 +714,182 @@ def filter_noise(folder, c_vtune):
     folder = Path(folder)
     spice.run("filter_noise", filter_noise_deck(c_vtune), ["noise_done"], folder)
     return read_spectrum(folder / "filter_noise.dat", "s_filter")
+
+
+# edge jitter of the reference, feedback and output paths
+PATH_TIME = 16e-9
+PATH_STEP = 1 / (100 * F_TARGET)
+EDGE_TIME = 100e-12
+PFD_NODES = {"pfd_ref": "v(xpfd.xup.a_27_47#)", "pfd_fb": "v(xpfd.xdn.a_27_47#)"}
+CML_NODES = {"div2": ("v(ip)", "v(in)"), "converter": ("v(xc2c.pp)", "v(xc2c.pn)")}
+
+
+def converter_lines(vdd, used):
+    lines = ["xbias en " + " ".join(BIAS_OUTPUTS) + " vdd 0 bias"]
+    lines += [f"xload_{name} {name} {name} 0 0 sky130_fd_pr__nfet_01v8 L=1 W=4 nf=1"
+              for name in BIAS_OUTPUTS if name not in used]
+    codes = " ".join(["0", "0", "0", "0", "vdd"] * 2)
+    lines += [f"xc2c ip in {codes} en ib_c2c0 ck0 vdd 0 cml2cmos", "cck0 ck0 0 50f",
+              "* the other converters' inputs on the same phases",
+              f"xc2c_twin in ip {codes} en ib_c2c2 ck180 vdd 0 cml2cmos", "cck180 ck180 0 50f"]
+    return lines
+
+
+def output_deck(vdd, band, vtune, currents):
+    """Oscillator, divide-by-2 and output converter running, for the slews at their crossings."""
+    senses = [f"bsense_{name} s_{name} 0 v = {plus} - {minus}"
+              for name, (plus, minus) in CML_NODES.items()]
+    # the bias cell feeds every block here
+    lines = [line for line in oscillator_lines(vdd, band, vtune, currents)
+             if not line.startswith(("iib_", "* the bias"))]
+    lines += converter_lines(vdd, ("ib_vco", "ib_div2", "ib_c2c0", "ib_c2c2")) + senses + [
+        "ikick 0 tp pulse(0 100u 0 10p 10p 40p)",
+        ".options method=trap",
+        ".control",
+        "set num_threads=1",
+        f"tran {PATH_STEP:.4g} {PATH_TIME:.4g} {PATH_TIME - 6e-9:.4g} {PATH_STEP:.4g}",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "option numdgt=10",
+        "wrdata output_path.dat " + " ".join(f"v(s_{name})" for name in CML_NODES),
+        "let stop_time = time[length(time) - 1]",
+        "echo stop_time = $&stop_time",
+        ".endc",
+    ]
+    return spice.deck("* model: divide-by-2 and output converter running",
+                      "\n".join(lines), ["netlist/coil.spice"])
+
+
+def output_noise_deck(vdd, band, vtune, currents, common_mode):
+    """Divide-by-2 and converter at their DC point, the tank held balanced at its mean.
+
+    With the tank balanced every CML stage sits at its crossing.
+    """
+    senses = [f"bsense_{name} s_{name} 0 v = {plus} - {minus}"
+              for name, (plus, minus) in CML_NODES.items()]
+    lines = ["vdd vdd 0 {vdd}", "ven en 0 {vdd}",
+             f"vtp tp 0 dc {common_mode:.6f} ac 1", f"vtn tn 0 dc {common_mode:.6f}",
+             "xdiv2 tp tn en ib_div2 ip in qp qn vdd 0 div2"]
+    lines += converter_lines(vdd, ("ib_div2", "ib_c2c0", "ib_c2c2")) + senses + [
+        ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+        "option numdgt=8"]
+    plot = 1
+    for name in CML_NODES:
+        lines += [f"noise v(s_{name}) vtp dec {NOISE_POINTS} {NOISE_START:g} {NOISE_STOP:g}",
+                  f"setplot noise{plot}",
+                  f"let s_{name} = onoise_spectrum * onoise_spectrum",
+                  f"wrdata node_{name}.dat s_{name}"]
+        plot += 2
+    lines += ["echo noise_done = 1", ".endc"]
+    return spice.deck("* model: divide-by-2 and converter at their crossing", "\n".join(lines))
+
+
+def pfd_lines():
+    from farq.benches import pump
+
+    return [pump.BIAS + pump.LOADS.rstrip("\n"),
+            "xvload ib_vco ib_vco vss vss sky130_fd_pr__nfet_01v8 L=1 W=4 nf=1",
+            "xpfd ref fb hold slip_clr up upb dn dnb slip vdd vss pfd",
+            "xcp up upb dn dnb hold icp0 icp1 ib_cp vctrl vdd vss cp",
+            "vicp0 icp0 0 {vdd}", "vicp1 icp1 0 0", "vclr slip_clr 0 0", "vhold hold 0 0"]
+
+
+def pfd_deck(vctrl):
+    """The phase flops clocked by the bench drive, for the slews at their first inverters."""
+    from farq.benches import pump
+
+    rises = pump.START + pump.PERIOD * np.arange(4)
+    stop = rises[-1] + pump.PERIOD
+    senses = [f"bsense_{name} s_{name} 0 v = {node}" for name, node in PFD_NODES.items()]
+    lines = pfd_lines() + senses + [
+        f"vpin vctrl 0 {vctrl:.6f}",
+        pump.drive("ref", "ref", pump.clock_pwl(rises, stop)).rstrip("\n"),
+        pump.drive("fb", "fb", pump.clock_pwl(rises + 20e-12, stop)).rstrip("\n"),
+        ".control", "set num_threads=1",
+        f"tran 2p {stop * 1e9:.3f}n 0 5p",
+        "set wr_singlescale", "set wr_vecnames", "option numdgt=10",
+        "wrdata pfd_path.dat " + " ".join(f"v(s_{name})" for name in PFD_NODES),
+        "let stop_time = time[length(time) - 1]",
+        "echo stop_time = $&stop_time",
+        ".endc"]
+    return spice.deck("* model: phase flops clocked through the bench drive", "\n".join(lines))
+
+
+def pfd_noise_deck(vdd):
+    """A phase flop of the PFD alone, its clock held at its first inverter's trip point.
+
+    Both phase flops are this kit cell with D high and reset released while they
+    compare, so one run serves both. The trip point comes from a DC sweep of the clock.
+    """
+    lines = ["vdd vdd 0 {vdd}",
+             "vclk clk 0 dc 0 ac 1",
+             "xflop clk vdd vdd 0 0 vdd vdd q sky130_fd_sc_hd__dfrtp_1",
+             "* the slip sampler and the reset gate load q in the PFD",
+             "cq q 0 5f",
+             "bsense s_flop 0 v = v(xflop.a_27_47#)",
+             ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+             "option numdgt=8",
+             f"dc vclk 0 {vdd:.4f} 0.002",
+             f"meas dc trip when v(s_flop)={vdd / 2:.4f}",
+             "echo trip = $&trip",
+             "alter vclk dc = $&trip",
+             f"noise v(s_flop) vclk dec {NOISE_POINTS} {NOISE_START:g} {NOISE_STOP:g}",
+             "setplot noise1",
+             "let s_flop = onoise_spectrum * onoise_spectrum",
+             "wrdata node_flop.dat s_flop",
+             "echo noise_done = 1", ".endc"]
+    return spice.deck("* model: phase flop at its clock trip point", "\n".join(lines))
+
+
+def crossing_slew(time, value, level):
+    """Mean |dV/dt| at the crossings of level, rising and falling."""
+    slopes = []
+    for rising in (True, False):
+        for edge in edges.crossings(time, value, level, rising, 0.0):
+            k = int(np.clip(np.searchsorted(time, edge), 1, len(time) - 1))
+            slopes.append(abs((value[k] - value[k - 1]) / (time[k] - time[k - 1])))
+    if len(slopes) < 2:
+        raise spice.SimError("fewer than two crossings to read a slew from")
+    return float(np.mean(slopes))
+
+
+def path_jitter_inputs(vdd, folder, band, vtune, currents, pool):
+    """Node noise (V^2/Hz) at each crossing and the slew there (V/s), by sensed net."""
+    folder = Path(folder)
+    output = pool.submit(spice.run, "output_path", output_deck(vdd, band, vtune, currents),
+                         ["stop_time"], folder)
+    flops = pool.submit(spice.run, "pfd_path", pfd_deck(vtune), ["stop_time"], folder)
+    output.result()
+    flops.result()
+    slews = {}
+    traces = edges.read_wrdata(folder / "output_path.dat", [f"v(s_{n})" for n in CML_NODES])
+    for name in CML_NODES:
+        slews[name] = crossing_slew(traces["time"], traces[f"v(s_{name})"], 0.0)
+    traces = edges.read_wrdata(folder / "pfd_path.dat", [f"v(s_{n})" for n in PFD_NODES])
+    for name in PFD_NODES:
+        slews[name] = crossing_slew(traces["time"], traces[f"v(s_{name})"], vdd / 2)
+
+    common_mode = bias_tank_mode(vdd, folder, band, vtune, currents)
+    cml = pool.submit(spice.run, "output_noise",
+                      output_noise_deck(vdd, band, vtune, currents, common_mode),
+                      ["noise_done"], folder)
+    pfd = pool.submit(spice.run, "pfd_noise", pfd_noise_deck(vdd), ["noise_done", "trip"],
+                      folder)
+    cml.result()
+    pfd.result()
+    spectra = {}
+    for name in CML_NODES:
+        f, spectra[name] = read_spectrum(folder / f"node_{name}.dat", f"s_{name}")
+    for name in PFD_NODES:
+        f, spectra[name] = read_spectrum(folder / "node_flop.dat", "s_flop")
+    for name in spectra:
+        log(f"{name}: slew {slews[name] * 1e-9:.2f} V/ns, node noise "
+            f"{math.sqrt(spectra[name][len(f) // 2]) * 1e9:.2f} nV/rtHz at "
+            f"{f[len(f) // 2]:.3g} Hz")
+    return f, spectra, slews
+
+
+def bias_tank_mode(vdd, folder, band, vtune, currents):
+    """Mean common mode of the tank in the kick-free run."""
+    data = edges.read_wrdata(Path(folder) / "isf_none.dat", ["v(tp)", "v(tn)"], ISF_STEP)
+    return float(np.mean(0.5 * (data["v(tp)"] + data["v(tn)"])))
