@@ -144,3 +144,12 @@ def test_bad_cycles_raise():
         loop.advance(0)
     with pytest.raises(ValueError):
         PhaseLoop(replace(FIRST_CUT).to_dict(), table_tuning(linear_table(220e6)), 0, 0.9)
+
+
+def test_vctrl_stays_within_the_pump_compliance():
+    # no vtune reaches the target, so the pump drives vctrl to its top and stops there
+    tuning = table_tuning({0: {0.0: 3.0e9, 1.8: 3.2e9}})
+    record = PhaseLoop(FIRST_CUT, tuning, 0, 0.9).advance(300)
+    assert record.vctrl_v.max() < 1.8 - 0.15
+    assert record.vctrl_v[-1] == pytest.approx(1.6, abs=0.05)
+    assert record.slip[-20:].mean() > 0.5

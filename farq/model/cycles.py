@@ -25,6 +25,8 @@ HOLD_OHM = 9.2e3
 SLIP_DELAY_S = 1e-9
 MAX_PIECE = 1 / 16
 SLOPE_STEP_V = 1e-3
+# the pump's cascodes leave it no current within this much of either rail
+PUMP_HEADROOM_V = 0.2
 
 
 def table_tuning(table):
@@ -145,7 +147,10 @@ class PhaseLoop:
     def _current(self):
         if self.held or self.up == self.dn:
             return 0.0
-        return self.params.icp_a if self.up else -self.params.icp_a
+        vctrl = self.state[0]
+        if self.up:
+            return self.params.icp_a if vctrl < self.params.vdd_v - PUMP_HEADROOM_V else 0.0
+        return -self.params.icp_a if vctrl > PUMP_HEADROOM_V else 0.0
 
     def _step(self, state, dt, slope, rate):
         """State after dt of constant pump current, the phase rising at rate + slope vtune."""
@@ -221,8 +226,14 @@ class PhaseLoop:
             if slip_at is not None:
                 target = min(target, slip_at)
             dt = target - self.time
-            whole = dt <= MAX_PIECE * self.period
-            if self._run_piece(min(dt, MAX_PIECE * self.period), fb_edges) or not whole:
+            longest = MAX_PIECE * self.period
+            current = self._current()
+            if current and min(self.state[0], self.params.vdd_v - self.state[0]) < 0.5:
+                # near a rail the pump may move vctrl by no more than 10 mV a piece, so that
+                # its compliance cuts the current where the pump would
+                longest = min(longest, 0.01 * self.params.c2_f / abs(current))
+            whole = dt <= longest
+            if self._run_piece(min(dt, longest), fb_edges) or not whole:
                 continue
             self.time = target
             if self.reset_end is not None and target == self.reset_end:
