@@ -55,15 +55,10 @@ def band_bits(band):
 
 
 @functools.lru_cache(maxsize=8)
-def bias_currents(vdd, folder, supply=None):
-    """Currents the bias cell delivers into the vco and div2 cells at this corner.
-
-    supply replaces the corner's vdd, for the supply pushing runs.
-    """
-    level = "{vdd}" if supply is None else f"{supply:.6f}"
-    tag = "" if supply is None else f"_{round(supply * 1000)}mv"
+def bias_currents(vdd, folder):
+    """Currents the bias cell delivers into the vco and div2 cells at this corner."""
     sensed = {"ib_vco": "vsense_vco", "ib_div2": "vsense_div2"}
-    lines = [f"vdd vdd 0 {level}", f"ven en 0 {level}", "vtune vtune 0 {vdd / 2}",
+    lines = ["vdd vdd 0 {vdd}", "ven en 0 {vdd}", "vtune vtune 0 {vdd / 2}",
              "xbias en " + " ".join(BIAS_OUTPUTS) + " vdd 0 bias",
              "vsense_vco ib_vco ib_vco_in 0",
              "xvco vtune 0 0 0 en ib_vco_in tp tn ct vdd 0 vco",
@@ -76,7 +71,7 @@ def bias_currents(vdd, folder, supply=None):
     lines += [".control", "set num_threads=1", "op"]
     lines += [f"let {name} = i({source})\necho {name} = $&{name}" for name, source in sensed.items()]
     lines += [".endc"]
-    values = spice.run(f"model_bias{tag}",
+    values = spice.run("model_bias",
                        spice.deck("* model: bias cell currents into vco and div2",
                                   "\n".join(lines), ["netlist/coil.spice"]),
                        list(sensed), cwd=folder)
@@ -84,8 +79,7 @@ def bias_currents(vdd, folder, supply=None):
     for name, value in currents.items():
         if not 1e-6 < value < 1e-3:
             raise spice.SimError(f"bias cell gives {value * 1e6:.2f} uA into {name}")
-    log("bias cell: " + ", ".join(f"{name} {value * 1e6:.2f} uA" for name, value in currents.items())
-        + ("" if supply is None else f" at {supply:.3f} V"))
+    log("bias cell: " + ", ".join(f"{name} {value * 1e6:.2f} uA" for name, value in currents.items()))
     return currents
 
 
@@ -652,11 +646,11 @@ PUSH_STEP = 0.05
 
 
 def supply_pushing(vdd, folder, band, vtune):
-    """Frequency change per volt of supply at fixed band and vtune, the bias cell following."""
+    """Frequency change per volt of supply at fixed band, vtune and bias current."""
     folder = Path(folder)
     frequencies = []
+    currents = bias_currents(vdd, folder)
     for supply in (vdd - PUSH_STEP, vdd + PUSH_STEP):
-        currents = bias_currents(vdd, folder, supply)
         spice.run(f"push_{round(supply * 1000)}",
                   pushing_deck(vdd, band, vtune, supply, currents), ["stop_time"], folder)
         frequencies.append(tank_frequency(folder / f"push_{round(supply * 1000)}.dat"))
