@@ -15,7 +15,7 @@ LABELS = {
     "feedback_path": "divide-by-2, fb converter, fb flop",
     "output_path": "divide-by-2 and output converter",
     "reference": "reference source (-150 dBc/Hz, apart)",
-    "supply": "supply pushing (stated supply noise, apart)",
+    "supply": "supply pushing at 100 nV/rtHz (apart)",
 }
 APART = ("reference", "supply")
 
