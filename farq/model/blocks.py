@@ -443,7 +443,7 @@ BIAS_POINTS = 16
 NOISE_START, NOISE_STOP, NOISE_POINTS = 1e3, 10e9, 10
 
 
-def kick_times(vdd=None):
+def kick_times():
     period = 1 / F_TARGET
     return np.array([KICK_SETTLE + k * KICK_GAP * period + (k / KICKS) * period
                      for k in range(KICKS)])
@@ -863,7 +863,7 @@ def path_jitter_inputs(vdd, folder, band, vtune, currents, pool):
     for name in PFD_NODES:
         slews[name] = crossing_slew(traces["time"], traces[f"v(s_{name})"], vdd / 2)
 
-    common_mode = bias_tank_mode(vdd, folder, band, vtune, currents)
+    common_mode = tank_common_mode(folder)
     cml = pool.submit(spice.run, "output_noise",
                       output_noise_deck(vdd, band, vtune, currents, common_mode),
                       ["noise_done"], folder)
@@ -883,7 +883,7 @@ def path_jitter_inputs(vdd, folder, band, vtune, currents, pool):
     return f, spectra, slews
 
 
-def bias_tank_mode(vdd, folder, band, vtune, currents):
+def tank_common_mode(folder):
     """Mean common mode of the tank in the kick-free run."""
     data = edges.read_wrdata(Path(folder) / "isf_none.dat", ["v(tp)", "v(tn)"], ISF_STEP)
     return float(np.mean(0.5 * (data["v(tp)"] + data["v(tn)"])))

@@ -1,12 +1,11 @@
 """Cycle-by-cycle loop: tri-state PFD with cycle slips, filter in state space, oscillator phase.
 
 Between events the pump current is constant, so the filter and the oscillator phase
-advance exactly by a matrix exponential of the linear system, with the tuning curve
-linearised over each piece of at most MAX_PIECE of a reference period (Gardner,
-Charge-Pump Phase-Lock Loops, the section on the pump and filter as a switched linear
-network). The PFD is the two-flip-flop tri-state detector: a reference edge sets UP,
-an fb edge sets DN, both high start a reset that lasts reset_s and swallows any edge
-that comes during it.
+advance exactly through the filter's modes, with the tuning curve linearised over each
+piece of at most MAX_PIECE of a reference period (the switched, sampled view of the pump
+and filter in Gardner, Charge-Pump Phase-Lock Loops). The PFD is the two-flip-flop
+tri-state detector: a reference edge sets UP, an fb edge sets DN, and both high start a
+reset that lasts reset_s and swallows any edge that comes during it.
 """
 
 import math

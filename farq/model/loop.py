@@ -3,8 +3,8 @@
 The open loop is G(s) = (Icp / 2 pi) Z(s) (2 pi Kvco / s) (1 / N) exp(-s T / 2), the
 charge-pump loop of Razavi, Design of Analog CMOS Integrated Circuits, section 15.2
 (Charge-Pump PLLs), with the PFD's once-a-period sampling taken as a delay of half a
-reference period (Gardner, Charge-Pump Phase-Lock Loops, the section on the
-continuous-time approximation). Z(s) is the transimpedance from pump current to vtune.
+reference period (Gardner, Charge-Pump Phase-Lock Loops, its continuous-time
+approximation). Z(s) is the transimpedance from pump current to vtune.
 The bandwidth is the unity-gain frequency of the open loop.
 """
 
