@@ -98,8 +98,11 @@ def run(folder, vdd, args):
 
     bandwidth, margin = loop.crossover(params, result.response)
     element_bandwidth, element_margin = loop.crossover(params)
+    alone_bandwidth, alone_margin = loop.crossover(params, result.filter_alone)
     figures["bandwidth_mhz"] = bandwidth / 1e6
     figures["phase_margin_deg"] = margin
+    figures["bandwidth_filter_alone_mhz"] = alone_bandwidth / 1e6
+    figures["phase_margin_filter_alone_deg"] = alone_margin
     figures["bandwidth_elements_mhz"] = element_bandwidth / 1e6
     figures["phase_margin_elements_deg"] = element_margin
     figures["filter_fit_error_pct"] = result.fit_error * 100
@@ -143,6 +146,10 @@ def run(folder, vdd, args):
     figures["vtune_lock_v"] = params.vtune_lock_v
     figures["band"] = result.band
     figures["static_offset_ps"] = result.pump["offset"] * 1e12
+    figures["icp_up_ua"] = result.pump["up"] * 1e6
+    figures["icp_dn_ua"] = result.pump["dn"] * 1e6
+    figures["pump_conductance_us"] = result.pump["conductance"] * 1e6
+    figures["pump_capacitance_ff"] = result.pump["capacitance"] * 1e15
     figures["r1_kohm"] = params.r1_ohm / 1e3
     figures["c1_pf"] = params.c1_f * 1e12
     figures["c2_pf"] = params.c2_f * 1e12

@@ -334,20 +334,24 @@ def fit_filter(response, input_response, c_vtune, guess):
 
 
 def pump_at_lock(folder, vdd, vctrl):
-    """Icp, static offset and the 250 MHz current at lock from the pump bench's static deck.
+    """The pump's small-signal gain, vctrl admittance, offset and 250 MHz current at lock.
 
-    The pump and PFD run from the bias cell, vctrl held at the lock voltage, the fb edge
-    stepped against the reference. The zero-charge offset is the lock point; the pump's
-    current at the reference frequency there is interpolated between the offsets that
-    bracket it, each taken over its own last cycle.
+    The pump bench's small-signal runs hold vctrl at the lock voltage: the fb edge
+    stepped against the reference gives the charge a cycle against offset, whose slope
+    within 20 ps of zero is the pump's gain, and small tones on vctrl with fb at the
+    zero-charge offset give the charge that vctrl itself moves, read as an admittance.
+    The current at the reference frequency at lock is interpolated between the offsets
+    that bracket the zero-charge offset, each over its own last cycle.
     """
     from farq.benches import pump
 
     folder = Path(folder)
-    body, rises, offsets = pump.static_deck(vctrl)
-    spice.run("static", spice.deck("* model: pump net charge against phase offset", body),
-              expect=["static_done"], cwd=folder)
-    trace = edges.read_wrdata(folder / "static.txt", ["v(ref)", "v(fb)", "v(up)", "v(dn)", "i(vpin)"])
+    small = pump.small_signal(folder, vdd, vctrl)
+    admittances = [pumpmeas.admittance(value, F_REF, frequency)
+                   for frequency, value in zip(small["frequencies"], small["transfer"])]
+
+    body, rises, _ = pump.static_deck(vctrl)
+    trace = edges.read_wrdata(folder / "static.txt", ["v(ref)", "v(fb)", "i(vpin)"])
     time = trace["time"]
     ref_edges = edges.crossings(time, trace["v(ref)"], vdd / 2, True)
     fb_edges = edges.crossings(time, trace["v(fb)"], vdd / 2, True)
@@ -356,25 +360,38 @@ def pump_at_lock(folder, vdd, vctrl):
                              f"{len(rises)} expected")
     # the pump's current into vctrl flows on into the bench source
     current = trace["i(vpin)"]
-    measured, charges, tones, overlaps = [], [], [], []
+    measured, tones = [], []
     for group in range(len(pump.OFFSETS)):
         k = pump.WARMUP + group * pump.CYCLES_EACH + pump.CYCLES_EACH - 1
-        start, stop = rises[k] - pump.PERIOD / 2, rises[k] + pump.PERIOD / 2
-        charges.append(pumpmeas.cycle_charges(time, current, [start, stop])[0])
         measured.append(fb_edges[k] - ref_edges[k])
-        tones.append(cycle_tone(time, current, start, F_REF))
-        overlaps.append(pumpmeas.overlap(time, trace["v(up)"], trace["v(dn)"], vdd / 2, start, stop))
-    measured, charges, tones = map(np.array, (measured, charges, tones))
-    offset = pumpmeas.zero_charge_offset(measured, charges)
-    icp = pumpmeas.charge_slope(measured, charges)
+        tones.append(cycle_tone(time, current, rises[k] - pump.PERIOD / 2, F_REF))
+    measured, tones = np.array(measured), np.array(tones)
+    offset = small["error"]
     order = np.argsort(measured)
     tone = (np.interp(offset, measured[order], tones[order].real)
             + 1j * np.interp(offset, measured[order], tones[order].imag))
-    log(f"pump at {vctrl:.3f} V: offsets {np.round(measured * 1e12, 1)} ps, "
-        f"charges {np.round(charges * 1e15, 3)} fC, Icp {icp * 1e6:.1f} uA, "
-        f"lock offset {offset * 1e12:.2f} ps")
-    overlap = overlaps[int(np.argmin(np.abs(measured - offset)))]
-    return {"icp": icp, "offset": offset, "tone": abs(tone), "overlap": overlap}
+    conductance = float(np.mean([g for g, _ in admittances]))
+    capacitance = float(np.mean([c for _, c in admittances]))
+    log(f"pump at {vctrl:.3f} V: gain {small['gain'] * 1e6:.1f} uA within 20 ps, UP "
+        f"{small['static']['up'] * 1e6:.1f} uA, DN {small['static']['dn'] * 1e6:.1f} uA, "
+        f"lock offset {offset * 1e12:.2f} ps, vctrl admittance {conductance * 1e6:+.2f} uS "
+        f"and {capacitance * 1e15:+.1f} fF")
+    return {"icp": small["gain"], "offset": offset, "tone": abs(tone),
+            "overlap": small["static"]["overlap"], "up": small["static"]["up"],
+            "dn": small["static"]["dn"], "conductance": conductance, "capacitance": capacitance}
+
+
+def with_pump_admittance(response, input_response, conductance, capacitance):
+    """The filter's transimpedance with the pump's own admittance across vctrl.
+
+    A pump whose charge follows vctrl loads the filter's input like a conductance and a
+    capacitance; vtune follows vctrl through R3 and C3 as before, so the
+    transimpedance scales as the input impedance does.
+    """
+    f = response.f_hz
+    z_in = input_response.z_ohm
+    loaded = 1 / (1 / z_in + conductance + 2j * math.pi * f * capacitance)
+    return FilterResponse(f, response.z_ohm * loaded / z_in)
 
 
 def cycle_tone(time, value, start, frequency):
@@ -394,6 +411,7 @@ class Characterisation:
     fit_error: float
     pump: dict
     currents: dict
+    filter_alone: FilterResponse
 
 
 def characterise(vdd, folder, top=None):
@@ -422,8 +440,10 @@ def characterise(vdd, folder, top=None):
     params = LoopParams(icp_a=pump_figures["icp"], kvco_hz_per_v=gain, c_vtune_f=c_vtune,
                         n=N, f_ref_hz=F_REF, delay_s=0.5 / F_REF, vdd_v=vdd,
                         vtune_lock_v=preset, **values)
-    return Characterisation(params, table, band, preset, response, error, pump_figures,
-                            bias_currents(vdd, folder))
+    loaded = with_pump_admittance(response, input_response, pump_figures["conductance"],
+                                  pump_figures["capacitance"])
+    return Characterisation(params, table, band, preset, loaded, error, pump_figures,
+                            bias_currents(vdd, folder), response)
 
 
 def measure_loop(vdd, folder):
