@@ -8,8 +8,9 @@ CELLS := bias pfd cp lpf vco div2 div23 retime cml2cmos qdet
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 XSCHEM_HOME := $(CURDIR)/build/home
 LOCK_RUN := build/signoff/farq.sim.loop/spec/loop/tt_27c_1v80
+MODEL_RUN := build/signoff/farq.sim.model/spec/model/tt_27c_1v80
 
-.PHONY: all setup netlists test check lock logic clean
+.PHONY: all setup netlists test check lock logic phase-noise clean
 
 all: setup netlists
 
@@ -45,6 +46,10 @@ logic: setup
 	signoff sim signoff/farq.toml logic --corner tt_27c_1v80
 	verilator --lint-only -Wall --top-module farq_logic rtl/*.sv
 	yosys -q -p "read_slang rtl/*.sv --top farq_logic; synth -top farq_logic"
+
+phase-noise: setup netlists
+	signoff sim signoff/farq.toml model --corner tt_27c_1v80
+	$(PYTHON) -m farq.model.plot $(MODEL_RUN) --output doc/img/phase_noise_tt.png
 
 clean:
 	rm -rf build

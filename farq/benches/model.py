@@ -1,0 +1,206 @@
+"""Model bench: block characterisation at the corner, then the phase-domain model."""
+
+import argparse
+import json
+import math
+import os
+import sys
+import time
+
+from concurrent.futures import ThreadPoolExecutor
+
+import numpy as np
+
+from farq import edges, pumpmeas, spice
+from farq.model import blocks, coldstart, cycles, loop, noise
+
+
+def log(message):
+    print(message, file=sys.stderr, flush=True)
+
+
+def spur_dbc(params, response, tone_a):
+    """Reference sideband from the pump's 250 MHz current at lock through Z(s) and Kvco.
+
+    Narrowband FM: a ripple of peak amplitude V at f_ref gives sidebands of
+    Kvco V / (2 f_ref) against the carrier (Razavi, Design of Analog CMOS Integrated
+    Circuits, section 15.3.1, PFD/CP Nonidealities).
+    """
+    ripple = abs(complex(response(params.f_ref_hz))) * tone_a
+    return pumpmeas.spur_dbc(params.kvco_hz_per_v, ripple, params.f_ref_hz), ripple
+
+
+# the reference source, taken as -150 dBc/Hz at 250 MHz, and a stated supply noise
+REFERENCE_DBC = -150.0
+SUPPLY_NOISE = 100e-9
+LOW, HIGH = 1e4, 1e8
+
+
+def noise_budget(folder, vdd, result, pool):
+    """Phase noise of every source at the oscillator, through its own transfer to the output.
+
+    Returns the frequency grid, {source: S_phi (rad^2/Hz) at 4 GHz} and the free-running
+    oscillator's S_phi. Jitter in seconds is the same at ck0, where the phase is halved
+    with the frequency.
+    """
+    params = result.params
+    isf = blocks.oscillator_isf(vdd, folder, result.band, result.preset_v, result.currents, pool)
+    f, s_vco, _ = blocks.oscillator_noise(vdd, folder, result.band, result.preset_v,
+                                          result.currents, isf)
+    pump_job = pool.submit(blocks.pump_noise, folder, params.vtune_lock_v)
+    filter_job = pool.submit(blocks.filter_noise, folder, params.c_vtune_f)
+    f_pump, s_pump = pump_job.result()
+    f_filter, s_filter = filter_job.result()
+    pushing = blocks.supply_pushing(vdd, folder, result.band, result.preset_v)
+    f_path, nodes, slews = blocks.path_jitter_inputs(vdd, folder, result.band, result.preset_v,
+                                                     result.currents, pool)
+    for other in (f_pump, f_filter, f_path):
+        if len(other) != len(f) or not np.allclose(other, f, rtol=1e-6):
+            raise spice.SimError("the noise runs do not share one frequency grid")
+
+    gain = loop.open_loop(params, f, result.response)
+    to_vco = np.abs(1 / (1 + gain)) ** 2
+    to_reference = np.abs(params.n * gain / (1 + gain)) ** 2
+
+    # the pump's noise flows only while a switch is on: the overlap and the static offset
+    on_time = result.pump["overlap"] + abs(result.pump["offset"])
+    duty = on_time * params.f_ref_hz
+    pump_phase = s_pump * duty * (2 * math.pi / params.icp_a) ** 2
+    sources = {
+        "vco": s_vco * to_vco,
+        "pump": pump_phase * to_reference,
+        "filter": s_filter * (params.kvco_hz_per_v / f) ** 2 * to_vco,
+    }
+    # edges: the flops and the feedback edge compare once a reference period, the outputs
+    # toggle at 2 GHz; the divide-by-2 and the converter serve both paths
+    carrier = params.n * params.f_ref_hz
+    edge = {}
+    for path, parts, rate in (("reference_path", ["pfd_ref"], params.f_ref_hz),
+                              ("feedback_path", ["div2", "converter", "pfd_fb"], params.f_ref_hz),
+                              ("output_path", ["div2", "converter"], carrier / 2)):
+        edge[path] = sum(noise.edge_spectrum(f, nodes[part], slews[part], rate) for part in parts)
+    radians = (2 * math.pi * carrier) ** 2
+    sources["reference_path"] = radians * edge["reference_path"] * np.abs(gain / (1 + gain)) ** 2
+    sources["feedback_path"] = radians * edge["feedback_path"] * np.abs(gain / (1 + gain)) ** 2
+    sources["output_path"] = radians * edge["output_path"]
+    apart = {
+        "reference": noise.flat_db_to_s_phi(REFERENCE_DBC) * np.ones_like(f) * to_reference,
+        "supply": SUPPLY_NOISE ** 2 * (pushing / f) ** 2 * to_vco,
+    }
+    extra = {"pushing": pushing, "pump_duty": duty, "isf": isf, "free": s_vco}
+    return f, sources, apart, extra
+
+
+def run(folder, vdd, args):
+    figures = {}
+    result = blocks.characterise(vdd, folder)
+    params = result.params
+
+    bandwidth, margin = loop.crossover(params, result.response)
+    element_bandwidth, element_margin = loop.crossover(params)
+    alone_bandwidth, alone_margin = loop.crossover(params, result.filter_alone)
+    figures["bandwidth_mhz"] = bandwidth / 1e6
+    figures["phase_margin_deg"] = margin
+    figures["bandwidth_filter_alone_mhz"] = alone_bandwidth / 1e6
+    figures["phase_margin_filter_alone_deg"] = alone_margin
+    figures["bandwidth_elements_mhz"] = element_bandwidth / 1e6
+    figures["phase_margin_elements_deg"] = element_margin
+    figures["filter_fit_error_pct"] = result.fit_error * 100
+
+    spur, ripple = spur_dbc(params, result.response, result.pump["tone"])
+    figures["spur_dbc"] = spur
+    figures["ripple_uv"] = ripple * 1e6
+
+    start = coldstart.cold_start(params, cycles.table_tuning(result.table))
+    figures["lock_time_us"] = start.lock_time_s * 1e6
+    figures["lock_band"] = start.band
+    figures["lock_vctrl_v"] = start.vctrl_v
+    log("band search: " + ", ".join(f"band {band} counts {count}" for band, count in start.searched)
+        + f"; acquisition counts {start.acquire_counts}")
+
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        f, sources, apart, extra = noise_budget(folder, vdd, result, pool)
+    carrier = params.n * params.f_ref_hz
+    variances = {name: noise.jitter_s(f, s, carrier, LOW, HIGH) ** 2 for name, s in sources.items()}
+    total = math.sqrt(sum(variances.values()))
+    figures["jitter_ps"] = total * 1e12
+    for name, variance in variances.items():
+        figures[f"jitter_{name}_ps"] = math.sqrt(variance) * 1e12
+        figures[f"share_{name}_pct"] = 100 * variance / total ** 2
+    figures["jitter_reference_source_ps"] = noise.jitter_s(f, apart["reference"], carrier, LOW,
+                                                           HIGH) * 1e12
+    figures["jitter_supply_ps"] = noise.jitter_s(f, apart["supply"], carrier, LOW, HIGH) * 1e12
+    figures["supply_noise_nv_rthz"] = SUPPLY_NOISE * 1e9
+    figures["pushing_mhz_v"] = extra["pushing"] / 1e6
+    figures["pump_on_time_ps"] = extra["pump_duty"] / params.f_ref_hz * 1e12
+    figures["isf_rms_rad_per_pc"] = noise.rms(extra["isf"]["diff"][1]) * 1e-12
+    for offset in (1e5, 1e6, 1e7):
+        index = int(np.argmin(np.abs(np.log(f / offset))))
+        figures[f"vco_free_l_{offset / 1e6:g}mhz_dbc".replace(".", "p")] = \
+            10 * math.log10(extra["free"][index] / 2)
+    write_spectra(folder / SPECTRA_FILE, f, {**sources, **apart})
+
+    figures["icp_ua"] = params.icp_a * 1e6
+    figures["kvco_mhz_v"] = params.kvco_hz_per_v / 1e6
+    figures["cvtune_ff"] = params.c_vtune_f * 1e15
+    figures["vtune_lock_v"] = params.vtune_lock_v
+    figures["band"] = result.band
+    figures["static_offset_ps"] = result.pump["offset"] * 1e12
+    figures["icp_up_ua"] = result.pump["up"] * 1e6
+    figures["icp_dn_ua"] = result.pump["dn"] * 1e6
+    figures["pump_conductance_us"] = result.pump["conductance"] * 1e6
+    figures["pump_capacitance_ff"] = result.pump["capacitance"] * 1e15
+    figures["r1_kohm"] = params.r1_ohm / 1e3
+    figures["c1_pf"] = params.c1_f * 1e12
+    figures["c2_pf"] = params.c2_f * 1e12
+    figures["r3_ohm"] = params.r3_ohm
+    figures["c3_pf"] = params.c3_f * 1e12
+    figures["ib_vco_ua"] = result.currents["ib_vco"] * 1e6
+    figures["ib_div2_ua"] = result.currents["ib_div2"] * 1e6
+
+    (folder / "model_params.json").write_text(json.dumps(
+        {"params": params.to_dict(), "band": result.band, "preset_v": result.preset_v,
+         "table": {str(b): {str(v): f for v, f in row.items()} for b, row in result.table.items()}},
+        indent=1))
+    return figures
+
+
+SPECTRA_FILE = "phase_noise.csv"
+
+
+def write_spectra(path, f, spectra):
+    """Single-sideband phase noise at ck0 (dBc/Hz) of each source, one column each."""
+    names = list(spectra)
+    # ck0 runs at half the oscillator frequency, so its phase spectrum is a quarter
+    columns = [10 * np.log10(spectra[name] / 4 / 2) for name in names]
+    data = np.column_stack([f, *columns])
+    np.savetxt(path, data, delimiter=",", header="frequency_hz," + ",".join(names), comments="",
+               fmt="%.6e")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="phase-domain model bench")
+    args = parser.parse_args(argv)
+    start = time.time()
+    try:
+        if "SIGNOFF_VDD" not in os.environ:
+            raise spice.SimError("SIGNOFF_VDD is not set; run the bench through signoff")
+        vdd = float(os.environ["SIGNOFF_VDD"])
+        spice.corner_name()
+        figures = run(spice.workdir(), vdd, args)
+    except (spice.SimError, edges.TraceError, pumpmeas.PumpError, ValueError, OSError) as error:
+        log(f"model: {error}")
+        return 1
+
+    missing = [name for name, value in figures.items() if not math.isfinite(value)]
+    if missing:
+        log(f"model: no value for {', '.join(missing)}")
+        return 1
+    for name, value in figures.items():
+        spice.figure(name, float(value))
+    spice.figure("wall_s", time.time() - start)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
