@@ -7,7 +7,7 @@ with a failing case worked by reading and arithmetic, and each was fixed in
 the plan with no limit eased. A second review of the revised plan found six
 further cases. Later changes to the architecture are reviewed the same way.
 
-Where a bench is marked as not yet built, the fault is covered in the plan
+Where a bench is said to come with later work, the fault is covered in the plan
 only, and the bench stands on the pending list until it runs.
 
 Plan review
@@ -35,9 +35,10 @@ Plan review
        degrees over the R, C, Kvco and varactor spreads. Icp is a fraction of
        vdd across a res_high_po matched to R1. The bandwidth is the open-loop
        unity-gain frequency.
-     - tests/test_loopgain.py holds both filters and the spreads to these
-       figures. The model bench at three corners, with the vtune capacitance
-       measured by the vco bench, is not yet built.
+     - The loop-gain tests in pytest hold both filters and the spreads to
+       these figures. The model bench measures the filter's impedance, the
+       vtune capacitance and the pump at each corner and holds
+       loop_bandwidth and phase_margin there.
    * - R2
      - Band search lands a full step away
      - A 3-step binary search can end on a band 80 MHz from the target while
@@ -45,9 +46,9 @@ Plan review
      - high
      - One more count window on the neighbouring band, keeping the band whose
        count is nearer 512. Kvco is sized by the reach rule.
-     - The logic bench case (a grid 75 MHz above and 15 MHz below the target)
-       is not yet built. The vco bench prints the drift from -40 to 125 °C
-       at fixed band and vtune.
+     - The logic bench cases between_bands_upper and between_bands_lower
+       (75 MHz above one band and 15 MHz below the next, both ways). The vco
+       bench prints the drift from -40 to 125 °C at fixed band and vtune.
    * - R3
      - Hold leaves the loop closed
      - With fb 5 to 10 % off, the PFD drives about Icp/2 into the vdd/2
@@ -56,8 +57,9 @@ Plan review
      - high
      - Hold also keeps the PFD in reset and the pump open. On release the
        switch opens first and the PFD is freed on the next reference edge.
-     - The pump bench holds vctrl within 10 mV for 2 µs with fb 5 % off. The
-       logic bench check that hold implies PFD reset is not yet built.
+     - The pump bench holds vctrl within 10 mV for 2 µs with fb 5 % off. In
+       the logic bench the plant keeps the PFD in reset under hold, and every
+       case checks that the band never moves without hold.
    * - R4
      - Lock detection misses a pinned vctrl
      - A loop stalled 20 MHz high counts 514 to 515 in every window, which is
@@ -67,9 +69,10 @@ Plan review
        edge. Lock requires no slip, and loss of lock is slip in two windows
        or a count beyond ±2. Acquisition times out after 8 windows, tries the
        other neighbour, then raises cal_fail.
-     - The logic bench cases (band reachable only outside the vctrl window,
-       slow drift after lock, dead VCO) are not yet built. The pump bench
-       tests the slip flag.
+     - The logic bench cases stalled_high, no_band_reaches,
+       dead_oscillator, slip_recalibrates, slip_without_recalibration and
+       drift_after_lock, each ending in a defined state with no unknown
+       output. The pump bench tests the slip flag.
    * - R5
      - Detector offset and sign
      - The xor2_1 arcs differ by up to 90 ps, so XOR of I and Q against vdd/2
@@ -80,8 +83,10 @@ Plan review
        phase on the same pin, and every decision is chopped. Duty is each
        output's average against vdd/2. No output is trimmed against the
        opposite phase, and the skew pass repeats until no code moves.
-     - The qdet bench (known skews and duties in both input orders, with a
-       10 mV comparator offset copy) and the quad bench are not yet built.
+     - The logic bench cases trim_with_offset and trim_wide run the trim on
+       the detector model. The qdet bench (known skews and duties in both
+       input orders, with a 10 mV comparator offset copy) and the quad bench
+       come with the drawn divide-by-2 and stand on the pending list.
    * - R6
      - PFD on-time
      - The UP and DN overlap is 0.39 to 0.49 ns at tt and 0.82 to 0.96 ns at
@@ -107,7 +112,7 @@ Plan review
        200 ps with the oscillator and dividers fitted at the corner, and 40
        reference cycles of the whole IP from a 20 ps offset.
      - Every bench logs its wall time. The loop bench records its CPU time a
-       microsecond. The quad bench is not yet built.
+       microsecond. The quad bench comes with the drawn divide-by-2.
    * - R8
      - Band overlap at the low bands
      - A 3.62 to 4.38 GHz span at 160 MHz/V leaves 23 MHz of least overlap
@@ -140,6 +145,130 @@ Plan review
      - The power table is corrected to 29.8 mW against 36 mW.
      - loop.power_mw at tt from the loop bench.
 
+Review of the first loop
+------------------------
+
+The landed first loop was read as a designer reads it (netlists of every
+leaf cell, the lock and settling plots, the bench logs of a clean-clone CI
+run and the pending list), with one probe run of the vco cell and two runs
+of the ss settling deck. Each case was mended at its cause, and its test
+stays in the project.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 16 32 6 30 26
+
+   * - Case
+     - Name
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - Oscillator drifting after start-up
+     - The varactor gate bias recovered with a time constant of about 37 ns
+       through 4 kohm feeds, and the tank frequency fell 25 MHz over
+       150 ns, so the whole-IP run at tt ended tracking it with 144 ps of
+       phase error.
+     - high
+     - A stiff lvt gate bias (300 um at about 320 uA), 1.76 kohm feeds and
+       off-drain bias resistors scaled to each bank bit, for about 7 % of
+       tank swing.
+     - vco_settling (at most 30 ns, worse of start-up and a band change) at
+       every corner, and the settling tests in pytest.
+   * - L2
+     - A lock that is not phase lock
+     - A flat phase error counted as lock wherever it lay, 144 ps included.
+     - high
+     - LOCK_L2
+     - LOCK_L2_TEST
+   * - L3
+     - No lock at ss_125c_1v71
+     - The whole-IP run ended with 0 locked cycles, its phase error climbing
+       to 141 ps in a loop that rang. The loop bench's oscillator runs took a
+       fixed 20 uA in place of the bias cell's current.
+     - high
+     - LOCK_L3
+     - lock at every corner.
+   * - L4
+     - A cycle of 15 oscillator periods
+     - One cycle of the whole-IP run at tt counted 15 periods while its
+       phase error moved by 5 ps.
+     - medium
+     - LOCK_L4
+     - LOCK_L4_TEST
+   * - L5
+     - Replica loop takes the margin
+     - The replica amplifier followed the spiky vctrl and moved the DN
+       current with it, a path of about -2 pF and -24 uS at 5 MHz, so the
+       settling run rang near 11 MHz at ss where the loop-gain function
+       gave 64 degrees.
+     - high
+     - The replica amplifier reads vctrl through a 250 kHz low-pass. What
+       remains, a plain 0.16 to 0.26 pF from 5 to 20 MHz, is in the model.
+     - The pump bench prints the vctrl path at 5 to 20 MHz and the charge
+       against offset within 20 ps at every corner. model_agreement.
+   * - L6
+     - Static phase error under mismatch
+     - Mismatch sample 1 gave 56.9 ps at vctrl 1.3 V, fb leading.
+     - high
+     - Four flip-flops drive each of qup and qdn, so their mismatch
+       averages, and the idle buffer runs at three times its current.
+     - static_phase_error_mismatch, worst 30.1 ps in the pump bench's
+       8 samples at tt.
+   * - L7
+     - Reach with drift
+     - The upward reach at ss was 80.5 MHz against 91 MHz needed with the
+       full 35 MHz drift allowance, and no bench kept a band over
+       temperature.
+     - medium
+     - The bank and gate bias as changed for L1. The vco bench keeps the
+       centre band from -40 to 125 °C at both supply ends.
+     - vco_reach (least reach left at least 0 MHz) at every corner. With
+       the plan's full 35 MHz allowance in place of the measured drift the
+       rule still misses downward by 9.5 MHz at tt and 11.6 MHz at ff,
+       which the vco bench prints.
+   * - L8
+     - Supply pushing
+     - The varactor gate bias follows vdd, so the oscillator moves by about
+       its own Kvco with the supply.
+     - medium
+     - Not lowered. A ground-referred bias with the varactor's temperature
+       coefficient is a new block (design notes, supply pushing).
+     - The vco bench prints the pushing at every corner, and the model
+       bench the jitter of a stated supply noise apart from the jitter
+       row. Listed as vco_pushing on the pending list.
+   * - L9
+     - Divider margin against the wrong swing
+     - divider_margin took band 4's swing at vdd/2, which at ss runs at
+       3.87 GHz.
+     - low
+     - The margin is taken against the least swing of every band and vtune
+       that reaches 3.92 to 4.08 GHz.
+     - divider_margin at every corner.
+   * - L10
+     - Typed tank load
+     - The vco and pump benches loaded the tank with a typed 100 fF into
+       20 fF a side.
+     - medium
+     - The div2 cell loads the tank in every bench that holds the
+       oscillator.
+     - The vco, pump, model and loop benches list div2 among their cells.
+   * - L11
+     - No transistor run to compare the model with
+     - The only whole-IP run started 20 ps from lock.
+     - high
+     - LOCK_L11
+     - model_agreement at every corner.
+   * - L12
+     - Crossings crossed the wrong parameters
+     - The crossings crossed resistors against capacitors, where passives
+       against transistors move the V/R tails, the divider's RC and the
+       filter's margin furthest, and mended cases were not kept.
+     - medium
+     - CROSS_L12
+     - CROSS_L12_TEST
+
 Second review
 -------------
 
@@ -167,7 +296,7 @@ Second review
        error reads as a spacing error.
      - The detector gates each XOR with the earlier clock, and quadrature is
        measured on rising edges.
-     - The quad bench is not yet built.
+     - The quad bench comes with the drawn divide-by-2.
    * - S3
      - Bank switch drains above vdd
      - The drains of bank switches that are off swing above vdd.
@@ -189,7 +318,8 @@ Second review
      - Chopping single-bit decisions does not cancel the comparator offset.
      - The trim finds the flip code in each chop state and sets the
        midpoint of the two.
-     - The logic is not yet built.
+     - The logic bench case trim_with_offset (a 15 mV comparator offset
+       and adjacent spacings 1.2 degrees apart).
    * - S6
      - Slip flag misses a leading fb
      - A slip flag sampled 1 ns after the reference edge misses fb leading
