@@ -8,8 +8,11 @@ CELLS := bias pfd cp lpf vco div2 div23 retime cml2cmos qdet
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 XSCHEM_HOME := $(CURDIR)/build/home
 LOCK_RUN := build/signoff/farq.sim.loop/spec/loop/tt_27c_1v80
+CROSSINGS := ss_m40c_1v71 ff_125c_1v71 ss_125c_1v71_rclow ff_m40c_1v89_rchigh
+CROSSING_BENCHES := vco divider pump
+VCTRLS := 0.5,0.9,1.3
 
-.PHONY: all setup netlists test check lock clean
+.PHONY: all setup netlists test check lock crossings clean
 
 all: setup netlists
 
@@ -35,11 +38,28 @@ test: setup
 
 check: setup netlists test
 	signoff run signoff/farq.toml
+	signoff run signoff/crossings.toml
 
 lock: setup netlists
 	signoff sim signoff/farq.toml loop --corner tt_27c_1v80
 	$(PYTHON) -m farq.plots $(LOCK_RUN) --run settle --output doc/img/lock_settle_tt.png
 	$(PYTHON) -m farq.plots $(LOCK_RUN) --run whole --output doc/img/lock_tt.png
+
+# every bench at every crossing, one at a time; the pump bench also at each vctrl
+crossings: netlists
+	@status=0; \
+	for bench in $(CROSSING_BENCHES); do \
+	  for corner in $(CROSSINGS); do \
+	    out=build/crossings/$$bench/$$corner; mkdir -p build/crossings/$$bench; \
+	    signoff sim signoff/crossings.toml $$bench --corner $$corner -j 1 --out $$out \
+	      > $$out.log 2>&1 || { echo "$$bench at $$corner failed"; status=1; }; \
+	    if [ $$bench = pump ]; then \
+	      signoff sim signoff/crossings.toml pump --corner $$corner --at vctrl=$(VCTRLS) -j 1 \
+	        --out $$out.vctrl > $$out.vctrl.log 2>&1 || { echo "pump at $$corner, vctrl failed"; status=1; }; \
+	    fi; \
+	  done; \
+	done; \
+	exit $$status
 
 clean:
 	rm -rf build
