@@ -1,8 +1,17 @@
-* supplies and bench references
+* supplies and the bias cell
 vsupply vdd 0 {vdd}
 vground vss 0 0
 ven en 0 {vdd}
-iref vdd ib 20u
+xbias en ib_cp ib_vco ib ib_mmd1 ib_mmd2 ib_mmd3 ib_ret ib_c2c0 ib_c2c1 ib_c2c2 ib_c2c3 ib_c2cfb ib_qdet
++ vdd vss bias
+vsink_cp ib_cp 0 {vdd/2}
+vsink_vco ib_vco 0 {vdd/2}
+vsink_mmd1 ib_mmd1 0 {vdd/2}
+vsink_mmd2 ib_mmd2 0 {vdd/2}
+vsink_mmd3 ib_mmd3 0 {vdd/2}
+vsink_ret ib_ret 0 {vdd/2}
+vsink_c2cfb ib_c2cfb 0 {vdd/2}
+vsink_qdet ib_qdet 0 {vdd/2}
 
 * input held still, so the latch pair runs free
 vstill still 0 {vdd/2}
@@ -11,12 +20,6 @@ xdiv2 still still en ib ip in qp qn vdd vss div2_fosc
 * differential test current for the node capacitance
 itestp vss ip dc 0 ac 1
 itestn vss in dc 0 ac 1 180
-
-* the converters' references
-ib_c2c0 vdd ib_c2c0 20u
-ib_c2c1 vdd ib_c2c1 20u
-ib_c2c2 vdd ib_c2c2 20u
-ib_c2c3 vdd ib_c2c3 20u
 
 * a copy of the load resistor for its value at this corner
 vrcopy rcopy 0 0.2
