@@ -296,7 +296,11 @@ Pump, phase detector and filter
 
 pump bench at commit 56b1bae, which holds the repaired pump and PFD. The
 specification's rows are static_phase_error (magnitude, at each vctrl)
-and reference_spur. A static phase error is positive when fb lags.
+and reference_spur. A static phase error is positive when fb lags. The
+plain run (spur, hold and slip flag) was not run at ss_m40c_1v71, and at
+ff_m40c_1v89_rchigh it was stopped unfinished in its 2.2 us hold run after
+15 minutes. It took 16 minutes at ss_125c_1v71_rclow. Both cases stand on
+the pending list.
 
 .. list-table::
    :header-rows: 1
@@ -333,20 +337,20 @@ and reference_spur. A static phase error is positive when fb lags.
      - -0.6 to +24.0
      - +4.4 to +21.0
    * - reference spur (dBc, at most -45)
-     - SMSP
-     - FFSP
+     - not run
+     - -66.3
      - -62.8
-     - RHSP
+     - not finished
    * - vctrl ripple (uV), Kvco (MHz/V)
-     - SMRK
-     - FFRK
+     - not run
+     - 761, 317
      - 1055, 343
-     - RHRK
+     - not finished
    * - hold drift (mV), slip flag lag, lead, clear
-     - SMHD
-     - FFHD
+     - not run
+     - 0.0001, 1, 1, 1
      - 0.0002, 1, 1, 1
-     - RHHD
+     - not finished
 
 
 Failures
