@@ -109,6 +109,17 @@ Node capacitance read at 1 GHz
    The admittance of a latch output at 1 GHz gave a negative capacitance
    because the latch pair's own loop dominates there. It is read at 50 GHz.
 
+Self-oscillation run on a fixed reference
+   At ss_125c_1v71 with resistors and capacitors low the divider bench
+   stopped, because the free-running divide-by-2 swung 49.6 mV against the
+   bench's 50 mV floor, although the chain divided at every ratio. That run
+   fed the cell a fixed 20 uA, where in use the bias cell's V/R branch sets
+   the tail, which rises when resistors are low. The run now takes every
+   current from the bias cell, which gives 66 mV there and 74 mV at
+   ff_125c_1v71. The latch loop gain is only just above one at both hot,
+   resistors-low crossings, though the chain keeps over 20 dB of divider
+   margin there.
+
 Phase detector, pump and bias
 -----------------------------
 
@@ -271,6 +282,53 @@ Ringing beyond the model
    and capacitances, settles in 0.3 us with a 30 ps undershoot. The cause is
    not found yet. It is a case for the model bench and its comparison with
    the transistors.
+
+Model
+-----
+
+Filter fit not unique
+   The transimpedance from vctrl to vtune alone fitted a second set of
+   element values, with R3 and C2 about 5 % off at a 1e-8 error. The fit
+   uses the impedance at vctrl as well, which gives R3 595.7 ohm and C2
+   0.497 pF at tt_27c_1v80, within 0.2 % of the drawn values.
+
+Noise of the whole IP too slow
+   A .noise run of the whole IP at its operating point took over 14 CPU
+   minutes in its DC sweep alone. The paths use small decks instead: one kit
+   phase flip-flop at its clock trip point, and the divide-by-2 and
+   converter with the tank held balanced.
+
+Cycle model past the rails
+   With no limit on the pump, vctrl in the cycle model ran past the rails
+   when no band could reach the target. The pump stops within 0.2 V of
+   either rail.
+
+Logic
+-----
+
+Trim load on the next output
+   The target of a trim load came combinationally from the trim's output
+   select, which moves to the next output on the same edge that issues the
+   last load. The target is registered with the load.
+
+Bench time in the model's tuning
+   The first logic bench run of 13 cases took 5 min 51 s, and numpy scalar
+   calls in the band table's interpolation took about 45 % of it. The plant
+   interpolates on plain floats, checked against the model's own table, and
+   13 cases take 207 s.
+
+Filter nodes with no rails
+   In the first drift case the plant's vctrl reached 6.5 V, so a stalled
+   loop never stalled and hold would start from an impossible voltage. The
+   plant clips the three filter nodes to 0.2 V from either rail at every
+   clk.
+
+Trim residual of a wide case
+   The wide trim case ends at 0.70 degrees, within the 1.1 degree budget but
+   above the plan's 0.5 degree share for the step and the residual. The
+   midpoint of two quantised flip codes can sit up to about 0.75 step from
+   the null, and with ck0 fixed the errors add from ck90 to ck270. No change
+   was made.
 
 Behavioural loop
 ----------------
