@@ -127,6 +127,28 @@ def counts_per_cycle(ref_edges, vco_edges):
     return np.diff(positions)
 
 
+def edge_phase(edges, at):
+    """Periods of a clock elapsed since its first edge, at each time in at.
+
+    Between edges the phase is interpolated linearly. Up to one period before the first
+    edge or after the last it is extrapolated with the end period; further out it raises
+    TraceError.
+    """
+    edges = np.asarray(edges, dtype=float)
+    at = np.asarray(at, dtype=float)
+    if len(edges) < 2:
+        raise TraceError(f"{len(edges)} clock edges, at least 2 needed for a phase")
+    if np.any(np.diff(edges) <= 0):
+        raise TraceError("clock edges do not rise in time")
+    first, last = edges[1] - edges[0], edges[-1] - edges[-2]
+    if np.any(at < edges[0] - first) or np.any(at > edges[-1] + last):
+        raise TraceError("phase asked more than a period outside the clock's edges")
+    index = np.arange(len(edges), dtype=float)
+    phase = np.interp(at, edges, index)
+    phase = np.where(at < edges[0], (at - edges[0]) / first, phase)
+    return np.where(at > edges[-1], index[-1] + (at - edges[-1]) / last, phase)
+
+
 def window_integrals(time, value, starts, stops):
     """Trapezoidal integral of value over each window [start, stop], ends interpolated."""
     time = np.asarray(time, dtype=float)

@@ -11,7 +11,9 @@ import numpy as np
 from farq import edges
 
 VCO_PERIODS = 16
+PHASE_BOUND = 40e-12
 PHASE_WINDOW = 10e-12
+COUNT_TOLERANCE = 0.25
 CHARGE_DEADBAND = 2e-12
 FINAL_CYCLES = 8
 MIN_CYCLES = 30
@@ -38,6 +40,7 @@ class Lock:
     deviation: np.ndarray
     net_up: np.ndarray
     vco_periods: np.ndarray
+    fb_periods: np.ndarray
     locked: np.ndarray
     locked_cycles: int
     phase_error_final: float
@@ -68,10 +71,16 @@ def judge(traces, vdd, vco_edges=None, min_cycles=MIN_CYCLES):
     """Locked cycles and end figures of one run.
 
     A cycle is locked when it holds exactly VCO_PERIODS VCO periods, its phase error
-    (fb minus ref, positive when fb lags) is within PHASE_WINDOW of the mean over the last
-    FINAL_CYCLES, and the pump's net charge opposes any deviation beyond CHARGE_DEADBAND.
-    The settle time counts from the first reference edge. VCO edges come from the tank
-    traces unless given.
+    (fb minus ref, positive when fb lags) lies within PHASE_BOUND of zero and within
+    PHASE_WINDOW of the mean over the last FINAL_CYCLES, and the pump's net charge opposes
+    any deviation beyond CHARGE_DEADBAND. The settle time counts from the first reference
+    edge. VCO edges come from the tank traces unless given.
+
+    The VCO periods of a cycle are the tank's phase advance from one reference edge to the
+    next, rounded. Counting tank edges inside the cycle instead gives 15 or 17 whenever an
+    edge drifts across a reference edge. The fb clock's own advance over the same cycle,
+    times VCO_PERIODS, must agree within COUNT_TOLERANCE, or TraceError names the cycle:
+    a tank crossing was lost or the divider miscounted.
     """
     time = traces["time"]
     ref_edges = edges.crossings(time, traces["ref"], 0.5 * vdd, True, 0.1 * vdd)
@@ -100,7 +109,17 @@ def judge(traces, vdd, vco_edges=None, min_cycles=MIN_CYCLES):
                                f"{min_cycles} needed")
 
     phase_error = edges.phase_errors(starts, fb_edges, period)
-    vco_periods = edges.counts_per_cycle(np.append(starts, stops[-1]), vco_edges)
+    bounds = np.append(starts, stops[-1])
+    vco_advance = np.diff(edges.edge_phase(vco_edges, bounds))
+    fb_periods = np.diff(edges.edge_phase(fb_edges, bounds))
+    disagree = np.flatnonzero(np.abs(vco_advance - VCO_PERIODS * fb_periods) > COUNT_TOLERANCE)
+    if len(disagree):
+        k = disagree[0]
+        raise edges.TraceError(
+            f"cycle {k} at {starts[k] * 1e9:.3f} ns: the tank advances {vco_advance[k]:.2f} "
+            f"periods but fb {fb_periods[k]:.3f}, {VCO_PERIODS * fb_periods[k]:.2f} tank "
+            f"periods; a tank crossing was lost or the divider miscounted")
+    vco_periods = np.rint(vco_advance).astype(int)
 
     up = np.clip(traces["up"] / vdd, 0.0, 1.0)
     dn = np.clip(traces["dn"] / vdd, 0.0, 1.0)
@@ -118,7 +137,8 @@ def judge(traces, vdd, vco_edges=None, min_cycles=MIN_CYCLES):
     with np.errstate(invalid="ignore"):
         opposes = (np.abs(deviation) <= CHARGE_DEADBAND) | (np.sign(correction) == np.sign(deviation))
         within = np.abs(deviation) <= PHASE_WINDOW
-    locked = (vco_periods == VCO_PERIODS) & within & opposes
+        bounded = np.abs(phase_error) <= PHASE_BOUND
+    locked = (vco_periods == VCO_PERIODS) & bounded & within & opposes
     locked_cycles = trailing_run(locked)
 
     settled = trailing_run(within)
@@ -129,7 +149,8 @@ def judge(traces, vdd, vco_edges=None, min_cycles=MIN_CYCLES):
     power = vdd * -edges.window_mean(time, traces["supply"], *window)
     vctrl_final = edges.window_mean(time, traces["vctrl"], *window)
 
-    return Lock(starts, phase_error, deviation, net_up, vco_periods, locked, locked_cycles,
+    return Lock(starts, phase_error, deviation, net_up, vco_periods, fb_periods, locked,
+                locked_cycles,
                 phase_error_final, settle_time, vctrl_final, power, window)
 
 
@@ -149,11 +170,12 @@ def write_cycles(result, folder, name=CYCLE_FILE):
     path = Path(folder) / name
     with path.open("w", newline="") as handle:
         writer = csv.writer(handle)
-        writer.writerow(["ref_edge_ns", "phase_error_ps", "net_up_ps", "vco_periods", "locked"])
+        writer.writerow(["ref_edge_ns", "phase_error_ps", "net_up_ps", "vco_periods",
+                         "fb_periods", "locked"])
         for row in zip(result.ref_edges, result.phase_error, result.net_up,
-                       result.vco_periods, result.locked):
+                       result.vco_periods, result.fb_periods, result.locked):
             writer.writerow([f"{row[0] * 1e9:.6f}", f"{row[1] * 1e12:.4f}",
-                             f"{row[2] * 1e12:.4f}", int(row[3]), int(row[4])])
+                             f"{row[2] * 1e12:.4f}", int(row[3]), f"{row[4]:.4f}", int(row[5])])
     return path
 
 

@@ -113,6 +113,32 @@ def test_counts_per_reference_cycle():
     assert list(edges.counts_per_cycle(ref, vco)) == [16, 15, 17, 16]
 
 
+# phase of a clock
+
+def test_edge_phase_interpolates_between_edges():
+    clock = np.array([1e-9, 2e-9, 4e-9, 5e-9])
+    found = edges.edge_phase(clock, [1.5e-9, 3e-9, 4.25e-9])
+    assert np.allclose(found, [0.5, 1.5, 2.25])
+
+
+@pytest.mark.parametrize("at, expected", [(0.5e-9, -0.25), (5.5e-9, 3.5)])
+def test_edge_phase_extrapolates_with_the_end_period(at, expected):
+    clock = np.array([1e-9, 3e-9, 4e-9, 5e-9])
+    assert edges.edge_phase(clock, [at])[0] == pytest.approx(expected)
+
+
+@pytest.mark.parametrize("at", [-1.5e-9, 7.5e-9])
+def test_edge_phase_far_outside_the_edges_fails(at):
+    with pytest.raises(edges.TraceError, match="outside"):
+        edges.edge_phase(np.array([1e-9, 3e-9, 4e-9, 5e-9]), [at])
+
+
+@pytest.mark.parametrize("clock", [[1e-9], [1e-9, 3e-9, 2e-9]])
+def test_edge_phase_needs_rising_edges(clock):
+    with pytest.raises(edges.TraceError):
+        edges.edge_phase(np.array(clock), [2e-9])
+
+
 # integrals
 
 def test_window_integrals_of_a_ramp():

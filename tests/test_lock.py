@@ -21,18 +21,24 @@ def pulses(time, spans):
     return np.interp(time, points, levels)
 
 
-def loop_traces(errors, counts=None, swap=False, step=5e-12):
-    """Closed-loop waveforms with a given fb phase error and VCO count in every cycle.
-    A nan error leaves that cycle without an fb edge."""
+def loop_traces(errors, swap=False, step=5e-12, fb_present=None, tank_offset=0.3):
+    """Closed-loop waveforms with a given fb phase error in every cycle.
+
+    The tank's phase is VCO_PERIODS times the fb clock's, so a cycle's VCO count follows
+    from how its phase error moves. fb_present=False drops that cycle's fb edge while the
+    tank runs on.
+    """
+    errors = np.asarray(errors, dtype=float)
     cycles = len(errors)
-    counts = np.full(cycles, 16) if counts is None else np.asarray(counts)
     stop = FIRST + (cycles + 0.75) * PERIOD
     time = np.arange(0, stop, step)
     ref_edges = FIRST + PERIOD * np.arange(cycles + 1)
-    fb_edges = ref_edges[:-1] + np.asarray(errors)
+    fb_edges = ref_edges[:-1] + errors
+    present = np.ones(cycles, dtype=bool) if fb_present is None else np.asarray(fb_present)
     ref = pulses(time, [(t - 0.5 * EDGE, t - 0.5 * EDGE + 0.5 * PERIOD) for t in ref_edges])
-    present = np.isfinite(fb_edges)
-    fb = pulses(time, [(t - 0.5 * EDGE, t - 0.5 * EDGE + 0.5 * PERIOD) for t in fb_edges[present]])
+    # fb runs on past the last reference edge
+    fb_all = np.append(fb_edges[present], ref_edges[-1] + errors[-1])
+    fb = pulses(time, [(t - 0.5 * EDGE, t - 0.5 * EDGE + 0.5 * PERIOD) for t in fb_all])
 
     # UP from the ref edge and DN from the fb edge, both reset after the later one
     ends = np.where(present, np.maximum(ref_edges[:-1], fb_edges), ref_edges[:-1]) + OVERLAP
@@ -41,11 +47,10 @@ def loop_traces(errors, counts=None, swap=False, step=5e-12):
     if swap:
         up, dn = dn, up
 
-    # tank phase rises by the cycle's count across each reference cycle
-    phase_points = np.concatenate(([0.0], ref_edges, [stop]))
-    turns = np.concatenate(([FIRST / PERIOD * 16], counts, [16 * 0.75]))
-    phase = np.interp(time, phase_points, np.cumsum(np.concatenate(([0.0], turns))) + 0.3)
-    tank = 0.4 * np.sin(2 * np.pi * phase)
+    points = np.concatenate(([0.0], fb_edges, [stop]))
+    fb_phase = np.concatenate(([-fb_edges[0] / PERIOD], np.arange(cycles),
+                               [cycles - 1 + (stop - fb_edges[-1]) / PERIOD]))
+    tank = 0.4 * np.sin(2 * np.pi * (16 * np.interp(time, points, fb_phase) + tank_offset))
     return {
         "time": time,
         "ref": ref,
@@ -89,21 +94,53 @@ def test_fb_leading_gives_a_negative_phase_error():
     assert result.locked_cycles == 25
 
 
-@pytest.mark.parametrize("wrong", [15, 17])
-def test_a_cycle_with_the_wrong_count_breaks_lock(wrong):
-    counts = np.full(50, 16)
-    counts[40] = wrong
-    result = lock.judge(loop_traces(np.full(50, 5e-12), counts), VDD)
+@pytest.mark.parametrize("excursion, wrong", [(250e-12, 15), (-250e-12, 17)])
+def test_a_cycle_with_the_wrong_count_breaks_lock(excursion, wrong):
+    errors = np.full(50, 5e-12)
+    errors[41] += excursion
+    result = lock.judge(loop_traces(errors), VDD)
     assert result.vco_periods[40] == wrong
-    assert result.locked_cycles == 9
+    assert result.vco_periods[41] == 32 - wrong
+    assert abs(result.phase_error[40]) < 10e-12
+    assert not result.locked[40]
+    assert result.locked[:40].all()
+    assert result.locked_cycles == 8
+
+
+def test_a_tank_edge_drifting_across_the_reference_edge_still_counts_16():
+    # a tank edge 3 ps after the reference edge moves to 3 ps before it
+    errors = np.full(50, 3e-12)
+    errors[26:] = -3e-12
+    traces = loop_traces(errors, tank_offset=0.0)
+    result = lock.judge(traces, VDD)
+    tank = traces["tank_p"] - traces["tank_n"]
+    tank_edges = edges.crossings(traces["time"], tank, 0.0, True, 0.04)
+    counts = edges.counts_per_cycle(np.append(result.ref_edges, result.ref_edges[-1] + PERIOD),
+                                    tank_edges)
+    assert list(counts[24:27]) == [16, 17, 16]
+    assert (result.vco_periods == 16).all()
+    assert result.locked_cycles == 50
 
 
 def test_wrong_count_in_the_last_cycle():
-    counts = np.full(50, 16)
-    counts[-1] = 17
-    result = lock.judge(loop_traces(np.full(50, 5e-12), counts), VDD)
+    errors = np.full(50, 5e-12)
+    errors[-1] = -245e-12
+    result = lock.judge(loop_traces(errors), VDD)
+    assert result.vco_periods[-2] == 17
     assert result.locked_cycles == 0
-    assert lock.figures(result)["vco_periods_last"] == 17
+    assert lock.figures(result)["vco_periods_last"] == 16
+
+
+def test_a_lost_tank_crossing_is_an_error_not_a_count_of_15():
+    traces = loop_traces(np.full(50, 5e-12))
+    tank = traces["tank_p"] - traces["tank_n"]
+    rises = edges.crossings(traces["time"], tank, 0.0, True, 0.08)
+    lost = rises[np.searchsorted(rises, FIRST + 30.5 * PERIOD)]
+    span = np.abs(traces["time"] - lost) < 0.5 * PERIOD / 16
+    traces["tank_p"] = np.where(span, 1.2 - np.abs(tank) / 2, traces["tank_p"])
+    traces["tank_n"] = np.where(span, 1.2 + np.abs(tank) / 2, traces["tank_n"])
+    with pytest.raises(edges.TraceError, match="cycle 30 .*tank crossing was lost"):
+        lock.judge(traces, VDD)
 
 
 def dither():
@@ -143,21 +180,30 @@ def test_loop_that_never_settles():
     assert np.isnan(figures["settle_time_ns"]) or figures["settle_time_ns"] > 180
 
 
-def test_missing_fb_edge_is_not_locked():
-    errors = np.zeros(50)
-    errors[35] = np.nan
-    result = lock.judge(loop_traces(errors), VDD)
-    assert np.isnan(result.phase_error[35])
-    assert not result.locked[35]
-    assert result.locked_cycles == 14
+@pytest.mark.parametrize("dropped", [35, 45])
+def test_an_fb_edge_dropped_by_the_divider_is_an_error(dropped):
+    present = np.ones(50, dtype=bool)
+    present[dropped] = False
+    with pytest.raises(edges.TraceError, match="divider miscounted"):
+        lock.judge(loop_traces(np.zeros(50), fb_present=present), VDD)
 
 
-def test_missing_fb_edge_in_the_final_cycles_leaves_no_final_value():
-    errors = np.zeros(50)
-    errors[45] = np.nan
+@pytest.mark.parametrize("level", [144e-12, -144e-12, 42e-12, -42e-12])
+def test_a_flat_phase_error_beyond_the_bound_is_not_lock(level):
+    errors = np.full(50, level)
+    errors[:10] = 200e-12
     result = lock.judge(loop_traces(errors), VDD)
-    assert np.isnan(result.phase_error_final)
+    assert result.phase_error_final == pytest.approx(level, abs=0.05e-12)
+    assert (np.abs(result.deviation[10:]) < 0.05e-12).all()
     assert result.locked_cycles == 0
+
+
+@pytest.mark.parametrize("level", [38e-12, -38e-12, 0.0])
+def test_a_flat_phase_error_inside_the_bound_is_lock(level):
+    errors = np.full(50, level)
+    errors[:10] = 200e-12
+    result = lock.judge(loop_traces(errors), VDD)
+    assert result.locked_cycles == 40
 
 
 def test_short_run_is_refused():
