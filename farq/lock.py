@@ -50,9 +50,9 @@ class Lock:
     window: tuple
 
 
-def load_run(folder, max_step=None):
+def load_run(folder, max_step=None, name=TRACE_FILE):
     """Traces of a finished loop run, keyed by role."""
-    raw = edges.read_wrdata(Path(folder) / TRACE_FILE, list(COLUMNS.values()), max_step)
+    raw = edges.read_wrdata(Path(folder) / name, list(COLUMNS.values()), max_step)
     traces = {role: raw[column] for role, column in COLUMNS.items()}
     traces["time"] = raw["time"]
     return traces
@@ -164,6 +164,28 @@ def figures(result):
         "vctrl_final_v": result.vctrl_final,
         "vco_periods_last": int(result.vco_periods[-1]),
     }
+
+
+def step_error_pct(model, transistor, offset=0.0):
+    """Largest gap between the model's and the transistors' phase error, in % of the step.
+
+    Both are per-cycle phase errors from the same first reference edge. The transistors'
+    are taken less offset, the static phase error of a run in lock, so the step is their
+    first value less offset, and the model must have been started from that step.
+    """
+    model = np.asarray(model, dtype=float)
+    transistor = np.asarray(transistor, dtype=float)
+    if model.ndim != 1 or model.shape != transistor.shape or not len(model):
+        raise edges.TraceError(f"model and transistor trajectories differ in length "
+                               f"({model.shape} against {transistor.shape})")
+    if not (np.all(np.isfinite(model)) and np.all(np.isfinite(transistor))
+            and np.isfinite(offset)):
+        raise edges.TraceError("a phase error of the step comparison is not finite")
+    deviation = transistor - offset
+    step = deviation[0]
+    if step == 0:
+        raise edges.TraceError("the step run starts at its static phase error")
+    return float(100 * np.max(np.abs(model - deviation)) / abs(step))
 
 
 def write_cycles(result, folder, name=CYCLE_FILE):

@@ -267,3 +267,52 @@ def test_lock_figure_needs_a_judged_run(tmp_path):
 
     write_run(tmp_path, loop_traces(step_errors()))
     assert plots.main([str(tmp_path), "--output", str(tmp_path / "lock.png")]) == 1
+
+
+# model against transistors on the phase step
+
+def decay(step, cycles=40):
+    return step * 0.8 ** np.arange(cycles)
+
+
+@pytest.mark.parametrize("first, second", [(30e-12, -20e-12), (-20e-12, 30e-12)])
+def test_step_error_is_the_largest_gap_over_the_step(first, second):
+    transistor = decay(200e-12) + 20e-12
+    model = decay(200e-12)
+    model[5] += first
+    model[12] += second
+    assert lock.step_error_pct(model, transistor, 20e-12) == pytest.approx(15.0)
+
+
+def test_step_error_of_a_step_from_fb_leading():
+    transistor = decay(-180e-12) - 10e-12
+    model = decay(-180e-12)
+    model[3] -= 9e-12
+    assert lock.step_error_pct(model, transistor, -10e-12) == pytest.approx(5.0)
+
+
+def test_step_error_counts_the_static_offset_it_is_not_given():
+    transistor = decay(200e-12) + 20e-12
+    model = decay(200e-12)
+    assert lock.step_error_pct(model, transistor, 20e-12) == pytest.approx(0.0, abs=1e-9)
+    assert lock.step_error_pct(model, transistor) == pytest.approx(100 * 20 / 220)
+
+
+def test_step_error_of_a_model_twice_as_slow():
+    transistor = decay(200e-12)
+    model = 200e-12 * 0.8 ** (np.arange(40) / 2)
+    expected = 100 * np.max(np.abs(model - transistor)) / 200e-12
+    assert lock.step_error_pct(model, transistor) == pytest.approx(expected)
+    assert expected > 20
+
+
+@pytest.mark.parametrize("model, transistor, offset", [
+    (decay(200e-12, 39), decay(200e-12), 0.0),
+    (decay(200e-12), np.append(decay(200e-12, 39), np.nan), 0.0),
+    (decay(200e-12), decay(200e-12), np.nan),
+    (decay(20e-12), decay(20e-12), 20e-12),
+    ([], [], 0.0),
+])
+def test_step_error_refuses_bad_input(model, transistor, offset):
+    with pytest.raises(edges.TraceError):
+        lock.step_error_pct(model, transistor, offset)

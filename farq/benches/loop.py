@@ -5,6 +5,8 @@ import os
 import resource
 import sys
 import time
+from concurrent.futures import ProcessPoolExecutor
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
@@ -24,6 +26,11 @@ RAMP_TIME = 24e-9
 LOCK_OFFSET = 20e-12
 LOCK_CYCLES = 40
 LOCK_MIN_CYCLES = 12
+STEP_OFFSET = 200e-12
+STEP_CYCLES = 40
+STEP_TRACE_FILE = "step.dat"
+STEP_CYCLE_FILE = "step_cycles.csv"
+MODEL_CYCLE_FILE = "model_cycles.csv"
 SETTLE_FILE = "settle.dat"
 FB_SHARPNESS = 20
 TUNE_STEP = 0.2
@@ -390,33 +397,64 @@ def reference_timing(folder, vdd, offset):
     return first - offset - 0.5 * EDGE_TIME
 
 
-def transistor_run(top, vdd, folder, band, preset, nets, offset, length, min_cycles):
-    """The whole IP from a preset, the reference offset ahead of the first fb edge."""
+@dataclass
+class WholeRun:
+    name: str
+    offset: float
+    cycles: int
+    trace: str
+    cycle_file: str
+    min_cycles: int
+
+
+def timed_run(name, text, folder):
+    """One deck in a worker process, with the CPU time of its ngspice."""
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    start = time.time()
+    values = spice.run(name, text, ["stop_time"], cwd=folder)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
+    return values, cpu, time.time() - start
+
+
+def transistor_runs(top, vdd, folder, band, preset, nets, runs, jobs):
+    """The whole IP from a preset, once for each run, the reference offset ahead of the
+    first fb edge. One pre-run serves every offset, and the runs share jobs processes."""
     title = "* loop bench: pre-run with the reference held low"
     body = loop_body(band, preset, nets, top["options"], PRE_RUN_TIME, PRE_RUN_FILE)
     spice.run("loop_pre", spice.deck(title, body, top["includes"]), ["stop_time"], cwd=folder)
-    reference_start = reference_timing(folder, vdd, offset)
-    log(f"reference starts at {reference_start * 1e9:.4f} ns")
 
-    stop = reference_start + length
-    title = f"* loop bench: whole IP from a {offset * 1e12:.0f} ps phase offset"
-    body = loop_body(band, preset, nets, top["options"], stop, lock.TRACE_FILE, reference_start)
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    values = spice.run("loop", spice.deck(title, body, top["includes"]), ["stop_time"], cwd=folder)
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    if values["stop_time"] < stop * (1 - 1e-6):
-        raise edges.TraceError(f"run stopped at {values['stop_time'] * 1e9:.3f} ns "
-                               f"of {stop * 1e9:.3f} ns")
-    cpu = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
-    cpu_per_us = cpu / (stop * 1e6)
-    message = (f"loop run: {cpu:.1f} s of CPU for {stop * 1e6:.4f} us simulated, "
-               f"{cpu_per_us:.1f} s per us")
-    log(message)
-    (folder / "loop_cpu.log").write_text(message + "\n")
+    decks = []
+    for run in runs:
+        reference_start = reference_timing(folder, vdd, run.offset)
+        stop = reference_start + (run.cycles + 1) / F_REF
+        log(f"{run.name} run: reference starts at {reference_start * 1e9:.4f} ns, "
+            f"{run.cycles} cycles from a {run.offset * 1e12:.0f} ps offset")
+        title = f"* loop bench: whole IP from a {run.offset * 1e12:.0f} ps phase offset"
+        body = loop_body(band, preset, nets, top["options"], stop, run.trace, reference_start)
+        decks.append((spice.deck(title, body, top["includes"]), stop))
 
-    result = lock.judge(lock.load_run(folder, STEP), vdd, min_cycles=min_cycles)
-    lock.write_cycles(result, folder)
-    return result, cpu_per_us
+    with ProcessPoolExecutor(max_workers=jobs) as pool:
+        futures = [pool.submit(timed_run, run.name, text, folder)
+                   for run, (text, _) in zip(runs, decks)]
+        outcomes = [future.result() for future in futures]
+
+    results = {}
+    for run, (_, stop), (values, cpu, wall) in zip(runs, decks, outcomes):
+        if values["stop_time"] < stop * (1 - 1e-6):
+            raise edges.TraceError(f"{run.name} run stopped at {values['stop_time'] * 1e9:.3f} ns "
+                                   f"of {stop * 1e9:.3f} ns")
+        cpu_per_us = cpu / (stop * 1e6)
+        message = (f"{run.name} run: {cpu:.1f} s of CPU and {wall:.1f} s of wall time for "
+                   f"{stop * 1e6:.4f} us simulated, {cpu_per_us:.1f} s of CPU per us")
+        log(message)
+        with (folder / "loop_cpu.log").open("a") as handle:
+            handle.write(message + "\n")
+        traces = lock.load_run(folder, STEP, run.trace)
+        result = lock.judge(traces, vdd, min_cycles=run.min_cycles)
+        lock.write_cycles(result, folder, run.cycle_file)
+        results[run.name] = (result, cpu_per_us)
+    return results
 
 
 def settling_run(vdd, folder, preset, gain, capacitance, nets):
@@ -432,11 +470,34 @@ def settling_run(vdd, folder, preset, gain, capacitance, nets):
     return result
 
 
+def model_comparison(vdd, folder, band, preset, step, offset):
+    """The model's phase-step response at this corner against the step run's."""
+    from farq.model import blocks, cycles
+
+    params, table, model_band, model_preset = blocks.measure_loop(vdd, folder)
+    log(f"model at this corner: band {model_band}, preset {model_preset:.4f} V, "
+        f"Icp {params.icp_a * 1e6:.1f} uA, Kvco {params.kvco_hz_per_v / 1e6:.1f} MHz/V")
+    transistor = step.phase_error[:STEP_CYCLES]
+    model = cycles.step_response(params, cycles.table_tuning(table), band, preset,
+                                 transistor[0] - offset, len(transistor))
+    model = np.asarray(model, dtype=float)
+    path = folder / MODEL_CYCLE_FILE
+    rows = ["ref_edge_ns,transistor_ps,model_ps"]
+    rows += [f"{edge * 1e9:.6f},{(error - offset) * 1e12:.4f},{value * 1e12:.4f}"
+             for edge, error, value in zip(step.ref_edges, transistor, model)]
+    path.write_text("\n".join(rows) + "\n")
+    return lock.step_error_pct(model, transistor, offset)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="closed-loop lock bench")
     parser.add_argument("--top", choices=sorted(TOPS), default="transistor")
     parser.add_argument("--full", action="store_true",
                         help="one run of the whole IP from 200 ps for 0.6 us, in place of the split")
+    parser.add_argument("--cycles", type=int, default=LOCK_CYCLES,
+                        help="reference cycles of each whole-IP run; the model comparison "
+                             f"needs {STEP_CYCLES}")
+    parser.add_argument("--jobs", type=int, default=2, help="whole-IP runs at once")
     args = parser.parse_args(argv)
     top = TOPS[args.top]
     start = time.time()
@@ -446,6 +507,7 @@ def main(argv=None):
             raise spice.SimError("SIGNOFF_VDD is not set; run the bench through signoff")
         vdd = float(os.environ["SIGNOFF_VDD"])
         folder = spice.workdir()
+        (folder / "loop_cpu.log").unlink(missing_ok=True)
 
         band, preset, _ = sweep(top, vdd, folder)
         preset, gain, capacitance = fit_oscillator(top, vdd, folder, band, preset)
@@ -456,8 +518,11 @@ def main(argv=None):
                        cvtune_ff=capacitance * 1e15)
 
         if args.full or args.top != "transistor":
-            result, cpu_per_us = transistor_run(top, vdd, folder, band, preset, nets,
-                                                START_OFFSET, RUN_TIME, lock.MIN_CYCLES)
+            whole = WholeRun("loop", START_OFFSET, round(RUN_TIME * F_REF), lock.TRACE_FILE,
+                             lock.CYCLE_FILE, lock.MIN_CYCLES)
+            result, cpu_per_us = transistor_runs(top, vdd, folder, band, preset, nets, [whole],
+                                                 1)["loop"]
+            step = None
         else:
             log("settling run: pump, filter, phase detector and bias as transistors, "
                 "oscillator and dividers fitted at this corner")
@@ -465,19 +530,47 @@ def main(argv=None):
             for name, value in lock.figures(settle).items():
                 figures[f"settle_{name}"] = value
             figures["settle_first_error_ps"] = settle.phase_error[0] * 1e12
-            log(f"transistor run: whole IP, {LOCK_CYCLES} reference cycles from a "
-                f"{LOCK_OFFSET * 1e12:.0f} ps offset")
-            result, cpu_per_us = transistor_run(top, vdd, folder, band, preset, nets,
-                                                LOCK_OFFSET, LOCK_CYCLES / F_REF, LOCK_MIN_CYCLES)
+
+            log(f"whole-IP runs, {args.jobs} at once: one started near lock for the lock "
+                f"rows and power, one from a {STEP_OFFSET * 1e12:.0f} ps step for the model")
+            runs = [WholeRun("lock", LOCK_OFFSET, args.cycles, lock.TRACE_FILE, lock.CYCLE_FILE,
+                             LOCK_MIN_CYCLES),
+                    WholeRun("step", STEP_OFFSET, args.cycles, STEP_TRACE_FILE, STEP_CYCLE_FILE, LOCK_MIN_CYCLES)]
+            results = transistor_runs(top, vdd, folder, band, preset, nets, runs, args.jobs)
+            result, cpu_per_us = results["lock"]
+            step, step_cpu_per_us = results["step"]
             figures["first_correction_ok"] = int(
                 np.sign(result.net_up[0] - np.mean(result.net_up[-lock.FINAL_CYCLES:]))
                 == np.sign(result.deviation[0]) and abs(result.deviation[0]) > lock.CHARGE_DEADBAND)
+            figures["step_first_error_ps"] = step.phase_error[0] * 1e12
+            figures["step_locked_cycles"] = step.locked_cycles
+            figures["step_cpu_s_per_us"] = step_cpu_per_us
         figures.update(lock.figures(result))
         figures["first_error_ps"] = result.phase_error[0] * 1e12
         figures["cpu_s_per_us"] = cpu_per_us
     except (spice.SimError, edges.TraceError, OSError) as error:
         log(f"loop: {error}")
         return 1
+
+    if step is not None:
+        # the static offset and ripple of the run in lock must stay under a tenth of the step
+        offset = result.phase_error_final
+        residual = float(np.max(np.abs(result.phase_error[-lock.FINAL_CYCLES:])))
+        size = abs(step.phase_error[0] - offset)
+        figures["step_offset_ps"] = offset * 1e12
+        figures["step_residual_pct"] = 100 * residual / size
+        if len(step.phase_error) < STEP_CYCLES:
+            log(f"loop: no step_error_pct: the step run has {len(step.phase_error)} cycles, "
+                f"{STEP_CYCLES} needed")
+        elif not residual < 0.1 * size:
+            log(f"loop: no step_error_pct: the run near lock ends within {residual * 1e12:.1f} ps "
+                f"of zero, over a tenth of the {size * 1e12:.1f} ps step")
+        else:
+            try:
+                figures["step_error_pct"] = model_comparison(vdd, folder, band, preset, step,
+                                                             offset)
+            except (ImportError, ValueError, spice.SimError, OSError) as error:
+                log(f"loop: no step_error_pct: {error}")
 
     missing = [name for name, value in figures.items() if not np.isfinite(value)]
     for name, value in figures.items():
