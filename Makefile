@@ -7,9 +7,10 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CELLS := bias pfd cp lpf vco div2 div23 retime cml2cmos qdet
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 XSCHEM_HOME := $(CURDIR)/build/home
-LOCK_RUN := build/signoff/farq.sim.loop/spec/loop/tt_27c_1v80
+LOOP_RUNS := build/signoff/farq.sim.loop/spec/loop
+LOCK_CORNERS := tt_27c_1v80 ss_125c_1v71 ff_m40c_1v89
 
-.PHONY: all setup netlists test check lock clean
+.PHONY: all setup netlists test check lock lock-plots clean
 
 all: setup netlists
 
@@ -36,10 +37,20 @@ test: setup
 check: setup netlists test
 	signoff run signoff/farq.toml
 
+# one corner at a time: each loop bench runs two whole-IP simulations side by side
 lock: setup netlists
-	signoff sim signoff/farq.toml loop --corner tt_27c_1v80
-	$(PYTHON) -m farq.plots $(LOCK_RUN) --run settle --output doc/img/lock_settle_tt.png
-	$(PYTHON) -m farq.plots $(LOCK_RUN) --run whole --output doc/img/lock_tt.png
+	for corner in $(LOCK_CORNERS); do \
+	  signoff sim signoff/farq.toml loop --corner $$corner || exit 1; \
+	  $(PYTHON) -m farq.plots $(LOOP_RUNS)/$$corner --output doc/img/lock_$${corner%%_*}.png || exit 1; \
+	done
+	$(PYTHON) -m farq.plots $(LOOP_RUNS)/tt_27c_1v80 --run settle --output doc/img/lock_settle_tt.png
+
+# the same plots from loop bench runs already in build/signoff
+lock-plots: setup
+	for corner in $(LOCK_CORNERS); do \
+	  $(PYTHON) -m farq.plots $(LOOP_RUNS)/$$corner --output doc/img/lock_$${corner%%_*}.png || exit 1; \
+	done
+	$(PYTHON) -m farq.plots $(LOOP_RUNS)/tt_27c_1v80 --run settle --output doc/img/lock_settle_tt.png
 
 clean:
 	rm -rf build

@@ -26,29 +26,46 @@ def read_cycles(folder, name=lock.CYCLE_FILE):
 
 
 RUNS = {
-    "whole": (lock.CYCLE_FILE, lock.TRACE_FILE, lock.COLUMNS["vctrl"]),
-    "settle": ("settle_cycles.csv", "settle.dat", "v(vctrl)"),
+    "whole": (lock.CYCLE_FILE, lock.TRACE_FILE, lock.COLUMNS["vctrl"], "near lock"),
+    "step": ("step_cycles.csv", "step.dat", lock.COLUMNS["vctrl"], "from the step"),
+    "settle": ("settle_cycles.csv", "settle.dat", "v(vctrl)", "settling run"),
 }
+MODEL_FILE = "model_cycles.csv"
 
 
 def lock_figure(folder, output, run="whole"):
+    """Phase error per cycle and vctrl of one run; the whole-IP figure adds the step run
+    and the model's response to it where the folder holds them."""
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
-    cycle_name, trace_name, column = RUNS[run]
-    cycles = read_cycles(folder, cycle_name)
-    raw = edges.read_wrdata(Path(folder) / trace_name, [column])
+    folder = Path(folder)
+    shown = [run]
+    if run == "whole" and (folder / RUNS["step"][0]).is_file():
+        shown.append("step")
     figure, (top, bottom) = plt.subplots(2, 1, sharex=True, figsize=(5.0, 3.6), dpi=120)
 
-    top.plot(cycles["ref_edge_ns"], cycles["phase_error_ps"], ".-", markersize=3, linewidth=0.8)
-    locked = cycles["locked"] > 0
-    top.plot(cycles["ref_edge_ns"][locked], cycles["phase_error_ps"][locked], ".", markersize=3,
-             color="tab:green", label="locked")
+    for name in shown:
+        cycle_name, trace_name, column, label = RUNS[name]
+        cycles = read_cycles(folder, cycle_name)
+        raw = edges.read_wrdata(folder / trace_name, [column])
+        line, = top.plot(cycles["ref_edge_ns"], cycles["phase_error_ps"], ".-", markersize=3,
+                         linewidth=0.8, label=label)
+        locked = cycles["locked"] > 0
+        top.plot(cycles["ref_edge_ns"][locked], cycles["phase_error_ps"][locked], "o",
+                 markersize=4, markerfacecolor="none", color=line.get_color())
+        bottom.plot(raw["time"] * 1e9, raw[column], linewidth=0.6, color=line.get_color())
+
+    if "step" in shown and (folder / MODEL_FILE).is_file():
+        model = read_cycles(folder, MODEL_FILE)
+        top.plot(model["ref_edge_ns"], model["model_ps"], "--", linewidth=0.8,
+                 color="black", label="model")
+
+    top.axhspan(-lock.PHASE_BOUND * 1e12, lock.PHASE_BOUND * 1e12, color="tab:green",
+                alpha=0.12, linewidth=0)
     top.set_ylabel("phase error (ps)")
     top.grid(True, linewidth=0.3)
     top.legend(loc="upper right", fontsize=7)
-
-    bottom.plot(raw["time"] * 1e9, raw[column], linewidth=0.6)
     bottom.set_ylabel("vctrl (V)")
     bottom.set_xlabel("time (ns)")
     bottom.grid(True, linewidth=0.3)
@@ -66,7 +83,7 @@ def main(argv=None):
     parser.add_argument("folder")
     parser.add_argument("--output", default="doc/img/lock_tt.png")
     parser.add_argument("--run", choices=sorted(RUNS), default="whole",
-                        help="the whole-IP run or the settling run of a split loop bench")
+                        help="the whole-IP runs, the step run alone or the settling run")
     args = parser.parse_args(argv)
     try:
         lock_figure(args.folder, args.output, args.run)

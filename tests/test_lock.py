@@ -316,3 +316,31 @@ def test_step_error_of_a_model_twice_as_slow():
 def test_step_error_refuses_bad_input(model, transistor, offset):
     with pytest.raises(edges.TraceError):
         lock.step_error_pct(model, transistor, offset)
+
+
+def test_lock_figure_with_the_step_run_and_the_model(tmp_path):
+    from farq import plots
+
+    write_run(tmp_path, loop_traces(step_errors()))
+    assert lock.main([str(tmp_path)]) == 0
+    (tmp_path / lock.TRACE_FILE).rename(tmp_path / "step.dat")
+    (tmp_path / lock.CYCLE_FILE).rename(tmp_path / "step_cycles.csv")
+    write_run(tmp_path, loop_traces(np.full(50, 5e-12)))
+    assert lock.main([str(tmp_path)]) == 0
+    (tmp_path / plots.MODEL_FILE).write_text(
+        "ref_edge_ns,transistor_ps,model_ps\n10.0,205.0,205.0\n14.0,205.0,190.0\n")
+    output = plots.lock_figure(tmp_path, tmp_path / "lock.png")
+    assert output.read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"
+
+
+def test_lock_figure_with_a_garbled_model_table_fails(tmp_path):
+    from farq import plots
+
+    write_run(tmp_path, loop_traces(step_errors()))
+    assert lock.main([str(tmp_path)]) == 0
+    (tmp_path / lock.TRACE_FILE).rename(tmp_path / "step.dat")
+    (tmp_path / lock.CYCLE_FILE).rename(tmp_path / "step_cycles.csv")
+    write_run(tmp_path, loop_traces(np.full(50, 5e-12)))
+    assert lock.main([str(tmp_path)]) == 0
+    (tmp_path / plots.MODEL_FILE).write_text("ref_edge_ns,transistor_ps,model_ps\n10.0,x,1\n")
+    assert plots.main([str(tmp_path), "--output", str(tmp_path / "lock.png")]) == 1

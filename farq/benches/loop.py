@@ -483,7 +483,7 @@ def model_comparison(vdd, folder, band, preset, step, offset):
     model = np.asarray(model, dtype=float)
     path = folder / MODEL_CYCLE_FILE
     rows = ["ref_edge_ns,transistor_ps,model_ps"]
-    rows += [f"{edge * 1e9:.6f},{(error - offset) * 1e12:.4f},{value * 1e12:.4f}"
+    rows += [f"{edge * 1e9:.6f},{error * 1e12:.4f},{(value + offset) * 1e12:.4f}"
              for edge, error, value in zip(step.ref_edges, transistor, model)]
     path.write_text("\n".join(rows) + "\n")
     return lock.step_error_pct(model, transistor, offset)
