@@ -9,8 +9,9 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 XSCHEM_HOME := $(CURDIR)/build/home
 LOOP_RUNS := build/signoff/farq.sim.loop/spec/loop
 LOCK_CORNERS := tt_27c_1v80 ss_125c_1v71 ff_m40c_1v89
+MODEL_RUN := build/signoff/farq.sim.model/spec/model/tt_27c_1v80
 
-.PHONY: all setup netlists test check lock lock-plots clean
+.PHONY: all setup netlists test check lock lock-plots phase-noise clean
 
 all: setup netlists
 
@@ -51,6 +52,10 @@ lock-plots: setup
 	  $(PYTHON) -m farq.plots $(LOOP_RUNS)/$$corner --output doc/img/lock_$${corner%%_*}.png || exit 1; \
 	done
 	$(PYTHON) -m farq.plots $(LOOP_RUNS)/tt_27c_1v80 --run settle --output doc/img/lock_settle_tt.png
+
+phase-noise: setup netlists
+	signoff sim signoff/farq.toml model --corner tt_27c_1v80
+	$(PYTHON) -m farq.model.plot $(MODEL_RUN) --output doc/img/phase_noise_tt.png
 
 clean:
 	rm -rf build
