@@ -12,8 +12,10 @@ from pathlib import Path
 import numpy as np
 
 from farq import edges, lock, spice
+from farq.model import blocks, cycles
 from farq.model.blocks import (fit_oscillator, sweep, tank_frequency, tank_rises, vco_deck,
                                vtune_current)
+from farq.model.loop import bandwidth_hz, phase_margin_deg
 
 F_TARGET = 4.0e9
 F_REF = 250e6
@@ -342,23 +344,41 @@ def settling_run(vdd, folder, preset, gain, capacitance, nets):
     return result
 
 
-def model_comparison(vdd, folder, band, preset, step, offset):
+def model_comparison(folder, params, table, band, preset, step, offset):
     """The model's phase-step response at this corner against the step run's."""
-    from farq.model import blocks, cycles
-
-    params, table, model_band, model_preset = blocks.measure_loop(vdd, folder)
-    log(f"model at this corner: band {model_band}, preset {model_preset:.4f} V, "
-        f"Icp {params.icp_a * 1e6:.1f} uA, Kvco {params.kvco_hz_per_v / 1e6:.1f} MHz/V")
     transistor = step.phase_error[:STEP_CYCLES]
     model = cycles.step_response(params, cycles.table_tuning(table), band, preset,
-                                 transistor[0] - offset, len(transistor))
+                                 float(transistor[0] - offset), len(transistor))
     model = np.asarray(model, dtype=float)
-    path = folder / MODEL_CYCLE_FILE
     rows = ["ref_edge_ns,transistor_ps,model_ps"]
     rows += [f"{edge * 1e9:.6f},{error * 1e12:.4f},{(value + offset) * 1e12:.4f}"
              for edge, error, value in zip(step.ref_edges, transistor, model)]
-    path.write_text("\n".join(rows) + "\n")
+    (folder / MODEL_CYCLE_FILE).write_text("\n".join(rows) + "\n")
     return lock.step_error_pct(model, transistor, offset)
+
+
+def step_figures(result, step, params, table, band, preset, folder):
+    """Figures of the step run, and its comparison with the model where the step is large
+    enough: the static offset and ripple of the run near lock under a tenth of it."""
+    offset = result.phase_error_final
+    residual = float(np.max(np.abs(result.phase_error[-lock.FINAL_CYCLES:])))
+    size = abs(step.phase_error[0] - offset)
+    figures = {"step_first_error_ps": step.phase_error[0] * 1e12,
+               "step_offset_ps": offset * 1e12,
+               "step_residual_pct": 100 * residual / size}
+    if len(step.phase_error) < STEP_CYCLES:
+        log(f"loop: no step_error_pct: the step run has {len(step.phase_error)} cycles, "
+            f"{STEP_CYCLES} needed")
+    elif not residual < 0.1 * size:
+        log(f"loop: no step_error_pct: the run near lock ends within {residual * 1e12:.1f} ps "
+            f"of zero, over a tenth of the {size * 1e12:.1f} ps step")
+    else:
+        try:
+            figures["step_error_pct"] = model_comparison(folder, params, table, band, preset,
+                                                         step, offset)
+        except ValueError as error:
+            log(f"loop: no step_error_pct: {error}")
+    return figures
 
 
 def main(argv=None):
@@ -369,9 +389,11 @@ def main(argv=None):
     parser.add_argument("--cycles", type=int, default=LOCK_CYCLES,
                         help="reference cycles of each whole-IP run; the model comparison "
                              f"needs {STEP_CYCLES}")
-    parser.add_argument("--jobs", type=int, default=2, help="whole-IP runs at once")
+    parser.add_argument("--jobs", type=int, default=2,
+                        help="whole-IP runs at once")
     args = parser.parse_args(argv)
     top = TOPS[args.top]
+    split = not args.full and args.top == "transistor"
     start = time.time()
     figures = {}
     try:
@@ -381,20 +403,27 @@ def main(argv=None):
         folder = spice.workdir()
         (folder / "loop_cpu.log").unlink(missing_ok=True)
 
-        band, preset, _ = sweep(top, vdd, folder)
-        preset, gain, capacitance = fit_oscillator(top, vdd, folder, band, preset)
+        if split:
+            # the model's own characterisation at this corner sets band, preset and the fit
+            params, table, band, preset = blocks.measure_loop(vdd, folder)
+            gain, capacitance = params.kvco_hz_per_v, params.c_vtune_f
+            figures.update(icp_ua=params.icp_a * 1e6,
+                           model_bandwidth_mhz=bandwidth_hz(params) / 1e6,
+                           model_phase_margin_deg=phase_margin_deg(params))
+        else:
+            band, preset, _ = sweep(top, vdd, folder)
+            preset, gain, capacitance = fit_oscillator(top, vdd, folder, band, preset)
         nets = filter_nets(spice.ROOT / top["top_file"], top["lpf"],
                            spice.corner_files()[1] if args.top == "transistor"
                            else spice.ROOT / top["top_file"])
         figures.update(band=band, preset_v=preset, kvco_mhz_v=gain / 1e6,
                        cvtune_ff=capacitance * 1e15)
 
-        if args.full or args.top != "transistor":
+        if not split:
             whole = WholeRun("loop", START_OFFSET, round(RUN_TIME * F_REF), lock.TRACE_FILE,
                              lock.CYCLE_FILE, lock.MIN_CYCLES)
             result, cpu_per_us = transistor_runs(top, vdd, folder, band, preset, nets, [whole],
                                                  1)["loop"]
-            step = None
         else:
             log("settling run: pump, filter, phase detector and bias as transistors, "
                 "oscillator and dividers fitted at this corner")
@@ -407,42 +436,23 @@ def main(argv=None):
                 f"rows and power, one from a {STEP_OFFSET * 1e12:.0f} ps step for the model")
             runs = [WholeRun("lock", LOCK_OFFSET, args.cycles, lock.TRACE_FILE, lock.CYCLE_FILE,
                              LOCK_MIN_CYCLES),
-                    WholeRun("step", STEP_OFFSET, args.cycles, STEP_TRACE_FILE, STEP_CYCLE_FILE, LOCK_MIN_CYCLES)]
+                    WholeRun("step", STEP_OFFSET, args.cycles, STEP_TRACE_FILE, STEP_CYCLE_FILE,
+                             LOCK_MIN_CYCLES)]
             results = transistor_runs(top, vdd, folder, band, preset, nets, runs, args.jobs)
             result, cpu_per_us = results["lock"]
             step, step_cpu_per_us = results["step"]
             figures["first_correction_ok"] = int(
                 np.sign(result.net_up[0] - np.mean(result.net_up[-lock.FINAL_CYCLES:]))
                 == np.sign(result.deviation[0]) and abs(result.deviation[0]) > lock.CHARGE_DEADBAND)
-            figures["step_first_error_ps"] = step.phase_error[0] * 1e12
             figures["step_locked_cycles"] = step.locked_cycles
             figures["step_cpu_s_per_us"] = step_cpu_per_us
+            figures.update(step_figures(result, step, params, table, band, preset, folder))
         figures.update(lock.figures(result))
         figures["first_error_ps"] = result.phase_error[0] * 1e12
         figures["cpu_s_per_us"] = cpu_per_us
-    except (spice.SimError, edges.TraceError, OSError) as error:
+    except (spice.SimError, edges.TraceError, ValueError, OSError) as error:
         log(f"loop: {error}")
         return 1
-
-    if step is not None:
-        # the static offset and ripple of the run in lock must stay under a tenth of the step
-        offset = result.phase_error_final
-        residual = float(np.max(np.abs(result.phase_error[-lock.FINAL_CYCLES:])))
-        size = abs(step.phase_error[0] - offset)
-        figures["step_offset_ps"] = offset * 1e12
-        figures["step_residual_pct"] = 100 * residual / size
-        if len(step.phase_error) < STEP_CYCLES:
-            log(f"loop: no step_error_pct: the step run has {len(step.phase_error)} cycles, "
-                f"{STEP_CYCLES} needed")
-        elif not residual < 0.1 * size:
-            log(f"loop: no step_error_pct: the run near lock ends within {residual * 1e12:.1f} ps "
-                f"of zero, over a tenth of the {size * 1e12:.1f} ps step")
-        else:
-            try:
-                figures["step_error_pct"] = model_comparison(vdd, folder, band, preset, step,
-                                                             offset)
-            except (ImportError, ValueError, spice.SimError, OSError) as error:
-                log(f"loop: no step_error_pct: {error}")
 
     missing = [name for name, value in figures.items() if not np.isfinite(value)]
     for name, value in figures.items():
