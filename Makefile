@@ -38,20 +38,21 @@ test: setup
 check: setup netlists test
 	signoff run signoff/farq.toml
 
-# one corner at a time: each loop bench runs two whole-IP simulations side by side
+# one corner at a time, since each loop bench runs two whole-IP simulations side by side;
+# every signoff sim empties the bench's folder, so each run is kept in build/lock
 lock: setup netlists
 	for corner in $(LOCK_CORNERS); do \
 	  signoff sim signoff/farq.toml loop --corner $$corner || exit 1; \
-	  $(PYTHON) -m farq.plots $(LOOP_RUNS)/$$corner --output doc/img/lock_$${corner%%_*}.png || exit 1; \
+	  rm -rf build/lock/$$corner && mkdir -p build/lock && \
+	    cp -r $(LOOP_RUNS)/$$corner build/lock/$$corner || exit 1; \
 	done
-	$(PYTHON) -m farq.plots $(LOOP_RUNS)/tt_27c_1v80 --run settle --output doc/img/lock_settle_tt.png
+	$(MAKE) lock-plots
 
-# the same plots from loop bench runs already in build/signoff
 lock-plots: setup
 	for corner in $(LOCK_CORNERS); do \
-	  $(PYTHON) -m farq.plots $(LOOP_RUNS)/$$corner --output doc/img/lock_$${corner%%_*}.png || exit 1; \
+	  $(PYTHON) -m farq.plots build/lock/$$corner --output doc/img/lock_$${corner%%_*}.png || exit 1; \
 	done
-	$(PYTHON) -m farq.plots $(LOOP_RUNS)/tt_27c_1v80 --run settle --output doc/img/lock_settle_tt.png
+	$(PYTHON) -m farq.plots build/lock/tt_27c_1v80 --run settle --output doc/img/lock_settle_tt.png
 
 phase-noise: setup netlists
 	signoff sim signoff/farq.toml model --corner tt_27c_1v80

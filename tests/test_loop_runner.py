@@ -48,3 +48,68 @@ def test_missing_column_raises(tmp_path):
 def test_missing_file_raises(tmp_path):
     with pytest.raises(edges.TraceError):
         loop.settle_traces(tmp_path)
+
+
+# model against the step run
+
+from types import SimpleNamespace
+
+from farq.model import cycles
+from farq.model.loop import LoopParams
+
+PARAMS = LoopParams(icp_a=300e-6, kvco_hz_per_v=380e6, r1_ohm=4.46e3, c1_f=37e-12,
+                    c2_f=0.5e-12, r3_ohm=595.0, c3_f=0.48e-12, c_vtune_f=0.58e-12, n=16,
+                    f_ref_hz=250e6, delay_s=2e-9, vdd_v=1.8, vtune_lock_v=0.9)
+TABLE = {4: {0.5: 4e9 - 0.4 * 380e6, 1.3: 4e9 + 0.4 * 380e6}}
+
+
+def model_step(step):
+    return cycles.step_response(PARAMS, cycles.table_tuning(TABLE), 4, 0.9, step,
+                                loop.STEP_CYCLES)
+
+
+def run_near_lock(offset, ripple):
+    errors = offset + ripple * (-1.0) ** np.arange(loop.STEP_CYCLES)
+    return SimpleNamespace(phase_error=errors, phase_error_final=offset)
+
+
+def step_run(errors):
+    return SimpleNamespace(phase_error=np.asarray(errors),
+                           ref_edges=4e-9 * np.arange(len(errors)))
+
+
+def test_model_against_a_step_run_with_a_static_offset(tmp_path):
+    errors = model_step(190e-12) + 10e-12
+    errors[7] += 19e-12
+    found = loop.model_comparison(tmp_path, PARAMS, TABLE, 4, 0.9, step_run(errors), 10e-12)
+    assert found == pytest.approx(10.0, abs=0.1)
+    table = np.loadtxt(tmp_path / loop.MODEL_CYCLE_FILE, delimiter=",", skiprows=1)
+    assert table[0, 1] == pytest.approx(200, abs=0.2)
+    assert table[0, 2] == pytest.approx(200, abs=0.2)
+    assert table[7, 1] - table[7, 2] == pytest.approx(19, abs=0.2)
+
+
+def test_step_figures_need_a_step_ten_times_the_residual(tmp_path):
+    errors = model_step(190e-12) + 10e-12
+    ok = loop.step_figures(run_near_lock(10e-12, 8e-12), step_run(errors), PARAMS, TABLE, 4,
+                           0.9, tmp_path)
+    assert ok["step_error_pct"] == pytest.approx(0.0, abs=0.1)
+    assert ok["step_residual_pct"] == pytest.approx(100 * 18 / 190, rel=1e-3)
+    too_small = loop.step_figures(run_near_lock(10e-12, 10e-12), step_run(errors), PARAMS,
+                                  TABLE, 4, 0.9, tmp_path)
+    assert "step_error_pct" not in too_small
+    assert too_small["step_offset_ps"] == pytest.approx(10)
+
+
+def test_step_figures_need_forty_cycles(tmp_path):
+    errors = (model_step(190e-12) + 10e-12)[:30]
+    found = loop.step_figures(run_near_lock(10e-12, 1e-12), step_run(errors), PARAMS, TABLE, 4,
+                              0.9, tmp_path)
+    assert "step_error_pct" not in found
+
+
+def test_step_figures_with_a_band_the_table_lacks(tmp_path):
+    errors = model_step(190e-12) + 10e-12
+    found = loop.step_figures(run_near_lock(10e-12, 1e-12), step_run(errors), PARAMS, TABLE, 5,
+                              0.9, tmp_path)
+    assert "step_error_pct" not in found
