@@ -113,3 +113,12 @@ def test_step_figures_with_a_band_the_table_lacks(tmp_path):
     found = loop.step_figures(run_near_lock(10e-12, 1e-12), step_run(errors), PARAMS, TABLE, 5,
                               0.9, tmp_path)
     assert "step_error_pct" not in found
+
+
+def test_the_model_runs_on_the_settled_fit_not_the_short_band_table(tmp_path):
+    errors = model_step(190e-12) + 10e-12
+    shifted = {4: {v: f + 20e6 for v, f in TABLE[4].items()}}
+    found = loop.model_comparison(tmp_path, PARAMS, shifted, 4, 0.9, step_run(errors), 10e-12)
+    assert found == pytest.approx(0.0, abs=0.1)
+    tuning = loop.local_tuning(PARAMS, 4)
+    assert tuning(4, 0.95) == pytest.approx(4e9 + 0.05 * 380e6)

@@ -344,10 +344,22 @@ def settling_run(vdd, folder, preset, gain, capacitance, nets):
     return result
 
 
+def local_tuning(params, band):
+    """The oscillator as the characterisation measured it about the lock point: F_TARGET at
+    vtune_lock_v and Kvco from the settled runs. The band table's points come from short
+    runs and serve the band search, not the few tens of mV that a step run moves."""
+    span = 0.4
+    centre = params.vtune_lock_v
+    return cycles.table_tuning({band: {centre - span: F_TARGET - span * params.kvco_hz_per_v,
+                                       centre + span: F_TARGET + span * params.kvco_hz_per_v}})
+
+
 def model_comparison(folder, params, table, band, preset, step, offset):
     """The model's phase-step response at this corner against the step run's."""
+    log(f"band table: {cycles.table_tuning(table)(band, preset) / 1e9:.4f} GHz at the preset "
+        f"{preset:.4f} V, where the settled fit gives {F_TARGET / 1e9:.4f} GHz")
     transistor = step.phase_error[:STEP_CYCLES]
-    model = cycles.step_response(params, cycles.table_tuning(table), band, preset,
+    model = cycles.step_response(params, local_tuning(params, band), band, preset,
                                  float(transistor[0] - offset), len(transistor))
     model = np.asarray(model, dtype=float)
     rows = ["ref_edge_ns,transistor_ps,model_ps"]
