@@ -55,15 +55,10 @@ def band_bits(band):
 
 
 @functools.lru_cache(maxsize=8)
-def bias_currents(vdd, folder, supply=None):
-    """Currents the bias cell delivers into the vco and div2 cells at this corner.
-
-    supply replaces the corner's vdd, for the supply pushing runs.
-    """
-    level = "{vdd}" if supply is None else f"{supply:.6f}"
-    tag = "" if supply is None else f"_{round(supply * 1000)}mv"
+def bias_currents(vdd, folder):
+    """Currents the bias cell delivers into the vco and div2 cells at this corner."""
     sensed = {"ib_vco": "vsense_vco", "ib_div2": "vsense_div2"}
-    lines = [f"vdd vdd 0 {level}", f"ven en 0 {level}", "vtune vtune 0 {vdd / 2}",
+    lines = ["vdd vdd 0 {vdd}", "ven en 0 {vdd}", "vtune vtune 0 {vdd / 2}",
              "xbias en " + " ".join(BIAS_OUTPUTS) + " vdd 0 bias",
              "vsense_vco ib_vco ib_vco_in 0",
              "xvco vtune 0 0 0 en ib_vco_in tp tn ct vdd 0 vco",
@@ -76,7 +71,7 @@ def bias_currents(vdd, folder, supply=None):
     lines += [".control", "set num_threads=1", "op"]
     lines += [f"let {name} = i({source})\necho {name} = $&{name}" for name, source in sensed.items()]
     lines += [".endc"]
-    values = spice.run(f"model_bias{tag}",
+    values = spice.run("model_bias",
                        spice.deck("* model: bias cell currents into vco and div2",
                                   "\n".join(lines), ["netlist/coil.spice"]),
                        list(sensed), cwd=folder)
@@ -84,8 +79,7 @@ def bias_currents(vdd, folder, supply=None):
     for name, value in currents.items():
         if not 1e-6 < value < 1e-3:
             raise spice.SimError(f"bias cell gives {value * 1e6:.2f} uA into {name}")
-    log("bias cell: " + ", ".join(f"{name} {value * 1e6:.2f} uA" for name, value in currents.items())
-        + ("" if supply is None else f" at {supply:.3f} V"))
+    log("bias cell: " + ", ".join(f"{name} {value * 1e6:.2f} uA" for name, value in currents.items()))
     return currents
 
 
@@ -449,7 +443,7 @@ BIAS_POINTS = 16
 NOISE_START, NOISE_STOP, NOISE_POINTS = 1e3, 10e9, 10
 
 
-def kick_times(vdd=None):
+def kick_times():
     period = 1 / F_TARGET
     return np.array([KICK_SETTLE + k * KICK_GAP * period + (k / KICKS) * period
                      for k in range(KICKS)])
@@ -652,11 +646,11 @@ PUSH_STEP = 0.05
 
 
 def supply_pushing(vdd, folder, band, vtune):
-    """Frequency change per volt of supply at fixed band and vtune, the bias cell following."""
+    """Frequency change per volt of supply at fixed band, vtune and bias current."""
     folder = Path(folder)
     frequencies = []
+    currents = bias_currents(vdd, folder)
     for supply in (vdd - PUSH_STEP, vdd + PUSH_STEP):
-        currents = bias_currents(vdd, folder, supply)
         spice.run(f"push_{round(supply * 1000)}",
                   pushing_deck(vdd, band, vtune, supply, currents), ["stop_time"], folder)
         frequencies.append(tank_frequency(folder / f"push_{round(supply * 1000)}.dat"))
@@ -869,7 +863,7 @@ def path_jitter_inputs(vdd, folder, band, vtune, currents, pool):
     for name in PFD_NODES:
         slews[name] = crossing_slew(traces["time"], traces[f"v(s_{name})"], vdd / 2)
 
-    common_mode = bias_tank_mode(vdd, folder, band, vtune, currents)
+    common_mode = tank_common_mode(folder)
     cml = pool.submit(spice.run, "output_noise",
                       output_noise_deck(vdd, band, vtune, currents, common_mode),
                       ["noise_done"], folder)
@@ -889,7 +883,7 @@ def path_jitter_inputs(vdd, folder, band, vtune, currents, pool):
     return f, spectra, slews
 
 
-def bias_tank_mode(vdd, folder, band, vtune, currents):
+def tank_common_mode(folder):
     """Mean common mode of the tank in the kick-free run."""
     data = edges.read_wrdata(Path(folder) / "isf_none.dat", ["v(tp)", "v(tn)"], ISF_STEP)
     return float(np.mean(0.5 * (data["v(tp)"] + data["v(tn)"])))
