@@ -7,7 +7,7 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CELLS := bias pfd cp lpf vco div2 div23 retime cml2cmos qdet
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 XSCHEM_HOME := $(CURDIR)/build/home
-LOOP_RUNS := build/signoff/farq.sim.loop/spec/loop
+LOCK_OUT ?= build/lock
 LOCK_CORNERS := tt_27c_1v80 ss_125c_1v71 ff_m40c_1v89
 MODEL_RUN := build/signoff/farq.sim.model/spec/model/tt_27c_1v80
 
@@ -38,21 +38,20 @@ test: setup
 check: setup netlists test
 	signoff run signoff/farq.toml
 
-# one corner at a time, since each loop bench runs two whole-IP simulations side by side;
-# every signoff sim empties the bench's folder, so each run is kept in build/lock
+# one corner at a time, since each loop bench runs two whole-IP simulations side by side
 lock: setup netlists
 	for corner in $(LOCK_CORNERS); do \
-	  signoff sim signoff/farq.toml loop --corner $$corner || exit 1; \
-	  rm -rf build/lock/$$corner && mkdir -p build/lock && \
-	    cp -r $(LOOP_RUNS)/$$corner build/lock/$$corner || exit 1; \
+	  signoff sim signoff/farq.toml loop --corner $$corner --out $(LOCK_OUT)/$$corner || exit 1; \
 	done
 	$(MAKE) lock-plots
 
 lock-plots: setup
 	for corner in $(LOCK_CORNERS); do \
-	  $(PYTHON) -m farq.plots build/lock/$$corner --output doc/img/lock_$${corner%%_*}.png || exit 1; \
+	  $(PYTHON) -m farq.plots $(LOCK_OUT)/$$corner/spec/loop/$$corner \
+	    --output doc/img/lock_$${corner%%_*}.png || exit 1; \
 	done
-	$(PYTHON) -m farq.plots build/lock/tt_27c_1v80 --run settle --output doc/img/lock_settle_tt.png
+	$(PYTHON) -m farq.plots $(LOCK_OUT)/tt_27c_1v80/spec/loop/tt_27c_1v80 --run settle \
+	  --output doc/img/lock_settle_tt.png
 
 phase-noise: setup netlists
 	signoff sim signoff/farq.toml model --corner tt_27c_1v80
