@@ -7,13 +7,14 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CELLS := bias pfd cp lpf vco div2 div23 retime cml2cmos qdet
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 XSCHEM_HOME := $(CURDIR)/build/home
-LOCK_RUN := build/signoff/farq.sim.loop/spec/loop/tt_27c_1v80
+LOCK_OUT ?= build/lock
+LOCK_CORNERS := tt_27c_1v80 ss_125c_1v71 ff_m40c_1v89
 MODEL_RUN := build/signoff/farq.sim.model/spec/model/tt_27c_1v80
 CROSSINGS := ss_m40c_1v71 ff_125c_1v71 ss_125c_1v71_rclow ff_m40c_1v89_rchigh
 CROSSING_BENCHES := vco divider pump
 VCTRLS := 0.5,0.9,1.3
 
-.PHONY: all setup netlists test check lock logic phase-noise crossings clean
+.PHONY: all setup netlists test check lock lock-plots logic phase-noise crossings clean
 
 all: setup netlists
 
@@ -41,10 +42,20 @@ check: setup netlists test
 	signoff run signoff/farq.toml
 	signoff run signoff/crossings.toml
 
+# one corner at a time, since each loop bench runs two whole-IP simulations side by side
 lock: setup netlists
-	signoff sim signoff/farq.toml loop --corner tt_27c_1v80
-	$(PYTHON) -m farq.plots $(LOCK_RUN) --run settle --output doc/img/lock_settle_tt.png
-	$(PYTHON) -m farq.plots $(LOCK_RUN) --run whole --output doc/img/lock_tt.png
+	for corner in $(LOCK_CORNERS); do \
+	  signoff sim signoff/farq.toml loop --corner $$corner --out $(LOCK_OUT)/$$corner || exit 1; \
+	done
+	$(MAKE) lock-plots
+
+lock-plots: setup
+	for corner in $(LOCK_CORNERS); do \
+	  $(PYTHON) -m farq.plots $(LOCK_OUT)/$$corner/spec/loop/$$corner \
+	    --output doc/img/lock_$${corner%%_*}.png || exit 1; \
+	done
+	$(PYTHON) -m farq.plots $(LOCK_OUT)/tt_27c_1v80/spec/loop/tt_27c_1v80 --run settle \
+	  --output doc/img/lock_settle_tt.png
 
 logic: setup
 	signoff sim signoff/farq.toml logic --corner tt_27c_1v80

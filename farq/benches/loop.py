@@ -5,13 +5,17 @@ import os
 import resource
 import sys
 import time
+from concurrent.futures import ProcessPoolExecutor
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
 from farq import edges, lock, spice
+from farq.model import blocks, cycles
 from farq.model.blocks import (fit_oscillator, sweep, tank_frequency, tank_rises, vco_deck,
                                vtune_current)
+from farq.model.loop import bandwidth_hz, phase_margin_deg
 
 F_TARGET = 4.0e9
 F_REF = 250e6
@@ -26,6 +30,11 @@ RAMP_TIME = 24e-9
 LOCK_OFFSET = 20e-12
 LOCK_CYCLES = 40
 LOCK_MIN_CYCLES = 12
+STEP_OFFSET = 200e-12
+STEP_CYCLES = 40
+STEP_TRACE_FILE = "step.dat"
+STEP_CYCLE_FILE = "step_cycles.csv"
+MODEL_CYCLE_FILE = "model_cycles.csv"
 SETTLE_FILE = "settle.dat"
 FB_SHARPNESS = 20
 TUNE_STEP = 0.2
@@ -262,33 +271,64 @@ def reference_timing(folder, vdd, offset):
     return first - offset - 0.5 * EDGE_TIME
 
 
-def transistor_run(top, vdd, folder, band, preset, nets, offset, length, min_cycles):
-    """The whole IP from a preset, the reference offset ahead of the first fb edge."""
+@dataclass
+class WholeRun:
+    name: str
+    offset: float
+    cycles: int
+    trace: str
+    cycle_file: str
+    min_cycles: int
+
+
+def timed_run(name, text, folder):
+    """One deck in a worker process, with the CPU time of its ngspice."""
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    start = time.time()
+    values = spice.run(name, text, ["stop_time"], cwd=folder)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
+    return values, cpu, time.time() - start
+
+
+def transistor_runs(top, vdd, folder, band, preset, nets, runs, jobs):
+    """The whole IP from a preset, once for each run, the reference offset ahead of the
+    first fb edge. One pre-run serves every offset, and the runs share jobs processes."""
     title = "* loop bench: pre-run with the reference held low"
     body = loop_body(band, preset, nets, top["options"], PRE_RUN_TIME, PRE_RUN_FILE)
     spice.run("loop_pre", spice.deck(title, body, top["includes"]), ["stop_time"], cwd=folder)
-    reference_start = reference_timing(folder, vdd, offset)
-    log(f"reference starts at {reference_start * 1e9:.4f} ns")
 
-    stop = reference_start + length
-    title = f"* loop bench: whole IP from a {offset * 1e12:.0f} ps phase offset"
-    body = loop_body(band, preset, nets, top["options"], stop, lock.TRACE_FILE, reference_start)
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    values = spice.run("loop", spice.deck(title, body, top["includes"]), ["stop_time"], cwd=folder)
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    if values["stop_time"] < stop * (1 - 1e-6):
-        raise edges.TraceError(f"run stopped at {values['stop_time'] * 1e9:.3f} ns "
-                               f"of {stop * 1e9:.3f} ns")
-    cpu = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
-    cpu_per_us = cpu / (stop * 1e6)
-    message = (f"loop run: {cpu:.1f} s of CPU for {stop * 1e6:.4f} us simulated, "
-               f"{cpu_per_us:.1f} s per us")
-    log(message)
-    (folder / "loop_cpu.log").write_text(message + "\n")
+    decks = []
+    for run in runs:
+        reference_start = reference_timing(folder, vdd, run.offset)
+        stop = reference_start + (run.cycles + 1) / F_REF
+        log(f"{run.name} run: reference starts at {reference_start * 1e9:.4f} ns, "
+            f"{run.cycles} cycles from a {run.offset * 1e12:.0f} ps offset")
+        title = f"* loop bench: whole IP from a {run.offset * 1e12:.0f} ps phase offset"
+        body = loop_body(band, preset, nets, top["options"], stop, run.trace, reference_start)
+        decks.append((spice.deck(title, body, top["includes"]), stop))
 
-    result = lock.judge(lock.load_run(folder, STEP), vdd, min_cycles=min_cycles)
-    lock.write_cycles(result, folder)
-    return result, cpu_per_us
+    with ProcessPoolExecutor(max_workers=jobs) as pool:
+        futures = [pool.submit(timed_run, run.name, text, folder)
+                   for run, (text, _) in zip(runs, decks)]
+        outcomes = [future.result() for future in futures]
+
+    results = {}
+    for run, (_, stop), (values, cpu, wall) in zip(runs, decks, outcomes):
+        if values["stop_time"] < stop * (1 - 1e-6):
+            raise edges.TraceError(f"{run.name} run stopped at {values['stop_time'] * 1e9:.3f} ns "
+                                   f"of {stop * 1e9:.3f} ns")
+        cpu_per_us = cpu / (stop * 1e6)
+        message = (f"{run.name} run: {cpu:.1f} s of CPU and {wall:.1f} s of wall time for "
+                   f"{stop * 1e6:.4f} us simulated, {cpu_per_us:.1f} s of CPU per us")
+        log(message)
+        with (folder / "loop_cpu.log").open("a") as handle:
+            handle.write(message + "\n")
+        traces = lock.load_run(folder, STEP, run.trace)
+        result = lock.judge(traces, vdd, min_cycles=run.min_cycles)
+        lock.write_cycles(result, folder, run.cycle_file)
+        results[run.name] = (result, cpu_per_us)
+    return results
 
 
 def settling_run(vdd, folder, preset, gain, capacitance, nets):
@@ -304,13 +344,68 @@ def settling_run(vdd, folder, preset, gain, capacitance, nets):
     return result
 
 
+def local_tuning(params, band):
+    """The oscillator as the characterisation measured it about the lock point: F_TARGET at
+    vtune_lock_v and Kvco from the settled runs. The band table's points come from short
+    runs and serve the band search, not the few tens of mV that a step run moves."""
+    span = 0.4
+    centre = params.vtune_lock_v
+    return cycles.table_tuning({band: {centre - span: F_TARGET - span * params.kvco_hz_per_v,
+                                       centre + span: F_TARGET + span * params.kvco_hz_per_v}})
+
+
+def model_comparison(folder, params, table, band, preset, step, offset):
+    """The model's phase-step response at this corner against the step run's."""
+    log(f"band table: {cycles.table_tuning(table)(band, preset) / 1e9:.4f} GHz at the preset "
+        f"{preset:.4f} V, where the settled fit gives {F_TARGET / 1e9:.4f} GHz")
+    transistor = step.phase_error[:STEP_CYCLES]
+    model = cycles.step_response(params, local_tuning(params, band), band, preset,
+                                 float(transistor[0] - offset), len(transistor))
+    model = np.asarray(model, dtype=float)
+    rows = ["ref_edge_ns,transistor_ps,model_ps"]
+    rows += [f"{edge * 1e9:.6f},{error * 1e12:.4f},{(value + offset) * 1e12:.4f}"
+             for edge, error, value in zip(step.ref_edges, transistor, model)]
+    (folder / MODEL_CYCLE_FILE).write_text("\n".join(rows) + "\n")
+    return lock.step_error_pct(model, transistor, offset)
+
+
+def step_figures(result, step, params, table, band, preset, folder):
+    """Figures of the step run, and its comparison with the model where the step is large
+    enough: the static offset and ripple of the run near lock under a tenth of it."""
+    offset = result.phase_error_final
+    residual = float(np.max(np.abs(result.phase_error[-lock.FINAL_CYCLES:])))
+    size = abs(step.phase_error[0] - offset)
+    figures = {"step_first_error_ps": step.phase_error[0] * 1e12,
+               "step_offset_ps": offset * 1e12,
+               "step_residual_pct": 100 * residual / size}
+    if len(step.phase_error) < STEP_CYCLES:
+        log(f"loop: no step_error_pct: the step run has {len(step.phase_error)} cycles, "
+            f"{STEP_CYCLES} needed")
+    elif not residual < 0.1 * size:
+        log(f"loop: no step_error_pct: the run near lock ends within {residual * 1e12:.1f} ps "
+            f"of zero, over a tenth of the {size * 1e12:.1f} ps step")
+    else:
+        try:
+            figures["step_error_pct"] = model_comparison(folder, params, table, band, preset,
+                                                         step, offset)
+        except ValueError as error:
+            log(f"loop: no step_error_pct: {error}")
+    return figures
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="closed-loop lock bench")
     parser.add_argument("--top", choices=sorted(TOPS), default="transistor")
     parser.add_argument("--full", action="store_true",
                         help="one run of the whole IP from 200 ps for 0.6 us, in place of the split")
+    parser.add_argument("--cycles", type=int, default=LOCK_CYCLES,
+                        help="reference cycles of each whole-IP run; the model comparison "
+                             f"needs {STEP_CYCLES}")
+    parser.add_argument("--jobs", type=int, default=2,
+                        help="whole-IP runs at once")
     args = parser.parse_args(argv)
     top = TOPS[args.top]
+    split = not args.full and args.top == "transistor"
     start = time.time()
     figures = {}
     try:
@@ -318,18 +413,29 @@ def main(argv=None):
             raise spice.SimError("SIGNOFF_VDD is not set; run the bench through signoff")
         vdd = float(os.environ["SIGNOFF_VDD"])
         folder = spice.workdir()
+        (folder / "loop_cpu.log").unlink(missing_ok=True)
 
-        band, preset, _ = sweep(top, vdd, folder)
-        preset, gain, capacitance = fit_oscillator(top, vdd, folder, band, preset)
+        if split:
+            # the model's own characterisation at this corner sets band, preset and the fit
+            params, table, band, preset = blocks.measure_loop(vdd, folder)
+            gain, capacitance = params.kvco_hz_per_v, params.c_vtune_f
+            figures.update(icp_ua=params.icp_a * 1e6,
+                           model_bandwidth_mhz=bandwidth_hz(params) / 1e6,
+                           model_phase_margin_deg=phase_margin_deg(params))
+        else:
+            band, preset, _ = sweep(top, vdd, folder)
+            preset, gain, capacitance = fit_oscillator(top, vdd, folder, band, preset)
         nets = filter_nets(spice.ROOT / top["top_file"], top["lpf"],
                            spice.corner_files()[1] if args.top == "transistor"
                            else spice.ROOT / top["top_file"])
         figures.update(band=band, preset_v=preset, kvco_mhz_v=gain / 1e6,
                        cvtune_ff=capacitance * 1e15)
 
-        if args.full or args.top != "transistor":
-            result, cpu_per_us = transistor_run(top, vdd, folder, band, preset, nets,
-                                                START_OFFSET, RUN_TIME, lock.MIN_CYCLES)
+        if not split:
+            whole = WholeRun("loop", START_OFFSET, round(RUN_TIME * F_REF), lock.TRACE_FILE,
+                             lock.CYCLE_FILE, lock.MIN_CYCLES)
+            result, cpu_per_us = transistor_runs(top, vdd, folder, band, preset, nets, [whole],
+                                                 1)["loop"]
         else:
             log("settling run: pump, filter, phase detector and bias as transistors, "
                 "oscillator and dividers fitted at this corner")
@@ -337,17 +443,26 @@ def main(argv=None):
             for name, value in lock.figures(settle).items():
                 figures[f"settle_{name}"] = value
             figures["settle_first_error_ps"] = settle.phase_error[0] * 1e12
-            log(f"transistor run: whole IP, {LOCK_CYCLES} reference cycles from a "
-                f"{LOCK_OFFSET * 1e12:.0f} ps offset")
-            result, cpu_per_us = transistor_run(top, vdd, folder, band, preset, nets,
-                                                LOCK_OFFSET, LOCK_CYCLES / F_REF, LOCK_MIN_CYCLES)
+
+            log(f"whole-IP runs, {args.jobs} at once: one started near lock for the lock "
+                f"rows and power, one from a {STEP_OFFSET * 1e12:.0f} ps step for the model")
+            runs = [WholeRun("lock", LOCK_OFFSET, args.cycles, lock.TRACE_FILE, lock.CYCLE_FILE,
+                             LOCK_MIN_CYCLES),
+                    WholeRun("step", STEP_OFFSET, args.cycles, STEP_TRACE_FILE, STEP_CYCLE_FILE,
+                             LOCK_MIN_CYCLES)]
+            results = transistor_runs(top, vdd, folder, band, preset, nets, runs, args.jobs)
+            result, cpu_per_us = results["lock"]
+            step, step_cpu_per_us = results["step"]
             figures["first_correction_ok"] = int(
                 np.sign(result.net_up[0] - np.mean(result.net_up[-lock.FINAL_CYCLES:]))
                 == np.sign(result.deviation[0]) and abs(result.deviation[0]) > lock.CHARGE_DEADBAND)
+            figures["step_locked_cycles"] = step.locked_cycles
+            figures["step_cpu_s_per_us"] = step_cpu_per_us
+            figures.update(step_figures(result, step, params, table, band, preset, folder))
         figures.update(lock.figures(result))
         figures["first_error_ps"] = result.phase_error[0] * 1e12
         figures["cpu_s_per_us"] = cpu_per_us
-    except (spice.SimError, edges.TraceError, OSError) as error:
+    except (spice.SimError, edges.TraceError, ValueError, OSError) as error:
         log(f"loop: {error}")
         return 1
 
