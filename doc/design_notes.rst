@@ -330,6 +330,35 @@ Trim residual of a wide case
    the null, and with ck0 fixed the errors add from ck90 to ck270. No change
    was made.
 
+Lock counted on a drifting phase error
+   The lock judgement counted any flat phase error as lock, so the first
+   whole-IP run at tt counted 13 cycles while it tracked the oscillator's
+   drift 144 ps from zero. A locked cycle now also lies within 40 ps of
+   zero, and that run counts none.
+
+Cycles of 15 or 17 periods
+   Counting tank edges between two reference edges gives 15 or 17 whenever
+   a tank edge drifts across a reference edge, with no slip and no lost
+   crossing. In a development step run at tt one cycle held 17 edges while
+   its phase advanced 16 periods. The periods of a cycle are the tank's
+   phase advance, checked against 16 times fb's own.
+
+Whole IP below its preset
+   At the preset that the oscillator's characterisation gives, the whole IP
+   settles 8 MHz (ss), 15 MHz (tt) and 20 MHz (ff) slower, and vctrl ends
+   23 to 58 mV above the preset. The loop pulls this in through R1 C1, about
+   200 ns, so 40 cycles end on the tail of the pull-in, 31 to 50 ps from
+   zero at tt and ff. The characterisation deck leaves the divide-by-2's
+   outputs without their next stages, which is a likely cause that has not
+   been checked by simulation. The case is open on the pending list.
+
+Static offset of the whole IP
+   In the whole IP the reference and fb reach the PFD with different edges
+   (60 ps against 33 to 41 ps, 20 to 80 %), and in a development run at ss
+   UP rose 537 ps after ref while DN rose 507 ps after fb. The settling run
+   at tt ends at -41.6 ps against the pump bench's -19.6 ps, which drives
+   both PFD inputs alike and does not see this path difference.
+
 Behavioural loop
 ----------------
 

@@ -180,23 +180,38 @@ stays in the project.
      - A lock that is not phase lock
      - A flat phase error counted as lock wherever it lay, 144 ps included.
      - high
-     - LOCK_L2
-     - LOCK_L2_TEST
+     - A locked cycle also lies within 40 ps of zero, the static phase
+       error row's bound, besides counting 16 periods with the pump opposing
+       any deviation.
+     - pytest: flat trajectories at 144 and 42 ps of either sign are not
+       locked, and ones at 38 and 0 ps are.
    * - L3
      - No lock at ss_125c_1v71
      - The whole-IP run ended with 0 locked cycles, its phase error climbing
        to 141 ps in a loop that rang. The loop bench's oscillator runs took a
        fixed 20 uA in place of the bias cell's current.
      - high
-     - LOCK_L3
-     - lock at every corner.
+     - The oscillator's drift (L1) and the replica loop's ringing (L5) are
+       mended, and the loop bench takes the oscillator, pump and filter from
+       the model's characterisation at the corner with the bias cell's own
+       currents. The ss settling run no longer rings and its whole-IP run
+       near lock ends with 10 locked cycles. At tt and ff the whole IP runs
+       8 to 20 MHz below the characterisation's preset, and 40 cycles end on
+       the tail of the pull-in, 31 to 50 ps from zero. That case stays open.
+     - lock and lock_typical at every corner, on the pending list.
    * - L4
      - A cycle of 15 oscillator periods
      - One cycle of the whole-IP run at tt counted 15 periods while its
        phase error moved by 5 ps.
      - medium
-     - LOCK_L4
-     - LOCK_L4_TEST
+     - A tank edge that drifts across a reference edge gives 15 or 17 edges
+       in a cycle with no slip. The periods of a cycle are the tank's phase
+       advance between reference edges, which must agree with 16 times fb's
+       own advance within a quarter period, or the run is rejected with the
+       cycle named.
+     - pytest: a trace with one tank crossing removed raises an error, a
+       tank drifting across the reference edge still counts 16, and an fb
+       edge dropped by the divider raises an error.
    * - L5
      - Replica loop takes the margin
      - The replica amplifier followed the spiky vctrl and moved the DN
@@ -258,7 +273,11 @@ stays in the project.
      - No transistor run to compare the model with
      - The only whole-IP run started 20 ps from lock.
      - high
-     - LOCK_L11
+     - A whole-IP step run of 40 cycles from 200 ps runs beside the run near
+       lock at each corner, and the model starts from the same band, vctrl
+       and phase error. The settling run never serves. The comparison is
+       printed only when the run near lock ends within a tenth of the step,
+       which it does not yet at any corner.
      - model_agreement at every corner.
    * - L12
      - Crossings crossed the wrong parameters
@@ -266,8 +285,13 @@ stays in the project.
        against transistors move the V/R tails, the divider's RC and the
        filter's margin furthest, and mended cases were not kept.
      - medium
-     - CROSS_L12
-     - CROSS_L12_TEST
+     - ss_m40c_1v71, ff_125c_1v71, ss_125c_1v71_rclow and
+       ff_m40c_1v89_rchigh are run. The divide-by-2's self-oscillation run
+       failed at ss_125c_1v71_rclow because it took a fixed 20 uA, and now
+       takes its currents from the bias cell.
+     - make crossings and the corner crossings reference. The divider rows
+       at ss_125c_1v71_rclow stay in the crossings configuration, which
+       make check runs.
 
 Second review
 -------------
