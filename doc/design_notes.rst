@@ -279,9 +279,10 @@ Oscillator settles slowly after start-up
 Ringing beyond the model
    From 200 ps the settling run rings at about 10 MHz with +-280 ps before it
    settles near 450 ns, where the loop-gain model, with the same Icp, Kvco
-   and capacitances, settles in 0.3 us with a 30 ps undershoot. The cause is
-   not found yet. It is a case for the model bench and its comparison with
-   the transistors.
+   and capacitances, settles in 0.3 us with a 30 ps undershoot. The cause
+   was the replica loop's path from vctrl to the pump's charge (replica
+   loop as a second path from vctrl, above), and the ss settling run no
+   longer rings.
 
 Model
 -----
