@@ -45,17 +45,7 @@ PRE_RUN_FILE = "loop_pre.dat"
 SETTLE_CYCLE_FILE = "settle_cycles.csv"
 
 TOPS = {
-    "transistor": {
-        "includes": ["netlist/coil.spice", "netlist/mmd.spice", "netlist/farq.spice"],
-        "sweep_includes": ["netlist/coil.spice"],
-        "top_file": "netlist/farq.spice",
-        "vco": "vco",
-        "div2": "div2",
-        "lpf": "lpf",
-        "coil": True,
-        # KLU runs the whole transistor IP about a quarter faster, the small behavioural deck slower
-        "options": "method=trap klu",
-    },
+    "transistor": blocks.TRANSISTOR,
     "behavioural": {
         "includes": ["netlist/farq_behav.spice"],
         "sweep_includes": ["netlist/farq_behav.spice"],

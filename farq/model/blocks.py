@@ -39,6 +39,7 @@ TRANSISTOR = {
     "div2": "div2",
     "lpf": "lpf",
     "coil": True,
+    # KLU runs the whole transistor IP about a quarter faster, the small behavioural deck slower
     "options": "method=trap klu",
 }
 
