@@ -350,8 +350,10 @@ Whole IP below its preset
    23 to 58 mV above the preset. The loop pulls this in through R1 C1, about
    200 ns, so 40 cycles end on the tail of the pull-in, 31 to 50 ps from
    zero at tt and ff. The characterisation deck leaves the divide-by-2's
-   outputs without their next stages, which is a likely cause that has not
-   been checked by simulation. The case is open on the pending list.
+   outputs without their next stages, but a run of that deck at tt with
+   35 fF on each output moved the frequency at the preset by only 0.1 MHz,
+   so that is not the cause. The cause is not found yet, and the case is
+   open on the pending list.
 
 Static offset of the whole IP
    In the whole IP the reference and fb reach the PFD with different edges

@@ -19,62 +19,108 @@ retimes the chain's output before it returns to the phase detector.
       │  ┌──────────┐  ┌────────┐  ┌───────────────────┐    │                      │          ▼
       └──┤ cml2cmos │◄─┤ retime │◄─┤ 2/3 ► 2/3 ► 2/3   │◄───┼──────────────────────┘     ┌──────────┐
          └──────────┘  └────────┘  └───────────────────┘    │                            │   qdet   │
-                                                            └── logic (not built yet) ◄──┴──────────┘
+                                                            └── logic, 62.5 MHz ◄───────┴──────────┘
 ```
 
 ## Results
 
-Every figure below is from the schematic (no layout is drawn yet), from the bench and corner
-named, in the `signoff run` of `.ci/run` on a clean clone of this design. Corners are
-tt_27c_1v80, ss_125c_1v71 (resistors and capacitors high) and ff_m40c_1v89 (low).
-`signoff run` leaves its table in build/signoff/farq/spec/table.md.
+Every figure below is from the schematic (no layout is drawn yet), from the bench and
+corner named, in the `signoff run` of `.ci/run` on a clean clone of commit b846cdd unless
+the row says otherwise. Model figures are computed from block simulations made by the
+model bench at the same corner, and every jitter figure is an estimate: ngspice has no
+periodic noise analysis and its devices are silent in transient. Corners are tt_27c_1v80,
+ss_125c_1v71 (resistors and capacitors high) and ff_m40c_1v89 (low). `signoff run` leaves
+its table in build/signoff/farq/spec/table.md.
 
 | row | limit | tt_27c_1v80 | ss_125c_1v71 | ff_m40c_1v89 | bench |
 |---|---|---|---|---|---|
-| lowest VCO frequency | ≤ 3.92 GHz | 3.618 | 3.455 | 3.811 | vco |
-| highest VCO frequency | ≥ 4.08 GHz | 4.374 | 4.183 | 4.544 | vco |
-| least band overlap | ≥ 20 MHz | 148 | 106 | 153 | vco |
+| lowest VCO frequency | ≤ 3.92 GHz | 3.604 | 3.437 | 3.798 | vco |
+| highest VCO frequency | ≥ 4.08 GHz | 4.352 | 4.176 | 4.515 | vco |
+| least band overlap | ≥ 20 MHz | 144 | 116 | 139 | vco |
+| settling after start-up or a band change (project row) | ≤ 30 ns | 19.0 | 22.3 | 15.0 | vco |
+| reach left, band kept from -40 to 125 °C (project row) | ≥ 0 MHz | 25.5 | 31.6 | 17.2 | vco |
 | wrong divider ratios, P = 8 to 15 | 0 | 0 | 0 | 0 | divider |
-| divide-by-2 sensitivity margin | ≥ 6 dB | 26.5 | 9.8 | 29.4 | divider |
-| static phase error, vctrl 0.5 / 0.9 / 1.3 V | ≤ 40 ps | 5.3 / 9.0 / 1.9 | 11.0 / 0.9 / 14.4 | 0.2 / 13.5 / 12.5 | pump |
-| static phase error, 8 mismatch samples | ≤ 40 ps | 56.9 worst, missed | | | pump |
-| reference spur | ≤ -45 dBc | -71.8 | -71.0 | -74.8 | pump |
-| reference cycles locked, whole IP | ≥ 10 | 13 | 0, missed | 15 | loop, transistor run |
-| power in lock, whole IP | ≤ 36 mW | 23.8 | 20.3 | 27.9 | loop, transistor run |
+| divide-by-2 sensitivity margin | ≥ 6 dB | 24.9 | 9.5 | 27.5 | divider |
+| static phase error, vctrl 0.5 / 0.9 / 1.3 V | ≤ 40 ps | 7.3 / 19.2 / 15.3 | 3.6 / 16.4 / 1.4 | 9.9 / 22.2 / 22.0 | pump |
+| static phase error, 8 mismatch samples | ≤ 40 ps | 34.5 worst | | | pump |
+| reference spur | ≤ -45 dBc | -69.1 | -68.3 | not recorded | pump, development runs of the pump repairs |
+| loop bandwidth | 3.5 to 6.5 MHz | 5.05 | 4.12 | 4.82 | model |
+| phase margin | ≥ 55° | 61.5 | 62.8 | 60.3 | model |
+| jitter, 10 kHz to 100 MHz, estimate | ≤ 1.5 ps (stretch 1.2) | 0.887 | 1.132 | 0.703 | model |
+| cold start including band search (stretch) | ≤ 20 us | 15.36 | 15.36 | 15.36 | model |
+| logic bench failures, cases, unknown bits after reset | 0, ≥ 6, 0 | 0, 15, 0 | | | logic, no corners |
+| reference cycles locked at the end, run near lock | ≥ 10 | 0, missed | 10 | 0, missed | loop, development runs |
+| power in lock, whole IP | ≤ 36 mW | 24.6 | 21.0 | 28.9 | loop, development runs |
+| model against transistors, phase step | ≤ 20 % | not printed | not printed | not printed | loop, development runs |
 
-The loop bench splits as the specification allows, because the whole IP on transistors runs
-at 6200 to 7800 s of CPU for each simulated microsecond, over an hour for a 0.6 us lock from
-a 200 ps phase error, and the CI run took about 35 minutes on 8 cores. Its settling run has the pump, filter, phase detector and bias as
-transistors with the oscillator and dividers fitted to the oscillator's own runs at that
-corner, and starts 200 ps from lock (doc/img/lock_settle_tt.png). At tt_27c_1v80 its phase
-error comes down from 200 ps to about -23 ps, but wanders by more than 10 ps between cycles,
-so only its last 2 cycles count as locked. Its transistor run is the whole IP for 40
-reference cycles from a 20 ps offset (doc/img/lock_tt.png). The first correction has the
-right sign and the last cycles count 16 oscillator periods each. One earlier cycle counts 15
-while its phase error moves by only 5 ps, which points at a tank crossing missed by the count
-rather than a slip, though that is not checked yet. The oscillator is still
-drifting down after start-up, so the loop ends tracking it with 144 ps of phase error and
-vctrl at 0.99 V. The 13 cycles counted as locked lie on the flat top of that curve. The whole
-IP ran at 6300 to 6500 s of CPU a simulated microsecond in this run. Each
-figure in the loop bench's log names its run.
+The model bench also prints, apart from the jitter row, the jitter that a supply noise of
+100 nV/√Hz would add through the oscillator's pushing (0.95, 0.91 and 0.81 ps, estimates)
+and that of a reference at -150 dBc/Hz. Its spur estimate is -68.1, -66.0 and -72.8 dBc.
+At tt the pump and filter give 82 % of the jitter's power, the feedback path 7 %, the
+reference flip-flop 5 %, the output path 2 % and the oscillator 2 % (doc/img/phase_noise_tt.png).
+The retimer and the 2/3 chain are not estimated yet.
 
-Jitter, loop bandwidth, phase margin, cold-start time, the model's agreement with the
-transistors, quadrature and duty after trim, the logic and its flow are not built yet. They
-stand in signoff/pending with every other open item, and `signoff run` prints them.
+The loop bench splits as the specification allows, because the whole IP on transistors
+runs at about 6000 to 7800 s of CPU a simulated microsecond, so a lock from 200 ps over
+0.6 us would take over an hour a corner. Each corner has three runs. The settling run has the
+pump, filter, phase detector and bias as transistors with the oscillator and dividers fitted
+at that corner, and starts 200 ps from lock. The run near lock is the whole IP for 40
+reference cycles from a 20 ps offset, and serves the lock and power rows. The step run is
+the whole IP for 40 cycles from a 200 ps offset, and serves the model's agreement. Both whole-IP
+runs start from the preset band and vctrl that the model's characterisation gives at the
+corner. A cycle counts as locked when it holds exactly 16 oscillator periods (the tank's
+phase advance, which must agree with 16 times fb's), its phase error lies within 10 ps of
+the run's final value and within 40 ps of zero, and the pump's net charge opposes any
+deviation.
+
+The model's agreement, loop.step_error_pct, is the largest difference between the model's
+and the step run's per-cycle phase error over the 40 cycles, as a percentage of the step.
+Both trajectories are taken less the static phase error of the run near lock (the mean of
+its last 8 cycles), and the step is the step run's first phase error less that static
+error. The model's cycle-by-cycle loop starts from the same band, vctrl and first phase
+error, with the parameters measured at the same corner and its oscillator linear about the
+settled lock point. The figure is printed only when the run near lock ends within a tenth
+of the step of zero.
+
+The loop rows come from development runs of the loop bench on the merged design (through
+`signoff sim`, one corner at a time), because the loop bench of the clean-clone run had not
+finished when this page was written. Every counted cycle of those runs holds 16 oscillator
+periods with fb agreeing. At tt_27c_1v80 and ff_m40c_1v89 the run near lock ends 47.5 and
+50.1 ps from zero (mean of its last 8 cycles) and counts no locked cycle, and at ss_125c_1v71
+it ends 34.7 ps from zero with 10. The whole IP settles 8 to 20 MHz below the preset that the
+oscillator's characterisation gives, so vctrl ends 23 to 58 mV above it and 40 cycles end on
+the tail of the pull-in through R1 and C1. A run of the characterisation deck with 35 fF on
+each divide-by-2 output moved the frequency at the preset by only 0.1 MHz at tt, so the
+divider's load is not the cause. The model's agreement is printed only when the run near
+lock ends within a tenth of the step of zero, which no corner does yet. Applied by hand to
+the step runs, the comparison gives 11.2 % at ss_125c_1v71 and 32.5 % at ff_m40c_1v89. The
+whole IP ran at 6300 to 7800 s of CPU a simulated microsecond.
+
+Quadrature and duty after trim, the drawn divide-by-2, the logic's OpenROAD flow and the
+datasheet are not built yet. They stand in signoff/pending with every other open item,
+and `signoff run` prints them.
 
 ## Using it
 
-The machine needs the SKY130 kit under `$PDK_ROOT`, ngspice, xschem and `signoff`, the
-project's sign-off command, which judges every row of the specification at every corner.
-Only a last line of `SIGNOFF PASS` from `signoff run` is a sign-off. `SIGNOFF OPEN` means that
-everything that failed is on the pending list.
+The machine needs the SKY130 kit under `$PDK_ROOT`, ngspice, xschem, Icarus (iverilog and
+vvp), Verilator, Yosys with read_slang, and `signoff`, the project's sign-off command,
+which judges every row of the specification at every corner. Only a last line of
+`SIGNOFF PASS` from `signoff run` is a sign-off. `SIGNOFF OPEN` means that everything that
+failed is on the pending list.
 
-    make lock     # the typical lock run and its plots in doc/img
-    make check    # pytest, then the whole signoff run
+    make lock          # the loop bench at the three corners and the lock plots in doc/img
+    make check         # pytest, then signoff run on the specification and on the crossings
 
 Both set up a Python environment in build/venv from requirements.txt on first use (numpy,
-scipy, control, matplotlib, pytest). `.ci/run` installs the system packages and runs
-`make check`.
+scipy, control, matplotlib, pytest, cocotb). `.ci/run` installs the system packages and
+runs `make check`. Other targets:
+
+| target | what it runs |
+|---|---|
+| make logic | the logic bench, Verilator lint and Yosys synthesis of rtl/ |
+| make phase-noise | the model bench at tt_27c_1v80 and doc/img/phase_noise_tt.png |
+| make crossings | every bench at the four crossings of the corner ranges, outside CI; results in doc/crossings.rst |
+| make lock-plots | the lock plots again from the runs of make lock |
 
 ## Layout
 
@@ -82,8 +128,10 @@ scipy, control, matplotlib, pytest). `.ci/run` installs the system packages and 
 |---|---|
 | cells/ | leaf cells as xschem schematics: bias, pfd, cp, lpf, vco, div2, div23, retime, cml2cmos, qdet |
 | netlist/ | hand-written SPICE above the leaves: coil, mmd, farq (the whole IP), farq_behav (the behavioural loop) |
-| benches/ | plain ngspice decks: the behavioural loop, development decks of the converter and detector |
-| farq/ | the Fosc solver, loop-gain model, measurements and the command benches |
-| signoff/ | the sign-off configuration, the specification's locked limits and the pending list |
-| doc/ | design review, design notes |
-| tests/ | pytest cases |
+| rtl/ | the logic in SystemVerilog, top farq_logic |
+| benches/ | plain ngspice decks: the behavioural loop, the divider's decks, development decks of the converter and detector |
+| farq/ | the Fosc solver, measurements, the logic bench's plant and the command benches |
+| farq/model/ | the phase-domain model: loop gain, cycle-by-cycle loop, block characterisation, noise, cold start, detector |
+| signoff/ | the sign-off configurations (specification and crossings), the specification's locked limits and the pending list |
+| doc/ | design review, design notes, logic reference, corner crossings |
+| tests/ | pytest cases, the logic bench's cocotb cases and reset test, planted faults, test inputs in tests/cases |
