@@ -43,15 +43,15 @@ its table in build/signoff/farq/spec/table.md.
 | divide-by-2 sensitivity margin | ≥ 6 dB | 24.9 | 9.5 | 27.5 | divider |
 | static phase error, vctrl 0.5 / 0.9 / 1.3 V | ≤ 40 ps | 7.3 / 19.2 / 15.3 | 3.6 / 16.4 / 1.4 | 9.9 / 22.2 / 22.0 | pump |
 | static phase error, 8 mismatch samples | ≤ 40 ps | 34.5 worst | | | pump |
-| reference spur | ≤ -45 dBc | -69.1 | -68.3 | not recorded | pump, development runs of the pump repairs |
+| reference spur | ≤ -45 dBc | -69.4 | -67.5 | not finished | pump |
 | loop bandwidth | 3.5 to 6.5 MHz | 5.05 | 4.12 | 4.82 | model |
 | phase margin | ≥ 55° | 61.5 | 62.8 | 60.3 | model |
 | jitter, 10 kHz to 100 MHz, estimate | ≤ 1.5 ps (stretch 1.2) | 0.887 | 1.132 | 0.703 | model |
 | cold start including band search (stretch) | ≤ 20 us | 15.36 | 15.36 | 15.36 | model |
 | logic bench failures, cases, unknown bits after reset | 0, ≥ 6, 0 | 0, 15, 0 | | | logic, no corners |
-| reference cycles locked at the end, run near lock | ≥ 10 | 0, missed | 10 | 0, missed (development run) | loop |
-| power in lock, whole IP | ≤ 36 mW | 24.6 | 21.0 | 28.9 (development run) | loop |
-| model against transistors, phase step | ≤ 20 % | not printed | not printed | not printed (development run) | loop |
+| reference cycles locked at the end, run near lock | ≥ 10 | 0, missed | 10 | 0, missed | loop |
+| power in lock, whole IP | ≤ 36 mW | 24.6 | 21.0 | 28.9 | loop |
+| model against transistors, phase step | ≤ 20 % | not printed | not printed | not printed | loop |
 
 The model bench also prints, apart from the jitter row, the jitter that a supply noise of
 100 nV/√Hz would add through the oscillator's pushing (0.95, 0.91 and 0.81 ps, estimates)
@@ -82,10 +82,9 @@ error, with the parameters measured at the same corner and its oscillator linear
 settled lock point. The figure is printed only when the run near lock ends within a tenth
 of the step of zero.
 
-The loop figures at tt_27c_1v80 and ss_125c_1v71 are from the clean-clone run. The loop
-bench at ff_m40c_1v89 had not finished when this page was written, and its figures are from
-a development run of the loop bench on the same design through `signoff sim`. Every counted
-cycle holds 16 oscillator periods with fb agreeing. At tt_27c_1v80 and ff_m40c_1v89 the run
+The pump bench's plain run at ff_m40c_1v89 had not finished in the clean-clone run when this
+page was written. In the loop bench every counted cycle holds 16 oscillator periods with fb
+agreeing. At tt_27c_1v80 and ff_m40c_1v89 the run
 near lock ends 47.5 and 50.1 ps from zero (mean of its last 8 cycles) and counts no locked
 cycle, and at ss_125c_1v71 it ends 34.7 ps from zero with 10. The whole IP settles 8 to 20 MHz below the preset that the
 oscillator's characterisation gives, so vctrl ends 23 to 58 mV above it and 40 cycles end on
@@ -95,7 +94,7 @@ divider's load is not the cause. The model's agreement is printed only when the 
 lock ends within a tenth of the step of zero, which no corner does yet. Applied by hand to
 the step runs of the development runs, the comparison gives 11.2 % at ss_125c_1v71 and
 32.5 % at ff_m40c_1v89. In the clean-clone run the whole IP ran at 7400 (tt) and 6950 (ss) s of
-CPU a simulated microsecond, and the loop bench took 43 minutes of wall time a corner.
+CPU a simulated microsecond, and the loop bench took 42 to 47 minutes of wall time a corner.
 
 Quadrature and duty after trim, the drawn divide-by-2, the logic's OpenROAD flow and the
 datasheet are not built yet. They stand in signoff/pending with every other open item,
