@@ -17,16 +17,11 @@ from farq.model.blocks import (fit_oscillator, sweep, tank_frequency, tank_rises
                                vtune_current)
 from farq.model.loop import bandwidth_hz, phase_margin_deg
 
-F_TARGET = 4.0e9
-F_REF = 250e6
+F_TARGET = blocks.F_TARGET
+F_REF = blocks.F_REF
 START_OFFSET = 200e-12
 RUN_TIME = 600e-9
-STEP = 1 / (50 * F_TARGET)
-SWEEP_TIME = 12e-9
-SETTLED_TIME = 40e-9
-SETTLED_WINDOW = 10e-9
-RAMP = 0.1
-RAMP_TIME = 24e-9
+STEP = blocks.STEP
 LOCK_OFFSET = 20e-12
 LOCK_CYCLES = 40
 LOCK_MIN_CYCLES = 12
@@ -37,7 +32,6 @@ STEP_CYCLE_FILE = "step_cycles.csv"
 MODEL_CYCLE_FILE = "model_cycles.csv"
 SETTLE_FILE = "settle.dat"
 FB_SHARPNESS = 20
-TUNE_STEP = 0.2
 PRE_RUN_TIME = 16e-9
 HOLD_TIME = 1e-9
 EDGE_TIME = 100e-12
