@@ -38,9 +38,14 @@ build/xschem/%.spice: cells/%.sch
 test: setup
 	$(PYTHON) -m pytest -q tests
 
+# the crossings' short benches run beside the main configuration, and print after it
 check: setup netlists test
-	signoff run signoff/farq.toml
-	signoff run signoff/crossings.toml
+	@mkdir -p build
+	signoff run signoff/crossings.toml > build/crossings_check.log 2>&1 & crossings=$$!; \
+	signoff run signoff/farq.toml; farq=$$?; \
+	wait $$crossings; status=$$?; \
+	echo "signoff run signoff/crossings.toml"; cat build/crossings_check.log; \
+	[ $$farq -eq 0 ] && [ $$status -eq 0 ]
 
 # one corner at a time, since each loop bench runs two whole-IP simulations side by side
 lock: setup netlists

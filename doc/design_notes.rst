@@ -276,6 +276,19 @@ Oscillator settles slowly after start-up
    3.972 GHz after 54 ns, so presets are read from runs at least 54 ns long,
    over their last 10 ns.
 
+Whole IP below its characterised frequency
+   At tt_27c_1v80 the whole IP held at a preset vtune ran 15 to 20 MHz below
+   the oscillator's own characterisation, so the run started near lock spent
+   its 40 cycles pulling in through R1 and C1 and ended 47.5 ps from zero.
+   The divide-by-2's fan-out was not the cause: the whole IP with vtune from a
+   bench source gave 4.0002 GHz at the characterised preset. The varactors pump
+   about 45 mV peak to peak at twice the oscillation frequency onto vtune,
+   which the filter's 0.49 pF C3 cannot hold, and that moves the frequency by
+   about 15 MHz against a stiff source (3.9854 against 4.0000 GHz in the same
+   deck). Every bench that holds the oscillator now drives vctrl and reaches
+   vtune through the loop filter cell, except the two runs that read the vtune
+   capacitance, which must not see the filter's own plates.
+
 Ringing beyond the model
    From 200 ps the settling run rings at about 10 MHz with +-280 ps before it
    settles near 450 ns, where the loop-gain model, with the same Icp, Kvco

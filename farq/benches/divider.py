@@ -2,6 +2,7 @@ import math
 import os
 import re
 import sys
+import time
 from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
@@ -204,6 +205,7 @@ def fosc_run(index, scale):
 
 
 def main():
+    start = time.time()
     # the band table runs two at a time of its own, before the pool
     tank, f_vco = vco_swing()
     with ThreadPoolExecutor(max_workers=2) as pool:
@@ -254,6 +256,7 @@ def main():
     for block in ("div2", "mmd", "ret"):
         spice.figure(f"current_{block}_ma", 1e3 * values[f"idd_{block}"])
     spice.figure("current_ma", 1e3 * sum(values[f"idd_{block}"] for block in ("div2", "mmd", "ret")))
+    spice.figure("wall_s", time.time() - start)
 
 
 if __name__ == "__main__":

@@ -5,7 +5,7 @@ import os
 import resource
 import sys
 import time
-from concurrent.futures import ProcessPoolExecutor
+from concurrent.futures import ProcessPoolExecutor, ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -23,9 +23,10 @@ START_OFFSET = 200e-12
 RUN_TIME = 600e-9
 STEP = blocks.STEP
 LOCK_OFFSET = 20e-12
-LOCK_CYCLES = 40
+LOCK_CYCLES = 24
 LOCK_MIN_CYCLES = 12
-STEP_OFFSET = 200e-12
+# the static offset and ripple of the whole IP, some 20 ps, must stay under a tenth of the step
+STEP_OFFSET = 300e-12
 STEP_CYCLES = 40
 STEP_TRACE_FILE = "step.dat"
 STEP_CYCLE_FILE = "step_cycles.csv"
@@ -382,8 +383,8 @@ def main(argv=None):
     parser.add_argument("--top", choices=sorted(TOPS), default="transistor")
     parser.add_argument("--full", action="store_true",
                         help="one run of the whole IP from 200 ps for 0.6 us, in place of the split")
-    parser.add_argument("--cycles", type=int, default=LOCK_CYCLES,
-                        help="reference cycles of each whole-IP run; the model comparison "
+    parser.add_argument("--cycles", type=int, default=STEP_CYCLES,
+                        help="reference cycles of the step run; the model comparison "
                              f"needs {STEP_CYCLES}")
     parser.add_argument("--jobs", type=int, default=2,
                         help="whole-IP runs at once")
@@ -399,16 +400,8 @@ def main(argv=None):
         folder = spice.workdir()
         (folder / "loop_cpu.log").unlink(missing_ok=True)
 
-        if split:
-            # the model's own characterisation at this corner sets band, preset and the fit
-            params, table, band, preset = blocks.measure_loop(vdd, folder)
-            gain, capacitance = params.kvco_hz_per_v, params.c_vtune_f
-            figures.update(icp_ua=params.icp_a * 1e6,
-                           model_bandwidth_mhz=bandwidth_hz(params) / 1e6,
-                           model_phase_margin_deg=phase_margin_deg(params))
-        else:
-            band, preset, _ = sweep(top, vdd, folder)
-            preset, gain, capacitance = fit_oscillator(top, vdd, folder, band, preset)
+        band, preset, _ = sweep(top, vdd, folder)
+        preset, gain, capacitance = fit_oscillator(top, vdd, folder, band, preset)
         nets = filter_nets(spice.ROOT / top["top_file"], top["lpf"],
                            spice.corner_files()[1] if args.top == "transistor"
                            else spice.ROOT / top["top_file"])
@@ -421,20 +414,32 @@ def main(argv=None):
             result, cpu_per_us = transistor_runs(top, vdd, folder, band, preset, nets, [whole],
                                                  1)["loop"]
         else:
-            log("settling run: pump, filter, phase detector and bias as transistors, "
-                "oscillator and dividers fitted at this corner")
-            settle = settling_run(vdd, folder, preset, gain, capacitance, nets)
+            log(f"whole-IP runs, {args.jobs} at once: one started near lock for the lock "
+                f"rows and power, one from a {STEP_OFFSET * 1e12:.0f} ps step for the model")
+            runs = [WholeRun("lock", LOCK_OFFSET, LOCK_CYCLES, lock.TRACE_FILE, lock.CYCLE_FILE,
+                             LOCK_MIN_CYCLES),
+                    WholeRun("step", STEP_OFFSET, args.cycles, STEP_TRACE_FILE, STEP_CYCLE_FILE,
+                             LOCK_MIN_CYCLES)]
+            # the whole-IP runs need only the band and preset, so the rest is measured meanwhile
+            with ThreadPoolExecutor(max_workers=1) as background:
+                whole_job = background.submit(transistor_runs, top, vdd, folder, band, preset,
+                                              nets, runs, args.jobs)
+                log("settling run: pump, filter, phase detector and bias as transistors, "
+                    "oscillator and dividers fitted at this corner")
+                settle = settling_run(vdd, folder, preset, gain, capacitance, nets)
+                params, table, model_band, model_preset = blocks.measure_loop(vdd, folder)
+                results = whole_job.result()
+            if model_band != band or abs(model_preset - preset) > 1e-6:
+                raise spice.SimError(f"the characterisation chose band {model_band} at "
+                                     f"{model_preset:.4f} V, the bench band {band} at "
+                                     f"{preset:.4f} V")
+            figures.update(icp_ua=params.icp_a * 1e6,
+                           model_bandwidth_mhz=bandwidth_hz(params) / 1e6,
+                           model_phase_margin_deg=phase_margin_deg(params))
             for name, value in lock.figures(settle).items():
                 figures[f"settle_{name}"] = value
             figures["settle_first_error_ps"] = settle.phase_error[0] * 1e12
 
-            log(f"whole-IP runs, {args.jobs} at once: one started near lock for the lock "
-                f"rows and power, one from a {STEP_OFFSET * 1e12:.0f} ps step for the model")
-            runs = [WholeRun("lock", LOCK_OFFSET, args.cycles, lock.TRACE_FILE, lock.CYCLE_FILE,
-                             LOCK_MIN_CYCLES),
-                    WholeRun("step", STEP_OFFSET, args.cycles, STEP_TRACE_FILE, STEP_CYCLE_FILE,
-                             LOCK_MIN_CYCLES)]
-            results = transistor_runs(top, vdd, folder, band, preset, nets, runs, args.jobs)
             result, cpu_per_us = results["lock"]
             step, step_cpu_per_us = results["step"]
             figures["first_correction_ok"] = int(

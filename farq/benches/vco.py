@@ -3,6 +3,7 @@
 import os
 import re
 import sys
+import time
 from concurrent.futures import ThreadPoolExecutor
 
 from farq import edges, spice, tuning
@@ -167,8 +168,10 @@ def frequency_lines(tag, start=SETTLE, cycles=32):
 def circuit(band, vtune, references, source="", vdd=None, bits_source=None):
     """The oscillator, its coil and the divide-by-2 from bench sources.
 
-    With vdd given, every supply-referred source takes that number in place of
-    the corner's {vdd}.
+    The bench source vvt sets vctrl and reaches vtune through the loop filter cell, as
+    in the loop, because the tank pumps tens of mV at twice its frequency onto vtune.
+    A source given in its place drives vtune itself. With vdd given, every
+    supply-referred source takes that number in place of the corner's {vdd}.
     """
     supply_value = "{vdd}" if vdd is None else f"{vdd:.4f}"
     level = vdd if vdd is not None else None
@@ -181,7 +184,7 @@ def circuit(band, vtune, references, source="", vdd=None, bits_source=None):
         "vss vss 0 0",
         f"ven en 0 {supply_value}",
         *bits_source,
-        source or f"vvt vtune 0 {vtune}",
+        source or f"vvt vctrl 0 {vtune}\nxlpf vctrl vtune vss lpf",
         f"iib vdd ib {references['ib']:.4g}",
         f"iib_div2 vdd ib_div2 {references['ib_div2']:.4g}",
         "vsupply vdd vdd_vco 0",
@@ -322,6 +325,7 @@ def band_tables(vdd, reference, pairs):
 
 
 def main():
+    start = time.time()
     vdd = supply()
     pairs = device_pairs()
     reference = reference_currents()
@@ -429,6 +433,7 @@ def main():
     spice.figure("max_terminal_v", worst)
     spice.figure("max_mos_v", stress["mos"][0])
     spice.figure("max_passive_v", stress["passive"][0])
+    spice.figure("wall_s", time.time() - start)
     if worst > RATING_V:
         print(f"{device} exceeds the {RATING_V} V rating of the kit's 1.8 V devices", file=sys.stderr)
         return 1

@@ -84,15 +84,28 @@ def bias_currents(vdd, folder):
     return currents
 
 
-def vco_deck(top, vdd, runs, stop=SWEEP_TIME, vtune_source="vtune vtune 0 {vdd / 2}",
-             currents=None, prefix="vco"):
-    """One deck that runs the oscillator alone at each (band, vtune) in turn."""
+FILTERED_VTUNE = "vtune vctrl 0 {vdd / 2}"
+
+
+def vco_deck(top, vdd, runs, stop=SWEEP_TIME, vtune_source=FILTERED_VTUNE, currents=None,
+             prefix="vco"):
+    """One deck that runs the oscillator alone at each (band, vtune) in turn.
+
+    The source named vtune sets vctrl, and vtune reaches the varactors through the loop
+    filter cell as in the loop: the tank pumps tens of mV at twice its frequency onto vtune,
+    which moves the frequency by some 15 MHz against a stiff source. A vtune_source that
+    drives node vtune itself bypasses the filter.
+    """
     if currents is None:
         raise spice.SimError("the oscillator deck needs the bias cell's currents at the corner")
     parts = [
         "vdd vdd 0 {vdd}",
         "ven en 0 {vdd}",
         vtune_source,
+    ]
+    if vtune_source.split()[1] == "vctrl":
+        parts.append(f"xlpf vctrl vtune 0 {top['lpf']}")
+    parts += [
         "vb0 b0 0 0",
         "vb1 b1 0 0",
         "vb2 b2 0 0",
@@ -207,16 +220,20 @@ def fit_oscillator(top, vdd, folder, band, preset):
     gain = (f_high - f_low) / (high - low)
     if gain <= 0:
         raise spice.SimError(f"band {band}: settled gain {gain / 1e6:.1f} MHz/V is not positive")
-    flat = vtune_current(folder / "vco_0.dat")
 
-    source = (f"vtune vtune 0 pwl(0 {low - RAMP:.6f} {start:.6e} {low - RAMP:.6f} "
-              f"{stop:.6e} {low:.6f})")
-    spice.run("vco_ramp", spice.deck("* oscillator with a vtune ramp",
-                                     vco_deck(top, vdd, [(band, None)], stop, source,
-                                              currents=currents),
-                                     top["sweep_includes"]),
-              ["run_0"], cwd=folder)
-    ramp = vtune_current(folder / "vco_0.dat")
+    # the capacitance runs drive vtune itself, so the filter's own plates stay out
+    sources = {"flat": f"vtune vtune 0 {low:.6f}",
+               "ramp": (f"vtune vtune 0 pwl(0 {low - RAMP:.6f} {start:.6e} {low - RAMP:.6f} "
+                        f"{stop:.6e} {low:.6f})")}
+    currents_at = {}
+    for name, source in sources.items():
+        spice.run(f"vco_{name}", spice.deck(f"* oscillator with a {name} vtune",
+                                            vco_deck(top, vdd, [(band, None)], stop, source,
+                                                     currents=currents, prefix=name),
+                                            top["sweep_includes"]),
+                  ["run_0"], cwd=folder)
+        currents_at[name] = vtune_current(folder / f"{name}_0.dat")
+    flat, ramp = currents_at["flat"], currents_at["ramp"]
 
     # vtune is sourced into the circuit, so a rising vtune draws a negative i(vtune)
     capacitance = (flat - ramp) / (RAMP / RAMP_TIME)
