@@ -296,8 +296,18 @@ Filter fit not unique
 Noise of the whole IP too slow
    A .noise run of the whole IP at its operating point took over 14 CPU
    minutes in its DC sweep alone. The paths use small decks instead: one kit
-   phase flip-flop at its clock trip point, and the divide-by-2 and
-   converter with the tank held balanced.
+   phase flip-flop at its clock trip point, the divide-by-2 and converter
+   with the tank held balanced, and the retimer and fb converter behind the
+   divide-by-2 held the same way.
+
+Retimer saturated at the balanced point
+   With the tank balanced at tt_27c_1v80 the 2/3 chain still settles in one
+   state, so its output held the retimer's data 0.35 V apart and the
+   retimer and fb converter sat 0.44 and 0.49 V from their crossings, where
+   .noise reads nothing useful. The noise deck returns the chain's output
+   loads to the chain's mean level from the running deck, which leaves the
+   retimer and the fb converter balanced. The chain's own noise is not
+   counted, since the retimer re-samples its output.
 
 Cycle model past the rails
    With no limit on the pump, vctrl in the cycle model ran past the rails

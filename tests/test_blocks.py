@@ -3,7 +3,7 @@ import math
 import numpy as np
 import pytest
 
-from farq import spice
+from farq import edges, spice
 from farq.model import blocks
 from farq.model.loop import FilterResponse, LoopParams, transimpedance, vctrl_impedance
 
@@ -66,3 +66,120 @@ def test_vco_deck_takes_the_bias_currents():
     assert "iib_vco vdd ib_vco 1.940000e-05" in text
     assert "iib_div2 vdd ib_div2 2.100000e-05" in text
     assert "20u" not in text
+
+
+# feedback path
+
+def noise_raw(rows, names, points=None):
+    """An ngspice ASCII noise plot of the given vectors, one row of values a frequency."""
+    lines = ["Title: * test", "Plotname: Noise Spectral Density Curves", "Flags: real",
+             f"No. Variables: {len(names)}", f"No. Points: {points or len(rows)}", "Variables:"]
+    lines += [f"\t{k}\t{name}\tvoltage-density" for k, name in enumerate(names)]
+    lines.append("Values:")
+    for index, row in enumerate(rows):
+        lines.append(f" {index}\t{row[0]:.12e}")
+        lines += [f"\t{value:.12e}" for value in row[1:]]
+    return "\n".join(lines) + "\n"
+
+
+DEVICE_NAMES = ["frequency", "inoise_spectrum",
+                "onoise.m.xret.xm1.mnfet", "onoise.m.xret.xm1.mnfet.id",
+                "onoise.m.xret.xm1.mnfet.1overf", "onoise_r.xret.xrl.rbody",
+                "onoise.m.xc2c.xm1.mnfet", "onoise.m.xc2c.xm1.mnfet.id", "onoise_spectrum"]
+
+
+def device_rows(scale=1.0):
+    rows = []
+    for f, (flicker, drain, load, other) in ((1e3, (4e-8, 3e-8, 1e-8, 2e-8)),
+                                             (1e6, (4e-9, 3e-8, 1e-8, 2e-8))):
+        device = math.hypot(flicker, drain)
+        total = math.sqrt(device ** 2 + load ** 2 + other ** 2) * scale
+        rows.append([f, 1.0, device, drain, flicker, load, other, other, total])
+    return rows
+
+
+def test_device_noise_sums_each_instance(tmp_path):
+    path = tmp_path / "device.raw"
+    path.write_text(noise_raw(device_rows(), DEVICE_NAMES))
+    f, shares = blocks.read_device_noise(path, ["xret", "xc2c"])
+    assert np.allclose(f, [1e3, 1e6])
+    assert np.allclose(shares["xret"], [(4e-8) ** 2 + (3e-8) ** 2 + (1e-8) ** 2,
+                                        (4e-9) ** 2 + (3e-8) ** 2 + (1e-8) ** 2], rtol=1e-9)
+    assert np.allclose(shares["xc2c"], [(2e-8) ** 2] * 2, rtol=1e-9)
+
+
+def test_device_noise_refuses_bad_plots(tmp_path):
+    path = tmp_path / "device.raw"
+    path.write_text(noise_raw(device_rows(), DEVICE_NAMES))
+    with pytest.raises(spice.SimError, match="xqdet"):
+        blocks.read_device_noise(path, ["xret", "xqdet"])
+    path.write_text(noise_raw(device_rows(scale=1.5), DEVICE_NAMES))
+    with pytest.raises(spice.SimError, match="add up"):
+        blocks.read_device_noise(path, ["xret"])
+    path.write_text(noise_raw(device_rows(), DEVICE_NAMES, points=3))
+    with pytest.raises(spice.SimError, match="readable"):
+        blocks.read_device_noise(path, ["xret"])
+    path.write_text(noise_raw(device_rows(), DEVICE_NAMES).replace("Values:", "Data:"))
+    with pytest.raises(spice.SimError, match="readable"):
+        blocks.read_device_noise(path, ["xret"])
+    with pytest.raises(spice.SimError, match="readable"):
+        blocks.read_device_noise(tmp_path / "missing.raw", ["xret"])
+
+
+def edge_train(time, crossings, slew, swing=0.5):
+    """A differential signal that crosses zero at each of crossings, alternately rising and falling."""
+    value = np.full_like(time, -swing)
+    for k, at in enumerate(crossings):
+        ramp = np.clip((time - at) * slew, -swing, swing)
+        value = np.where(time >= at - swing / slew, ramp if k % 2 == 0 else -ramp, value)
+    return value
+
+
+def feedback_trace(path, retimer_crossings=(10.5e-9, 11.0e-9)):
+    step = blocks.FEEDBACK_STEP
+    time = np.arange(8e-9, 14e-9 + step / 2, step)
+    clock = 0.3 * np.sin(2 * math.pi * 2e9 * (time - 8.45e-9))
+    columns = {
+        "v(s_retimer)": edge_train(time, retimer_crossings, 5e9),
+        "v(s_retimer_clock)": clock,
+        "v(s_fb_converter)": edge_train(time, [t + 50e-12 for t in retimer_crossings], 8e9),
+        "v(s_chain)": edge_train(time, [10.25e-9, 10.75e-9], 4e9),
+        "v(s_chain_level)": np.full_like(time, 1.62),
+        "v(s_sample)": clock,
+    }
+    header = "time " + " ".join(columns)
+    np.savetxt(path, np.column_stack([time, *columns.values()]), header=header, comments="",
+               fmt="%.12e")
+
+
+def test_feedback_slews_of_known_edges(tmp_path):
+    path = tmp_path / "feedback_path.dat"
+    feedback_trace(path)
+    slews = {}
+    level, setup, hold = blocks.feedback_slews(path, slews)
+    assert level == pytest.approx(1.62)
+    assert slews["retimer"] == pytest.approx(5e9, rel=1e-6)
+    assert slews["fb_converter"] == pytest.approx(8e9, rel=1e-6)
+    assert slews["retimer_clock"] == pytest.approx(2 * math.pi * 2e9 * 0.3, rel=1e-3)
+    # sampling edges at 8.45 ns and every 0.5 ns after; chain edges at 10.25 and 10.75 ns
+    assert setup == pytest.approx(200e-12, abs=1e-13)
+    assert hold == pytest.approx(300e-12, abs=1e-13)
+
+
+def test_feedback_slews_refuses_an_undivided_retimer(tmp_path):
+    path = tmp_path / "feedback_path.dat"
+    feedback_trace(path, retimer_crossings=8.2e-9 + 0.25e-9 * np.arange(22))
+    with pytest.raises(spice.SimError, match="divided clock"):
+        blocks.feedback_slews(path, {})
+    feedback_trace(path, retimer_crossings=())
+    with pytest.raises(spice.SimError, match="divided clock"):
+        blocks.feedback_slews(path, {})
+
+
+def test_feedback_slews_needs_every_trace(tmp_path):
+    path = tmp_path / "feedback_path.dat"
+    feedback_trace(path)
+    text = path.read_text().replace("v(s_sample)", "v(s_other)")
+    path.write_text(text)
+    with pytest.raises(edges.TraceError, match="s_sample"):
+        blocks.feedback_slews(path, {})

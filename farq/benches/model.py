@@ -72,17 +72,20 @@ def noise_budget(folder, vdd, result, pool):
         "filter": s_filter * (params.kvco_hz_per_v / f) ** 2 * to_vco,
     }
     # edges: the flops and the feedback edge compare once a reference period, the outputs
-    # toggle at 2 GHz; the divide-by-2 and the converter serve both paths
+    # toggle at 2 GHz. The feedback edge leaves the divide-by-2 on the Q clock, which the
+    # retimer passes on; the 2/3 chain's edges are re-sampled there and add no timing.
     carrier = params.n * params.f_ref_hz
-    edge = {}
-    for path, parts, rate in (("reference_path", ["pfd_ref"], params.f_ref_hz),
-                              ("feedback_path", ["div2", "converter", "pfd_fb"], params.f_ref_hz),
-                              ("output_path", ["div2", "converter"], carrier / 2)):
-        edge[path] = sum(noise.edge_spectrum(f, nodes[part], slews[part], rate) for part in parts)
     radians = (2 * math.pi * carrier) ** 2
-    sources["reference_path"] = radians * edge["reference_path"] * np.abs(gain / (1 + gain)) ** 2
-    sources["feedback_path"] = radians * edge["feedback_path"] * np.abs(gain / (1 + gain)) ** 2
-    sources["output_path"] = radians * edge["output_path"]
+    closed = np.abs(gain / (1 + gain)) ** 2
+    for name, parts, rate, transfer in (
+            ("reference_path", ["pfd_ref"], params.f_ref_hz, closed),
+            ("feedback_div2", ["div2"], params.f_ref_hz, closed),
+            ("feedback_retimer", ["retimer", "retimer_clock"], params.f_ref_hz, closed),
+            ("feedback_converter", ["fb_converter"], params.f_ref_hz, closed),
+            ("feedback_flop", ["pfd_fb"], params.f_ref_hz, closed),
+            ("output_path", ["div2", "converter"], carrier / 2, 1.0)):
+        edge = sum(noise.edge_spectrum(f, nodes[part], slews[part], rate) for part in parts)
+        sources[name] = radians * edge * transfer
     apart = {
         "reference": noise.flat_db_to_s_phi(REFERENCE_DBC) * np.ones_like(f) * to_reference,
         "supply": SUPPLY_NOISE ** 2 * (pushing / f) ** 2 * to_vco,

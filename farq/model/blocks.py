@@ -14,7 +14,7 @@ from pathlib import Path
 import numpy as np
 from scipy.optimize import least_squares
 
-from farq import edges, pumpmeas, spice
+from farq import divcount, edges, pumpmeas, spice
 from farq.model.loop import (FilterResponse, LoopError, LoopParams, transimpedance,
                              vctrl_impedance)
 
@@ -614,6 +614,51 @@ def read_spectrum(path, name):
     return data[:, 0], data[:, 1]
 
 
+def read_device_noise(path, instances):
+    """Frequencies and the output noise (V^2/Hz) from each named top-level instance.
+
+    path is a noise plot that ngspice wrote as an ASCII raw file with every device's share.
+    A device's share is the power sum of its components, and an instance's share the sum
+    over the devices below it.
+    """
+    try:
+        text = Path(path).read_text()
+        top, values = text.split("\nValues:\n")
+        head, variables = top.split("\nVariables:\n")
+        head = dict(line.split(":", 1) for line in head.splitlines() if ":" in line)
+        count, points = int(head["No. Variables"]), int(head["No. Points"])
+        names = [line.split()[1] for line in variables.splitlines()]
+        if len(names) != count:
+            raise ValueError(f"{len(names)} variables listed under {count}")
+        data = np.array(values.split(), dtype=float).reshape(points, count + 1)[:, 1:]
+    except (OSError, ValueError, KeyError, IndexError) as error:
+        raise spice.SimError(f"{path}: not a readable noise plot ({error})") from None
+    if names[0] != "frequency" or "onoise_spectrum" not in names or points < 2:
+        raise spice.SimError(f"{path}: not a noise spectrum plot")
+    if not np.all(np.isfinite(data)):
+        raise spice.SimError(f"{path}: a noise density that is not finite")
+
+    shares = [name for name in names if name.startswith(("onoise.", "onoise_"))
+              and name != "onoise_spectrum"]
+    # a component carries its device's name and a suffix; only the components are summed
+    parents = {name[:k] for name in shares for k, letter in enumerate(name) if letter in "._"}
+    leaves = [name for name in shares if name not in parents]
+    columns = {name: data[:, names.index(name)] for name in leaves}
+    total = sum(value ** 2 for value in columns.values())
+    reported = data[:, names.index("onoise_spectrum")] ** 2
+    if not leaves or not np.allclose(total, reported, rtol=1e-3, atol=0):
+        raise spice.SimError(f"{path}: the devices' shares do not add up to the output noise")
+    # names run onoise.m.xret.xm1t1.msky130_fd_pr__nfet_01v8_lvt.id or onoise_r.xret.xrl1p.rbody
+    owners = {name: name[len("onoise") + 1:].split(".")[1:2] for name in leaves}
+    result = {}
+    for instance in instances:
+        mine = [name for name in leaves if owners[name] == [instance]]
+        if not mine:
+            raise spice.SimError(f"{path}: no device of {instance}")
+        result[instance] = sum(columns[name] ** 2 for name in mine)
+    return data[:, 0], result
+
+
 def oscillator_noise(vdd, folder, band, vtune, currents, isf):
     """Phase noise S_phi(f) of the free-running oscillator at the lock band and vtune."""
     from farq.model import noise
@@ -738,6 +783,18 @@ EDGE_TIME = 100e-12
 PFD_NODES = {"pfd_ref": "v(xpfd.xup.a_27_47#)", "pfd_fb": "v(xpfd.xdn.a_27_47#)"}
 CML_NODES = {"div2": ("v(ip)", "v(in)"), "converter": ("v(xc2c.pp)", "v(xc2c.pn)")}
 
+# feedback path after the divide-by-2: sensed pair and the instance whose own noise counts
+FEEDBACK_NODES = {"retimer": ("v(rp)", "v(rn)", "xret"),
+                  "retimer_clock": ("v(xret.ckp)", "v(xret.ckn)", "xret"),
+                  "fb_converter": ("v(xc2cfb.pp)", "v(xc2cfb.pn)", "xc2cfb")}
+FEEDBACK_TIME = 9.5e-9
+FEEDBACK_WINDOW = 5.5e-9
+# Twice the output path's step reads the same slews within 1 % and saves a quarter of the run.
+FEEDBACK_STEP = 1 / (50 * F_TARGET)
+# the first 2/3 cell's modulus latch drives the retimer through these loads
+CHAIN_LOAD = "sky130_fd_pr__res_high_po W=0.35 L=15.1 mult=4 m=4"
+MID_CODES = " ".join(["0", "0", "0", "0", "vdd"] * 2)
+
 
 def converter_lines(vdd, used):
     lines = ["xbias en " + " ".join(BIAS_OUTPUTS) + " vdd 0 bias"]
@@ -773,6 +830,93 @@ def output_deck(vdd, band, vtune, currents):
     ]
     return spice.deck("* model: divide-by-2 and output converter running",
                       "\n".join(lines), ["netlist/coil.spice"])
+
+
+def feedback_lines(used):
+    """Bias cell, retimer, fb converter into the PFD, and the loads on the Q clock."""
+    lines = ["xbias en " + " ".join(BIAS_OUTPUTS) + " vdd 0 bias"]
+    lines += [f"xload_{name} {name} {name} 0 0 sky130_fd_pr__nfet_01v8 L=1 W=4 nf=1"
+              for name in BIAS_OUTPUTS if name not in used]
+    lines += [
+        "xret mop mon qn qp rp rn en ib_ret vdd 0 retime",
+        f"xc2cfb rp rn {MID_CODES} en ib_c2cfb fb vdd 0 cml2cmos",
+        "vref ref 0 0", "vhold hold 0 0", "vclr slip_clr 0 0",
+        "xpfd ref fb hold slip_clr up upb dn dnb slip vdd 0 pfd",
+        "xtwin_mmd qp qn 0 0 0 twin_fp twin_fn twin_mp twin_mn 0 0 vdd 0 div23 units=4",
+        "xtwin_ret 0 0 ip in twin_rp twin_rn 0 0 vdd 0 retime",
+    ]
+    # The output converters on I load only the chain's clock, whose timing the retimer drops,
+    # so they stay out to keep the run short. The two on Q load the retimer's clock.
+    for phase, plus, minus, current in ((90, "qp", "qn", "ib_c2c1"), (270, "qn", "qp", "ib_c2c3")):
+        lines += [f"xc2c{phase} {plus} {minus} {MID_CODES} en {current} ck{phase} vdd 0 cml2cmos",
+                  f"cck{phase} ck{phase} 0 50f"]
+    return lines
+
+
+def feedback_deck(vdd, band, vtune, currents):
+    """Oscillator, divide-by-2, chain at P = 8, retimer and fb converter running, for their slews."""
+    senses = [f"bsense_{name} s_{name} 0 v = {plus} - {minus}"
+              for name, (plus, minus, _) in FEEDBACK_NODES.items()]
+    senses += ["bsense_chain s_chain 0 v = v(mop) - v(mon)",
+               "bsense_chain_level s_chain_level 0 v = (v(mop) + v(mon)) / 2",
+               "bsense_sample s_sample 0 v = v(qn) - v(qp)"]
+    used = ("ib_vco", "ib_div2", "ib_mmd1", "ib_mmd2", "ib_mmd3", "ib_ret", "ib_c2cfb",
+            "ib_c2c1", "ib_c2c3")
+    lines = [line for line in oscillator_lines(vdd, band, vtune, currents)
+             if not line.startswith(("iib_", "* the bias"))]
+    lines += ["xmmd ip in 0 0 0 en ib_mmd1 ib_mmd2 ib_mmd3 mop mon vdd 0 mmd"]
+    lines += feedback_lines(used) + senses
+    vectors = [f"v(s_{name})" for name in FEEDBACK_NODES]
+    vectors += ["v(s_chain)", "v(s_chain_level)", "v(s_sample)"]
+    lines += [
+        "ikick 0 tp pulse(0 100u 0 10p 10p 40p)",
+        ".options method=trap",
+        ".control",
+        "set num_threads=1",
+        f"save {' '.join(vectors)}",
+        f"tran {FEEDBACK_STEP:.4g} {FEEDBACK_TIME:.4g} {FEEDBACK_TIME - FEEDBACK_WINDOW:.4g} "
+        f"{FEEDBACK_STEP:.4g}",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "option numdgt=10",
+        "wrdata feedback_path.dat " + " ".join(vectors),
+        "let stop_time = time[length(time) - 1]",
+        "echo stop_time = $&stop_time",
+        ".endc",
+    ]
+    return spice.deck("* model: feedback path running from the oscillator",
+                      "\n".join(lines), ["netlist/coil.spice", "netlist/mmd.spice"])
+
+
+def feedback_noise_deck(common_mode, chain_level):
+    """Retimer and fb converter at their crossing, with each device's noise at every sensed pair.
+
+    With the tank balanced the divide-by-2 holds the retimer's clock at its crossing. The
+    chain's own DC state would hold the retimer's data at full swing, so its output loads are
+    returned to the chain's mean level instead and the retimer settles balanced, with the
+    fb converter balanced behind it. An unbiased twin stands for the chain's clock input.
+    """
+    senses = [f"bsense_{name} s_{name} 0 v = {plus} - {minus}"
+              for name, (plus, minus, _) in FEEDBACK_NODES.items()]
+    used = ("ib_div2", "ib_ret", "ib_c2cfb", "ib_c2c1", "ib_c2c3")
+    lines = ["vdd vdd 0 {vdd}", "ven en 0 {vdd}",
+             f"vtp tp 0 dc {common_mode:.6f} ac 1", f"vtn tn 0 dc {common_mode:.6f}",
+             "xdiv2 tp tn en ib_div2 ip in qp qn vdd 0 div2",
+             "xchain_clock ip in 0 0 0 chain_fp chain_fn chain_mp chain_mn 0 0 vdd 0 div23 units=4",
+             f"vchain chain_level 0 {chain_level:.6f}",
+             f"xchain_loadp mop chain_level 0 {CHAIN_LOAD}",
+             f"xchain_loadn mon chain_level 0 {CHAIN_LOAD}"]
+    lines += feedback_lines(used) + senses + [
+        ".control", "set num_threads=1", "set filetype=ascii"]
+    plot = 1
+    for name in FEEDBACK_NODES:
+        # the last argument asks for every device's share of the output noise
+        lines += [f"noise v(s_{name}) vtp dec {NOISE_POINTS} {NOISE_START:g} {NOISE_STOP:g} 1",
+                  f"setplot noise{plot}",
+                  f"write device_{name}.raw"]
+        plot += 2
+    lines += ["echo noise_done = 1", ".endc"]
+    return spice.deck("* model: retimer and fb converter at their crossing", "\n".join(lines))
 
 
 def output_noise_deck(vdd, band, vtune, currents, common_mode):
@@ -871,6 +1015,8 @@ def crossing_slew(time, value, level):
 def path_jitter_inputs(vdd, folder, band, vtune, currents, pool):
     """Node noise (V^2/Hz) at each crossing and the slew there (V/s), by sensed net."""
     folder = Path(folder)
+    feedback = pool.submit(spice.run, "feedback_path", feedback_deck(vdd, band, vtune, currents),
+                           ["stop_time"], folder)
     output = pool.submit(spice.run, "output_path", output_deck(vdd, band, vtune, currents),
                          ["stop_time"], folder)
     flops = pool.submit(spice.run, "pfd_path", pfd_deck(vtune), ["stop_time"], folder)
@@ -890,18 +1036,60 @@ def path_jitter_inputs(vdd, folder, band, vtune, currents, pool):
                       ["noise_done"], folder)
     pfd = pool.submit(spice.run, "pfd_noise", pfd_noise_deck(vdd), ["noise_done", "trip"],
                       folder)
+    feedback.result()
+    chain_level, setup, hold = feedback_slews(folder / "feedback_path.dat", slews)
+    log(f"retimer setup {setup * 1e12:.0f} ps and hold {hold * 1e12:.0f} ps on the chain's edges")
+    devices = pool.submit(spice.run, "feedback_noise",
+                          feedback_noise_deck(common_mode, chain_level), ["noise_done"],
+                          folder)
     cml.result()
     pfd.result()
+    devices.result()
     spectra = {}
     for name in CML_NODES:
         f, spectra[name] = read_spectrum(folder / f"node_{name}.dat", f"s_{name}")
     for name in PFD_NODES:
         f, spectra[name] = read_spectrum(folder / "node_flop.dat", "s_flop")
+    for name, (_, _, instance) in FEEDBACK_NODES.items():
+        f_own, own = read_device_noise(folder / f"device_{name}.raw", [instance])
+        if len(f_own) != len(f) or not np.allclose(f_own, f, rtol=1e-6):
+            raise spice.SimError("the feedback noise run has its own frequency grid")
+        spectra[name] = own[instance]
     for name in spectra:
         log(f"{name}: slew {slews[name] * 1e-9:.2f} V/ns, node noise "
             f"{math.sqrt(spectra[name][len(f) // 2]) * 1e9:.2f} nV/rtHz at "
             f"{f[len(f) // 2]:.3g} Hz")
     return f, spectra, slews
+
+
+def feedback_slews(path, slews):
+    """Slews of the feedback transient into slews; the chain's mean level and margins.
+
+    The chain's own edge is left out of the jitter: the retimer samples it on the Q clock
+    and passes on only that clock's timing, which holds while the setup and hold margins
+    returned here stay far above any jitter.
+    """
+    vectors = [f"v(s_{name})" for name in FEEDBACK_NODES] + ["v(s_chain)", "v(s_chain_level)",
+                                                             "v(s_sample)"]
+    traces = edges.read_wrdata(path, vectors, FEEDBACK_STEP)
+    time = traces["time"]
+    retimed = [edge for rising in (True, False)
+               for edge in edges.crossings(time, traces["v(s_retimer)"], 0.0, rising, 0.05)]
+    window = time[-1] - time[0]
+    if not 2 <= len(retimed) <= 2 * window * F_TARGET / N + 1:
+        raise spice.SimError(f"{path}: {len(retimed)} retimer edges in {window * 1e9:.3g} ns, "
+                             f"not the divided clock")
+    for name in FEEDBACK_NODES:
+        slews[name] = crossing_slew(time, traces[f"v(s_{name})"], 0.0)
+
+    data = np.sort([edge for rising in (True, False)
+                    for edge in edges.crossings(time, traces["v(s_chain)"], 0.0, rising, 0.05)])
+    clock = edges.crossings(time, traces["v(s_sample)"], 0.0, True, 0.05)
+    try:
+        setup, hold = divcount.margins(data, clock)
+    except divcount.CountError as error:
+        raise spice.SimError(f"{path}: {error}") from None
+    return float(np.mean(traces["v(s_chain_level)"])), setup, hold
 
 
 def tank_common_mode(folder):

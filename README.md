@@ -58,7 +58,38 @@ The model bench also prints, apart from the jitter row, the jitter that a supply
 and that of a reference at -150 dBc/Hz. Its spur estimate is -68.1, -66.0 and -72.8 dBc.
 At tt the pump and filter give 82 % of the jitter's power, the feedback path 7 %, the
 reference flip-flop 5 %, the output path 2 % and the oscillator 2 % (doc/img/phase_noise_tt.png).
-The retimer and the 2/3 chain are not estimated yet.
+In that run the model took the feedback path as the divide-by-2, the output converter's
+crossing and the fb flip-flop, with no term for the retimer or the 2/3 chain.
+
+Every edge term of the model is the node noise from .noise at a bias point at the crossing,
+divided by the slew there in a transient. The feedback edge leaves the divide-by-2 on the Q
+clock and passes the retimer, the fb converter and the fb flip-flop, and each has its own
+term. The retimer and the fb converter take their slews from a transient of the oscillator,
+divide-by-2, chain at P = 8, retimer, fb converter and PFD. Their noise comes from one deck
+with the tank held balanced, in which only the devices of a part's own instance count at its
+crossing. The retimer is counted at its output and at its clock inputs. The 2/3 chain has no
+term, because the retimer samples the chain's output on the Q clock and passes on only that
+clock's timing. Its margins, 290 ps of setup and 188 ps of hold at tt, are far above any jitter.
+
+A development run of the model bench at tt_27c_1v80 on the commit that added these terms
+gave a jitter of 1.24 ps, which meets the 1.5 ps row and misses the 1.2 ps stretch. The
+same bench on the commit before gave 1.14 ps. Both runs read a loop bandwidth of 9.55 MHz (the pump's
+vctrl admittance came out at -107 uS and -1.24 pF), not the clean-clone run's 5.05 MHz, so
+the pump's share there is larger than above.
+
+| feedback part | jitter, ps, estimate | share of the jitter's power |
+|---|---|---|
+| divide-by-2, Q clock | 0.079 | 0.4 % |
+| 2/3 chain | none reaches fb | |
+| retimer, output and clock | 0.490 | 15.6 % |
+| fb converter | 0.099 | 0.6 % |
+| fb flip-flop | 0.220 | 3.2 % |
+| feedback path | 0.552 | 19.8 % |
+
+The retimer's term is mostly the flicker and drain noise of its master latch's pairs. At the
+balanced bias point both latches are half on, so the master's noise reaches the output
+through the slave. At the real edge the master holds a full swing, so the term overstates the
+input stage. The plan gives the retimer and chain 0.2 ps together.
 
 The loop bench splits as the specification allows, because the whole IP on transistors
 runs at about 6000 to 7800 s of CPU a simulated microsecond, so a lock from 200 ps over
