@@ -23,7 +23,9 @@ START_OFFSET = 200e-12
 RUN_TIME = 600e-9
 STEP = blocks.STEP
 LOCK_OFFSET = 20e-12
-LOCK_CYCLES = 24
+# the oscillator starts some 25 MHz fast and settles over about 20 ns, which kicks the phase
+# error by 30 to 45 ps in the first cycles of every whole-IP run
+LOCK_CYCLES = 36
 LOCK_MIN_CYCLES = 12
 # the static offset and ripple of the whole IP, some 20 ps, must stay under a tenth of the step
 STEP_OFFSET = 300e-12
@@ -276,13 +278,16 @@ def timed_run(name, text, folder):
     return values, cpu, time.time() - start
 
 
-def transistor_runs(top, vdd, folder, band, preset, nets, runs, jobs):
-    """The whole IP from a preset, once for each run, the reference offset ahead of the
-    first fb edge. One pre-run serves every offset, and the runs share jobs processes."""
+def pre_run(top, folder, band, preset, nets):
+    """The whole IP from the preset with the reference held low, up to its first fb edges."""
     title = "* loop bench: pre-run with the reference held low"
     body = loop_body(band, preset, nets, top["options"], PRE_RUN_TIME, PRE_RUN_FILE)
     spice.run("loop_pre", spice.deck(title, body, top["includes"]), ["stop_time"], cwd=folder)
 
+
+def transistor_runs(top, vdd, folder, band, preset, nets, runs, jobs):
+    """The whole IP from a preset, once for each run, the reference offset ahead of the
+    first fb edge. One pre-run serves every offset, and the runs share jobs processes."""
     decks = []
     for run in runs:
         reference_start = reference_timing(folder, vdd, run.offset)
@@ -411,6 +416,7 @@ def main(argv=None):
         if not split:
             whole = WholeRun("loop", START_OFFSET, round(RUN_TIME * F_REF), lock.TRACE_FILE,
                              lock.CYCLE_FILE, lock.MIN_CYCLES)
+            pre_run(top, folder, band, preset, nets)
             result, cpu_per_us = transistor_runs(top, vdd, folder, band, preset, nets, [whole],
                                                  1)["loop"]
         else:
@@ -421,9 +427,12 @@ def main(argv=None):
                     WholeRun("step", STEP_OFFSET, args.cycles, STEP_TRACE_FILE, STEP_CYCLE_FILE,
                              LOCK_MIN_CYCLES)]
             # the whole-IP runs need only the band and preset, so the rest is measured meanwhile
+            def whole_ip():
+                pre_run(top, folder, band, preset, nets)
+                return transistor_runs(top, vdd, folder, band, preset, nets, runs, args.jobs)
+
             with ThreadPoolExecutor(max_workers=1) as background:
-                whole_job = background.submit(transistor_runs, top, vdd, folder, band, preset,
-                                              nets, runs, args.jobs)
+                whole_job = background.submit(whole_ip)
                 log("settling run: pump, filter, phase detector and bias as transistors, "
                     "oscillator and dividers fitted at this corner")
                 settle = settling_run(vdd, folder, preset, gain, capacitance, nets)
