@@ -40,3 +40,14 @@ def test_transfer_deck_moves_fb_by_the_offset():
     ref = re.search(r"^vref ref_src 0 pwl\(0.000p 0.0 ([\d.]+)p", body, re.M)
     fb = re.search(r"^vfb fb_src 0 pwl\(0.000p 0.0 ([\d.]+)p", body, re.M)
     assert float(fb.group(1)) - float(ref.group(1)) == pytest.approx(7.0, abs=0.002)
+
+
+def test_hold_deck_runs_fb_five_percent_slow_for_two_microseconds():
+    body = pump.hold_deck()
+    fb = re.search(r"^vfb fb_src 0 pwl\(([^)]*)\)", body, re.M).group(1).split()
+    times = [float(word.rstrip("p")) * 1e-12 for word in fb[0::2]]
+    rises = np.array(times[1:-1:4]) + pump.EDGE / 2
+    assert np.diff(rises) == pytest.approx(pump.PERIOD * 1.05)
+    assert rises[-1] - rises[0] >= 2e-6
+    stop = float(re.search(r"^tran 10p ([\d.]+)n", body, re.M).group(1)) * 1e-9
+    assert stop > rises[-1] + pump.PERIOD

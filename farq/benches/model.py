@@ -36,7 +36,29 @@ SUPPLY_NOISE = 100e-9
 LOW, HIGH = 1e4, 1e8
 
 
-def noise_budget(folder, vdd, result, pool):
+def noise_runs(folder, vdd, point, pool):
+    """Every noise simulation, which needs only the lock point, on pool.
+
+    Returns the frequency grid and the spectra, slews and pushing that noise_budget reads.
+    """
+    band, vtune, currents = point.band, point.preset_v, point.currents
+    pump_job = pool.submit(blocks.pump_noise, folder, vtune)
+    filter_job = pool.submit(blocks.filter_noise, folder, point.c_vtune_f)
+    pushing_job = pool.submit(blocks.supply_pushing, vdd, folder, band, vtune)
+    isf = blocks.oscillator_isf(vdd, folder, band, vtune, currents, pool)
+    vco_job = pool.submit(blocks.oscillator_noise, vdd, folder, band, vtune, currents, isf)
+    f_path, nodes, slews = blocks.path_jitter_inputs(vdd, folder, band, vtune, currents, pool)
+    f, s_vco, _ = vco_job.result()
+    f_pump, s_pump = pump_job.result()
+    f_filter, s_filter = filter_job.result()
+    for other in (f_pump, f_filter, f_path):
+        if len(other) != len(f) or not np.allclose(other, f, rtol=1e-6):
+            raise spice.SimError("the noise runs do not share one frequency grid")
+    return {"f": f, "vco": s_vco, "pump": s_pump, "filter": s_filter, "nodes": nodes,
+            "slews": slews, "pushing": pushing_job.result(), "isf": isf}
+
+
+def noise_budget(result, runs):
     """Phase noise of every source at the oscillator, through its own transfer to the output.
 
     Returns the frequency grid, {source: S_phi (rad^2/Hz) at 4 GHz} and the free-running
@@ -44,20 +66,8 @@ def noise_budget(folder, vdd, result, pool):
     with the frequency.
     """
     params = result.params
-    isf = blocks.oscillator_isf(vdd, folder, result.band, result.preset_v, result.currents, pool)
-    f, s_vco, _ = blocks.oscillator_noise(vdd, folder, result.band, result.preset_v,
-                                          result.currents, isf)
-    pump_job = pool.submit(blocks.pump_noise, folder, params.vtune_lock_v)
-    filter_job = pool.submit(blocks.filter_noise, folder, params.c_vtune_f)
-    f_pump, s_pump = pump_job.result()
-    f_filter, s_filter = filter_job.result()
-    pushing = blocks.supply_pushing(vdd, folder, result.band, result.preset_v)
-    f_path, nodes, slews = blocks.path_jitter_inputs(vdd, folder, result.band, result.preset_v,
-                                                     result.currents, pool)
-    for other in (f_pump, f_filter, f_path):
-        if len(other) != len(f) or not np.allclose(other, f, rtol=1e-6):
-            raise spice.SimError("the noise runs do not share one frequency grid")
-
+    f, s_vco, s_pump, s_filter = runs["f"], runs["vco"], runs["pump"], runs["filter"]
+    nodes, slews, pushing = runs["nodes"], runs["slews"], runs["pushing"]
     gain = loop.open_loop(params, f, result.response)
     to_vco = np.abs(1 / (1 + gain)) ** 2
     to_reference = np.abs(params.n * gain / (1 + gain)) ** 2
@@ -87,13 +97,19 @@ def noise_budget(folder, vdd, result, pool):
         "reference": noise.flat_db_to_s_phi(REFERENCE_DBC) * np.ones_like(f) * to_reference,
         "supply": SUPPLY_NOISE ** 2 * (pushing / f) ** 2 * to_vco,
     }
-    extra = {"pushing": pushing, "pump_duty": duty, "isf": isf, "free": s_vco}
+    extra = {"pushing": pushing, "pump_duty": duty, "isf": runs["isf"], "free": s_vco}
     return f, sources, apart, extra
 
 
 def run(folder, vdd, args):
     figures = {}
-    result = blocks.characterise(vdd, folder)
+    point = blocks.lock_point(vdd, folder)
+    # the pump's static and transfer runs take longest, and the noise runs need only the
+    # lock point, so they go on beside them two at a time
+    with ThreadPoolExecutor(max_workers=1) as lane, ThreadPoolExecutor(max_workers=2) as pool:
+        pump_job = lane.submit(blocks.pump_at_lock, folder, vdd, point.preset_v)
+        runs = noise_runs(folder, vdd, point, pool)
+        result = blocks.characterise_at(vdd, folder, point, pump_job, pool)
     params = result.params
 
     bandwidth, margin = loop.crossover(params, result.response)
@@ -118,8 +134,7 @@ def run(folder, vdd, args):
     log("band search: " + ", ".join(f"band {band} counts {count}" for band, count in start.searched)
         + f"; acquisition counts {start.acquire_counts}")
 
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        f, sources, apart, extra = noise_budget(folder, vdd, result, pool)
+    f, sources, apart, extra = noise_budget(result, runs)
     carrier = params.n * params.f_ref_hz
     variances = {name: noise.jitter_s(f, s, carrier, LOW, HIGH) ** 2 for name, s in sources.items()}
     total = math.sqrt(sum(variances.values()))

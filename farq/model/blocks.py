@@ -197,26 +197,26 @@ def fit_oscillator(top, vdd, folder, band, preset):
     low, high = preset, preset + 0.05
     start = SETTLED_TIME - SETTLED_WINDOW
     stop = start + RAMP_TIME
-    spice.run("vco_fit", spice.deck("* settled oscillator near the preset",
-                                    vco_deck(top, vdd, [(band, low), (band, high)], stop,
-                                             currents=currents),
-                                    top["sweep_includes"]),
-              ["run_0", "run_1"], cwd=folder)
+    source = (f"vtune vtune 0 pwl(0 {low - RAMP:.6f} {start:.6e} {low - RAMP:.6f} "
+              f"{stop:.6e} {low:.6f})")
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        flat_job = pool.submit(spice.run, "vco_fit", spice.deck(
+            "* settled oscillator near the preset",
+            vco_deck(top, vdd, [(band, low), (band, high)], stop, currents=currents),
+            top["sweep_includes"]), ["run_0", "run_1"], folder)
+        ramp_job = pool.submit(spice.run, "vco_ramp", spice.deck(
+            "* oscillator with a vtune ramp",
+            vco_deck(top, vdd, [(band, None)], stop, source, currents=currents, prefix="ramp"),
+            top["sweep_includes"]), ["run_0"], folder)
+        flat_job.result()
+        ramp_job.result()
     f_low = tank_frequency(folder / "vco_0.dat")
     f_high = tank_frequency(folder / "vco_1.dat")
     gain = (f_high - f_low) / (high - low)
     if gain <= 0:
         raise spice.SimError(f"band {band}: settled gain {gain / 1e6:.1f} MHz/V is not positive")
     flat = vtune_current(folder / "vco_0.dat")
-
-    source = (f"vtune vtune 0 pwl(0 {low - RAMP:.6f} {start:.6e} {low - RAMP:.6f} "
-              f"{stop:.6e} {low:.6f})")
-    spice.run("vco_ramp", spice.deck("* oscillator with a vtune ramp",
-                                     vco_deck(top, vdd, [(band, None)], stop, source,
-                                              currents=currents),
-                                     top["sweep_includes"]),
-              ["run_0"], cwd=folder)
-    ramp = vtune_current(folder / "vco_0.dat")
+    ramp = vtune_current(folder / "ramp_0.dat")
 
     # vtune is sourced into the circuit, so a rising vtune draws a negative i(vtune)
     capacitance = (flat - ramp) / (RAMP / RAMP_TIME)
@@ -415,36 +415,62 @@ class Characterisation:
     filter_alone: FilterResponse
 
 
-def characterise(vdd, folder, top=None):
-    """Every block figure the loop model needs at this corner."""
+@dataclass
+class LockPoint:
+    top: dict
+    band: int
+    preset_v: float
+    gain: float
+    c_vtune_f: float
+    middle: list
+    currents: dict
+
+
+def lock_point(vdd, folder, top=None):
+    """The band nearest F_TARGET and its settled preset, gain and vtune capacitance."""
     top = top or TRANSISTOR
     folder = Path(folder)
     middle = band_frequencies(top, vdd, folder)
     band, preset, _ = sweep(top, vdd, folder, middle)
     preset, gain, c_vtune = fit_oscillator(top, vdd, folder, band, preset)
-    # two ngspice runs at a time
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        table_job = pool.submit(band_table, top, vdd, folder)
-        pump_job = pool.submit(pump_at_lock, folder, vdd, preset)
-        response_job = pool.submit(filter_response, folder, c_vtune)
-        table, pump_figures = table_job.result(), pump_job.result()
-        response, input_response = response_job.result()
-    for code, frequency in enumerate(middle):
+    return LockPoint(top, band, preset, gain, c_vtune, middle, bias_currents(vdd, folder))
+
+
+def characterise(vdd, folder, top=None):
+    """Every block figure the loop model needs at this corner."""
+    point = lock_point(vdd, folder, top)
+    with ThreadPoolExecutor(max_workers=1) as lane, ThreadPoolExecutor(max_workers=2) as pool:
+        pump_job = lane.submit(pump_at_lock, folder, vdd, point.preset_v)
+        return characterise_at(vdd, folder, point, pump_job, pool)
+
+
+def characterise_at(vdd, folder, point, pump_job, pool):
+    """The characterisation at the lock point once the pump's runs in pump_job are done.
+
+    The band table and the filter's .ac run go to pool meanwhile.
+    """
+    folder = Path(folder)
+    table_job = pool.submit(band_table, point.top, vdd, folder)
+    response_job = pool.submit(filter_response, folder, point.c_vtune_f)
+    table = table_job.result()
+    response, input_response = response_job.result()
+    for code, frequency in enumerate(point.middle):
         table[code][vdd / 2] = frequency
     guess = {"r1_ohm": 4.5e3, "c1_f": 37e-12, "c2_f": 0.5e-12, "r3_ohm": 600.0, "c3_f": 0.5e-12}
-    values, error = fit_filter(response, input_response, c_vtune, guess)
+    values, error = fit_filter(response, input_response, point.c_vtune_f, guess)
     if error > 0.02:
         raise spice.SimError(f"the filter's elements match its .ac response only within "
                              f"{error * 100:.1f} %")
     log("filter at this corner: " + ", ".join(f"{k} {v:.4g}" for k, v in values.items())
         + f", fit within {error * 100:.3f} %")
-    params = LoopParams(icp_a=pump_figures["icp"], kvco_hz_per_v=gain, c_vtune_f=c_vtune,
-                        n=N, f_ref_hz=F_REF, delay_s=0.5 / F_REF, vdd_v=vdd,
-                        vtune_lock_v=preset, **values)
+    pump_figures = pump_job.result()
+    params = LoopParams(icp_a=pump_figures["icp"], kvco_hz_per_v=point.gain,
+                        c_vtune_f=point.c_vtune_f, n=N, f_ref_hz=F_REF, delay_s=0.5 / F_REF,
+                        vdd_v=vdd, vtune_lock_v=point.preset_v, **values)
     loaded = with_pump_admittance(response, input_response, pump_figures["conductance"],
                                   pump_figures["capacitance"])
-    return Characterisation(params, table, band, preset, loaded, error, pump_figures,
-                            bias_currents(vdd, folder), response)
+    return Characterisation(params, table, point.band, point.preset_v, loaded, error,
+                            pump_figures, point.currents, response)
 
 
 def measure_loop(vdd, folder):
