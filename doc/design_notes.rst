@@ -289,6 +289,18 @@ Whole IP below its characterised frequency
    vtune through the loop filter cell, except the two runs that read the vtune
    capacitance, which must not see the filter's own plates.
 
+Start-up kick in the whole-IP runs
+   At the preset the oscillator starts about 25 MHz fast (4.029 GHz from 2
+   to 6 ns at tt_27c_1v80, 4.000 GHz by 20 ns), and the 1.1 ns hold pulse
+   that resets the phase detector pulls vctrl towards vdd/2. Together they
+   kick the phase error of every whole-IP run by 30 to 45 ps in its first
+   cycles, and the loop takes about 13 cycles to bring it back within 10 ps
+   of its final value. A run near lock of 24 cycles from 20 ps ended with 12
+   to 16 locked cycles, and one started 10 ps behind the pump bench's
+   zero-charge offset with only 10 or 11, because the kick dominates and the
+   whole IP's own offset differs from the pump bench's. The run near lock now
+   lasts 36 cycles from 20 ps.
+
 Ringing beyond the model
    From 200 ps the settling run rings at about 10 MHz with +-280 ps before it
    settles near 450 ns, where the loop-gain model, with the same Icp, Kvco

@@ -13,8 +13,6 @@ import numpy as np
 
 from farq import edges, lock, spice
 from farq.model import blocks, cycles
-from farq.model.blocks import (fit_oscillator, sweep, tank_frequency, tank_rises, vco_deck,
-                               vtune_current)
 from farq.model.loop import bandwidth_hz, phase_margin_deg
 
 F_TARGET = blocks.F_TARGET
@@ -405,8 +403,8 @@ def main(argv=None):
         folder = spice.workdir()
         (folder / "loop_cpu.log").unlink(missing_ok=True)
 
-        band, preset, _ = sweep(top, vdd, folder)
-        preset, gain, capacitance = fit_oscillator(top, vdd, folder, band, preset)
+        point = blocks.lock_point(vdd, folder, top)
+        band, preset, gain, capacitance = point.band, point.preset_v, point.gain, point.c_vtune_f
         nets = filter_nets(spice.ROOT / top["top_file"], top["lpf"],
                            spice.corner_files()[1] if args.top == "transistor"
                            else spice.ROOT / top["top_file"])
@@ -436,12 +434,12 @@ def main(argv=None):
                 log("settling run: pump, filter, phase detector and bias as transistors, "
                     "oscillator and dividers fitted at this corner")
                 settle = settling_run(vdd, folder, preset, gain, capacitance, nets)
-                params, table, model_band, model_preset = blocks.measure_loop(vdd, folder)
+                with ThreadPoolExecutor(max_workers=1) as lane, \
+                        ThreadPoolExecutor(max_workers=1) as pool:
+                    pump_job = lane.submit(blocks.pump_at_lock, folder, vdd, preset)
+                    model = blocks.characterise_at(vdd, folder, point, pump_job, pool)
                 results = whole_job.result()
-            if model_band != band or abs(model_preset - preset) > 1e-6:
-                raise spice.SimError(f"the characterisation chose band {model_band} at "
-                                     f"{model_preset:.4f} V, the bench band {band} at "
-                                     f"{preset:.4f} V")
+            params, table = model.params, model.table
             figures.update(icp_ua=params.icp_a * 1e6,
                            model_bandwidth_mhz=bandwidth_hz(params) / 1e6,
                            model_phase_margin_deg=phase_margin_deg(params))
