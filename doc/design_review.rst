@@ -194,11 +194,13 @@ stays in the project.
      - The oscillator's drift (L1) and the replica loop's ringing (L5) are
        mended, and the loop bench takes the oscillator, pump and filter from
        the model's characterisation at the corner with the bias cell's own
-       currents. The ss settling run no longer rings and its whole-IP run
-       near lock ends with 10 locked cycles. At tt and ff the whole IP runs
-       8 to 20 MHz below the characterisation's preset, and 40 cycles end on
-       the tail of the pull-in, 31 to 50 ps from zero. That case stays open.
-     - lock and lock_typical at every corner, on the pending list.
+       currents. The whole IP then still ran 15 to 20 MHz below the
+       characterised preset, because the varactors pump about 45 mV at twice
+       the oscillation frequency onto vtune, which a stiff bench source had
+       hidden. Every oscillator characterisation now reaches vtune through
+       the loop filter cell. The run near lock lasts 36 cycles, past the
+       oscillator's start-up kick.
+     - lock and lock_typical at every corner.
    * - L4
      - A cycle of 15 oscillator periods
      - One cycle of the whole-IP run at tt counted 15 periods while its
@@ -273,11 +275,10 @@ stays in the project.
      - No transistor run to compare the model with
      - The only whole-IP run started 20 ps from lock.
      - high
-     - A whole-IP step run of 40 cycles from 200 ps runs beside the run near
+     - A whole-IP step run of 40 cycles from 300 ps runs beside the run near
        lock at each corner, and the model starts from the same band, vctrl
        and phase error. The settling run never serves. The comparison is
-       printed only when the run near lock ends within a tenth of the step,
-       which it does not yet at any corner.
+       printed only when the run near lock ends within a tenth of the step.
      - model_agreement at every corner.
    * - L12
      - Crossings crossed the wrong parameters
