@@ -291,16 +291,17 @@ the work of the detector's own bench.
 Pump, phase detector and filter
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-Pump, phase detector and filter
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
-
 pump bench at commit 56b1bae, which holds the repaired pump and PFD. The
 specification's rows are static_phase_error (magnitude, at each vctrl)
 and reference_spur. A static phase error is positive when fb lags. The
-plain run (spur, hold and slip flag) was not run at ss_m40c_1v71, and at
-ff_m40c_1v89_rchigh it was stopped unfinished in its 2.2 us hold run after
-15 minutes. It took 16 minutes at ss_125c_1v71_rclow. Both cases stand on
-the pending list.
+plain run (spur, hold drift and slip flags) at ff_125c_1v71 and
+ss_125c_1v71_rclow is from the same commit, and took 16 minutes at
+ss_125c_1v71_rclow. At ss_m40c_1v71 and ff_m40c_1v89_rchigh it is from
+commit acbc6aa, one run of ``signoff sim signoff/crossings.toml pump`` at
+each crossing, with the cells of 56b1bae. That bench runs three
+simulations at once and holds for 2 us in place of 2.2 us. On a loaded
+machine its plain run took 13 minutes at ss_m40c_1v71 and 21 minutes
+at ff_m40c_1v89_rchigh, where the hold run alone took as long.
 
 .. list-table::
    :header-rows: 1
@@ -337,20 +338,20 @@ the pending list.
      - -0.6 to +24.0
      - +4.4 to +21.0
    * - reference spur (dBc, at most -45)
-     - not run
+     - -67.8
      - -66.3
      - -62.8
-     - not finished
+     - -79.0
    * - vctrl ripple (uV), Kvco (MHz/V)
-     - not run
+     - 432, 474
      - 761, 317
      - 1055, 343
-     - not finished
+     - 204, 275
    * - hold drift (mV), slip flag lag, lead, clear
-     - not run
+     - 0.0001, 1, 1, 1
      - 0.0001, 1, 1, 1
      - 0.0002, 1, 1, 1
-     - not finished
+     - 0.0001, 1, 1, 1
 
 
 Failures
