@@ -52,7 +52,13 @@ def deck(title, body, includes=(), params=None):
     return "\n".join(lines) + "\n"
 
 
-def run(name, text, expect, cwd=None, timeout_s=None):
+# niceness of every ngspice run unless a run asks otherwise; the whole-IP runs set the
+# sign-off's length, so every other run yields to them
+NICE = 0
+BACKGROUND = 10
+
+
+def run(name, text, expect, cwd=None, timeout_s=None, nice=None):
     """Run one deck in batch mode; return every 'name = value' it printed.
 
     Raises SimError when ngspice fails, prints an error, or leaves any
@@ -62,9 +68,11 @@ def run(name, text, expect, cwd=None, timeout_s=None):
     path = cwd / f"{name}.sp"
     path.write_text(text)
     log = cwd / f"{name}.log"
+    niceness = NICE if nice is None else nice
     start = time.time()
     proc = subprocess.run(["ngspice", "-b", path.name], cwd=cwd, capture_output=True,
-                          text=True, timeout=timeout_s)
+                          text=True, timeout=timeout_s,
+                          preexec_fn=(lambda: os.nice(niceness)) if niceness else None)
     log.write_text(proc.stdout + proc.stderr)
     elapsed = time.time() - start
     values = {}

@@ -206,6 +206,7 @@ def fosc_run(index, scale):
 
 def main():
     start = time.time()
+    spice.NICE = spice.BACKGROUND
     # the band table runs two at a time of its own, before the pool
     tank, f_vco = vco_swing()
     with ThreadPoolExecutor(max_workers=2) as pool:

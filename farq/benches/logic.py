@@ -9,6 +9,8 @@ import time
 import xml.etree.ElementTree as ElementTree
 from pathlib import Path
 
+from farq import spice
+
 ROOT = Path(__file__).resolve().parents[2]
 RTL = sorted((ROOT / "rtl").glob("*.sv"))
 TOP = "farq_logic"
@@ -142,6 +144,8 @@ def synthesis(folder):
 
 def main():
     start = time.time()
+    # the whole-IP runs of the loop bench set the sign-off's length
+    os.nice(spice.BACKGROUND)
     missing = [tool for tool in TOOLS if shutil.which(tool) is None]
     if missing:
         print(f"error: missing tools: {', '.join(missing)}", file=sys.stderr)

@@ -200,6 +200,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="phase-domain model bench")
     args = parser.parse_args(argv)
     start = time.time()
+    spice.NICE = spice.BACKGROUND
     try:
         if "SIGNOFF_VDD" not in os.environ:
             raise spice.SimError("SIGNOFF_VDD is not set; run the bench through signoff")

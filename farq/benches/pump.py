@@ -367,6 +367,7 @@ def slip_checks(folder, vdd):
 
 def main():
     start = time.time()
+    spice.NICE = spice.BACKGROUND
     folder = spice.workdir()
     spice.corner_name()
     vdd = float(os.environ.get("SIGNOFF_VDD") or 0)

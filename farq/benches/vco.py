@@ -326,6 +326,7 @@ def band_tables(vdd, reference, pairs):
 
 def main():
     start = time.time()
+    spice.NICE = spice.BACKGROUND
     vdd = supply()
     pairs = device_pairs()
     reference = reference_currents()

@@ -92,17 +92,26 @@ through the slave. At the real edge the master holds a full swing, so the term o
 input stage. The plan gives the retimer and chain 0.2 ps together.
 
 The loop bench splits as the specification allows, because the whole IP on transistors
-runs at about 6000 to 7800 s of CPU a simulated microsecond, so a lock from 200 ps over
+runs at about 7200 to 8400 s of CPU a simulated microsecond, so a lock from 200 ps over
 0.6 us would take over an hour a corner. Each corner has three runs. The settling run has the
 pump, filter, phase detector and bias as transistors with the oscillator and dividers fitted
-at that corner, and starts 200 ps from lock. The run near lock is the whole IP for 40
+at that corner, and starts 200 ps from lock. The run near lock is the whole IP for 36
 reference cycles from a 20 ps offset, and serves the lock and power rows. The step run is
-the whole IP for 40 cycles from a 200 ps offset, and serves the model's agreement. Both whole-IP
-runs start from the preset band and vctrl that the model's characterisation gives at the
-corner. A cycle counts as locked when it holds exactly 16 oscillator periods (the tank's
-phase advance, which must agree with 16 times fb's), its phase error lies within 10 ps of
-the run's final value and within 40 ps of zero, and the pump's net charge opposes any
-deviation.
+the whole IP for 40 cycles from a 300 ps offset, and serves the model's agreement. Both
+whole-IP runs start from the band and vctrl preset of the oscillator's characterisation at
+the corner, and run while the rest of the corner is measured. A cycle counts as locked when
+it holds exactly 16 oscillator periods (the tank's phase advance, which must agree with 16
+times fb's), its phase error lies within 10 ps of the run's final value and within 40 ps of
+zero, and the pump's net charge opposes any deviation.
+
+Every characterisation of the oscillator (in the vco, divider, model and loop benches) sets
+vctrl and reaches vtune through the loop filter cell. The varactors pump about 45 mV at
+twice the oscillation frequency onto vtune, and against a stiff bench source the oscillator
+ran about 15 MHz faster than in the whole IP. The two runs that read the vtune capacitance
+drive vtune directly. The oscillator also starts about 25 MHz fast and settles over some
+20 ns, which kicks the phase error of each whole-IP run by 30 to 45 ps in its first cycles.
+The loop brings it back within 10 ps of its final value in about 13 cycles, so the run near
+lock lasts 36.
 
 The model's agreement, loop.step_error_pct, is the largest difference between the model's
 and the step run's per-cycle phase error over the 40 cycles, as a percentage of the step.
