@@ -14,7 +14,7 @@ CROSSINGS := ss_m40c_1v71 ff_125c_1v71 ss_125c_1v71_rclow ff_m40c_1v89_rchigh
 CROSSING_BENCHES := vco divider pump
 VCTRLS := 0.5,0.9,1.3
 
-.PHONY: all setup netlists test check lock lock-plots logic phase-noise crossings clean
+.PHONY: all setup netlists test check lock lock-plots logic phase-noise tuning-plot crossings clean
 
 all: setup netlists
 
@@ -70,6 +70,11 @@ logic: setup
 phase-noise: setup netlists
 	signoff sim signoff/farq.toml model --corner tt_27c_1v80
 	$(PYTHON) -m farq.model.plot $(MODEL_RUN) --output doc/img/phase_noise_tt.png
+
+# the vco bench gives the corner files, then every band is swept in 0.1 V steps
+tuning-plot: setup netlists
+	signoff sim signoff/farq.toml vco --corner tt_27c_1v80 --out build/tuning
+	$(PYTHON) -m farq.tuningcurves build/tuning/spec/vco/tt_27c_1v80 --output doc/img/tuning_tt.png
 
 # every bench at every crossing, one at a time; the pump bench also at each vctrl
 crossings: netlists

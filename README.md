@@ -159,6 +159,7 @@ runs `make check`. Other targets:
 |---|---|
 | make logic | the logic bench, Verilator lint and Yosys synthesis of rtl/ |
 | make phase-noise | the model bench at tt_27c_1v80 and doc/img/phase_noise_tt.png |
+| make tuning-plot | the eight bands from 0.4 to 1.4 V of vctrl at tt_27c_1v80, doc/img/tuning_tt.png |
 | make crossings | every bench at the four crossings of the corner ranges, outside CI; results in doc/crossings.rst |
 | make lock-plots | the lock plots again from the runs of make lock |
 
