@@ -52,13 +52,13 @@ def deck(title, body, includes=(), params=None):
     return "\n".join(lines) + "\n"
 
 
-# niceness of every ngspice run unless a run asks otherwise; the whole-IP runs set the
-# sign-off's length, so every other run yields to them
+# niceness of every ngspice run; the loop bench's runs set the sign-off's length, so the
+# other benches raise it for theirs
 NICE = 0
 BACKGROUND = 10
 
 
-def run(name, text, expect, cwd=None, timeout_s=None, nice=None):
+def run(name, text, expect, cwd=None, timeout_s=None):
     """Run one deck in batch mode; return every 'name = value' it printed.
 
     Raises SimError when ngspice fails, prints an error, or leaves any
@@ -68,7 +68,7 @@ def run(name, text, expect, cwd=None, timeout_s=None, nice=None):
     path = cwd / f"{name}.sp"
     path.write_text(text)
     log = cwd / f"{name}.log"
-    niceness = NICE if nice is None else nice
+    niceness = NICE
     start = time.time()
     proc = subprocess.run(["ngspice", "-b", path.name], cwd=cwd, capture_output=True,
                           text=True, timeout=timeout_s,

@@ -270,7 +270,7 @@ def timed_run(name, text, folder):
     """One deck in a worker process, with the CPU time of its ngspice."""
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     start = time.time()
-    values = spice.run(name, text, ["stop_time"], cwd=folder, nice=0)
+    values = spice.run(name, text, ["stop_time"], cwd=folder)
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
     return values, cpu, time.time() - start
@@ -280,8 +280,7 @@ def pre_run(top, folder, band, preset, nets):
     """The whole IP from the preset with the reference held low, up to its first fb edges."""
     title = "* loop bench: pre-run with the reference held low"
     body = loop_body(band, preset, nets, top["options"], PRE_RUN_TIME, PRE_RUN_FILE)
-    spice.run("loop_pre", spice.deck(title, body, top["includes"]), ["stop_time"], cwd=folder,
-              nice=0)
+    spice.run("loop_pre", spice.deck(title, body, top["includes"]), ["stop_time"], cwd=folder)
 
 
 def transistor_runs(top, vdd, folder, band, preset, nets, runs, jobs):
@@ -430,9 +429,10 @@ def main(argv=None):
                 pre_run(top, folder, band, preset, nets)
                 return transistor_runs(top, vdd, folder, band, preset, nets, runs, args.jobs)
 
+            # the characterisation keeps full priority too, since the model comparison waits
+            # for it
             with ThreadPoolExecutor(max_workers=1) as background:
                 whole_job = background.submit(whole_ip)
-                spice.NICE = spice.BACKGROUND
                 log("settling run: pump, filter, phase detector and bias as transistors, "
                     "oscillator and dividers fitted at this corner")
                 settle = settling_run(vdd, folder, preset, gain, capacitance, nets)
