@@ -379,23 +379,15 @@ Cycles of 15 or 17 periods
    its phase advanced 16 periods. The periods of a cycle are the tank's
    phase advance, checked against 16 times fb's own.
 
-Whole IP below its preset
-   At the preset that the oscillator's characterisation gives, the whole IP
-   settles 8 MHz (ss), 15 MHz (tt) and 20 MHz (ff) slower, and vctrl ends
-   23 to 58 mV above the preset. The loop pulls this in through R1 C1, about
-   200 ns, so 40 cycles end on the tail of the pull-in, 31 to 50 ps from
-   zero at tt and ff. The characterisation deck leaves the divide-by-2's
-   outputs without their next stages, but a run of that deck at tt with
-   35 fF on each output moved the frequency at the preset by only 0.1 MHz,
-   so that is not the cause. The cause is not found yet, and the case is
-   open on the pending list.
-
 Static offset of the whole IP
    In the whole IP the reference and fb reach the PFD with different edges
    (60 ps against 33 to 41 ps, 20 to 80 %), and in a development run at ss
-   UP rose 537 ps after ref while DN rose 507 ps after fb. The settling run
-   at tt ends at -41.6 ps against the pump bench's -19.6 ps, which drives
-   both PFD inputs alike and does not see this path difference.
+   UP rose 537 ps after ref while DN rose 507 ps after fb. The whole IP ends
+   its run near lock 9.4, 13.2 and 15.8 ps with fb ahead at tt, ss and ff
+   (clean-clone run of commit 22a9e26), against 18.2, 16.3 and 23.7 ps from
+   the same bench's pump runs, which drive both PFD inputs alike. The settling run, whose
+   fb comes from a fitted source, ends 41.6 ps ahead at tt, and that
+   difference is open.
 
 Behavioural loop
 ----------------
@@ -412,3 +404,20 @@ Pump with no current
 Phase integrator at t = 0
    u(0) is 0.5 in ngspice, so the integrator's gate is written as
    time > 0 ? 1 : 0.
+
+Sign-off run
+------------
+
+Benches timed out behind the loop bench
+   The whole-IP runs set the length of a sign-off run, so every other bench
+   runs its simulations at a lower priority. In a clean-clone run the model
+   benches, the vco bench at tt and the crossings' divider bench then waited
+   past their 15 and 20 minute time-outs and gave no figures. The time-outs
+   now allow 45 to 60 minutes.
+
+Stale cell netlists in a working tree
+   The benches read the cells from build/xschem, which make rebuilds only
+   when a schematic is newer. A working tree whose netlists had been copied
+   after a merge simulated the old oscillator and pump (a model bandwidth of
+   9.55 MHz against 5.0 MHz), so development runs start from a fresh make
+   netlists.

@@ -183,3 +183,12 @@ def test_feedback_slews_needs_every_trace(tmp_path):
     path.write_text(text)
     with pytest.raises(edges.TraceError, match="s_sample"):
         blocks.feedback_slews(path, {})
+
+
+def test_feedback_slews_take_the_retimed_pulse(tmp_path):
+    # fb leaves the retimer as a 0.5 ns pulse once a divided period, four edges in the window
+    path = tmp_path / "feedback_path.dat"
+    feedback_trace(path, retimer_crossings=(8.7e-9, 9.2e-9, 12.67e-9, 13.17e-9))
+    slews = {}
+    blocks.feedback_slews(path, slews)
+    assert slews["retimer"] == pytest.approx(5e9, rel=1e-6)

@@ -1114,12 +1114,15 @@ def feedback_slews(path, slews):
                                                              "v(s_sample)"]
     traces = edges.read_wrdata(path, vectors, FEEDBACK_STEP)
     time = traces["time"]
-    retimed = [edge for rising in (True, False)
-               for edge in edges.crossings(time, traces["v(s_retimer)"], 0.0, rising, 0.05)]
+    # the retimed edge is a pulse once a divided period, not a square wave, so rises and
+    # falls are counted apart
     window = time[-1] - time[0]
-    if not 2 <= len(retimed) <= 2 * window * F_TARGET / N + 1:
-        raise spice.SimError(f"{path}: {len(retimed)} retimer edges in {window * 1e9:.3g} ns, "
-                             f"not the divided clock")
+    most = window * F_TARGET / N + 1
+    rises, falls = (edges.crossings(time, traces["v(s_retimer)"], 0.0, rising, 0.05)
+                    for rising in (True, False))
+    if len(rises) + len(falls) < 2 or len(rises) > most or len(falls) > most:
+        raise spice.SimError(f"{path}: {len(rises)} rising and {len(falls)} falling retimer "
+                             f"edges in {window * 1e9:.3g} ns, not the divided clock")
     for name in FEEDBACK_NODES:
         slews[name] = crossing_slew(time, traces[f"v(s_{name})"], 0.0)
 
