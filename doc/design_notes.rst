@@ -318,6 +318,13 @@ Filter fit not unique
    uses the impedance at vctrl as well, which gives R3 595.7 ohm and C2
    0.497 pF at tt_27c_1v80, within 0.2 % of the drawn values.
 
+Feedback check took fb for a square wave
+   The feedback transient checks that the retimer's output is the divided
+   clock by counting its edges. The check allowed two edges a divided
+   period, but the retimed fb is a 0.5 ns pulse, and at ff_m40c_1v89 the
+   5.5 ns window held two whole pulses, so the model bench stopped there in a
+   clean-clone run. Rises and falls are now counted apart.
+
 Noise of the whole IP too slow
    A .noise run of the whole IP at its operating point took over 14 CPU
    minutes in its DC sweep alone. The paths use small decks instead: one kit

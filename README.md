@@ -44,9 +44,9 @@ its table in build/signoff/farq/spec/table.md.
 | static phase error, vctrl 0.5 / 0.9 / 1.3 V | ≤ 40 ps | 7.3 / 19.2 / 15.3 | 3.6 / 16.4 / 1.4 | 9.9 / 22.2 / 22.0 | pump |
 | static phase error, 8 mismatch samples | ≤ 40 ps | 34.5 worst | | | pump |
 | reference spur | ≤ -45 dBc | -69.4 | -67.5 | -72.1 | pump |
-| loop bandwidth | 3.5 to 6.5 MHz | 4.88 | 4.24 | BW_FF | model |
-| phase margin | ≥ 55° | 60.8 | 62.7 | PM_FF | model |
-| jitter, 10 kHz to 100 MHz, estimate | ≤ 1.5 ps (stretch 1.2) | 0.943 | 2.36 (not a row) | JIT_FF (not a row) | model |
+| loop bandwidth | 3.5 to 6.5 MHz | 4.88 | 4.24 | 5.66 | model |
+| phase margin | ≥ 55° | 60.8 | 62.7 | 60.3 | model |
+| jitter, 10 kHz to 100 MHz, estimate | ≤ 1.5 ps (stretch 1.2) | 0.943 | 2.36 (not a row) | 0.738 (not a row) | model |
 | cold start including band search (stretch) | ≤ 20 us | 15.36 | 15.36 | 15.36 | model |
 | logic bench failures, cases, unknown bits after reset | 0, ≥ 6, 0 | 0, 15, 0 | | | logic, no corners |
 | reference cycles locked at the end, run near lock | ≥ 10 | 23 | 20 | 26 | loop |
@@ -67,9 +67,9 @@ of the eight bands (doc/img/tuning_tt.png) are the sweep of make tuning-plot on 
 files of the vco bench in the clean-clone run of commit 22a9e26, whose cells are the same.
 
 The model bench also prints, apart from the jitter row, the jitter that a supply noise of
-100 nV/√Hz would add through the oscillator's pushing (0.85, 0.88 and SUP_FF ps, estimates)
+100 nV/√Hz would add through the oscillator's pushing (0.85, 0.88 and 0.83 ps, estimates)
 and that of a reference at -150 dBc/Hz (0.09 ps at tt). Its spur estimate is -70.9, -65.2
-and MSPUR_FF dBc. The jitter row holds at tt alone. At ss the retimer's term dominates, which
+and -70.4 dBc (ff from the development run). The jitter row holds at tt alone. At ss the retimer's term dominates, which
 its bias point overstates (below).
 
 Every edge term of the model is the node noise from .noise at a bias point at the crossing,
@@ -138,7 +138,7 @@ settle alike, both with an undershoot of about 36 ps near 100 ns and a slow tail
 and C1 (doc/img/lock_tt.png). The whole IP ran at 7800 to 8900 s of CPU a simulated
 microsecond, and the loop bench took 28 to 31 minutes of wall time a corner.
 
-The whole `.ci/run` took CI_MIN minutes on 8 cores, against the 45-minute aim. The
+The clean-clone run of `.ci/run` on commit b883597 had not ended 85 minutes after its start, with the faults check still running, against the 45-minute aim. The
 simulations need some 25000 CPU-seconds at the three corners, estimated from the CPU time
 of single runs: the six whole-IP runs 8100 (measured), the 42 static runs of the pump (its
 own, its mismatch samples and the characterisation of the model and loop benches) about
