@@ -138,7 +138,7 @@ settle alike, both with an undershoot of about 36 ps near 100 ns and a slow tail
 and C1 (doc/img/lock_tt.png). The whole IP ran at 7800 to 8900 s of CPU a simulated
 microsecond, and the loop bench took 28 to 31 minutes of wall time a corner.
 
-The clean-clone run of `.ci/run` on commit b883597 had not ended 85 minutes after its start, with the faults check still running, against the 45-minute aim. The
+The clean-clone run of `.ci/run` on commit b883597 took 86 minutes, against the 45-minute aim. It failed only through the model bench at ff (the feedback check above): phase_margin and loop_bandwidth gave no value there, so the planted filter fault could not be judged either. The crossings configuration passed. The
 simulations need some 25000 CPU-seconds at the three corners, estimated from the CPU time
 of single runs: the six whole-IP runs 8100 (measured), the 42 static runs of the pump (its
 own, its mismatch samples and the characterisation of the model and loop benches) about
