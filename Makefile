@@ -14,7 +14,7 @@ CROSSINGS := ss_m40c_1v71 ff_125c_1v71 ss_125c_1v71_rclow ff_m40c_1v89_rchigh
 CROSSING_BENCHES := vco divider pump
 VCTRLS := 0.5,0.9,1.3
 
-.PHONY: all setup netlists test check lock lock-plots logic phase-noise tuning-plot crossings clean
+.PHONY: all setup netlists layout layout-plot test check lock lock-plots logic phase-noise tuning-plot crossings clean
 
 all: setup netlists
 
@@ -35,11 +35,23 @@ build/xschem/%.spice: cells/%.sch
 	grep -q '^\.subckt $* ' $@ || \
 	  { echo "xschem wrote no subcircuit $* from $<"; rm -f $@; exit 1; }
 
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout: build/layout/div2.gds
+
+build/layout/div2.gds: layout/div2.tcl
+	@mkdir -p build/layout
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/div2.tcl > build/layout/magic.log 2>&1 || \
+	  { tail -20 build/layout/magic.log; exit 1; }
+	! grep -q '^Error' build/layout/magic.log || { grep '^Error' build/layout/magic.log; rm -f $@; exit 1; }
+	test -s $@
+
 test: setup
 	$(PYTHON) -m pytest -q tests
 
 # the crossings' short benches run beside the main configuration, and print after it
-check: setup netlists test
+check: setup netlists layout test
 	@mkdir -p build
 	signoff run signoff/crossings.toml > build/crossings_check.log 2>&1 & crossings=$$!; \
 	signoff run signoff/farq.toml; farq=$$?; \

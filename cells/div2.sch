@@ -177,27 +177,3 @@ C {devices/lab_pin.sym} 1620 1070 0 1 {name=l102 lab=vss}
 C {devices/lab_pin.sym} 1580 1040 0 0 {name=l103 lab=ib}
 C {devices/lab_pin.sym} 1620 1040 0 1 {name=l104 lab=vss}
 T {22 units of the diode, 0.44 mA} 1690 1030 0 0 0.2 0.2 {}
-C {devices/capa.sym} 2000 1040 0 0 {name=cwire1 m=1 value=8f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 2000 1010 0 1 {name=l105 lab=ckp}
-C {devices/lab_pin.sym} 2000 1070 0 1 {name=l106 lab=vss}
-T {route from the tank} 2070 1030 0 0 0.2 0.2 {}
-C {devices/capa.sym} 0 1300 0 0 {name=cwire2 m=1 value=8f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 0 1270 0 1 {name=l107 lab=ckn}
-C {devices/lab_pin.sym} 0 1330 0 1 {name=l108 lab=vss}
-T {route from the tank} 70 1290 0 0 0.2 0.2 {}
-C {devices/capa.sym} 400 1300 0 0 {name=cwire3 m=1 value=20f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 400 1270 0 1 {name=l109 lab=ip}
-C {devices/lab_pin.sym} 400 1330 0 1 {name=l110 lab=vss}
-T {route to the chain and converters} 470 1290 0 0 0.2 0.2 {}
-C {devices/capa.sym} 800 1300 0 0 {name=cwire4 m=1 value=20f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 800 1270 0 1 {name=l111 lab=in}
-C {devices/lab_pin.sym} 800 1330 0 1 {name=l112 lab=vss}
-T {route to the chain and converters} 870 1290 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1200 1300 0 0 {name=cwire5 m=1 value=20f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 1200 1270 0 1 {name=l113 lab=qp}
-C {devices/lab_pin.sym} 1200 1330 0 1 {name=l114 lab=vss}
-T {route to the chain and converters} 1270 1290 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1600 1300 0 0 {name=cwire6 m=1 value=20f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 1600 1270 0 1 {name=l115 lab=qn}
-C {devices/lab_pin.sym} 1600 1330 0 1 {name=l116 lab=vss}
-T {route to the chain and converters} 1670 1290 0 0 0.2 0.2 {}
