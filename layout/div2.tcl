@@ -161,7 +161,8 @@ proc pair_row {tag a b x0 y} {
 }
 
 # A latch at (x0, y0), with its tail, clock, hold and track rows inside one ring.
-# Columns: on the left for s, h and t, on the right for the clocks, ib and the four data nets.
+# Columns: on the left for s, h and t, on the right for the four data nets and, outside the
+# ring, for the clocks and ib.
 proc latch {tag x0 y0 names} {
     lassign $names t1 t2 h1 h2 c1 c2 tail
 
@@ -169,7 +170,7 @@ proc latch {tag x0 y0 names} {
     set left_h [expr {$x0 + 0.8}]
     set left_t [expr {$x0 + 1.6}]
     set columns {}
-    foreach {net x} {cka 14.2 ckb 15.0 ib 15.8 on 16.6 op 17.4 dn 18.2 dp 19.0} {
+    foreach {net x} {on 10.4 op 11.2 dn 12.0 dp 12.8 cka 14.2 ckb 15.4 ib 16.6} {
         dict set columns $net [expr {$x0 + $x}]
     }
 
@@ -274,9 +275,9 @@ set columns2 [latch latch2 $pitch 0 {xm2t1 xm2t2 xm2h1 xm2h2 xm2c1 xm2c2 xm2tail
 
 # Output tracks on metal4, all four from the same left end to the same right end, so that
 # ip, in, qp and qn carry equal wire. Each net has one tap in its own latch and one in the other.
-set track_left 16.2
-set track_right 41.4
-set outputs {ip 23.2 in 24.1 qp 25.0 qn 25.9}
+set track_left 10.2
+set track_right 35.0
+set outputs {ip 23.2 in 25.0 qp 26.8 qn 28.6}
 set taps [list ip [list [dict get $columns1 op] [dict get $columns2 dn]] \
               in [list [dict get $columns1 on] [dict get $columns2 dp]] \
               qp [list [dict get $columns2 op] [dict get $columns1 dp]] \
@@ -290,7 +291,7 @@ foreach {net y} $outputs {
 }
 
 # loads above the tracks, one row in the order of the tracks
-set load_y 31.0
+set load_y 35.0
 set loads {xrl1p ip 22.0 xrl1n in 25.0 xrl2p qp 28.0 xrl2n qn 31.0}
 foreach {name net x} $loads {
     place div2_load $name $x $load_y
@@ -304,8 +305,8 @@ hwire metal1 20.0 33.0 [expr {$load_y + 2.75}] 1.0
 
 # clock and bias tracks under the latches on metal2
 set ib_y -3.0
-set ckp_y -3.9
-set ckn_y -4.8
+set ckp_y -4.4
+set ckn_y -5.8
 set clock_left 12.8
 set clock_right 38.6
 hwire metal2 $clock_left $clock_right $ckp_y 0.4
@@ -326,7 +327,7 @@ foreach x [list [dict get $columns1 ib] [dict get $columns2 ib]] {
 
 # coupling capacitors, mirrored about the centre of the clock tracks, top plates to the clocks
 set centre [expr {($clock_left + $clock_right) / 2.0}]
-set cap_y -12.0
+set cap_y -13.0
 set caps [list xcc1 ckp $ckp_y inp [expr {$centre - 6.0}] xcc2 ckn $ckn_y inn [expr {$centre + 6.0}]]
 foreach {name clock clock_y input x} $caps {
     place div2_coupling $name $x $cap_y
@@ -429,7 +430,7 @@ hwire metal3 $rbot_x [expr {$bias_x + 0.22}] [expr {$rbot_y - 13.0}] 0.4
 vwire metal3 [expr {$bias_x + 0.22}] -16.8 [expr {$rbot_y - 13.0}] 0.4
 
 # supply: the load row, RTOP and the pfet on one metal2 line
-set vdd_y 36.5
+set vdd_y 40.5
 via1 $rtop_x [expr {$rtop_y + 9.0}]
 vwire metal2 $rtop_x [expr {$rtop_y + 9.0}] $vdd_y 0.32
 foreach {name net x} $loads {

@@ -26,6 +26,7 @@ LATCHES = {
     "retime_master": ("xret.mp", "xret.mn", "vdd", "xret.xm1c1"),
     "retime_slave": ("rp", "rn", "vdd", "xret.xm2c1"),
 }
+DIV2_CLOCKS = {"div2_master": ("s1", "ckp", "t1"), "div2_slave": ("s2", "ckn", "t2")}
 for cell, (fo, mo) in enumerate((("xmmd.f1", "mo"), ("xmmd.f2", "xmmd.mod2"), ("xmmd.f3", "xmmd.mod3")), 1):
     inner = f"xmmd.xcell{cell}"
     LATCHES[f"mmd{cell}_prescaler"] = (f"{inner}.q1p", f"{inner}.q1n", "vdd", f"{inner}.xm1c1")
@@ -59,7 +60,11 @@ def chain_deck(tag, fin, amp, bits, stop, trace, parts, full):
         # At the operating point the clock pair splits the tail current evenly, so the clock device
         # shows the overdrive at IB/2, and the two load drops add up to VSW = IB R in any latch state.
         control.append("op")
-        for name, (plus, minus, top, device) in LATCHES.items():
+        latches = dict(LATCHES)
+        for name, (drain, gate, source) in DIV2_CLOCKS.items():
+            plus, minus, top, device = latches[name]
+            latches[name] = (plus, minus, top, div2_device(device.split(".")[1], drain, gate, source))
+        for name, (plus, minus, top, device) in latches.items():
             path = f"@m.{device}.msky130_fd_pr__nfet_01v8_lvt"
             control += [f"let vov = {path}[vgs] - {path}[vth]", f"echo vov_{name} = $&vov",
                         f"let vsw = 2 * v({top}) - v({plus}) - v({minus})", f"echo vsw_{name} = $&vsw"]
@@ -163,22 +168,44 @@ def vco_swing():
     return swing, freq
 
 
-def scaled_div2(scale):
-    """The div2 subcircuit under another name, with its load resistors lengthened by scale."""
+def div2_text():
     text = spice.corner_files()[1].read_text()
     match = re.search(r"(?ims)^\.subckt\s+div2\s.*?^\.ends", text)
     if not match:
         raise spice.SimError("the cell netlist holds no subcircuit div2")
-    cell = re.sub(r"(?im)^\.subckt\s+div2\s", ".subckt div2_fosc ", match.group(0))
-    loads = re.findall(r"(?im)^xrl\w*\s.*$", cell)
+    return match.group(0)
+
+
+# The extracted div2 is flat, with numbered devices and 2 um fingers in place of the schematic's
+# 8 um devices, so its loads are found by their 1.41 um resistor and each clock device by its nets.
+LOAD = r"(?im)^x\S*\s+\S+\s+\S+\s+\S+\s+sky130_fd_pr__res_high_po(?:_1p41\s|\s.*\bw=1\.41\b).*$"
+
+
+def div2_device(name, drain, gate, source):
+    """Instance path of a div2 clock device, or of one of its fingers in an extracted netlist."""
+    cell = div2_text()
+    if re.search(rf"(?im)^{name}\s", cell):
+        return f"xdiv2.{name}"
+    for line in cell.splitlines():
+        fields = line.split()
+        if len(fields) > 5 and fields[5] == "sky130_fd_pr__nfet_01v8_lvt" and fields[2] == gate \
+                and {fields[1], fields[3]} == {drain, source}:
+            return f"xdiv2.{fields[0].lower()}"
+    raise spice.SimError(f"div2 holds no {name} and no finger from {drain} to {source} on {gate}")
+
+
+def scaled_div2(scale):
+    """The div2 subcircuit under another name, with its load resistors lengthened by scale."""
+    cell = re.sub(r"(?im)^\.subckt\s+div2\s", ".subckt div2_fosc ", div2_text())
+    loads = re.findall(LOAD, cell)
     if len(loads) != 4:
-        raise spice.SimError(f"expected four load resistors XRL* in div2, found {len(loads)}")
-    sizes = [re.search(rf"(?i)\b{key}=([\d.]+)", loads[0]) for key in ("w", "l")]
-    if not all(sizes):
-        raise spice.SimError(f"no W and L on the div2 load resistor: {loads[0]}")
-    width, length = (float(size.group(1)) for size in sizes)
-    cell = re.sub(r"(?im)^(xrl\w*\s.*?\bl=)[\d.]+", lambda m: f"{m.group(1)}{length * scale:.4g}", cell)
-    return cell, width, length * scale
+        raise spice.SimError(f"expected four 1.41 um load resistors in div2, found {len(loads)}")
+    length = re.search(r"(?i)\bl=([\d.]+)", loads[0])
+    if not length:
+        raise spice.SimError(f"no L on the div2 load resistor: {loads[0]}")
+    length = float(length.group(1))
+    cell = re.sub(LOAD, lambda m: re.sub(r"(?i)\bl=[\d.]+", f"l={length * scale:.4g}", m.group(0)), cell)
+    return cell, 1.41, length * scale
 
 
 def fosc_run(index, scale):
