@@ -47,6 +47,12 @@ build/layout/div2.gds: layout/div2.tcl
 	! grep -q '^Error' build/layout/magic.log || { grep '^Error' build/layout/magic.log; rm -f $@; exit 1; }
 	test -s $@
 
+# KLayout's Python, which the venv does not hold
+PYTHON_EXE ?= python3
+
+layout-plot: layout
+	$(PYTHON_EXE) layout/plot.py build/layout/div2.gds --output doc/img/div2_layout.png
+
 test: setup
 	$(PYTHON) -m pytest -q tests
 

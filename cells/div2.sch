@@ -73,12 +73,12 @@ C {devices/lab_pin.sym} 1600 230 0 1 {name=l34 lab=ckn}
 C {devices/lab_pin.sym} 1600 290 0 1 {name=l35 lab=vb}
 C {devices/lab_pin.sym} 1580 260 0 0 {name=l36 lab=vss}
 T {bias resistor, corner far below the clock} 1670 250 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 2000 260 0 0 {name=RL1P W=1.41 L=3.51 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 2000 260 0 0 {name=RL1P W=1.41 L=2.96 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 2000 230 0 1 {name=l37 lab=vdd}
 C {devices/lab_pin.sym} 2000 290 0 1 {name=l38 lab=ip}
 C {devices/lab_pin.sym} 1980 260 0 0 {name=l39 lab=vss}
-T {1.09 kohm, 2 fosc near 4 GHz with the real loads} 2070 250 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 0 520 0 0 {name=RL1N W=1.41 L=3.51 model=res_high_po spiceprefix=X mult=1}
+T {0.92 kohm, RC kept with the drawn wiring} 2070 250 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 0 520 0 0 {name=RL1N W=1.41 L=2.96 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 0 490 0 1 {name=l40 lab=vdd}
 C {devices/lab_pin.sym} 0 550 0 1 {name=l41 lab=in}
 C {devices/lab_pin.sym} -20 520 0 0 {name=l42 lab=vss}
@@ -119,18 +119,18 @@ C {devices/lab_pin.sym} 20 810 0 1 {name=l64 lab=t1}
 C {devices/lab_pin.sym} -20 780 0 0 {name=l65 lab=ckn}
 C {devices/lab_pin.sym} 20 780 0 1 {name=l66 lab=vss}
 T {matched half} 90 770 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 400 780 0 0 {name=M1TAIL L=0.5 W=2 nf=1 mult=22 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 400 780 0 0 {name=M1TAIL L=0.5 W=2 nf=1 mult=26 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 420 750 0 1 {name=l67 lab=t1}
 C {devices/lab_pin.sym} 420 810 0 1 {name=l68 lab=vss}
 C {devices/lab_pin.sym} 380 780 0 0 {name=l69 lab=ib}
 C {devices/lab_pin.sym} 420 780 0 1 {name=l70 lab=vss}
-T {22 units of the diode, 0.44 mA} 490 770 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 800 780 0 0 {name=RL2P W=1.41 L=3.51 model=res_high_po spiceprefix=X mult=1}
+T {26 units of the diode, 0.52 mA, for the drawn wiring} 490 770 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 800 780 0 0 {name=RL2P W=1.41 L=2.96 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 800 750 0 1 {name=l71 lab=vdd}
 C {devices/lab_pin.sym} 800 810 0 1 {name=l72 lab=qp}
 C {devices/lab_pin.sym} 780 780 0 0 {name=l73 lab=vss}
-T {1.09 kohm, 2 fosc near 4 GHz with the real loads} 870 770 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1200 780 0 0 {name=RL2N W=1.41 L=3.51 model=res_high_po spiceprefix=X mult=1}
+T {0.92 kohm, RC kept with the drawn wiring} 870 770 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1200 780 0 0 {name=RL2N W=1.41 L=2.96 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1200 750 0 1 {name=l74 lab=vdd}
 C {devices/lab_pin.sym} 1200 810 0 1 {name=l75 lab=qn}
 C {devices/lab_pin.sym} 1180 780 0 0 {name=l76 lab=vss}
@@ -171,9 +171,9 @@ C {devices/lab_pin.sym} 1220 1070 0 1 {name=l98 lab=t2}
 C {devices/lab_pin.sym} 1180 1040 0 0 {name=l99 lab=ckp}
 C {devices/lab_pin.sym} 1220 1040 0 1 {name=l100 lab=vss}
 T {matched half} 1290 1030 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1600 1040 0 0 {name=M2TAIL L=0.5 W=2 nf=1 mult=22 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 1040 0 0 {name=M2TAIL L=0.5 W=2 nf=1 mult=26 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1620 1010 0 1 {name=l101 lab=t2}
 C {devices/lab_pin.sym} 1620 1070 0 1 {name=l102 lab=vss}
 C {devices/lab_pin.sym} 1580 1040 0 0 {name=l103 lab=ib}
 C {devices/lab_pin.sym} 1620 1040 0 1 {name=l104 lab=vss}
-T {22 units of the diode, 0.44 mA} 1690 1030 0 0 0.2 0.2 {}
+T {26 units of the diode, 0.52 mA, for the drawn wiring} 1690 1030 0 0 0.2 0.2 {}

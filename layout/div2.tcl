@@ -89,9 +89,9 @@ proc ptap_ring {x1 y1 x2 y2} {
 # the 2/0.15 finger serves every lvt pair device and its dummies, four fingers a device
 device div2_finger sky130_fd_pr__nfet_01v8_lvt \
     {w 2 l 0.15 nf 1 guard 0 topc 1 botc 0 full_metal 1 viasrc 100 viadrn 100 viagate 100}
-# each tail is two halves of 11 fingers, 22 units of the 2/0.5 reference diode
+# each tail is two halves of 13 fingers, 26 units of the 2/0.5 reference diode
 device div2_tail sky130_fd_pr__nfet_01v8 \
-    {w 2 l 0.5 nf 11 guard 0 topc 1 botc 0 full_metal 1 viasrc 100 viadrn 100 viagate 100}
+    {w 2 l 0.5 nf 13 guard 0 topc 1 botc 0 full_metal 1 viasrc 100 viadrn 100 viagate 100}
 device div2_tail_dummy sky130_fd_pr__nfet_01v8 \
     {w 2 l 0.5 nf 1 guard 0 topc 1 botc 0 full_metal 1 viasrc 100 viadrn 100 viagate 100}
 device div2_mref sky130_fd_pr__nfet_01v8 \
@@ -104,7 +104,8 @@ device div2_mdiv sky130_fd_pr__nfet_01v8 \
     {w 2 l 0.15 nf 1 guard 0 topc 1 botc 0 full_metal 1 viasrc 100 viadrn 100 viagate 100}
 device div2_mpen sky130_fd_pr__pfet_01v8 \
     {w 1 l 0.15 nf 1 guard 1 topc 1 botc 0 full_metal 1 viasrc 100 viadrn 100 viagate 100}
-device div2_load sky130_fd_pr__res_high_po_1p41 {w 1.41 l 3.51 nx 1 m 1 guard 0 full_metal 1}
+set load_length 2.96
+device div2_load sky130_fd_pr__res_high_po_1p41 [list w 1.41 l $load_length nx 1 m 1 guard 0 full_metal 1]
 device div2_rbias sky130_fd_pr__res_high_po_0p35 {w 0.35 l 20 nx 1 m 1 guard 0 full_metal 1}
 device div2_rtop sky130_fd_pr__res_high_po_0p35 {w 0.35 l 16 nx 1 m 1 guard 0 full_metal 1}
 device div2_rbot sky130_fd_pr__res_high_po_0p35 {w 0.35 l 24 nx 1 m 1 guard 0 full_metal 1}
@@ -170,10 +171,12 @@ proc latch {tag x0 y0 names} {
     set left_h [expr {$x0 + 0.8}]
     set left_t [expr {$x0 + 1.6}]
     set columns {}
-    foreach {net x} {on 10.4 op 11.2 dn 12.0 dp 12.8 cka 14.2 ckb 15.4 ib 16.6} {
+    foreach {net x} {on 10.4 op 11.2 dn 12.0 dp 12.8 cka 14.8 ckb 16.0 ib 17.2} {
         dict set columns $net [expr {$x0 + $x}]
     }
 
+    set ring_left [expr {$x0 - 1.7}]
+    set ring_right [expr {$x0 + 13.7}]
     set row_x [expr {$x0 + 1.55}]
     set row_left [expr {$row_x + 1.9 - 0.22}]
     set row_right [expr {$row_x + 1.9 + 1.6 * 3 + 0.66}]
@@ -188,29 +191,29 @@ proc latch {tag x0 y0 names} {
         set xc [expr {$x0 + 6.0}]
         place div2_tail ${tail}_h$half $xc $y
         foreach side {-1 1} name {left right} {
-            set xd [expr {$xc + 5.6 * $side}]
+            set xd [expr {$xc + 6.39 * $side}]
             place div2_tail_dummy ${tag}_tail_dummy_${name}_$half $xd $y
             rect metal1 [expr {$xd - 0.51}] [expr {$y + 0.6}] [expr {$xd + 0.51}] [expr {$y + 1.235}]
             rect metal1 [expr {$xd - 0.51}] [expr {$y - 1.9}] [expr {$xd - 0.28}] [expr {$y + 0.845}]
             rect metal1 [expr {$xd + 0.28}] [expr {$y - 1.9}] [expr {$xd + 0.51}] [expr {$y + 0.845}]
         }
         # sources on the even strips down to the ground bar, drains on the odd ones to t
-        for {set strip 0} {$strip < 12} {incr strip} {
-            set xs [expr {$xc - 4.345 + 0.79 * $strip}]
+        for {set strip 0} {$strip < 14} {incr strip} {
+            set xs [expr {$xc - 5.135 + 0.79 * $strip}]
             if {$strip % 2 == 0} {
                 rect metal1 [expr {$xs - 0.115}] [expr {$y - 1.9}] [expr {$xs + 0.115}] [expr {$y - 1.0}]
             } else {
                 via1 $xs [expr {$y - 0.2}]
             }
         }
-        rect metal1 [expr {$x0 - 1.0}] [expr {$y - 1.9}] [expr {$x0 + 13.0}] [expr {$y - 1.6}]
-        hwire metal2 $left_t [expr {$xc + 4.345}] [expr {$y - 0.2}]
+        rect metal1 [expr {$ring_left - 0.1}] [expr {$y - 1.9}] [expr {$ring_right + 0.1}] [expr {$y - 1.6}]
+        hwire metal2 $left_t [expr {$xc + 5.135}] [expr {$y - 0.2}]
         via2 $left_t [expr {$y - 0.2}]
         # gate bar, then ib on metal2 past the right dummy
-        rect metal1 [expr {$xc - 4.2}] [expr {$y + 1.005}] [expr {$xc + 4.4}] [expr {$y + 1.235}]
-        rect metal1 [expr {$xc + 4.09}] [expr {$y + 1.005}] [expr {$xc + 4.41}] [expr {$y + 1.61}]
-        via1 [expr {$xc + 4.25}] [expr {$y + 1.45}]
-        hwire metal2 [expr {$xc + 4.25}] [dict get $columns ib] [expr {$y + 1.45}]
+        rect metal1 [expr {$xc - 5.0}] [expr {$y + 1.005}] [expr {$xc + 5.2}] [expr {$y + 1.235}]
+        rect metal1 [expr {$xc + 4.89}] [expr {$y + 1.005}] [expr {$xc + 5.21}] [expr {$y + 1.61}]
+        via1 [expr {$xc + 5.05}] [expr {$y + 1.45}]
+        hwire metal2 [expr {$xc + 5.05}] [dict get $columns ib] [expr {$y + 1.45}]
         via2 [dict get $columns ib] [expr {$y + 1.45}]
         incr half
     }
@@ -260,11 +263,11 @@ proc latch {tag x0 y0 names} {
 
     # dummies of the pair rows to the ring
     foreach y [list $clock_y $hold_y $track_y] {
-        rect metal1 [expr {$x0 - 1.0}] [expr {$y + 0.6}] [expr {$row_x + 0.9}] [expr {$y + 1.235}]
-        rect metal1 [expr {$row_x + 8.0}] [expr {$y + 0.6}] [expr {$x0 + 13.0}] [expr {$y + 1.235}]
+        rect metal1 [expr {$ring_left - 0.1}] [expr {$y + 0.6}] [expr {$row_x + 0.9}] [expr {$y + 1.235}]
+        rect metal1 [expr {$row_x + 8.0}] [expr {$y + 0.6}] [expr {$ring_right + 0.1}] [expr {$y + 1.235}]
     }
 
-    ptap_ring [expr {$x0 - 0.9}] [expr {$y0 - 1.6}] [expr {$x0 + 12.9}] [expr {$y0 + 21.8}]
+    ptap_ring $ring_left [expr {$y0 - 1.6}] $ring_right [expr {$y0 + 21.8}]
     return $columns
 }
 
@@ -278,14 +281,15 @@ set columns2 [latch latch2 $pitch 0 {xm2t1 xm2t2 xm2h1 xm2h2 xm2c1 xm2c2 xm2tail
 set track_left 10.2
 set track_right 35.0
 set outputs {ip 23.2 in 25.0 qp 26.8 qn 28.6}
-set taps [list ip [list [dict get $columns1 op] [dict get $columns2 dn]] \
-              in [list [dict get $columns1 on] [dict get $columns2 dp]] \
-              qp [list [dict get $columns2 op] [dict get $columns1 dp]] \
-              qn [list [dict get $columns2 on] [dict get $columns1 dn]]]
+# the outputs start at the hold row, the other latch's inputs at the track row
+set taps [list ip [list [dict get $columns1 op] 13.8 [dict get $columns2 dn] 20.1] \
+              in [list [dict get $columns1 on] 13.8 [dict get $columns2 dp] 20.1] \
+              qp [list [dict get $columns2 op] 13.8 [dict get $columns1 dp] 20.1] \
+              qn [list [dict get $columns2 on] 13.8 [dict get $columns1 dn] 20.1]]
 foreach {net y} $outputs {
     hwire metal4 $track_left $track_right $y 0.5
-    foreach x [dict get $taps $net] {
-        vwire metal3 $x 13.8 $y
+    foreach {x bottom} [dict get $taps $net] {
+        vwire metal3 $x $bottom $y
         via3 $x $y
     }
 }
@@ -295,13 +299,16 @@ set load_y 35.0
 set loads {xrl1p ip 22.0 xrl1n in 25.0 xrl2p qp 28.0 xrl2n qn 31.0}
 foreach {name net x} $loads {
     place div2_load $name $x $load_y
-    set y [expr {$load_y - 2.75}]
-    rect metal1 [expr {$x - 0.655}] [expr {$load_y - 3.805}] [expr {$x + 0.655}] [expr {$load_y - 1.7}]
+    set inner [expr {$load_length / 2.0 - 0.055}]
+    set outer [expr {$load_length / 2.0 + 2.05}]
+    set y [expr {$load_y - ($inner + $outer) / 2.0}]
+    rect metal1 [expr {$x - 0.655}] [expr {$load_y - $outer}] [expr {$x + 0.655}] [expr {$load_y - $inner}]
     stack $x $y 3
     vwire metal3 $x $y [dict get $outputs $net]
     via3 $x [dict get $outputs $net]
 }
-hwire metal1 20.0 33.0 [expr {$load_y + 2.75}] 1.0
+set load_top [expr {$load_y + $load_length / 2.0 + 0.9975}]
+hwire metal1 20.0 33.0 $load_top 1.0
 
 # clock and bias tracks under the latches on metal2
 set ib_y -3.0
@@ -434,8 +441,8 @@ set vdd_y 40.5
 via1 $rtop_x [expr {$rtop_y + 9.0}]
 vwire metal2 $rtop_x [expr {$rtop_y + 9.0}] $vdd_y 0.32
 foreach {name net x} $loads {
-    via1 $x [expr {$load_y + 2.75}]
-    vwire metal2 $x [expr {$load_y + 2.75}] $vdd_y 0.32
+    via1 $x $load_top
+    vwire metal2 $x $load_top $vdd_y 0.32
 }
 hwire metal2 -12.0 33.0 $vdd_y 0.6
 vwire metal2 -12.0 $vdd_y -22.05 0.4
@@ -443,9 +450,8 @@ hwire metal2 -12.0 [expr {$bias_x - 0.22}] -22.05 0.32
 rect metal2 -12.2 -22.21 [expr {$bias_x - 0.64}] -21.34
 
 # ground: the rings joined on metal1
-rect metal1 -1.4 -6.3 -0.9 -1.6
-hwire metal1 [expr {$bias_x + 1.9}] -1.15 -6.05 0.5
-hwire metal1 12.9 [expr {$pitch - 0.9}] -1.85 0.5
+rect metal1 -2.1 -6.0 -1.75 -1.9
+hwire metal1 13.7 [expr {$pitch - 1.7}] -1.85 0.5
 
 # ports on metal in the top cell
 proc pin {net layer x y} {
@@ -461,7 +467,7 @@ pin inn metal3 [expr {$centre + 6.0 - 4.9}] [expr {$cap_y - 4.2}]
 pin en metal3 $en_x -23.5
 pin ib metal2 -6.0 $ib_y
 pin vdd metal2 -12.0 $vdd_y
-pin vss metal1 -1.15 -4.0
+pin vss metal1 -1.925 -4.0
 
 save div2
 gds write div2

@@ -186,10 +186,10 @@ def div2_device(name, drain, gate, source):
     cell = div2_text()
     if re.search(rf"(?im)^{name}\s", cell):
         return f"xdiv2.{name}"
+    # a finger that Magic wrote source first would give the overdrive from the wrong terminal
     for line in cell.splitlines():
         fields = line.split()
-        if len(fields) > 5 and fields[5] == "sky130_fd_pr__nfet_01v8_lvt" and fields[2] == gate \
-                and {fields[1], fields[3]} == {drain, source}:
+        if len(fields) > 5 and fields[5] == "sky130_fd_pr__nfet_01v8_lvt" and fields[1:4] == [drain, gate, source]:
             return f"xdiv2.{fields[0].lower()}"
     raise spice.SimError(f"div2 holds no {name} and no finger from {drain} to {source} on {gate}")
 
