@@ -60,10 +60,11 @@ test: setup
 check: setup netlists layout test
 	@mkdir -p build
 	signoff run signoff/crossings.toml > build/crossings_check.log 2>&1 & crossings=$$!; \
+	signoff run signoff/div2.toml; div2=$$?; \
 	signoff run signoff/farq.toml; farq=$$?; \
 	wait $$crossings; status=$$?; \
 	echo "signoff run signoff/crossings.toml"; cat build/crossings_check.log; \
-	[ $$farq -eq 0 ] && [ $$status -eq 0 ]
+	[ $$div2 -eq 0 ] && [ $$farq -eq 0 ] && [ $$status -eq 0 ]
 
 # one corner at a time, since each loop bench runs two whole-IP simulations side by side
 lock: setup netlists

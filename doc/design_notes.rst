@@ -120,6 +120,149 @@ Self-oscillation run on a fixed reference
    resistors-low crossings, though the chain keeps over 20 dB of divider
    margin there.
 
+Divide-by-2 layout
+------------------
+
+layout/div2.tcl draws the divide-by-2 in Magic, and ``make layout`` writes
+build/layout/div2.mag and build/layout/div2.gds. Devices come from the
+kit's generators, one call a device, and the script paints every wire,
+ring and label itself. The I and Q latches stand side by side in the same
+orientation, each in its own p+ ring. From the bottom, a latch holds two
+tail rows of 13 fingers (2/0.5 um), then the clock, hold and track pairs.
+Each pair is four islands of two 2 um fingers that share their drain, in
+A B B A order, and every row has a dummy finger at each end with gate,
+source and drain on vss. The four outputs run on metal4 tracks of one
+length over both latches, each with a tap in its own latch and one in the
+other, and the clocks run on metal2 tracks of one length under them. The
+two coupling capacitors are mirrored about the centre of the clock tracks,
+with the bias resistors outside them, and the tank inputs enter from
+below. The loads stand in one row above the output tracks. The reference
+diode, its off switch, the enable inverter and the divider switch share a
+ring of their own, and the inverter's pfet has its own well tied to vdd.
+The picture (doc/img/div2_layout.png) comes from ``make layout-plot``.
+
+The figures of the drawn cell, from ``signoff run signoff/div2.toml --only
+drc,lvs,pex`` and ``signoff extract signoff/div2.toml div2`` on commit
+cba64c7:
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - value
+   * - div2.area_um2
+     - 3738.8 um2
+   * - div2.wiring_fF, every net
+     - 201.5 fF
+   * - ip, in, qp, qn, total wire capacitance
+     - 19.4, 20.2, 20.4, 20.5 fF
+   * - of which between ip and in, qp and qn
+     - 7.4, 8.0 fF
+   * - ckp, ckn, total wire capacitance
+     - 23.6, 23.5 fF
+   * - of which between ckp and ckn
+     - 6.3 fF
+
+Wiring estimate
+   Before drawing, the wiring was estimated from the floorplan at about
+   0.05 to 0.08 fF/um (the kit's Magic coefficients for metal2 and metal3).
+   An output came to some 40 to 60 um, 3 to 5 fF with its crossings, and a
+   clock to some 30 um, about 2 fF, both inside the schematic's 20 and 8 fF,
+   so no resize was made before drawing. The estimate left out the fringe
+   between each finger's gate and the drain strips beside it, which in the
+   hold pair couples ip to in, and the coupling between complementary
+   buses, which a differential swing counts twice.
+
+Extracted latch too slow at ss
+   The first drawn cell (commit 6190541, tail 22 units, loads 1.09 kohm)
+   stopped the divider bench at ss_125c_1v71: with every load in place the
+   divide-by-2 gave no fb edge at 4.0 GHz and 400 mV of drive. Its node
+   capacitance read 102.9 fF against 86.8 fF for the schematic with its
+   wire loads, and 2 Fosc fell from 3.22 to 2.72 GHz. The extraction had
+   11.1 fF between ip and in. The data columns were moved inside the rings
+   next to the rows and the output tracks spread to 1.8 um, which gave
+   7.4 fF. The cell was then resized to take back the rest: 26 tail units
+   (0.52 mA at tt) and loads of 2.96 um (0.92 kohm at tt), so that I R and
+   the swing stay and RC returns to the schematic's value. The clock and
+   latch pairs keep their size, so the tank sees only the drawn wiring
+   change. VSW/(VGS-VTH) falls from 1.82 to 1.74 at ss_125c_1v71.
+
+Wire loads refused by LVS
+   LVS refused the schematic's ideal cwire capacitors. They were taken out
+   of cells/div2.sch, since the extraction now gives the wiring.
+
+Ring corners
+   The substrate ring was painted as four pieces, each inset on every side,
+   which left local interconnect and metal1 gaps of 0.16 um at the corners
+   (li.3, m1.2). Each layer's pieces now overlap at the corners.
+
+Cells read back from an earlier run
+   Magic's load reads a cell from disk when one exists, so shapes removed
+   from the script stayed in build/layout and gave errors at places where
+   nothing was drawn any more. The script empties build/layout first.
+
+Resistor implant between RTOP and RBOT
+   RTOP and RBOT stood side by side 1.5 um apart, and their rpm layers
+   joined into one shape with a neck below 1.27 um (rpm.1a). RTOP now stands
+   in line above RBOT.
+
+vb shorted to vdd
+   The vb riser on metal2 crossed the pfet's vdd straps on metal2, and LVS
+   found vb merged into vdd. vb now runs on metal1 past the supply line and
+   down on metal2 outside it.
+
+Off switch drain
+   The ib strap overlapped the off switch's drain strip by 35 nm, which left
+   a metal1 notch (m1.1). The strap now covers the strip.
+
+Tail gate via
+   The via from the tail gate bar to metal2 sat 0.115 um from the last
+   drain strip (met1.2). It now sits on a stub above the bar.
+
+Gate contacts of an island
+   The two gate contacts of an island lay 0.11 um apart in local
+   interconnect (li.3). Both fingers share the gate, so the contacts are
+   bridged in poly and local interconnect.
+
+The divider bench at ss_125c_1v71, on the schematic before the layout key
+(commit 5be8163, with the wire loads) and on the extracted cell (commit
+cba64c7):
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - schematic, 22 units, 1.09 kohm
+     - extracted, 26 units, 0.92 kohm
+   * - least swing at 3.92 / 4.08 GHz (mV)
+     - 196.7 / 247.3
+     - 153.9 / 193.1
+   * - least tank swing (mV)
+     - 755.6
+     - 758.1
+   * - divider_margin (dB)
+     - 9.70
+     - 11.88
+   * - fosc_k
+     - 0.1801
+     - 0.1812
+   * - 2 Fosc (GHz)
+     - 3.215
+     - 3.368
+   * - load resistance (ohm), node capacitance (fF)
+     - 1284, 86.8
+     - 1133, 93.6
+   * - divide-by-2 current (mA)
+     - 0.699
+     - 0.811
+   * - band 4 at vctrl 0.5, 0.9, 1.3 V (GHz)
+     - 3.701, 3.831, 3.912
+     - 3.686, 3.814, 3.894
+
+The refitted constant moves by 0.6 %, so the latch delay of 1.594 RC holds
+for the drawn cell as well as for the schematic. The tank runs 15 to
+18 MHz lower with the extracted divider, from the clock wiring.
+
 Phase detector, pump and bias
 -----------------------------
 

@@ -24,7 +24,7 @@ retimes the chain's output before it returns to the phase detector.
 
 ## Results
 
-Every figure below is from the schematic (no layout is drawn yet), from the bench and
+Every figure below is from the schematic, before the divide-by-2 was drawn, from the bench and
 corner named, in the `signoff run` of `.ci/run` on a clean clone of commit b883597 unless
 the row says otherwise. Model figures are computed from block simulations made by the
 model bench at the same corner, and every jitter figure is an estimate: ngspice has no
@@ -146,8 +146,18 @@ own, its mismatch samples and the characterisation of the model and loop benches
 loop bench's runs keep full priority, since they set the run's length, and every other bench
 runs its simulations at a lower one.
 
-Quadrature and duty after trim, the drawn divide-by-2, the logic's OpenROAD flow and the
-datasheet are not built yet. They stand in signoff/pending with every other open item,
+The divide-by-2 is drawn in Magic by layout/div2.tcl and passes DRC, LVS and extraction in
+signoff/div2.toml. Every bench that holds it now simulates its extracted netlist (capacitance
+only). For the drawn wiring it carries 26 tail units and 0.92 kohm loads in place of 22 and
+1.09 kohm. In the divider bench at ss_125c_1v71 the extracted cell divides 193.1 mV at
+4.08 GHz (247.3 mV for the schematic with its wire loads), a divider margin of 11.88 dB, and
+its refitted Fosc constant is 0.1812 (0.1801). doc/design_notes.rst has the layout, the
+comparison and the failures met on the way, and doc/img/div2_layout.png the picture. Only the
+divider bench has run on the extracted cell. The vco, pump, model and loop figures above are
+still the schematic's.
+
+Quadrature and duty after trim, the divide-by-2's own bench, the logic's OpenROAD flow and
+the datasheet are not built yet. They stand in signoff/pending with every other open item,
 and `signoff run` prints them.
 
 ## Using it
@@ -159,7 +169,8 @@ which judges every row of the specification at every corner. Only a last line of
 failed is on the pending list.
 
     make lock          # the loop bench at the three corners and the lock plots in doc/img
-    make check         # pytest, then signoff run on the specification and on the crossings
+    make check         # pytest and the layout, then signoff run on the specification, the drawn
+                       # divide-by-2 and the crossings
 
 Both set up a Python environment in build/venv from requirements.txt on first use (numpy,
 scipy, control, matplotlib, pytest, cocotb). `.ci/run` installs the system packages and
@@ -172,6 +183,8 @@ runs `make check`. Other targets:
 | make tuning-plot | the eight bands from 0.4 to 1.4 V of vctrl at tt_27c_1v80, doc/img/tuning_tt.png |
 | make crossings | every bench at the four crossings of the corner ranges, outside CI; results in doc/crossings.rst |
 | make lock-plots | the lock plots again from the runs of make lock |
+| make layout | the divide-by-2 in Magic, build/layout/div2.mag and div2.gds |
+| make layout-plot | doc/img/div2_layout.png from that GDS, with KLayout's Python ($PYTHON_EXE) |
 
 ## Layout
 
@@ -179,10 +192,11 @@ runs `make check`. Other targets:
 |---|---|
 | cells/ | leaf cells as xschem schematics: bias, pfd, cp, lpf, vco, div2, div23, retime, cml2cmos, qdet |
 | netlist/ | hand-written SPICE above the leaves: coil, mmd, farq (the whole IP), farq_behav (the behavioural loop) |
+| layout/ | the Magic script of the divide-by-2 and the script of its picture |
 | rtl/ | the logic in SystemVerilog, top farq_logic |
 | benches/ | plain ngspice decks: the behavioural loop, the divider's decks, development decks of the converter and detector |
 | farq/ | the Fosc solver, measurements, the logic bench's plant and the command benches |
 | farq/model/ | the phase-domain model: loop gain, cycle-by-cycle loop, block characterisation, noise, cold start, detector |
-| signoff/ | the sign-off configurations (specification and crossings), the specification's locked limits and the pending list |
+| signoff/ | the sign-off configurations (specification, crossings and the drawn divide-by-2), the locked limits and the pending list |
 | doc/ | design review, design notes, logic reference, corner crossings |
 | tests/ | pytest cases, the logic bench's cocotb cases and reset test, planted faults, test inputs in tests/cases |
