@@ -261,7 +261,7 @@ cba64c7):
 
 The refitted constant moves by 0.6 %, so the latch delay of 1.594 RC holds
 for the drawn cell as well as for the schematic. At the crossing
-ss_125c_1v71_rclow (signoff/crossings.toml, commit cba64c7 with the layout
+ss_125c_1v71_rclow (signoff/crossings.toml, commit 79ba653 with the layout
 key) the extracted cell keeps 20.92 dB of divider margin, and its latch pair
 runs free with 61.7 mV of swing against the bench's 50 mV floor, where
 doc/crossings.rst gives 66 mV for the schematic. The tank runs 15 to
