@@ -187,6 +187,10 @@ Extracted latch too slow at ss
    latch pairs keep their size, so the tank sees only the drawn wiring
    change. VSW/(VGS-VTH) falls from 1.82 to 1.74 at ss_125c_1v71.
 
+The DRC and LVS failures below were met in development runs of ``signoff
+run signoff/div2.toml --only drc,lvs,pex`` on the script before commit
+6190541, the first that passed all three.
+
 Wire loads refused by LVS
    LVS refused the schematic's ideal cwire capacitors. They were taken out
    of cells/div2.sch, since the extraction now gives the wiring.
