@@ -115,13 +115,8 @@ device div2_coupling sky130_fd_pr__cap_mim_m3_1 \
 load div2 -silent
 box values 0 0 0 0
 
-# finger geometry of div2_finger, relative to its origin
-set strip_half 0.115
-set strip_offset 0.22
-set strip_low -1.155
-set strip_high 0.845
-set pad_low 1.005
-set pad_high 1.235
+# A div2_finger at (x, y) has its source and drain strips at x -+ 0.22 from y - 1.155 to
+# y + 0.845 and its gate pad from y + 1.005 to y + 1.235; fingers 0.44 apart share a strip.
 
 # a dummy finger with gate, source and drain on one metal1 plate
 proc dummy_finger {name x y} {
@@ -129,9 +124,9 @@ proc dummy_finger {name x y} {
     rect metal1 [expr {$x - 0.335}] [expr {$y + 0.6}] [expr {$x + 0.335}] [expr {$y + 1.235}]
 }
 
-# One row of a matched pair: a dummy, then A B B A islands of two fingers that share
-# their drain, then a dummy. Returns the bus heights. Island and finger names carry the
-# schematic device names so that the extracted netlist can be read.
+# One row of a matched pair: a dummy, A B B A islands of two fingers that share their
+# drain, and a dummy. Sources are bused at y - 0.85, the A and B drains at y - 0.2 and
+# y + 0.45, the A and B gates at y + 1.75 and y + 2.35.
 proc pair_row {tag a b x0 y} {
     set islands [list $a $b $b $a]
     dummy_finger ${tag}_dummy_left [expr {$x0 + 0.6}] $y
