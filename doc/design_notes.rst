@@ -269,7 +269,11 @@ ss_125c_1v71_rclow (signoff/crossings.toml, commit 79ba653 with the layout
 key) the extracted cell keeps 20.92 dB of divider margin, and its latch pair
 runs free with 61.7 mV of swing against the bench's 50 mV floor, where
 doc/crossings.rst gives 66 mV for the schematic. The tank runs 15 to
-18 MHz lower with the extracted divider, from the clock wiring.
+18 MHz lower with the extracted divider, from the clock wiring. The vco
+bench at ss_125c_1v71 on the extracted cell (commit 79ba653) gives 3.423
+to 4.151 GHz, a least overlap of 116.4 MHz, 24.0 ns of settling and
+36.3 MHz of reach left, every row met, against 3.435 to 4.172 GHz, 118 MHz,
+23.3 ns and 31.6 MHz on the schematic in the README's run.
 
 Phase detector, pump and bias
 -----------------------------
