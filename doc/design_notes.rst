@@ -163,6 +163,10 @@ cba64c7:
    * - of which between ckp and ckn
      - 6.3 fF
 
+The output tracks and their taps are of one length, but the risers from the
+loads to their tracks differ by up to 5.4 um of metal3, which leaves the
+four outputs within 1.1 fF of each other.
+
 Wiring estimate
    Before drawing, the wiring was estimated from the floorplan at about
    0.05 to 0.08 fF/um (the kit's Magic coefficients for metal2 and metal3).
