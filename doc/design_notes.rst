@@ -267,6 +267,35 @@ cba64c7):
      - 3.701, 3.831, 3.912
      - 3.686, 3.814, 3.894
 
+The divider bench on the extracted cell (commit 79ba653) at the other two
+corners, beside the schematic's margin from the README's run:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - least swing at 3.92 / 4.08 GHz (mV)
+     - divider_margin (dB)
+     - schematic margin (dB)
+     - fosc_k
+     - 2 Fosc (GHz)
+   * - tt_27c_1v80
+     - 25.1 / 25.1
+     - 28.85
+     - 24.6
+     - 0.1858
+     - 4.118
+   * - ff_m40c_1v89
+     - 60.4 / 47.8
+     - 21.01
+     - 27.0
+     - 0.1900
+     - 4.995
+
+At ff_m40c_1v89 the faster cell needs more drive at 3.92 GHz, which sits
+further below its self-oscillation, and the margin falls by 6 dB while it
+stays far above its 6 dB row.
+
 The refitted constant moves by 0.6 %, so the latch delay of 1.594 RC holds
 for the drawn cell as well as for the schematic. At the crossing
 ss_125c_1v71_rclow (signoff/crossings.toml, commit 79ba653 with the layout
