@@ -153,9 +153,10 @@ only). For the drawn wiring it carries 26 tail units and 0.92 kohm loads in plac
 4.08 GHz (247.3 mV for the schematic with its wire loads), a divider margin of 11.88 dB, and
 its refitted Fosc constant is 0.1812 (0.1801). doc/design_notes.rst has the layout, the
 comparison and the failures met on the way, and doc/img/div2_layout.png the picture. The divider
-and vco benches have run on the extracted cell at ss_125c_1v71 alone, where the vco rows
-hold (highest frequency 4.151 GHz, least overlap 116.4 MHz). Every other figure above is
-still the schematic's.
+bench has run on the extracted cell at the three corners and at ss_125c_1v71_rclow (margins
+28.85, 11.88, 21.01 and 20.92 dB), and the vco bench at ss_125c_1v71, where the vco rows hold
+(highest frequency 4.151 GHz, least overlap 116.4 MHz). Every other figure above is still
+the schematic's.
 
 Quadrature and duty after trim, the divide-by-2's own bench, the logic's OpenROAD flow and
 the datasheet are not built yet. They stand in signoff/pending with every other open item,
