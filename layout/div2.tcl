@@ -9,7 +9,6 @@ foreach old [glob -nocomplain $out/*.mag $out/*.gds] {
 }
 cd $out
 drc off
-snap internal
 
 proc um {value} {
     return [format %.3fum $value]
