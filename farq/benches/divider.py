@@ -7,14 +7,22 @@ from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
-from farq import divcount, edges, fosc, spice, tuning
+from farq import admittance, divcount, edges, fosc, netlist, sensitivity, spice, tuning
 from farq.benches import vco
 
 F_VCO = 4.0e9
 SENSE_FREQUENCIES = (3.92e9, 4.08e9)
+SENSE_DRIVES = (0.01, 0.4)
+SENSE_STEPS = 4
 RATIOS = range(8, 16)
 INCLUDES = ["netlist/mmd.spice", "netlist/coil.spice"]
 LOAD_SCALES = (1.0, 1.2, 1.45)
+SCHEMATIC = spice.ROOT / "build" / "xschem" / "div2.spice"
+OUTPUTS = ("ip", "in", "qp", "qn")
+
+# clock inputs that hang on the divide-by-2 outputs in netlist/farq.spice, as named in divider_inputs.sp
+LOAD_PINS = ("mmd", "mmd_twin", "retime", "retime_twin", "c2c")
+INPUT_CYCLES = 4
 
 # the divide-by-2 and the bias are settled by then; the chain's first cycle may still be short or long
 START = 2.3e-9
@@ -123,6 +131,11 @@ def divides(fin, amp, tag):
     deck = chain_deck(f"sensitivity {tag}", fin, amp, (0, 0, 0), stop, trace,
                       ("divider_loads.sp", "divider_twins.sp"), False)
     spice.run(f"divider_sense_{tag}", deck, [])
+    return judged(trace, amp)
+
+
+def judged(trace, amp):
+    """Division verdict and differential peak swing at the pins from a sensitivity trace."""
     traces = edges.read_wrdata(spice.workdir() / trace, ["v(inp)", "v(inn)", "v(ip)", "v(in)"])
     time = traces["time"]
     pins = traces["v(inp)"] - traces["v(inn)"]
@@ -138,20 +151,15 @@ def divides(fin, amp, tag):
 
 def least_swing(fin):
     """Least differential swing at the divider pins that still divides, by bisection in log amplitude."""
-    low, high = 0.01, 0.4
     tag = f"{fin / 1e9:.2f}".replace(".", "g")
-    passed, high_swing = divides(fin, high, f"{tag}_top")
-    if not passed:
-        raise spice.SimError(f"the divide-by-2 fails at {fin / 1e9:.2f} GHz even with {high} V drive")
-    for step in range(4):
-        middle = math.sqrt(low * high)
-        passed, swing = divides(fin, middle, f"{tag}_{step}")
-        log(f"{fin / 1e9:.2f} GHz, drive {middle * 1e3:.1f} mV: {'divides' if passed else 'fails'}")
-        if passed:
-            high, high_swing = middle, swing
-        else:
-            low = middle
-    return high_swing
+    names = iter(["top", *range(SENSE_STEPS)])
+
+    def trial(drive):
+        passed, swing = divides(fin, drive, f"{tag}_{next(names)}")
+        log(f"{fin / 1e9:.2f} GHz, drive {drive * 1e3:.1f} mV: {'divides' if passed else 'fails'}")
+        return passed, swing
+
+    return sensitivity.least_drive(trial, *SENSE_DRIVES, SENSE_STEPS)[1]
 
 
 def vco_swing():
@@ -163,45 +171,87 @@ def vco_swing():
     return swing, freq
 
 
-def scaled_div2(scale):
-    """The div2 subcircuit under another name, with its load resistors lengthened by scale."""
-    text = spice.corner_files()[1].read_text()
-    match = re.search(r"(?ims)^\.subckt\s+div2\s.*?^\.ends", text)
-    if not match:
-        raise spice.SimError("the cell netlist holds no subcircuit div2")
-    cell = re.sub(r"(?im)^\.subckt\s+div2\s", ".subckt div2_fosc ", match.group(0))
-    loads = re.findall(r"(?im)^xrl\w*\s.*$", cell)
-    if len(loads) != 4:
-        raise spice.SimError(f"expected four load resistors XRL* in div2, found {len(loads)}")
-    sizes = [re.search(rf"(?i)\b{key}=([\d.]+)", loads[0]) for key in ("w", "l")]
-    if not all(sizes):
-        raise spice.SimError(f"no W and L on the div2 load resistor: {loads[0]}")
-    width, length = (float(size.group(1)) for size in sizes)
-    cell = re.sub(r"(?im)^(xrl\w*\s.*?\bl=)[\d.]+", lambda m: f"{m.group(1)}{length * scale:.4g}", cell)
-    return cell, width, length * scale
+def div2_text(source):
+    """The div2 netlist that the bench simulates (a flat extraction once drawn), or the schematic's."""
+    if source == "schematic":
+        if not SCHEMATIC.is_file():
+            raise spice.SimError(f"{SCHEMATIC} is missing; run make netlists")
+        return SCHEMATIC.read_text()
+    return spice.corner_files()[1].read_text()
 
 
-def fosc_run(index, scale):
-    """Load resistance, node capacitance and free-running frequency of the div2 latch pair.
+def scaled_div2(text, scale):
+    """The div2 subcircuit as div2_fosc with its loads lengthened by scale, and a copy of one load.
+
+    A load is every res_high_po that joins an output to vdd, so a flat extraction with
+    numbered devices serves as well as the schematic.
+    """
+    try:
+        ports, lines = netlist.subcircuit(text, "div2")
+        loads = netlist.load_networks(ports, netlist.resistors(lines), "vdd", OUTPUTS)
+    except netlist.NetlistError as error:
+        raise spice.SimError(f"div2: {error}") from None
+    scaled = {one.line: one.card(scale=scale) for network in loads.values() for one in network}
+    cell = [f".subckt div2_fosc {' '.join(ports)}", *(scaled.get(line, line) for line in lines), ".ends"]
+    ends = {"ip": "out", "vdd": "supply"}
+    copy = [one.card(tuple(ends.get(end, end) for end in one.ends), "body", scale) for one in loads["ip"]]
+    return "\n".join(cell), "\n".join([".subckt div2_fosc_load out supply body", *copy, ".ends"])
+
+
+def fosc_run(index, scale, source):
+    """Load resistance, node capacitance and free-running frequency of the div2 latch pair, and its tail reference.
 
     The node capacitance is read from the admittance at 50 GHz: the pair's own
     feedback has rolled off there, while near Fosc it swamps the capacitive part.
     """
-    cell, width, length = scaled_div2(scale)
+    cell, load = scaled_div2(div2_text(source), scale)
     control = [".control", "set num_threads=1", "op",
                "let rload = 0.2 / abs(i(vrcopy))", "echo rload = $&rload",
+               "let ibias = i(vmeter_ib)", "echo ib_div2 = $&ibias",
                "ac lin 1 50e9 50e9", "let cnode = imag(1 / v(ip)) / (2 * pi * 50e9)", "echo cnode = $&cnode",
                "tran 5p 7n 0 5p", "meas tran t1 when v(ip)=v(in) rise=2", "meas tran t2 when v(ip)=v(in) rise=6",
                "let fself = 4 / (t2 - t1)", "echo fself = $&fself",
                "let diff = v(ip) - v(in)", "meas tran swing max diff from=t1 to=t2", "echo swing = $&swing", ".endc"]
-    params = {"loadw": width, "loadl": f"{length:.4g}"}
-    text = cell + "\n" + "".join(body(part) + "\n" for part in ("divider_fosc.sp", "divider_loads.sp",
-                                                                  "divider_twins.sp"))
-    deck = spice.deck(f"* divider bench, self-oscillation {index}", text + "\n".join(control), INCLUDES, params)
-    values = spice.run(f"divider_fosc{index}", deck, ["rload", "cnode", "fself", "swing"])
+    text = cell + "\n" + load + "\n" + "".join(body(part) + "\n" for part in ("divider_fosc.sp", "divider_loads.sp",
+                                                                                 "divider_twins.sp"))
+    name = f"divider_fosc{index}" if source == "simulated" else f"divider_fosc_{source}{index}"
+    deck = spice.deck(f"* divider bench, self-oscillation {index}, {source} div2", text + "\n".join(control), INCLUDES)
+    values = spice.run(name, deck, ["rload", "cnode", "fself", "swing", "ib_div2"])
     if values["swing"] < 0.05:
-        raise spice.SimError(f"divider_fosc{index}: the latch pair does not oscillate (swing {values['swing']:.3g} V)")
-    return values["rload"], values["cnode"], values["fself"]
+        raise spice.SimError(f"{name}: the latch pair does not oscillate (swing {values['swing']:.3g} V)")
+    return values["rload"], values["cnode"], values["fself"], values["ib_div2"]
+
+
+def input_capacitances():
+    """Input capacitance of one clock pin of each load, from the fundamental of its current at 2 GHz.
+
+    The loads hang on the divide-by-2 as in the IP and see its full swing. An .ac run at the
+    balanced point reads them about 4 % higher.
+    """
+    period = 2 / F_VCO
+    start = START + 0.2e-9
+    stop = start + (INPUT_CYCLES + 0.5) * period
+    step = 1 / (50 * F_VCO)
+    vectors = [f"{kind}({load}{side})" if kind == "v" else f"i(vpin_{load}{side})"
+               for load in LOAD_PINS for side in "pn" for kind in "vi"]
+    trace = "divider_inputs.txt"
+    control = [".control", "set num_threads=1", f"save {' '.join(vectors)}",
+               f"tran {step:.4g} {stop:.4g} 0 {step:.4g}",
+               "set wr_singlescale", "set wr_vecnames", f"wrdata {trace} {' '.join(vectors)}", ".endc"]
+    params = {"fin": f"{F_VCO:.6g}", "amp": 0.4, "tankcm": f"{supply() / 2:.3f}"}
+    text = "".join(body(part) + "\n" for part in ("divider_drive.sp", "divider_inputs.sp"))
+    spice.run("divider_inputs", spice.deck("* divider bench, input capacitance of the loads",
+                                           text + "\n".join(control), INCLUDES, params), [])
+    traces = edges.read_wrdata(spice.workdir() / trace, vectors)
+    found = {}
+    for load in LOAD_PINS:
+        pins = [admittance.capacitance(traces["time"], traces[f"v({load}{side})"], traces[f"i(vpin_{load}{side})"],
+                                       1 / period, start, INPUT_CYCLES) for side in "pn"]
+        if min(pins) <= 0:
+            raise spice.SimError(f"divider_inputs: {load} shows no capacitance at its pins ({pins})")
+        log(f"{load}: {1e15 * pins[0]:.2f} and {1e15 * pins[1]:.2f} fF at its two pins")
+        found[load] = sum(pins) / 2
+    return found
 
 
 def main():
@@ -212,10 +262,13 @@ def main():
     with ThreadPoolExecutor(max_workers=2) as pool:
         ratio_jobs = [pool.submit(ratio_run, ratio) for ratio in RATIOS]
         sense_jobs = [pool.submit(least_swing, fin) for fin in SENSE_FREQUENCIES]
-        fosc_jobs = [pool.submit(fosc_run, i, scale) for i, scale in enumerate(LOAD_SCALES)]
+        fosc_jobs = {source: [pool.submit(fosc_run, i, scale, source) for i, scale in enumerate(LOAD_SCALES)]
+                     for source in ("simulated", "schematic")}
+        input_job = pool.submit(input_capacitances)
         ratios = [job.result() for job in ratio_jobs]
         least = [job.result() for job in sense_jobs]
-        self_runs = [job.result() for job in fosc_jobs]
+        self_runs = {source: [job.result() for job in jobs] for source, jobs in fosc_jobs.items()}
+        inputs = input_job.result()
 
     errors = sum(wrong for wrong, _ in ratios)
     spice.figure("ratio_errors", errors)
@@ -245,14 +298,18 @@ def main():
         spice.figure(f"latch_ratio_{name}", gain)
     spice.figure("latch_ratio_min", ratio_least)
 
-    resistances, capacitances, frequencies = zip(*self_runs)
+    resistances, capacitances, frequencies, references = zip(*self_runs["simulated"])
     k = fosc.refit(resistances, capacitances, frequencies)
     spice.figure("fosc_k", k)
+    spice.figure("fosc_k_schematic", fosc.refit(*list(zip(*self_runs["schematic"]))[:3]))
     spice.figure("div2_rc_ps", 1e12 * resistances[0] * capacitances[0])
     spice.figure("div2_rc_target_ps", 1e12 * fosc.rc_for_input(F_VCO, k))
     spice.figure("div2_2fosc_ghz", 2 * frequencies[0] / 1e9)
     spice.figure("div2_load_ohm", resistances[0])
     spice.figure("div2_node_ff", 1e15 * capacitances[0])
+    spice.figure("ib_div2_ua", 1e6 * references[0])
+    for load, farads in inputs.items():
+        spice.figure(f"cin_{load}_ff", 1e15 * farads)
 
     for block in ("div2", "mmd", "ret"):
         spice.figure(f"current_{block}_ma", 1e3 * values[f"idd_{block}"])
@@ -263,6 +320,7 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (spice.SimError, divcount.CountError, edges.TraceError, fosc.FoscError) as error:
+    except (spice.SimError, divcount.CountError, edges.TraceError, fosc.FoscError,
+            sensitivity.SensitivityError, admittance.AdmittanceError) as error:
         log(f"divider bench: {error}")
         sys.exit(1)
