@@ -3,17 +3,11 @@ vsupply vdd 0 {vdd}
 vground vss 0 0
 ven en 0 {vdd}
 
-* tail reference: the copy of the bias cell's res_high_po string carries the current that the
-* bias cell's diode and output mirror (same size as theirs) deliver into ib
+* tail reference: the current of a copy of the bias cell's res_high_po string, held at the
+* bias cell's fraction of vdd, is copied into ib
 vfraction fraction 0 {fraction*vdd}
 vcopy fraction copy 0
-fcopy mirror vss vcopy 1
-xmdiode mirror mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt L=1 W=8 nf=2 ad='int((nf+1)/2) * W/nf * 0.29'
-+ as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)'
-+ nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
-xmout reference mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt L=1 W=8 nf=2 ad='int((nf+1)/2) * W/nf * 0.29'
-+ as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)'
-+ nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+fcopy vdd reference vcopy 1
 vmeter_ib reference ib 0
 
 * tank drive: 250 ohm a side, the coil's parallel loss at 4 GHz (Q = 10 on 2 nH, about 500 ohm

@@ -8,14 +8,14 @@ BIAS_NETLIST = spice.ROOT / "build" / "xschem" / "bias.spice"
 DRIVES = (0.01, 0.4)
 STEPS = 6
 
-# input capacitance of one clock pin of each load, driven differentially at 2 GHz about the
-# divider's output common mode (1.580 V)
-LOADS = {"mmd": 10.38e-15, "mmd_twin": 5.93e-15, "retime": 10.50e-15, "retime_twin": 5.98e-15, "c2c": 14.51e-15}
-LOADS_RUN = "the divider bench's input run (divider_inputs) at tt_27c_1v80 on commit COMMIT"
+# input capacitance of one clock pin of each load at 2 GHz, driven by the divide-by-2 as in the IP
+LOADS = {"mmd": 9.92e-15, "mmd_twin": 6.02e-15, "retime": 9.86e-15, "retime_twin": 5.92e-15, "c2c": 13.82e-15}
+LOADS_RUN = "the divider bench's input run (divider_inputs), run alone through signoff sim at tt_27c_1v80 on commit 7ce8c0d"
 
 # the bias cell's ib_div2 into the div2 cell
-BIAS_IB = {}
-BIAS_RUN = "the divider bench's first self-oscillation run (divider_fosc0) at each corner on commit COMMIT"
+BIAS_IB = {"tt_27c_1v80": 20.02e-6, "ss_125c_1v71": 16.14e-6, "ff_m40c_1v89": 24.95e-6}
+BIAS_RUN = ("the divider bench's first self-oscillation run (divider_fosc0), run alone through signoff sim"
+            " at each corner on commit 7ce8c0d")
 
 
 def log(message):
@@ -37,11 +37,9 @@ def deck(title, control, branch, fin=divider.F_VCO, amp=0.0):
 
 
 def reference(branch):
-    """Current in the resistor copy and the mirrored current into ib, at the operating point."""
-    control = [".control", "set num_threads=1", "op",
-               "let law = i(vcopy)", "echo ib_law = $&law",
-               "let copy = i(vmeter_ib)", "echo ib_copy = $&copy", ".endc"]
-    return spice.run("div2_reference", deck("* div2 bench, tail reference", control, branch), ["ib_law", "ib_copy"])
+    """The current into ib at the operating point."""
+    control = [".control", "set num_threads=1", "op", "let copy = i(vmeter_ib)", "echo ib_copy = $&copy", ".endc"]
+    return spice.run("div2_reference", deck("* div2 bench, tail reference", control, branch), ["ib_copy"])["ib_copy"]
 
 
 def divides(branch, fin, amp, tag):
@@ -75,9 +73,7 @@ def main():
     branch = law()
     log(f"tail reference: {branch.fraction:.4f} vdd across {branch.squares:.1f} squares of"
         f" {', '.join(one.model for one in branch.string)}")
-    values = reference(branch)
-    spice.figure("ib_law_ua", 1e6 * values["ib_law"])
-    spice.figure("ib_copy_ua", 1e6 * values["ib_copy"])
+    spice.figure("ib_copy_ua", 1e6 * reference(branch))
     if corner in BIAS_IB:
         spice.figure("ib_bias_ua", 1e6 * BIAS_IB[corner])
         log(f"ib_bias_ua: the bias cell's ib_div2 from {BIAS_RUN}")
