@@ -293,6 +293,19 @@ stays in the project.
      - make crossings and the corner crossings reference. The divider rows
        at ss_125c_1v71_rclow stay in the crossings configuration, which
        make check runs.
+   * - L13
+     - Fixed tail reference in the drawn divider's own bench
+     - The drawn divider's own bench can hold no undrawn cell, so the bias
+       cell is out, and a fixed current would keep its tt value at every
+       corner, about 5 % high at ss where the divider is slowest.
+     - medium
+     - The div2 bench reads the bias cell's V/R branch from its netlist and
+       feeds ib the current of the same res_high_po string held at the same
+       fraction of vdd (one third). It prints that current beside the bias
+       cell's ib_div2 from the divider bench at the same corner: 20.00
+       against 20.02 uA at tt_27c_1v80, 16.03 against 16.14 at ss_125c_1v71
+       and 24.88 against 24.95 at ff_m40c_1v89.
+     - div2_sensitivity at every corner, and the bias law tests in pytest.
 
 Second review
 -------------

@@ -146,6 +146,62 @@ own, its mismatch samples and the characterisation of the model and loop benches
 loop bench's runs keep full priority, since they set the run's length, and every other bench
 runs its simulations at a lower one.
 
+### The divide-by-2 alone
+
+signoff/div2.toml is the drawn divide-by-2's own configuration, of kind analog. It includes
+the locked signoff/div2.limits.toml and lists div2 alone, so its one row, div2_sensitivity,
+is measured on the extracted cell once the layout key is set. Until then the row stands on
+the pending list and is run on the schematic with `signoff sim signoff/div2.toml div2
+--schematic`. The configuration is not yet part of `make check`.
+
+The div2 bench (farq/benches/div2.py) holds the div2 cell and nothing else. The tank is a
+differential sine through 250 ohm a side: the coil's parallel loss at 4 GHz (Q = 10 on 2 nH,
+about 500 ohm across the tank) is what the coupling capacitors see at resonance. Each output
+is loaded by capacitors equal to the input capacitance of what it drives in the IP, and ib
+takes the current of a copy of the bias cell's V/R string (four res_high_po_0p69 of 14.81 um,
+read from build/xschem/bias.spice) held at the bias cell's fraction of vdd, one third. The
+drive is bisected in log steps from 10 to 400 mV a side, six halvings (6 % resolution), at
+3.92 and 4.08 GHz, and the row takes the larger least swing at the pins.
+
+| load on each output, one pin | ip, in | qp, qn | fF at 2 GHz |
+|---|---|---|---|
+| 2/3 chain, first cell | biased | unbiased twin | 9.92 / 6.02 |
+| retimer clock | unbiased twin | biased | 5.92 / 9.86 |
+| output converters | ck0 and ck180 | ck90 and ck270 | 13.82 each |
+
+The capacitances are the fundamental of each pin's current against its voltage at 2 GHz,
+with the loads wired as in the IP and driven by the divide-by-2 itself. They come from the
+divider bench's input run at tt_27c_1v80 on commit 7ce8c0d, run alone through signoff sim.
+
+| figure, schematic | limit | tt_27c_1v80 | ss_125c_1v71 | ff_m40c_1v89 |
+|---|---|---|---|---|
+| least swing at the pins, worse of 3.92 and 4.08 GHz (div2_sensitivity) | ≤ 360 mV | 56.0 | 293.9 | 21.6 |
+| least swing at 3.92 GHz, mV | | 39.9 | 220.6 | 21.2 |
+| ib from the copy of the V/R string, uA | | 20.00 | 16.03 | 24.88 |
+| the bias cell's ib_div2 (divider bench), uA | | 20.02 | 16.14 | 24.95 |
+
+These are from `signoff sim signoff/div2.toml div2 --schematic` at each corner on commit
+687b56f, about 12 s of wall time a corner. The bias cell's ib_div2 is from the divider
+bench's first self-oscillation run at each corner on commit 7ce8c0d, run alone through
+signoff sim. At ss_125c_1v71 the schematic leaves 1.8 dB to the limit, which the drawn
+wiring will use up in part.
+
+The div2 bench reads more than the divider bench's least swing (39.9 and 56.0 mV at tt
+against 25.4 and 39.8 mV in the clean-clone run). Its I outputs carry the biased chain and
+retimer inputs of the IP, where the divider bench's sensitivity runs put unbiased twins on
+both phases, and capacitors stand for the cells. In development runs by hand (plain ngspice,
+not through signoff) the free-running divider of the self-oscillation run fell from 1.89 to
+1.72 GHz when its load cells were replaced by the div2 bench's capacitors, and to 1.83 GHz
+when only the twins were replaced, by 6 fF a pin.
+
+The divider bench prints the load capacitances (cin_*_ff) and ib_div2 (ib_div2_ua) at
+every corner, so the typed values can be compared with each run. It also refits the Fosc
+constant twice: fosc_k on the div2 netlist that it simulates (Magic's flat extraction once
+the layout key is set) and fosc_k_schematic on build/xschem/div2.spice. The load resistors
+are found by what they join, every res_high_po between an output and vdd, so numbered
+devices, width-named models, resistors in pieces and wire capacitors serve as well as the
+schematic. tests/cases/div2_extracted.spice is a hand-made flat netlist of that form.
+
 Quadrature and duty after trim, the drawn divide-by-2, the logic's OpenROAD flow and the
 datasheet are not built yet. They stand in signoff/pending with every other open item,
 and `signoff run` prints them.
@@ -183,6 +239,6 @@ runs `make check`. Other targets:
 | benches/ | plain ngspice decks: the behavioural loop, the divider's decks, development decks of the converter and detector |
 | farq/ | the Fosc solver, measurements, the logic bench's plant and the command benches |
 | farq/model/ | the phase-domain model: loop gain, cycle-by-cycle loop, block characterisation, noise, cold start, detector |
-| signoff/ | the sign-off configurations (specification and crossings), the specification's locked limits and the pending list |
+| signoff/ | the sign-off configurations (specification, crossings and the divide-by-2 alone), their locked limits and the pending list |
 | doc/ | design review, design notes, logic reference, corner crossings |
 | tests/ | pytest cases, the logic bench's cocotb cases and reset test, planted faults, test inputs in tests/cases |
