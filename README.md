@@ -150,8 +150,8 @@ runs its simulations at a lower one.
 
 signoff/div2.toml is the drawn divide-by-2's own configuration, of kind analog. It includes
 the locked signoff/div2.limits.toml and lists div2 alone, so its one row, div2_sensitivity,
-is measured on the extracted cell once the layout key is set. Until then the row stands on
-the pending list and is run on the schematic with `signoff sim signoff/div2.toml div2
+is measured on the extracted cell once the layout key is set. Until then the row is
+pending, and it is run on the schematic with `signoff sim signoff/div2.toml div2
 --schematic`. The configuration is not yet part of `make check`.
 
 The div2 bench (farq/benches/div2.py) holds the div2 cell and nothing else. The tank is a
