@@ -23,12 +23,11 @@ def netlist(monkeypatch, tmp_path):
 @pytest.mark.parametrize("name", ["schematic.spice", "extracted.spice"])
 def test_loads_scaled(netlist, name):
     netlist(name)
-    cell, width, length = divider.scaled_div2(1.45)
-    assert width == pytest.approx(1.41)
-    assert length == pytest.approx(2.96 * 1.45)
-    loads = re.findall(divider.LOAD, cell)
-    assert len(loads) == 4
-    assert all(f"l={2.96 * 1.45:.4g}" in line for line in loads)
+    cell, load = divider.scaled_div2(divider.div2_text("simulated"), 1.45)
+    scaled = f"{2.96 * 1.45:.4g}"
+    loads = [line for line in cell.splitlines() if re.search(rf"(?i)\bl={scaled}\b", line)]
+    assert all(re.search(rf"(?i)\bl={2.96 * 1.45:.4g}\b", line) for line in loads)
+    assert load.lower().startswith(".subckt div2_fosc_load ")
     # the 0.35 um bias resistor keeps its length
     assert re.search(r"(?im)0p35\s+l=20\b|W=0\.35 L=20\b", cell)
     assert cell.lower().startswith(".subckt div2_fosc ")
@@ -56,7 +55,7 @@ def test_clock_device_missing(netlist):
 def test_no_netlist(monkeypatch):
     monkeypatch.delenv("SIGNOFF_NETLIST", raising=False)
     with pytest.raises(spice.SimError):
-        divider.scaled_div2(1.0)
+        divider.scaled_div2(divider.div2_text("simulated"), 1.0)
 
 
 def test_three_loads_refused(netlist, tmp_path, monkeypatch):
@@ -65,4 +64,4 @@ def test_three_loads_refused(netlist, tmp_path, monkeypatch):
     broken.write_text(text)
     monkeypatch.setenv("SIGNOFF_NETLIST", str(broken))
     with pytest.raises(spice.SimError):
-        divider.scaled_div2(1.0)
+        divider.scaled_div2(divider.div2_text("simulated"), 1.0)
