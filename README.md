@@ -183,18 +183,20 @@ The capacitances are the fundamental of each pin's current against its voltage a
 with the loads wired as in the IP and driven by the divide-by-2 itself. They come from the
 divider bench's input run at tt_27c_1v80 on commit 7ce8c0d, run alone through signoff sim.
 
-| figure, schematic | limit | tt_27c_1v80 | ss_125c_1v71 | ff_m40c_1v89 |
+| figure | limit | tt_27c_1v80 | ss_125c_1v71 | ff_m40c_1v89 |
 |---|---|---|---|---|
-| least swing at the pins, worse of 3.92 and 4.08 GHz (div2_sensitivity) | ≤ 360 mV | 56.0 | 293.9 | 21.6 |
-| least swing at 3.92 GHz, mV | | 39.9 | 220.6 | 21.2 |
+| least swing at the pins, worse of 3.92 and 4.08 GHz (div2_sensitivity), extracted layout | ≤ 360 mV | 33.3 | 243.2 | 32.2 |
+| least swing at 3.92 GHz, extracted layout, mV | | 21.4 | 182.8 | 32.2 |
+| least swing at the pins, schematic before the resize, mV | | 56.0 | 293.9 | 21.6 |
 | ib from the copy of the V/R string, uA | | 20.00 | 16.03 | 24.88 |
 | the bias cell's ib_div2 (divider bench), uA | | 20.02 | 16.14 | 24.95 |
 
-These are from `signoff sim signoff/div2.toml div2 --schematic` at each corner on commit
-687b56f, about 12 s of wall time a corner. The bias cell's ib_div2 is from the divider
-bench's first self-oscillation run at each corner on commit 7ce8c0d, run alone through
-signoff sim. At ss_125c_1v71 the schematic leaves 1.8 dB to the limit, which the drawn
-wiring will use up in part.
+The extracted figures are from `signoff run signoff/div2.toml` on the commit that merged the
+layout (area 3738.8 um2, 201.5 fF of wiring), about 25 s of wall time a corner. The
+schematic figures are from `signoff sim signoff/div2.toml div2 --schematic` on commit
+687b56f, before the cell was resized for its drawn wiring. The bias cell's ib_div2 is from
+the divider bench's first self-oscillation run at each corner on commit 7ce8c0d, run alone
+through signoff sim.
 
 The div2 bench reads more than the divider bench's least swing (39.9 and 56.0 mV at tt
 against 25.4 and 39.8 mV in the clean-clone run). Its I outputs carry the biased chain and
