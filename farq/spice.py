@@ -4,6 +4,8 @@ import math
 import os
 import re
 import subprocess
+import sys
+import threading
 import time
 from pathlib import Path
 
@@ -57,8 +59,12 @@ def deck(title, body, includes=(), params=None):
 NICE = 0
 BACKGROUND = 10
 
+# name, wall and CPU seconds of every run so far, for the bench's log
+RUNS = []
+_LOCK = threading.Lock()
 
-def run(name, text, expect, cwd=None, timeout_s=None):
+
+def run(name, text, expect, cwd=None):
     """Run one deck in batch mode; return every 'name = value' it printed.
 
     Raises SimError when ngspice fails, prints an error, or leaves any
@@ -70,14 +76,24 @@ def run(name, text, expect, cwd=None, timeout_s=None):
     log = cwd / f"{name}.log"
     niceness = NICE
     start = time.time()
-    proc = subprocess.run(["ngspice", "-b", path.name], cwd=cwd, capture_output=True,
-                          text=True, timeout=timeout_s,
-                          preexec_fn=(lambda: os.nice(niceness)) if niceness else None)
-    log.write_text(proc.stdout + proc.stderr)
+    # wait4 reaps the run itself, so its CPU time is its own even with other runs beside it
+    with open(log, "w") as output:
+        proc = subprocess.Popen(["ngspice", "-b", path.name], cwd=cwd, stdout=output,
+                                stderr=subprocess.STDOUT,
+                                preexec_fn=(lambda: os.nice(niceness)) if niceness else None)
+        try:
+            _, status, usage = os.wait4(proc.pid, 0)
+        except BaseException:
+            proc.kill()
+            proc.wait()
+            raise
+        proc.returncode = os.waitstatus_to_exitcode(status)
     elapsed = time.time() - start
+    cpu = usage.ru_utime + usage.ru_stime
+    text = log.read_text(errors="replace")
     values = {}
     errors = []
-    for line in (proc.stdout + proc.stderr).splitlines():
+    for line in text.splitlines():
         match = VALUE.match(line)
         if match:
             values[match.group(1)] = float(match.group(2))
@@ -91,6 +107,9 @@ def run(name, text, expect, cwd=None, timeout_s=None):
     if missing:
         raise SimError(f"{name}: no value for {', '.join(missing)}; see {log}")
     values["_wall_s"] = elapsed
+    values["_cpu_s"] = cpu
+    with _LOCK:
+        RUNS.append((name, elapsed, cpu))
     return values
 
 
@@ -99,3 +118,11 @@ def figure(name, value):
     if value is None or not math.isfinite(value):
         raise SimError(f"figure {name} has no finite value")
     print(f"{name} = {value:.6g}", flush=True)
+
+
+def report_time(start):
+    """Log each ngspice run's wall and CPU time, and print the bench's own as figures."""
+    for name, wall, cpu in RUNS:
+        print(f"{name}: {wall:.1f} s wall, {cpu:.1f} s CPU", file=sys.stderr, flush=True)
+    figure("wall_s", time.time() - start)
+    figure("cpu_s", sum(cpu for _, _, cpu in RUNS))

@@ -54,6 +54,19 @@ def test_run_reads_value(tmp_path):
     assert (tmp_path / "divider.log").is_file()
 
 
+def test_run_logs_its_time(tmp_path, monkeypatch, capsys):
+    monkeypatch.setattr(spice, "RUNS", [])
+    values = spice.run("divider", divider(), expect=["vmid"], cwd=tmp_path)
+    assert values["_cpu_s"] >= 0 and values["_wall_s"] > 0
+    assert [name for name, _, _ in spice.RUNS] == ["divider"]
+    spice.report_time(0.0)
+    captured = capsys.readouterr()
+    assert captured.err.startswith("divider: ")
+    figures = dict(line.split(" = ") for line in captured.out.splitlines())
+    assert set(figures) == {"wall_s", "cpu_s"}
+    assert float(figures["cpu_s"]) == pytest.approx(values["_cpu_s"], abs=1e-5)
+
+
 def test_run_rejected_deck(tmp_path):
     text = divider().replace("r2 mid 0 3k", "r2 mid 0 3k\nx1 mid 0 nosuchcell")
     with pytest.raises(spice.SimError, match="divider"):

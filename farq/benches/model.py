@@ -217,7 +217,7 @@ def main(argv=None):
         return 1
     for name, value in figures.items():
         spice.figure(name, float(value))
-    spice.figure("wall_s", time.time() - start)
+    spice.report_time(start)
     return 0
 
 

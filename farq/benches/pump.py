@@ -96,9 +96,15 @@ vclr slip_clr 0 0
 """
 
 
+# The pump, phase detector and bias make a deck large enough for KLU, which gives the same
+# figures to six digits in two thirds to three quarters of the CPU time. The oscillator deck
+# is too small for it and keeps the default solver.
+SOLVER = ".options klu\n"
+
+
 def traced_run(name, vectors, stop):
     """Transient to stop that writes vectors to NAME.txt and echoes NAME_done."""
-    return (f".save {vectors}\n"
+    return (SOLVER + f".save {vectors}\n"
             + ".control\nset num_threads=1\n"
             + f"tran 2p {stop * 1e9:.3f}n 0 10p\n"
             + "set wr_singlescale\nset wr_vecnames\n"
@@ -299,7 +305,7 @@ def hold_deck():
             + drive("ref", "ref", clock_pwl(ref, HOLD_STOP))
             + drive("fb", "fb", clock_pwl(fb, HOLD_STOP, HOLD_SLOW))
             + ".save v(vctrl)\n"
-            + ".option reltol=2e-3 trtol=20\n"
+            + ".option reltol=2e-3 trtol=20\n" + SOLVER
             + ".control\nset num_threads=1\n"
             + f"tran 10p {HOLD_STOP * 1e9:.1f}n 0 1n\n"
             + "let start = v(vctrl)[0]\n"
@@ -339,7 +345,7 @@ def slip_deck():
             + f"{ns(clear_again + 1e-9)} {{vdd}} {ns(clear_again + 1.1e-9)} 0)\n"
             + drive("ref", "ref", clock_pwl(rises, stop))
             + drive("fb", "fb", clock_pwl(rises + phases, stop))
-            + ".save v(slip)\n.control\nset num_threads=1\n"
+            + SOLVER + ".save v(slip)\n.control\nset num_threads=1\n"
             + f"tran 5p {stop * 1e9:.3f}n 0 50p\n"
             + f"meas tran lock_first max v(slip) from={ns(START + 2e-9)} to={ns(ends[0])}\n"
             + f"meas tran lag_set find v(slip) at={ns(ends[1])}\n"
@@ -378,7 +384,7 @@ def main():
     if vctrl:
         result = static_phase_error(folder, vdd, float(vctrl))
         print_static(result)
-        spice.figure("wall_s", time.time() - start)
+        spice.report_time(start)
         return
 
     # three ngspice runs at once, although signoff's -j counts the bench as one. The transfer
@@ -410,7 +416,7 @@ def main():
     spice.figure("hold_drift_mv", drift * 1e3)
     for name, value in slips.items():
         spice.figure(name, value)
-    spice.figure("wall_s", time.time() - start)
+    spice.report_time(start)
 
 
 def print_static(result, prefix=""):

@@ -434,7 +434,7 @@ def main():
     spice.figure("max_terminal_v", worst)
     spice.figure("max_mos_v", stress["mos"][0])
     spice.figure("max_passive_v", stress["passive"][0])
-    spice.figure("wall_s", time.time() - start)
+    spice.report_time(start)
     if worst > RATING_V:
         print(f"{device} exceeds the {RATING_V} V rating of the kit's 1.8 V devices", file=sys.stderr)
         return 1

@@ -832,6 +832,10 @@ FEEDBACK_TIME = 9.5e-9
 FEEDBACK_WINDOW = 5.5e-9
 # Twice the output path's step reads the same slews within 1 % and saves a quarter of the run.
 FEEDBACK_STEP = 1 / (50 * F_TARGET)
+# The path transients hold the bias cell and the converters or the PFD, large enough for
+# KLU to save a third or more of their CPU with the same traces. The oscillator-only decks
+# keep the default solver, and .noise must keep it.
+PATH_SOLVER = "klu"
 # the first 2/3 cell's modulus latch drives the retimer through these loads
 CHAIN_LOAD = "sky130_fd_pr__res_high_po W=0.35 L=15.1 mult=4 m=4"
 MID_CODES = " ".join(["0", "0", "0", "0", "vdd"] * 2)
@@ -857,7 +861,7 @@ def output_deck(vdd, band, vtune, currents):
              if not line.startswith(("iib_", "* the bias"))]
     lines += converter_lines(vdd, ("ib_vco", "ib_div2", "ib_c2c0", "ib_c2c2")) + senses + [
         "ikick 0 tp pulse(0 100u 0 10p 10p 40p)",
-        ".options method=trap",
+        f".options method=trap {PATH_SOLVER}",
         ".control",
         "set num_threads=1",
         f"tran {PATH_STEP:.4g} {PATH_TIME:.4g} {PATH_TIME - 6e-9:.4g} {PATH_STEP:.4g}",
@@ -911,7 +915,7 @@ def feedback_deck(vdd, band, vtune, currents):
     vectors += ["v(s_chain)", "v(s_chain_level)", "v(s_sample)"]
     lines += [
         "ikick 0 tp pulse(0 100u 0 10p 10p 40p)",
-        ".options method=trap",
+        f".options method=trap {PATH_SOLVER}",
         ".control",
         "set num_threads=1",
         f"save {' '.join(vectors)}",
@@ -1005,6 +1009,7 @@ def pfd_deck(vctrl):
         f"vpin vctrl 0 {vctrl:.6f}",
         pump.drive("ref", "ref", pump.clock_pwl(rises, stop)).rstrip("\n"),
         pump.drive("fb", "fb", pump.clock_pwl(rises + 20e-12, stop)).rstrip("\n"),
+        f".options {PATH_SOLVER}",
         ".control", "set num_threads=1",
         f"tran 2p {stop * 1e9:.3f}n 0 5p",
         "set wr_singlescale", "set wr_vecnames", "option numdgt=10",
