@@ -428,3 +428,78 @@ Stale cell netlists in a working tree
    after a merge simulated the old oscillator and pump (a model bandwidth of
    9.55 MHz against 5.0 MHz), so development runs start from a fresh make
    netlists.
+
+CI time
+   The clean-clone runs of the sign-off took 83 to 86 minutes on 8 cores,
+   so the pump, model and vco benches were timed one run at a time at
+   tt_27c_1v80. Every ngspice run now logs its wall and CPU seconds in the
+   bench's log, and these three benches print wall_s and cpu_s.
+
+   The pump's decks are costly in time points. The static and transfer runs
+   keep their 10 ps maximum step over the whole record, because at 20 ps
+   the charge a cycle moved by up to 1 fC and the gain near lock fell from
+   306 to 285 uA. The hold run already takes about 12 time points an edge
+   at six Newton iterations a point, and both the default tolerances and a
+   100 ps maximum step made it slower. Device bypass (bypass=1) halved the
+   static run's CPU but moved its static phase error from 19.2 to 20.6 ps,
+   so it is not used. The 2 us hold record and its 5 % offset stay.
+
+   KLU solves the same equations faster on the larger decks. The pump's
+   transient decks and the model's three path transients, which hold the
+   bias cell with the converters or the PFD, now run on it. The
+   oscillator-only decks stay on the default solver, on which they run
+   faster, and .noise must stay on it. At tt_27c_1v80 every figure of the
+   pump bench's plain run, of its static run at vctrl 0.9 V and of the model
+   bench is unchanged to five or six digits, except the vctrl path's
+   conductance and capacitance, which moved by at most 0.12 %.
+
+   The table gives the CPU seconds of ngspice at tt_27c_1v80, before on
+   commit 5be8163 and after with KLU. Identical decks took up to a third
+   more or less CPU from one run to the next on the shared machine (the
+   model's isf_diff run took 49.8 and 33.2 s, the static run 180 and
+   126 s), so the first row, whose two runs went side by side, is the
+   fairest measure of the solver alone. The other rows are single runs
+   made at different times.
+
+   .. list-table::
+      :header-rows: 1
+      :widths: 52 16 16
+
+      * - Bench run
+        - Before (s)
+        - After (s)
+      * - pump, static run at vctrl 0.9 V
+        - 126
+        - 94
+      * - pump, plain run
+        - 1374
+        - 904
+      * - of which the hold run
+        - 661
+        - 400
+      * - of which the vctrl transfer
+        - 364
+        - 275
+      * - of which the static run at vdd/2
+        - 180
+        - 107
+      * - of which spur, oscillator gain and slip flag
+        - 169
+        - 122
+      * - model
+        - 948
+        - 689
+      * - of which the pump's static and transfer runs
+        - 555
+        - 372
+      * - of which the feedback, output and PFD path transients
+        - 157
+        - 108
+      * - vco (no change)
+        - 264
+        - 264
+
+   The vco bench took 139 s of wall time with its two runs at once, against
+   1412 s at tt_27c_1v80 in the clean-clone run, so most of that was spent
+   waiting behind the loop bench's runs at nice 10. No corner but
+   tt_27c_1v80 was timed.

@@ -144,7 +144,11 @@ of single runs: the six whole-IP runs 8100 (measured), the 42 static runs of the
 own, its mismatch samples and the characterisation of the model and loop benches) about
 6300, and the vctrl transfer and hold runs about 4500. The
 loop bench's runs keep full priority, since they set the run's length, and every other bench
-runs its simulations at a lower one.
+runs its simulations at a lower one. Since that run the pump's transient decks and the model's
+path transients use the KLU solver with the same figures. A static run at tt_27c_1v80 took 94
+CPU-seconds against 126 on the default solver beside it, and in single development runs the
+pump bench's plain run went from 1374 to 904 and the model bench from 948 to 689 (design
+notes, CI time). No clean-clone run has been made since.
 
 Quadrature and duty after trim, the drawn divide-by-2, the logic's OpenROAD flow and the
 datasheet are not built yet. They stand in signoff/pending with every other open item,
