@@ -442,16 +442,21 @@ CI time
    at six Newton iterations a point, and both the default tolerances and a
    100 ps maximum step made it slower. Device bypass (bypass=1) halved the
    static run's CPU but moved its static phase error from 19.2 to 20.6 ps,
-   so it is not used. The 2 us hold record and its 5 % offset stay.
+   so it is not used. The records keep their length. With one warm-up cycle
+   in place of two the static run's charge at zero offset moved by 0.05 fC,
+   and with the transfer record read from the third cycle in place of the
+   seventh the vctrl path's conductance moved by 10 %. The 2 us hold record
+   and its 5 % offset stay.
 
    KLU solves the same equations faster on the larger decks. The pump's
    transient decks and the model's three path transients, which hold the
    bias cell with the converters or the PFD, now run on it. The
-   oscillator-only decks stay on the default solver, on which they run
-   faster, and .noise must stay on it. At tt_27c_1v80 every figure of the
-   pump bench's plain run, of its static run at vctrl 0.9 V and of the model
-   bench is unchanged to five or six digits, except the vctrl path's
-   conductance and capacitance, which moved by at most 0.12 %.
+   oscillator-only decks gain nothing from it (the model's isf_none run
+   took 32.6 s on either solver) and stay on the default one, as .noise
+   must. At tt_27c_1v80 every figure of the pump bench's plain run, of its
+   static run at vctrl 0.9 V and of the model bench is unchanged to five or
+   six digits, except the vctrl path's conductance and capacitance, which
+   moved by at most 0.12 %.
 
    The table gives the CPU seconds of ngspice at tt_27c_1v80, before on
    commit 5be8163 and after with KLU. Identical decks took up to a third

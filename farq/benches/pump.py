@@ -99,7 +99,7 @@ vclr slip_clr 0 0
 # The pump, phase detector and bias make a deck large enough for KLU, which takes two thirds
 # to three quarters of the CPU time. The figures agree to five digits, except the vctrl
 # path's conductance and capacitance, a difference of small charges, within 0.2 %. The
-# oscillator deck is too small for KLU and keeps the default solver.
+# oscillator deck gains nothing from KLU and keeps the default solver.
 SOLVER = ".options klu\n"
 
 

@@ -834,7 +834,7 @@ FEEDBACK_WINDOW = 5.5e-9
 FEEDBACK_STEP = 1 / (50 * F_TARGET)
 # The path transients hold the bias cell and the converters or the PFD, large enough for
 # KLU to save a third or more of their CPU with the same traces. The oscillator-only decks
-# keep the default solver, and .noise must keep it.
+# gain nothing from it, and .noise must keep the default solver.
 PATH_SOLVER = "klu"
 # the first 2/3 cell's modulus latch drives the retimer through these loads
 CHAIN_LOAD = "sky130_fd_pr__res_high_po W=0.35 L=15.1 mult=4 m=4"
