@@ -133,8 +133,9 @@ def divides(fin, amp, tag):
     """True when the divide-by-2 gives two input cycles an output cycle and stays locked; also its pin swing."""
     stop = 0.5e-9 + 12 / fin
     trace = f"divider_sense_{tag}.txt"
+    # loaded as in the IP: the biased chain and retimer, not their twins, which load the pins less
     deck = chain_deck(f"sensitivity {tag}", fin, amp, (0, 0, 0), stop, trace,
-                      ("divider_loads.sp", "divider_twins.sp"), False)
+                      ("divider_chain.sp", "divider_loads.sp"), False)
     spice.run(f"divider_sense_{tag}", deck, [])
     return judged(trace, amp)
 
