@@ -308,6 +308,16 @@ to 4.151 GHz, a least overlap of 116.4 MHz, 24.0 ns of settling and
 36.3 MHz of reach left, every row met, against 3.435 to 4.172 GHz, 118 MHz,
 23.3 ns and 31.6 MHz on the schematic in the README's run.
 
+The divider bench's sensitivity runs loaded the divide-by-2 with unbiased
+twins of the chain and retimer on both phases, where the IP has the biased
+cells on their own phase. A biased input presents about 10 fF a pin against
+6 fF for a twin (div2 bench), so the bench read less swing than the IP needs:
+193.1 mV at 4.08 GHz and 11.88 dB of margin at ss_125c_1v71 on the extracted
+cell. The sensitivity runs now carry the biased chain and retimer as in the
+IP, and the same run reads 243.1 mV and 9.88 dB (signoff sim of the divider
+bench at ss_125c_1v71 on the commit that made the change), within 0.1 mV of
+the div2 bench's 243.2 mV with its measured load capacitors.
+
 Phase detector, pump and bias
 -----------------------------
 
