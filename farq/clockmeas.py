@@ -115,3 +115,61 @@ def worst_error(values, target):
         raise ClockError("no values to judge")
     worst = max(values, key=lambda value: abs(value - target))
     return worst, worst - target
+
+
+def window_edges(time, value, threshold, start, period, cycles):
+    """Mean rising-edge time, folded back to the first rising edge after start, and the mean duty.
+
+    Only the `cycles` rising edges that follow start count, each with the
+    falling edge after it, so the window must hold cycles + 1 rising edges.
+    """
+    if not period > 0 or cycles < 1:
+        raise ClockError(f"need a positive period and at least one cycle, got {period!r} and {cycles!r}")
+    rising, falling = crossings(time, value, threshold)
+    rising = rising[rising >= start]
+    if rising.size < cycles + 1:
+        raise ClockError(f"{rising.size} rising edges after {start:.4g} s, need {cycles + 1}")
+    rising = rising[:cycles + 1]
+    gaps = np.diff(rising)
+    if np.any(np.abs(gaps - period) > 0.1 * period):
+        raise ClockError(f"rising edges after {start:.4g} s are not one period apart: garbled or wrong period")
+    highs = []
+    for edge, following in zip(rising[:-1], rising[1:]):
+        inside = falling[(falling > edge) & (falling < following)]
+        if inside.size != 1:
+            raise ClockError(f"cycle at {edge:.4g} s has {inside.size} falling edges")
+        highs.append(inside[0] - edge)
+    first = rising[:-1] - period * np.arange(cycles)
+    return float(first.mean()), float(np.mean(highs) / period)
+
+
+def rising_spacings(rises, period):
+    """Spacings ck0 to ck90, ck90 to ck180, ck180 to ck270 and ck270 to the next ck0, in degrees.
+
+    `rises` holds one rising-edge time for each phase in the order of PHASES.
+    Every spacing must lie between 0 and 180 degrees, which a swapped pair of
+    phases breaks.
+    """
+    rises = [float(value) for value in rises]
+    if len(rises) != len(PHASES):
+        raise ClockError(f"need {len(PHASES)} rising edges, got {len(rises)}")
+    if not period > 0 or not all(np.isfinite(rises)):
+        raise ClockError("period and rising edges must be finite, the period positive")
+    result = []
+    for index in range(len(PHASES)):
+        gap = (rises[(index + 1) % len(PHASES)] - rises[index]) % period
+        result.append(gap / period * 360.0)
+    if any(not 0.0 < spacing < 180.0 for spacing in result):
+        raise ClockError(f"spacings {[round(s, 2) for s in result]} degrees: phases out of order")
+    return result
+
+
+def average(time, value, start, stop):
+    """Time average of a sampled waveform from start to stop, trapezoidal, ends interpolated."""
+    time, value = _waveform(time, value)
+    if not (time[0] <= start < stop <= time[-1]):
+        raise ClockError(f"window {start:.4g} to {stop:.4g} s lies outside the trace")
+    inside = (time > start) & (time < stop)
+    points = np.concatenate([[start], time[inside], [stop]])
+    samples = np.interp(points, time, value)
+    return float(np.trapezoid(samples, points) / (stop - start))

@@ -145,3 +145,75 @@ def test_length_mismatch_raises():
 def test_zero_period_raises():
     with pytest.raises(ClockError, match="period"):
         clockmeas.delay_degrees(rising_edges(0), rising_edges(90), 0)
+
+
+# one window of four phases, as the quad bench reads each segment
+
+def four_phases(offsets_deg, duties):
+    waves = [clock(k * 90 + offset, duty=duty) for k, (offset, duty) in enumerate(zip(offsets_deg, duties))]
+    return waves[0][0], [value for _, value in waves]
+
+
+def window_rises(offsets_deg, duties=(0.5,) * 4):
+    time, values = four_phases(offsets_deg, duties)
+    return [clockmeas.window_edges(time, value, VDD / 2, 1e-9, PERIOD, 2)[0] for value in values]
+
+
+def test_window_edges_known():
+    time, value = clock(30, duty=0.47)
+    rise, duty = clockmeas.window_edges(time, value, VDD / 2, 1e-9, PERIOD, 2)
+    assert (rise - 1e-9) == pytest.approx(30 / 360 * PERIOD, abs=0.05e-12)
+    assert duty == pytest.approx(0.47, abs=2e-4)
+
+
+@pytest.mark.parametrize("late", [1, 2, 3])
+def test_rising_spacings_known(late):
+    offsets = [0, 0, 0, 0]
+    offsets[late] = 1.5
+    result = clockmeas.rising_spacings(window_rises(offsets), PERIOD)
+    assert result[late - 1] == pytest.approx(91.5, abs=0.02)
+    assert result[late] == pytest.approx(88.5, abs=0.02)
+    assert sum(result) == pytest.approx(360, abs=1e-6)
+
+
+def test_rising_spacings_both_orders():
+    # ck90 late and ck180 early read as mirror images, with no duty in them
+    late = clockmeas.rising_spacings(window_rises([0, 2, 0, 0], (0.45, 0.5, 0.55, 0.5)), PERIOD)
+    early = clockmeas.rising_spacings(window_rises([0, 0, -2, 0], (0.55, 0.5, 0.45, 0.5)), PERIOD)
+    assert late[:2] == pytest.approx([92, 88], abs=0.02)
+    assert early[1:3] == pytest.approx([88, 92], abs=0.02)
+
+
+def test_swapped_rising_edge_raises():
+    rises = window_rises([0, 0, 0, 0])
+    rises[1], rises[2] = rises[2], rises[1]
+    with pytest.raises(ClockError, match="out of order"):
+        clockmeas.rising_spacings(rises, PERIOD)
+
+
+def test_window_needs_whole_cycles():
+    time, value = clock(0, cycles=3)
+    with pytest.raises(ClockError, match="rising edges"):
+        clockmeas.window_edges(time, value, VDD / 2, 1.1e-9, PERIOD, 2)
+
+
+def test_window_wrong_period_raises():
+    time, value = clock(0)
+    with pytest.raises(ClockError, match="period"):
+        clockmeas.window_edges(time, value, VDD / 2, 0.2e-9, PERIOD / 2, 2)
+
+
+def test_average_of_a_known_duty():
+    time, value = clock(0, duty=0.4)
+    assert clockmeas.average(time, value, 1e-9, 3e-9) == pytest.approx(0.4 * VDD, abs=1e-3)
+
+
+def test_average_outside_trace_raises():
+    time, value = clock(0)
+    with pytest.raises(ClockError, match="outside"):
+        clockmeas.average(time, value, 3e-9, 5e-9)
+
+
+def test_spacings_garbled_raises():
+    with pytest.raises(ClockError):
+        clockmeas.rising_spacings([0.0, 1e-10, float("nan"), 3e-10], PERIOD)

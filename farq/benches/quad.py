@@ -1,0 +1,361 @@
+import math
+import os
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
+
+import numpy as np
+
+from farq import clockmeas, edges, spice, trimrule
+
+F_TANK = 4.0e9
+PERIOD = 2 / F_TANK
+PHASES = clockmeas.PHASES
+INCLUDES = ["build/xschem/div23.spice", "build/xschem/retime.spice"]
+
+# 0.4 V a side at the source, 0.8 V differential peak, inside the oscillator's swing at tt
+AMPLITUDE = 0.4
+
+# divider and converters settle in the first 2.5 ns; each segment then holds one set of codes,
+# and one whole period is measured after 0.3 ns for the trim switches to settle
+START = 2.5e-9
+SEGMENT = 1.35e-9
+SETTLE = 0.3e-9
+CYCLES = 1
+STEP = 3e-12
+EDGE = 50e-12
+
+# comparator offset search: differential input range and halvings
+FORCE_RANGE = 0.06
+HALVINGS = 9
+
+SKEW_SELECT = {1: 5, 2: 6, 3: 7}
+
+
+def log(message):
+    print(message, file=sys.stderr, flush=True)
+
+
+def supply():
+    return float(os.environ.get("SIGNOFF_VDD") or 1.8)
+
+
+def bit(code, index):
+    return code >> index & 1
+
+
+def segments():
+    """(name, skew codes, duty codes, det_sel, det_chop) of each segment of the characterisation run."""
+    mid = [trimrule.MID] * 4
+    result = [("mid", mid, mid, 5, 0)]
+    skew_selects = [(5, 1), (6, 0), (6, 1), (7, 0), (7, 1)]
+    for index in range(trimrule.BITS):
+        code = trimrule.MID ^ (1 << index)
+        result.append((f"skew{index}", [code] * 4, mid, *skew_selects[index]))
+    for index in range(trimrule.BITS):
+        code = trimrule.MID ^ (1 << index)
+        result.append((f"duty{index}", mid, [code] * 4, index % 4, index % 2))
+    # ck90 moved early by its whole lower range gives the gate paths' gain in each chop state
+    early = [trimrule.MID, 0, trimrule.MID, trimrule.MID]
+    result.append(("early90", early, mid, 5, 0))
+    result.append(("early90_chop", early, mid, 5, 1))
+    return result
+
+
+def staircase(values, vdd):
+    """PWL text stepping through one value a segment, each change a 50 ps ramp from the segment's start."""
+    points = [(0.0, values[0])]
+    for index, value in enumerate(values[1:], 1):
+        at = START + index * SEGMENT
+        points += [(at, values[index - 1]), (at + EDGE, value)]
+    return "pwl(" + " ".join(f"{t:.5g} {vdd * v:.4g}" for t, v in points) + ")"
+
+
+def code_sources(plan, vdd):
+    lines = []
+    for output in range(4):
+        for kind, column in (("s", 1), ("d", 2)):
+            for index in range(trimrule.BITS):
+                values = [bit(step[column][output], index) for step in plan]
+                lines.append(f"v{kind}{output}_{index} {kind}{output}_{index} 0 {staircase(values, vdd)}")
+    selects = [step[3] for step in plan]
+    for index in range(3):
+        lines.append(f"vsel{index} sel{index} 0 {staircase([bit(s, index) for s in selects], vdd)}")
+    lines.append(f"vchop chop 0 {staircase([step[4] for step in plan], vdd)}")
+    return "\n".join(lines)
+
+
+def path_deck(tag, plan, trace):
+    vdd = supply()
+    stop = START + len(plan) * SEGMENT
+    vectors = [f"v({name})" for name in PHASES] + ["v(xqdet.gp)", "v(xqdet.gq)", "v(xqdet.half)",
+                                                    "v(xqdet.rp)", "v(xqdet.rq)"]
+    control = [".control", "set num_threads=1", f"save {' '.join(vectors)}",
+               f"tran {STEP:.3g} {stop:.5g} 0 {STEP:.3g}", "set wr_singlescale", "set wr_vecnames",
+               f"wrdata {trace} {' '.join(vectors)}", ".endc"]
+    body = (spice.ROOT / "benches" / "quad_path.sp").read_text()
+    params = {"fin": f"{F_TANK:.6g}", "amp": AMPLITUDE, "tankcm": f"{vdd / 2:.3f}", "clkdelay": "4n"}
+    text = body + "\n" + code_sources(plan, vdd) + "\n" + "\n".join(control)
+    return spice.deck(f"* quad bench, {tag}", text, INCLUDES, params)
+
+
+def measure_segments(tag, plan):
+    """Rising edges, duties, gate averages and the detector's vdd/2 in each segment."""
+    trace = f"quad_{tag}.txt"
+    spice.run(f"quad_{tag}", path_deck(tag, plan, trace), [])
+    return analyse(spice.workdir() / trace, plan)
+
+
+def analyse(trace, plan):
+    vdd = supply()
+    names = [f"v({name})" for name in PHASES] + ["v(xqdet.gp)", "v(xqdet.gq)", "v(xqdet.half)",
+                                                  "v(xqdet.rp)", "v(xqdet.rq)"]
+    traces = edges.read_wrdata(trace, names, max_step=STEP)
+    time_axis = traces["time"]
+    results = []
+    for index, step in enumerate(plan):
+        begin = START + index * SEGMENT + SETTLE
+        rises, duties, means = [], [], []
+        for name in PHASES:
+            value = traces[f"v({name})"]
+            rise, duty = clockmeas.window_edges(time_axis, value, vdd / 2, begin, PERIOD, CYCLES)
+            rises.append(rise)
+            duties.append(duty)
+        start = rises[0]
+        stop = start + CYCLES * PERIOD
+        for name in PHASES:
+            means.append(clockmeas.average(time_axis, traces[f"v({name})"], start, stop))
+        gates = {key: clockmeas.average(time_axis, traces[f"v(xqdet.{key})"], start, stop)
+                 for key in ("gp", "gq", "half")}
+        ripple = {key: float(np.ptp(traces[f"v(xqdet.{key})"][(time_axis > start) & (time_axis < stop)]))
+                  for key in ("rp", "rq")}
+        results.append({"name": step[0], "skew": step[1], "duty": step[2], "sel": step[3], "chop": step[4],
+                        "rise": rises, "duty_frac": duties, "mean_v": means, "gate": gates, "ripple": ripple})
+    return results
+
+
+def comparator_deck(tag):
+    """The detector alone with its averaging nodes forced, and a search for the comparator's flip point.
+
+    The detector is the first instance here as in the path deck, so it takes the same mismatch draws.
+    """
+    vdd = supply()
+    control = [".control", "set num_threads=1"]
+    for mode, common in (("skew", vdd / 4), ("duty", vdd / 2)):
+        control += [f"let low = {-FORCE_RANGE}", f"let high = {FORCE_RANGE}", "let step = 0",
+                    f"while step < {HALVINGS}",
+                    "let middle = (low + high) / 2",
+                    f"let forcep = {common:.4f} + middle / 2", f"let forceq = {common:.4f} - middle / 2",
+                    "alter vforcep dc = $&forcep", "alter vforceq dc = $&forceq",
+                    "tran 50p 9.5n",
+                    "meas tran decision find v(det) at=9.4n",
+                    f"if decision > {vdd / 2:.3f}", "let high = middle", "else", "let low = middle", "end",
+                    "let step = step + 1", "end",
+                    "let flip = (low + high) / 2", f"echo flip_{mode} = $&flip"]
+    # the sense at both chop states, far from the flip point
+    for chop, sign in ((0, 1), (0, -1), (1, 1)):
+        control += [f"alter vchop dc = {chop * vdd:.3f}",
+                    f"alter vforcep dc = {vdd / 4 + sign * FORCE_RANGE / 2:.4f}",
+                    f"alter vforceq dc = {vdd / 4 - sign * FORCE_RANGE / 2:.4f}",
+                    "tran 50p 9.5n", "meas tran decision find v(det) at=9.4n",
+                    f"echo sense_chop{chop}_{'high' if sign > 0 else 'low'} = $&decision"]
+    control.append(".endc")
+    body = f"""xqdet ck0 ck90 ck180 ck270 sel0 sel1 sel2 chop clk en ib det vdd vss qdet
+vsupply vdd 0 {{vdd}}
+vground vss 0 0
+ven en 0 {{vdd}}
+iib vdd ib 1u
+vck0 ck0 0 0
+vck90 ck90 0 0
+vck180 ck180 0 {{vdd}}
+vck270 ck270 0 {{vdd}}
+vsel0 sel0 0 {{vdd}}
+vsel1 sel1 0 0
+vsel2 sel2 0 {{vdd}}
+vchop chop 0 0
+vclk clk 0 pulse(0 {{vdd}} 1n 100p 100p 7.9n 16n)
+vforcep forcep 0 {vdd / 4:.4f}
+vforceq forceq 0 {vdd / 4:.4f}
+rforcep forcep xqdet.avgp 10
+rforceq forceq xqdet.avgq 10
+"""
+    return spice.deck(f"* quad bench, comparator {tag}", body + "\n".join(control))
+
+
+def comparator(tag):
+    expect = ["flip_skew", "flip_duty", "sense_chop0_high", "sense_chop0_low", "sense_chop1_high"]
+    values = spice.run(f"quad_comparator_{tag}", comparator_deck(tag), expect)
+    vdd = supply()
+    high, low, chopped = (values[key] > vdd / 2 for key in expect[2:])
+    if not high or low or chopped:
+        raise spice.SimError("detector sense: det must be high with the first path above the second at chop 0 "
+                             f"and low at chop 1, got {int(high)} and {int(chopped)} (and {int(low)} below)")
+    for mode in ("skew", "duty"):
+        if abs(values[f"flip_{mode}"]) > 0.95 * FORCE_RANGE:
+            raise spice.SimError(f"comparator flip point at the end of the {FORCE_RANGE * 1e3:.0f} mV search")
+    return values["flip_skew"], values["flip_duty"]
+
+
+class Plant:
+    """Edges, duties and detector decisions at any codes, from the bit weights and nulls of one sample."""
+
+    def __init__(self, runs, flips, vdd):
+        self.vdd = vdd
+        self.flip_skew, self.flip_duty = flips
+        by_name = {run["name"]: run for run in runs}
+        mid = by_name["mid"]
+        self.rise0 = np.array(mid["rise"])
+        self.duty0 = np.array(mid["duty_frac"])
+        self.shape0 = np.array(mid["mean_v"]) - vdd * self.duty0
+        self.weights = {}
+        for kind in ("skew", "duty"):
+            for index in range(trimrule.BITS):
+                run = by_name[f"{kind}{index}"]
+                sign = 1 if bit(trimrule.MID ^ (1 << index), index) else -1
+                self.weights[kind, index] = (sign * (np.array(run["rise"]) - self.rise0),
+                                             sign * (np.array(run["duty_frac"]) - self.duty0))
+        self.check_senses()
+
+        # gate gain in each chop state from ck90 moved early
+        self.gain = {}
+        for chop, reference, moved in ((0, "mid", "early90"), (1, "skew0", "early90_chop")):
+            before, after = by_name[reference], by_name[moved]
+            change = self.signal("skew", 1, after) - self.signal("skew", 1, before)
+            swing = (after["gate"]["gp"] - after["gate"]["gq"]) - (before["gate"]["gp"] - before["gate"]["gq"])
+            if abs(change) < 1.0:
+                raise spice.SimError(f"ck90 at skew code 0 moved its spacing by only {change:.2f} degrees")
+            self.gain[chop] = swing / change
+        if not (self.gain[0] > 0 > self.gain[1]):
+            raise spice.SimError(f"gate paths: the first path must carry the earlier spacing at chop 0 and the "
+                                 f"later at chop 1, got gains {self.gain[0] * 1e3:.2f} and "
+                                 f"{self.gain[1] * 1e3:.2f} mV a degree")
+
+        # each skew selection's path offset, the gate arcs and pass gates of that state included
+        self.offset = {}
+        for run in runs:
+            if run["name"].startswith(("mid", "skew")) and run["sel"] >= 4:
+                index = run["sel"] - 4
+                difference = run["gate"]["gp"] - run["gate"]["gq"]
+                self.offset[index, run["chop"]] = difference - self.gain[run["chop"]] * self.signal("skew", index, run)
+        missing = [(i, c) for i in (1, 2, 3) for c in (0, 1) if (i, c) not in self.offset]
+        if missing:
+            raise spice.SimError(f"no segment measured the skew selections {missing}")
+        self.half = float(np.mean([run["gate"]["half"] for run in runs]))
+
+        # duty routing: the clock's own average rides on the first path at chop 0
+        for run in runs:
+            if run["name"].startswith("duty") and run["sel"] < 4:
+                carrying, flat = ("rp", "rq") if run["chop"] == 0 else ("rq", "rp")
+                if not run["ripple"][carrying] > 5 * run["ripple"][flat]:
+                    raise spice.SimError(f"duty selection {run['sel']} at chop {run['chop']}: the clock's average "
+                                         f"is not on path {carrying[1]} (ripple {run['ripple']})")
+
+    def check_senses(self):
+        """A higher code must give a later rising edge or a higher duty, step by step over the whole range."""
+        for kind, column in (("skew", 0), ("duty", 1)):
+            for output in range(4):
+                values = [self.edges([code if kind == "skew" else 16] * 4, [code if kind == "duty" else 16] * 4)
+                          [column][output] for code in range(trimrule.CODES)]
+                steps = np.diff(values)
+                if np.any(steps <= 0):
+                    bad = int(np.argmax(steps <= 0))
+                    unit = "ps" if kind == "skew" else "%"
+                    scale = 1e12 if kind == "skew" else 100
+                    raise spice.SimError(f"{PHASES[output]}: {kind} code {bad + 1} gives {steps[bad] * scale:.3f} "
+                                         f"{unit} against code {bad}; a higher code must give a later edge or a "
+                                         "higher duty")
+
+    def edges(self, skew_codes, duty_codes):
+        rise = self.rise0.copy()
+        duty = self.duty0.copy()
+        for kind, codes in (("skew", skew_codes), ("duty", duty_codes)):
+            for index in range(trimrule.BITS):
+                move = np.array([bit(code, index) - bit(trimrule.MID, index) for code in codes])
+                rise += move * self.weights[kind, index][0]
+                duty += move * self.weights[kind, index][1]
+        return rise, duty
+
+    @staticmethod
+    def signal(kind, index, run):
+        """Output index late (degrees) or its duty above half (fraction), from a run's edges."""
+        if kind == "duty":
+            return run["duty_frac"][index] - 0.5
+        spacings = clockmeas.rising_spacings(run["rise"], PERIOD)
+        return spacings[index - 1] - spacings[index]
+
+    def decide(self, kind, index, chop, skew_codes, duty_codes):
+        rise, duty = self.edges(skew_codes, duty_codes)
+        if kind == "skew":
+            signal = self.signal(kind, index, {"rise": rise})
+            difference = self.gain[chop] * signal + self.offset[index, chop]
+            held = difference - self.flip_skew > 0
+        else:
+            own = self.vdd * duty[index] + self.shape0[index]
+            first, second = (own, self.half) if chop == 0 else (self.half, own)
+            held = first - second - self.flip_duty > 0
+        return int(held) ^ chop
+
+
+def errors(rise, duty):
+    spacings = clockmeas.rising_spacings(rise, PERIOD)
+    return spacings, max(abs(s - 90.0) for s in spacings), max(abs(d - 0.5) * 100 for d in duty)
+
+
+def main():
+    start = time.time()
+    spice.NICE = spice.BACKGROUND
+    tag = os.environ.get("SIGNOFF_SEED") or "nominal"
+    vdd = supply()
+
+    plan = segments()
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        path_job = pool.submit(measure_segments, "characterise", plan)
+        comparator_job = pool.submit(comparator, tag)
+        runs = path_job.result()
+        flips = comparator_job.result()
+    plant = Plant(runs, flips, vdd)
+
+    spacings, spacing_pre, duty_pre = errors(plant.rise0, plant.duty0)
+    log(f"before trim: spacings {[round(s, 2) for s in spacings]} degrees, duties "
+        f"{[round(100 * d, 2) for d in plant.duty0]} %")
+    skew, duty, decisions, passes = trimrule.trim(plant.decide)
+    log(f"trim codes: skew {skew}, duty {duty}, {decisions} decisions in {passes} skew passes")
+    predicted = errors(*plant.edges(skew, duty))
+
+    # the whole path again at mid codes and then at the trimmed codes
+    mid = [trimrule.MID] * 4
+    confirm = measure_segments("confirm", [("mid", mid, mid, 5, 0), ("trimmed", skew, duty, 5, 0)])
+    repeat = max(abs(a - b) for a, b in zip(confirm[0]["rise"], plant.rise0))
+    if repeat > 0.05e-12:
+        raise spice.SimError(f"the confirming run's mid-code edges differ by {repeat * 1e12:.3f} ps from the "
+                             "characterisation: the two runs do not hold the same mismatch")
+    spacings_after, spacing_post, duty_post = errors(confirm[1]["rise"], confirm[1]["duty_frac"])
+    log(f"after trim: spacings {[round(s, 2) for s in spacings_after]} degrees, duties "
+        f"{[round(100 * d, 2) for d in confirm[1]['duty_frac']]} %")
+
+    spice.figure("spacing_error_deg", spacing_post)
+    spice.figure("duty_error_pct", duty_post)
+    spice.figure("spacing_error_pre_deg", spacing_pre)
+    spice.figure("duty_error_pre_pct", duty_pre)
+    for name, first, second in zip(PHASES, PHASES[1:] + PHASES[:1], spacings_after):
+        spice.figure(f"spacing_{name}_{first}_deg", second)
+    for name, value in zip(PHASES, confirm[1]["duty_frac"]):
+        spice.figure(f"duty_{name}_pct", 100 * value)
+    for index, name in enumerate(PHASES):
+        spice.figure(f"skew_code_{name}", skew[index])
+        spice.figure(f"duty_code_{name}", duty[index])
+    spice.figure("prediction_error_deg", abs(predicted[1] - spacing_post))
+    spice.figure("comparator_flip_skew_mv", 1e3 * flips[0])
+    spice.figure("comparator_flip_duty_mv", 1e3 * flips[1])
+    spice.figure("gate_gain_mv_per_deg", 1e3 * plant.gain[0])
+    spice.figure("decisions", decisions)
+    spice.figure("skew_passes", passes)
+    spice.figure("wall_s", time.time() - start)
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (spice.SimError, edges.TraceError, clockmeas.ClockError, ValueError) as error:
+        log(f"quad bench: {error}")
+        sys.exit(1)
