@@ -14,7 +14,8 @@ CROSSINGS := ss_m40c_1v71 ff_125c_1v71 ss_125c_1v71_rclow ff_m40c_1v89_rchigh
 CROSSING_BENCHES := vco divider pump
 VCTRLS := 0.5,0.9,1.3
 
-.PHONY: all setup netlists test check lock lock-plots logic phase-noise tuning-plot crossings clean
+.PHONY: all setup netlists test check lock lock-plots logic phase-noise tuning-plot crossings quad-mismatch \
+	quad-transient clean
 
 all: setup netlists
 
@@ -91,6 +92,20 @@ crossings: netlists
 	  done; \
 	done; \
 	exit $$status
+
+# the quad bench in 100 mismatch samples at tt; about 10 CPU minutes a sample, outside CI
+QUAD_SAMPLES ?= 100
+quad-mismatch: setup netlists
+	signoff sim signoff/farq.toml quad --corner tt_27c_1v80 --samples $(QUAD_SAMPLES) -j 1 \
+	  --out build/quad_mismatch
+
+# the whole trim on transistors with the trim logic in Icarus, one 18 us transient of the first
+# sample of a two-sample quad bench run; about 30 CPU hours, outside CI
+QUAD_TRANSIENT_STOP ?= 18e-6
+quad-transient: setup netlists
+	signoff sim signoff/farq.toml quad --corner tt_27c_1v80 --samples 2 -j 1 --out build/quad_transient
+	$(PYTHON) -m farq.quadtransient build/quad_transient/spec/quad/tt_27c_1v80_sample_1 \
+	  --stop $(QUAD_TRANSIENT_STOP)
 
 clean:
 	rm -rf build

@@ -16,14 +16,22 @@ INCLUDES = ["build/xschem/div23.spice", "build/xschem/retime.spice"]
 # 0.4 V a side at the source, 0.8 V differential peak, inside the oscillator's swing at tt
 AMPLITUDE = 0.4
 
-# divider and converters settle in the first 2.5 ns; each segment then holds one set of codes,
-# and one whole period is measured after 0.3 ns for the trim switches to settle
-START = 2.5e-9
-SEGMENT = 1.35e-9
-SETTLE = 0.3e-9
+# The divide-by-2's spacing relaxes with a time constant of about 5 ns after start-up (the
+# rectified offset on its AC-coupled clock inputs), so every run holds its codes for 22 ns first.
+# A skew bit settles within 0.3 ns and the detector's gates within 0.9 ns of a new selection, so
+# the skew segments follow each other; a duty bit disturbs the converter's bias line for tens of
+# ns, so the duty slope comes from a run of its own.
+START = 22e-9
+SEGMENT = 2.0e-9
+SETTLE = 0.9e-9
 CYCLES = 1
-STEP = 3e-12
-EDGE = 50e-12
+STEP = 4e-12
+DUTY_PROBE = 24
+EDGE = 100e-12
+
+# code changes land between the tank's zero crossings, where a corner of a PWL source once
+# stopped the time step at a crossing
+SHIFT = 60e-12
 
 # comparator offset search: differential input range and halvings
 FORCE_RANGE = 0.06
@@ -52,21 +60,20 @@ def segments():
     for index in range(trimrule.BITS):
         code = trimrule.MID ^ (1 << index)
         result.append((f"skew{index}", [code] * 4, mid, *skew_selects[index]))
-    for index in range(trimrule.BITS):
-        code = trimrule.MID ^ (1 << index)
-        result.append((f"duty{index}", mid, [code] * 4, index % 4, index % 2))
     # ck90 moved early by its whole lower range gives the gate paths' gain in each chop state
     early = [trimrule.MID, 0, trimrule.MID, trimrule.MID]
     result.append(("early90", early, mid, 5, 0))
     result.append(("early90_chop", early, mid, 5, 1))
+    # mid codes again under another selection: the edges must repeat
+    result.append(("repeat", mid, mid, 7, 1))
     return result
 
 
 def staircase(values, vdd):
-    """PWL text stepping through one value a segment, each change a 50 ps ramp from the segment's start."""
+    """PWL text stepping through one value a segment, each change a 100 ps ramp just after the segment's start."""
     points = [(0.0, values[0])]
     for index, value in enumerate(values[1:], 1):
-        at = START + index * SEGMENT
+        at = START + index * SEGMENT + SHIFT
         points += [(at, values[index - 1]), (at + EDGE, value)]
     return "pwl(" + " ".join(f"{t:.5g} {vdd * v:.4g}" for t, v in points) + ")"
 
@@ -127,10 +134,15 @@ def analyse(trace, plan):
             means.append(clockmeas.average(time_axis, traces[f"v({name})"], start, stop))
         gates = {key: clockmeas.average(time_axis, traces[f"v(xqdet.{key})"], start, stop)
                  for key in ("gp", "gq", "half")}
+        for key in ("gp", "gq") if step[3] >= 4 else ():
+            earlier = clockmeas.average(time_axis, traces[f"v(xqdet.{key})"], start - PERIOD / 4, stop - PERIOD / 4)
+            if abs(earlier - gates[key]) > 0.002:
+                raise spice.SimError(f"segment {step[0]}: the detector's gate output {key} is not periodic yet "
+                                     f"({1e3 * earlier:.1f} and {1e3 * gates[key]:.1f} mV a quarter period apart)")
         ripple = {key: float(np.ptp(traces[f"v(xqdet.{key})"][(time_axis > start) & (time_axis < stop)]))
                   for key in ("rp", "rq")}
         results.append({"name": step[0], "skew": step[1], "duty": step[2], "sel": step[3], "chop": step[4],
-                        "rise": rises, "duty_frac": duties, "mean_v": means, "gate": gates, "ripple": ripple})
+                        "half0": float(traces["v(xqdet.half)"][0]), "rise": rises, "duty_frac": duties, "mean_v": means, "gate": gates, "ripple": ripple})
     return results
 
 
@@ -199,7 +211,7 @@ def comparator(tag):
 class Plant:
     """Edges, duties and detector decisions at any codes, from the bit weights and nulls of one sample."""
 
-    def __init__(self, runs, flips, vdd):
+    def __init__(self, runs, duty_run, flips, vdd):
         self.vdd = vdd
         self.flip_skew, self.flip_duty = flips
         by_name = {run["name"]: run for run in runs}
@@ -207,13 +219,28 @@ class Plant:
         self.rise0 = np.array(mid["rise"])
         self.duty0 = np.array(mid["duty_frac"])
         self.shape0 = np.array(mid["mean_v"]) - vdd * self.duty0
+        self.half = mid["half0"]
+
+        # the slow start-up mode leaves about 0.1 ps of drift over the segments at 22 ns
+        again = by_name["repeat"]
+        self.drift = max(np.max(np.abs(wrap(np.array(again["rise"]) - self.rise0))),
+                         PERIOD * np.max(np.abs(np.array(again["duty_frac"]) - self.duty0)))
+        if self.drift > 0.3e-12:
+            raise spice.SimError(f"mid-code edges moved {self.drift * 1e12:.3f} ps between the first and the last "
+                                 "segment: the path has not settled, or the detector's selection loads the clocks")
+
         self.weights = {}
-        for kind in ("skew", "duty"):
-            for index in range(trimrule.BITS):
-                run = by_name[f"{kind}{index}"]
-                sign = 1 if bit(trimrule.MID ^ (1 << index), index) else -1
-                self.weights[kind, index] = (sign * (np.array(run["rise"]) - self.rise0),
-                                             sign * (np.array(run["duty_frac"]) - self.duty0))
+        for index in range(trimrule.BITS):
+            run = by_name[f"skew{index}"]
+            sign = 1 if bit(trimrule.MID ^ (1 << index), index) else -1
+            self.weights["skew", index] = (sign * wrap(np.array(run["rise"]) - self.rise0),
+                                           sign * (np.array(run["duty_frac"]) - self.duty0))
+        # the duty bits are taken as binary weighted, from the slope to the probe code
+        steps = DUTY_PROBE - trimrule.MID
+        for index in range(trimrule.BITS):
+            scale = (1 << index) / steps
+            self.weights["duty", index] = (scale * wrap(np.array(duty_run["rise"]) - self.rise0),
+                                           scale * (np.array(duty_run["duty_frac"]) - self.duty0))
         self.check_senses()
 
         # gate gain in each chop state from ck90 moved early
@@ -233,22 +260,21 @@ class Plant:
         # each skew selection's path offset, the gate arcs and pass gates of that state included
         self.offset = {}
         for run in runs:
-            if run["name"].startswith(("mid", "skew")) and run["sel"] >= 4:
+            if run["name"].startswith(("mid", "skew")):
                 index = run["sel"] - 4
                 difference = run["gate"]["gp"] - run["gate"]["gq"]
                 self.offset[index, run["chop"]] = difference - self.gain[run["chop"]] * self.signal("skew", index, run)
         missing = [(i, c) for i in (1, 2, 3) for c in (0, 1) if (i, c) not in self.offset]
         if missing:
             raise spice.SimError(f"no segment measured the skew selections {missing}")
-        self.half = float(np.mean([run["gate"]["half"] for run in runs]))
 
-        # duty routing: the clock's own average rides on the first path at chop 0
-        for run in runs:
-            if run["name"].startswith("duty") and run["sel"] < 4:
-                carrying, flat = ("rp", "rq") if run["chop"] == 0 else ("rq", "rp")
-                if not run["ripple"][carrying] > 5 * run["ripple"][flat]:
-                    raise spice.SimError(f"duty selection {run['sel']} at chop {run['chop']}: the clock's average "
-                                         f"is not on path {carrying[1]} (ripple {run['ripple']})")
+    @staticmethod
+    def check_routing(run):
+        """Under a duty selection the clock's own average rides on the first path at chop 0, the second at chop 1."""
+        carrying, flat = ("rp", "rq") if run["chop"] == 0 else ("rq", "rp")
+        if not run["ripple"][carrying] > 5 * run["ripple"][flat]:
+            raise spice.SimError(f"duty selection {run['sel']} at chop {run['chop']}: the clock's average is not "
+                                 f"on path {carrying[1]} (ripple {run['ripple']})")
 
     def check_senses(self):
         """A higher code must give a later rising edge or a higher duty, step by step over the whole range."""
@@ -296,6 +322,11 @@ class Plant:
         return int(held) ^ chop
 
 
+def wrap(difference):
+    """A difference of edge times folded into half a period either way."""
+    return (np.asarray(difference) + PERIOD / 2) % PERIOD - PERIOD / 2
+
+
 def errors(rise, duty):
     spacings = clockmeas.rising_spacings(rise, PERIOD)
     return spacings, max(abs(s - 90.0) for s in spacings), max(abs(d - 0.5) * 100 for d in duty)
@@ -307,13 +338,16 @@ def main():
     tag = os.environ.get("SIGNOFF_SEED") or "nominal"
     vdd = supply()
 
-    plan = segments()
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        path_job = pool.submit(measure_segments, "characterise", plan)
+    mid = [trimrule.MID] * 4
+    with ThreadPoolExecutor(max_workers=3) as pool:
+        path_job = pool.submit(measure_segments, "characterise", segments())
+        duty_job = pool.submit(measure_segments, "duty", [("duty", mid, [DUTY_PROBE] * 4, 1, 0)])
         comparator_job = pool.submit(comparator, tag)
         runs = path_job.result()
+        duty_run = duty_job.result()[0]
         flips = comparator_job.result()
-    plant = Plant(runs, flips, vdd)
+    Plant.check_routing(duty_run)
+    plant = Plant(runs, duty_run, flips, vdd)
 
     spacings, spacing_pre, duty_pre = errors(plant.rise0, plant.duty0)
     log(f"before trim: spacings {[round(s, 2) for s in spacings]} degrees, duties "
@@ -322,32 +356,34 @@ def main():
     log(f"trim codes: skew {skew}, duty {duty}, {decisions} decisions in {passes} skew passes")
     predicted = errors(*plant.edges(skew, duty))
 
-    # the whole path again at mid codes and then at the trimmed codes
-    mid = [trimrule.MID] * 4
-    confirm = measure_segments("confirm", [("mid", mid, mid, 5, 0), ("trimmed", skew, duty, 5, 0)])
-    repeat = max(abs(a - b) for a, b in zip(confirm[0]["rise"], plant.rise0))
-    if repeat > 0.05e-12:
-        raise spice.SimError(f"the confirming run's mid-code edges differ by {repeat * 1e12:.3f} ps from the "
-                             "characterisation: the two runs do not hold the same mismatch")
-    spacings_after, spacing_post, duty_post = errors(confirm[1]["rise"], confirm[1]["duty_frac"])
+    # the whole path again at the trimmed codes
+    trimmed = measure_segments("confirm", [("trimmed", skew, duty, 2, 1)])[0]
+    Plant.check_routing(trimmed)
+    same = max(abs(run["half0"] - plant.half) for run in (duty_run, trimmed))
+    if same > 20e-6:
+        raise spice.SimError(f"the detector's vdd/2 differs by {same * 1e6:.2f} uV between the runs of one "
+                             "sample: they do not hold the same mismatch")
+    spacings_after, spacing_post, duty_post = errors(trimmed["rise"], trimmed["duty_frac"])
     log(f"after trim: spacings {[round(s, 2) for s in spacings_after]} degrees, duties "
-        f"{[round(100 * d, 2) for d in confirm[1]['duty_frac']]} %")
+        f"{[round(100 * d, 2) for d in trimmed['duty_frac']]} %")
 
     spice.figure("spacing_error_deg", spacing_post)
     spice.figure("duty_error_pct", duty_post)
     spice.figure("spacing_error_pre_deg", spacing_pre)
     spice.figure("duty_error_pre_pct", duty_pre)
-    for name, first, second in zip(PHASES, PHASES[1:] + PHASES[:1], spacings_after):
-        spice.figure(f"spacing_{name}_{first}_deg", second)
-    for name, value in zip(PHASES, confirm[1]["duty_frac"]):
+    for name, second, value in zip(PHASES, PHASES[1:] + PHASES[:1], spacings_after):
+        spice.figure(f"spacing_{name}_{second}_deg", value)
+    for name, value in zip(PHASES, trimmed["duty_frac"]):
         spice.figure(f"duty_{name}_pct", 100 * value)
     for index, name in enumerate(PHASES):
         spice.figure(f"skew_code_{name}", skew[index])
         spice.figure(f"duty_code_{name}", duty[index])
     spice.figure("prediction_error_deg", abs(predicted[1] - spacing_post))
+    spice.figure("prediction_error_duty_pct", abs(predicted[2] - duty_post))
     spice.figure("comparator_flip_skew_mv", 1e3 * flips[0])
     spice.figure("comparator_flip_duty_mv", 1e3 * flips[1])
     spice.figure("gate_gain_mv_per_deg", 1e3 * plant.gain[0])
+    spice.figure("segment_drift_ps", 1e12 * plant.drift)
     spice.figure("decisions", decisions)
     spice.figure("skew_passes", passes)
     spice.figure("wall_s", time.time() - start)
