@@ -247,6 +247,49 @@ Duty average rectified by a pass gate
    125 kohm resistor now comes first, then the pass gate, and vdd/2 comes
    from a matching 125 kohm divider.
 
+Quadrature trim
+---------------
+
+Divider spacing after start-up
+   In a development run at tt without mismatch, ck0 to ck90 read 84.7 degrees
+   1.2 ns after start, 88.3 degrees after 7.2 ns and 90.0 degrees only after
+   about 23 ns. The divide-by-2's spacing relaxes with a time constant of
+   about 5 ns after start-up, as the offset rectified onto its AC-coupled
+   clock inputs (5 mV at the start) decays. Every quad bench run now holds
+   its codes for 22 ns before it reads an edge, and the mid-code segment is
+   repeated at the end of the characterisation, which must agree within 0.3
+   ps.
+
+Duty bits disturb the converter's bias
+   In a development run of one mismatch sample, duty-bit segments 1.35 ns
+   apart read ck0's duty 0.5, 4.1 and 4.0 % above mid code for 2, 4 and 8
+   steps. A duty switch steps its mirror's drain, which couples onto the
+   converter's ib line, and that line recovers over tens of ns. Skew bits
+   load internal nodes only and settle within 0.3 ns. The duty slope now
+   comes from a settled run of its own at code 24, and the duty bits are
+   taken as binary weighted. The logic waits 32 or 64 clk cycles after each
+   load, so the chip itself sees settled codes.
+
+Comparator slow at the duty common mode
+   The comparator's flip-point search at vdd/2 ran to its 100 mV limit in
+   both directions when det was read 1.9 ns after the strobe. At that common
+   mode the PMOS input pair has about 0.3 V of overdrive and the latch had
+   not regenerated after 2 ns, even with 100 mV across it. The search now
+   strobes with the logic's whole 7.9 ns high phase.
+
+Gate outputs after a new selection
+   Gate averages read 0.6 ns after det_sel changed gave the gain of the
+   second path with the wrong sign, because the first pulse under the new
+   selection had not yet come through the local buffers and pass gates. The
+   averages are read 0.9 ns after a change, and each must agree within 2 mV
+   with the average a quarter period earlier.
+
+Time step stopped at a code change
+   With every code change on a multiple of 2 ns, a PWL corner met a tank zero
+   crossing and the characterisation stopped with a time step too small in a
+   converter's enable device. The changes now start 60 ps after the segment
+   boundary and ramp over 100 ps.
+
 Loop
 ----
 

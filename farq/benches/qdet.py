@@ -102,7 +102,8 @@ echo "half = $&half"
 
 def path_inputs(case, chop):
     """Settled averages on the comparator's first and second inputs."""
-    values = spice.run(f"qdet_{case[0]}_chop{chop}", average_deck(case, chop), ["gp", "gq", "clock0", "clock90", "half"])
+    expect = ["gp", "gq", "clock0", "clock90", "half"]
+    values = spice.run(f"qdet_{case[0]}_chop{chop}", average_deck(case, chop), expect)
     select = case[5]
     if select >= 4:
         return values["gp"], values["gq"]

@@ -1,4 +1,3 @@
-import math
 import os
 import sys
 import time
@@ -36,8 +35,6 @@ SHIFT = 60e-12
 # comparator offset search: differential input range and halvings
 FORCE_RANGE = 0.06
 HALVINGS = 9
-
-SKEW_SELECT = {1: 5, 2: 6, 3: 7}
 
 
 def log(message):
@@ -141,8 +138,8 @@ def analyse(trace, plan):
                                      f"({1e3 * earlier:.1f} and {1e3 * gates[key]:.1f} mV a quarter period apart)")
         ripple = {key: float(np.ptp(traces[f"v(xqdet.{key})"][(time_axis > start) & (time_axis < stop)]))
                   for key in ("rp", "rq")}
-        results.append({"name": step[0], "skew": step[1], "duty": step[2], "sel": step[3], "chop": step[4],
-                        "half0": float(traces["v(xqdet.half)"][0]), "rise": rises, "duty_frac": duties, "mean_v": means, "gate": gates, "ripple": ripple})
+        results.append({"name": step[0], "skew": step[1], "duty": step[2], "sel": step[3],
+                        "chop": step[4], "half0": float(traces["v(xqdet.half)"][0]), "rise": rises, "duty_frac": duties, "mean_v": means, "gate": gates, "ripple": ripple})
     return results
 
 
@@ -277,19 +274,28 @@ class Plant:
                                  f"on path {carrying[1]} (ripple {run['ripple']})")
 
     def check_senses(self):
-        """A higher code must give a later rising edge or a higher duty, step by step over the whole range."""
+        """A higher code must give a later rising edge or a higher duty, step by step over the whole range.
+
+        A step may fall short of zero by the segments' own drift, which bounds what the bit weights can
+        tell apart; anything further is a wrong sense or a broken bank.
+        """
+        allowed = {"skew": max(self.drift, 0.05e-12), "duty": max(self.drift, 0.05e-12) / PERIOD}
+        self.least_step = {}
         for kind, column in (("skew", 0), ("duty", 1)):
+            least = np.inf
             for output in range(4):
                 values = [self.edges([code if kind == "skew" else 16] * 4, [code if kind == "duty" else 16] * 4)
                           [column][output] for code in range(trimrule.CODES)]
                 steps = np.diff(values)
-                if np.any(steps <= 0):
-                    bad = int(np.argmax(steps <= 0))
+                least = min(least, float(steps.min()))
+                if np.any(steps < -allowed[kind]):
+                    bad = int(np.argmin(steps))
                     unit = "ps" if kind == "skew" else "%"
                     scale = 1e12 if kind == "skew" else 100
                     raise spice.SimError(f"{PHASES[output]}: {kind} code {bad + 1} gives {steps[bad] * scale:.3f} "
                                          f"{unit} against code {bad}; a higher code must give a later edge or a "
                                          "higher duty")
+            self.least_step[kind] = least
 
     def edges(self, skew_codes, duty_codes):
         rise = self.rise0.copy()
@@ -384,6 +390,8 @@ def main():
     spice.figure("comparator_flip_duty_mv", 1e3 * flips[1])
     spice.figure("gate_gain_mv_per_deg", 1e3 * plant.gain[0])
     spice.figure("segment_drift_ps", 1e12 * plant.drift)
+    spice.figure("least_skew_step_ps", 1e12 * plant.least_step["skew"])
+    spice.figure("least_duty_step_pct", 100 * plant.least_step["duty"])
     spice.figure("decisions", decisions)
     spice.figure("skew_passes", passes)
     spice.figure("wall_s", time.time() - start)
