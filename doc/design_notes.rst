@@ -290,6 +290,42 @@ Time step stopped at a code change
    converter's enable device. The changes now start 60 ps after the segment
    boundary and ramp over 100 ps.
 
+Monotonic check stricter than the measurement
+   In the first 8-sample run of the quad bench, sample 3 stopped because
+   ck90's skew code 16 read 0.023 ps earlier than code 15, where bit 4 meets
+   bits 0 to 3. The bit weights come from segments that drift by up to 0.19
+   ps over the run, so a step that small cannot be told from zero. A step may
+   now fall short of zero by the run's measured drift, and the least step of
+   each bank is printed. A wrong sense still fails, since it reverses steps
+   of 0.7 ps and more.
+
+Detector error after chopping in mismatch
+   In the first 8-sample run of the quad bench, quadrature after trim missed
+   the specification's 1.5 degrees in most samples (5.29 degrees worst, in
+   sample 2), while duty met it. Read from each sample's gate averages and
+   comparator flip point, the worst of the detector's three nulls after
+   chopping lies 2.9 to 6.4 degrees from zero in samples 1, 2 and 4 (in the difference of the two
+   spacings it compares), against the plan's 0.6 degree. Chopping swaps the
+   two gates and the comparator's inputs, but each clock reaches both gates
+   through its own local buffer (a NAND and an inverter into eight pass gates
+   and two gate pins), so a delay difference between two buffers reads as a
+   real skew in both chop states, and the pass gates used in the two chop
+   states are different devices. Not mended: the buffers and pass gates of
+   qdet must be sized for matching, or shared between the compared phases,
+   and the quad bench then rerun.
+
+Single chop states of the detector without mismatch
+   The qdet bench found wrong decisions in single chop states at tt_27c_1v80
+   (89 and 91 degrees) and ff_m40c_1v89 (49 and 51 %), while every decision
+   through chopping was right and the nulls after chopping were 0.35, 0.08
+   and 0.38 degrees at tt, ss and ff. Without mismatch the comparator flipped
+   at 9.3 mV at the skew common mode at tt and at 25 mV at the duty common
+   mode at ff, read on the first strobe after the operating point. A likely
+   cause is the set-reset latch, whose NOR inputs load outl and outr
+   unequally in either held state. That would also explain why a staircase of
+   strobes read the flip point 1.75 mV away from single strobes in a
+   development run. Not mended, and the qdet_decisions row stays open.
+
 Loop
 ----
 
