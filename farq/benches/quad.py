@@ -361,7 +361,7 @@ def main():
 
     spacings, spacing_pre, duty_pre = errors(plant.rise0, plant.duty0)
     log(f"before trim: spacings {[round(s, 2) for s in spacings]} degrees, duties "
-        f"{[round(100 * d, 2) for d in plant.duty0]} %")
+        f"{[round(100 * float(d), 2) for d in plant.duty0]} %")
     skew, duty, decisions, passes = trimrule.trim(plant.decide)
     log(f"trim codes: skew {skew}, duty {duty}, {decisions} decisions in {passes} skew passes")
     predicted = errors(*plant.edges(skew, duty))
@@ -375,7 +375,7 @@ def main():
                              "sample: they do not hold the same mismatch")
     spacings_after, spacing_post, duty_post = errors(trimmed["rise"], trimmed["duty_frac"])
     log(f"after trim: spacings {[round(s, 2) for s in spacings_after]} degrees, duties "
-        f"{[round(100 * d, 2) for d in trimmed['duty_frac']]} %")
+        f"{[round(100 * float(d), 2) for d in trimmed['duty_frac']]} %")
 
     spice.figure("spacing_error_deg", spacing_post)
     spice.figure("duty_error_pct", duty_post)
