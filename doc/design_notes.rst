@@ -445,6 +445,90 @@ Duty average rectified by a pass gate
    125 kohm resistor now comes first, then the pass gate, and vdd/2 comes
    from a matching 125 kohm divider.
 
+Quadrature trim
+---------------
+
+Divider spacing after start-up
+   In a development run at tt without mismatch, ck0 to ck90 read 84.7 degrees
+   1.2 ns after start, 88.3 degrees after 7.2 ns and 90.0 degrees only after
+   about 23 ns. The divide-by-2's spacing relaxes with a time constant of
+   about 5 ns after start-up, as the offset rectified onto its AC-coupled
+   clock inputs (5 mV at the start) decays. Every quad bench run now holds
+   its codes for 22 ns before it reads an edge, and the mid-code segment is
+   repeated at the end of the characterisation, which must agree within 0.3
+   ps.
+
+Duty bits disturb the converter's bias
+   In a development run of one mismatch sample, duty-bit segments 1.35 ns
+   apart read ck0's duty 0.5, 4.1 and 4.0 % above mid code for 2, 4 and 8
+   steps. A duty switch steps its mirror's drain, which couples onto the
+   converter's ib line, and that line recovers over tens of ns. Skew bits
+   load internal nodes only and settle within 0.3 ns. The duty slope now
+   comes from a settled run of its own at code 24, and the duty bits are
+   taken as binary weighted. The logic waits 32 or 64 clk cycles after each
+   load, so the chip itself sees settled codes.
+
+Comparator slow at the duty common mode
+   The comparator's flip-point search at vdd/2 ran to its 100 mV limit in
+   both directions when det was read 1.9 ns after the strobe. At that common
+   mode the PMOS input pair has about 0.3 V of overdrive and the latch had
+   not regenerated after 2 ns, even with 100 mV across it. The search now
+   strobes with the logic's whole 7.9 ns high phase.
+
+Gate outputs after a new selection
+   Gate averages read 0.6 ns after det_sel changed gave the gain of the
+   second path with the wrong sign, because the first pulse under the new
+   selection had not yet come through the local buffers and pass gates. The
+   averages are read 0.9 ns after a change, and each must agree within 4 mV
+   with the average a quarter period earlier. The first tolerance of 2 mV
+   stopped sample 7 of the first 8-sample run at 2.9 mV, in a ck90-early
+   segment that follows a full-range code change.
+
+Time step stopped at a code change
+   With every code change on a multiple of 2 ns, a PWL corner met a tank zero
+   crossing and the characterisation stopped with a time step too small in a
+   converter's enable device. The changes now start 60 ps after the segment
+   boundary and ramp over 100 ps.
+
+Monotonic check stricter than the measurement
+   In the first 8-sample run of the quad bench, sample 3 stopped because
+   ck90's skew code 16 read 0.023 ps earlier than code 15, where bit 4 meets
+   bits 0 to 3. The bit weights come from segments that drift by up to 0.19
+   ps over the run, so a step that small cannot be told from zero. A step may
+   now fall short of zero by the run's measured drift, and the least step of
+   each bank is printed. A wrong sense still fails, since it reverses steps
+   of 0.7 ps and more.
+
+Detector error after chopping in mismatch
+   In the first 8-sample run of the quad bench (tt_27c_1v80, schematic
+   divide-by-2, samples 3 and 7 finished by hand from their own traces after
+   the two bench fixes above), quadrature after trim missed the
+   specification's 1.5 degrees in every sample but one (1.40 to 9.86
+   degrees), while duty met its 1 % in every sample. Read from each sample's
+   gate averages and comparator flip point, the worst of the detector's three
+   nulls after chopping lies 2.9 to 6.7 degrees from zero in samples 1 to 6
+   and 8 (in the difference of the two spacings it compares), against the
+   plan's 0.6 degree. Chopping swaps the two gates and the comparator's
+   inputs, but each clock reaches both gates through its own local buffer (a
+   NAND and an inverter into eight pass gates and two gate pins), so a delay
+   difference between two buffers reads as a real skew in both chop states,
+   and the pass gates used in the two chop states are different devices as
+   well. How the error splits between the two was not measured. Not mended:
+   the buffers and pass gates of qdet must be sized for matching, or shared
+   between the compared phases, and the quad bench then rerun.
+
+Single chop states of the detector without mismatch
+   The qdet bench found wrong decisions in single chop states at tt_27c_1v80
+   (89 and 91 degrees) and ff_m40c_1v89 (49 and 51 %), while every decision
+   through chopping was right and the nulls after chopping were 0.35, 0.08
+   and 0.38 degrees at tt, ss and ff. Without mismatch the comparator flipped
+   at 9.3 mV at the skew common mode at tt and at 25 mV at the duty common
+   mode at ff, read on the first strobe after the operating point. A likely
+   cause is the set-reset latch, whose NOR inputs load outl and outr
+   unequally in either held state. That would also explain why a staircase of
+   strobes read the flip point 1.75 mV away from single strobes in a
+   development run. Not mended, and the qdet_decisions row stays open.
+
 Loop
 ----
 
