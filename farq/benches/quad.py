@@ -17,12 +17,13 @@ AMPLITUDE = 0.4
 
 # The divide-by-2's spacing relaxes with a time constant of about 5 ns after start-up (the
 # rectified offset on its AC-coupled clock inputs), so every run holds its codes for 22 ns first.
-# A skew bit settles within 0.3 ns and the detector's gates within 0.9 ns of a new selection, so
-# the skew segments follow each other; a duty bit disturbs the converter's bias line for tens of
+# A skew bit settles within 0.3 ns and the detector's gates within about 1 ns of a new selection
+# (4 mV a quarter period apart at 0.9 ns with the 4 um local buffers), so the skew segments
+# follow each other, each read 1.8 ns in; a duty bit disturbs the converter's bias line for tens of
 # ns, so the duty slope comes from a run of its own.
 START = 22e-9
-SEGMENT = 2.0e-9
-SETTLE = 0.9e-9
+SEGMENT = 3.0e-9
+SETTLE = 1.8e-9
 CYCLES = 1
 STEP = 4e-12
 DUTY_PROBE = 24
