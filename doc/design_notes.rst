@@ -318,6 +318,23 @@ IP, and the same run reads 243.1 mV and 9.88 dB (signoff sim of the divider
 bench at ss_125c_1v71 on the commit that made the change), within 0.1 mV of
 the div2 bench's 243.2 mV with its measured load capacitors.
 
+The clean-clone run of commit e94704b is the first with the extracted
+divide-by-2 in every bench that holds it, and it also carries the wider
+detector buffers (quadrature trim, below) and KLU in the pump's decks. Against
+the clean-clone run of b883597 on the schematic, the bands sit 12 to 26 MHz
+lower (highest frequency 4.324, 4.151 and 4.476 GHz at tt, ss and ff, least
+overlap 149, 116 and 151 MHz), the reach left moves by -0.7, +4.7 and
+-2.3 MHz, settling by at most 0.6 ns, and the divider margin reads 26.9, 9.9
+and 23.0 dB with the sensitivity runs now loaded as in the IP. The whole IP
+locks with 24, 32 and 34 cycles (23, 20 and 26), ends 10.6, 19.3 and 15.6 ps
+from zero, and the model agrees with it within 8.3, 5.6 and 9.0 %. Power at
+tt rose from 24.6 to 27.5 mW. At ss_125c_1v71 a development run of the loop
+bench with the resized divide-by-2 and the first detector gave 21.3 mW
+against 21.0, and the clean-clone run 23.9 mW, so most of the rise comes
+from the detector's wider buffers, which switch at 2 GHz whether or not a
+trim runs. The pump's figures moved by under 0.15 ps
+and 0.15 dB.
+
 Phase detector, pump and bias
 -----------------------------
 
@@ -513,9 +530,36 @@ Detector error after chopping in mismatch
    NAND and an inverter into eight pass gates and two gate pins), so a delay
    difference between two buffers reads as a real skew in both chop states,
    and the pass gates used in the two chop states are different devices as
-   well. How the error splits between the two was not measured. Not mended:
-   the buffers and pass gates of qdet must be sized for matching, or shared
-   between the compared phases, and the quad bench then rerun.
+   well. How the error splits between the two was not measured.
+
+   The difference of the two spacings that the detector compares carries
+   2·d90 − d0 − d180 of the local buffers' delays (for the ck0, ck90, ck180
+   decision), and chopping cannot cancel it, because each clock keeps its
+   buffer in both chop states. In the second attempt (commit e94704b) the
+   NANDs of the local buffers and the 32 transmission gates were widened to
+   4 um and the inverters to 8 and 16 um at the same length, which halves
+   their threshold spread. The gate averages then took about 1 ns to
+   settle after a new selection, and two samples of a development run
+   stopped on the 4 mV periodicity check at 0.9 ns, so each skew segment is
+   now 3 ns long and read 1.8 ns in. In the clean-clone run of that commit
+   (extracted divide-by-2, tt_27c_1v80) quadrature after trim is 1.49,
+   1.66, 1.68, 1.60, 2.43, 3.00 and 3.24 degrees in samples 3, 1, 6, 7, 2,
+   5 and 8, met in sample 3 alone, and sample 4 stopped on the monotonic
+   check (below). The third attempt is a structural one: each gate path
+   owns the buffers of its two inputs, and chopping swaps the clock lines
+   ahead of them, so that the buffers' spread becomes part of the chopped
+   path. It is not built.
+
+Skew bank not monotonic at its middle code
+   In sample 4 of the same run, ck180's skew code 16 gave an edge 0.149 ps
+   earlier than code 15, where bit 4 takes over from bits 0 to 3, against
+   a step of about 0.67 ps. Bit 4's switched load is short of the sum of
+   the four lower bits by more than one step in that sample, and the step
+   falls short of zero by more than the run's measured drift, which the
+   check allows (0.10 to 0.15 ps in the other seven samples). The bench stops the sample, so
+   the sample gives no figure. Not mended: the most significant switched
+   load of cml2cmos needs a few percent more weight than its binary value,
+   so that mismatch cannot reverse the middle step.
 
 Single chop states of the detector without mismatch
    The qdet bench found wrong decisions in single chop states at tt_27c_1v80

@@ -84,9 +84,12 @@ Plan review
        output's average against vdd/2. No output is trimmed against the
        opposite phase, and the skew pass repeats until no code moves.
      - The logic bench cases trim_with_offset and trim_wide run the trim on
-       the detector model. The qdet bench (known skews and duties in both
-       input orders, with a 10 mV comparator offset copy) and the quad bench
-       come with the drawn divide-by-2 and stand on the pending list.
+       the detector model. The qdet bench feeds known skews (88, 89, 91 and
+       92 degrees) and duties (49 and 51 %) through 300 ohm in both input
+       orders, with a copy that adds a 10 mV comparator offset, at three
+       corners (rows qdet_null, qdet_offset_null, qdet_decisions and
+       qdet_offset_decisions). The quad bench runs the trim on the cells in
+       8 mismatch samples and prints all four spacings.
    * - R6
      - PFD on-time
      - The UP and DN overlap is 0.39 to 0.49 ns at tt and 0.82 to 0.96 ns at
@@ -111,8 +114,9 @@ Plan review
        the loop bench splits as the specification allows: a settling run from
        200 ps with the oscillator and dividers fitted at the corner, and 40
        reference cycles of the whole IP from a 20 ps offset.
-     - Every bench logs its wall time. The loop bench records its CPU time a
-       microsecond. The quad bench comes with the drawn divide-by-2.
+     - Every bench logs its wall time, and the pump, model and vco benches
+       their CPU time. The loop bench records its CPU time a microsecond. The
+       quad bench prints wall_s a sample.
    * - R8
      - Band overlap at the low bands
      - A 3.62 to 4.38 GHz span at 160 MHz/V leaves 23 MHz of least overlap
@@ -306,6 +310,19 @@ stays in the project.
        against 20.02 uA at tt_27c_1v80, 16.03 against 16.14 at ss_125c_1v71
        and 24.88 against 24.95 at ff_m40c_1v89.
      - div2_sensitivity at every corner, and the bias law tests in pytest.
+   * - L14
+     - A detector transient for every trim decision
+     - The trim takes 70 to 220 decisions a sample, and a detector transient
+       for each takes hours a sample.
+     - high
+     - The quad bench measures the converters' edges at mid codes and with
+       each skew bit flipped, the detector's gate averages in every
+       selection and chop state, and the comparator's flip point with forced
+       inputs, all in short runs that keep the sample's mismatch. The
+       logic's trim rule runs on decisions built from those, and one run of
+       the whole path at the final codes gives the figures.
+     - The quad bench's wall time a sample (wall_s), and its check that the
+       predicted spacings agree with the confirming run (prediction_error_deg).
 
 Second review
 -------------
@@ -334,7 +351,9 @@ Second review
        error reads as a spacing error.
      - The detector gates each XOR with the earlier clock, and quadrature is
        measured on rising edges.
-     - The quad bench comes with the drawn divide-by-2.
+     - The quad bench judges the four rising-edge spacings, and the spacing
+       measurement's pytest cases feed synthetic edges of known skew in both
+       orders and fail on a swapped edge.
    * - S3
      - Bank switch drains above vdd
      - The drains of bank switches that are off swing above vdd.

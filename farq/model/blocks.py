@@ -828,8 +828,10 @@ CML_NODES = {"div2": ("v(ip)", "v(in)"), "converter": ("v(xc2c.pp)", "v(xc2c.pn)
 FEEDBACK_NODES = {"retimer": ("v(rp)", "v(rn)", "xret"),
                   "retimer_clock": ("v(xret.ckp)", "v(xret.ckn)", "xret"),
                   "fb_converter": ("v(xc2cfb.pp)", "v(xc2cfb.pn)", "xc2cfb")}
-FEEDBACK_TIME = 9.5e-9
-FEEDBACK_WINDOW = 5.5e-9
+# At ss_125c_1v71 with the drawn divide-by-2 the chain's first output comes near 9 ns, so the
+# window opens at 7 ns and holds two divided periods.
+FEEDBACK_TIME = 15e-9
+FEEDBACK_WINDOW = 8e-9
 # Twice the output path's step reads the same slews within 1 % and saves a quarter of the run.
 FEEDBACK_STEP = 1 / (50 * F_TARGET)
 # The path transients hold the bias cell and the converters or the PFD, large enough for

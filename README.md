@@ -24,52 +24,65 @@ retimes the chain's output before it returns to the phase detector.
 
 ## Results
 
-Every figure below is from the schematic, before the divide-by-2 was drawn, from the bench and
-corner named, in the `signoff run` of `.ci/run` on a clean clone of commit b883597 unless
-the row says otherwise. Model figures are computed from block simulations made by the
-model bench at the same corner, and every jitter figure is an estimate: ngspice has no
-periodic noise analysis and its devices are silent in transient. Corners are tt_27c_1v80,
-ss_125c_1v71 (resistors and capacitors high) and ff_m40c_1v89 (low). `signoff run` leaves
-its table in build/signoff/farq/spec/table.md.
+Every figure below is from the `signoff run` of `.ci/run` on a clean clone of commit e94704b,
+from the bench and corner named, unless the row says otherwise. The divide-by-2 is its
+extracted layout (capacitance only) in every bench that holds it, and every other cell is
+its schematic. Model figures are computed from block simulations made by the model bench at
+the same corner, and every jitter figure is an estimate: ngspice has no periodic noise
+analysis and its devices are silent in transient. Corners are tt_27c_1v80, ss_125c_1v71
+(resistors and capacitors high) and ff_m40c_1v89 (low). `signoff run` leaves its table in
+build/signoff/farq/spec/table.md.
 
 | row | limit | tt_27c_1v80 | ss_125c_1v71 | ff_m40c_1v89 | bench |
 |---|---|---|---|---|---|
-| lowest VCO frequency | ≤ 3.92 GHz | 3.598 | 3.435 | 3.786 | vco |
-| highest VCO frequency | ≥ 4.08 GHz | 4.348 | 4.172 | 4.502 | vco |
-| least band overlap | ≥ 20 MHz | 151 | 118 | 153 | vco |
-| settling after start-up or a band change (project row) | ≤ 30 ns | 19.9 | 23.3 | 15.3 | vco |
-| reach left, band kept from -40 to 125 °C (project row) | ≥ 0 MHz | 20.1 | 31.6 | 26.8 | vco |
+| lowest VCO frequency | ≤ 3.92 GHz | 3.584 | 3.423 | 3.770 | vco |
+| highest VCO frequency | ≥ 4.08 GHz | 4.324 | 4.151 | 4.476 | vco |
+| least band overlap | ≥ 20 MHz | 149 | 116 | 151 | vco |
+| settling after start-up or a band change (project row) | ≤ 30 ns | 20.0 | 24.0 | 15.4 | vco |
+| reach left, band kept from -40 to 125 °C (project row) | ≥ 0 MHz | 19.5 | 36.3 | 24.4 | vco |
+| supply pushing (not a row) | | -372 MHz/V | -338 MHz/V | -335 MHz/V | vco |
 | wrong divider ratios, P = 8 to 15 | 0 | 0 | 0 | 0 | divider |
-| divide-by-2 sensitivity margin | ≥ 6 dB | 24.6 | 9.7 | 27.0 | divider |
-| static phase error, vctrl 0.5 / 0.9 / 1.3 V | ≤ 40 ps | 7.3 / 19.2 / 15.3 | 3.6 / 16.4 / 1.4 | 9.9 / 22.2 / 22.0 | pump |
+| divide-by-2 sensitivity margin | ≥ 6 dB | 26.9 | 9.9 | 23.0 | divider |
+| divide-by-2 least swing, drawn cell alone | ≤ 360 mV | 33.3 | 243.2 | 32.2 | div2 (signoff/div2.toml) |
+| static phase error, vctrl 0.5 / 0.9 / 1.3 V | ≤ 40 ps | 7.3 / 19.2 / 15.3 | 3.6 / 16.4 / 1.2 | 9.9 / 22.2 / 22.0 | pump |
 | static phase error, 8 mismatch samples | ≤ 40 ps | 34.5 worst | | | pump |
-| reference spur | ≤ -45 dBc | -69.4 | -67.5 | -72.1 | pump |
-| loop bandwidth | 3.5 to 6.5 MHz | 4.88 | 4.24 | 5.66 | model |
-| phase margin | ≥ 55° | 60.8 | 62.7 | 60.3 | model |
-| jitter, 10 kHz to 100 MHz, estimate | ≤ 1.5 ps (stretch 1.2) | 0.943 | 2.36 (not a row) | 0.738 (not a row) | model |
+| reference spur | ≤ -45 dBc | -69.5 | -67.6 | -72.3 | pump |
+| loop bandwidth | 3.5 to 6.5 MHz | 5.10 | 3.84 | 4.52 | model |
+| phase margin | ≥ 55° | 60.8 | 63.7 | 59.9 | model |
+| jitter, 10 kHz to 100 MHz, estimate | ≤ 1.5 ps (stretch 1.2) | 0.947 | 2.16 (not a row) | 0.722 (not a row) | model |
 | cold start including band search (stretch) | ≤ 20 us | 15.36 | 15.36 | 15.36 | model |
 | logic bench failures, cases, unknown bits after reset | 0, ≥ 6, 0 | 0, 15, 0 | | | logic, no corners |
-| reference cycles locked at the end, run near lock | ≥ 10 | 23 | 20 | 26 | loop |
-| static phase error at the end of the run near lock | | -9.4 | -13.2 | -15.8 | loop |
-| power in lock, whole IP | ≤ 36 mW | 24.6 | 21.0 | 28.9 | loop |
-| model against transistors, phase step | ≤ 20 % | 9.8 | 6.2 | 8.1 | loop |
+| reference cycles locked at the end, run near lock | ≥ 10 | 24 | 32 | 34 | loop |
+| static phase error at the end of the run near lock | | -10.6 | -19.3 | -15.6 | loop |
+| power in lock, whole IP | ≤ 36 mW | 27.5 | 23.9 (not a row) | 32.0 (not a row) | loop |
+| model against transistors, phase step | ≤ 20 % | 8.3 | 5.6 | 9.0 | loop |
+| quadrature after trim, 8 mismatch samples | ≤ 1.5° | 1.49 to 3.24 in 7 samples, unmet | | | quad |
+| duty after trim, 8 mismatch samples | ≤ 1 % | 0.44 to 0.98 in 7 samples | | | quad |
+| quadrature and duty before trim (stretch) | | 2.5 to 12.5°, 2.2 to 4.3 % | | | quad |
+| detector null after chopping (project row) | ≤ 0.6° | 0.45 | 0.07 | 0.45 | qdet |
+| wrong decisions in single chop states (project row) | 0 | 4, unmet | 0 | 4, unmet | qdet |
+| wrong decisions through chopping, 10 mV offset copy (project row) | 0 | 0 | 0 | 0 | qdet |
 
-In that run the model bench failed at ff_m40c_1v89: its feedback transient took the retimed
-fb, a 0.5 ns pulse once a divided period, for a square wave and refused four edges in its
-5.5 ns window. The check now counts rises and falls apart, and the model figures at ff in
-the table come from a development run of the model bench at that corner on the commit that
-mended it.
+Sample 4 of the quad bench stopped on its monotonic check of the skew banks, so it gave no
+quadrature or duty figure (the design notes, quadrature trim). The pre-trim figures are
+from the seven samples of the same run. The drawn divide-by-2 covers 3738.8 um2 and holds
+201.5 fF of wiring capacitance (signoff/div2.toml, same run). In that run the model bench
+stopped at ss_125c_1v71: the chain's first output came near 9 ns, so its feedback window
+from 4 to 9.5 ns held one retimer edge. The window is now 7 to 15 ns, and the model
+figures at ss in the table come from a development run of the model bench at that corner
+on the commit that lengthened it.
 
-The plots come from the same run: the lock transients (doc/img/lock_tt.png, lock_ss.png,
+The plots come from the clean-clone run of commit b883597, on the schematic divide-by-2: the lock transients (doc/img/lock_tt.png, lock_ss.png,
 lock_ff.png and the settling run's lock_settle_tt.png, by make lock-plots' command on its
 loop folders) and the phase noise by source (doc/img/phase_noise_tt.png). The tuning curves
 of the eight bands (doc/img/tuning_tt.png) are the sweep of make tuning-plot on the corner
-files of the vco bench in the clean-clone run of commit 22a9e26, whose cells are the same.
+files of the vco bench in the clean-clone run of commit 22a9e26. The layout picture
+(doc/img/div2_layout.png) is drawn by make layout-plot from the GDS that make layout writes.
 
 The model bench also prints, apart from the jitter row, the jitter that a supply noise of
-100 nV/√Hz would add through the oscillator's pushing (0.85, 0.88 and 0.83 ps, estimates)
-and that of a reference at -150 dBc/Hz (0.09 ps at tt). Its spur estimate is -70.9, -65.2
-and -70.4 dBc (ff from the development run). The jitter row holds at tt alone. At ss the retimer's term dominates, which
+100 nV/√Hz would add through the oscillator's pushing (0.89, 0.83 and 0.73 ps at tt, ss and
+ff, estimates) and that of a reference at -150 dBc/Hz (0.09 ps at tt). Its spur estimate is
+-69.5, -64.5 and -74.8 dBc (ss from the development run). The jitter row holds at tt alone. At ss the retimer's term dominates, which
 its bias point overstates (below).
 
 Every edge term of the model is the node noise from .noise at a bias point at the crossing,
@@ -82,7 +95,7 @@ crossing. The retimer is counted at its output and at its clock inputs. The 2/3 
 term, because the retimer samples the chain's output on the Q clock and passes on only that
 clock's timing. Its margins, 290 ps of setup and 188 ps of hold at tt, are far above any jitter.
 
-| source at tt_27c_1v80 | jitter, ps, estimate | share of the jitter's power |
+| source at tt_27c_1v80, clean-clone run of b883597 | jitter, ps, estimate | share of the jitter's power |
 |---|---|---|
 | pump | 0.793 | 70.7 % |
 | retimer, output and clock | 0.355 | 14.2 % |
