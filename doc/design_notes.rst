@@ -834,3 +834,14 @@ CI time
    1412 s at tt_27c_1v80 in the clean-clone run, so most of that was spent
    waiting behind the loop bench's runs at nice 10. No corner but
    tt_27c_1v80 was timed.
+
+   The clean-clone run of commit e94704b, the first with the quad and qdet
+   benches, took 113 minutes. signoff keeps eight runs going in the rows'
+   order: the three loop runs and five quad samples started together, the
+   loop runs ended after 28 to 30 minutes and the quad samples after 36 to
+   41, so the pump's runs started 57 to 73 minutes in, and its plain run at
+   ff_m40c_1v89 ended the spec check after 90 minutes. The faults check
+   took 20 more, with two development runs of the model bench beside it. A
+   quad sample needs about 1500 s of CPU, most of it the 22 ns that the
+   divide-by-2 needs to settle, simulated once in each of its three path
+   runs, so one shared settling stretch is the largest cut left.
