@@ -842,6 +842,7 @@ CI time
    41, so the pump's runs started 57 to 73 minutes in, and its plain run at
    ff_m40c_1v89 ended the spec check after 90 minutes. The faults check
    took 20 more, with two development runs of the model bench beside it. A
-   quad sample needs about 1500 s of CPU, most of it the 22 ns that the
+   quad sample needs an estimated 1500 s of CPU (615 s of wall time with up
+   to three runs at once), most of it the 22 ns that the
    divide-by-2 needs to settle, simulated once in each of its three path
    runs, so one shared settling stretch is the largest cut left.
