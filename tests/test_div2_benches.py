@@ -10,17 +10,8 @@ from farq.benches import div2, divider
 
 ROOT = Path(__file__).parent.parent
 EXTRACTED = Path(__file__).parent / "cases" / "div2_extracted.spice"
-SCHEMATIC = """** sch_path: cells/div2.sch
-.subckt div2 inp inn en ib ip in qp qn vdd vss
-XRB1 vb ckp vss sky130_fd_pr__res_high_po W=0.35 L=20 mult=1 m=1
-XRL1P ip vdd vss sky130_fd_pr__res_high_po W=1.41 L=3.51 mult=1 m=1
-XRL1N in vdd vss sky130_fd_pr__res_high_po W=1.41 L=3.51 mult=1 m=1
-XM1T1 in qn s1 vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=8 nf=4 ad='int((nf+1)/2) * W/nf * 0.29'
-+ ps='2*int((nf+2)/2) * (W/nf + 0.29)' mult=1 m=1
-XRL2P qp vdd vss sky130_fd_pr__res_high_po W=1.41 L=3.51 mult=1 m=1
-XRL2N qn vdd vss sky130_fd_pr__res_high_po W=1.41 L=3.51 mult=1 m=1
-.ends
-"""
+# a cut-down div2 schematic: the loads, one bias resistor, one transistor and a wire capacitor
+SCHEMATIC = (Path(__file__).parent / "cases" / "div2_loads.spice").read_text()
 
 
 def lengths(text, pattern):

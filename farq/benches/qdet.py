@@ -111,23 +111,26 @@ def path_inputs(case, chop):
     return (own, values["half"]) if chop == 0 else (values["half"], own)
 
 
-def flip_deck(subcircuit, extra):
-    vdd = supply()
-    control = [".control", "set num_threads=1"]
+def flip_search(vdd):
+    """Control lines that bisect the comparator's flip point at the skew and duty common modes."""
+    lines = []
     for mode, common in (("skew", vdd / 4), ("duty", vdd / 2)):
-        control += [f"let low = {-FORCE_RANGE}", f"let high = {FORCE_RANGE}", "let step = 0",
-                    f"while step < {HALVINGS}",
-                    "let middle = (low + high) / 2",
-                    f"let forcep = {common:.4f} + middle / 2", f"let forceq = {common:.4f} - middle / 2",
-                    "alter vforcep dc = $&forcep", "alter vforceq dc = $&forceq",
-                    "tran 50p 9.5n",
-                    "meas tran decision find v(det) at=9.4n",
-                    f"if decision > {vdd / 2:.3f}", "let high = middle", "else", "let low = middle", "end",
-                    "let step = step + 1", "end",
-                    "let flip = (low + high) / 2", f"echo flip_{mode} = $&flip"]
-    control.append(".endc")
-    body = f"""{extra}
-xdut ck0 ck90 ck180 ck270 sel0 sel1 sel2 chop clk en ib det vdd vss {subcircuit}
+        lines += [f"let low = {-FORCE_RANGE}", f"let high = {FORCE_RANGE}", "let step = 0",
+                  f"while step < {HALVINGS}",
+                  "let middle = (low + high) / 2",
+                  f"let forcep = {common:.4f} + middle / 2", f"let forceq = {common:.4f} - middle / 2",
+                  "alter vforcep dc = $&forcep", "alter vforceq dc = $&forceq",
+                  "tran 50p 9.5n",
+                  "meas tran decision find v(det) at=9.4n",
+                  f"if decision > {vdd / 2:.3f}", "let high = middle", "else", "let low = middle", "end",
+                  "let step = step + 1", "end",
+                  "let flip = (low + high) / 2", f"echo flip_{mode} = $&flip"]
+    return lines
+
+
+def forced_detector(instance, subcircuit, vdd):
+    """The detector with static clocks and its averaging nodes held by vforcep and vforceq."""
+    return f"""{instance} ck0 ck90 ck180 ck270 sel0 sel1 sel2 chop clk en ib det vdd vss {subcircuit}
 vsupply vdd 0 {{vdd}}
 vground vss 0 0
 ven en 0 {{vdd}}
@@ -143,9 +146,15 @@ vchop chop 0 0
 vclk clk 0 pulse(0 {{vdd}} 1n 100p 100p 7.9n 16n)
 vforcep forcep 0 {vdd / 4:.4f}
 vforceq forceq 0 {vdd / 4:.4f}
-rforcep forcep xdut.avgp 10
-rforceq forceq xdut.avgq 10
+rforcep forcep {instance}.avgp 10
+rforceq forceq {instance}.avgq 10
 """
+
+
+def flip_deck(subcircuit, extra):
+    vdd = supply()
+    control = [".control", "set num_threads=1", *flip_search(vdd), ".endc"]
+    body = f"{extra}\n" + forced_detector("xdut", subcircuit, vdd)
     return spice.deck(f"* qdet bench, comparator flip of {subcircuit}", body + "\n".join(control))
 
 

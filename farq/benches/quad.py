@@ -6,6 +6,7 @@ from concurrent.futures import ThreadPoolExecutor
 import numpy as np
 
 from farq import clockmeas, edges, spice, trimrule
+from farq.benches import qdet
 
 F_TANK = 4.0e9
 PERIOD = 2 / F_TANK
@@ -37,9 +38,8 @@ SHIFT = 60e-12
 # full-range code change and showed 2.9 mV
 PERIODIC_V = 0.004
 
-# comparator offset search: differential input range and halvings
-FORCE_RANGE = 0.06
-HALVINGS = 9
+# the comparator's search range is the qdet bench's
+FORCE_RANGE = qdet.FORCE_RANGE
 
 
 def log(message):
@@ -154,18 +154,7 @@ def comparator_deck(tag):
     The detector is the first instance here as in the path deck, so it takes the same mismatch draws.
     """
     vdd = supply()
-    control = [".control", "set num_threads=1"]
-    for mode, common in (("skew", vdd / 4), ("duty", vdd / 2)):
-        control += [f"let low = {-FORCE_RANGE}", f"let high = {FORCE_RANGE}", "let step = 0",
-                    f"while step < {HALVINGS}",
-                    "let middle = (low + high) / 2",
-                    f"let forcep = {common:.4f} + middle / 2", f"let forceq = {common:.4f} - middle / 2",
-                    "alter vforcep dc = $&forcep", "alter vforceq dc = $&forceq",
-                    "tran 50p 9.5n",
-                    "meas tran decision find v(det) at=9.4n",
-                    f"if decision > {vdd / 2:.3f}", "let high = middle", "else", "let low = middle", "end",
-                    "let step = step + 1", "end",
-                    "let flip = (low + high) / 2", f"echo flip_{mode} = $&flip"]
+    control = [".control", "set num_threads=1", *qdet.flip_search(vdd)]
     # the sense at both chop states, far from the flip point
     for chop, sign in ((0, 1), (0, -1), (1, 1)):
         control += [f"alter vchop dc = {chop * vdd:.3f}",
@@ -174,25 +163,7 @@ def comparator_deck(tag):
                     "tran 50p 9.5n", "meas tran decision find v(det) at=9.4n",
                     f"echo sense_chop{chop}_{'high' if sign > 0 else 'low'} = $&decision"]
     control.append(".endc")
-    body = f"""xqdet ck0 ck90 ck180 ck270 sel0 sel1 sel2 chop clk en ib det vdd vss qdet
-vsupply vdd 0 {{vdd}}
-vground vss 0 0
-ven en 0 {{vdd}}
-iib vdd ib 1u
-vck0 ck0 0 0
-vck90 ck90 0 0
-vck180 ck180 0 {{vdd}}
-vck270 ck270 0 {{vdd}}
-vsel0 sel0 0 {{vdd}}
-vsel1 sel1 0 0
-vsel2 sel2 0 {{vdd}}
-vchop chop 0 0
-vclk clk 0 pulse(0 {{vdd}} 1n 100p 100p 7.9n 16n)
-vforcep forcep 0 {vdd / 4:.4f}
-vforceq forceq 0 {vdd / 4:.4f}
-rforcep forcep xqdet.avgp 10
-rforceq forceq xqdet.avgq 10
-"""
+    body = qdet.forced_detector("xqdet", "qdet", vdd)
     return spice.deck(f"* quad bench, comparator {tag}", body + "\n".join(control))
 
 
