@@ -148,20 +148,17 @@ of the step of zero.
 In the loop bench every counted cycle holds 16 oscillator periods with fb agreeing, and each
 run near lock shows a first correction of the right sign. The step run and the model
 settle alike, both with an undershoot of about 36 ps near 100 ns and a slow tail through R1
-and C1 (doc/img/lock_tt.png). The whole IP ran at 7800 to 8900 s of CPU a simulated
-microsecond, and the loop bench took 28 to 31 minutes of wall time a corner.
+and C1 (doc/img/lock_tt.png). The whole IP ran at 7540 to 8290 s of CPU a simulated
+microsecond, and the loop bench took 28 to 31 minutes of wall time a corner (clean-clone run of e94704b).
 
-The clean-clone run of `.ci/run` on commit b883597 took 86 minutes, against the 45-minute aim. It failed only through the model bench at ff (the feedback check above): phase_margin and loop_bandwidth gave no value there, so the planted filter fault could not be judged either. The crossings configuration passed. The
-simulations need some 25000 CPU-seconds at the three corners, estimated from the CPU time
-of single runs: the six whole-IP runs 8100 (measured), the 42 static runs of the pump (its
-own, its mismatch samples and the characterisation of the model and loop benches) about
-6300, and the vctrl transfer and hold runs about 4500. The
-loop bench's runs keep full priority, since they set the run's length, and every other bench
-runs its simulations at a lower one. Since that run the pump's transient decks and the model's
-path transients use the KLU solver with the same figures. A static run at tt_27c_1v80 took 94
-CPU-seconds against 126 on the default solver beside it, and in single development runs the
-pump bench's plain run went from 1374 to 904 and the model bench from 948 to 689 (design
-notes, CI time). No clean-clone run has been made since.
+The clean-clone run of `.ci/run` on commit e94704b took 113 minutes, against the 45-minute
+aim. signoff keeps eight runs going in the rows' order, so the loop bench's whole-IP runs
+(28 to 30 minutes a corner, full priority) share the first 41 minutes with the quad bench's
+samples, the pump's runs start last, and its hold run at ff_m40c_1v89 ends the spec check
+after 90 minutes. The faults check took 20 more, beside two development runs of the model
+bench. The pump's transient decks and the model's path transients use the KLU solver with
+the same figures, which cut their CPU by a quarter to a third in single runs at
+tt_27c_1v80 (design notes, CI time).
 
 The divide-by-2 is drawn in Magic by layout/div2.tcl and passes DRC, LVS and extraction in
 signoff/div2.toml. Every bench that holds it now simulates its extracted netlist (capacitance
