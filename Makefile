@@ -15,7 +15,7 @@ CROSSING_BENCHES := vco divider pump
 VCTRLS := 0.5,0.9,1.3
 
 .PHONY: all setup netlists layout layout-plot test check lock lock-plots logic phase-noise tuning-plot \
-	crossings quad-mismatch quad-transient clean
+	crossings quad-mismatch quad-transient lock-long pump-mismatch clean
 
 all: setup netlists
 
@@ -68,7 +68,7 @@ check: setup netlists layout test
 	[ $$div2 -eq 0 ] && [ $$farq -eq 0 ] && [ $$status -eq 0 ]
 
 # one corner at a time, since each loop bench runs two whole-IP simulations side by side
-lock: setup netlists
+lock: setup netlists layout
 	for corner in $(LOCK_CORNERS); do \
 	  signoff sim signoff/farq.toml loop --corner $$corner --out $(LOCK_OUT)/$$corner || exit 1; \
 	done
@@ -111,6 +111,16 @@ crossings: netlists
 	  done; \
 	done; \
 	exit $$status
+
+# the whole IP on transistors from a 200 ps phase error for 0.6 us at tt; about 80 CPU minutes
+lock-long: setup netlists layout
+	signoff sim long/long.toml loop_long --corner tt_27c_1v80 -j 1 --out build/lock_long
+
+# the pump's static phase error in 100 mismatch samples at each vctrl; about 2 CPU minutes a run
+PUMP_SAMPLES ?= 100
+pump-mismatch: setup netlists layout
+	signoff sim signoff/farq.toml pump --corner tt_27c_1v80 --samples $(PUMP_SAMPLES) \
+	  --out build/pump_mismatch
 
 # the quad bench in 100 mismatch samples at tt; about 10 CPU minutes a sample, outside CI
 QUAD_SAMPLES ?= 100
