@@ -8,8 +8,11 @@ pair them the other ways that the specification's ranges allow. Slow
 transistors lose most overdrive when cold, fast ones run hottest at the
 low supply, and the passives move the V/R tail currents, the divider's RC
 and the filter's margin independently of the transistors. Each block's
-shortest bench was run once at each crossing, outside CI. Every figure
-below is from the schematic.
+shortest bench was run once at each crossing, outside CI, before the
+divide-by-2 was drawn, so those figures are from the schematic. After the
+layout only the divider bench at ss_125c_1v71_rclow has been run again, on
+the extracted divide-by-2, in the clean-clone run of commit e94704b
+(`After the layout`_).
 
 Crossings
 ---------
@@ -63,18 +66,22 @@ pump bench once more at vctrl 0.5, 0.9 and 1.3 V. Each run leaves its
 folder in build/crossings/BENCH/CORNER and its printout beside it. A
 failed run is reported and the target goes on, then exits non-zero.
 
-The detector has no bench yet. Its development deck (benches/qdet.sp) was
-run by hand on each crossing's model header with the kit's standard cells,
-in four cases: ck90 at 88 and 92 degrees (spacing select 5) and ck0 at 49
-and 51 % duty (duty select 4), chop 0. A case pair that gives opposite
-decisions shows the detector working at that corner.
+The detector's own bench (qdet) runs in signoff/farq.toml at the three
+sign-off corners, but signoff/crossings.toml holds no detector bench and
+``make crossings`` does not run it. Before that bench existed, the
+detector's development deck (benches/qdet.sp) was run by hand on each
+crossing's model header with the kit's standard cells, in four cases: ck90
+at 88 and 92 degrees (spacing select 5) and ck0 at 49 and 51 % duty (duty
+select 4), chop 0. A case pair that gives opposite decisions shows the
+detector working at that corner.
 
 ``make check`` runs ``signoff run signoff/crossings.toml`` after the main
 configuration. It holds only the rows of cases mended at a crossing, with
 the specification's limits, at the crossing where each failed. These are
 divider_ratio and divider_margin at ss_125c_1v71_rclow, one divider bench
-run of about 6 CPU minutes on two cores, which adds about 4 minutes to
-CI.
+run. In the clean-clone run of e94704b it ran beside the main
+configuration and took 2272 s of wall time, within the 90 minutes of the
+main configuration's spec check.
 
 Results
 -------
@@ -243,8 +250,9 @@ figures of those runs do not depend on it.
 Detector
 ~~~~~~~~
 
-benches/qdet.sp by hand at commit 0538490 (the detector cell is unchanged
-since it was first added). Each entry is the decision at 99 ns and the
+benches/qdet.sp by hand at commit 0538490, on the detector as first added.
+Its local clock buffers and transmission gates were widened in commit
+e94704b, and these cases were not run again on the wider detector. Each entry is the decision at 99 ns and the
 difference of the two averages (mV). The same cases at tt_27c_1v80 give
 low -5.3, high +7.1, high +3.4 and low -3.7.
 
@@ -353,6 +361,69 @@ at ff_m40c_1v89_rchigh, where the hold run alone took as long.
      - 0.0002, 1, 1, 1
      - 0.0001, 1, 1, 1
 
+
+After the layout
+~~~~~~~~~~~~~~~~
+
+The clean-clone run of commit e94704b ran ``signoff run
+signoff/crossings.toml`` with the layout key of the divide-by-2, so its
+divider bench at ss_125c_1v71_rclow simulated the extracted cell
+(capacitance only) with every other cell from its schematic. Both rows were
+met and the configuration passed. Its sensitivity runs load the
+divide-by-2 with the biased chain and retimer on their own phase, as in the
+IP, where the run at d08ecf5 put unbiased twins on both phases.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 27 27
+
+   * - Figure at ss_125c_1v71_rclow
+     - schematic, d08ecf5
+     - extracted, e94704b
+   * - wrong ratios, P = 8 to 15 (at most 0)
+     - 0
+     - 0
+   * - sensitivity margin (dB, at least 6)
+     - 21.0
+     - 18.9
+   * - least swing divided at 3.92 and 4.08 GHz (mV)
+     - 62.1, 78.0
+     - 77.2, 96.9
+   * - least tank swing in range (mV)
+     - 875
+     - 858 (band 2, 3.923 GHz)
+   * - retimer setup and hold (ps)
+     - 237, 146
+     - 205, 178
+   * - least latch VSW/(VGS-VTH)
+     - 1.21
+     - 1.21 (first 2/3 cell, output latch)
+   * - divide-by-2 latches VSW/(VGS-VTH)
+     -
+     - 1.49
+   * - twice the self-oscillation frequency (GHz)
+     - 4.15
+     - 4.26
+   * - self-oscillation swing at the drawn load (mV)
+     - 66
+     - 61.7
+   * - refitted constant k, simulated netlist
+     - 0.178
+     - 0.176 (0.174 on the schematic)
+   * - chain current (mA)
+     - 2.05
+     - 2.19
+
+The self-oscillation swing is from the log of the bench's first
+self-oscillation run (divider_fosc0), since the bench does not print it in
+its summary. The divide-by-2 run free still clears the bench's 50 mV floor
+by little, as it did on the schematic.
+
+The vco and pump benches at all four crossings, the divider bench at
+ss_m40c_1v71, ff_125c_1v71 and ff_m40c_1v89_rchigh, and the detector cases
+were not rerun after the layout. Their figures above are from the schematic
+divide-by-2 at the commits named, and no run of ``make crossings`` after
+the layout is recorded.
 
 Failures
 --------

@@ -335,6 +335,70 @@ from the detector's wider buffers, which switch at 2 GHz whether or not a
 trim runs. The pump's figures moved by under 0.15 ps
 and 0.15 dB.
 
+Own bench of the drawn cell
+   signoff/div2.toml holds the div2 cell alone, so its one row,
+   div2_sensitivity, is measured on the extracted cell. The div2 bench
+   (farq/benches/div2.py) drives the clock inputs with a differential sine
+   through 250 ohm a side, the coil's parallel loss at 4 GHz (Q = 10 on
+   2 nH, about 500 ohm across the tank) that the coupling capacitors see at
+   resonance. Each output is loaded by capacitors equal to the input
+   capacitance of what it drives in the IP, and ib takes the current of a
+   copy of the bias cell's V/R string (four res_high_po_0p69 of 14.81 um,
+   read from build/xschem/bias.spice) held at one third of vdd. The drive is
+   bisected in log steps from 10 to 400 mV a side, six halvings (6 %
+   resolution), at 3.92 and 4.08 GHz, and the row takes the larger least
+   swing at the pins.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - load on each output, one pin
+        - ip, in
+        - qp, qn
+        - fF at 2 GHz
+      * - 2/3 chain, first cell
+        - biased
+        - unbiased twin
+        - 9.92 / 6.02
+      * - retimer clock
+        - unbiased twin
+        - biased
+        - 5.92 / 9.86
+      * - output converters
+        - ck0 and ck180
+        - ck90 and ck270
+        - 13.82 each
+
+   The capacitances are the fundamental of each pin's current against its
+   voltage at 2 GHz, with the loads wired as in the IP and driven by the
+   divide-by-2 itself, from the divider bench's input run at tt_27c_1v80 on
+   commit 7ce8c0d, run alone through signoff sim. The divider bench prints
+   them (cin_*_ff) and ib_div2 at every corner, so the typed values can be
+   compared with each run. On the schematic before the resize for the drawn
+   wiring (``signoff sim signoff/div2.toml div2 --schematic``, commit
+   687b56f) the row read 56.0, 293.9 and 21.6 mV at tt, ss and ff, against
+   33.3, 243.2 and 32.2 mV for the extracted cell in the clean-clone run of
+   e94704b.
+
+Div2 bench against the divider bench
+   Before the divider bench's sensitivity runs carried the biased chain and
+   retimer, the div2 bench read more than the divider bench's least swing
+   (39.9 and 56.0 mV at tt against 25.4 and 39.8 mV). Capacitors stand for
+   the cells in the div2 bench. In development runs by hand (plain ngspice,
+   not through signoff) the free-running divider of the self-oscillation run
+   fell from 1.89 to 1.72 GHz when its load cells were replaced by the div2
+   bench's capacitors, and to 1.83 GHz when only the twins were replaced, by
+   6 fF a pin.
+
+Load resistors found by their nets
+   The divider bench refits the Fosc constant twice, fosc_k on the netlist
+   that it simulates (Magic's flat extraction once the layout key is set) and
+   fosc_k_schematic on build/xschem/div2.spice. The load resistors are found
+   by what they join, every res_high_po between an output and vdd, so
+   numbered devices, width-named models, resistors in pieces and wire
+   capacitors serve as well as the schematic. tests/cases/div2_extracted.spice
+   is a hand-made flat netlist of that form.
+
 Phase detector, pump and bias
 -----------------------------
 
