@@ -11,6 +11,10 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 VALUE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+0-9.eE]+|nan|inf|-inf)\s*$")
+BENCHES = ROOT / "benches"
+FIELD = re.compile(r"\{(\w+)\}")
+# parameters that every corner header defines
+HEADER_PARAMETERS = ("vdd",)
 FAILED = re.compile(r"error|failed|aborted|singular|timestep too small|not found|no such", re.I)
 
 
@@ -52,6 +56,50 @@ def deck(title, body, includes=(), params=None):
     lines.append(body)
     lines.append(".end")
     return "\n".join(lines) + "\n"
+
+
+def template(name, **fields):
+    """Title and body of the deck benches/NAME with its {field} placeholders filled.
+
+    Lines that begin with ** are notes for whoever reads or runs the deck by hand, and
+    stay out of the deck a bench writes. A field alone on its line that is given None
+    takes its line out. A {name} that no field fills stays, for a .param of the deck.
+    """
+    lines = [line for line in (BENCHES / name).read_text().removesuffix("\n").split("\n")
+             if not line.startswith("**")]
+    unused = sorted(set(fields) - {key for line in lines for key in FIELD.findall(line)})
+    if unused:
+        raise SimError(f"benches/{name} has no field {', '.join(unused)}")
+
+    def fill(match):
+        key = match.group(1)
+        return str(fields[key]) if key in fields else match.group(0)
+
+    kept = []
+    for line in lines:
+        alone = FIELD.fullmatch(line)
+        if alone and alone.group(1) in fields and fields[alone.group(1)] is None:
+            continue
+        kept.append(FIELD.sub(fill, line))
+    return kept[0], "\n".join(kept[1:])
+
+
+def deck_parameters(text):
+    """Names that a deck or the corner header defines with .param, for placeholders left to ngspice."""
+    names = set(HEADER_PARAMETERS)
+    for line in text.splitlines():
+        if line.lower().startswith(".param"):
+            names.update(re.findall(r"(\w+)\s*=", line))
+    return names
+
+
+def bench_deck(name, includes=(), params=None, title=None, **fields):
+    """A whole deck from benches/NAME, as deck() would write it from the same text."""
+    heading, body = template(name, **fields)
+    missing = sorted(set(FIELD.findall(body)) - deck_parameters(body) - set(params or {}))
+    if missing:
+        raise SimError(f"benches/{name}: {', '.join(missing)} left unfilled")
+    return deck(title or heading, body, includes, params)
 
 
 # niceness of every ngspice run; the loop bench's runs set the sign-off's length, so the

@@ -32,14 +32,13 @@ def use_folder(folder):
 
 
 def band_deck(band, references):
-    control = [".control", "set num_threads=1"]
+    control = []
     for index, vtune in enumerate(VTUNES):
         control += [f"alter vvt dc = {vtune}",
                     f"tran {vco.STEP} {vco.ns(vco.STOP)} {vco.ns(vco.SETTLE)} {vco.STEP}"]
         control += vco.frequency_lines(f"b{band}_{index}")
-    control.append(".endc")
-    body = vco.circuit(band, VTUNES[0], references) + "\n" + "\n".join(control)
-    return spice.deck(f"* tuning curve of band {band}", body, includes=["netlist/coil.spice"])
+    return vco.oscillator_deck(f"band {band}", band, VTUNES[0], references, control,
+                               title=f"* tuning curve of band {band}")
 
 
 def sweep(references):

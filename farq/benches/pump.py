@@ -8,7 +8,6 @@ from concurrent.futures import ThreadPoolExecutor
 import numpy as np
 
 from farq import pumpmeas, spice
-from farq.benches.vco import LOAD
 from farq.edges import crossings, read_wrdata, window_mean
 
 FREF = 250e6
@@ -74,7 +73,12 @@ def drive(name, net, pwl):
 
 
 # the divide-by-2 loads the tank as in the vco bench, fed from the bias cell's ib_div2
-DIVIDER_LOAD = LOAD.lstrip("\n")
+DIVIDER_LOAD = """xdiv2 tp tn en ib_div2 ip in qp qn vdd vss div2
+cnext_ip ip vss 35f
+cnext_in in vss 35f
+cnext_qp qp vss 35f
+cnext_qn qn vss 35f
+"""
 
 BIAS = """vdd vdd 0 {vdd}
 vss vss 0 0

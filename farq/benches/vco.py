@@ -43,22 +43,6 @@ DRIFT_ALLOWANCE = 35e6
 # operating voltages where the SPICE models are valid: |VDS| and |VGS| up to 1.95 V.
 RATING_V = 1.95
 
-# The divide-by-2 loads the tank. Its outputs carry the 35 fF that the chain, retimer and
-# converter inputs present at 2 GHz: with those stages in full, band 4 at tt moved by 0.14 MHz
-# and each run took 23 times the CPU.
-LOAD = """
-xdiv2 tp tn en ib_div2 ip in qp qn vdd vss div2
-cnext_ip ip vss 35f
-cnext_in in vss 35f
-cnext_qp qp vss 35f
-cnext_qn qn vss 35f
-"""
-
-# A differential charge kick starts the oscillation. Forcing tp and tn with .ic
-# would leave charge on the varactor coupling capacitors and pull the gate bias.
-KICK = "ikick tn tp pulse(0 5m 10p 10p 10p 50p 1)"
-
-
 def ns(seconds):
     return f"{seconds * 1e9:g}n"
 
@@ -84,28 +68,10 @@ def reference_currents(temp=None, vdd=None):
     """
     if not has_bias_cell():
         return {"ib": 20e-6, "ib_div2": 20e-6}
-    outputs = ["ib_cp", "ib_out", "ib_div2_out", "ib_mmd1", "ib_mmd2", "ib_mmd3", "ib_ret",
-               "ib_c2c0", "ib_c2c1", "ib_c2c2", "ib_c2c3", "ib_c2cfb", "ib_qdet"]
     supply_value, half = ("{vdd}", "{vdd/2}") if vdd is None else (f"{vdd:.4f}", f"{vdd / 2:.4f}")
-    lines = [
-        f"vdd vdd 0 {supply_value}",
-        "vss vss 0 0",
-        f"ven en 0 {supply_value}",
-        f"vvt vtune 0 {half}",
-        f"xbias en {' '.join(outputs)} vdd vss bias",
-        *(f"vsink_{name} {name} 0 {half}" for name in outputs if not name.endswith("_out")),
-        "vib ib_out ib 0",
-        "vib_div2 ib_div2_out ib_div2 0",
-        "xvco vtune vss vss vss en ib tp tn ct vdd vss vco",
-        "xcoil tp tn ct vss coil",
-        LOAD,
-        f".temp {temp}" if temp is not None else "",
-        ".control", "set num_threads=1", "op", "let ibias = i(vib)", "echo ibias = $&ibias",
-        "let idiv = i(vib_div2)", "echo idiv = $&idiv", ".endc",
-    ]
     name = "vco_bias" + ("" if temp is None else f"_{temp}") + ("" if vdd is None else f"_{vdd:.2f}v")
-    deck = spice.deck("* vco bench, reference currents from the bias cell", "\n".join(lines),
-                      includes=["netlist/coil.spice"])
+    deck = spice.bench_deck("vco_bias.sp", ["netlist/coil.spice"], supply=supply_value, half=half,
+                            temperature="" if temp is None else f".temp {temp}")
     values = spice.run(name, deck, ["ibias", "idiv"])
     return {"ib": values["ibias"], "ib_div2": values["idiv"]}
 
@@ -165,47 +131,35 @@ def frequency_lines(tag, start=SETTLE, cycles=32):
             f"echo f_{tag} = $&f_{tag}"]
 
 
-def circuit(band, vtune, references, source="", vdd=None, bits_source=None):
-    """The oscillator, its coil and the divide-by-2 from bench sources.
+def oscillator_deck(run, band, vtune, references, analysis, source="", vdd=None, bits_source=None,
+                    temp=None, title=None):
+    """benches/vco.sp: the oscillator, its coil and the divide-by-2 from bench sources.
 
-    The bench source vvt sets vctrl and reaches vtune through the loop filter cell, as
-    in the loop, because the tank pumps tens of mV at twice its frequency onto vtune.
-    A source given in its place drives vtune itself. With vdd given, every
+    A source given in place of vvt drives vtune itself. With vdd given, every
     supply-referred source takes that number in place of the corner's {vdd}.
     """
     supply_value = "{vdd}" if vdd is None else f"{vdd:.4f}"
-    level = vdd if vdd is not None else None
     bits = [(band >> k) & 1 for k in range(3)]
     if bits_source is None:
-        bits_source = [f"vb{k} b{k} 0 {bit * level:.4f}" if level is not None else f"vb{k} b{k} 0 {{{bit}*vdd}}"
+        bits_source = [f"vb{k} b{k} 0 {bit * vdd:.4f}" if vdd is not None else f"vb{k} b{k} 0 {{{bit}*vdd}}"
                        for k, bit in enumerate(bits)]
-    return "\n".join([
-        f"vdd vdd 0 {supply_value}",
-        "vss vss 0 0",
-        f"ven en 0 {supply_value}",
-        *bits_source,
-        source or f"vvt vctrl 0 {vtune}\nxlpf vctrl vtune vss lpf",
-        f"iib vdd ib {references['ib']:.4g}",
-        f"iib_div2 vdd ib_div2 {references['ib_div2']:.4g}",
-        "vsupply vdd vdd_vco 0",
-        "xvco vtune b0 b1 b2 en ib tp tn ct vdd_vco vss vco",
-        "xcoil tp tn ct vss coil",
-        LOAD,
-        KICK,
-    ])
+    return spice.bench_deck("vco.sp", ["netlist/coil.spice"], title=title, run=run, supply=supply_value,
+                            bits="\n".join(bits_source),
+                            tune=source or f"vvt vctrl 0 {vtune}\nxlpf vctrl vtune vss lpf",
+                            ib=f"{references['ib']:.4g}", ib_div2=f"{references['ib_div2']:.4g}",
+                            temperature=None if temp is None else f".temp {temp}",
+                            analysis="\n".join(analysis))
 
 
 def band_deck(band, vdd, reference, pairs):
-    control = [".control", "set num_threads=1"]
+    control = []
     for index, vtune in enumerate(VTUNES):
         tag = f"b{band}_{index}"
         control += [f"alter vvt dc = {vtune}", f"tran {STEP} {ns(STOP)} {ns(SETTLE)} {STEP}"]
         control += frequency_lines(tag)
         control += [f"let swing_{tag} = vecmax(v(tp) - v(tn))", f"echo swing_{tag} = $&swing_{tag}"]
         control += stress_lines(pairs, tag)
-    control += [".endc"]
-    body = circuit(band, VTUNES[1], reference) + "\n" + "\n".join(control)
-    return spice.deck(f"* vco bench, band {band}", body, includes=["netlist/coil.spice"])
+    return oscillator_deck(f"band {band}", band, VTUNES[1], reference, control)
 
 
 def ramp_deck(band, vdd, reference, ramp):
@@ -220,22 +174,19 @@ def ramp_deck(band, vdd, reference, ramp):
     start, end = STOP, STOP + 24e-9
     source = f"vvt vtune 0 pwl(0 {low:.4f} {ns(start)} {low:.4f} {ns(end)} {low + ramp:.4f})"
     control = [
-        ".control", "set num_threads=1",
         f"tran {STEP} {ns(end)} {ns(end - 10e-9)} {STEP}",
         f"meas tran tc when v(tp)=v(tn) rise=1 td={ns(end - 10e-9)}",
         f"meas tran td when v(tp)=v(tn) rise=33 td={ns(end - 10e-9)}",
         "meas tran ivt avg i(vvt) from=tc to=td",
         "echo ivt = $&ivt",
-        ".endc",
     ]
-    body = circuit(band, low, reference, source=source) + "\n" + "\n".join(control)
-    return spice.deck(f"* vco bench, band {band} near vdd/2, ramp {ramp} V", body,
-                      includes=["netlist/coil.spice"])
+    return oscillator_deck(f"band {band} near vdd/2, ramp {ramp} V", band, low, reference, control,
+                           source=source)
 
 
 def gain_deck(band, vdd, reference):
     """The same band at vdd/2 and 50 mV either side, each from its own operating point."""
-    control = [".control", "set num_threads=1"]
+    control = []
     for tag, offset in (("minus", -0.05), ("hold", 0), ("plus", 0.05)):
         control += [f"alter vvt dc = {vdd / 2 + offset:.4f}", f"tran {STEP} {ns(STOP)} {ns(SETTLE)} {STEP}"]
         control += frequency_lines(tag)
@@ -245,29 +196,24 @@ def gain_deck(band, vdd, reference):
                         "let vdiff = v(tp) - v(tn)",
                         "meas tran swing max vdiff from=ta_hold to=tb_hold",
                         "echo swing = $&swing"]
-    control += [".endc"]
-    body = circuit(band, vdd / 2, reference) + "\n" + "\n".join(control)
-    return spice.deck(f"* vco bench, band {band} around vdd/2", body, includes=["netlist/coil.spice"])
+    return oscillator_deck(f"band {band} around vdd/2", band, vdd / 2, reference, control)
 
 
 def corner_deck(band, vdd, temp):
     """One band at the low end, the hold voltage and the high end of vtune, at a supply and temperature."""
     references = reference_currents(temp, vdd)
-    control = [".control", "set num_threads=1"]
+    control = []
     for tag, vtune in (("low", VTUNES[0]), ("hold", vdd / 2), ("high", VTUNES[-1])):
         control += [f"alter vvt dc = {vtune:.4f}", f"tran {STEP} {ns(STOP)} {ns(SETTLE)} {STEP}"]
         control += frequency_lines(tag)
-    control += [".endc"]
-    body = circuit(band, vdd / 2, references, vdd=vdd) + f"\n.temp {temp}\n" + "\n".join(control)
-    return spice.deck(f"* vco bench, band {band} at {temp} C and {vdd} V", body, includes=["netlist/coil.spice"])
+    return oscillator_deck(f"band {band} at {temp} C and {vdd} V", band, vdd / 2, references, control,
+                           vdd=vdd, temp=temp)
 
 
 def push_deck(band, vtune, vdd, references):
-    control = [".control", "set num_threads=1", f"tran {STEP} {ns(STOP)} {ns(SETTLE)} {STEP}",
-               *frequency_lines("push"), ".endc"]
-    body = circuit(band, vtune, references, vdd=vdd) + "\n" + "\n".join(control)
-    return spice.deck(f"* vco bench, band {band} at vtune {vtune:.3f} V and {vdd:.3f} V", body,
-                      includes=["netlist/coil.spice"])
+    control = [f"tran {STEP} {ns(STOP)} {ns(SETTLE)} {STEP}", *frequency_lines("push")]
+    return oscillator_deck(f"band {band} at vtune {vtune:.3f} V and {vdd:.3f} V", band, vtune,
+                           references, control, vdd=vdd)
 
 
 def end_key(vdd, temp):
@@ -287,12 +233,11 @@ def settling_deck(start_band, band, vdd, references, trace):
         before, after = ((start_band >> k) & 1) * vdd, ((band >> k) & 1) * vdd
         bits.append(f"vb{k} b{k} 0 pwl(0 {before:.4f} {ns(CHANGE)} {before:.4f} "
                     f"{ns(CHANGE + 100e-12)} {after:.4f})")
-    control = [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+    control = ["set wr_singlescale", "set wr_vecnames",
                "save v(tp) v(tn)", f"tran {STEP} {ns(SETTLING_STOP)} 0 {STEP}",
-               f"wrdata {trace} v(tp) v(tn)", "echo settling_done = 1", ".endc"]
-    body = circuit(band, vdd / 2, references, bits_source=bits) + "\n" + "\n".join(control)
-    return spice.deck(f"* vco bench, start-up in band {start_band}, change to band {band}", body,
-                      includes=["netlist/coil.spice"])
+               f"wrdata {trace} v(tp) v(tn)", "echo settling_done = 1"]
+    return oscillator_deck(f"start-up in band {start_band}, change to band {band}", band, vdd / 2,
+                           references, control, bits_source=bits)
 
 
 def settling_times(trace):
