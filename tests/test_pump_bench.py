@@ -24,7 +24,7 @@ def test_schedule_reaches_both_sides_near_lock_and_far():
 
 
 def test_transfer_record_holds_whole_periods_of_every_tone():
-    body, rises = pump.transfer_deck(0.9, 3e-12)
+    (_, body), rises = pump.transfer_deck(0.9, 3e-12)
     record = (len(rises) - 1 - pump.SMALL_SETTLE) * pump.PERIOD
     for harmonic in pump.SMALL_HARMONICS:
         periods = record * pump.SMALL_BASE * harmonic
@@ -36,14 +36,14 @@ def test_transfer_record_holds_whole_periods_of_every_tone():
 
 
 def test_transfer_deck_moves_fb_by_the_offset():
-    body, rises = pump.transfer_deck(0.9, 7e-12)
+    (_, body), rises = pump.transfer_deck(0.9, 7e-12)
     ref = re.search(r"^vref ref_src 0 pwl\(0.000p 0.0 ([\d.]+)p", body, re.M)
     fb = re.search(r"^vfb fb_src 0 pwl\(0.000p 0.0 ([\d.]+)p", body, re.M)
     assert float(fb.group(1)) - float(ref.group(1)) == pytest.approx(7.0, abs=0.002)
 
 
 def test_hold_deck_runs_fb_five_percent_slow_for_two_microseconds():
-    body = pump.hold_deck()
+    _, body = pump.hold_deck()
     fb = re.search(r"^vfb fb_src 0 pwl\(([^)]*)\)", body, re.M).group(1).split()
     times = [float(word.rstrip("p")) * 1e-12 for word in fb[0::2]]
     rises = np.array(times[1:-1:4]) + pump.EDGE / 2

@@ -41,12 +41,10 @@ SLIP_STEP = 2e-9
 SLIP_LOCK = 4
 SLIP_SET = 3
 SLIP_NAMES = ("lock_first", "lag_set", "lock_again", "lead_set")
-# a 0.53 pF plate stands in for the varactor on vtune
-CVARACTOR = (16, 16)
 
 
 def ns(seconds):
-    return f"{seconds * 1e9:.3f}n"
+    return f"{seconds * 1e9:.3f}"
 
 
 def log(message):
@@ -72,14 +70,6 @@ def drive(name, net, pwl):
             f"x{name}2 {name}_mid vss vss vdd vdd {net} sky130_fd_sc_hd__inv_2\n")
 
 
-# the divide-by-2 loads the tank as in the vco bench, fed from the bias cell's ib_div2
-DIVIDER_LOAD = """xdiv2 tp tn en ib_div2 ip in qp qn vdd vss div2
-cnext_ip ip vss 35f
-cnext_in in vss 35f
-cnext_qp qp vss 35f
-cnext_qn qn vss 35f
-"""
-
 BIAS = """vdd vdd 0 {vdd}
 vss vss 0 0
 ven en 0 {vdd}
@@ -92,29 +82,6 @@ LOADS = "".join(f"xload{k} {net} {net} vss vss sky130_fd_pr__nfet_01v8 L=1 W=4 n
     ["ib_mmd1", "ib_mmd2", "ib_mmd3", "ib_ret", "ib_c2c0", "ib_c2c1", "ib_c2c2", "ib_c2c3",
      "ib_c2cfb", "ib_qdet"]))
 
-PUMP = """xpfd ref fb hold slip_clr up upb dn dnb slip vdd vss pfd
-xcp up upb dn dnb hold icp0 icp1 ib_cp vctrl vdd vss cp
-vicp0 icp0 0 {vdd}
-vicp1 icp1 0 0
-vclr slip_clr 0 0
-"""
-
-
-# The pump, phase detector and bias make a deck large enough for KLU, which takes two thirds
-# to three quarters of the CPU time. The figures agree to five digits, except the vctrl
-# path's conductance and capacitance, a difference of small charges, within 0.2 %. The
-# oscillator deck gains nothing from KLU and keeps the default solver.
-SOLVER = ".options klu\n"
-
-
-def traced_run(name, vectors, stop):
-    """Transient to stop that writes vectors to NAME.txt and echoes NAME_done."""
-    return (SOLVER + f".save {vectors}\n"
-            + ".control\nset num_threads=1\n"
-            + f"tran 2p {stop * 1e9:.3f}n 0 10p\n"
-            + "set wr_singlescale\nset wr_vecnames\n"
-            + f"wrdata {name}.txt {vectors}\n"
-            + f'echo "{name}_done = 1"\n.endc\n')
 
 
 def offset_schedule():
@@ -130,19 +97,14 @@ def offset_schedule():
 def static_deck(vctrl):
     rises, offsets = offset_schedule()
     stop = rises[-1] + PERIOD
-    body = (BIAS + LOADS + "xvload ib_vco ib_vco vss vss sky130_fd_pr__nfet_01v8 L=1 W=4 nf=1\n" + PUMP
-            + "vhold_src hold 0 0\n"
-            + "* the bench source holds vctrl and takes the pump's charge\n"
-            + f"vpin vctrl 0 {vctrl}\n"
-            + drive("ref", "ref", clock_pwl(rises, stop))
-            + drive("fb", "fb", clock_pwl(rises + offsets, stop))
-            + traced_run("static", "v(ref) v(fb) v(up) v(dn) v(xcp.vbuf) v(vctrl) i(vpin)", stop))
-    return body, rises, offsets
+    text = spice.template("pump_static.sp", vctrl=vctrl, ref_clock=clock_pwl(rises, stop),
+                          fb_clock=clock_pwl(rises + offsets, stop), stop=ns(stop))
+    return text, rises, offsets
 
 
 def static_phase_error(folder, vdd, vctrl):
-    body, rises, offsets = static_deck(vctrl)
-    text = spice.deck("pump net charge against phase offset", body)
+    (title, body), rises, offsets = static_deck(vctrl)
+    text = spice.deck(title, body)
     spice.run("static", text, expect=["static_done"], cwd=folder)
     trace = read_wrdata(folder / "static.txt",
                         ["v(ref)", "v(fb)", "v(up)", "v(dn)", "v(xcp.vbuf)", "v(vctrl)", "i(vpin)"])
@@ -185,24 +147,19 @@ def transfer_deck(vctrl, offset):
     count = SMALL_SETTLE + round(FREF / SMALL_BASE) + 1
     rises = START + PERIOD * np.arange(count)
     stop = rises[-1] + PERIOD
-    tones = "".join(
-        f"vtone{k} tone{k} tone{k + 1} sin(0 {SMALL_AMPLITUDE} {SMALL_BASE * harmonic:.6g} 0)\n"
+    tones = "\n".join(
+        f"vtone{k} tone{k} tone{k + 1} sin(0 {SMALL_AMPLITUDE} {SMALL_BASE * harmonic:.6g} 0)"
         for k, harmonic in enumerate(SMALL_HARMONICS))
-    body = (BIAS + LOADS + "xvload ib_vco ib_vco vss vss sky130_fd_pr__nfet_01v8 L=1 W=4 nf=1\n" + PUMP
-            + "vhold_src hold 0 0\n"
-            + "* the bench sources move vctrl by a sum of small tones and take the pump's charge\n"
-            + "vpin vctrl tone0 0\n" + tones
-            + f"vbase tone{len(SMALL_HARMONICS)} 0 {vctrl}\n"
-            + drive("ref", "ref", clock_pwl(rises, stop))
-            + drive("fb", "fb", clock_pwl(rises + offset, stop))
-            + traced_run("transfer", "v(ref) v(vctrl) i(vpin)", stop))
-    return body, rises
+    text = spice.template("pump_transfer.sp", tones=tones, base=f"tone{len(SMALL_HARMONICS)}", vctrl=vctrl,
+                          ref_clock=clock_pwl(rises, stop), fb_clock=clock_pwl(rises + offset, stop),
+                          stop=ns(stop))
+    return text, rises
 
 
 def vctrl_transfer(folder, vdd, vctrl, offset):
     """Charge per cycle against vctrl at each tone, fb held at offset from ref."""
-    body, rises = transfer_deck(vctrl, offset)
-    spice.run("transfer", spice.deck("pump charge against a moving vctrl", body),
+    (title, body), rises = transfer_deck(vctrl, offset)
+    spice.run("transfer", spice.deck(title, body),
               expect=["transfer_done"], cwd=folder)
     trace = read_wrdata(folder / "transfer.txt", ["v(ref)", "v(vctrl)", "i(vpin)"])
     time = trace["time"]
@@ -245,24 +202,14 @@ def spur_deck(vdd, error):
     rises = START + PERIOD * np.arange(count)
     stop = rises[-1] + PERIOD
     release = rises[SPUR_RELEASE] - PERIOD / 2
-    body = (BIAS + LOADS + "xvload ib_vco ib_vco vss vss sky130_fd_pr__nfet_01v8 L=1 W=4 nf=1\n" + PUMP
-            + "vhold_src hold 0 0\n"
-            + "xlpf vctrl vtune vss lpf\n"
-            + f"xvaractor vtune vss sky130_fd_pr__cap_mim_m3_1 W={CVARACTOR[0]} L={CVARACTOR[1]} MF=1 m=1\n"
-            + "* a bench switch holds vctrl at vdd/2 for the first cycles, then lets the filter float\n"
-            + "vset vset 0 {vdd/2}\n"
-            + f"vgate gate 0 pwl(0 1 {release * 1e9:.3f}n 1 {release * 1e9 + 0.01:.3f}n 0)\n"
-            + "sset vctrl vset gate 0 benchswitch\n"
-            + ".model benchswitch sw vt=0.5 vh=0.1 ron=10 roff=1e12\n"
-            + drive("ref", "ref", clock_pwl(rises, stop))
-            + drive("fb", "fb", clock_pwl(rises + error, stop))
-            + traced_run("spur", "v(vtune) v(vctrl) v(ref)", stop))
-    return body, rises
+    text = spice.template("pump_spur.sp", release=f"{release * 1e9:.3f}", released=f"{release * 1e9 + 0.01:.3f}",
+                          ref_clock=clock_pwl(rises, stop), fb_clock=clock_pwl(rises + error, stop), stop=ns(stop))
+    return text, rises
 
 
 def ripple(folder, vdd, error):
-    body, rises = spur_deck(vdd, error)
-    spice.run("spur", spice.deck("pump ripple at lock", body), expect=["spur_done"], cwd=folder)
+    (title, body), rises = spur_deck(vdd, error)
+    spice.run("spur", spice.deck(title, body), expect=["spur_done"], cwd=folder)
     trace = read_wrdata(folder / "spur.txt", ["v(vtune)", "v(vctrl)", "v(ref)"])
     start = rises[SPUR_RELEASE + 2] - PERIOD / 2
     amplitude = pumpmeas.tone_amplitude(trace["time"], trace["v(vtune)"], FREF, start, SPUR_CYCLES - 2)
@@ -272,27 +219,21 @@ def ripple(folder, vdd, error):
 
 def vco_deck(vdd):
     bits = " ".join("vdd" if bit else "vss" for bit in VCO_BAND)
-    body = (BIAS + LOADS + "xcpload ib_cp ib_cp vss vss sky130_fd_pr__nfet_01v8 L=1 W=4 nf=1\n"
-            + f"vtune vtune 0 {vdd / 2}\n"
-            + f"xvco vtune {bits} en ib_vco tp tn ct vdd vss vco\n"
-            + "xcoil tp tn ct vss coil\n"
-            + DIVIDER_LOAD
-            + "ikick tn tp pulse(0 5m 10p 10p 10p 50p 1)\n"
-            + ".save v(tp) v(tn)\n.control\nset num_threads=1\n")
+    analysis = []
     for k, offset in enumerate(VCO_TUNE):
         start = f"{VCO_SETTLE * 1e9:.1f}n"
-        body += (f"alter vtune dc = {vdd / 2 + offset:.4f}\n"
-                 f"tran {VCO_STEP} {VCO_STOP * 1e9:.1f}n {start} {VCO_STEP}\n"
-                 f"meas tran first{k} when v(tp)=v(tn) rise=2 td={start}\n"
-                 f"meas tran last{k} when v(tp)=v(tn) rise={2 + VCO_CYCLES} td={start}\n"
-                 f"let f{k} = {VCO_CYCLES} / (last{k} - first{k})\n"
-                 f'echo "f{k} = $&f{k}"\n')
-    return body + ".endc\n"
+        analysis += [f"alter vtune dc = {vdd / 2 + offset:.4f}",
+                     f"tran {VCO_STEP} {VCO_STOP * 1e9:.1f}n {start} {VCO_STEP}",
+                     f"meas tran first{k} when v(tp)=v(tn) rise=2 td={start}",
+                     f"meas tran last{k} when v(tp)=v(tn) rise={2 + VCO_CYCLES} td={start}",
+                     f"let f{k} = {VCO_CYCLES} / (last{k} - first{k})",
+                     f'echo "f{k} = $&f{k}"']
+    return spice.template("pump_vco.sp", vtune=vdd / 2, bits=bits, analysis="\n".join(analysis))
 
 
 def vco_gain(folder, vdd):
     names = [f"f{k}" for k in range(len(VCO_TUNE))]
-    text = spice.deck("pump bench oscillator gain", vco_deck(vdd), includes=["netlist/coil.spice"])
+    text = spice.deck(*vco_deck(vdd), includes=["netlist/coil.spice"])
     values = spice.run("vco", text, expect=names, cwd=folder)
     freqs = [values[name] for name in names]
     gain = (freqs[1] - freqs[0]) / (VCO_TUNE[1] - VCO_TUNE[0])
@@ -303,25 +244,12 @@ def vco_gain(folder, vdd):
 def hold_deck():
     ref = START + PERIOD * np.arange(int(HOLD_STOP / PERIOD) - 1)
     fb = START + PERIOD * HOLD_SLOW * np.arange(int(HOLD_STOP / PERIOD / HOLD_SLOW) - 1)
-    body = (BIAS + LOADS + "xvload ib_vco ib_vco vss vss sky130_fd_pr__nfet_01v8 L=1 W=4 nf=1\n" + PUMP
-            + "vhold_src hold 0 {vdd}\n"
-            + "xlpf vctrl vtune vss lpf\n"
-            + f"xvaractor vtune vss sky130_fd_pr__cap_mim_m3_1 W={CVARACTOR[0]} L={CVARACTOR[1]} MF=1 m=1\n"
-            + drive("ref", "ref", clock_pwl(ref, HOLD_STOP))
-            + drive("fb", "fb", clock_pwl(fb, HOLD_STOP, HOLD_SLOW))
-            + ".save v(vctrl)\n"
-            + ".option reltol=2e-3 trtol=20\n" + SOLVER
-            + ".control\nset num_threads=1\n"
-            + f"tran 10p {HOLD_STOP * 1e9:.1f}n 0 1n\n"
-            + "let start = v(vctrl)[0]\n"
-            + "let drift = vecmax(abs(v(vctrl) - start))\n"
-            + 'echo "hold_start = $&start"\n'
-            + 'echo "hold_drift = $&drift"\n.endc\n')
-    return body
+    return spice.template("pump_hold.sp", ref_clock=clock_pwl(ref, HOLD_STOP),
+                          fb_clock=clock_pwl(fb, HOLD_STOP, HOLD_SLOW), stop=f"{HOLD_STOP * 1e9:.1f}")
 
 
 def hold_drift(folder):
-    values = spice.run("hold", spice.deck("pump hold drift", hold_deck()),
+    values = spice.run("hold", spice.deck(*hold_deck()),
                        expect=["hold_start", "hold_drift"], cwd=folder)
     log(f"hold: vctrl starts at {values['hold_start']:.4f} V")
     return values["hold_drift"]
@@ -339,26 +267,14 @@ def slip_deck():
     ends = [rises[k] + PERIOD / 2 for k in (SLIP_LOCK - 1, SLIP_LOCK + SLIP_SET - 1,
                                           2 * SLIP_LOCK + SLIP_SET - 1, len(rises) - 1)]
     clear_again = rises[SLIP_LOCK + SLIP_SET + 1] + PERIOD / 4
-    body = (BIAS + LOADS + "xvload ib_vco ib_vco vss vss sky130_fd_pr__nfet_01v8 L=1 W=4 nf=1\n"
-            + "xpfd ref fb hold slip_clr up upb dn dnb slip vdd vss pfd\n"
-            + "xcp up upb dn dnb hold icp0 icp1 ib_cp vctrl vdd vss cp\n"
-            + "vicp0 icp0 0 {vdd}\nvicp1 icp1 0 0\n"
-            + "vpin vctrl 0 {vdd/2}\n"
-            + f"vhold_src hold 0 pwl(0 {{vdd}} {ns(START - 1e-9)} {{vdd}} {ns(START - 0.9e-9)} 0)\n"
-            + f"vclr slip_clr 0 pwl(0 {{vdd}} {ns(START + 1e-9)} {{vdd}} {ns(START + 1.1e-9)} 0 "
-            + f"{ns(clear_again)} 0 {ns(clear_again + 0.1e-9)} {{vdd}} "
-            + f"{ns(clear_again + 1e-9)} {{vdd}} {ns(clear_again + 1.1e-9)} 0)\n"
-            + drive("ref", "ref", clock_pwl(rises, stop))
-            + drive("fb", "fb", clock_pwl(rises + phases, stop))
-            + SOLVER + ".save v(slip)\n.control\nset num_threads=1\n"
-            + f"tran 5p {stop * 1e9:.3f}n 0 50p\n"
-            + f"meas tran lock_first max v(slip) from={ns(START + 2e-9)} to={ns(ends[0])}\n"
-            + f"meas tran lag_set find v(slip) at={ns(ends[1])}\n"
-            + f"meas tran lock_again max v(slip) from={ns(clear_again + 2e-9)} to={ns(ends[2])}\n"
-            + f"meas tran lead_set find v(slip) at={ns(ends[3])}\n")
-    for name in SLIP_NAMES:
-        body += f'echo "{name} = $&{name}"\n'
-    return body + ".endc\n"
+    return spice.template(
+        "pump_slip.sp", hold_end=ns(START - 1e-9), hold_released=ns(START - 0.9e-9),
+        clear_end=ns(START + 1e-9), clear_released=ns(START + 1.1e-9), clear_again=ns(clear_again),
+        clear_set=ns(clear_again + 0.1e-9), clear_again_end=ns(clear_again + 1e-9),
+        clear_again_released=ns(clear_again + 1.1e-9),
+        ref_clock=clock_pwl(rises, stop), fb_clock=clock_pwl(rises + phases, stop), stop=ns(stop),
+        lock_from=ns(START + 2e-9), lock_to=ns(ends[0]), lag_at=ns(ends[1]),
+        again_from=ns(clear_again + 2e-9), again_to=ns(ends[2]), lead_at=ns(ends[3]))
 
 
 def oscillator_and_slip(folder, vdd):
@@ -366,7 +282,7 @@ def oscillator_and_slip(folder, vdd):
 
 
 def slip_checks(folder, vdd):
-    values = spice.run("slip", spice.deck("pump slip flag", slip_deck()), expect=SLIP_NAMES, cwd=folder)
+    values = spice.run("slip", spice.deck(*slip_deck()), expect=SLIP_NAMES, cwd=folder)
     high = {name: values[name] > vdd / 2 for name in SLIP_NAMES}
     log("slip: " + ", ".join(f"{name} {values[name]:.3f} V" for name in SLIP_NAMES))
     return {
