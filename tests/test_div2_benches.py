@@ -50,7 +50,7 @@ def test_cell_missing():
 
 
 def test_each_output_carries_what_it_drives_in_the_ip():
-    deck = (ROOT / "benches" / "div2_drive.sp").read_text()
+    deck = (ROOT / "benches" / "div2.sp").read_text()
     loads = re.findall(r"(?m)^cload_\w+ (\w+) vss \{c_(\w+)\}$", deck)
     found = {output: Counter(load for node, load in loads if node == output) for output in divider.OUTPUTS}
     phase_i = Counter({"mmd": 1, "retime_twin": 1, "c2c": 2})

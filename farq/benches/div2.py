@@ -28,18 +28,18 @@ def law():
     return biascopy.law(BIAS_NETLIST.read_text())
 
 
-def deck(title, control, branch, fin=divider.F_VCO, amp=0.0):
+def deck(run, analysis, branch, fin=divider.F_VCO, amp=0.0):
     params = {"fraction": f"{branch.fraction:.6g}", "tankcm": f"{divider.supply() / 2:.3f}",
               "fin": f"{fin:.6g}", "amp": f"{amp:.6g}"}
     params |= {f"c_{load}": f"{farads:.4g}" for load, farads in LOADS.items()}
-    text = "\n".join([divider.body("div2_drive.sp"), *branch.cards("copy"), *control])
-    return spice.deck(title, text, [], params)
+    return spice.bench_deck("div2.sp", [], params, run=run, copy="\n".join(branch.cards("copy")),
+                            analysis="\n".join(analysis))
 
 
 def reference(branch):
     """The current into ib at the operating point."""
-    control = [".control", "set num_threads=1", "op", "let copy = i(vmeter_ib)", "echo ib_copy = $&copy", ".endc"]
-    return spice.run("div2_reference", deck("* div2 bench, tail reference", control, branch), ["ib_copy"])["ib_copy"]
+    analysis = ["op", "let copy = i(vmeter_ib)", "echo ib_copy = $&copy"]
+    return spice.run("div2_reference", deck("tail reference", analysis, branch), ["ib_copy"])["ib_copy"]
 
 
 def divides(branch, fin, amp, tag):
@@ -47,10 +47,9 @@ def divides(branch, fin, amp, tag):
     step = 1 / (50 * fin)
     trace = f"div2_sense_{tag}.txt"
     vectors = "v(inp) v(inn) v(ip) v(in)"
-    control = [".control", "set num_threads=1", f"save {vectors}",
-               f"tran {step:.4g} {stop:.4g} 0 {step:.4g}",
-               "set wr_singlescale", "set wr_vecnames", f"wrdata {trace} {vectors}", ".endc"]
-    spice.run(f"div2_sense_{tag}", deck(f"* div2 bench, sensitivity {tag}", control, branch, fin, amp), [])
+    analysis = [f"save {vectors}", f"tran {step:.4g} {stop:.4g} 0 {step:.4g}",
+                "set wr_singlescale", "set wr_vecnames", f"wrdata {trace} {vectors}"]
+    spice.run(f"div2_sense_{tag}", deck(f"sensitivity {tag}", analysis, branch, fin, amp), [])
     return divider.judged(trace, amp)
 
 

@@ -1,3 +1,7 @@
+* div2 bench, {run}
+** by hand: give each braced field a value and each .param that farq/benches/div2.py sets
+** (fraction, tankcm, fin, amp and the c_ load capacitances), and include a corner's
+** header.spice and its cells.spice below the title
 * supplies
 vsupply vdd 0 {vdd}
 vground vss 0 0
@@ -38,3 +42,9 @@ cload_qn_c2c270 qn vss {c_c2c}
 
 * the master latch starts in one state, as noise would leave it, not balanced
 .ic v(ip)={vdd} v(in)={vdd-0.3}
+
+{copy}
+.control
+set num_threads=1
+{analysis}
+.endc
