@@ -115,55 +115,20 @@ def filter_nets(top_file, lpf_name, lpf_file):
 def settle_body(preset, gain, capacitance, nets, first_fb):
     """Pump, filter, phase detector and bias as transistors, oscillator and dividers fitted.
 
-    The oscillator is its excess phase against F_TARGET, integrated on a 1 F node, with the
-    gain measured at this corner. The dividers are an exact divide-by-16 of the total phase,
-    whose fb edge is shaped by a tanh and driven through 100 ohm. The first fb edge after the
-    phase detector leaves reset comes at first_fb, the first reference edge 200 ps earlier.
+    The first fb edge after the phase detector leaves reset comes at first_fb, the first
+    reference edge 200 ps earlier.
     """
     reference_start = first_fb - START_OFFSET - 0.5 * EDGE_TIME
     high = 1 / (2 * F_REF) - EDGE_TIME
     phase0 = (F_TARGET * first_fb / 16) % 1
-    lines = [
-        "vdd vdd 0 {vdd}",
-        "vhi hi 0 {vdd}",
-        "ven en 0 {vdd}",
-        "* hold resets the phase detector at the start",
-        f"vhold hold 0 pwl(0 {{vdd}} {HOLD_TIME:.4g} {{vdd}} {HOLD_TIME + EDGE_TIME:.4g} 0)",
-        f"vref ref_source 0 pulse(0 {{vdd}} {reference_start:.6e} {EDGE_TIME:.3g} "
-        f"{EDGE_TIME:.3g} {high:.6e} {1 / F_REF:.6e})",
-        "rref ref_source ref 50",
-        "* transistor blocks",
-        "xbias en ib_cp ib_vco ib_div2 ib_mmd1 ib_mmd2 ib_mmd3 ib_ret ib_c2c0 ib_c2c1 ib_c2c2",
-        "+ ib_c2c3 ib_c2cfb ib_qdet vdd 0 bias",
-        "xpfd ref fb hold 0 up upb dn dnb slip vdd 0 pfd",
-        "xcp up upb dn dnb hold hi 0 ib_cp vctrl vdd 0 cp",
-        "xlpf vctrl vtune 0 lpf",
-        "cslip slip 0 10f",
-        "* fitted oscillator and dividers",
-        f"cvar vtune 0 {capacitance:.4e}",
-        f"bphase 0 phase i = (time > 0 ? 1 : 0) * {gain:.6e} * (v(vtune) - {preset:.6f})",
-        "cphase phase 0 1",
-        "rphase phase 0 1e12",
-        f"bfb fb_source 0 v = {{vdd}} / 2 * (1 + tanh({FB_SHARPNESS} * "
-        f"sin(2 * pi * (({F_TARGET:.6e} * time + v(phase)) / 16 - {phase0:.9f}))))",
-        "rfb fb_source fb 100",
-        "cfb fb 0 10f",
-        ".ic v(phase)=0 " + " ".join(f"v({net.removeprefix('x1.')})={preset:.6f}" for net in nets),
-        ".options method=trap",
-        ".save v(ref) v(fb) v(phase) v(vctrl) v(vtune) v(up) v(dn) i(vdd)",
-        ".control",
-        "set num_threads=1",
-        f"tran 1p {reference_start + RUN_TIME:.6e} 0 {1 / (20 * F_REF):.4g}",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        "option numdgt=12",
-        f"wrdata {SETTLE_FILE} v(ref) v(fb) v(phase) v(vctrl) v(vtune) v(up) v(dn) i(vdd)",
-        "let stop_time = time[length(time) - 1]",
-        "print stop_time",
-        "quit",
-        ".endc",
-    ]
-    return "\n".join(lines), reference_start + RUN_TIME
+    text = spice.template(
+        "loop_settle.sp", hold_end=f"{HOLD_TIME:.4g}", hold_released=f"{HOLD_TIME + EDGE_TIME:.4g}",
+        reference=f"pulse(0 {{vdd}} {reference_start:.6e} {EDGE_TIME:.3g} {EDGE_TIME:.3g} {high:.6e} {1 / F_REF:.6e})",
+        capacitance=f"{capacitance:.4e}", gain=f"{gain:.6e}", preset=f"{preset:.6f}", sharpness=FB_SHARPNESS,
+        target=f"{F_TARGET:.6e}", phase0=f"{phase0:.9f}",
+        initial=" ".join(f"v({net.removeprefix('x1.')})={preset:.6f}" for net in nets),
+        stop=f"{reference_start + RUN_TIME:.6e}", step=f"{1 / (20 * F_REF):.4g}", trace=SETTLE_FILE)
+    return text, reference_start + RUN_TIME
 
 
 def settle_traces(folder):
@@ -181,54 +146,21 @@ def settle_traces(folder):
     return traces, np.interp(cycles, total, time)
 
 
-def loop_body(band, preset, nets, options, stop, trace, reference_start=None):
+def loop_body(run, band, preset, nets, options, stop, trace, reference_start=None):
     """The whole IP with its stimulus; without reference_start the reference stays low."""
-    bits = band_bits(band)
-    ports = ["ref", "en", "hold", "0", "hi", "0"] + [("hi" if b else "0") for b in bits]
-    ports += ["0", "0", "0"]
-    for _ in range(4):
-        ports += ["0", "0", "0", "0", "hi"] * 2
-    ports += ["0", "0", "0", "0", "clk", "ck0", "ck90", "ck180", "ck270", "fb", "slip", "det",
-              "vdd", "0"]
-    lines = ["vdd vdd 0 {vdd}", "vhi hi 0 {vdd}", "ven en 0 {vdd}"]
-    lines += ["* hold resets the phase detector at the start",
-              f"vhold hold 0 pwl(0 {{vdd}} {HOLD_TIME:.4g} {{vdd}} {HOLD_TIME + EDGE_TIME:.4g} 0)"]
     if reference_start is None:
-        lines += ["vref ref_source 0 0", "vclk clk_source 0 0"]
+        reference = clock = "0"
     else:
         high = 1 / (2 * F_REF) - EDGE_TIME
-        lines += [
-            f"vref ref_source 0 pulse(0 {{vdd}} {reference_start:.6e} {EDGE_TIME:.3g} "
-            f"{EDGE_TIME:.3g} {high:.6e} {1 / F_REF:.6e})",
-            f"vclk clk_source 0 pulse(0 {{vdd}} {reference_start:.6e} {EDGE_TIME:.3g} "
-            f"{EDGE_TIME:.3g} {2 / F_REF - EDGE_TIME:.6e} {4 / F_REF:.6e})",
-        ]
-    lines += ["rref ref_source ref 50", "rclk clk_source clk 50"]
-    groups = [ports[:12]] + [ports[k:k + 10] for k in range(12, 52, 10)] + [ports[52:57], ports[57:]]
-    lines.append("x1 " + " ".join(groups[0]))
-    lines += ["+ " + " ".join(group) for group in groups[1:]]
-    lines[-1] += " farq"
-    lines += [f"c{name} {name} 0 50f" for name in ("ck0", "ck90", "ck180", "ck270")]
-    lines += ["cfb fb 0 10f", "cslip slip 0 10f", "cdet det 0 10f"]
-    lines += ["* start-up kick, gone after 60 ps", "ikick 0 x1.tp pulse(0 100u 0 10p 10p 40p)"]
-    lines.append(".ic " + " ".join(f"v({net})={preset:.6f}" for net in nets))
-    lines.append(f".options {options}")
-    columns = list(lock.COLUMNS.values())
-    lines.append(".save " + " ".join(columns))
-    lines += [
-        ".control",
-        "set num_threads=1",
-        f"tran 1p {stop:.6e} 0 {STEP:.4g}",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        "option numdgt=12",
-        f"wrdata {trace} " + " ".join(columns),
-        "let stop_time = time[length(time) - 1]",
-        "print stop_time",
-        "quit",
-        ".endc",
-    ]
-    return "\n".join(lines)
+        reference = (f"pulse(0 {{vdd}} {reference_start:.6e} {EDGE_TIME:.3g} "
+                     f"{EDGE_TIME:.3g} {high:.6e} {1 / F_REF:.6e})")
+        clock = (f"pulse(0 {{vdd}} {reference_start:.6e} {EDGE_TIME:.3g} "
+                 f"{EDGE_TIME:.3g} {2 / F_REF - EDGE_TIME:.6e} {4 / F_REF:.6e})")
+    bits = {f"b{k}": "hi" if bit else "0" for k, bit in enumerate(band_bits(band))}
+    return spice.template("loop.sp", run=run, hold_end=f"{HOLD_TIME:.4g}",
+                          hold_released=f"{HOLD_TIME + EDGE_TIME:.4g}", reference=reference, clock=clock,
+                          **bits, initial=" ".join(f"v({net})={preset:.6f}" for net in nets), options=options,
+                          stop=f"{stop:.6e}", step=f"{STEP:.4g}", trace=trace)
 
 
 def reference_timing(folder, vdd, offset):
@@ -278,8 +210,8 @@ def timed_run(name, text, folder):
 
 def pre_run(top, folder, band, preset, nets):
     """The whole IP from the preset with the reference held low, up to its first fb edges."""
-    title = "* loop bench: pre-run with the reference held low"
-    body = loop_body(band, preset, nets, top["options"], PRE_RUN_TIME, PRE_RUN_FILE)
+    title, body = loop_body("pre-run with the reference held low", band, preset, nets, top["options"],
+                            PRE_RUN_TIME, PRE_RUN_FILE)
     spice.run("loop_pre", spice.deck(title, body, top["includes"]), ["stop_time"], cwd=folder)
 
 
@@ -292,8 +224,8 @@ def transistor_runs(top, vdd, folder, band, preset, nets, runs, jobs):
         stop = reference_start + (run.cycles + 1) / F_REF
         log(f"{run.name} run: reference starts at {reference_start * 1e9:.4f} ns, "
             f"{run.cycles} cycles from a {run.offset * 1e12:.0f} ps offset")
-        title = f"* loop bench: whole IP from a {run.offset * 1e12:.0f} ps phase offset"
-        body = loop_body(band, preset, nets, top["options"], stop, run.trace, reference_start)
+        title, body = loop_body(f"whole IP from a {run.offset * 1e12:.0f} ps phase offset", band, preset, nets,
+                                top["options"], stop, run.trace, reference_start)
         decks.append((spice.deck(title, body, top["includes"]), stop))
 
     with ProcessPoolExecutor(max_workers=jobs) as pool:
@@ -320,10 +252,8 @@ def transistor_runs(top, vdd, folder, band, preset, nets, runs, jobs):
 
 
 def settling_run(vdd, folder, preset, gain, capacitance, nets):
-    body, stop = settle_body(preset, gain, capacitance, nets, 1 / F_REF + 0.2e-9)
-    values = spice.run("settle", spice.deck("* loop bench: settling run, oscillator and "
-                                            "dividers fitted at the corner", body),
-                       ["stop_time"], cwd=folder)
+    (title, body), stop = settle_body(preset, gain, capacitance, nets, 1 / F_REF + 0.2e-9)
+    values = spice.run("settle", spice.deck(title, body), ["stop_time"], cwd=folder)
     if values["stop_time"] < stop * (1 - 1e-6):
         raise edges.TraceError(f"settling run stopped at {values['stop_time'] * 1e9:.3f} ns")
     traces, vco_edges = settle_traces(folder)
