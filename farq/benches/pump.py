@@ -62,28 +62,6 @@ def clock_pwl(rises, stop, slow=1.0):
     return "pwl(" + " ".join(f"{t * 1e12:.3f}p {v}" for t, v in points) + ")"
 
 
-def drive(name, net, pwl):
-    """Bench clock through 100 ohm into two kit inverters, as a CMOS driver would be."""
-    return (f"v{name} {name}_src 0 {pwl}\n"
-            f"r{name} {name}_src {name}_in 100\n"
-            f"x{name}1 {name}_in vss vss vdd vdd {name}_mid sky130_fd_sc_hd__inv_2\n"
-            f"x{name}2 {name}_mid vss vss vdd vdd {net} sky130_fd_sc_hd__inv_2\n")
-
-
-BIAS = """vdd vdd 0 {vdd}
-vss vss 0 0
-ven en 0 {vdd}
-xbias en ib_cp ib_vco ib_div2 ib_mmd1 ib_mmd2 ib_mmd3 ib_ret ib_c2c0 ib_c2c1 ib_c2c2 ib_c2c3
-+ ib_c2cfb ib_qdet vdd vss bias
-"""
-
-# each unused bias output sinks into a diode like its own block's
-LOADS = "".join(f"xload{k} {net} {net} vss vss sky130_fd_pr__nfet_01v8 L=1 W=4 nf=1\n" for k, net in enumerate(
-    ["ib_mmd1", "ib_mmd2", "ib_mmd3", "ib_ret", "ib_c2c0", "ib_c2c1", "ib_c2c2", "ib_c2c3",
-     "ib_c2cfb", "ib_qdet"]))
-
-
-
 def offset_schedule():
     rises, offsets = [], []
     count = WARMUP + CYCLES_EACH * len(OFFSETS)

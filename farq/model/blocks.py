@@ -43,10 +43,6 @@ TRANSISTOR = {
     "options": "method=trap klu",
 }
 
-BIAS_OUTPUTS = ["ib_cp", "ib_vco", "ib_div2", "ib_mmd1", "ib_mmd2", "ib_mmd3", "ib_ret", "ib_c2c0",
-                "ib_c2c1", "ib_c2c2", "ib_c2c3", "ib_c2cfb", "ib_qdet"]
-
-
 def log(message):
     print(message, file=sys.stderr, flush=True)
 
@@ -59,22 +55,7 @@ def band_bits(band):
 def bias_currents(vdd, folder):
     """Currents the bias cell delivers into the vco and div2 cells at this corner."""
     sensed = {"ib_vco": "vsense_vco", "ib_div2": "vsense_div2"}
-    lines = ["vdd vdd 0 {vdd}", "ven en 0 {vdd}", "vtune vtune 0 {vdd / 2}",
-             "xbias en " + " ".join(BIAS_OUTPUTS) + " vdd 0 bias",
-             "vsense_vco ib_vco ib_vco_in 0",
-             "xvco vtune 0 0 0 en ib_vco_in tp tn ct vdd 0 vco",
-             "xcoil tp tn ct 0 coil",
-             "vsense_div2 ib_div2 ib_div2_in 0",
-             "xdiv2 tp tn en ib_div2_in ip in qp qn vdd 0 div2"]
-    # every other output sinks into a diode like its own block's
-    lines += [f"xload_{name} {name} {name} 0 0 sky130_fd_pr__nfet_01v8 L=1 W=4 nf=1"
-              for name in BIAS_OUTPUTS if name not in sensed]
-    lines += [".control", "set num_threads=1", "op"]
-    lines += [f"let {name} = i({source})\necho {name} = $&{name}" for name, source in sensed.items()]
-    lines += [".endc"]
-    values = spice.run("model_bias",
-                       spice.deck("* model: bias cell currents into vco and div2",
-                                  "\n".join(lines), ["netlist/coil.spice"]),
+    values = spice.run("model_bias", spice.bench_deck("model_bias.sp", ["netlist/coil.spice"]),
                        list(sensed), cwd=folder)
     currents = {name: values[name] for name in sensed}
     for name, value in currents.items():
@@ -98,50 +79,24 @@ def vco_deck(top, vdd, runs, stop=SWEEP_TIME, vtune_source=FILTERED_VTUNE, curre
     """
     if currents is None:
         raise spice.SimError("the oscillator deck needs the bias cell's currents at the corner")
-    parts = [
-        "vdd vdd 0 {vdd}",
-        "ven en 0 {vdd}",
-        vtune_source,
-    ]
-    if vtune_source.split()[1] == "vctrl":
-        parts.append(f"xlpf vctrl vtune 0 {top['lpf']}")
-    parts += [
-        "vb0 b0 0 0",
-        "vb1 b1 0 0",
-        "vb2 b2 0 0",
-        "* the bias cell's currents at this corner, measured at its operating point",
-        f"iib_vco vdd ib_vco {currents['ib_vco']:.6e}",
-        f"iib_div2 vdd ib_div2 {currents['ib_div2']:.6e}",
-        f"xvco vtune b0 b1 b2 en ib_vco tp tn ct vdd 0 {top['vco']}",
-    ]
-    if top["coil"]:
-        parts.append("xcoil tp tn ct 0 coil")
-    parts += [
-        "* divide-by-2 loads the tank as in the loop",
-        f"xdiv2 tp tn en ib_div2 ip in qp qn vdd 0 {top['div2']}",
-        "* start-up kick, gone after 60 ps",
-        "ikick 0 tp pulse(0 100u 0 10p 10p 40p)",
-        ".options method=trap",
-        ".save v(tp) v(tn) i(vtune)",
-        ".control",
-        "set num_threads=1",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        "option numdgt=12",
-    ]
+    sweep = []
     for k, (band, vtune) in enumerate(runs):
         for bit, level in enumerate(band_bits(band)):
-            parts.append(f"alter vb{bit} dc = {level * vdd}")
+            sweep.append(f"alter vb{bit} dc = {level * vdd}")
         if vtune is not None:
-            parts.append(f"alter vtune dc = {vtune:.6f}")
-        parts += [
+            sweep.append(f"alter vtune dc = {vtune:.6f}")
+        sweep += [
             f"tran 1p {stop:.4g} {max(stop / 2, stop - SETTLED_WINDOW):.4g} {STEP:.4g}",
             f"wrdata {prefix}_{k}.dat v(tp) v(tn) i(vtune)",
             f"let run_{k} = time[length(time) - 1]",
             f"print run_{k}",
         ]
-    parts += ["quit", ".endc"]
-    return "\n".join(parts)
+    filtered = vtune_source.split()[1] == "vctrl"
+    return spice.template("model_vco.sp", vtune_source=vtune_source,
+                          filter=f"xlpf vctrl vtune 0 {top['lpf']}" if filtered else None,
+                          ib_vco=f"{currents['ib_vco']:.6e}", ib_div2=f"{currents['ib_div2']:.6e}",
+                          vco=top["vco"], coil="xcoil tp tn ct 0 coil" if top["coil"] else None,
+                          div2=top["div2"], sweep="\n".join(sweep))[1]
 
 
 def tank_rises(path, extra=()):
@@ -266,30 +221,8 @@ def band_table(top, vdd, folder):
 
 
 def filter_deck(c_vtune):
-    lines = [
-        "iin 0 vctrl dc 0 ac 1",
-        "* a 10 Tohm leak gives vctrl a DC path and moves nothing above 1 Hz",
-        "rleak vctrl 0 1e13",
-        "xlpf vctrl vtune 0 lpf",
-        "* the oscillator's vtune capacitance, measured at this corner",
-        f"cvtune vtune 0 {c_vtune:.6e}",
-        ".control",
-        "set num_threads=1",
-        f"ac dec {AC_POINTS} {AC_START:g} {AC_STOP:g}",
-        "let fr = real(frequency)",
-        "let zr = real(v(vtune))",
-        "let zi = imag(v(vtune))",
-        "let yr = real(v(vctrl))",
-        "let yi = imag(v(vctrl))",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        "option numdgt=12",
-        "wrdata filter_ac.dat zr zi yr yi fr",
-        "let points = length(fr)",
-        "echo points = $&points",
-        ".endc",
-    ]
-    return spice.deck("* model: loop filter transimpedance into the vtune load", "\n".join(lines))
+    return spice.bench_deck("model_filter_ac.sp", c_vtune=f"{c_vtune:.6e}",
+                            sweep=f"dec {AC_POINTS} {AC_START:g} {AC_STOP:g}")
 
 
 def filter_response(folder, c_vtune):
@@ -366,7 +299,7 @@ def pump_at_lock(folder, vdd, vctrl):
     admittances = [pumpmeas.admittance(value, F_REF, frequency)
                    for frequency, value in zip(small["frequencies"], small["transfer"])]
 
-    body, rises, _ = pump.static_deck(vctrl)
+    _, rises, _ = pump.static_deck(vctrl)
     trace = edges.read_wrdata(folder / "static.txt", ["v(ref)", "v(fb)", "i(vpin)"])
     time = trace["time"]
     ref_edges = edges.crossings(time, trace["v(ref)"], vdd / 2, True)
@@ -511,29 +444,21 @@ def kick_times():
                      for k in range(KICKS)])
 
 
-def kick_source(name, plus, minus, times, charge):
+def kick_wave(times, charge):
     peak = 2 * charge / KICK_WIDTH
     points = ["0 0"]
     for time in times:
         points += [f"{time - KICK_WIDTH / 2:.6e} 0", f"{time:.6e} {peak:.6e}",
                    f"{time + KICK_WIDTH / 2:.6e} 0"]
-    return f"{name} {plus} {minus} pwl(" + " ".join(points) + ")"
+    return "pwl(" + " ".join(points) + ")"
 
 
-def oscillator_lines(vdd, band, vtune, currents, vdd_value="{vdd}"):
-    bits = band_bits(band)
-    return [
-        f"vdd vdd 0 {vdd_value}",
-        "ven en 0 {vdd}",
-        f"vtune vtune 0 {vtune:.6f}",
-        *(f"vb{k} b{k} 0 {bit * vdd}" for k, bit in enumerate(bits)),
-        "* the bias cell's currents at this corner",
-        f"iib_vco vdd ib_vco {currents['ib_vco']:.6e}",
-        f"iib_div2 vdd ib_div2 {currents['ib_div2']:.6e}",
-        "xvco vtune b0 b1 b2 en ib_vco tp tn ct vdd 0 vco",
-        "xcoil tp tn ct 0 coil",
-        "xdiv2 tp tn en ib_div2 ip in qp qn vdd 0 div2",
-    ]
+def oscillator_fields(vdd, band, vtune, currents=None):
+    fields = {"vtune": f"{vtune:.6f}"}
+    fields |= {f"b{k}": bit * vdd for k, bit in enumerate(band_bits(band))}
+    if currents is not None:
+        fields |= {"ib_vco": f"{currents['ib_vco']:.6e}", "ib_div2": f"{currents['ib_div2']:.6e}"}
+    return fields
 
 
 def isf_deck(vdd, band, vtune, currents, mode):
@@ -542,27 +467,9 @@ def isf_deck(vdd, band, vtune, currents, mode):
     charge = 0.0 if mode == "none" else KICK_CHARGE
     plus, minus = ("tn", "tp") if mode != "tail" else ("0", "ct")
     stop = times[-1] + (KICK_GAP + 1) / F_TARGET
-    lines = oscillator_lines(vdd, band, vtune, currents)
-    lines += [
-        "* start-up kick, gone after 60 ps",
-        "istart 0 tp pulse(0 100u 0 10p 10p 40p)",
-        "* the kicks: one each 8 cycles, a 32nd of a cycle later each time",
-        kick_source("ikick", plus, minus, times, charge),
-        ".options method=trap",
-        ".save v(tp) v(tn) v(ct)",
-        ".control",
-        "set num_threads=1",
-        f"tran {ISF_STEP:.4g} {stop:.6e} {KICK_SETTLE - 6e-9:.6e} {ISF_STEP:.4g}",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        "option numdgt=12",
-        f"wrdata isf_{mode}.dat v(tp) v(tn) v(ct)",
-        "let stop_time = time[length(time) - 1]",
-        "echo stop_time = $&stop_time",
-        ".endc",
-    ]
-    return spice.deck(f"* model: oscillator kicks, {mode}", "\n".join(lines),
-                      ["netlist/coil.spice"])
+    return spice.bench_deck("model_isf.sp", ["netlist/coil.spice"], **oscillator_fields(vdd, band, vtune, currents),
+                            mode=mode, plus=plus, minus=minus, kicks=kick_wave(times, charge),
+                            step=f"{ISF_STEP:.4g}", stop=f"{stop:.6e}", start=f"{KICK_SETTLE - 6e-9:.6e}")
 
 
 def oscillator_isf(vdd, folder, band, vtune, currents, pool):
@@ -602,44 +509,24 @@ def oscillator_isf(vdd, folder, band, vtune, currents, pool):
 
 
 def bias_noise_deck(vdd, band, vtune, currents, bias, with_coil=False):
-    """The oscillator held at each bias point; short-circuit noise currents into tp, tn, ct.
-
-    Each node is forced through a noiseless 1 ohm, so its voltage across it reads the
-    current in amperes. The coil stays out, since its series loss is not a current into
-    the nodes at the offset; its noise is taken apart, at the oscillation frequency.
-    """
-    lines = [] if with_coil else oscillator_lines(vdd, band, vtune, currents)[:-2]
-    if with_coil:
-        lines += ["xcoil tp tn ct 0 coil"]
-    else:
-        lines += ["xdiv2 tp tn en ib_div2 ip in qp qn vdd 0 div2"]
-    for node in ("tp", "tn", "ct"):
-        lines += [f"vf{node} f{node} 0 dc {bias[node][0]:.6f} ac 1",
-                  f"rs{node} {node} f{node} 1 noisy=0"]
-    lines += [
-        "* differential current (tp against tn) and the current into the tail node with both",
-        "bdiff dnode 0 v = ((v(tp) - v(ftp)) - (v(tn) - v(ftn))) / 2",
-        "btail tnode 0 v = (v(tp) - v(ftp)) + (v(tn) - v(ftn)) + (v(ct) - v(fct))",
-        ".control",
-        "set num_threads=1",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        "option numdgt=8",
-    ]
+    """The oscillator held at each bias point, or the coil alone; short-circuit noise currents into tp, tn, ct."""
+    analysis = []
     count = 1 if with_coil else len(bias["tp"])
     plot = 1
     for k in range(count):
         for node in ("tp", "tn", "ct"):
-            lines.append(f"alter vf{node} dc = {bias[node][k]:.6f}")
+            analysis.append(f"alter vf{node} dc = {bias[node][k]:.6f}")
         for kind, output in (("diff", "dnode"), ("tail", "tnode")):
-            lines += [f"noise v({output}) vftp dec {NOISE_POINTS} {NOISE_START:g} {NOISE_STOP:g}",
-                      f"setplot noise{plot}",
-                      f"let s_{kind}_{k} = onoise_spectrum * onoise_spectrum",
-                      f"wrdata {'coil' if with_coil else 'bias'}_{kind}_{k}.dat s_{kind}_{k}"]
+            analysis += [f"noise v({output}) vftp dec {NOISE_POINTS} {NOISE_START:g} {NOISE_STOP:g}",
+                         f"setplot noise{plot}",
+                         f"let s_{kind}_{k} = onoise_spectrum * onoise_spectrum",
+                         f"wrdata {'coil' if with_coil else 'bias'}_{kind}_{k}.dat s_{kind}_{k}"]
             plot += 2
-    lines += ["echo noise_done = 1", ".endc"]
-    title = "* model: coil noise currents" if with_coil else "* model: oscillator noise at bias points"
-    return spice.deck(title, "\n".join(lines), ["netlist/coil.spice"])
+    fields = {node: f"{bias[node][0]:.6f}" for node in ("tp", "tn", "ct")}
+    if not with_coil:
+        fields |= oscillator_fields(vdd, band, vtune, currents)
+    return spice.bench_deck("model_coil_noise.sp" if with_coil else "model_bias_noise.sp", ["netlist/coil.spice"],
+                            **fields, analysis="\n".join(analysis))
 
 
 def read_spectrum(path, name):
@@ -728,25 +615,10 @@ def oscillator_noise(vdd, folder, band, vtune, currents, isf):
 
 
 def pushing_deck(vdd, band, vtune, supply, currents):
-    lines = oscillator_lines(vdd, band, vtune, currents, vdd_value=f"{supply:.6f}")
-    lines[1] = f"ven en 0 {supply:.6f}"
-    lines += [
-        "istart 0 tp pulse(0 100u 0 10p 10p 40p)",
-        ".options method=trap",
-        ".save v(tp) v(tn)",
-        ".control",
-        "set num_threads=1",
-        f"tran {STEP:.4g} {SETTLED_TIME:.4g} {SETTLED_TIME - SETTLED_WINDOW:.4g} {STEP:.4g}",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        "option numdgt=12",
-        f"wrdata push_{round(supply * 1000)}.dat v(tp) v(tn)",
-        "let stop_time = time[length(time) - 1]",
-        "echo stop_time = $&stop_time",
-        ".endc",
-    ]
-    return spice.deck(f"* model: oscillator at a {supply:.3f} V supply", "\n".join(lines),
-                      ["netlist/coil.spice"])
+    return spice.bench_deck("model_push.sp", ["netlist/coil.spice"], **oscillator_fields(vdd, band, vtune, currents),
+                            label=f"{supply:.3f}", supply=f"{supply:.6f}", step=f"{STEP:.4g}",
+                            stop=f"{SETTLED_TIME:.4g}", start=f"{SETTLED_TIME - SETTLED_WINDOW:.4g}",
+                            trace=f"push_{round(supply * 1000)}.dat")
 
 
 PUSH_STEP = 0.05
@@ -767,24 +639,8 @@ def supply_pushing(vdd, folder, band, vtune):
 
 
 def pump_noise_deck(vctrl):
-    from farq.benches import pump
-
-    lines = [pump.BIAS + pump.LOADS + "xvload ib_vco ib_vco vss vss sky130_fd_pr__nfet_01v8 L=1 W=4 nf=1",
-             "* both switches on, as in the overlap at lock",
-             "vup up 0 {vdd}", "vupb upb 0 0", "vdn dn 0 {vdd}", "vdnb dnb 0 0", "vhold hold 0 0",
-             "vicp0 icp0 0 {vdd}", "vicp1 icp1 0 0",
-             "xcp up upb dn dnb hold icp0 icp1 ib_cp vctrl vdd vss cp",
-             f"vfv fv 0 dc {vctrl:.6f} ac 1",
-             "rsv vctrl fv 1 noisy=0",
-             "bsense sense 0 v = v(vctrl) - v(fv)",
-             ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
-             "option numdgt=8",
-             f"noise v(sense) vfv dec {NOISE_POINTS} {NOISE_START:g} {NOISE_STOP:g}",
-             "setplot noise1",
-             "let s_pump = onoise_spectrum * onoise_spectrum",
-             "wrdata pump_noise.dat s_pump",
-             "echo noise_done = 1", ".endc"]
-    return spice.deck("* model: pump output noise with both switches on", "\n".join(lines))
+    return spice.bench_deck("model_pump_noise.sp", vctrl=f"{vctrl:.6f}",
+                            sweep=f"dec {NOISE_POINTS} {NOISE_START:g} {NOISE_STOP:g}")
 
 
 def pump_noise(folder, vctrl):
@@ -795,19 +651,8 @@ def pump_noise(folder, vctrl):
 
 
 def filter_noise_deck(c_vtune):
-    lines = [
-        "iin 0 vctrl dc 0 ac 1",
-        "rleak vctrl 0 1e13 noisy=0",
-        "xlpf vctrl vtune 0 lpf",
-        f"cvtune vtune 0 {c_vtune:.6e}",
-        ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
-        "option numdgt=8",
-        f"noise v(vtune) iin dec {NOISE_POINTS} {NOISE_START:g} {NOISE_STOP:g}",
-        "setplot noise1",
-        "let s_filter = onoise_spectrum * onoise_spectrum",
-        "wrdata filter_noise.dat s_filter",
-        "echo noise_done = 1", ".endc"]
-    return spice.deck("* model: filter noise at vtune with the pump open", "\n".join(lines))
+    return spice.bench_deck("model_filter_noise.sp", c_vtune=f"{c_vtune:.6e}",
+                            sweep=f"dec {NOISE_POINTS} {NOISE_START:g} {NOISE_STOP:g}")
 
 
 def filter_noise(folder, c_vtune):
@@ -834,170 +679,44 @@ FEEDBACK_TIME = 15e-9
 FEEDBACK_WINDOW = 8e-9
 # Twice the output path's step reads the same slews within 1 % and saves a quarter of the run.
 FEEDBACK_STEP = 1 / (50 * F_TARGET)
-# The path transients hold the bias cell and the converters or the PFD, large enough for
-# KLU to save a third or more of their CPU with the same traces. The oscillator-only decks
-# gain nothing from it, and .noise must keep the default solver.
-PATH_SOLVER = "klu"
-# the first 2/3 cell's modulus latch drives the retimer through these loads
-CHAIN_LOAD = "sky130_fd_pr__res_high_po W=0.35 L=15.1 mult=4 m=4"
-MID_CODES = " ".join(["0", "0", "0", "0", "vdd"] * 2)
-
-
-def converter_lines(vdd, used):
-    lines = ["xbias en " + " ".join(BIAS_OUTPUTS) + " vdd 0 bias"]
-    lines += [f"xload_{name} {name} {name} 0 0 sky130_fd_pr__nfet_01v8 L=1 W=4 nf=1"
-              for name in BIAS_OUTPUTS if name not in used]
-    codes = " ".join(["0", "0", "0", "0", "vdd"] * 2)
-    lines += [f"xc2c ip in {codes} en ib_c2c0 ck0 vdd 0 cml2cmos", "cck0 ck0 0 50f",
-              "* the other converters' inputs on the same phases",
-              f"xc2c_twin in ip {codes} en ib_c2c2 ck180 vdd 0 cml2cmos", "cck180 ck180 0 50f"]
-    return lines
-
-
 def output_deck(vdd, band, vtune, currents):
     """Oscillator, divide-by-2 and output converter running, for the slews at their crossings."""
-    senses = [f"bsense_{name} s_{name} 0 v = {plus} - {minus}"
-              for name, (plus, minus) in CML_NODES.items()]
-    # the bias cell feeds every block here
-    lines = [line for line in oscillator_lines(vdd, band, vtune, currents)
-             if not line.startswith(("iib_", "* the bias"))]
-    lines += converter_lines(vdd, ("ib_vco", "ib_div2", "ib_c2c0", "ib_c2c2")) + senses + [
-        "ikick 0 tp pulse(0 100u 0 10p 10p 40p)",
-        f".options method=trap {PATH_SOLVER}",
-        ".control",
-        "set num_threads=1",
-        f"tran {PATH_STEP:.4g} {PATH_TIME:.4g} {PATH_TIME - 6e-9:.4g} {PATH_STEP:.4g}",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        "option numdgt=10",
-        "wrdata output_path.dat " + " ".join(f"v(s_{name})" for name in CML_NODES),
-        "let stop_time = time[length(time) - 1]",
-        "echo stop_time = $&stop_time",
-        ".endc",
-    ]
-    return spice.deck("* model: divide-by-2 and output converter running",
-                      "\n".join(lines), ["netlist/coil.spice"])
-
-
-def feedback_lines(used):
-    """Bias cell, retimer, fb converter into the PFD, and the loads on the Q clock."""
-    lines = ["xbias en " + " ".join(BIAS_OUTPUTS) + " vdd 0 bias"]
-    lines += [f"xload_{name} {name} {name} 0 0 sky130_fd_pr__nfet_01v8 L=1 W=4 nf=1"
-              for name in BIAS_OUTPUTS if name not in used]
-    lines += [
-        "xret mop mon qn qp rp rn en ib_ret vdd 0 retime",
-        f"xc2cfb rp rn {MID_CODES} en ib_c2cfb fb vdd 0 cml2cmos",
-        "vref ref 0 0", "vhold hold 0 0", "vclr slip_clr 0 0",
-        "xpfd ref fb hold slip_clr up upb dn dnb slip vdd 0 pfd",
-        "xtwin_mmd qp qn 0 0 0 twin_fp twin_fn twin_mp twin_mn 0 0 vdd 0 div23 units=4",
-        "xtwin_ret 0 0 ip in twin_rp twin_rn 0 0 vdd 0 retime",
-    ]
-    # The output converters on I load only the chain's clock, whose timing the retimer drops,
-    # so they stay out to keep the run short. The two on Q load the retimer's clock.
-    for phase, plus, minus, current in ((90, "qp", "qn", "ib_c2c1"), (270, "qn", "qp", "ib_c2c3")):
-        lines += [f"xc2c{phase} {plus} {minus} {MID_CODES} en {current} ck{phase} vdd 0 cml2cmos",
-                  f"cck{phase} ck{phase} 0 50f"]
-    return lines
+    return spice.bench_deck("model_output_path.sp", ["netlist/coil.spice"], **oscillator_fields(vdd, band, vtune),
+                            step=f"{PATH_STEP:.4g}", stop=f"{PATH_TIME:.4g}", start=f"{PATH_TIME - 6e-9:.4g}")
 
 
 def feedback_deck(vdd, band, vtune, currents):
     """Oscillator, divide-by-2, chain at P = 8, retimer and fb converter running, for their slews."""
-    senses = [f"bsense_{name} s_{name} 0 v = {plus} - {minus}"
-              for name, (plus, minus, _) in FEEDBACK_NODES.items()]
-    senses += ["bsense_chain s_chain 0 v = v(mop) - v(mon)",
-               "bsense_chain_level s_chain_level 0 v = (v(mop) + v(mon)) / 2",
-               "bsense_sample s_sample 0 v = v(qn) - v(qp)"]
-    used = ("ib_vco", "ib_div2", "ib_mmd1", "ib_mmd2", "ib_mmd3", "ib_ret", "ib_c2cfb",
-            "ib_c2c1", "ib_c2c3")
-    lines = [line for line in oscillator_lines(vdd, band, vtune, currents)
-             if not line.startswith(("iib_", "* the bias"))]
-    lines += ["xmmd ip in 0 0 0 en ib_mmd1 ib_mmd2 ib_mmd3 mop mon vdd 0 mmd"]
-    lines += feedback_lines(used) + senses
-    vectors = [f"v(s_{name})" for name in FEEDBACK_NODES]
-    vectors += ["v(s_chain)", "v(s_chain_level)", "v(s_sample)"]
-    lines += [
-        "ikick 0 tp pulse(0 100u 0 10p 10p 40p)",
-        f".options method=trap {PATH_SOLVER}",
-        ".control",
-        "set num_threads=1",
-        f"save {' '.join(vectors)}",
-        f"tran {FEEDBACK_STEP:.4g} {FEEDBACK_TIME:.4g} {FEEDBACK_TIME - FEEDBACK_WINDOW:.4g} "
-        f"{FEEDBACK_STEP:.4g}",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        "option numdgt=10",
-        "wrdata feedback_path.dat " + " ".join(vectors),
-        "let stop_time = time[length(time) - 1]",
-        "echo stop_time = $&stop_time",
-        ".endc",
-    ]
-    return spice.deck("* model: feedback path running from the oscillator",
-                      "\n".join(lines), ["netlist/coil.spice", "netlist/mmd.spice"])
+    return spice.bench_deck("model_feedback_path.sp", ["netlist/coil.spice", "netlist/mmd.spice"],
+                            **oscillator_fields(vdd, band, vtune), step=f"{FEEDBACK_STEP:.4g}",
+                            stop=f"{FEEDBACK_TIME:.4g}", start=f"{FEEDBACK_TIME - FEEDBACK_WINDOW:.4g}")
 
 
 def feedback_noise_deck(common_mode, chain_level):
-    """Retimer and fb converter at their crossing, with each device's noise at every sensed pair.
-
-    With the tank balanced the divide-by-2 holds the retimer's clock at its crossing. The
-    chain's own DC state would hold the retimer's data at full swing, so its output loads are
-    returned to the chain's mean level instead and the retimer settles balanced, with the
-    fb converter balanced behind it. An unbiased twin stands for the chain's clock input.
-    """
-    senses = [f"bsense_{name} s_{name} 0 v = {plus} - {minus}"
-              for name, (plus, minus, _) in FEEDBACK_NODES.items()]
-    used = ("ib_div2", "ib_ret", "ib_c2cfb", "ib_c2c1", "ib_c2c3")
-    lines = ["vdd vdd 0 {vdd}", "ven en 0 {vdd}",
-             f"vtp tp 0 dc {common_mode:.6f} ac 1", f"vtn tn 0 dc {common_mode:.6f}",
-             "xdiv2 tp tn en ib_div2 ip in qp qn vdd 0 div2",
-             "xchain_clock ip in 0 0 0 chain_fp chain_fn chain_mp chain_mn 0 0 vdd 0 div23 units=4",
-             f"vchain chain_level 0 {chain_level:.6f}",
-             f"xchain_loadp mop chain_level 0 {CHAIN_LOAD}",
-             f"xchain_loadn mon chain_level 0 {CHAIN_LOAD}"]
-    lines += feedback_lines(used) + senses + [
-        ".control", "set num_threads=1", "set filetype=ascii"]
+    """Retimer and fb converter at their crossing, with each device's noise at every sensed pair."""
+    analysis = []
     plot = 1
     for name in FEEDBACK_NODES:
-        # the last argument asks for every device's share of the output noise
-        lines += [f"noise v(s_{name}) vtp dec {NOISE_POINTS} {NOISE_START:g} {NOISE_STOP:g} 1",
-                  f"setplot noise{plot}",
-                  f"write device_{name}.raw"]
+        analysis += [f"noise v(s_{name}) vtp dec {NOISE_POINTS} {NOISE_START:g} {NOISE_STOP:g} 1",
+                     f"setplot noise{plot}",
+                     f"write device_{name}.raw"]
         plot += 2
-    lines += ["echo noise_done = 1", ".endc"]
-    return spice.deck("* model: retimer and fb converter at their crossing", "\n".join(lines))
+    return spice.bench_deck("model_feedback_noise.sp", common_mode=f"{common_mode:.6f}",
+                            chain_level=f"{chain_level:.6f}", analysis="\n".join(analysis))
 
 
 def output_noise_deck(vdd, band, vtune, currents, common_mode):
-    """Divide-by-2 and converter at their DC point, the tank held balanced at its mean.
-
-    With the tank balanced every CML stage sits at its crossing.
-    """
-    senses = [f"bsense_{name} s_{name} 0 v = {plus} - {minus}"
-              for name, (plus, minus) in CML_NODES.items()]
-    lines = ["vdd vdd 0 {vdd}", "ven en 0 {vdd}",
-             f"vtp tp 0 dc {common_mode:.6f} ac 1", f"vtn tn 0 dc {common_mode:.6f}",
-             "xdiv2 tp tn en ib_div2 ip in qp qn vdd 0 div2"]
-    lines += converter_lines(vdd, ("ib_div2", "ib_c2c0", "ib_c2c2")) + senses + [
-        ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
-        "option numdgt=8"]
+    """Divide-by-2 and converter at their DC point, the tank held balanced at its mean."""
+    analysis = []
     plot = 1
     for name in CML_NODES:
-        lines += [f"noise v(s_{name}) vtp dec {NOISE_POINTS} {NOISE_START:g} {NOISE_STOP:g}",
-                  f"setplot noise{plot}",
-                  f"let s_{name} = onoise_spectrum * onoise_spectrum",
-                  f"wrdata node_{name}.dat s_{name}"]
+        analysis += [f"noise v(s_{name}) vtp dec {NOISE_POINTS} {NOISE_START:g} {NOISE_STOP:g}",
+                     f"setplot noise{plot}",
+                     f"let s_{name} = onoise_spectrum * onoise_spectrum",
+                     f"wrdata node_{name}.dat s_{name}"]
         plot += 2
-    lines += ["echo noise_done = 1", ".endc"]
-    return spice.deck("* model: divide-by-2 and converter at their crossing", "\n".join(lines))
-
-
-def pfd_lines():
-    from farq.benches import pump
-
-    return [pump.BIAS + pump.LOADS.rstrip("\n"),
-            "xvload ib_vco ib_vco vss vss sky130_fd_pr__nfet_01v8 L=1 W=4 nf=1",
-            "xpfd ref fb hold slip_clr up upb dn dnb slip vdd vss pfd",
-            "xcp up upb dn dnb hold icp0 icp1 ib_cp vctrl vdd vss cp",
-            "vicp0 icp0 0 {vdd}", "vicp1 icp1 0 0", "vclr slip_clr 0 0", "vhold hold 0 0"]
+    return spice.bench_deck("model_output_noise.sp", common_mode=f"{common_mode:.6f}",
+                            analysis="\n".join(analysis))
 
 
 def pfd_deck(vctrl):
@@ -1006,46 +725,14 @@ def pfd_deck(vctrl):
 
     rises = pump.START + pump.PERIOD * np.arange(4)
     stop = rises[-1] + pump.PERIOD
-    senses = [f"bsense_{name} s_{name} 0 v = {node}" for name, node in PFD_NODES.items()]
-    lines = pfd_lines() + senses + [
-        f"vpin vctrl 0 {vctrl:.6f}",
-        pump.drive("ref", "ref", pump.clock_pwl(rises, stop)).rstrip("\n"),
-        pump.drive("fb", "fb", pump.clock_pwl(rises + 20e-12, stop)).rstrip("\n"),
-        f".options {PATH_SOLVER}",
-        ".control", "set num_threads=1",
-        f"tran 2p {stop * 1e9:.3f}n 0 5p",
-        "set wr_singlescale", "set wr_vecnames", "option numdgt=10",
-        "wrdata pfd_path.dat " + " ".join(f"v(s_{name})" for name in PFD_NODES),
-        "let stop_time = time[length(time) - 1]",
-        "echo stop_time = $&stop_time",
-        ".endc"]
-    return spice.deck("* model: phase flops clocked through the bench drive", "\n".join(lines))
+    return spice.bench_deck("model_pfd_path.sp", vctrl=f"{vctrl:.6f}", ref_clock=pump.clock_pwl(rises, stop),
+                            fb_clock=pump.clock_pwl(rises + 20e-12, stop), stop=f"{stop * 1e9:.3f}")
 
 
 def pfd_noise_deck(vdd):
-    """A phase flop of the PFD alone, its clock held at its first inverter's trip point.
-
-    Both phase flops are this kit cell with D high and reset released while they
-    compare, so one run serves both. The trip point comes from a DC sweep of the clock.
-    """
-    lines = ["vdd vdd 0 {vdd}",
-             "vclk clk 0 dc 0 ac 1",
-             "xflop clk vdd vdd 0 0 vdd vdd q sky130_fd_sc_hd__dfrtp_1",
-             "* the slip sampler and the reset gate load q in the PFD",
-             "cq q 0 5f",
-             "bsense s_flop 0 v = v(xflop.a_27_47#)",
-             ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
-             "option numdgt=8",
-             f"dc vclk 0 {vdd:.4f} 0.002",
-             f"meas dc trip when v(s_flop)={vdd / 2:.4f}",
-             "echo trip = $&trip",
-             "alter vclk dc = $&trip",
-             f"noise v(s_flop) vclk dec {NOISE_POINTS} {NOISE_START:g} {NOISE_STOP:g}",
-             "setplot noise1",
-             "let s_flop = onoise_spectrum * onoise_spectrum",
-             "wrdata node_flop.dat s_flop",
-             "echo noise_done = 1", ".endc"]
-    return spice.deck("* model: phase flop at its clock trip point", "\n".join(lines))
+    """A phase flop of the PFD alone, its clock held at its first inverter's trip point."""
+    return spice.bench_deck("model_pfd_noise.sp", supply=f"{vdd:.4f}", half=f"{vdd / 2:.4f}",
+                            sweep=f"dec {NOISE_POINTS} {NOISE_START:g} {NOISE_STOP:g}")
 
 
 def crossing_slew(time, value, level):
