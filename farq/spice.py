@@ -84,22 +84,23 @@ def template(name, **fields):
     return kept[0], "\n".join(kept[1:])
 
 
-def deck_parameters(text):
-    """Names that a deck or the corner header defines with .param, for placeholders left to ngspice."""
+def unfilled(text):
+    """Placeholders of a deck that neither the corner header nor a .param of the deck defines."""
     names = set(HEADER_PARAMETERS)
     for line in text.splitlines():
         if line.lower().startswith(".param"):
             names.update(re.findall(r"(\w+)\s*=", line))
-    return names
+    return sorted(set(FIELD.findall(text)) - names)
 
 
 def bench_deck(name, includes=(), params=None, title=None, **fields):
     """A whole deck from benches/NAME, as deck() would write it from the same text."""
     heading, body = template(name, **fields)
-    missing = sorted(set(FIELD.findall(body)) - deck_parameters(body) - set(params or {}))
+    text = deck(title or heading, body, includes, params)
+    missing = unfilled(text)
     if missing:
         raise SimError(f"benches/{name}: {', '.join(missing)} left unfilled")
-    return deck(title or heading, body, includes, params)
+    return text
 
 
 # niceness of every ngspice run; the loop bench's runs set the sign-off's length, so the

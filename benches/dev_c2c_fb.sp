@@ -1,4 +1,6 @@
 * cml2cmos on the feedback path: 250 MHz retimer pulses, mid codes, then disabled with the bias off
+** development deck of the feedback converter, which no bench runs: include a corner's
+** header.spice and its cells.spice below the title
 
 vdd vdd 0 {vdd}
 vss vss 0 0

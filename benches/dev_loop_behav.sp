@@ -1,4 +1,6 @@
 * FARQ behavioural loop: lock from a 200 ps phase offset
+** development deck of the behavioural loop, which no bench runs (the loop bench's
+** --top behavioural writes its own): run it from benches/ as it stands
 .include ../netlist/farq_behav.spice
 .param vdd=1.8 vpreset=0.8231
 .temp 27

@@ -1,4 +1,6 @@
 * cml2cmos at 2 GHz: duty, delay, current, skew and duty step per code
+** development deck of the converter, which no bench runs: include a corner's header.spice
+** and its cells.spice below the title
 
 vdd vdd 0 {vdd}
 vss vss 0 0

@@ -258,6 +258,32 @@ runs `make check`. Other targets:
 | make layout | the divide-by-2 in Magic, build/layout/div2.mag and div2.gds |
 | make layout-plot | doc/img/div2_layout.png from that GDS, with KLayout's Python ($PYTHON_EXE) |
 
+### Bench decks
+
+The deck text of every bench is in benches/, as plain ngspice decks whose braced fields
+(`{stop}`, `{analysis}`) the bench's script fills. The scripts keep the sweeps, the
+measurements and the figures. A bench writes each filled deck to its run folder
+(build/signoff/farq/spec/BENCH/CORNER/NAME.sp) with the corner's header.spice and
+cells.spice included below the title. That deck runs again as it stands with
+`ngspice -b NAME.sp` in the folder, with SPICE_USERINIT_DIR set to build/signoff/farq/spice
+for the .spiceinit that signoff writes there (ngbehavior=hsa for the kit). To run a deck
+from benches/ by hand, give each field a value and add the includes that the note below its
+title names. Braced names that a .param of the deck or the corner header defines (vdd) are
+left to ngspice, and lines that begin with `**` are notes that stay out of the written decks.
+
+| bench | decks |
+|---|---|
+| vco | vco.sp, vco_bias.sp |
+| divider | divider_*.sp, parts that the script joins into each deck |
+| div2 | div2.sp |
+| pump | pump_static.sp, pump_transfer.sp, pump_spur.sp, pump_vco.sp, pump_hold.sp, pump_slip.sp |
+| model | model_*.sp, pump_static.sp, pump_transfer.sp |
+| loop | loop.sp, loop_settle.sp, model_bias.sp, model_vco.sp, model_filter_ac.sp, pump_static.sp, pump_transfer.sp |
+| quad, qdet | quad_path.sp, qdet.sp |
+
+The dev_ decks (the converter on its clock and feedback paths, and the behavioural loop)
+are development decks that no bench runs.
+
 ## Layout
 
 | path | contents |
@@ -266,7 +292,7 @@ runs `make check`. Other targets:
 | netlist/ | hand-written SPICE above the leaves: coil, mmd, farq (the whole IP), farq_behav (the behavioural loop) |
 | layout/ | the Magic script of the divide-by-2 and the script of its picture |
 | rtl/ | the logic in SystemVerilog, top farq_logic |
-| benches/ | plain ngspice decks: the behavioural loop, the divider's decks, development decks of the converter and detector |
+| benches/ | the benches' ngspice decks, and development decks (dev_) of the converter and the behavioural loop |
 | farq/ | the Fosc solver, measurements, the logic bench's plant and the command benches |
 | farq/model/ | the phase-domain model: loop gain, cycle-by-cycle loop, block characterisation, noise, cold start, detector |
 | signoff/ | the sign-off configurations (specification, crossings and the divide-by-2 alone), their locked limits and the pending list |
