@@ -19,30 +19,19 @@ def deck(folder, stop, vdd):
     for path in (header, cells):
         if not path.is_file():
             raise spice.SimError(f"{path}: no such file; give the folder of a quad bench run")
-    body = (spice.ROOT / "benches" / "quad_path.sp").read_text()
     digital = " ".join(f"{name}_d" for name in OUTPUTS)
     analog = " ".join(OUTPUTS[:-1]) + " done"
-    record = stop - 2.2e-9
-    lines = [f"* quad trim transient, {folder.name}", f".include {header}", f".include {cells}"]
-    lines += [f".include {spice.ROOT / p}" for p in ("build/xschem/div23.spice", "build/xschem/retime.spice")]
-    lines += [f".param fin=4e9 amp=0.4 tankcm={vdd / 2:.3f} clkdelay=4n", body,
-              "* the logic held in reset while the divider and converters settle",
-              f"vrst rst_n 0 pwl(0 0 40n 0 40.1n {vdd})",
-              ".model to_logic adc_bridge(in_low=0.8 in_high=1.0)",
-              f".model from_logic dac_bridge(out_low=0 out_high={vdd} t_rise=50p t_fall=50p)",
-              ".model harness d_cosim simulation=\"ivlng\" sim_args=[\"trim_harness.vvp\"]",
-              "ainputs [clk rst_n det] [clk_d rst_d det_d] to_logic",
-              f"atrim [clk_d rst_d det_d] [{digital}] harness",
-              f"aoutputs [{digital}] [{analog}] from_logic",
-              "rdone done 0 1meg",
-              ".control", "set num_threads=1",
-              f"tran {STEP:.3g} {stop:.6g} {record:.6g} {STEP:.3g}",
-              "set wr_singlescale", "set wr_vecnames",
-              f"wrdata quad_transient.txt {' '.join(f'v({name})' for name in PHASES)}"]
+    measures = []
     for name in OUTPUTS[4:]:
-        lines += [f"meas tran {name}_end find v({name}) at={stop:.6g}", f"echo {name} = $&{name}_end"]
-    lines += [".endc", ".end"]
-    return "\n".join(lines) + "\n"
+        measures += [f"meas tran {name}_end find v({name}) at={stop:.6g}", f"echo {name} = $&{name}_end"]
+    title, body = spice.template(
+        "quad_transient.sp", run=folder.name, tankcm=f"{vdd / 2:.3f}",
+        path=(spice.ROOT / "benches" / "quad_path.sp").read_text(), supply=vdd, digital=digital, analog=analog,
+        step=f"{STEP:.3g}", stop=f"{stop:.6g}", record=f"{stop - 2.2e-9:.6g}",
+        phases=" ".join(f"v({name})" for name in PHASES), measures="\n".join(measures))
+    lines = [title, f".include {header}", f".include {cells}"]
+    lines += [f".include {spice.ROOT / p}" for p in ("build/xschem/div23.spice", "build/xschem/retime.spice")]
+    return "\n".join([*lines, body, ".end"]) + "\n"
 
 
 def main():

@@ -1,13 +1,13 @@
 import numpy as np
 import pytest
 
-from farq import spice, tuningcurves
+from farq import quadtransient, spice, tuningcurves
 from farq.benches import div2, loop, pump, vco
 from farq.model import blocks
 
 BENCHES = spice.ROOT / "benches"
 # another bench's decks, and the divider's, which its script joins from parts
-PARTS = ("divider_", "quad_", "qdet")
+PARTS = ("divider_", "quad_path", "qdet")
 CURRENTS = {"ib_vco": 19.4e-6, "ib_div2": 20.0e-6}
 REFERENCES = {"ib": 19.4e-6, "ib_div2": 20.0e-6}
 
@@ -48,7 +48,7 @@ def bench_decks(tmp_path):
         vco.band_deck(4, vdd, REFERENCES, []), vco.ramp_deck(4, vdd, REFERENCES, 0.1),
         vco.gain_deck(4, vdd, REFERENCES), vco.corner_deck(4, 1.71, -40),
         vco.push_deck(4, 0.9, 1.85, REFERENCES), vco.settling_deck(5, 4, vdd, REFERENCES, "vco_settling.txt"),
-        tuningcurves.band_deck(4, REFERENCES),
+        tuningcurves.band_deck(4, REFERENCES), quadtransient.deck(tmp_path, 2e-6, vdd),
         spice.deck(*pump.static_deck(0.9)[0]), spice.deck(*pump.transfer_deck(0.9, 5e-12)[0]),
         spice.deck(*pump.spur_deck(vdd, 5e-12)[0]), spice.deck(*pump.vco_deck(vdd)),
         spice.deck(*pump.hold_deck()), spice.deck(*pump.slip_deck()),

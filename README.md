@@ -280,6 +280,7 @@ left to ngspice, and lines that begin with `**` are notes that stay out of the w
 | model | model_*.sp, pump_static.sp, pump_transfer.sp |
 | loop | loop.sp, loop_settle.sp, model_bias.sp, model_vco.sp, model_filter_ac.sp, pump_static.sp, pump_transfer.sp |
 | quad, qdet | quad_path.sp, qdet.sp |
+| make quad-transient | quad_transient.sp, around the text of quad_path.sp |
 
 The dev_ decks (the converter on its clock and feedback paths, and the behavioural loop)
 are development decks that no bench runs.
