@@ -1,5 +1,8 @@
 * divide-by-2 on a tank source, four output converters with their trim codes, detector, bias
 
+* KLU gives the same traces as the default solver for about 60 % of its CPU
+.options klu
+
 * detector first, so that its devices take the same mismatch draws as in the detector's own deck;
 * trim bits, det_sel and det_chop come from the bench
 vclk clkv 0 pulse(0 {vdd} {clkdelay} 100p 100p 7.9n 16n)

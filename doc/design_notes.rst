@@ -846,3 +846,54 @@ CI time
    to three runs at once), most of it the 22 ns that the
    divide-by-2 needs to settle, simulated once in each of its three path
    runs, so one shared settling stretch is the largest cut left.
+
+   The quad bench's three path decks and the qdet bench's average decks now
+   run on KLU, and both benches print wall_s and cpu_s. On sample 1 of the
+   quad bench at tt_27c_1v80 the characterisation, duty and confirmation
+   traces on KLU give every edge, duty and gate average of the clean-clone
+   run of e94704b exactly, so the trim codes and figures are unchanged. The
+   qdet bench's average deck for ck90 at 88 degrees gave the same averages to
+   seven digits. The comparator decks of both benches keep the default
+   solver, because on KLU the flip search of sample 1 ended at +0.35 mV at
+   the duty common mode against -6.68 mV (the skew flip point and the senses
+   were unchanged).
+
+   The table gives the CPU seconds of ngspice for quad sample 1 and for the
+   qdet deck, from development runs by hand of the decks of the clean-clone
+   run of e94704b, each solver's run of a deck beside the other's on the
+   shared machine. Before KLU the characterisation took 11.5 CPU-s a
+   simulated ns, and on KLU 7.0.
+
+   .. list-table::
+      :header-rows: 1
+      :widths: 52 16 16
+
+      * - Deck
+        - Default solver (s)
+        - KLU (s)
+      * - quad, characterisation, 49 ns
+        - 561
+        - 345
+      * - quad, duty slope, 25 ns
+        - 306
+        - 198
+      * - quad, confirmation at the trimmed codes, 25 ns
+        - 304
+        - 191
+      * - quad, comparator (default solver in both)
+        - 46
+        - 46
+      * - quad sample in all
+        - 1217
+        - 780
+      * - qdet, average deck, ck90 at 88 degrees, chop 0
+        - 16.3
+        - 13.9
+
+   Linear capacitors of 11.94 fF a pin in place of the four unbiased twins of
+   the 2/3 cell and the retimer, the pin capacitance that the divider bench
+   measured, took a further 15 % off the characterisation (288 against
+   337 s on KLU). Compared on the same mismatch draws, with the twins moved
+   to the end of the deck, the capacitors moved the edges relative to ck0 by
+   up to 0.33 ps, the duties by 0.09 % and the gate averages by 1.0 mV, so the
+   twins stay.

@@ -18,6 +18,10 @@ OFFSET_V = 0.010
 START = 1.6e-9
 STOP = START + 2 * PERIOD
 
+# KLU gives the same averages for about 15 % less CPU. The comparator's flip search keeps the
+# default solver, because KLU moved its flip point at the duty common mode by 7 mV.
+SOLVER = ".options klu"
+
 FORCE_RANGE = 0.06
 HALVINGS = 9
 
@@ -71,7 +75,8 @@ def cases():
 def average_deck(case, chop):
     name, ck90, ck180, duty0, duty90, select, _ = case
     bits = [select >> k & 1 for k in range(3)]
-    body = f"""xdut ck0 ck90 ck180 ck270 sel0 sel1 sel2 chop clk en ib det vdd vss qdet
+    body = f"""{SOLVER}
+xdut ck0 ck90 ck180 ck270 sel0 sel1 sel2 chop clk en ib det vdd vss qdet
 vsupply vdd 0 {{vdd}}
 vground vss 0 0
 ven en 0 {{vdd}}
@@ -235,7 +240,7 @@ def main():
     spice.figure("flip_skew_mv", 1e3 * plain["skew"])
     spice.figure("flip_duty_mv", 1e3 * plain["duty"])
     spice.figure("flip_offset_skew_mv", 1e3 * offset["skew"])
-    spice.figure("wall_s", time.time() - start)
+    spice.report_time(start)
 
 
 if __name__ == "__main__":

@@ -370,7 +370,7 @@ def main():
     spice.figure("least_duty_step_pct", 100 * plant.least_step["duty"])
     spice.figure("decisions", decisions)
     spice.figure("skew_passes", passes)
-    spice.figure("wall_s", time.time() - start)
+    spice.report_time(start)
 
 
 if __name__ == "__main__":

@@ -158,7 +158,9 @@ samples, the pump's runs start last, and its hold run at ff_m40c_1v89 ends the s
 after 90 minutes. The faults check took 20 more, beside two development runs of the model
 bench. The pump's transient decks and the model's path transients use the KLU solver with
 the same figures, which cut their CPU by a quarter to a third in single runs at
-tt_27c_1v80 (design notes, CI time).
+tt_27c_1v80 (design notes, CI time). The quad bench's path decks do as well, with the same
+traces, which takes a sample from 1217 to 780 s of CPU (sample 1 at tt_27c_1v80, decks of
+the clean-clone run of e94704b run by hand).
 
 The divide-by-2 is drawn in Magic by layout/div2.tcl and passes DRC, LVS and extraction in
 signoff/div2.toml. Every bench that holds it now simulates its extracted netlist (capacitance
