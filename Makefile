@@ -57,12 +57,16 @@ layout-plot: layout
 test: setup
 	$(PYTHON) -m pytest -q tests
 
+# signoff gives each of the three faults a third of its jobs, and the model bench that the filter
+# fault runs needs three corners at once
+SIGNOFF_JOBS ?= 9
+
 # the crossings' short benches run beside the main configuration, and print after it
 check: setup netlists layout test
 	@mkdir -p build
 	signoff run signoff/crossings.toml > build/crossings_check.log 2>&1 & crossings=$$!; \
 	signoff run signoff/div2.toml; div2=$$?; \
-	signoff run signoff/farq.toml; farq=$$?; \
+	signoff run -j $(SIGNOFF_JOBS) signoff/farq.toml; farq=$$?; \
 	wait $$crossings; status=$$?; \
 	echo "signoff run signoff/crossings.toml"; cat build/crossings_check.log; \
 	[ $$div2 -eq 0 ] && [ $$farq -eq 0 ] && [ $$status -eq 0 ]
