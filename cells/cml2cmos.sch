@@ -379,30 +379,30 @@ C {devices/lab_pin.sym} 760 2220 0 0 {name=l236 lab=s2}
 C {devices/lab_pin.sym} 800 2250 0 1 {name=l237 lab=ske2}
 C {devices/lab_pin.sym} 800 2220 0 1 {name=l238 lab=vss}
 T {skew bit 2, 2 units on e, as bit 0} 830 2160 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1040 2220 0 0 {name=MKc3 L=0.15 W=0.42 nf=1 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1040 2220 0 0 {name=MKc3 L=0.15 W=0.44 nf=1 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1060 2190 0 1 {name=l239 lab=c}
 C {devices/lab_pin.sym} 1020 2220 0 0 {name=l240 lab=s3}
 C {devices/lab_pin.sym} 1060 2250 0 1 {name=l241 lab=skc3}
 C {devices/lab_pin.sym} 1060 2220 0 1 {name=l242 lab=vss}
-T {skew bit 3, 4 units on c, as bit 0} 1090 2160 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1300 2220 0 0 {name=MKe3 L=0.15 W=0.42 nf=1 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {skew bit 3, 4 units on c, 0.44 um: about 4 % over binary, since mismatch left the step from code 7 to 8 at 0.13 to 0.79 ps} 1090 2160 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1300 2220 0 0 {name=MKe3 L=0.15 W=0.44 nf=1 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1320 2190 0 1 {name=l243 lab=e}
 C {devices/lab_pin.sym} 1280 2220 0 0 {name=l244 lab=s3}
 C {devices/lab_pin.sym} 1320 2250 0 1 {name=l245 lab=ske3}
 C {devices/lab_pin.sym} 1320 2220 0 1 {name=l246 lab=vss}
-T {skew bit 3, 4 units on e, as bit 0} 1350 2160 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1560 2220 0 0 {name=MKc4 L=0.15 W=0.42 nf=1 mult=8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {skew bit 3, 4 units on e, 0.44 um as on c} 1350 2160 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1560 2220 0 0 {name=MKc4 L=0.15 W=0.46 nf=1 mult=8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1580 2190 0 1 {name=l247 lab=c}
 C {devices/lab_pin.sym} 1540 2220 0 0 {name=l248 lab=s4}
 C {devices/lab_pin.sym} 1580 2250 0 1 {name=l249 lab=skc4}
 C {devices/lab_pin.sym} 1580 2220 0 1 {name=l250 lab=vss}
-T {skew bit 4, 8 units on c, as bit 0} 1610 2160 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1820 2220 0 0 {name=MKe4 L=0.15 W=0.42 nf=1 mult=8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {skew bit 4, 8 units on c, 0.46 um: about 7 % over binary, so mismatch cannot reverse the step from code 15 to 16 (-0.15 to 1.51 ps at 0.42 um)} 1610 2160 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1820 2220 0 0 {name=MKe4 L=0.15 W=0.46 nf=1 mult=8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1840 2190 0 1 {name=l251 lab=e}
 C {devices/lab_pin.sym} 1800 2220 0 0 {name=l252 lab=s4}
 C {devices/lab_pin.sym} 1840 2250 0 1 {name=l253 lab=ske4}
 C {devices/lab_pin.sym} 1840 2220 0 1 {name=l254 lab=vss}
-T {skew bit 4, 8 units on e, as bit 0} 1870 2160 0 0 0.2 0.2 {}
+T {skew bit 4, 8 units on e, 0.46 um as on c} 1870 2160 0 0 0.2 0.2 {}
 C {devices/capa.sym} 0 2480 0 0 {name=cwire1 m=1 value=2f footprint=1206 device="ceramic capacitor"}
 C {devices/lab_pin.sym} 0 2450 0 0 {name=l255 lab=a}
 C {devices/lab_pin.sym} 0 2510 0 0 {name=l256 lab=vss}

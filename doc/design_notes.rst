@@ -557,9 +557,22 @@ Skew bank not monotonic at its middle code
    the four lower bits by more than one step in that sample, and the step
    falls short of zero by more than the run's measured drift, which the
    check allows (0.10 to 0.15 ps in the other seven samples). The bench stops the sample, so
-   the sample gives no figure. Not mended: the most significant switched
-   load of cml2cmos needs a few percent more weight than its binary value,
-   so that mismatch cannot reverse the middle step.
+   the sample gives no figure.
+
+   The bit weights of all eight samples, read again from their
+   characterisation traces, give a mean bit 0 of 0.80 ps, bit 1 of 1.37,
+   bit 2 of 2.74, bit 3 of 5.37 and bit 4 of 10.84 ps. Over the 32 banks the
+   step from code 15 to 16 lies between -0.15 and 1.51 ps (mean 0.50), the
+   step from 7 to 8 between 0.13 and 0.79 ps (mean 0.48) and the step from 3
+   to 4 between 0.37 and 0.83 ps. The switches of bit 4 are now 0.46 um wide
+   and those of bit 3 0.44 um, against 0.42 um for the other units, which
+   adds about 7 % to bit 4 and 4 % to bit 3 (the source perimeter grows less
+   than the width). That should raise the middle step by about 0.6 ps and
+   the step at code 8 by about 0.2 ps. The trim only needs a monotonic bank.
+   Its successive approximation is a search on the code and holds for any
+   monotonic weights, and the midpoint of the two flip codes is taken in
+   code, so a flip pair that straddles code 16 can end up to half the extra
+   step (about 0.3 ps) from the midpoint in time.
 
 Single chop states of the detector without mismatch
    The qdet bench found wrong decisions in single chop states at tt_27c_1v80
