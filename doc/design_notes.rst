@@ -562,8 +562,8 @@ Skew bank not monotonic at its middle code
    The bit weights of all eight samples, read again from their
    characterisation traces, give a mean bit 0 of 0.80 ps, bit 1 of 1.37,
    bit 2 of 2.74, bit 3 of 5.37 and bit 4 of 10.84 ps. Over the 32 banks the
-   step from code 15 to 16 lies between -0.15 and 1.51 ps (mean 0.50), the
-   step from 7 to 8 between 0.13 and 0.79 ps (mean 0.48) and the step from 3
+   step from code 15 to 16 lies between -0.15 and 1.51 ps (mean 0.58), the
+   step from 7 to 8 between 0.13 and 0.79 ps (mean 0.47) and the step from 3
    to 4 between 0.37 and 0.83 ps. The switches of bit 4 are now 0.46 um wide
    and those of bit 3 0.44 um, against 0.42 um for the other units, which
    adds about 7 % to bit 4 and 4 % to bit 3 (the source perimeter grows less
