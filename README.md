@@ -72,12 +72,12 @@ command, which judges every row of the specification at every corner. Only a las
 failed is on the pending list, and `SIGNOFF FAIL` that something else failed. On a fresh
 clone these two commands set up the Python environment and run the typical lock and the tests:
 
-    make layout lock LOCK_CORNERS=tt_27c_1v80   # the drawn divide-by-2, then the loop bench at tt and its plots
-    make test                                   # pytest
+    make lock LOCK_CORNERS=tt_27c_1v80   # the drawn divide-by-2, then the loop bench at tt and its plots
+    make test                            # pytest
 
 Without `LOCK_CORNERS`, `make lock` runs the loop bench at the three corners, about 30 minutes
-each. The benches simulate the extracted divide-by-2, so `make lock` needs the GDS that `make
-layout` writes. `make check` runs pytest and the layout, then `signoff run` on the
+each. The benches simulate the extracted divide-by-2, so `make lock` first draws it with `make
+layout`. `make check` runs pytest and the layout, then `signoff run` on the
 specification, the drawn divide-by-2 and the crossings. Each target sets up build/venv from
 requirements.txt on first use (numpy, scipy, control, matplotlib, pytest, cocotb). Other
 targets:
