@@ -14,8 +14,8 @@ CROSSINGS := ss_m40c_1v71 ff_125c_1v71 ss_125c_1v71_rclow ff_m40c_1v89_rchigh
 CROSSING_BENCHES := vco divider pump
 VCTRLS := 0.5,0.9,1.3
 
-.PHONY: all setup netlists layout layout-plot test check lock lock-plots logic phase-noise tuning-plot \
-	crossings quad-mismatch quad-transient clean
+.PHONY: all setup netlists layout layout-plot test check lock lock-plots logic flow flow-plot phase-noise \
+	tuning-plot crossings quad-mismatch quad-transient clean
 
 all: setup netlists
 
@@ -86,6 +86,20 @@ logic: setup
 	signoff sim signoff/farq.toml logic --corner tt_27c_1v80
 	verilator --lint-only -Wall --top-module farq_logic rtl/*.sv
 	yosys -q -p "read_slang rtl/*.sv --top farq_logic; synth -top farq_logic"
+
+# the stock OpenROAD flow of the logic, then its slow and fast corners timed alone
+flow: setup
+	signoff sim signoff/farq.toml flow --corner tt_27c_1v80
+
+FLOW_GDS := build/flow/results/sky130hd/farq_logic/base/6_final.gds
+ROUTING_LAYERS := 68/20,69/20,70/20,71/20,72/20
+
+$(FLOW_GDS): flow/config.mk flow/constraint.sdc flow/post_cts.tcl $(wildcard rtl/*.sv)
+	flow/run.sh
+
+flow-plot: $(FLOW_GDS)
+	$(PYTHON_EXE) layout/plot.py $(FLOW_GDS) --layers $(ROUTING_LAYERS) --width 800 \
+	  --output doc/img/logic_routed.png
 
 phase-noise: setup netlists
 	signoff sim signoff/farq.toml model --corner tt_27c_1v80

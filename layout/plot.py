@@ -17,9 +17,14 @@ def main():
     parser.add_argument("gds")
     parser.add_argument("--output", required=True)
     parser.add_argument("--width", type=int, default=1000)
+    parser.add_argument("--layers", help="layer/datatype pairs to show, comma separated (68/20,69/20)")
     args = parser.parse_args()
     if not Path(args.gds).is_file():
-        sys.exit(f"{args.gds}: missing; run make layout first")
+        sys.exit(f"{args.gds}: missing; build it first")
+
+    shown = SHOWN
+    if args.layers:
+        shown = {tuple(int(part) for part in pair.split("/")) for pair in args.layers.split(",")}
 
     view = lay.LayoutView()
     view.load_layout(args.gds, True)
@@ -27,7 +32,7 @@ def main():
     properties = view.begin_layers()
     while not properties.at_end():
         node = properties.current()
-        node.visible = (node.source_layer, node.source_datatype) in SHOWN
+        node.visible = (node.source_layer, node.source_datatype) in shown
         view.set_layer_properties(properties, node)
         properties.next()
     view.max_hier()
