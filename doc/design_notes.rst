@@ -722,6 +722,23 @@ Static offset of the whole IP
    fb comes from a fitted source, ends 41.6 ps ahead at tt, and that
    difference is open.
 
+Routing time of the flow
+   The first run of the flow took 608 s at 40 % core utilisation, 377 s of
+   it in detailed routing, where six iterations of about a minute each
+   cleared 936 violations, mostly shorts on met1 between neighbouring
+   cells' pin access. At 30 % the first iteration left 640 violations and
+   four iterations cleared them. Each iteration takes about a minute
+   whatever its count, so the count of iterations sets the time. The access
+   point search took 87 to 117 s in global routing and again in detailed
+   routing, and detailed routing now reuses the points of global routing
+   (the violations of every iteration were unchanged). Two more changes
+   were tried in development runs and not kept: placement without its
+   timing and routability modes saved about 20 s but cut the setup slack at
+   slow from 0.355 to 0.161 ns, and one site of padding between cells left
+   585 violations after the first iteration and still took four. These are
+   development runs on the shared machine, with the load average between 5
+   and 11 on 8 cores. The bench run named in the logic reference took 561 s.
+
 Behavioural loop
 ----------------
 

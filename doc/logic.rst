@@ -152,3 +152,84 @@ reset_during_search        outputs at their reset values at once, then lock on b
 
 The reset test found 0 unknown output bits in 592 checks, Verilator gave no
 warning and Yosys mapped the logic to 1259 generic cells. The bench took 285 s.
+
+Layout and timing
+-----------------
+
+The logic is placed and routed on sky130hd by the stock OpenROAD flow
+(OpenROAD-flow-scripts in ``$FLOW_HOME``). flow/run.sh runs it from synthesis to
+the finished block with the design configuration flow/config.mk and the
+constraints flow/constraint.sdc, and keeps its work and results in build/flow,
+which is never committed. Synthesis reads the RTL through the flow's slang front
+end, which calls the read_slang command built into Yosys. The core is filled to
+30 %. The flow repairs at the kit's slow (ss_100C_1v60) and fast (ff_n40C_1v95)
+Liberty with 0.1 ns of setup and hold margin. Timing repair waits until the clock
+tree is built (flow/post_cts.tcl), where the SDC is read again, because the port
+delays count from the mean clock arrival at the registers (``at_mean_arrival`` of
+signoff's sdc.tcl). Detailed routing reuses the pin access points that global
+routing found.
+
+The flow bench (farq/benches/flow.py, ``make flow``) runs the script and then
+times the routed block at each corner alone, in one OpenROAD session a corner
+(flow/timing.tcl). Each session extracts the wiring with OpenRCX and the kit's
+max rules at slow or min rules at fast, reads the SDC and sets a 5 % derate,
+early and late, on cells and nets. The routing violations are the entries of
+the detailed router's DRC report, which must agree with the count in its log,
+plus the nets that break the antenna rules in check_antennas on the final
+block. Cells, area and utilisation come from the flow's final metrics. The bench
+fails when the flow stops, when a report is missing or when a line cannot be
+read.
+
+======================= ======================= ===========================================================
+ports or clock          budget                  reason
+======================= ======================= ===========================================================
+clk                     16 ns period            the reference over 4
+fb                      3.5 ns period           the highest band at ff, 4.54 GHz, over 16
+fb to clk               at most 3.5 ns, no hold the Gray counter is read through a two-flop synchroniser,
+                                                and one fb period keeps its bits within one count
+addr, wdata, we         0 to 8 ns in            the register port has no budget of its own, so the host
+                                                takes half the period
+rdata, lock             0 to 8 ns out           as the inputs
+controls to the analog  0 to 12 ns out          hold and slip_clr must reach the PFD by the next
+                                                reference edge, 4 ns after clk
+det, slip               at most 4 ns, no hold   both enter through two-flop synchronisers
+rst_n                   at most 4 ns, no hold   released through the reset synchroniser, and to the fb
+                                                counter while the oscillator is stopped
+======================= ======================= ===========================================================
+
+The input and output delays count from the mean clock arrival at the
+registers. Inputs are driven by a buf_2 and every output carries 20 fF, both
+estimates.
+
+The figures below are from ``signoff sim signoff/farq.toml flow --corner
+tt_27c_1v80`` on commit dae1ada. An earlier run of the same configuration
+before that commit gave the same figures.
+
+============================ ========= ======== ========
+figure                       limit     slow     fast
+============================ ========= ======== ========
+setup slack (flow_setup)     ≥ 0 ns    0.355    2.808
+hold slack (flow_hold)       ≥ 0 ns    0.334    0.156
+antenna violations, nets               0        0
+============================ ========= ======== ========
+
+================================== ====== ==========
+figure                             limit  value
+================================== ====== ==========
+violations (flow_violations)       0      0
+routing DRC violations                    0
+cells, 511 of them tap cells              2081
+area of the cells                         14159 um2
+utilisation of the core                   37.2 %
+================================== ====== ==========
+
+The least setup slack is on slip_clr, which like hold, en and lock is decoded
+from the sequencer's state and timer without a register, so its path crosses
+the timer's compare within the 4 ns budget. The least hold slack at the fast
+corner is on wdata into the ratio register (0.156 ns) and then on the removal
+checks of the reset synchroniser's output (0.158 ns). The block is about
+199 um square. The run took 561 s of wall time on 2 cores beside other work
+(a load average of 5 to 7 on 8 cores), of which the flow took 554 s, global
+routing 131 s (mostly its pin access search) and detailed routing 263 s in four
+iterations. doc/img/logic_routed.png shows metal 1 to metal 5 of the routed
+block and is drawn by ``make flow-plot`` from the flow's GDS.

@@ -52,6 +52,9 @@ build/signoff/farq/spec/table.md.
 | jitter, 10 kHz to 100 MHz, estimate | ≤ 1.5 ps (stretch 1.2) | 0.947 | 2.16 (not a row) | 0.722 (not a row) | model |
 | cold start including band search (stretch) | ≤ 20 us | 15.36 | 15.36 | 15.36 | model |
 | logic bench failures, cases, unknown bits after reset | 0, ≥ 6, 0 | 0, 15, 0 | | | logic, no corners |
+| logic setup slack, worse of slow and fast Liberty, 5 % derate, signoff sim on dae1ada | ≥ 0 ns | 0.355 | | | flow, no corners |
+| logic hold slack, same run | ≥ 0 ns | 0.156 | | | flow, no corners |
+| logic routing and antenna violations, same run | 0 | 0 | | | flow, no corners |
 | reference cycles locked at the end, run near lock | ≥ 10 | 24 | 32 | 34 | loop |
 | static phase error at the end of the run near lock | | -10.6 | -19.3 | -15.6 | loop |
 | power in lock, whole IP | ≤ 36 mW | 27.5 | 23.9 (not a row) | 32.0 (not a row) | loop |
@@ -228,14 +231,24 @@ are found by what they join, every res_high_po between an output and vdd, so num
 devices, width-named models, resistors in pieces and wire capacitors serve as well as the
 schematic. tests/cases/div2_extracted.spice is a hand-made flat netlist of that form.
 
-Quadrature and duty after trim, the logic's OpenROAD flow and the datasheet are not built
-yet. They stand in signoff/pending with every other open item,
-and `signoff run` prints them.
+Quadrature and duty after trim and the datasheet are not built yet. They stand in
+signoff/pending with every other open item, and `signoff run` prints them.
+
+### The logic's layout
+
+The logic goes through the stock OpenROAD flow on sky130hd (flow/run.sh, flow/config.mk,
+flow/constraint.sdc), and the flow bench times the routed block at the kit's slow and fast
+Liberty corners alone with a 5 % derate. In `signoff sim signoff/farq.toml flow` on commit
+dae1ada it holds 2081 cells (511 of them tap cells) in 14159 um2, 37.2 % of its core, with
+no routing or antenna violation, and the bench took 561 s of wall time on 2 cores.
+doc/logic.rst gives the constraints and their reasons, and doc/img/logic_routed.png, drawn by
+make flow-plot, shows its routing.
 
 ## Using it
 
 The machine needs the SKY130 kit under `$PDK_ROOT`, ngspice, xschem, Icarus (iverilog and
-vvp), Verilator, Yosys with read_slang, and `signoff`, the project's sign-off command,
+vvp), Verilator, Yosys with read_slang, OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`,
+and `signoff`, the project's sign-off command,
 which judges every row of the specification at every corner. Only a last line of
 `SIGNOFF PASS` from `signoff run` is a sign-off. `SIGNOFF OPEN` means that everything that
 failed is on the pending list.
@@ -251,6 +264,8 @@ runs `make check`. Other targets:
 | target | what it runs |
 |---|---|
 | make logic | the logic bench, Verilator lint and Yosys synthesis of rtl/ |
+| make flow | the flow bench: the stock OpenROAD flow of the logic into build/flow, then its timing at slow and fast |
+| make flow-plot | doc/img/logic_routed.png from the flow's GDS, with KLayout's Python ($PYTHON_EXE) |
 | make phase-noise | the model bench at tt_27c_1v80 and doc/img/phase_noise_tt.png |
 | make tuning-plot | the eight bands from 0.4 to 1.4 V of vctrl at tt_27c_1v80, doc/img/tuning_tt.png |
 | make crossings | every bench at the four crossings of the corner ranges, outside CI; results in doc/crossings.rst |
@@ -264,8 +279,9 @@ runs `make check`. Other targets:
 |---|---|
 | cells/ | leaf cells as xschem schematics: bias, pfd, cp, lpf, vco, div2, div23, retime, cml2cmos, qdet |
 | netlist/ | hand-written SPICE above the leaves: coil, mmd, farq (the whole IP), farq_behav (the behavioural loop) |
-| layout/ | the Magic script of the divide-by-2 and the script of its picture |
+| layout/ | the Magic script of the divide-by-2 and the script that draws the layout pictures |
 | rtl/ | the logic in SystemVerilog, top farq_logic |
+| flow/ | the logic's OpenROAD flow: design configuration, constraints, the run script and the timing session |
 | benches/ | plain ngspice decks: the behavioural loop, the divider's decks, development decks of the converter and detector |
 | farq/ | the Fosc solver, measurements, the logic bench's plant and the command benches |
 | farq/model/ | the phase-domain model: loop gain, cycle-by-cycle loop, block characterisation, noise, cold start, detector |
