@@ -61,12 +61,15 @@ by block and the jitter by source.
 | detector null after chopping (project row) | ≤ 0.6° | 0.45 | 0.07 | 0.45 | qdet |
 | wrong decisions in single chop states (project row) | 0 | 4, unmet | 0 | 4, unmet | qdet, open |
 | wrong decisions through chopping, 10 mV offset copy (project row) | 0 | 0 | 0 | 0 | qdet |
-| logic flow, slack and violations | ≥ 0 ns, 0 | not built | | | flow, open |
+| logic setup slack, worse of slow and fast Liberty, 5 % derate, signoff sim on dae1ada | ≥ 0 ns | 0.355 | | | flow, no corners |
+| logic hold slack, same run | ≥ 0 ns | 0.156 | | | flow, no corners |
+| logic routing and antenna violations, same run | 0 | 0 | | | flow, no corners |
 
 ## Using it
 
 The machine needs the SKY130 kit under `$PDK_ROOT`, ngspice, xschem, Magic, netgen, KLayout,
-Icarus (iverilog and vvp), Verilator, Yosys with read_slang, and `signoff`, the sign-off
+Icarus (iverilog and vvp), Verilator, Yosys with read_slang, OpenROAD with
+OpenROAD-flow-scripts under `$FLOW_HOME`, and `signoff`, the sign-off
 command, which judges every row of the specification at every corner. Only a last line of
 `SIGNOFF PASS` from `signoff run` is a sign-off. `SIGNOFF OPEN` means that everything that
 failed is on the pending list, and `SIGNOFF FAIL` that something else failed. On a fresh
@@ -85,6 +88,8 @@ targets:
 | target | what it runs |
 |---|---|
 | make logic | the logic bench, Verilator lint and Yosys synthesis of rtl/ |
+| make flow | the flow bench: the stock OpenROAD flow of the logic into build/flow, then its timing at slow and fast |
+| make flow-plot | doc/img/logic_routed.png from the flow's GDS, with KLayout's Python ($PYTHON_EXE) |
 | make phase-noise | the model bench at tt_27c_1v80 and doc/img/phase_noise_tt.png |
 | make tuning-plot | the eight bands from 0.4 to 1.4 V of vctrl at tt_27c_1v80, doc/img/tuning_tt.png |
 | make crossings | the vco, divider and pump benches at the four crossings of the corner ranges, outside CI, recorded in doc/crossings.rst |
@@ -129,8 +134,9 @@ are development decks that no bench runs.
 |---|---|
 | cells/ | leaf cells as xschem schematics: bias, pfd, cp, lpf, vco, div2, div23, retime, cml2cmos, qdet |
 | netlist/ | hand-written SPICE above the leaves: coil, mmd, farq (the whole IP), farq_behav (the behavioural loop) |
-| layout/ | the Magic script of the divide-by-2 and the script of its picture |
+| layout/ | the Magic script of the divide-by-2 and the script that draws the layout pictures |
 | rtl/ | the logic in SystemVerilog, top farq_logic |
+| flow/ | the logic's OpenROAD flow: design configuration, constraints, the run script and the timing session |
 | benches/ | the benches' ngspice decks, and development decks (dev_) of the converter and the behavioural loop |
 | farq/ | the Fosc solver, measurements, the logic bench's plant and the command benches |
 | farq/model/ | the phase-domain model: loop gain, cycle-by-cycle loop, block characterisation, noise, cold start, detector |
