@@ -1058,17 +1058,24 @@ logic bench, no corners (Icarus around the model, once).
      - 0
      - 0
      - met
-   * - setup and hold slack, slow and fast corners, 5 % derate (ns)
+   * - setup slack, worse of slow and fast corners, 5 % derate (ns)
      - at least 0
-     - not built
-     - open
+     - 0.355
+     - met
+   * - hold slack, same run (ns)
+     - at least 0
+     - 0.156
+     - met
    * - routing and antenna violations of the stock flow
      - 0
-     - not built
-     - open
+     - 0
+     - met
 
 Verilator lint gave no warning and Yosys mapped the logic to 1259 generic
-cells in the same bench run.
+cells in the same bench run. The flow figures come from the flow bench on
+commit dae1ada (signoff sim of that bench alone), where the routed logic
+holds 2081 cells (511 of them tap cells) in 14159 um2 at 37.2 % utilisation.
+Its constraints and their reasons are in doc/logic.rst.
 
 Power
 ~~~~~
@@ -1156,9 +1163,6 @@ signoff/pending. No limit has been revised.
    * - cold start, stretch
      - 15.36 us at tt and ff
      - not measured at ss in this run
-   * - logic flow slack and violations
-     - none
-     - the OpenROAD flow is not built, pending
    * - supply pushing (not a row)
      - -335 to -372 MHz/V
      - a quieter varactor bias is not built, pending
