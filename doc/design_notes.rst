@@ -545,10 +545,124 @@ Detector error after chopping in mismatch
    (extracted divide-by-2, tt_27c_1v80) quadrature after trim is 1.49,
    1.66, 1.68, 1.60, 2.43, 3.00 and 3.24 degrees in samples 3, 1, 6, 7, 2,
    5 and 8, met in sample 3 alone, and sample 4 stopped on the monotonic
-   check (below). The third attempt is a structural one: each gate path
-   owns the buffers of its two inputs, and chopping swaps the clock lines
-   ahead of them, so that the buffers' spread becomes part of the chopped
-   path. It is not built.
+   check (below).
+
+   In the third attempt each gate pin (pa, pb, qa, qb and the dummy pins ua,
+   ub, va and vb) owns a buffer, a NAND with en and an inverter, and the 32
+   transmission gates select the converter outputs onto the buffers' inputs.
+   Chopping swaps the clocks ahead of the buffers, so each path keeps its
+   own buffers in both chop states and their spread cancels with the gates'
+   and the comparator's. Every clock line feeds two selected gates in every
+   selection, one ahead of a first pin and one ahead of a second. With 1.5 um
+   transmission gates and 1 um buffers, the qdet bench at tt_27c_1v80
+   (development run through signoff sim) gave a null after chopping of 0.12
+   degrees against 0.45, no wrong decision through chopping with the 10 mV
+   offset copy, and 6 wrong decisions in single chop states against 4, with
+   the comparator's skew flip point at -12.3 mV. The detector alone drew
+   0.72 mA from vdd against 2.64 mA, and its clock sources delivered 1.75 mW
+   against 0.99 mW (average deck for ck90 at 88 degrees), so the IP should
+   draw about 2.7 mW less. The loop bench was not run.
+
+   In the quad bench (development run through signoff sim, tt_27c_1v80)
+   samples 1 and 2 stopped on the drift check, with the mid-code edges 0.48
+   and 0.41 ps apart between the first segment (det_sel 5, chop 0) and the
+   last (det_sel 7, chop 1). Within one selection the edges repeat (0.005 ps
+   on ck180 between two segments at det_sel 5 and chop 0), so the clock
+   lines' load now follows the selection. Without mismatch the loads are
+   equal, but the selected gates and buffers change with the selection, and
+   with mismatch their loads differ by about 1 fF at the converter's output.
+   Read without the drift check (a diagnostic by hand, the bench still
+   stops), the three detector nulls after chopping lie 0.34 to 1.49 degrees
+   from zero in these two samples, against 0.54 to 4.56 degrees in the seven
+   samples of the clean-clone run of e94704b (other draws), and the trim
+   predicts 1.20 and 0.72 degrees of quadrature after trim.
+
+   The transmission gates are now 0.84 um and the buffers' NANDs 0.65 um,
+   which halves what a selected gate adds to its clock line. In the qdet
+   bench at tt_27c_1v80 (development run through signoff sim) the null after
+   chopping is 0.06 degrees, there is no wrong decision through chopping with
+   the offset copy, and the single chop states still decide wrong 6 times
+   with the skew flip point at -12.5 mV. At ss_125c_1v71 and ff_m40c_1v89
+   the nulls after chopping are 0.07 and 0.04 degrees, with 0 and 4 wrong
+   single-chop decisions and none through chopping. In the quad bench the drift fell to
+   0.19 and 0.22 ps in samples 1 and 2, and the detector nulls after chopping
+   lie 0.62 to 1.66 degrees from zero. The confirmation run, made at det_sel
+   2 and chop 1, read 0.12 and 0.69 degrees away from the trim's
+   prediction, against 0.03 to 0.44 degrees in the clean-clone run.
+
+   The table gives the 8-sample run of the quad bench on these cells
+   (development run through signoff sim at tt_27c_1v80, extracted
+   divide-by-2, skew bits 3 and 4 weighted as below, on the commit that
+   builds the third attempt). Sample 3 stopped on the drift check at
+   0.317 ps, so it gives no figure. Quadrature after trim meets 1.5 degrees
+   in three of the seven others (0.32 to 2.08 degrees), and duty meets 1 % in
+   all seven (0.46 to 0.96 %).
+
+   .. list-table::
+      :header-rows: 1
+      :widths: 10 18 18 18 18 18
+
+      * - Sample
+        - Quadrature after trim (deg)
+        - Duty after trim (%)
+        - Before trim (deg, %)
+        - Drift (ps)
+        - Least skew step (ps)
+      * - 1
+        - 1.53
+        - 0.46
+        - 11.59, 4.04
+        - 0.189
+        - 0.378
+      * - 2
+        - 1.93
+        - 0.62
+        - 7.95, 3.10
+        - 0.224
+        - 0.451
+      * - 3
+        - stopped
+        - stopped
+        - stopped
+        - 0.317
+        - 0.317
+      * - 4
+        - 1.20
+        - 0.54
+        - 9.71, 1.58
+        - 0.247
+        - 0.056
+      * - 5
+        - 1.08
+        - 0.66
+        - 6.81, 2.31
+        - 0.188
+        - 0.127
+      * - 6
+        - 0.32
+        - 0.96
+        - 4.28, 2.54
+        - 0.239
+        - 0.271
+      * - 7
+        - 1.58
+        - 0.79
+        - 9.42, 3.84
+        - 0.255
+        - 0.360
+      * - 8
+        - 2.08
+        - 0.58
+        - 8.79, 2.14
+        - 0.247
+        - 0.193
+
+   The least skew step of sample 3 was read from its traces by hand, since
+   the bench stopped before printing it. Every skew bank is monotonic, with
+   a least step of 0.06 ps or more. A sample took 780 to 870 s of CPU. The
+   clock lines' load still follows the selection by 0.19 to 0.32 ps, which
+   now limits both the drift check and the agreement of the confirmation
+   run. It is not mended.
 
 Skew bank not monotonic at its middle code
    In sample 4 of the same run, ck180's skew code 16 gave an edge 0.149 ps
@@ -584,7 +698,23 @@ Single chop states of the detector without mismatch
    cause is the set-reset latch, whose NOR inputs load outl and outr
    unequally in either held state. That would also explain why a staircase of
    strobes read the flip point 1.75 mV away from single strobes in a
-   development run. Not mended, and the qdet_decisions row stays open.
+   development run.
+
+   An inverter on each of outl and outr ahead of a NAND set-reset latch, so
+   that both comparator outputs see the same load in either held state, took
+   the flip points of the third-attempt detector at tt_27c_1v80 from -12.3 to
+   -0.12 mV at the skew common mode and from -0.12 to 5.27 mV at the duty
+   common mode (flip deck alone, by hand). At ff_m40c_1v89 the flip search at
+   the duty common mode then ran to the end of its range. With 50 mV forced
+   either way, outl and outr reached only 0.30 and 0.01 V after 7.5 ns of
+   strobe, below any gate's threshold, so the latch kept its previous state.
+   The comparator does not regenerate at vdd/2 at ff. The same deck on the
+   clean-clone run's cell with its NOR latch held det low with 50 mV either
+   way, so the 26 mV that its flip search gave at ff comes from the state in
+   which each transient's operating point leaves the latch, not from the
+   comparator. The inverters were not kept, and the qdet_decisions row stays open. The
+   duty decisions need a comparator that regenerates at vdd/2 at ff, an NMOS
+   input pair or duty averages divided down towards the skew common mode.
 
 Loop
 ----
@@ -866,7 +996,9 @@ CI time
    traces on KLU give every edge, duty and gate average of the clean-clone
    run of e94704b exactly, so the trim codes and figures are unchanged. The
    qdet bench's average deck for ck90 at 88 degrees gave the same averages to
-   seven digits. The comparator decks of both benches keep the default
+   seven digits, and the whole qdet bench on the third detector (below)
+   took 482, 477 and 599 s of CPU at tt, ss and ff. The comparator decks of
+   both benches keep the default
    solver, because on KLU the flip search of sample 1 ended at +0.35 mV at
    the duty common mode against -6.68 mV (the skew flip point and the senses
    were unchanged).

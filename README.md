@@ -64,7 +64,15 @@ build/signoff/farq/spec/table.md.
 | wrong decisions through chopping, 10 mV offset copy (project row) | 0 | 0 | 0 | 0 | qdet |
 
 Sample 4 of the quad bench stopped on its monotonic check of the skew banks, so it gave no
-quadrature or duty figure (the design notes, quadrature trim). The pre-trim figures are
+quadrature or duty figure (the design notes, quadrature trim). Since then the detector has its third
+form, with a buffer of its own behind the selection switches for each gate pin, and skew bits 3
+and 4 of cml2cmos carry a few percent of extra weight. A development run of the quad bench
+through signoff sim at tt_27c_1v80 on these cells gave quadrature after trim of 0.32 to 2.08
+degrees (met in three of seven samples) and duty after trim of 0.46 to 0.96 %, and sample 3
+stopped on the drift check, because the selection switches now load the converter outputs by
+the selection. The qdet bench gave nulls after chopping of 0.06, 0.07 and 0.04 degrees and 6, 0
+and 4 wrong single-chop decisions at tt, ss and ff, and the detector alone draws 0.72 mA
+against 2.64 mA at tt. The design notes (quadrature trim) give each sample. The pre-trim figures are
 from the seven samples of the same run. The drawn divide-by-2 covers 3738.8 um2 and holds
 201.5 fF of wiring capacitance (signoff/div2.toml, same run). In that run the model bench
 stopped at ss_125c_1v71: the chain's first output came near 9 ns, so its feedback window
