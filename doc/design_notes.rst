@@ -686,7 +686,9 @@ Skew bank not monotonic at its middle code
    Its successive approximation is a search on the code and holds for any
    monotonic weights, and the midpoint of the two flip codes is taken in
    code, so a flip pair that straddles code 16 can end up to half the extra
-   step (about 0.3 ps) from the midpoint in time.
+   step (about 0.3 ps) from the midpoint in time. In the 8-sample run of the third
+   detector (above) every bank was monotonic, with least steps of 0.06 to
+   0.45 ps, where the clean-clone run of e94704b had -0.15 to 0.36 ps.
 
 Single chop states of the detector without mismatch
    The qdet bench found wrong decisions in single chop states at tt_27c_1v80
