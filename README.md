@@ -65,6 +65,15 @@ by block and the jitter by source.
 | logic hold slack, same run | ≥ 0 ns | 0.156 | | | flow, no corners |
 | logic routing and antenna violations, same run | 0 | 0 | | | flow, no corners |
 
+Since that run the detector has its third form, with a buffer of its own behind the selection
+switches for each gate pin, and skew bits 3 and 4 of cml2cmos carry a few percent of extra
+weight. A development run of the quad bench through signoff sim at tt_27c_1v80 on these cells
+gave quadrature after trim of 0.32 to 2.08 degrees (met in three of seven samples) and duty
+after trim of 0.46 to 0.96 %, and sample 3 stopped on the drift check, because the selection
+switches now load the converter outputs by the selection. The qdet bench gave nulls after
+chopping of 0.06, 0.07 and 0.04 degrees and 6, 0 and 4 wrong single-chop decisions at tt, ss
+and ff. The design notes (quadrature trim) give each sample.
+
 ## Using it
 
 The machine needs the SKY130 kit under `$PDK_ROOT`, ngspice, xschem, Magic, netgen, KLayout,
