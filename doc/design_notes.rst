@@ -1125,3 +1125,16 @@ CI time
    to the end of the deck, the capacitors moved the edges relative to ck0 by
    up to 0.33 ps, the duties by 0.09 % and the gate averages by 1.0 mV, so the
    twins stay.
+
+   The faults check runs each fault's copy with a third of the sign-off's
+   jobs, so with eight jobs the filter fault ran its three model corners two
+   at a time (the logs of the clean-clone run of e94704b show -j 2 on each
+   fault's run), and its third corner began only when the first ended. make
+   check now gives signoff nine jobs, three for each fault. The model bench
+   also runs its noise and band-table decks four at a time beside the pump's
+   static and transfer runs, in place of two. In a development run at
+   tt_27c_1v80 on the busy machine it took 671 s of wall time for 1454 s of
+   CPU, with every figure as before (5.10 MHz, 60.8 degrees, 0.948 ps), and
+   the pump's static and transfer runs, which wait on each other, set its
+   length. A run at ss_125c_1v71 took 1100 s of wall time for 1787 s of CPU
+   and gave 3.84 MHz and 63.7 degrees.
