@@ -133,6 +133,8 @@ crossings: netlists
 # the whole IP on transistors from a 200 ps phase error for 0.6 us at tt; about 80 CPU minutes
 lock-long: setup netlists layout
 	signoff sim long/long.toml loop_long --corner tt_27c_1v80 -j 1 --out build/lock_long
+	$(PYTHON) -m farq.plots build/lock_long/spec/loop_long/tt_27c_1v80 --run long \
+	  --output doc/img/lock_long_tt.png
 
 # the pump's static phase error in 100 mismatch samples at each vctrl; about 2 CPU minutes a run
 PUMP_SAMPLES ?= 100

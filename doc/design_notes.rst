@@ -792,6 +792,24 @@ Whole IP too slow for one run
    filter, phase detector and bias as transistors and the oscillator and
    dividers fitted at the corner, and a whole-IP run from a small offset.
 
+Long lock run on transistors
+   make lock-long runs the whole IP on transistors at tt_27c_1v80 from a
+   200 ps phase error for 150 reference cycles (0.61 us), with the band and
+   vtune preset as in the loop bench (long/long.toml, commit 7d88fd2 with
+   the third detector). The phase error came within the static phase error
+   row's 40 ps after 236 ns, and the run ended with 91 locked cycles, a
+   final phase error of -11.4 ps, vctrl at 0.896 V and 27.5 mW. It took
+   6068 s of CPU (10100 s a simulated microsecond, more than the loop
+   bench's 7800 because the large first corrections take short steps) and
+   7030 s of wall time beside other work. doc/img/lock_long_tt.png shows it.
+
+   The other long runs are written as make targets and were not run:
+   make pump-mismatch (100 samples at three vctrl, about 300 static runs of
+   100 to 130 s of CPU each, some 10 CPU hours), make quad-mismatch (100
+   samples of 780 to 870 s each on KLU, some 23 CPU hours) and make
+   quad-transient (the whole trim on transistors with the logic in Icarus,
+   18 us, about 30 CPU hours). No result of theirs is recorded.
+
 Pump dead for 20 ns after hold
    Hold pulled the pump's PMOS gate line to vdd and its NMOS gate line to
    vss, and the replica loop took about 20 ns to recover after release.

@@ -29,6 +29,7 @@ RUNS = {
     "whole": (lock.CYCLE_FILE, lock.TRACE_FILE, lock.COLUMNS["vctrl"], "near lock"),
     "step": ("step_cycles.csv", "step.dat", lock.COLUMNS["vctrl"], "from the step"),
     "settle": ("settle_cycles.csv", "settle.dat", "v(vctrl)", "settling run"),
+    "long": (lock.CYCLE_FILE, lock.TRACE_FILE, lock.COLUMNS["vctrl"], "from 200 ps"),
 }
 MODEL_FILE = "model_cycles.csv"
 

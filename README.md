@@ -105,8 +105,8 @@ targets:
 | make lock-plots | the lock plots again from the runs of make lock |
 | make layout | the divide-by-2 in Magic, build/layout/div2.mag and div2.gds |
 | make layout-plot | doc/img/div2_layout.png from that GDS, with KLayout's Python ($PYTHON_EXE) |
-| make lock-long | the whole IP on transistors from a 200 ps phase error for 0.6 us at tt_27c_1v80 (long/long.toml), outside CI |
-| make pump-mismatch | the pump bench with 100 mismatch samples at each vctrl, outside CI |
+| make lock-long | the whole IP on transistors from a 200 ps phase error for 0.6 us at tt_27c_1v80 (long/long.toml), outside CI; within 40 ps after 236 ns and 91 locked cycles on commit 7d88fd2, doc/img/lock_long_tt.png |
+| make pump-mismatch | the pump bench with 100 mismatch samples at each vctrl, outside CI, not yet run |
 | make quad-mismatch | the quad bench in 100 mismatch samples at tt_27c_1v80, outside CI, not yet run |
 | make quad-transient | the whole trim on transistors with the logic in Icarus, 18 us, outside CI, not yet run |
 
