@@ -687,6 +687,11 @@ run of commit b883597, on the schematic divide-by-2 (``make lock-plots`` on its
 loop folders). The step run and the model settle alike there, with an
 undershoot of about 36 ps near 100 ns and a slow tail through R1 and C1.
 
+The whole lock from 200 ps was run once on transistors at tt_27c_1v80, outside
+CI (``make lock-long`` on commit 7d88fd2, 150 reference cycles). The phase
+error came within 40 ps after 236 ns, and the run ended with 91 locked cycles,
+a final phase error of -11.4 ps and 27.5 mW (doc/img/lock_long_tt.png).
+
 Loop model
 ~~~~~~~~~~
 
