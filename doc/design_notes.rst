@@ -990,7 +990,12 @@ Benches timed out behind the loop bench
    runs its simulations at a lower priority. In a clean-clone run the model
    benches, the vco bench at tt and the crossings' divider bench then waited
    past their 15 and 20 minute time-outs and gave no figures. The time-outs
-   now allow 45 to 60 minutes.
+   now allow 45 to 60 minutes. In the clean-clone run of 7d88fd2 the loop
+   bench took 44 to 46 minutes a corner, its whole-IP runs at 9800 to 11100
+   s of CPU a simulated microsecond against 7500 to 8300 in the run of
+   e94704b with the same number of time points, and the quad samples, which
+   wait behind them, 50 minutes each for 845 s of CPU. Both benches now
+   allow 90 minutes.
 
 Stale cell netlists in a working tree
    The benches read the cells from build/xschem, which make rebuilds only
