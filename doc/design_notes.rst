@@ -1154,10 +1154,19 @@ CI time
    at a time (the logs of the clean-clone run of e94704b show -j 2 on each
    fault's run), and its third corner began only when the first ended. make
    check now gives signoff nine jobs, three for each fault. The model bench
-   also runs its noise and band-table decks four at a time beside the pump's
-   static and transfer runs, in place of two. In a development run at
-   tt_27c_1v80 on the busy machine it took 671 s of wall time for 1454 s of
-   CPU, with every figure as before (5.10 MHz, 60.8 degrees, 0.948 ps), and
-   the pump's static and transfer runs, which wait on each other, set its
-   length. A run at ss_125c_1v71 took 1100 s of wall time for 1787 s of CPU
-   and gave 3.84 MHz and 63.7 degrees.
+   ran its noise and band-table decks four at a time beside the pump's
+   static and transfer runs for a while, in place of two. In a development
+   run at tt_27c_1v80 on the busy machine it took 671 s of wall time for
+   1454 s of CPU, with every figure as before (5.10 MHz, 60.8 degrees,
+   0.948 ps), and the pump's static and transfer runs, which wait on each
+   other, set its length. In the clean-clone run of 7d88fd2 every core was
+   busy from start to end, the model bench took 1734 s of wall time at tt,
+   and every run took more CPU than alone (the loop's whole-IP runs 9800 to
+   11100 s a simulated microsecond against 7500 to 8300), so the pool is
+   two again.
+
+   That run also met time-outs that had served before. The crossings'
+   divider bench, which runs beside the whole sign-off, had not finished
+   after its 45 minutes (38 in the run of e94704b), and the vco and model
+   benches came near theirs. Every bench of both configurations now allows
+   90 minutes, and the qdet bench 45.

@@ -108,8 +108,8 @@ def run(folder, vdd, args):
     figures = {}
     point = blocks.lock_point(vdd, folder)
     # the pump's static and transfer runs take longest, and the noise runs need only the
-    # lock point, so they go on beside them four at a time
-    with ThreadPoolExecutor(max_workers=1) as lane, ThreadPoolExecutor(max_workers=4) as pool:
+    # lock point, so they go on beside them two at a time
+    with ThreadPoolExecutor(max_workers=1) as lane, ThreadPoolExecutor(max_workers=2) as pool:
         pump_job = lane.submit(blocks.pump_at_lock, folder, vdd, point.preset_v)
         runs = noise_runs(folder, vdd, point, pool)
         result = blocks.characterise_at(vdd, folder, point, pump_job, pool)

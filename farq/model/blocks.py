@@ -169,7 +169,7 @@ def fit_oscillator(top, vdd, folder, band, preset):
     sources = {"flat": f"vtune vtune 0 {low:.6f}",
                "ramp": (f"vtune vtune 0 pwl(0 {low - RAMP:.6f} {start:.6e} {low - RAMP:.6f} "
                         f"{stop:.6e} {low:.6f})")}
-    with ThreadPoolExecutor(max_workers=3) as pool:
+    with ThreadPoolExecutor(max_workers=2) as pool:
         jobs = [pool.submit(spice.run, "vco_fit", spice.deck(
             "* settled oscillator near the preset",
             vco_deck(top, vdd, [(band, low), (band, high)], stop, currents=currents),
