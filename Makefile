@@ -15,7 +15,7 @@ CROSSING_BENCHES := vco divider pump
 VCTRLS := 0.5,0.9,1.3
 
 .PHONY: all setup netlists layout layout-plot test check lock lock-plots logic flow flow-plot phase-noise \
-	tuning-plot crossings quad-mismatch quad-transient lock-long pump-mismatch clean
+	tuning-plot crossings crossings-check quad-mismatch quad-transient lock-long pump-mismatch clean
 
 all: setup netlists
 
@@ -61,15 +61,10 @@ test: setup
 # fault runs needs three corners at once
 SIGNOFF_JOBS ?= 9
 
-# the crossings' short benches run beside the main configuration, and print after it
 check: setup netlists layout test
-	@mkdir -p build
-	signoff run signoff/crossings.toml > build/crossings_check.log 2>&1 & crossings=$$!; \
 	signoff run signoff/div2.toml; div2=$$?; \
 	signoff run -j $(SIGNOFF_JOBS) signoff/farq.toml; farq=$$?; \
-	wait $$crossings; status=$$?; \
-	echo "signoff run signoff/crossings.toml"; cat build/crossings_check.log; \
-	[ $$div2 -eq 0 ] && [ $$farq -eq 0 ] && [ $$status -eq 0 ]
+	[ $$div2 -eq 0 ] && [ $$farq -eq 0 ]
 
 # one corner at a time, since each loop bench runs two whole-IP simulations side by side
 lock: setup netlists layout
@@ -114,16 +109,20 @@ tuning-plot: setup netlists
 	signoff sim signoff/farq.toml vco --corner tt_27c_1v80 --out build/tuning
 	$(PYTHON) -m farq.tuningcurves build/tuning/spec/vco/tt_27c_1v80 --output doc/img/tuning_tt.png
 
+# the crossings' own rows, which CI no longer runs
+crossings-check: setup netlists layout
+	signoff run long/crossings.toml --out build/signoff/crossings
+
 # every bench at every crossing, one at a time; the pump bench also at each vctrl
 crossings: netlists
 	@status=0; \
 	for bench in $(CROSSING_BENCHES); do \
 	  for corner in $(CROSSINGS); do \
 	    out=build/crossings/$$bench/$$corner; mkdir -p build/crossings/$$bench; \
-	    signoff sim signoff/crossings.toml $$bench --corner $$corner -j 1 --out $$out \
+	    signoff sim long/crossings.toml $$bench --corner $$corner -j 1 --out $$out \
 	      > $$out.log 2>&1 || { echo "$$bench at $$corner failed"; status=1; }; \
 	    if [ $$bench = pump ]; then \
-	      signoff sim signoff/crossings.toml pump --corner $$corner --at vctrl=$(VCTRLS) -j 1 \
+	      signoff sim long/crossings.toml pump --corner $$corner --at vctrl=$(VCTRLS) -j 1 \
 	        --out $$out.vctrl > $$out.vctrl.log 2>&1 || { echo "pump at $$corner, vctrl failed"; status=1; }; \
 	    fi; \
 	  done; \

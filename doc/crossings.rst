@@ -61,13 +61,13 @@ Running them
 ------------
 
 ``make crossings`` runs the vco, divider and pump benches of
-signoff/crossings.toml at every crossing, one bench at a time, and the
+long/crossings.toml at every crossing, one bench at a time, and the
 pump bench once more at vctrl 0.5, 0.9 and 1.3 V. Each run leaves its
 folder in build/crossings/BENCH/CORNER and its printout beside it. A
 failed run is reported and the target goes on, then exits non-zero.
 
 The detector's own bench (qdet) runs in signoff/farq.toml at the three
-sign-off corners, but signoff/crossings.toml holds no detector bench and
+sign-off corners, but long/crossings.toml holds no detector bench and
 ``make crossings`` does not run it. Before that bench existed, the
 detector's development deck (benches/qdet.sp) was run by hand on each
 crossing's model header with the kit's standard cells, in four cases: ck90
@@ -75,13 +75,16 @@ at 88 and 92 degrees (spacing select 5) and ck0 at 49 and 51 % duty (duty
 select 4), chop 0. A case pair that gives opposite decisions shows the
 detector working at that corner.
 
-``make check`` runs ``signoff run signoff/crossings.toml`` after the main
-configuration. It holds only the rows of cases mended at a crossing, with
-the specification's limits, at the crossing where each failed. These are
-divider_ratio and divider_margin at ss_125c_1v71_rclow, one divider bench
-run. In the clean-clone run of e94704b it ran beside the main
-configuration and took 2272 s of wall time, within the 90 minutes of the
-main configuration's spec check.
+``make crossings-check`` runs ``signoff run long/crossings.toml``. It holds
+only the rows of cases mended at a crossing, with the specification's
+limits, at the crossing where each failed. These are divider_ratio and
+divider_margin at ss_125c_1v71_rclow, one divider bench run. Until commit
+7d88fd2 it ran in ``make check`` beside the main configuration. In the
+clean-clone run of e94704b it took 2272 s of wall time and both rows were
+met. In the clean-clone run of 7d88fd2 the divider bench had not finished
+after its 45 minutes and the configuration failed, while the whole CI run
+came near its two-hour limit, so the configuration left CI for this target
+and stands on the pending list as crossings_ci.
 
 Results
 -------

@@ -1170,3 +1170,8 @@ CI time
    after its 45 minutes (38 in the run of e94704b), and the vco and model
    benches came near theirs. Every bench of both configurations now allows
    90 minutes, and the qdet bench 45.
+
+   The crossings' configuration ran beside the main one in make check and
+   took a divider bench's worth of CPU from the first hour, when the loop
+   bench's whole-IP runs set the pace. It now runs by make
+   crossings-check, outside CI, and the pending list says so.

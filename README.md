@@ -90,7 +90,7 @@ clone these two commands set up the Python environment and run the typical lock 
 Without `LOCK_CORNERS`, `make lock` runs the loop bench at the three corners, about 30 minutes
 each. The benches simulate the extracted divide-by-2, so `make lock` first draws it with `make
 layout`. `make check` runs pytest and the layout, then `signoff run` on the
-specification, the drawn divide-by-2 and the crossings. Each target sets up build/venv from
+specification and the drawn divide-by-2. Each target sets up build/venv from
 requirements.txt on first use (numpy, scipy, control, matplotlib, pytest, cocotb). Other
 targets:
 
@@ -102,6 +102,7 @@ targets:
 | make phase-noise | the model bench at tt_27c_1v80 and doc/img/phase_noise_tt.png |
 | make tuning-plot | the eight bands from 0.4 to 1.4 V of vctrl at tt_27c_1v80, doc/img/tuning_tt.png |
 | make crossings | the vco, divider and pump benches at the four crossings of the corner ranges, outside CI, recorded in doc/crossings.rst |
+| make crossings-check | signoff run of long/crossings.toml, the rows of cases mended at a crossing, outside CI |
 | make lock-plots | the lock plots again from the runs of make lock |
 | make layout | the divide-by-2 in Magic, build/layout/div2.mag and div2.gds |
 | make layout-plot | doc/img/div2_layout.png from that GDS, with KLayout's Python ($PYTHON_EXE) |
@@ -149,6 +150,7 @@ are development decks that no bench runs.
 | benches/ | the benches' ngspice decks, and development decks (dev_) of the converter and the behavioural loop |
 | farq/ | the Fosc solver, measurements, the logic bench's plant and the command benches |
 | farq/model/ | the phase-domain model: loop gain, cycle-by-cycle loop, block characterisation, noise, cold start, detector |
-| signoff/ | the sign-off configurations (specification, crossings and the divide-by-2 alone), their locked limits and the pending list |
+| signoff/ | the sign-off configurations (specification and the divide-by-2 alone), their locked limits and the pending list |
+| long/ | configurations of runs outside CI: the long lock run and the crossings |
 | doc/ | datasheet, design review, design notes, logic reference, corner crossings, plots in doc/img |
 | tests/ | pytest cases, the logic bench's cocotb cases and reset test, planted faults, test inputs in tests/cases |
