@@ -1175,3 +1175,9 @@ CI time
    took a divider bench's worth of CPU from the first hour, when the loop
    bench's whole-IP runs set the pace. It now runs by make
    crossings-check, outside CI, and the pending list says so.
+
+   The pump bench's plain run no longer measures the vctrl path at vdd/2,
+   which no row or check read. The model bench measures it at the lock
+   vctrl from the same deck and puts it in the loop. On a replay of the
+   recorded runs of e94704b at tt_27c_1v80 the pump bench printed every
+   other figure unchanged.

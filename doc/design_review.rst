@@ -227,8 +227,9 @@ stays in the project.
      - high
      - The replica amplifier reads vctrl through a 250 kHz low-pass. What
        remains, a plain 0.16 to 0.26 pF from 5 to 20 MHz, is in the model.
-     - The pump bench prints the vctrl path at 5 to 20 MHz and the charge
-       against offset within 20 ps at every corner. model_agreement.
+     - The model bench measures the vctrl path at 5 to 20 MHz at the lock
+       vctrl and puts it in the loop, and the pump bench prints the charge
+       against offset within 20 ps, at every corner. model_agreement.
    * - L6
      - Static phase error under mismatch
      - Mismatch sample 1 gave 56.9 ps at vctrl 1.3 V, fb leading.

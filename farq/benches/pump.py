@@ -286,32 +286,24 @@ def main():
         spice.report_time(start)
         return
 
-    # three ngspice runs at once, although signoff's -j counts the bench as one. The transfer
-    # and spur runs wait for the static offset, and the transfer run is queued ahead of the
-    # spur run because static and transfer together take longest
+    # three ngspice runs at once, although signoff's -j counts the bench as one. The spur run
+    # waits for the static offset. The vctrl path is measured by the model bench at the lock
+    # vctrl, which puts it in the loop.
     with ThreadPoolExecutor(max_workers=3) as pool:
         hold_job = pool.submit(hold_drift, folder)
         static_job = pool.submit(static_phase_error, folder, vdd, vdd / 2)
         checks_job = pool.submit(oscillator_and_slip, folder, vdd)
         static = static_job.result()
-        transfer_job = pool.submit(vctrl_transfer, folder, vdd, vdd / 2, static["error"])
         spur_job = pool.submit(ripple, folder, vdd, static["error"])
-        frequencies, transfer = transfer_job.result()
         amplitude = spur_job.result()
         gain, slips = checks_job.result()
         drift = hold_job.result()
-    log_transfer(frequencies, transfer)
 
     spice.figure("spur_dbc", pumpmeas.spur_dbc(gain, amplitude, FREF))
     spice.figure("kvco_mhz_per_v", gain / 1e6)
     spice.figure("ripple_uv", amplitude * 1e6)
     spice.figure("static_phase_error_mid_ps", static["error"] * 1e12)
     print_static(static, "mid_")
-    for frequency, value in zip(frequencies, transfer):
-        conductance, capacitance = pumpmeas.admittance(value, FREF, frequency)
-        tag = f"{frequency / 1e6:g}".replace(".", "p")
-        spice.figure(f"vctrl_path_us_{tag}mhz", conductance * 1e6)
-        spice.figure(f"vctrl_path_ff_{tag}mhz", capacitance * 1e15)
     spice.figure("hold_drift_mv", drift * 1e3)
     for name, value in slips.items():
         spice.figure(name, value)
