@@ -1181,3 +1181,13 @@ CI time
    vctrl from the same deck and puts it in the loop. On a replay of the
    recorded runs of e94704b at tt_27c_1v80 the pump bench printed every
    other figure unchanged.
+
+   The loop bench's whole-IP runs were cut to 28 reference cycles near lock
+   (from 36) and 32 after the step (from 40), which takes about a fifth off
+   their CPU. Read again from the traces of the clean-clone run of 7d88fd2,
+   the first 28 cycles of the run near lock leave 17, 24 and 26 cycles
+   within 10 ps of their final value and 40 ps of zero at tt, ss and ff
+   (23, 32 and 34 over 36), with a final phase error 1.2 to 1.5 ps further
+   from zero, and the model's agreement over the first 32 cycles of the step
+   is 7.9, 6.0 and 8.6 % (8.4, 5.6 and 9.0 over 40). These are read from the
+   recorded traces, not from a run of the shorter decks.

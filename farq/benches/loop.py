@@ -22,12 +22,13 @@ RUN_TIME = 600e-9
 STEP = blocks.STEP
 LOCK_OFFSET = 20e-12
 # the oscillator starts some 25 MHz fast and settles over about 20 ns, which kicks the phase
-# error by 30 to 45 ps in the first cycles of every whole-IP run
-LOCK_CYCLES = 36
+# error by 30 to 45 ps in the first cycles of every whole-IP run; 28 cycles leave 15 to 26
+# locked at the end
+LOCK_CYCLES = 28
 LOCK_MIN_CYCLES = 12
 # the static offset and ripple of the whole IP, some 20 ps, must stay under a tenth of the step
 STEP_OFFSET = 300e-12
-STEP_CYCLES = 40
+STEP_CYCLES = 32
 STEP_TRACE_FILE = "step.dat"
 STEP_CYCLE_FILE = "step_cycles.csv"
 MODEL_CYCLE_FILE = "model_cycles.csv"
