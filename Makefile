@@ -61,10 +61,18 @@ test: setup
 # fault runs needs three corners at once
 SIGNOFF_JOBS ?= 9
 
-check: setup netlists layout test
-	signoff run signoff/div2.toml; div2=$$?; \
-	signoff run -j $(SIGNOFF_JOBS) signoff/farq.toml; farq=$$?; \
-	[ $$div2 -eq 0 ] && [ $$farq -eq 0 ]
+# pytest and the divide-by-2's configuration run beside the main one, whose verdict prints last
+check: setup netlists layout
+	@mkdir -p build
+	$(PYTHON) -m pytest -q tests > build/check_pytest.log 2>&1 & tests=$$!; \
+	signoff run signoff/div2.toml > build/check_div2.log 2>&1 & div2=$$!; \
+	{ signoff run -j $(SIGNOFF_JOBS) signoff/farq.toml; echo $$? > build/check_farq.status; } 2>&1 \
+	  | tee build/check_farq.log; farq=$$(cat build/check_farq.status); \
+	wait $$tests; tests=$$?; wait $$div2; div2=$$?; \
+	echo "pytest"; cat build/check_pytest.log; \
+	echo "signoff run signoff/div2.toml"; cat build/check_div2.log; \
+	echo "signoff run signoff/farq.toml, last line again"; tail -n 1 build/check_farq.log; \
+	[ $$tests -eq 0 ] && [ $$div2 -eq 0 ] && [ $$farq -eq 0 ]
 
 # one corner at a time, since each loop bench runs two whole-IP simulations side by side
 lock: setup netlists layout

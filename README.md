@@ -89,8 +89,9 @@ clone these two commands set up the Python environment and run the typical lock 
 
 Without `LOCK_CORNERS`, `make lock` runs the loop bench at the three corners, about 30 minutes
 each. The benches simulate the extracted divide-by-2, so `make lock` first draws it with `make
-layout`. `make check` runs pytest and the layout, then `signoff run` on the
-specification and the drawn divide-by-2. Each target sets up build/venv from
+layout`. `make check` draws the layout, then runs pytest and `signoff run` on the
+specification and the drawn divide-by-2 side by side, and prints the specification's verdict
+last. Each target sets up build/venv from
 requirements.txt on first use (numpy, scipy, control, matplotlib, pytest, cocotb). Other
 targets:
 
