@@ -22,15 +22,16 @@ a CML divider chain in which every cell is sized from its own self-oscillation f
 
 ## Results
 
-Every figure is from the clean-clone run of commit e94704b (`.ci/run`, which runs `make
-check`), from the bench and corner named. The divide-by-2 is its extracted layout in every
+Figures come from two clean-clone runs of `.ci/run` (which runs `make check`), from the bench
+and corner named: the run of commit e94704b, and, where a cell is marked †, the run of commit
+7d88fd2, which has the detector's third form and the skew banks' extra weight. The second run
+was stopped after 85 minutes, once its loop, quad, model, flow and logic benches had finished
+and it could no longer end within CI's two hours, so its vco, divider, pump and qdet figures do
+not exist and those rows quote the first run. The divide-by-2 is its extracted layout in every
 bench that holds it, every other cell is its schematic, and model figures are computed from
 block simulations at the same corner. Every jitter figure is an estimate. Units are those of
-the limit. The model bench stopped at ss_125c_1v71 in that run, so the rows that it serves were
-not measured there. Its feedback window has since been lengthened (commit e65052b), and a
-development run at ss on that commit gave 3.84 MHz, 63.7° and 2.16 ps. Rows marked open stand
-in signoff/pending. The datasheet gives every row with its source, the mismatch samples, power
-by block and the jitter by source.
+the limit. Rows marked open stand in signoff/pending. The datasheet gives every row with its
+source, the mismatch samples, power by block and the jitter by source.
 
 | row | limit | tt_27c_1v80 | ss_125c_1v71 | ff_m40c_1v89 | bench |
 |---|---|---|---|---|---|
@@ -46,33 +47,32 @@ by block and the jitter by source.
 | static phase error, vctrl 0.5 / 0.9 / 1.3 V | ≤ 40 ps | 7.3 / 19.2 / 15.3 | 3.6 / 16.4 / 1.2 | 9.9 / 22.2 / 22.0 | pump |
 | static phase error, 8 mismatch samples | ≤ 40 ps | 34.5 worst | | | pump |
 | reference spur | ≤ -45 dBc | -69.5 | -67.6 | -72.3 | pump |
-| loop bandwidth | 3.5 to 6.5 MHz | 5.10 | stopped | 4.52 | model, not measured |
-| phase margin | ≥ 55° | 60.8 | stopped | 59.9 | model, not measured |
-| jitter, 10 kHz to 100 MHz, estimate | ≤ 1.5 ps (stretch 1.2) | 0.947 | stopped | 0.722 (not a row) | model |
-| cold start including band search (stretch) | ≤ 20 us | 15.36 | stopped | 15.36 | model, not measured |
-| logic bench failures, cases, unknown bits after reset | 0, ≥ 6, 0 | 0, 15, 0 | | | logic, no corners |
-| reference cycles locked at the end, run near lock | ≥ 10 | 24 | 32 | 34 | loop |
-| phase error at the end of the run near lock, ps | | -10.6 | -19.3 | -15.6 | loop |
-| power in lock, whole IP | ≤ 36 mW | 27.5 | 23.9 (not a row) | 32.0 (not a row) | loop |
-| model against transistors, phase step | ≤ 20 % | 8.3 | 5.6 | 9.0 | loop |
-| quadrature after trim, 8 mismatch samples | ≤ 1.5° | 1.49 to 3.24 in 7 samples, unmet | | | quad, open |
-| duty after trim, 8 mismatch samples | ≤ 1 % | 0.44 to 0.98 in 7 samples | | | quad, open |
-| quadrature and duty before trim (stretch) | | 2.5 to 12.5°, 2.2 to 4.3 % | | | quad |
+| loop bandwidth | 3.5 to 6.5 MHz | 5.10 † | 3.84 † | 4.52 † | model |
+| phase margin | ≥ 55° | 60.8 † | 63.7 † | 59.9 † | model |
+| jitter, 10 kHz to 100 MHz, estimate | ≤ 1.5 ps (stretch 1.2) | 0.948 † | 2.15 † (not a row) | 0.723 † (not a row) | model |
+| cold start including band search (stretch) | ≤ 20 us | 15.36 † | 15.36 † | 15.36 † | model |
+| logic bench failures, cases, unknown bits after reset | 0, ≥ 6, 0 | 0, 15, 0 † | | | logic, no corners |
+| reference cycles locked at the end, run near lock (36 cycles) | ≥ 10 | 23 † | 32 † | 34 † | loop |
+| phase error at the end of the run near lock, ps | | -11.7 † | -19.5 † | -15.7 † | loop |
+| power in lock, whole IP | ≤ 36 mW | 24.5 † | 21.0 † (not a row) | 28.8 † (not a row) | loop |
+| model against transistors, phase step (40 cycles) | ≤ 20 % | 8.4 † | 5.6 † | 9.0 † | loop |
+| quadrature after trim, 8 mismatch samples | ≤ 1.5° | 0.32 to 2.08 in 7 samples †, met in 3, unmet | | | quad, open |
+| duty after trim, 8 mismatch samples | ≤ 1 % | 0.46 to 0.96 in 7 samples †, sample 3 stopped | | | quad, open |
+| quadrature and duty before trim (stretch) | | 4.3 to 11.6°, 1.6 to 4.0 % † | | | quad |
 | detector null after chopping (project row) | ≤ 0.6° | 0.45 | 0.07 | 0.45 | qdet |
 | wrong decisions in single chop states (project row) | 0 | 4, unmet | 0 | 4, unmet | qdet, open |
 | wrong decisions through chopping, 10 mV offset copy (project row) | 0 | 0 | 0 | 0 | qdet |
-| logic setup slack, worse of slow and fast Liberty, 5 % derate, signoff sim on dae1ada | ≥ 0 ns | 0.355 | | | flow, no corners |
-| logic hold slack, same run | ≥ 0 ns | 0.156 | | | flow, no corners |
-| logic routing and antenna violations, same run | 0 | 0 | | | flow, no corners |
+| logic setup slack, worse of slow and fast Liberty, 5 % derate | ≥ 0 ns | 0.355 † | | | flow, no corners |
+| logic hold slack, same corners and derate | ≥ 0 ns | 0.156 † | | | flow, no corners |
+| logic routing and antenna violations | 0 | 0 † | | | flow, no corners |
 
-Since that run the detector has its third form, with a buffer of its own behind the selection
-switches for each gate pin, and skew bits 3 and 4 of cml2cmos carry a few percent of extra
-weight. A development run of the quad bench through signoff sim at tt_27c_1v80 on these cells
-gave quadrature after trim of 0.32 to 2.08 degrees (met in three of seven samples) and duty
-after trim of 0.46 to 0.96 %, and sample 3 stopped on the drift check, because the selection
-switches now load the converter outputs by the selection. The qdet bench gave nulls after
+In the run of 7d88fd2 sample 3 of the quad bench stopped on its drift check (0.317 ps against
+0.3), because the detector's selection switches now load the converter outputs by the
+selection. The qdet figures above are from the run of e94704b, on the second detector;
+development runs of the qdet bench through signoff sim on the third gave nulls after
 chopping of 0.06, 0.07 and 0.04 degrees and 6, 0 and 4 wrong single-chop decisions at tt, ss
-and ff. The design notes (quadrature trim) give each sample.
+and ff. Since 7d88fd2 the loop bench's whole-IP runs last 28 cycles near lock and 32 after
+the step (design notes, CI time), and no clean-clone run of those decks has been made.
 
 ## Using it
 
