@@ -356,6 +356,64 @@ In that run signoff/div2.toml and signoff/crossings.toml passed, and
 signoff/farq.toml failed. The rows that failed or gave no figure are listed
 under `Open rows`_.
 
+Since that run the detector has its third form (a buffer of its own behind the
+selection switches for each gate pin) and skew bits 3 and 4 of the converters
+carry a few percent of extra weight. The clean-clone run of commit 7d88fd2,
+with these cells, was stopped after 85 minutes, once its loop, quad, model,
+flow and logic benches had finished, because it could no longer end within
+CI's two hours. Its figures, where they differ from those below, are these:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure (run of 7d88fd2)
+     - tt_27c_1v80
+     - ss_125c_1v71
+     - ff_m40c_1v89
+   * - loop bandwidth (MHz), model
+     - 5.10
+     - 3.84
+     - 4.52
+   * - phase margin (degrees), model
+     - 60.8
+     - 63.7
+     - 59.9
+   * - jitter (ps), model, estimate
+     - 0.948
+     - 2.15 (not a row)
+     - 0.723 (not a row)
+   * - cold start (us), model
+     - 15.36
+     - 15.36
+     - 15.36
+   * - locked cycles at the end of 36, transistors
+     - 23
+     - 32
+     - 34
+   * - power of the whole IP in lock (mW), transistors
+     - 24.5
+     - 21.0
+     - 28.8
+   * - model against transistors, phase step (%)
+     - 8.4
+     - 5.6
+     - 9.0
+   * - quadrature after trim, 8 samples (degrees)
+     - 0.32 to 2.08 in 7, sample 3 stopped
+     -
+     -
+   * - duty after trim, 8 samples (%)
+     - 0.46 to 0.96 in 7, sample 3 stopped
+     -
+     -
+
+Sample 3 of the quad bench stopped on its drift check (0.317 ps against
+0.3 ps), because the third detector's selection switches load the converter
+outputs by the selection. The loop bench's whole-IP runs have since been cut
+to 28 cycles near lock and 32 after the step, and the crossings' configuration
+runs outside CI (``make crossings-check``), both for CI time.
+
 Oscillator
 ~~~~~~~~~~
 
