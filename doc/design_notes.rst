@@ -1191,3 +1191,13 @@ CI time
    from zero, and the model's agreement over the first 32 cycles of the step
    is 7.9, 6.0 and 8.6 % (8.4, 5.6 and 9.0 over 40). These are read from the
    recorded traces, not from a run of the shorter decks.
+
+   The model bench computes noise and jitter only at the typical corner,
+   where the jitter row and its stretch row stand, which takes its
+   oscillator kick runs, path transients and noise runs (some 650 s of CPU)
+   off the slow and fast corners of every sign-off and of the filter fault.
+   FARQ_MODEL_NOISE=all in the environment of a signoff sim computes them at
+   any corner. The jitter of 2.15 ps at ss_125c_1v71 and 0.723 ps at
+   ff_m40c_1v89 (not rows) come from the clean-clone run of 7d88fd2. On a
+   replay of that run's recorded decks at ss_125c_1v71 the bench printed
+   the same bandwidth, phase margin, spur and cold start.

@@ -104,6 +104,11 @@ def noise_budget(result, runs):
     return f, sources, apart, extra
 
 
+def noise_wanted():
+    """Noise and jitter at the jitter row's typical corner, or wherever FARQ_MODEL_NOISE=all."""
+    return os.environ.get("SIGNOFF_PROCESS") == "tt" or os.environ.get("FARQ_MODEL_NOISE") == "all"
+
+
 def run(folder, vdd, args):
     figures = {}
     point = blocks.lock_point(vdd, folder)
@@ -111,7 +116,7 @@ def run(folder, vdd, args):
     # lock point, so they go on beside them two at a time
     with ThreadPoolExecutor(max_workers=1) as lane, ThreadPoolExecutor(max_workers=2) as pool:
         pump_job = lane.submit(blocks.pump_at_lock, folder, vdd, point.preset_v)
-        runs = noise_runs(folder, vdd, point, pool)
+        runs = noise_runs(folder, vdd, point, pool) if noise_wanted() else None
         result = blocks.characterise_at(vdd, folder, point, pump_job, pool)
     params = result.params
 
@@ -137,26 +142,30 @@ def run(folder, vdd, args):
     log("band search: " + ", ".join(f"band {band} counts {count}" for band, count in start.searched)
         + f"; acquisition counts {start.acquire_counts}")
 
-    f, sources, apart, extra = noise_budget(result, runs)
-    carrier = params.n * params.f_ref_hz
-    variances = {name: noise.jitter_s(f, s, carrier, LOW, HIGH) ** 2 for name, s in sources.items()}
-    total = math.sqrt(sum(variances.values()))
-    figures["jitter_ps"] = total * 1e12
-    for name, variance in variances.items():
-        figures[f"jitter_{name}_ps"] = math.sqrt(variance) * 1e12
-        figures[f"share_{name}_pct"] = 100 * variance / total ** 2
-    figures["jitter_reference_source_ps"] = noise.jitter_s(f, apart["reference"], carrier, LOW,
-                                                           HIGH) * 1e12
-    figures["jitter_supply_ps"] = noise.jitter_s(f, apart["supply"], carrier, LOW, HIGH) * 1e12
-    figures["supply_noise_nv_rthz"] = SUPPLY_NOISE * 1e9
-    figures["pushing_mhz_v"] = extra["pushing"] / 1e6
-    figures["pump_on_time_ps"] = extra["pump_duty"] / params.f_ref_hz * 1e12
-    figures["isf_rms_rad_per_pc"] = noise.rms(extra["isf"]["diff"][1]) * 1e-12
-    for offset in (1e5, 1e6, 1e7):
-        index = int(np.argmin(np.abs(np.log(f / offset))))
-        figures[f"vco_free_l_{offset / 1e6:g}mhz_dbc".replace(".", "p")] = \
-            10 * math.log10(extra["free"][index] / 2)
-    write_spectra(folder / SPECTRA_FILE, f, {**sources, **apart})
+    if runs is None:
+        log("noise and jitter are computed at the typical corner, where the jitter row stands; "
+            "FARQ_MODEL_NOISE=all computes them here too")
+    else:
+        f, sources, apart, extra = noise_budget(result, runs)
+        carrier = params.n * params.f_ref_hz
+        variances = {name: noise.jitter_s(f, s, carrier, LOW, HIGH) ** 2 for name, s in sources.items()}
+        total = math.sqrt(sum(variances.values()))
+        figures["jitter_ps"] = total * 1e12
+        for name, variance in variances.items():
+            figures[f"jitter_{name}_ps"] = math.sqrt(variance) * 1e12
+            figures[f"share_{name}_pct"] = 100 * variance / total ** 2
+        figures["jitter_reference_source_ps"] = noise.jitter_s(f, apart["reference"], carrier, LOW,
+                                                               HIGH) * 1e12
+        figures["jitter_supply_ps"] = noise.jitter_s(f, apart["supply"], carrier, LOW, HIGH) * 1e12
+        figures["supply_noise_nv_rthz"] = SUPPLY_NOISE * 1e9
+        figures["pushing_mhz_v"] = extra["pushing"] / 1e6
+        figures["pump_on_time_ps"] = extra["pump_duty"] / params.f_ref_hz * 1e12
+        figures["isf_rms_rad_per_pc"] = noise.rms(extra["isf"]["diff"][1]) * 1e-12
+        for offset in (1e5, 1e6, 1e7):
+            index = int(np.argmin(np.abs(np.log(f / offset))))
+            figures[f"vco_free_l_{offset / 1e6:g}mhz_dbc".replace(".", "p")] = \
+                10 * math.log10(extra["free"][index] / 2)
+        write_spectra(folder / SPECTRA_FILE, f, {**sources, **apart})
 
     figures["icp_ua"] = params.icp_a * 1e6
     figures["kvco_mhz_v"] = params.kvco_hz_per_v / 1e6

@@ -100,7 +100,7 @@ targets:
 | make logic | the logic bench, Verilator lint and Yosys synthesis of rtl/ |
 | make flow | the flow bench: the stock OpenROAD flow of the logic into build/flow, then its timing at slow and fast |
 | make flow-plot | doc/img/logic_routed.png from the flow's GDS, with KLayout's Python ($PYTHON_EXE) |
-| make phase-noise | the model bench at tt_27c_1v80 and doc/img/phase_noise_tt.png |
+| make phase-noise | the model bench at tt_27c_1v80 and doc/img/phase_noise_tt.png; the bench computes noise at the typical corner alone unless FARQ_MODEL_NOISE=all is set |
 | make tuning-plot | the eight bands from 0.4 to 1.4 V of vctrl at tt_27c_1v80, doc/img/tuning_tt.png |
 | make crossings | the vco, divider and pump benches at the four crossings of the corner ranges, outside CI, recorded in doc/crossings.rst |
 | make crossings-check | signoff run of long/crossings.toml, the rows of cases mended at a crossing, outside CI |
