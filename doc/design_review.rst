@@ -297,7 +297,8 @@ stays in the project.
        takes its currents from the bias cell.
      - make crossings and the corner crossings reference. The divider rows
        at ss_125c_1v71_rclow stay in the crossings configuration, which
-       make check runs.
+       make crossings-check runs outside CI (met in the clean-clone run of
+       e94704b; on the pending list as crossings_ci).
    * - L13
      - Fixed tail reference in the drawn divider's own bench
      - The drawn divider's own bench can hold no undrawn cell, so the bias
