@@ -1201,3 +1201,13 @@ CI time
    ff_m40c_1v89 (not rows) come from the clean-clone run of 7d88fd2. On a
    replay of that run's recorded decks at ss_125c_1v71 the bench printed
    the same bandwidth, phase margin, spur and cold start.
+
+   The clean-clone run of 7d88fd2 was stopped after 85 minutes, with the
+   pump and qdet benches and the faults still to run, once it could no
+   longer end within CI's two hours. Its crossings' configuration had
+   already failed on the divider bench's time-out. A run of one whole-IP
+   deck of that commit for 30 ns took 313 s of CPU alone and 304 s on the
+   cells of e94704b, and 8 and 16 copies of an 8 ns deck at once took 8 and
+   11 % more CPU each than one alone, so the longer runs of that sign-off
+   came from its added work more than from the cells or from running many
+   decks at once.
