@@ -1208,6 +1208,8 @@ CI time
    already failed on the divider bench's time-out. A run of one whole-IP
    deck of that commit for 30 ns took 313 s of CPU alone and 304 s on the
    cells of e94704b, and 8 and 16 copies of an 8 ns deck at once took 8 and
-   11 % more CPU each than one alone, so the longer runs of that sign-off
-   came from its added work more than from the cells or from running many
-   decks at once.
+   11 % more CPU each than one alone. The third detector therefore costs the
+   whole IP about 3 %, and running many decks at once about a tenth, while
+   the whole-IP decks of that sign-off took 9800 to 11100 s of CPU a
+   simulated microsecond against about 8000 alone. The rest of that rise
+   was not reproduced by these short runs, and its cause is not known.
