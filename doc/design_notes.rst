@@ -1190,7 +1190,15 @@ CI time
    (23, 32 and 34 over 36), with a final phase error 1.2 to 1.5 ps further
    from zero, and the model's agreement over the first 32 cycles of the step
    is 7.9, 6.0 and 8.6 % (8.4, 5.6 and 9.0 over 40). These are read from the
-   recorded traces, not from a run of the shorter decks.
+   recorded traces. A development run of the loop bench with the shorter
+   decks (signoff sim at tt_27c_1v80, commit e567762) gave 17 locked cycles,
+   a final phase error of -13.2 ps, 8.2 % against the model and 24.5 mW.
+   Its whole-IP runs took 1348 and 1505 s of CPU, 11000 and 10900 s a
+   simulated microsecond on an otherwise quiet machine, against 7500 to 8300
+   on the cells of e94704b, so the third detector and the converters' new
+   skew weights make the locked whole IP some 40 % dearer to simulate,
+   although its first 30 ns cost only 3 % more. Where that CPU goes in the
+   detector was not found.
 
    The model bench computes noise and jitter only at the typical corner,
    where the jitter row and its stretch row stand, which takes its

@@ -72,7 +72,9 @@ selection. The qdet figures above are from the run of e94704b, on the second det
 development runs of the qdet bench through signoff sim on the third gave nulls after
 chopping of 0.06, 0.07 and 0.04 degrees and 6, 0 and 4 wrong single-chop decisions at tt, ss
 and ff. Since 7d88fd2 the loop bench's whole-IP runs last 28 cycles near lock and 32 after
-the step (design notes, CI time), and no clean-clone run of those decks has been made.
+the step (design notes, CI time). No clean-clone run of those decks has been made. A
+development run of the loop bench at tt_27c_1v80 on commit e567762 gave 17 locked cycles,
+8.2 % against the model and 24.5 mW.
 
 ## Using it
 
