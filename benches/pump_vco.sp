@@ -1,22 +1,8 @@
 pump bench oscillator gain
-** by hand: give each braced field a value as farq/benches/pump.py does, and include a
-** corner's header.spice and its cells.spice below the title and netlist/coil.spice
-vdd vdd 0 {vdd}
-vss vss 0 0
-ven en 0 {vdd}
-xbias en ib_cp ib_vco ib_div2 ib_mmd1 ib_mmd2 ib_mmd3 ib_ret ib_c2c0 ib_c2c1 ib_c2c2 ib_c2c3
-+ ib_c2cfb ib_qdet vdd vss bias
-** each unused bias output sinks into a diode like its own block's
-xload0 ib_mmd1 ib_mmd1 vss vss sky130_fd_pr__nfet_01v8 L=1 W=4 nf=1
-xload1 ib_mmd2 ib_mmd2 vss vss sky130_fd_pr__nfet_01v8 L=1 W=4 nf=1
-xload2 ib_mmd3 ib_mmd3 vss vss sky130_fd_pr__nfet_01v8 L=1 W=4 nf=1
-xload3 ib_ret ib_ret vss vss sky130_fd_pr__nfet_01v8 L=1 W=4 nf=1
-xload4 ib_c2c0 ib_c2c0 vss vss sky130_fd_pr__nfet_01v8 L=1 W=4 nf=1
-xload5 ib_c2c1 ib_c2c1 vss vss sky130_fd_pr__nfet_01v8 L=1 W=4 nf=1
-xload6 ib_c2c2 ib_c2c2 vss vss sky130_fd_pr__nfet_01v8 L=1 W=4 nf=1
-xload7 ib_c2c3 ib_c2c3 vss vss sky130_fd_pr__nfet_01v8 L=1 W=4 nf=1
-xload8 ib_c2cfb ib_c2cfb vss vss sky130_fd_pr__nfet_01v8 L=1 W=4 nf=1
-xload9 ib_qdet ib_qdet vss vss sky130_fd_pr__nfet_01v8 L=1 W=4 nf=1
+** by hand: put the bias section of benches/pump_common.sp in place of {bias}, give each
+** braced field a value as farq/benches/pump.py does, and include a corner's header.spice
+** and its cells.spice below the title and netlist/coil.spice
+{bias}
 xcpload ib_cp ib_cp vss vss sky130_fd_pr__nfet_01v8 L=1 W=4 nf=1
 vtune vtune 0 {vtune}
 xvco vtune {bits} en ib_vco tp tn ct vdd vss vco

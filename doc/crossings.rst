@@ -69,7 +69,7 @@ failed run is reported and the target goes on, then exits non-zero.
 The detector's own bench (qdet) runs in signoff/farq.toml at the three
 sign-off corners, but long/crossings.toml holds no detector bench and
 ``make crossings`` does not run it. Before that bench existed, the
-detector's development deck (benches/qdet.sp) was run by hand on each
+detector's development deck (now benches/dev_qdet.sp) was run by hand on each
 crossing's model header with the kit's standard cells, in four cases: ck90
 at 88 and 92 degrees (spacing select 5) and ck0 at 49 and 51 % duty (duty
 select 4), chop 0. A case pair that gives opposite decisions shows the

@@ -1221,3 +1221,39 @@ CI time
    the whole-IP decks of that sign-off took 9800 to 11100 s of CPU a
    simulated microsecond against about 8000 alone. The rest of that rise
    was not reproduced by these short runs, and its cause is not known.
+
+Bench decks
+   The deck text of every bench stands in benches/, and the scripts fill
+   its braced fields. The qdet bench's average and comparator decks and the
+   quad bench's comparator deck were the last written in Python. Text that
+   several decks held is now kept once: the supplies, bias cell and loads,
+   phase detector, pump and clock drivers of the pump decks in
+   benches/pump_common.sp, and the forced detector and flip search of both
+   comparator decks in benches/qdet_forced.sp. Each section of these files
+   stands in a deck where its field stands alone on a line.
+
+   Every deck was checked against those of commit bfe922a without ngspice,
+   in two comparisons. The deck functions of both commits wrote every deck
+   of the qdet bench (24 average decks and both comparator decks), the
+   quad bench's comparator deck under four sample tags, and the pump's
+   static decks at five values of vctrl, transfer decks at twenty pairs of
+   vctrl and offset, spur decks at five offsets and its oscillator, hold
+   and slip decks, at tt_27c_1v80, ss_125c_1v71 and ff_m40c_1v89, 184
+   decks in all, and the two sets were byte-identical. The qdet, quad and
+   pump benches of both commits then ran at the three corners on a stand-in
+   for ngspice that kept each deck and printed what the bench reads (the
+   outputs of the qdet run below at tt_27c_1v80, and made-up values and
+   traces elsewhere), the pump through its plain run and its static runs at
+   vctrl 0.5, 0.9 and 1.3 V. The 111 decks written were byte-identical
+   (the quad bench stops at its path traces, after its comparator deck is
+   written), and so was every figure printed. The transfer deck, which only
+   the model bench runs, is also compared in pytest with the deck that
+   bfe922a wrote.
+
+   The qdet bench at tt_27c_1v80 on the new decks (development run through
+   signoff sim) gave a null after chopping of 0.065 degrees, 6 wrong
+   single-chop decisions, none through chopping with the offset copy, and
+   flip points of -12.54 mV (skew) and 0.82 mV (duty), in 151 s of CPU.
+   The script of bfe922a, given the same ngspice output, printed the same
+   figures, which are those of the development run under quadrature trim
+   (0.06 degrees, 6 wrong decisions, -12.5 mV).

@@ -13,6 +13,7 @@ ROOT = Path(__file__).resolve().parent.parent
 VALUE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+0-9.eE]+|nan|inf|-inf)\s*$")
 BENCHES = ROOT / "benches"
 FIELD = re.compile(r"\{(\w+)\}")
+SECTION = re.compile(r"\*\* \{(\w+)\}")
 # parameters that every corner header defines
 HEADER_PARAMETERS = ("vdd",)
 FAILED = re.compile(r"error|failed|aborted|singular|timestep too small|not found|no such", re.I)
@@ -58,15 +59,41 @@ def deck(title, body, includes=(), params=None):
     return "\n".join(lines) + "\n"
 
 
-def template(name, **fields):
+def sections(name):
+    """The sections of the shared text benches/NAME, each under its '** {key}' heading.
+
+    Lines ahead of the first heading (the file's title and notes) belong to no section.
+    """
+    result = {}
+    key = None
+    for line in (BENCHES / name).read_text().removesuffix("\n").split("\n"):
+        heading = SECTION.match(line)
+        if heading:
+            key = heading.group(1)
+            result[key] = []
+        elif key and not line.startswith("**"):
+            result[key].append(line)
+    return result
+
+
+def template(name, parts=(), **fields):
     """Title and body of the deck benches/NAME with its {field} placeholders filled.
 
     Lines that begin with ** are notes for whoever reads or runs the deck by hand, and
     stay out of the deck a bench writes. A field alone on its line that is given None
     takes its line out. A {name} that no field fills stays, for a .param of the deck.
+    A {key} alone on its line that names a section of one of the shared texts in parts
+    takes that section's lines, which are then filled like the deck's own.
     """
-    lines = [line for line in (BENCHES / name).read_text().removesuffix("\n").split("\n")
-             if not line.startswith("**")]
+    shared = {}
+    for part in parts:
+        shared.update(sections(part))
+    lines = []
+    for line in (BENCHES / name).read_text().removesuffix("\n").split("\n"):
+        if line.startswith("**"):
+            continue
+        alone = FIELD.fullmatch(line)
+        lines += shared[alone.group(1)] if alone and alone.group(1) in shared else [line]
     unused = sorted(set(fields) - {key for line in lines for key in FIELD.findall(line)})
     if unused:
         raise SimError(f"benches/{name} has no field {', '.join(unused)}")

@@ -2,12 +2,12 @@ import numpy as np
 import pytest
 
 from farq import quadtransient, spice, tuningcurves
-from farq.benches import div2, loop, pump, vco
+from farq.benches import div2, loop, pump, qdet, quad, vco
 from farq.model import blocks
 
 BENCHES = spice.ROOT / "benches"
-# another bench's decks, and the divider's, which its script joins from parts
-PARTS = ("divider_", "quad_path", "qdet")
+# the divider's parts and the quad path, which their scripts join into decks
+PARTS = ("divider_", "quad_path")
 CURRENTS = {"ib_vco": 19.4e-6, "ib_div2": 20.0e-6}
 REFERENCES = {"ib": 19.4e-6, "ib_div2": 20.0e-6}
 
@@ -23,16 +23,17 @@ class Branch:
 def used(tmp_path, monkeypatch):
     header, cells = tmp_path / "header.spice", tmp_path / "cells.spice"
     header.write_text("* tt_27c_1v80\n.temp 27\n.param vdd=1.8\n")
-    cells.write_text(".subckt bias en vdd vss\n.ends\n")
+    cells.write_text(".subckt bias en vdd vss\n.ends\n.subckt qdet avgp vdd vss\n"
+                     "xmc1 dl avgp tail vdd sky130_fd_pr__pfet_01v8 L=0.3 W=2 nf=1\n.ends\n")
     monkeypatch.setenv("SIGNOFF_HEADER", str(header))
     monkeypatch.setenv("SIGNOFF_NETLIST", str(cells))
     monkeypatch.setenv("SIGNOFF_VDD", "1.8")
     names = set()
     template = spice.template
 
-    def recorded(name, **fields):
-        names.add(name)
-        return template(name, **fields)
+    def recorded(name, parts=(), **fields):
+        names.update((name, *parts))
+        return template(name, parts, **fields)
 
     monkeypatch.setattr(spice, "template", recorded)
     # the bias runs of the vco bench and the model are the only decks that run on the way
@@ -66,6 +67,8 @@ def bench_decks(tmp_path):
         blocks.filter_noise_deck(6.4e-13), blocks.output_deck(vdd, 4, 0.9, CURRENTS),
         blocks.feedback_deck(vdd, 4, 0.9, CURRENTS), blocks.feedback_noise_deck(0.76, 1.6),
         blocks.output_noise_deck(vdd, 4, 0.9, CURRENTS, 0.76), blocks.pfd_deck(0.9), blocks.pfd_noise_deck(vdd),
+        qdet.average_deck(qdet.cases()[0], 1), qdet.flip_deck("qdet", ""),
+        qdet.flip_deck("qdet_offset", qdet.offset_copy()), quad.comparator_deck("1"),
     ]
     vco.reference_currents(125, 1.89)
     blocks.bias_currents(vdd, tmp_path)

@@ -1,8 +1,10 @@
 import re
+from pathlib import Path
 
 import numpy as np
 import pytest
 
+from farq import spice
 from farq.benches import pump
 
 
@@ -51,3 +53,16 @@ def test_hold_deck_runs_fb_five_percent_slow_for_two_microseconds():
     assert rises[-1] - rises[0] >= 2e-6
     stop = float(re.search(r"^tran 10p ([\d.]+)n", body, re.M).group(1)) * 1e-9
     assert stop > rises[-1] + pump.PERIOD
+
+
+def test_transfer_deck_reads_as_before_the_shared_text(tmp_path, monkeypatch):
+    # tests/cases/decks/pump_transfer.sp was written by pump.transfer_deck(0.9, 7e-12) on commit bfe922a,
+    # before the pump decks took their common text from benches/pump_common.sp
+    header, cells = tmp_path / "header.spice", tmp_path / "cells.spice"
+    header.write_text("* corner\n")
+    cells.write_text("* cells\n")
+    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(cells))
+    (title, body), _ = pump.transfer_deck(0.9, 7e-12)
+    text = spice.deck(title, body).replace(str(header), "HEADER").replace(str(cells), "CELLS")
+    assert text == (Path(__file__).parent / "cases" / "decks" / "pump_transfer.sp").read_text()

@@ -134,3 +134,23 @@ def test_deck_order(corner):
     assert lines[1:3] == [f".include {header}", f".include {netlist}"]
     assert lines[3].endswith("netlist/coil.spice")
     assert lines[4:] == [".param vdd=1.8", "r1 a 0 1k", ".end"]
+
+
+# shared text
+
+def test_a_section_stands_in_place_of_its_field(tmp_path, monkeypatch):
+    monkeypatch.setattr(spice, "BENCHES", tmp_path)
+    (tmp_path / "shared.sp").write_text("* shared text\n** not a deck\n** {supply}: the supply\n"
+                                        "vdd vdd 0 {level}\n** a note\n** {load}\nr1 vdd 0 {load_r}\n")
+    (tmp_path / "deck.sp").write_text("two parts\n** by hand\n{supply}\nc1 vdd 0 1p\n{load}\n.end\n")
+    title, body = spice.template("deck.sp", parts=("shared.sp",), level=1.8, load_r="1k")
+    assert title == "two parts"
+    assert body == "vdd vdd 0 1.8\nc1 vdd 0 1p\nr1 vdd 0 1k\n.end"
+
+
+def test_a_field_that_only_a_section_holds_is_refused_without_it(tmp_path, monkeypatch):
+    monkeypatch.setattr(spice, "BENCHES", tmp_path)
+    (tmp_path / "shared.sp").write_text("* shared text\n** {supply}\nvdd vdd 0 {level}\n")
+    (tmp_path / "deck.sp").write_text("one part\n{supply}\n")
+    with pytest.raises(spice.SimError, match="no field level"):
+        spice.template("deck.sp", level=1.8)

@@ -41,6 +41,8 @@ SLIP_STEP = 2e-9
 SLIP_LOCK = 4
 SLIP_SET = 3
 SLIP_NAMES = ("lock_first", "lag_set", "lock_again", "lead_set")
+# bias, pump and clock drivers of every pump deck
+SHARED = ("pump_common.sp",)
 
 
 def ns(seconds):
@@ -75,7 +77,7 @@ def offset_schedule():
 def static_deck(vctrl):
     rises, offsets = offset_schedule()
     stop = rises[-1] + PERIOD
-    text = spice.template("pump_static.sp", vctrl=vctrl, ref_clock=clock_pwl(rises, stop),
+    text = spice.template("pump_static.sp", parts=SHARED, vctrl=vctrl, ref_clock=clock_pwl(rises, stop),
                           fb_clock=clock_pwl(rises + offsets, stop), stop=ns(stop))
     return text, rises, offsets
 
@@ -128,8 +130,8 @@ def transfer_deck(vctrl, offset):
     tones = "\n".join(
         f"vtone{k} tone{k} tone{k + 1} sin(0 {SMALL_AMPLITUDE} {SMALL_BASE * harmonic:.6g} 0)"
         for k, harmonic in enumerate(SMALL_HARMONICS))
-    text = spice.template("pump_transfer.sp", tones=tones, base=f"tone{len(SMALL_HARMONICS)}", vctrl=vctrl,
-                          ref_clock=clock_pwl(rises, stop), fb_clock=clock_pwl(rises + offset, stop),
+    text = spice.template("pump_transfer.sp", parts=SHARED, tones=tones, base=f"tone{len(SMALL_HARMONICS)}",
+                          vctrl=vctrl, ref_clock=clock_pwl(rises, stop), fb_clock=clock_pwl(rises + offset, stop),
                           stop=ns(stop))
     return text, rises
 
@@ -180,8 +182,9 @@ def spur_deck(vdd, error):
     rises = START + PERIOD * np.arange(count)
     stop = rises[-1] + PERIOD
     release = rises[SPUR_RELEASE] - PERIOD / 2
-    text = spice.template("pump_spur.sp", release=f"{release * 1e9:.3f}", released=f"{release * 1e9 + 0.01:.3f}",
-                          ref_clock=clock_pwl(rises, stop), fb_clock=clock_pwl(rises + error, stop), stop=ns(stop))
+    text = spice.template("pump_spur.sp", parts=SHARED, release=f"{release * 1e9:.3f}",
+                          released=f"{release * 1e9 + 0.01:.3f}", ref_clock=clock_pwl(rises, stop),
+                          fb_clock=clock_pwl(rises + error, stop), stop=ns(stop))
     return text, rises
 
 
@@ -206,7 +209,7 @@ def vco_deck(vdd):
                      f"meas tran last{k} when v(tp)=v(tn) rise={2 + VCO_CYCLES} td={start}",
                      f"let f{k} = {VCO_CYCLES} / (last{k} - first{k})",
                      f'echo "f{k} = $&f{k}"']
-    return spice.template("pump_vco.sp", vtune=vdd / 2, bits=bits, analysis="\n".join(analysis))
+    return spice.template("pump_vco.sp", parts=SHARED, vtune=vdd / 2, bits=bits, analysis="\n".join(analysis))
 
 
 def vco_gain(folder, vdd):
@@ -222,7 +225,7 @@ def vco_gain(folder, vdd):
 def hold_deck():
     ref = START + PERIOD * np.arange(int(HOLD_STOP / PERIOD) - 1)
     fb = START + PERIOD * HOLD_SLOW * np.arange(int(HOLD_STOP / PERIOD / HOLD_SLOW) - 1)
-    return spice.template("pump_hold.sp", ref_clock=clock_pwl(ref, HOLD_STOP),
+    return spice.template("pump_hold.sp", parts=SHARED, ref_clock=clock_pwl(ref, HOLD_STOP),
                           fb_clock=clock_pwl(fb, HOLD_STOP, HOLD_SLOW), stop=f"{HOLD_STOP * 1e9:.1f}")
 
 
@@ -246,7 +249,7 @@ def slip_deck():
                                           2 * SLIP_LOCK + SLIP_SET - 1, len(rises) - 1)]
     clear_again = rises[SLIP_LOCK + SLIP_SET + 1] + PERIOD / 4
     return spice.template(
-        "pump_slip.sp", hold_end=ns(START - 1e-9), hold_released=ns(START - 0.9e-9),
+        "pump_slip.sp", parts=SHARED, hold_end=ns(START - 1e-9), hold_released=ns(START - 0.9e-9),
         clear_end=ns(START + 1e-9), clear_released=ns(START + 1.1e-9), clear_again=ns(clear_again),
         clear_set=ns(clear_again + 0.1e-9), clear_again_end=ns(clear_again + 1e-9),
         clear_again_released=ns(clear_again + 1.1e-9),

@@ -18,12 +18,10 @@ OFFSET_V = 0.010
 START = 1.6e-9
 STOP = START + 2 * PERIOD
 
-# KLU gives the same averages for about 15 % less CPU. The comparator's flip search keeps the
-# default solver, because KLU moved its flip point at the duty common mode by 7 mV.
-SOLVER = ".options klu"
-
 FORCE_RANGE = 0.06
 HALVINGS = 9
+# the forced detector and its flip search, which the quad bench's comparator deck shares
+FORCED = ("qdet_forced.sp",)
 
 
 def log(message):
@@ -47,16 +45,14 @@ def offset_copy():
     return cell.replace("\n.ends", f"\nvoffset avgp_offset avgp {OFFSET_V}\n.ends", 1)
 
 
-def sources(ck90_deg, ck180_deg, duty0, duty90):
-    """Clock sources through 300 ohm into 50 fF, as a converter drives the detector."""
-    lines = []
+def clock_fields(ck90_deg, ck180_deg, duty0, duty90):
+    """Delay and width of each clock source, as a converter drives the detector."""
+    fields = {"edge": f"{EDGE:.3g}", "period": f"{PERIOD:.3g}"}
     for name, at, duty in (("ck0", 0, duty0), ("ck90", ck90_deg, duty90), ("ck180", ck180_deg, 50),
                            ("ck270", 270, 50)):
-        delay = 100e-12 + at / 360 * PERIOD
-        width = duty / 100 * PERIOD - EDGE
-        lines += [f"v{name} s{name} 0 pulse(0 {{vdd}} {delay:.5g} {EDGE:.3g} {EDGE:.3g} {width:.5g} {PERIOD:.3g})",
-                  f"r{name} s{name} {name} 300", f"c{name} {name} 0 50f"]
-    return "\n".join(lines)
+        fields[f"{name}_delay"] = f"{100e-12 + at / 360 * PERIOD:.5g}"
+        fields[f"{name}_width"] = f"{duty / 100 * PERIOD - EDGE:.5g}"
+    return fields
 
 
 def cases():
@@ -74,35 +70,10 @@ def cases():
 
 def average_deck(case, chop):
     name, ck90, ck180, duty0, duty90, select, _ = case
-    bits = [select >> k & 1 for k in range(3)]
-    body = f"""{SOLVER}
-xdut ck0 ck90 ck180 ck270 sel0 sel1 sel2 chop clk en ib det vdd vss qdet
-vsupply vdd 0 {{vdd}}
-vground vss 0 0
-ven en 0 {{vdd}}
-iib vdd ib 1u
-vclk clk 0 0
-{sources(ck90, ck180, duty0, duty90)}
-vsel0 sel0 0 {bits[0] * supply():.3f}
-vsel1 sel1 0 {bits[1] * supply():.3f}
-vsel2 sel2 0 {bits[2] * supply():.3f}
-vchop chop 0 {chop * supply():.3f}
-.control
-set num_threads=1
-tran 2p {STOP + 50e-12:.4g} 0 2p
-meas tran gp avg v(xdut.gp) from={START:.4g} to={STOP:.4g}
-meas tran gq avg v(xdut.gq) from={START:.4g} to={STOP:.4g}
-meas tran clock0 avg v(ck0) from={START:.4g} to={STOP:.4g}
-meas tran clock90 avg v(ck90) from={START:.4g} to={STOP:.4g}
-let half = v(xdut.half)[0]
-echo "gp = $&gp"
-echo "gq = $&gq"
-echo "clock0 = $&clock0"
-echo "clock90 = $&clock90"
-echo "half = $&half"
-.endc
-"""
-    return spice.deck(f"* qdet bench, {name} at chop {chop}", body)
+    levels = {f"sel{k}": f"{(select >> k & 1) * supply():.3f}" for k in range(3)}
+    return spice.bench_deck("qdet_average.sp", case=name, chop=chop, chop_level=f"{chop * supply():.3f}",
+                            finish=f"{STOP + 50e-12:.4g}", start=f"{START:.4g}", stop=f"{STOP:.4g}",
+                            **levels, **clock_fields(ck90, ck180, duty0, duty90))
 
 
 def path_inputs(case, chop):
@@ -116,55 +87,19 @@ def path_inputs(case, chop):
     return (own, values["half"]) if chop == 0 else (values["half"], own)
 
 
-def flip_search(vdd):
-    """Control lines that bisect the comparator's flip point at the skew and duty common modes."""
-    lines = []
-    for mode, common in (("skew", vdd / 4), ("duty", vdd / 2)):
-        lines += [f"let low = {-FORCE_RANGE}", f"let high = {FORCE_RANGE}", "let step = 0",
-                  f"while step < {HALVINGS}",
-                  "let middle = (low + high) / 2",
-                  f"let forcep = {common:.4f} + middle / 2", f"let forceq = {common:.4f} - middle / 2",
-                  "alter vforcep dc = $&forcep", "alter vforceq dc = $&forceq",
-                  "tran 50p 9.5n",
-                  "meas tran decision find v(det) at=9.4n",
-                  f"if decision > {vdd / 2:.3f}", "let high = middle", "else", "let low = middle", "end",
-                  "let step = step + 1", "end",
-                  "let flip = (low + high) / 2", f"echo flip_{mode} = $&flip"]
-    return lines
+def forced(instance, vdd):
+    """Fields of the forced detector and its flip search at the skew and duty common modes."""
+    return {"instance": instance, "range": FORCE_RANGE, "halvings": HALVINGS, "skew_common": f"{vdd / 4:.4f}",
+            "duty_common": f"{vdd / 2:.4f}", "threshold": f"{vdd / 2:.3f}"}
 
 
-def forced_detector(instance, subcircuit, vdd):
-    """The detector with static clocks and its averaging nodes held by vforcep and vforceq."""
-    return f"""{instance} ck0 ck90 ck180 ck270 sel0 sel1 sel2 chop clk en ib det vdd vss {subcircuit}
-vsupply vdd 0 {{vdd}}
-vground vss 0 0
-ven en 0 {{vdd}}
-iib vdd ib 1u
-vck0 ck0 0 0
-vck90 ck90 0 0
-vck180 ck180 0 {{vdd}}
-vck270 ck270 0 {{vdd}}
-vsel0 sel0 0 {{vdd}}
-vsel1 sel1 0 0
-vsel2 sel2 0 {{vdd}}
-vchop chop 0 0
-vclk clk 0 pulse(0 {{vdd}} 1n 100p 100p 7.9n 16n)
-vforcep forcep 0 {vdd / 4:.4f}
-vforceq forceq 0 {vdd / 4:.4f}
-rforcep forcep {instance}.avgp 10
-rforceq forceq {instance}.avgq 10
-"""
+def flip_deck(subcircuit, copy):
+    return spice.bench_deck("qdet_comparator.sp", parts=FORCED, subcircuit=subcircuit, copy=copy,
+                            **forced("xdut", supply()))
 
 
-def flip_deck(subcircuit, extra):
-    vdd = supply()
-    control = [".control", "set num_threads=1", *flip_search(vdd), ".endc"]
-    body = f"{extra}\n" + forced_detector("xdut", subcircuit, vdd)
-    return spice.deck(f"* qdet bench, comparator flip of {subcircuit}", body + "\n".join(control))
-
-
-def flips(subcircuit, extra=""):
-    values = spice.run(f"qdet_flip_{subcircuit}", flip_deck(subcircuit, extra), ["flip_skew", "flip_duty"])
+def flips(subcircuit, copy=""):
+    values = spice.run(f"qdet_flip_{subcircuit}", flip_deck(subcircuit, copy), ["flip_skew", "flip_duty"])
     for mode in ("skew", "duty"):
         if abs(values[f"flip_{mode}"]) > 0.95 * FORCE_RANGE:
             raise spice.SimError(f"{subcircuit}: comparator flip point at the end of the search range")

@@ -149,22 +149,11 @@ def analyse(trace, plan):
 
 
 def comparator_deck(tag):
-    """The detector alone with its averaging nodes forced, and a search for the comparator's flip point.
-
-    The detector is the first instance here as in the path deck, so it takes the same mismatch draws.
-    """
+    """The detector alone with its averaging nodes forced, for its flip point and its sense at both chop states."""
     vdd = supply()
-    control = [".control", "set num_threads=1", *qdet.flip_search(vdd)]
-    # the sense at both chop states, far from the flip point
-    for chop, sign in ((0, 1), (0, -1), (1, 1)):
-        control += [f"alter vchop dc = {chop * vdd:.3f}",
-                    f"alter vforcep dc = {vdd / 4 + sign * FORCE_RANGE / 2:.4f}",
-                    f"alter vforceq dc = {vdd / 4 - sign * FORCE_RANGE / 2:.4f}",
-                    "tran 50p 9.5n", "meas tran decision find v(det) at=9.4n",
-                    f"echo sense_chop{chop}_{'high' if sign > 0 else 'low'} = $&decision"]
-    control.append(".endc")
-    body = qdet.forced_detector("xqdet", "qdet", vdd)
-    return spice.deck(f"* quad bench, comparator {tag}", body + "\n".join(control))
+    return spice.bench_deck("quad_comparator.sp", parts=qdet.FORCED, tag=tag, subcircuit="qdet", supply=f"{vdd:.3f}",
+                            above=f"{vdd / 4 + FORCE_RANGE / 2:.4f}", below=f"{vdd / 4 - FORCE_RANGE / 2:.4f}",
+                            **qdet.forced("xqdet", vdd))
 
 
 def comparator(tag):

@@ -1,4 +1,6 @@
 * qdet decisions on edges of known spacing and duty
+** development deck of the detector's settled decisions, which no bench runs: include a
+** corner's header.spice and its cells.spice below the title
 
 .param period=500p edge=40p
 

@@ -126,20 +126,24 @@ for the .spiceinit that signoff writes there (ngbehavior=hsa for the kit). To ru
 from benches/ by hand, give each field a value and add the includes that the note below its
 title names. Braced names that a .param of the deck or the corner header defines (vdd) are
 left to ngspice, and lines that begin with `**` are notes that stay out of the written decks.
+Text that several decks hold is kept once in a shared file (pump_common.sp, qdet_forced.sp)
+under `** {name}` headings, and each section stands in a deck where `{name}` stands alone on
+its line.
 
 | bench | decks |
 |---|---|
 | vco | vco.sp, vco_bias.sp |
 | divider | divider_*.sp, parts that the script joins into each deck |
 | div2 | div2.sp |
-| pump | pump_static.sp, pump_transfer.sp, pump_spur.sp, pump_vco.sp, pump_hold.sp, pump_slip.sp |
+| pump | pump_static.sp, pump_transfer.sp, pump_spur.sp, pump_vco.sp, pump_hold.sp, pump_slip.sp, with pump_common.sp |
 | model | model_*.sp, pump_static.sp, pump_transfer.sp |
 | loop | loop.sp, loop_settle.sp, model_bias.sp, model_vco.sp, model_filter_ac.sp, pump_static.sp, pump_transfer.sp |
-| quad, qdet | quad_path.sp, qdet.sp |
+| quad | quad_path.sp, quad_comparator.sp with qdet_forced.sp |
+| qdet | qdet_average.sp, qdet_comparator.sp with qdet_forced.sp |
 | make quad-transient | quad_transient.sp, around the text of quad_path.sp |
 
-The dev_ decks (the converter on its clock and feedback paths, and the behavioural loop)
-are development decks that no bench runs.
+The dev_ decks (the converter on its clock and feedback paths, the detector's settled
+decisions and the behavioural loop) are development decks that no bench runs.
 
 ## Layout
 
