@@ -1222,6 +1222,20 @@ CI time
    simulated microsecond against about 8000 alone. The rest of that rise
    was not reproduced by these short runs, and its cause is not known.
 
+   The deck of the run near lock that the loop bench writes at tt_27c_1v80
+   on commit bfe922a (122.5 ns) was later run by hand alone and took 461 s
+   of CPU, 3760 s a simulated microsecond, on a day when the qdet
+   bench at tt_27c_1v80 took 151 s of CPU against 482 s before. Its 24879
+   time points all lie 4.9 ps apart, the deck's maximum step, none was
+   rejected, each took 3.9 Newton iterations, and three quarters of the time
+   went into loading the device models of its 8876 equations. The same deck
+   with the detector disabled (its en tied low) took 467 s with 7 % fewer
+   iterations, and with the control clock held low 449 s, so neither the
+   detector's gates nor the comparator's strobes is where the CPU goes. The
+   rise from 7800 to 11000 s a microsecond came from runs made on different
+   days, and the CPU seconds in this entry compare only within one day's
+   runs, since the same deck took about three times as long on some days.
+
 Bench decks
    The deck text of every bench stands in benches/, and the scripts fill
    its braced fields. The qdet bench's average and comparator decks and the
