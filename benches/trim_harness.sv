@@ -1,6 +1,6 @@
 `timescale 1ps / 1ps
 
-// the trim loop with the code registers it loads, for the long transistor transient
+// the trim with the IP's code and select registers, for the long transistor transient
 module trim_harness (
     input  logic clk,
     input  logic rst_n,
@@ -59,6 +59,8 @@ module trim_harness (
   logic [4:0] code_value;
   logic [2:0] det_sel;
   logic det_chop;
+  logic [2:0] selected;
+  logic chopped;
 
   trim u_trim (
       .clk, .rst_n, .locked(1'b1), .enable(1'b1), .det,
@@ -69,16 +71,22 @@ module trim_harness (
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      skew <= {4{5'd16}};
-      duty <= {4{5'd16}};
-    end else if (code_load) begin
-      if (code_duty) duty[code_index] <= code_value;
-      else skew[code_index] <= code_value;
+      skew     <= {4{5'd16}};
+      duty     <= {4{5'd16}};
+      selected <= 3'd0;
+      chopped  <= 1'b0;
+    end else begin
+      selected <= det_sel;
+      chopped  <= det_chop;
+      if (code_load) begin
+        if (code_duty) duty[code_index] <= code_value;
+        else skew[code_index] <= code_value;
+      end
     end
   end
 
-  assign {sel2, sel1, sel0} = det_sel;
-  assign chop = det_chop;
+  assign {sel2, sel1, sel0} = selected;
+  assign chop = chopped;
   assign s0_0 = skew[0][0];
   assign d0_0 = duty[0][0];
   assign s0_1 = skew[0][1];

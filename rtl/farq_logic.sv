@@ -37,7 +37,7 @@ module farq_logic (
   logic slip_sync;
 
   logic window_start;
-  logic window_settling;
+  logic window_settling_next;
   logic window_done;
   logic [9:0] window_count;
 
@@ -100,7 +100,7 @@ module farq_logic (
       .rst_n(reset_n),
       .gray,
       .start(window_start),
-      .settling(window_settling),
+      .settling_next(window_settling_next),
       .done(window_done),
       .count(window_count)
   );
@@ -113,7 +113,7 @@ module farq_logic (
       .force_band,
       .band,
       .window_done,
-      .window_settling,
+      .window_settling_next,
       .window_count,
       .slip(slip_sync),
       .window_start,

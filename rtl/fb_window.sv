@@ -6,7 +6,7 @@ module fb_window #(
     input  logic       rst_n,
     input  logic [2:0] gray,
     input  logic       start,
-    output logic       settling,
+    output logic       settling_next,
     output logic       done,
     output logic [9:0] count
 );
@@ -24,7 +24,7 @@ module fb_window #(
   assign binary = {gray[2], gray[2] ^ gray[1], gray[2] ^ gray[1] ^ gray[0]};
   assign delta  = binary - previous;
 
-  assign settling = timer > COUNT_FROM;
+  assign settling_next = start || timer > COUNT_FROM + 1'b1;
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin

@@ -69,8 +69,6 @@ module registers (
   assign force_det  = control[5];
 
   assign current  = read_duty ? duty[read_index] : skew[read_index];
-  assign det_sel  = force_det ? forced_sel : trim_sel;
-  assign det_chop = force_det ? forced_chop : trim_chop;
 
   assign count_low  = count[7:0];
   assign count_high = {6'd0, count[9:8]};
@@ -83,11 +81,17 @@ module registers (
       icp         <= 2'd1;
       forced_sel  <= 3'd0;
       forced_chop <= 1'b0;
+      det_sel     <= 3'd0;
+      det_chop    <= 1'b0;
       for (int k = 0; k < 4; k++) begin
         skew[k] <= MID;
         duty[k] <= MID;
       end
     end else begin
+      // the detector select follows the trim or the forced value one clk later
+      det_sel  <= force_det ? forced_sel : trim_sel;
+      det_chop <= force_det ? forced_chop : trim_chop;
+
       // logic updates first, so a host write in the same cycle wins
       if (band_load && !force_band) band <= band_value;
       if (code_load && !force_trim) begin

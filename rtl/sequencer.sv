@@ -13,7 +13,7 @@ module sequencer #(
     input  logic [2:0] band,
 
     input  logic       window_done,
-    input  logic       window_settling,
+    input  logic       window_settling_next,
     input  logic [9:0] window_count,
     input  logic       slip,
 
@@ -61,6 +61,29 @@ module sequencer #(
   logic good_before;
   logic slip_before;
 
+  state_t state_next;
+  state_t after_hold_next;
+  logic [6:0] timer_next;
+  logic [1:0] step_next;
+  logic [2:0] trial_next;
+  logic [9:0] trial_distance_next;
+  logic [2:0] measured_next;
+  logic [2:0] nearer_next;
+  logic [2:0] alternate_next;
+  logic has_alternate_next;
+  logic tried_alternate_next;
+  logic [3:0] windows_next;
+  logic good_before_next;
+  logic slip_before_next;
+  logic cal_fail_next;
+  logic slip_seen_next;
+  logic window_start_next;
+  logic band_load_next;
+  logic [2:0] band_value_next;
+  logic en_next;
+  logic hold_next;
+  logic lock_next;
+
   logic [9:0] distance;
   logic below;
   logic good;
@@ -75,17 +98,200 @@ module sequencer #(
   end
 
   assign state_code = state;
-  assign lock       = state == LOCKED;
-  assign en         = state != OFF;
 
-  // Hold covers every band change: a new band is loaded while hold is high and
-  // stays under hold for BAND_CYCLES before release. Dropping hold opens the
-  // vdd/2 switch and the pump at once; the PFD leaves reset by itself on the
-  // next reference edge, so the logic drives hold alone.
-  assign hold = state == OFF || state == START || state == SEARCH || state == REHOLD
-                || (state == RELEASE && timer > HOLD_UNTIL);
+  // next state
+  always_comb begin
+    state_next           = state;
+    after_hold_next      = after_hold;
+    timer_next           = timer;
+    step_next            = step;
+    trial_next           = trial;
+    trial_distance_next  = trial_distance;
+    measured_next        = measured;
+    nearer_next          = nearer;
+    alternate_next       = alternate;
+    has_alternate_next   = has_alternate;
+    tried_alternate_next = tried_alternate;
+    windows_next         = windows;
+    good_before_next     = good_before;
+    slip_before_next     = slip_before;
+    cal_fail_next        = cal_fail;
+    slip_seen_next       = slip_seen;
+    band_value_next      = band_value;
+    window_start_next    = 1'b0;
+    band_load_next       = 1'b0;
+    if (timer != 7'd0) timer_next = timer - 1'b1;
 
-  assign slip_clr = hold || window_settling;
+    if (!run) begin
+      state_next    = OFF;
+      cal_fail_next = 1'b0;
+    end else begin
+      case (state)
+        OFF: begin
+          state_next           = START;
+          timer_next           = START_TIME;
+          tried_alternate_next = 1'b0;
+          has_alternate_next   = 1'b0;
+        end
+
+        START: begin
+          if (timer == 7'd0) begin
+            if (force_band) begin
+              nearer_next        = band;
+              has_alternate_next = 1'b0;
+              state_next         = RELEASE;
+              timer_next         = RELEASE_TIME;
+            end else begin
+              state_next        = SEARCH;
+              step_next         = 2'd0;
+              trial_next        = 3'd4;
+              band_load_next    = 1'b1;
+              band_value_next   = 3'd4;
+              window_start_next = 1'b1;
+            end
+          end
+        end
+
+        // three binary steps, then the neighbour across the target
+        SEARCH: begin
+          if (window_done) begin
+            slip_seen_next = 1'b0;
+            if (step != 2'd3) begin
+              if (step == 2'd2) begin
+                trial_distance_next = distance;
+                measured_next       = trial;
+                if (below && trial != 3'd7) begin
+                  trial_next = trial + 3'd1;
+                  step_next  = 2'd3;
+                  band_load_next    = 1'b1;
+                  band_value_next   = trial + 3'd1;
+                  window_start_next = 1'b1;
+                end else if (!below && trial != 3'd0) begin
+                  trial_next = trial - 3'd1;
+                  step_next  = 2'd3;
+                  band_load_next    = 1'b1;
+                  band_value_next   = trial - 3'd1;
+                  window_start_next = 1'b1;
+                end else begin
+                  nearer_next        = trial;
+                  has_alternate_next = 1'b0;
+                  state_next         = RELEASE;
+                  timer_next         = RELEASE_TIME;
+                end
+              end else begin
+                trial_next        = next_trial(trial, step, below);
+                step_next         = step + 2'd1;
+                band_load_next    = 1'b1;
+                band_value_next   = next_trial(trial, step, below);
+                window_start_next = 1'b1;
+              end
+            end else begin
+              // keep the band whose count lies nearer 512, the earlier one on a tie
+              has_alternate_next = 1'b1;
+              state_next         = RELEASE;
+              timer_next         = RELEASE_TIME;
+              band_load_next     = 1'b1;
+              if (distance < trial_distance) begin
+                nearer_next     = trial;
+                alternate_next  = measured;
+                band_value_next = trial;
+              end else begin
+                nearer_next     = measured;
+                alternate_next  = trial;
+                band_value_next = measured;
+              end
+            end
+          end
+        end
+
+        RELEASE: begin
+          if (timer == 7'd0) begin
+            state_next        = ACQUIRE;
+            windows_next      = 4'd0;
+            good_before_next  = 1'b0;
+            slip_before_next  = 1'b0;
+            window_start_next = 1'b1;
+          end
+        end
+
+        ACQUIRE: begin
+          if (window_done) begin
+            slip_seen_next   = slip;
+            good_before_next = good;
+            slip_before_next = slip;
+            if (good && good_before) begin
+              state_next        = LOCKED;
+              window_start_next = 1'b1;
+            end else if (windows == WINDOWS - 4'd1) begin
+              state_next = REHOLD;
+              timer_next = START_TIME;
+              band_load_next = !force_band;
+              if (has_alternate && !tried_alternate) begin
+                tried_alternate_next = 1'b1;
+                band_value_next      = alternate;
+                after_hold_next      = RELEASE;
+              end else begin
+                cal_fail_next   = 1'b1;
+                band_value_next = nearer;
+                after_hold_next = FAIL;
+              end
+            end else begin
+              windows_next      = windows + 4'd1;
+              window_start_next = 1'b1;
+            end
+          end
+        end
+
+        LOCKED: begin
+          if (window_done) begin
+            slip_seen_next   = slip;
+            slip_before_next = slip;
+            if (lost) begin
+              if (auto_recal && !force_band) begin
+                state_next           = START;
+                timer_next           = START_TIME;
+                tried_alternate_next = 1'b0;
+                has_alternate_next   = 1'b0;
+              end else begin
+                // retry at the same band once, then fail
+                state_next           = ACQUIRE;
+                nearer_next          = band;
+                tried_alternate_next = 1'b1;
+                windows_next         = 4'd0;
+                good_before_next     = 1'b0;
+                window_start_next    = 1'b1;
+              end
+            end else begin
+              window_start_next = 1'b1;
+            end
+          end
+        end
+
+        REHOLD: begin
+          if (timer == 7'd0) begin
+            state_next = after_hold;
+            if (after_hold == RELEASE) timer_next = RELEASE_TIME;
+          end
+        end
+
+        FAIL: begin
+        end
+
+        default: state_next = OFF;
+      endcase
+    end
+  end
+
+  // The controls are decoded from the next state into their own flops, so they
+  // change on the clk edge that changes the state and cannot glitch. hold covers
+  // every band change: a new band is loaded under hold and stays under it for
+  // BAND_CYCLES before release. Dropping hold opens the vdd/2 switch and the pump
+  // at once, and the PFD leaves reset by itself on the next reference edge.
+  assign en_next   = state_next != OFF;
+  assign lock_next = state_next == LOCKED;
+  assign hold_next = state_next == OFF || state_next == START || state_next == SEARCH
+                     || state_next == REHOLD
+                     || (state_next == RELEASE && timer_next > HOLD_UNTIL);
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
@@ -108,169 +314,34 @@ module sequencer #(
       window_start    <= 1'b0;
       band_load       <= 1'b0;
       band_value      <= 3'd4;
+      en              <= 1'b0;
+      hold            <= 1'b1;
+      slip_clr        <= 1'b1;
+      lock            <= 1'b0;
     end else begin
-      window_start <= 1'b0;
-      band_load    <= 1'b0;
-      if (timer != 7'd0) timer <= timer - 1'b1;
-
-      if (!run) begin
-        state    <= OFF;
-        cal_fail <= 1'b0;
-      end else begin
-        case (state)
-          OFF: begin
-            state           <= START;
-            timer           <= START_TIME;
-            tried_alternate <= 1'b0;
-            has_alternate   <= 1'b0;
-          end
-
-          START: begin
-            if (timer == 7'd0) begin
-              if (force_band) begin
-                nearer        <= band;
-                has_alternate <= 1'b0;
-                state         <= RELEASE;
-                timer         <= RELEASE_TIME;
-              end else begin
-                state        <= SEARCH;
-                step         <= 2'd0;
-                trial        <= 3'd4;
-                band_load    <= 1'b1;
-                band_value   <= 3'd4;
-                window_start <= 1'b1;
-              end
-            end
-          end
-
-          // three binary steps, then the neighbour across the target
-          SEARCH: begin
-            if (window_done) begin
-              slip_seen <= 1'b0;
-              if (step != 2'd3) begin
-                if (step == 2'd2) begin
-                  trial_distance <= distance;
-                  measured       <= trial;
-                  if (below && trial != 3'd7) begin
-                    trial <= trial + 3'd1;
-                    step  <= 2'd3;
-                    band_load    <= 1'b1;
-                    band_value   <= trial + 3'd1;
-                    window_start <= 1'b1;
-                  end else if (!below && trial != 3'd0) begin
-                    trial <= trial - 3'd1;
-                    step  <= 2'd3;
-                    band_load    <= 1'b1;
-                    band_value   <= trial - 3'd1;
-                    window_start <= 1'b1;
-                  end else begin
-                    nearer        <= trial;
-                    has_alternate <= 1'b0;
-                    state         <= RELEASE;
-                    timer         <= RELEASE_TIME;
-                  end
-                end else begin
-                  trial        <= next_trial(trial, step, below);
-                  step         <= step + 2'd1;
-                  band_load    <= 1'b1;
-                  band_value   <= next_trial(trial, step, below);
-                  window_start <= 1'b1;
-                end
-              end else begin
-                // keep the band whose count lies nearer 512, the earlier one on a tie
-                has_alternate <= 1'b1;
-                state         <= RELEASE;
-                timer         <= RELEASE_TIME;
-                band_load     <= 1'b1;
-                if (distance < trial_distance) begin
-                  nearer     <= trial;
-                  alternate  <= measured;
-                  band_value <= trial;
-                end else begin
-                  nearer     <= measured;
-                  alternate  <= trial;
-                  band_value <= measured;
-                end
-              end
-            end
-          end
-
-          RELEASE: begin
-            if (timer == 7'd0) begin
-              state        <= ACQUIRE;
-              windows      <= 4'd0;
-              good_before  <= 1'b0;
-              slip_before  <= 1'b0;
-              window_start <= 1'b1;
-            end
-          end
-
-          ACQUIRE: begin
-            if (window_done) begin
-              slip_seen   <= slip;
-              good_before <= good;
-              slip_before <= slip;
-              if (good && good_before) begin
-                state        <= LOCKED;
-                window_start <= 1'b1;
-              end else if (windows == WINDOWS - 4'd1) begin
-                state <= REHOLD;
-                timer <= START_TIME;
-                band_load <= !force_band;
-                if (has_alternate && !tried_alternate) begin
-                  tried_alternate <= 1'b1;
-                  band_value      <= alternate;
-                  after_hold      <= RELEASE;
-                end else begin
-                  cal_fail   <= 1'b1;
-                  band_value <= nearer;
-                  after_hold <= FAIL;
-                end
-              end else begin
-                windows      <= windows + 4'd1;
-                window_start <= 1'b1;
-              end
-            end
-          end
-
-          LOCKED: begin
-            if (window_done) begin
-              slip_seen   <= slip;
-              slip_before <= slip;
-              if (lost) begin
-                if (auto_recal && !force_band) begin
-                  state           <= START;
-                  timer           <= START_TIME;
-                  tried_alternate <= 1'b0;
-                  has_alternate   <= 1'b0;
-                end else begin
-                  // retry at the same band once, then fail
-                  state           <= ACQUIRE;
-                  nearer          <= band;
-                  tried_alternate <= 1'b1;
-                  windows         <= 4'd0;
-                  good_before     <= 1'b0;
-                  window_start    <= 1'b1;
-                end
-              end else begin
-                window_start <= 1'b1;
-              end
-            end
-          end
-
-          REHOLD: begin
-            if (timer == 7'd0) begin
-              state <= after_hold;
-              if (after_hold == RELEASE) timer <= RELEASE_TIME;
-            end
-          end
-
-          FAIL: begin
-          end
-
-          default: state <= OFF;
-        endcase
-      end
+      state           <= state_next;
+      after_hold      <= after_hold_next;
+      timer           <= timer_next;
+      step            <= step_next;
+      trial           <= trial_next;
+      trial_distance  <= trial_distance_next;
+      measured        <= measured_next;
+      nearer          <= nearer_next;
+      alternate       <= alternate_next;
+      has_alternate   <= has_alternate_next;
+      tried_alternate <= tried_alternate_next;
+      windows         <= windows_next;
+      good_before     <= good_before_next;
+      slip_before     <= slip_before_next;
+      cal_fail        <= cal_fail_next;
+      slip_seen       <= slip_seen_next;
+      window_start    <= window_start_next;
+      band_load       <= band_load_next;
+      band_value      <= band_value_next;
+      en              <= en_next;
+      hold            <= hold_next;
+      slip_clr        <= hold_next || window_settling_next;
+      lock            <= lock_next;
     end
   end
 

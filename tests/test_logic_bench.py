@@ -53,3 +53,34 @@ def test_bench_lists_every_case_of_the_module():
     defined = [line.split("(")[0].split()[-1] for line, before in
                zip(source.splitlines()[1:], source.splitlines()) if before.strip() == "@cocotb.test()"]
     assert sorted(defined) == sorted(logic.CASES)
+
+
+PLANTED = logic.ROOT / "tests" / "cases" / "logic" / "decoded_output.sv"
+
+
+def test_output_check_finds_the_planted_decode(tmp_path):
+    found = logic.unregistered_outputs([PLANTED], "decoded_output", tmp_path)
+    assert sorted(bit.split(":")[0] for bit in found) == ["done[0]", "echo[0]"]
+    assert "echo[0]: input port" in found
+
+
+def test_output_check_passes_flops_and_constants(tmp_path):
+    assert logic.unregistered_outputs([PLANTED], "registered_output", tmp_path) == []
+
+
+def test_every_output_of_the_logic_leaves_a_flop(tmp_path):
+    assert logic.unregistered_outputs(logic.RTL, logic.TOP, tmp_path) == []
+
+
+def test_output_drivers_of_a_small_netlist():
+    netlist = {"modules": {"top": {
+        "ports": {"a": {"direction": "input", "bits": [2]},
+                  "y": {"direction": "output", "bits": [3, 4, "0", 2, 5]}},
+        "cells": {"q": {"type": "$_DFF_PN0_", "port_directions": {"D": "input", "Q": "output"},
+                        "connections": {"D": [2], "Q": [3]}},
+                  "l": {"type": "$_DLATCH_P_", "port_directions": {"D": "input", "Q": "output"},
+                        "connections": {"D": [2], "Q": [4]}}}}}}
+    assert logic.output_drivers(netlist, "top") == ["y[1]: $_DLATCH_P_ Q", "y[3]: input port",
+                                                     "y[4]: no driver"]
+    with pytest.raises(logic.BenchError):
+        logic.output_drivers(netlist, "other")

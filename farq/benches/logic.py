@@ -1,10 +1,11 @@
-"""Logic bench: cases around the model in cocotb on Icarus, the Icarus reset test, lint and synthesis."""
+"""Logic bench: cases around the model in cocotb on Icarus, the Icarus reset test, lint, synthesis and the output registers."""
 
 import os
 import re
 import shutil
 import subprocess
 import sys
+import json
 import time
 import xml.etree.ElementTree as ElementTree
 from pathlib import Path
@@ -22,6 +23,8 @@ CASES = [
     "slip_without_recalibration", "drift_after_lock", "trim_with_offset", "trim_wide", "registers", "reset_during_search",
 ]
 TOOLS = ("iverilog", "vvp", "verilator", "yosys")
+# Q of any flip-flop cell, coarse or mapped; latches are not flip-flops
+FLOP = re.compile(r"^\$_?(a|al|s)?dff", re.I)
 
 
 class BenchError(RuntimeError):
@@ -142,6 +145,49 @@ def synthesis(folder):
     return int(cells[-1])
 
 
+def unregistered_outputs(sources, top, folder):
+    """Output port bits that neither a flip-flop nor a constant drives, after flat synthesis."""
+    netlist = Path(folder) / f"{top}_flat.json"
+    script = (f"read_slang {' '.join(map(str, sources))} --top {top}; synth -flatten -top {top}; "
+              f"write_json {netlist}")
+    code, _ = run(["yosys", "-q", "-p", script], Path(folder) / f"{top}_flat.log", folder)
+    if code != 0 or not netlist.is_file():
+        raise BenchError(f"yosys could not synthesise {top} flat; see {Path(folder) / f'{top}_flat.log'}")
+    return output_drivers(json.loads(netlist.read_text()), top)
+
+
+def output_drivers(netlist, top):
+    """'port[bit]: driver' for each output bit of top in a Yosys JSON netlist not driven by a Q or a constant."""
+    try:
+        module = netlist["modules"][top]
+    except KeyError:
+        raise BenchError(f"the netlist holds no module {top}") from None
+    drivers = {}
+    for cell in module.get("cells", {}).values():
+        for pin, direction in cell.get("port_directions", {}).items():
+            if direction == "output":
+                for bit in cell["connections"][pin]:
+                    drivers[bit] = (cell["type"], pin)
+    inputs = {bit for port in module["ports"].values() if port["direction"] != "output" for bit in port["bits"]}
+
+    found = []
+    for name, port in module["ports"].items():
+        if port["direction"] != "output":
+            continue
+        for index, bit in enumerate(port["bits"]):
+            if bit in ("0", "1"):
+                continue
+            kind, pin = drivers.get(bit, (None, None))
+            if kind and FLOP.match(kind) and pin == "Q":
+                continue
+            if kind:
+                driver = f"{kind} {pin}"
+            else:
+                driver = "input port" if bit in inputs else "no driver"
+            found.append(f"{name}[{index}]: {driver}")
+    return found
+
+
 def main():
     start = time.time()
     # the whole-IP runs of the loop bench set the sign-off's length
@@ -166,12 +212,17 @@ def main():
         figure("reset_checks", checks)
         figure("lint_warnings", lint(folder))
         figure("synth_cells", synthesis(folder))
+        unregistered = unregistered_outputs(RTL, TOP, folder)
+        for bit in unregistered:
+            print(f"output not from a flip-flop: {bit}", file=sys.stderr)
+        figure("unregistered_output_bits", len(unregistered))
         ran, failed = cases(folder)
     except BenchError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
     figure("cases", ran)
-    figure("failures", failed)
+    # the port check counts as one more check of the bench
+    figure("failures", failed + (1 if unregistered else 0))
     figure("wall_s", time.time() - start)
     return 0
 
