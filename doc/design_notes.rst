@@ -907,6 +907,20 @@ Trim load on the next output
    select, which moves to the next output on the same edge that issues the
    last load. The target is registered with the load.
 
+Controls decoded after the flops
+   en, hold, slip_clr and lock were decoded from the sequencer's state and
+   timer, and det_sel and det_chop were chosen between the trim and the
+   detector register, all after the flops. They could glitch at a clk edge,
+   and hold reaches the PFD's asynchronous reset. slip_clr's path through the
+   timer's compare also set the least setup slack of the flow (0.355 ns at
+   slow, flow bench on commit dae1ada). The sequencer now computes its next
+   state in one block and decodes the four controls from it into their own
+   flops, which keeps every timing to the clk, and det_sel and det_chop are
+   registered with the trim's code loads, one clk after the trim. The logic
+   bench checks after a flat Yosys synthesis that a flip-flop drives every
+   output bit. In a development run of the flow bench on commit e41ad03 the
+   least setup slack at slow is 1.984 ns, on a trim code's output.
+
 Bench time in the model's tuning
    The first logic bench run of 13 cases took 5 min 51 s, and numpy scalar
    calls in the band table's interpolation took about 45 % of it. The plant

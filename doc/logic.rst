@@ -59,6 +59,17 @@ delays the output or raises its duty.
 Ports
 -----
 
+Every output leaves the logic from a flip-flop, with no gate between the flop
+and the port, so no output can glitch at a clk edge. en, hold, slip_clr and
+lock are decoded from the sequencer's next state and the window's next settling
+flag into their own flops, so they change on the clk edge that changes the
+state and every timing above holds to the clk. det_sel and det_chop are
+registered after the choice between the trim and the detector register, so they
+follow the trim one clk later. That is the edge on which the trim's code loads
+reach the code registers, and the trim's waits of 32 and 64 clk still count
+from the last change the detector sees. A forced selection reaches the port one
+clk after its write.
+
 ======== ===== ============================================================
 port     width function
 ======== ===== ============================================================
@@ -126,9 +137,17 @@ filter, and draws det from the detector model (farq/model/detector.py), whose
 averaging ladder and chopping follow the qdet schematic. Every case also
 checks that no output is unknown after reset and that the band never moves
 without hold. The same bench runs the Icarus reset test (tests/logic/reset_tb.sv),
-Verilator lint and a Yosys synthesis. The results below are from
-`signoff sim signoff/farq.toml logic --corner tt_27c_1v80` at commit 0665277,
+Verilator lint, a Yosys synthesis and a check of the output registers. For the
+check Yosys synthesises the logic flat, and every bit of every output port must
+be driven by a flip-flop's Q or a constant. Any other driver is listed and
+counts as one failed check of the bench. pytest runs the same check on a small
+planted module (tests/cases/logic/decoded_output.sv), where it must report an
+output decoded from a counter and an input passed straight to an output. The
+results below are from a development run of
+`signoff sim signoff/farq.toml logic --corner tt_27c_1v80` on commit e41ad03,
 with band tables from the repaired oscillator's vco bench runs at commit 92de5ef.
+Every outcome is the same as at commit 0665277, before the outputs were
+registered.
 
 ========================== =============================================================================== ======
 case                       outcome                                                                         result
@@ -151,7 +170,17 @@ reset_during_search        outputs at their reset values at once, then lock on b
 ========================== =============================================================================== ======
 
 The reset test found 0 unknown output bits in 592 checks, Verilator gave no
-warning and Yosys mapped the logic to 1259 generic cells. The bench took 285 s.
+warning, Yosys mapped the logic to 1297 generic cells and every output bit came
+from a flip-flop. The bench took 154 s.
+
+The registered logic was also compared in Icarus with the logic of commit
+bfe922a, whose controls were decoded after the flops, over 438936 clk of
+random fb frequencies, slips, detector decisions, register writes and resets
+that reached all eight states. Every output agreed in every clk cycle, except
+det_sel and det_chop, which came exactly one clk later. This comparison is a
+development run and is not kept as a test. The planted fault of the neighbour
+window (tests/faults/neighbour_keeps_farther.patch), applied to a copy of
+commit e41ad03, made 7 of the 15 cases fail in a development run of the bench.
 
 Layout and timing
 -----------------
@@ -201,15 +230,15 @@ The input and output delays count from the mean clock arrival at the
 registers. Inputs are driven by a buf_2 and every output carries 20 fF, both
 estimates.
 
-The figures below are from ``signoff sim signoff/farq.toml flow --corner
-tt_27c_1v80`` on commit dae1ada. An earlier run of the same configuration
-before that commit gave the same figures.
+The figures below are from a development run of ``signoff sim
+signoff/farq.toml flow --corner tt_27c_1v80`` on commit e41ad03, the first with
+every output registered.
 
 ============================ ========= ======== ========
 figure                       limit     slow     fast
 ============================ ========= ======== ========
-setup slack (flow_setup)     ≥ 0 ns    0.355    2.808
-hold slack (flow_hold)       ≥ 0 ns    0.334    0.156
+setup slack (flow_setup)     ≥ 0 ns    1.984    3.047
+hold slack (flow_hold)       ≥ 0 ns    0.334    0.146
 antenna violations, nets               0        0
 ============================ ========= ======== ========
 
@@ -218,18 +247,21 @@ figure                             limit  value
 ================================== ====== ==========
 violations (flow_violations)       0      0
 routing DRC violations                    0
-cells, 511 of them tap cells              2081
-area of the cells                         14159 um2
-utilisation of the core                   37.2 %
+cells, 511 of them tap cells              2078
+area of the cells                         14046 um2
+utilisation of the core                   37.1 %
 ================================== ====== ==========
 
-The least setup slack is on slip_clr, which like hold, en and lock is decoded
-from the sequencer's state and timer without a register, so its path crosses
-the timer's compare within the 4 ns budget. The least hold slack at the fast
-corner is on wdata into the ratio register (0.156 ns) and then on the removal
-checks of the reset synchroniser's output (0.158 ns). The block is about
-199 um square. The run took 561 s of wall time on 2 cores beside other work
-(a load average of 5 to 7 on 8 cores), of which the flow took 554 s, global
-routing 131 s (mostly its pin access search) and detailed routing 263 s in four
-iterations. doc/img/logic_routed.png shows metal 1 to metal 5 of the routed
-block and is drawn by ``make flow-plot`` from the flow's GDS.
+Every path to an output port now starts at a flip-flop. The least setup slack
+at slow is on duty1[4] (1.984 ns), whose flop resets to one (dfstp_1, 1.34 ns
+from clock to output) and drives the port through the output buffer within the
+4 ns budget, and the fb counter's own loop (1.985 ns) and the det and slip
+synchronisers (1.992 ns) follow. With the controls decoded after the flops, at
+commit dae1ada, slip_clr set it at 0.355 ns through the timer's compare. The
+least hold slack at the fast corner is on the removal checks of the reset
+synchroniser's output (0.146 ns) and then on wdata into the ratio register
+(0.167 ns). The block is about 199 um square. The run took 294 s of wall time
+on 2 cores beside other work (a load average of 4 to 5 on 8 cores), of which
+the flow took 292 s, global routing 36 s and detailed routing 201 s in seven
+iterations. doc/img/logic_routed.png shows metal 1 to metal 5 of the block
+routed in that run and is drawn by ``make flow-plot`` from the flow's GDS.
