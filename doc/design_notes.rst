@@ -552,9 +552,10 @@ Duty bits disturb the converter's bias
 Comparator slow at the duty common mode
    The comparator's flip-point search at vdd/2 ran to its 100 mV limit in
    both directions when det was read 1.9 ns after the strobe. At that common
-   mode the PMOS input pair has about 0.3 V of overdrive and the latch had
-   not regenerated after 2 ns, even with 100 mV across it. The search now
-   strobes with the logic's whole 7.9 ns high phase.
+   mode the pfet_01v8 input pair sat at its threshold (see single chop states
+   of the detector without mismatch) and the latch had not regenerated after
+   2 ns, even with 100 mV across it. The search now strobes with the logic's
+   whole 7.9 ns high phase.
 
 Gate outputs after a new selection
    Gate averages read 0.6 ns after det_sel changed gave the gain of the
@@ -781,6 +782,114 @@ Single chop states of the detector without mismatch
    comparator. The inverters were not kept, and the qdet_decisions row stays open. The
    duty decisions need a comparator that regenerates at vdd/2 at ff, an NMOS
    input pair or duty averages divided down towards the skew common mode.
+
+   A flip deck of the comparator alone (the detector with static clocks and
+   its averages forced, one strobe from the operating point, development run
+   at ff_m40c_1v89) shows the cause. At vdd/4 the winning output reaches
+   1.2 V within 0.5 ns of the clk edge with 5 mV forced. At vdd/2 the tail
+   stays at vdd, and with 50 mV forced dl and dr creep to 0.77 and 0.87 V
+   over the 7.9 ns strobe while outl and outr stay at 0.01 and 0.33 V. The
+   pfet_01v8 input devices (2/0.3, source at vdd) have a threshold of 0.91,
+   0.77 and 1.01 V at tt_27c_1v80, ss_125c_1v71 and ff_m40c_1v89, against
+   0.90, 0.86 and 0.95 V of gate drive at vdd/2, and carry only 0.86, 3.4 and
+   0.26 uA there. At ff the pair is below threshold, and the cross-coupled
+   PMOS devices need dl above their own 1.0 V threshold before either output
+   can rise, which does not happen within the strobe. At tt the pair is just
+   at threshold and the comparator still decides.
+
+   The input pair is now pfet_01v8_lvt 2/1, with a threshold of 0.32 to
+   0.47 V over the three corners, which carries 11 to 16 uA at vdd/2. An
+   inverter on each of outl and outr drives a NAND set-reset latch, as in
+   the earlier try, so both outputs see the same load in either held state.
+   The flip deck at ff_m40c_1v89 then gives 1.27 V on the winning output
+   1 ns after the clk edge at vdd/2 with 5 mV forced, and full swing within
+   2 ns at both common modes. The bench's flip search gives flip points
+   within its 0.23 mV step of zero at both common modes at all three corners.
+
+   The pair was sized on the spread of the flip point over 8 mismatch samples
+   at tt_27c_1v80 (the bench's flip search on the same seeds for each size,
+   development runs by hand). Standard deviations at vdd/4 and vdd/2 were:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - input pair
+        - vdd/4 (mV)
+        - vdd/2 (mV)
+      * - pfet_01v8 2/0.3, NAND latch
+        - 12.9
+        - 15.0
+      * - lvt 2/0.35
+        - 9.3
+        - 8.7
+      * - lvt 4/0.35
+        - 9.4
+        - 7.1
+      * - lvt 4/0.5
+        - 8.0
+        - 6.1
+      * - lvt 4/1
+        - 7.9
+        - 3.7
+      * - lvt 2/1
+        - 8.2
+        - 4.5
+
+   At vdd/4 the lvt pair is driven about 0.9 V beyond threshold, and the
+   cross-coupled PMOS devices set most of the offset. A 10 mV shift on the
+   gate of MC3 moved the flip point by 10.4 mV with the 2/0.35 pair, and by
+   23 mV with a 4/0.35 pair and MC3 and MC4 at 2/0.3, so those stay at
+   minimum size. The pair is 2/1, which keeps the 2 um pair's gate-drain
+   overlap onto the averages, and chopping removes the offset that is left.
+
+   The qdet bench through signoff sim (development runs on the schematic)
+   then gave no wrong decision at any corner:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - figure
+        - tt_27c_1v80
+        - ss_125c_1v71
+        - ff_m40c_1v89
+      * - wrong decisions in single chop states
+        - 0
+        - 0
+        - 0
+      * - null after chopping (deg)
+        - 0.065
+        - 0.068
+        - 0.037
+      * - null after chopping, 10 mV offset copy (deg)
+        - 0.065
+        - 0.068
+        - 0.037
+      * - wrong decisions through chopping, offset copy
+        - 0
+        - 0
+        - 0
+      * - flip point at vdd/4 and vdd/2 (mV)
+        - -0.12, -0.12
+        - 0.12, 0.12
+        - -0.12, -0.12
+      * - skew flip point of the offset copy (mV)
+        - -9.96
+        - -9.96
+        - -9.73
+      * - CPU (s)
+        - 144
+        - 143
+        - 179
+
+   The offset copy moves the skew flip point by the whole 10 mV, since the
+   lvt pair alone takes the comparator's inputs. The comparator now draws
+   charge at both common modes. With strobes at 62.5 MHz and 5 mV forced, the
+   detector with static clocks drew 4.35 to 4.45 uA above its static current
+   at vdd/4 and 3.5 to 3.6 uA at vdd/2 over the three corners (7.8 uW at
+   vdd/4 at tt), against 2.9 to 3.1 uA and 1.3 to 2.7 uA before (flip deck
+   by hand, development runs). The quad bench's comparator deck forces the
+   same averaging nodes and reads det, so it needs no change, and it was not
+   run.
 
 Loop
 ----
