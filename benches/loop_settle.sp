@@ -4,6 +4,8 @@
 ** The oscillator is its excess phase against the target, integrated on a 1 F node, with
 ** the gain measured at this corner. The dividers are an exact divide-by-16 of the total
 ** phase, whose fb edge is shaped by a tanh and driven through 100 ohm.
+** Keep the step field short (the bench gives 10 ps). ngspice cannot foresee the fb
+** source's edges, and a longer step runs across them.
 vdd vdd 0 {vdd}
 vhi hi 0 {vdd}
 ven en 0 {vdd}

@@ -50,6 +50,55 @@ def test_missing_file_raises(tmp_path):
         loop.settle_traces(tmp_path)
 
 
+# phase error of a settling trace
+
+from farq import lock
+
+VDD = 1.8
+
+
+def settled_trace(folder, offset, step):
+    """A locked settling run whose fb edge lies offset after the reference's mid-swing."""
+    time = np.arange(0, 40 / loop.F_REF + 10e-9, step)
+    period = 1 / loop.F_REF
+    ramp = loop.EDGE_TIME
+    since = np.mod(time - 4e-9, period)
+    reference = VDD * np.clip(np.minimum(since, period / 2 + ramp - since) / ramp, 0, 1)
+    reference[time < 4e-9] = 0
+    first_fb = 4e-9 + ramp / 2 + offset
+    cycle = loop.F_TARGET * (time - first_fb) / 16
+    fb = VDD / 2 * (1 + np.tanh(loop.FB_SHARPNESS * np.sin(2 * np.pi * cycle)))
+    rows = np.zeros((len(time), len(COLUMNS) + 1))
+    rows[:, 0], rows[:, 1], rows[:, 2] = time, reference, fb
+    rows[:, 4] = rows[:, 5] = 0.9
+    np.savetxt(folder / loop.SETTLE_FILE, rows, header="time " + " ".join(COLUMNS),
+               comments="")
+
+
+@pytest.mark.parametrize("offset", [-30e-12, 30e-12])
+def test_settling_trace_gives_its_own_phase_error(tmp_path, offset):
+    settled_trace(tmp_path, offset, loop.SETTLE_STEP)
+    traces, vco_edges = loop.settle_traces(tmp_path)
+    result = lock.judge(traces, VDD, vco_edges)
+    assert np.allclose(result.phase_error, offset, atol=0.5e-12)
+    assert result.phase_error_final == pytest.approx(offset, abs=0.5e-12)
+    assert result.locked_cycles == len(result.phase_error)
+
+
+# on a 200 ps grid the same edges read -28.5 and -0.6 ps
+@pytest.mark.parametrize("offset", [-30e-12, 30e-12])
+def test_settling_trace_too_coarse_for_its_edges_is_refused(tmp_path, offset):
+    settled_trace(tmp_path, offset, 200e-12)
+    with pytest.raises(edges.TraceError, match="gap"):
+        loop.settle_traces(tmp_path)
+
+
+def test_settling_deck_keeps_the_step_of_its_traces():
+    (_, body), _ = loop.settle_body(0.9, 4e8, 6.4e-13, ["x1.vctrl", "x1.vtune"], 4.2e-9)
+    tran = [line.split() for line in body.splitlines() if line.startswith("tran ")]
+    assert len(tran) == 1 and float(tran[0][4]) == loop.SETTLE_STEP
+
+
 # model against the step run
 
 from types import SimpleNamespace

@@ -33,7 +33,11 @@ STEP_TRACE_FILE = "step.dat"
 STEP_CYCLE_FILE = "step_cycles.csv"
 MODEL_CYCLE_FILE = "model_cycles.csv"
 SETTLE_FILE = "settle.dat"
-FB_SHARPNESS = 20
+# ngspice cannot foresee the fitted fb source's edges, so the step is held to the pump bench's;
+# at 200 ps it stepped across most of each edge and the run ended 23 ps further ahead
+SETTLE_STEP = 10e-12
+# fb rises in 33 ps from 20 to 80 %, as the whole IP's fb converter does at tt_27c_1v80
+FB_SHARPNESS = 27
 PRE_RUN_TIME = 16e-9
 HOLD_TIME = 1e-9
 EDGE_TIME = 100e-12
@@ -128,14 +132,18 @@ def settle_body(preset, gain, capacitance, nets, first_fb):
         capacitance=f"{capacitance:.4e}", gain=f"{gain:.6e}", preset=f"{preset:.6f}", sharpness=FB_SHARPNESS,
         target=f"{F_TARGET:.6e}", phase0=f"{phase0:.9f}",
         initial=" ".join(f"v({net.removeprefix('x1.')})={preset:.6f}" for net in nets),
-        stop=f"{reference_start + RUN_TIME:.6e}", step=f"{1 / (20 * F_REF):.4g}", trace=SETTLE_FILE)
+        stop=f"{reference_start + RUN_TIME:.6e}", step=f"{SETTLE_STEP:.4g}", trace=SETTLE_FILE)
     return text, reference_start + RUN_TIME
 
 
 def settle_traces(folder):
-    """Traces of the settling run in the lock judge's roles, with VCO edges from the phase."""
+    """Traces of the settling run in the lock judge's roles, with VCO edges from the phase.
+
+    A gap longer than the run's own step is refused, since edges are timed by linear
+    interpolation between samples.
+    """
     columns = ["v(ref)", "v(fb)", "v(phase)", "v(vctrl)", "v(vtune)", "v(up)", "v(dn)", "i(vdd)"]
-    raw = edges.read_wrdata(folder / SETTLE_FILE, columns)
+    raw = edges.read_wrdata(folder / SETTLE_FILE, columns, SETTLE_STEP)
     time = raw["time"]
     total = F_TARGET * time + raw["v(phase)"]
     if np.any(np.diff(total) <= 0):
