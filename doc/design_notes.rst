@@ -862,6 +862,100 @@ Ringing beyond the model
    loop as a second path from vctrl, above), and the ss settling run no
    longer rings.
 
+Settling run stepped across its fb edges
+   The settling run ended 41.7 and 37.0 ps with fb ahead at tt_27c_1v80 and
+   ff_m40c_1v89, with 0 and 10 locked cycles (loop bench, clean-clone run of
+   b883597), where the whole IP ends 9.4 and 15.8 ps ahead in the same run
+   and the pump bench puts the zero-charge offset at 19.2 and 22.2 ps (vctrl
+   0.9 V, clean-clone run of e94704b). Its deck let ngspice take steps of up
+   to 200 ps, a twentieth of the reference period. The fitted fb
+   source follows time and the oscillator's phase, and ngspice cannot foresee
+   its edges, so it stepped across most of each one (0 to 0.66 V in one step
+   of 170 ps at 596 ns) and took three or four steps over the phase
+   detector's outputs. The detector was timed on a distorted edge, and the
+   net UP time jumped by up to 31 ps from cycle to cycle. The deck now steps
+   at 10 ps, as the pump bench does, and the lock judgement refuses a settling
+   trace with a longer gap.
+
+   The fb edge was then fitted to the whole IP's. A tanh of sharpness 20
+   rises in 44 ps from 20 to 80 %, where the whole IP's fb converter rises
+   in 33.2 ps at tt_27c_1v80 and 27.1 ps at ff_m40c_1v89 (16 ns pre-runs of
+   the loop bench, development runs). The detector settles to the same net
+   DN time of 14.7 to 14.8 ps whatever the edge, but the phase error read at
+   vdd/2 moves with the edge's shape, by 8 ps between sharpness 20 and 40.
+   The sharpness is now 27, the fit at tt. The attempts, all from the settling
+   deck that the loop bench wrote at tt_27c_1v80 on commit ff6b131 (preset
+   0.8965 V, 404.4 MHz/V, 644 fF), development runs:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - step limit
+        - fb sharpness
+        - final phase error (ps)
+        - locked cycles
+        - CPU (s)
+      * - 200 ps
+        - 20
+        - -40.7
+        - 0
+        - 79
+      * - 20 ps
+        - 20
+        - -17.1
+        - 71
+        - 156
+      * - 10 ps
+        - 20
+        - -17.4
+        - 81
+        - 303
+      * - 5 ps
+        - 20
+        - -16.8
+        - 81
+        - 490
+      * - 10 ps
+        - 26.6
+        - -13.5
+        - 82
+        - 292
+      * - 10 ps
+        - 40
+        - -9.3
+        - 82
+        - 284
+
+   With both changes the settling run alone (the loop bench's lock point and
+   settling run on commit 6e59358, development runs) gives:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - corner
+        - final phase error (ps)
+        - locked cycles
+        - within 10 ps of the final value after (ns)
+        - CPU (s)
+        - whole IP, run near lock, clean-clone run of b883597 (ps)
+      * - tt_27c_1v80
+        - -13.3
+        - 82
+        - 268
+        - 295
+        - -9.4
+      * - ff_m40c_1v89
+        - -16.1
+        - 80
+        - 276
+        - 308
+        - -15.8
+
+   The phase error undershoots its final value by 30 to 40 ps near 100 ns
+   and then follows the slow tail through R1 and C1, as the loop-gain model
+   does, so 600 ns is long enough. The run costs some 300 s of CPU a corner
+   instead of 80, beside whole-IP runs of about 25 minutes.
+
 Model
 -----
 
@@ -945,9 +1039,10 @@ Static offset of the whole IP
    UP rose 537 ps after ref while DN rose 507 ps after fb. The whole IP ends
    its run near lock 9.4, 13.2 and 15.8 ps with fb ahead at tt, ss and ff
    (clean-clone run of commit 22a9e26), against 18.2, 16.3 and 23.7 ps from
-   the same bench's pump runs, which drive both PFD inputs alike. The settling run, whose
-   fb comes from a fitted source, ends 41.6 ps ahead at tt, and that
-   difference is open.
+   the same bench's pump runs, which drive both PFD inputs alike. The
+   settling run, whose fb edge is fitted to the whole IP's at tt, ends 3.9 ps
+   further ahead than the whole IP at tt and 0.3 ps at ff (settling run
+   stepped across its fb edges, above).
 
 Routing time of the flow
    The first run of the flow took 608 s at 40 % core utilisation, 377 s of
