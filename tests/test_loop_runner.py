@@ -85,7 +85,7 @@ def test_settling_trace_gives_its_own_phase_error(tmp_path, offset):
     assert result.locked_cycles == len(result.phase_error)
 
 
-# on a 200 ps grid the same edges read -28.5 and -0.6 ps
+# on a 200 ps grid the same edges read -18.3 and -0.1 ps
 @pytest.mark.parametrize("offset", [-30e-12, 30e-12])
 def test_settling_trace_too_coarse_for_its_edges_is_refused(tmp_path, offset):
     settled_trace(tmp_path, offset, 200e-12)
