@@ -891,6 +891,22 @@ Single chop states of the detector without mismatch
    same averaging nodes and reads det, so it needs no change, and it was not
    run.
 
+Quad bench on the lvt comparator
+   The quad bench ran its eight samples at tt_27c_1v80 on the comparator
+   with the lvt input pair (development run through signoff sim on commit
+   9b67c5c, two samples at once beside other runs). Quadrature after trim
+   was 1.61, 1.02, 1.16, 0.42, 1.55, 3.32 and 2.90 degrees in samples 1, 2
+   and 4 to 8, and duty 0.15 to 0.72 %. Sample 3 stopped again on the drift
+   check (0.323 ps against 0.3). The comparator's flip points with mismatch
+   lay between 1.8 and 19.3 mV, and the trim search takes the midpoint of
+   the two chop states' flip codes, so they cancel to within a code. In
+   samples 7 and 8 the trimmed edges lie within 0.44 and 0.25 degrees of the
+   edges that the plant predicts from the same decisions, so the residual
+   comes from the decisions themselves, that is from the detector's nulls
+   after chopping in mismatch (above), and not from the comparator. Each
+   sample took 322 to 402 s of CPU, within the plan's 10 minutes a sample
+   (780 s on the machine of the earlier measurements).
+
 Loop
 ----
 
