@@ -912,8 +912,10 @@ b883597, on the schematic divide-by-2.
 The retimer's term is mostly the noise of its master latch. At the balanced
 bias point of its .noise run both latches are half on, so that noise reaches
 the output through the slave, while at the real edge the master holds a full
-swing. The term overstates the retimer, most at ss_125c_1v71 (2.07 of 2.36 ps
-in the clean-clone run of b883597), and a fairer bias point is not built.
+swing. The term therefore overstates the retimer, most at ss_125c_1v71 (2.07
+of 2.36 ps in the clean-clone run of b883597), and every jitter figure here is
+an upper estimate in that term. A bias point with the master held at full
+swing is not built.
 
 Supply pushing and supply noise
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
