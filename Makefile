@@ -15,7 +15,7 @@ CROSSING_BENCHES := vco divider pump
 VCTRLS := 0.5,0.9,1.3
 
 .PHONY: all setup netlists layout layout-plot test check lock lock-plots logic flow flow-plot phase-noise \
-	tuning-plot crossings crossings-check quad-mismatch quad-transient lock-long pump-mismatch clean
+	tuning-plot crossings crossings-check quad-mismatch quad-transient lock-long pump-mismatch qdet-direct clean
 
 all: setup netlists
 
@@ -142,6 +142,10 @@ lock-long: setup netlists layout
 	signoff sim long/long.toml loop_long --corner tt_27c_1v80 -j 1 --out build/lock_long
 	$(PYTHON) -m farq.plots build/lock_long/spec/loop_long/tt_27c_1v80 --run long \
 	  --output doc/img/lock_long_tt.png
+
+# settled strobes of the whole detector against the qdet bench's decisions at tt; about XX CPU minutes
+qdet-direct: setup netlists
+	signoff sim long/long.toml qdet_direct --corner tt_27c_1v80 -j 1 --out build/qdet_direct
 
 # the pump's static phase error in 100 mismatch samples at each vctrl; about 2 CPU minutes a run
 PUMP_SAMPLES ?= 100

@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from farq import quadtransient, spice, tuningcurves
-from farq.benches import div2, loop, pump, qdet, quad, vco
+from farq.benches import div2, loop, pump, qdet, qdetdirect, quad, vco
 from farq.model import blocks
 
 BENCHES = spice.ROOT / "benches"
@@ -69,6 +69,7 @@ def bench_decks(tmp_path):
         blocks.output_noise_deck(vdd, 4, 0.9, CURRENTS, 0.76), blocks.pfd_deck(0.9), blocks.pfd_noise_deck(vdd),
         qdet.average_deck(qdet.cases()[0], 1), qdet.flip_deck("qdet", ""),
         qdet.flip_deck("qdet_offset", qdet.offset_copy()), quad.comparator_deck("1"),
+        qdetdirect.direct_deck(qdet.cases()[0], 1, (0.574, 0.594), "direct.txt"),
     ]
     vco.reference_currents(125, 1.89)
     blocks.bias_currents(vdd, tmp_path)
