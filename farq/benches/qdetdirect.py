@@ -8,7 +8,7 @@ import numpy as np
 from farq import edges, spice
 from farq.benches import qdet
 
-CASES = ("ck90_88_first", "ck90_92_first", "duty_ck0_49", "duty_ck0_51")
+CASES = ("ck90_88_first", "ck90_88_second", "ck90_92_first", "ck90_92_second", "duty_ck0_49", "duty_ck0_51")
 VECTORS = ("v(det)", "v(clk)", "v(xdut.avgp)", "v(xdut.avgq)")
 
 STROBE_DELAY = 4e-9
