@@ -143,7 +143,7 @@ lock-long: setup netlists layout
 	$(PYTHON) -m farq.plots build/lock_long/spec/loop_long/tt_27c_1v80 --run long \
 	  --output doc/img/lock_long_tt.png
 
-# settled strobes of the whole detector against the qdet bench's decisions at tt; about XX CPU minutes
+# settled strobes of the whole detector against the qdet bench's decisions at tt; about 50 CPU minutes
 qdet-direct: setup netlists
 	signoff sim long/long.toml qdet_direct --corner tt_27c_1v80 -j 1 --out build/qdet_direct
 

@@ -782,6 +782,142 @@ Single chop states of the detector without mismatch
    duty decisions need a comparator that regenerates at vdd/2 at ff, an NMOS
    input pair or duty averages divided down towards the skew common mode.
 
+Settled decisions of the whole detector
+   The qdet and quad benches predict each decision from the gate averages of
+   a 2.6 ns run and the comparator's flip point with forced inputs, and
+   neither strobes the whole detector once its averages have settled. make
+   qdet-direct (long/long.toml, outside CI) checks those predictions at
+   tt_27c_1v80 on six of the qdet bench's cases, ck90 at 88 and 92 degrees on
+   either path and ck0 at 49 and 51 % duty, each in both chop states. Each
+   case runs the whole detector for 131.5 ns, with the clocks through 300 ohm
+   as in the bench's average deck and clk at 62.5 MHz with 100 ps edges, and
+   reads det 15 ns after each of eight strobes. avgp, avgq and the RC mid
+   nodes mp and mq start from the comparator inputs that the bench's own
+   average run of the case gives, because the slower pole of the averages is
+   some 170 ns. A run is settled when its last three strobes agree and
+   avgp - avgq, averaged over the clock period ahead of each strobe, moved
+   between the last two strobes by less than 0.05 of its distance to the
+   bench's flip point. A run that is not settled fails the target. The
+   script probes det, clk, avgp and avgq and sets mp and mq, and needs no
+   node inside the comparator.
+
+   The table gives the run at tt_27c_1v80 on commit ebfa8d8 (the third
+   detector, flip points -12.54 mV at the skew common mode and 0.82 mV at
+   the duty common mode). Every run settled by the rule above, and 10 of
+   the 12 decisions agree with the prediction. The run took 2995 s of CPU
+   and 2999 s of wall time, one ngspice run at a time (225 to 260 s a
+   case).
+
+   .. list-table::
+      :header-rows: 1
+      :widths: 22 8 20 20 15 15
+
+      * - Case
+        - Chop
+        - avgp - avgq, gate averages (mV)
+        - avgp - avgq, last strobe (mV)
+        - Predicted det
+        - Settled det
+      * - ck90_88_first
+        - 0
+        - -19.25
+        - -19.11
+        - 0
+        - 0
+      * - ck90_88_first
+        - 1
+        - 19.25
+        - 19.11
+        - 0
+        - 0
+      * - ck90_88_second
+        - 0
+        - 10.23
+        - 9.70
+        - 1
+        - 1
+      * - ck90_88_second
+        - 1
+        - -10.23
+        - -9.71
+        - 0
+        - 1
+      * - ck90_92_first
+        - 0
+        - 20.55
+        - 19.60
+        - 1
+        - 1
+      * - ck90_92_first
+        - 1
+        - -20.55
+        - -19.60
+        - 1
+        - 1
+      * - ck90_92_second
+        - 0
+        - -9.68
+        - -9.65
+        - 1
+        - 0
+      * - ck90_92_second
+        - 1
+        - 9.68
+        - 9.65
+        - 0
+        - 0
+      * - duty_ck0_49
+        - 0
+        - -17.41
+        - -24.29
+        - 0
+        - 0
+      * - duty_ck0_49
+        - 1
+        - 17.41
+        - 24.29
+        - 0
+        - 0
+      * - duty_ck0_51
+        - 0
+        - 18.57
+        - 11.57
+        - 1
+        - 1
+      * - duty_ck0_51
+        - 1
+        - -18.57
+        - -11.57
+        - 1
+        - 1
+
+   The two disagreements are the two of these cases that the qdet bench
+   decides wrong, and in both the settled detector decides right. In both
+   the settled difference stays on the same side of the flip point as the
+   gate averages, 2.8 and 2.9 mV from it, so the prediction fails at the
+   flip point and not in the averages. Under repeated strobes the
+   comparator read every avgp - avgq from -9.44 to -10.36 mV as below its
+   flip point, so that point lay above -9.44 mV, where the flip search, a
+   single strobe after an operating point, puts it at -12.54 mV. This agrees with the staircase of strobes that read the
+   flip point 1.75 mV away from single strobes (above). The six wrong
+   single-chop decisions of the qdet bench at tt_27c_1v80 may therefore
+   overstate those of the detector, but the cases at 89 and 91 degrees
+   were not run.
+
+   The duty averages did not keep the gate averages' values. In all four
+   duty runs avgp - avgq at the last strobe had moved by 6.9 to 7.0 mV
+   towards a lower ck0 duty, in either chop state, so chopping does not
+   remove it, and it was still moving by 0.53 mV a strobe period, with a
+   decay of about 290 ns. In duty_ck0_51 at
+   chop 0 that drift is 0.049 of the distance to the flip point, just
+   inside the rule. Extrapolated with that decay, the duty path would end
+   some 17 mV (about 1 % of duty) below ck0's own average, and duty_ck0_51
+   at chop 0 about 1 mV above the flip point. The cause is not found, and
+   the runs were not made longer. The skew differences moved by at most
+   0.95 mV from the gate averages and 0.14 mV a strobe period. The run must
+   be repeated on the changed comparator, with more strobes for the duty
+   cases.
+
 Loop
 ----
 

@@ -22,9 +22,9 @@ READ_AFTER = 15e-9
 # the last strobes that must read alike
 AGREEING = 3
 
-# The averages' slow pole is some 170 ns (nearer 230 ns through the duty resistor), so the
-# drift still to come is up to about 14 times that of the last strobe period. A drift below
-# 0.05 of the distance to the flip point keeps what is left within 0.7 of that distance.
+# The averages' slow pole is some 170 ns, and the duty path drifted with about 290 ns at tt,
+# so the drift still to come can be 18 times that of the last strobe period. A drift below
+# 0.05 of the distance to the flip point keeps what is left within 0.9 of that distance.
 DRIFT_FRACTION = 0.05
 
 

@@ -113,6 +113,7 @@ targets:
 | make pump-mismatch | the pump bench with 100 mismatch samples at each vctrl, outside CI, not yet run |
 | make quad-mismatch | the quad bench in 100 mismatch samples at tt_27c_1v80, outside CI, not yet run |
 | make quad-transient | the whole trim on transistors with the logic in Icarus, 18 us, outside CI, not yet run |
+| make qdet-direct | settled strobes of the whole detector in six qdet cases at tt_27c_1v80 against the qdet bench's predictions (long/long.toml), outside CI; 10 of 12 agreed on commit ebfa8d8 (design notes) |
 
 ### Bench decks
 
@@ -140,6 +141,7 @@ its line.
 | loop | loop.sp, loop_settle.sp, model_bias.sp, model_vco.sp, model_filter_ac.sp, pump_static.sp, pump_transfer.sp |
 | quad | quad_path.sp, quad_comparator.sp with qdet_forced.sp |
 | qdet | qdet_average.sp, qdet_comparator.sp with qdet_forced.sp |
+| qdet_direct (long/long.toml) | qdet_direct.sp, with the qdet bench's average and comparator decks |
 | make quad-transient | quad_transient.sp, around the text of quad_path.sp |
 
 The dev_ decks (the converter on its clock and feedback paths, the detector's settled
