@@ -892,31 +892,38 @@ Settled decisions of the whole detector
         - 1
 
    The two disagreements are the two of these cases that the qdet bench
-   decides wrong, and in both the settled detector decides right. In both
-   the settled difference stays on the same side of the flip point as the
-   gate averages, 2.8 and 2.9 mV from it, so the prediction fails at the
-   flip point and not in the averages. Under repeated strobes the
-   comparator read every avgp - avgq from -9.44 to -10.36 mV as below its
-   flip point, so that point lay above -9.44 mV, where the flip search, a
-   single strobe after an operating point, puts it at -12.54 mV. This agrees with the staircase of strobes that read the
-   flip point 1.75 mV away from single strobes (above). The six wrong
-   single-chop decisions of the qdet bench at tt_27c_1v80 may therefore
-   overstate those of the detector, but the cases at 89 and 91 degrees
-   were not run.
+   decides wrong, and in both the settled detector decides right. In both the
+   settled difference stays on the same side of the flip point as the gate
+   averages, 2.8 and 2.9 mV from it, so the prediction fails at the flip
+   point and not in the averages. Under repeated strobes the comparator read
+   every avgp - avgq from -9.44 to -10.36 mV as below its flip point, so that
+   point lay above -9.44 mV, where the flip search, a single strobe after an
+   operating point, puts it at -12.54 mV. This agrees with the staircase of
+   strobes that read the flip point 1.75 mV away from single strobes (above).
+   The six wrong single-chop decisions of the qdet bench at tt_27c_1v80 may
+   therefore overstate those of the detector, but the cases at 89 and 91
+   degrees were not run.
 
-   The duty averages did not keep the gate averages' values. In all four
-   duty runs avgp - avgq at the last strobe had moved by 6.9 to 7.0 mV
-   towards a lower ck0 duty, in either chop state, so chopping does not
-   remove it, and it was still moving by 0.53 mV a strobe period, with a
-   decay of about 290 ns. In duty_ck0_51 at
-   chop 0 that drift is 0.049 of the distance to the flip point, just
-   inside the rule. Extrapolated with that decay, the duty path would end
-   some 17 mV (about 1 % of duty) below ck0's own average, and duty_ck0_51
-   at chop 0 about 1 mV above the flip point. The cause is not found, and
-   the runs were not made longer. The skew differences moved by at most
-   0.95 mV from the gate averages and 0.14 mV a strobe period. The run must
-   be repeated on the changed comparator, with more strobes for the duty
-   cases.
+   The duty averages did not keep the gate averages' values. In all four duty
+   runs avgp - avgq at the last strobe had moved by 6.9 to 7.0 mV towards a
+   lower ck0 duty, in either chop state, so chopping does not remove it, and
+   it was still moving by 0.53 mV a strobe period, with a decay of about 290
+   ns. In duty_ck0_51 at chop 0 that drift is 0.049 of the distance to the
+   flip point, just inside the rule. Two development runs of the same deck by
+   hand (duty_ck0_51, chop 0, tt_27c_1v80) looked further. With 24 strobes
+   (387.5 ns, 686 s of CPU) det read 1 at every strobe and avgp - avgq fell
+   from 17.80 to 6.01 mV, still moving 0.23 mV a strobe period with a decay
+   of about 300 ns, which puts its end near 1.8 mV, 1 mV above the flip point
+   and some 17 mV (about 0.9 % of duty) below the prediction. With clk held
+   low (131.5 ns, 226 s of CPU) the difference followed the same path within
+   0.01 mV, so the comparator's strobes play no part. The duty path itself
+   (ck0 through its 125 kohm resistor and pass gate into the averages)
+   settles below ck0's own average, which both benches take as the duty
+   signal. The cause is not found. The skew differences moved by at most 0.95
+   mV from the gate averages and 0.14 mV a strobe period.
+
+   The run must be repeated on the changed comparator, and the duty cases
+   need about 24 strobes or starting values nearer their settled averages.
 
 Loop
 ----
