@@ -15,7 +15,7 @@ CROSSING_BENCHES := vco divider pump
 VCTRLS := 0.5,0.9,1.3
 
 .PHONY: all setup netlists layout layout-plot test check lock lock-plots logic flow flow-plot phase-noise \
-	tuning-plot crossings crossings-check quad-mismatch quad-transient lock-long pump-mismatch clean
+	tuning-plot crossings crossings-check quad-mismatch quad-duty-bits quad-transient lock-long pump-mismatch clean
 
 all: setup netlists
 
@@ -154,6 +154,12 @@ QUAD_SAMPLES ?= 100
 quad-mismatch: setup netlists
 	signoff sim signoff/farq.toml quad --corner tt_27c_1v80 --samples $(QUAD_SAMPLES) -j 1 \
 	  --out build/quad_mismatch
+
+# each duty bit's own weight from six settled runs a sample at tt; about 7 CPU minutes a sample, outside CI
+SAMPLES ?= 8
+quad-duty-bits: setup netlists layout
+	signoff sim long/long.toml quad_duty_bits --corner tt_27c_1v80 --samples $(SAMPLES) -j 1 \
+	  --out build/quad_duty_bits
 
 # the whole trim on transistors with the trim logic in Icarus, one 18 us transient of the first
 # sample of a two-sample quad bench run; about 30 CPU hours, outside CI

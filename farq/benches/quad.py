@@ -1,3 +1,4 @@
+import argparse
 import os
 import sys
 import time
@@ -303,6 +304,88 @@ def errors(rise, duty):
     return spacings, max(abs(s - 90.0) for s in spacings), max(abs(d - 0.5) * 100 for d in duty)
 
 
+def duty_bit_plans():
+    """(tag, plan) of each settled run of the duty-bit mode: mid code, then each duty bit flipped alone."""
+    # one segment a run, so the codes stand from t=0 and settle with the divide-by-2 for START; the
+    # selection is the bench's duty run, whose code 24 is bit 3 flipped
+    mid = [trimrule.MID] * 4
+    codes = [("mid", trimrule.MID)] + [(f"bit{index}", trimrule.MID ^ (1 << index))
+                                       for index in range(trimrule.BITS)]
+    return [(f"duty_{name}", [(name, mid, [code] * 4, 1, 0)]) for name, code in codes]
+
+
+def bit_weights(mid, flipped):
+    """Rising-edge (s) and duty (fraction) moves of each bit set, one row a bit, one column an output.
+
+    flipped[i] is the run at MID ^ (1 << i); a bit that mid code holds set was
+    measured by clearing it, so its move changes sign.
+    """
+    rise0 = np.array(mid["rise"])
+    duty0 = np.array(mid["duty_frac"])
+    rise, duty = [], []
+    for index, run in enumerate(flipped):
+        sign = 1 if bit(trimrule.MID ^ (1 << index), index) else -1
+        rise.append(sign * wrap(np.array(run["rise"]) - rise0))
+        duty.append(sign * (np.array(run["duty_frac"]) - duty0))
+    return np.array(rise), np.array(duty)
+
+
+def bit_moves(code):
+    return np.array([bit(code, index) - bit(trimrule.MID, index) for index in range(trimrule.BITS)])
+
+
+def binary_weights(weights, probe=DUTY_PROBE):
+    """The weights the bench assumes: the move from mid code to the probe code, shared out in powers of two."""
+    slope = bit_moves(probe) @ weights / (probe - trimrule.MID)
+    return np.outer([1 << index for index in range(trimrule.BITS)], slope)
+
+
+def bank_steps(weights):
+    """Move from each code to the next, by superposition of the bit weights, one column an output."""
+    values = np.array([bit_moves(code) for code in range(trimrule.CODES)]) @ weights
+    return np.diff(values, axis=0)
+
+
+def duty_bits(jobs):
+    start = time.time()
+    spice.NICE = spice.BACKGROUND
+
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        futures = [pool.submit(measure_segments, tag, plan) for tag, plan in duty_bit_plans()]
+        runs = [future.result()[0] for future in futures]
+    for run in runs:
+        Plant.check_routing(run)
+    same = max(abs(run["half0"] - runs[0]["half0"]) for run in runs)
+    if same > 20e-6:
+        raise spice.SimError(f"the detector's vdd/2 differs by {same * 1e6:.2f} uV between the runs of one "
+                             "sample: they do not hold the same mismatch")
+
+    rise, duty = bit_weights(runs[0], runs[1:])
+    binary_rise, binary_duty = binary_weights(rise), binary_weights(duty)
+    if np.any(np.abs(binary_duty) < 1e-4):
+        raise spice.SimError(f"the probe code moved a duty by less than 0.01 % a bit: "
+                             f"{np.round(100 * binary_duty[0], 4).tolist()} %")
+    steps = bank_steps(duty)
+    least, largest = float(steps.min()), float(steps.max())
+    ratio = duty / binary_duty
+
+    for index in range(trimrule.BITS):
+        for output, name in enumerate(PHASES):
+            spice.figure(f"duty_bit{index}_{name}_pct", 100 * duty[index, output])
+            spice.figure(f"duty_bit{index}_{name}_ratio", ratio[index, output])
+            spice.figure(f"edge_bit{index}_{name}_ps", 1e12 * rise[index, output])
+            spice.figure(f"edge_bit{index}_{name}_binary_ps", 1e12 * binary_rise[index, output])
+    worst = np.unravel_index(int(np.argmin(steps)), steps.shape)
+    log(f"least duty step {100 * least:.3f} % on {PHASES[worst[1]]} from code {worst[0]} to {worst[0] + 1}, "
+        f"largest {100 * largest:.3f} %")
+    spice.figure("duty_ratio_min", float(ratio.min()))
+    spice.figure("duty_ratio_max", float(ratio.max()))
+    spice.figure("least_duty_step_pct", 100 * least)
+    spice.figure("largest_duty_step_pct", 100 * largest)
+    spice.figure("duty_bank_monotonic", int(least > 0))
+    spice.report_time(start)
+
+
 def main():
     start = time.time()
     spice.NICE = spice.BACKGROUND
@@ -362,9 +445,21 @@ def main():
     spice.report_time(start)
 
 
+def arguments():
+    parser = argparse.ArgumentParser(description="quad bench")
+    parser.add_argument("--duty-bits", action="store_true",
+                        help="each duty bit's own weight from settled runs, in place of the trim")
+    parser.add_argument("--jobs", type=int, default=3, help="ngspice runs at once in the duty-bit mode")
+    return parser.parse_args()
+
+
 if __name__ == "__main__":
+    options = arguments()
     try:
-        main()
+        if options.duty_bits:
+            duty_bits(options.jobs)
+        else:
+            main()
     except (spice.SimError, edges.TraceError, clockmeas.ClockError, ValueError) as error:
         log(f"quad bench: {error}")
         sys.exit(1)
