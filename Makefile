@@ -155,7 +155,7 @@ quad-mismatch: setup netlists
 	signoff sim signoff/farq.toml quad --corner tt_27c_1v80 --samples $(QUAD_SAMPLES) -j 1 \
 	  --out build/quad_mismatch
 
-# each duty bit's own weight from six settled runs a sample at tt; about 7 CPU minutes a sample, outside CI
+# each duty bit's own weight and the step below mid code from seven settled runs a sample at tt; about 8 CPU minutes a sample, outside CI
 SAMPLES ?= 8
 quad-duty-bits: setup netlists layout
 	signoff sim long/long.toml quad_duty_bits --corner tt_27c_1v80 --samples $(SAMPLES) -j 1 \

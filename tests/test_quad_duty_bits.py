@@ -68,12 +68,14 @@ def test_short_top_bit_breaks_the_bank_at_its_middle():
     assert steps.max() == pytest.approx(0.005)
 
 
-def fake_measure(weights):
+def fake_measure(weights, below=None):
     """measure_segments in place of ngspice: each plan's duty codes read through the given weights."""
     def measure(tag, plan):
         codes = plan[0][2]
         moves = quad.bit_moves(codes[0])
         duty = 0.48 + float(moves @ np.array(weights))
+        if below is not None and codes[0] == trimrule.MID - 1:
+            duty = 0.48 - below
         return [{"name": plan[0][0], "rise": [100e-12, 225e-12, 350e-12, 475e-12], "duty_frac": [duty] * OUTPUTS,
                  "sel": plan[0][3], "chop": plan[0][4], "half0": 0.9, "ripple": {"rp": 0.3, "rq": 0.01}}]
     return measure
@@ -92,7 +94,18 @@ def test_duty_bit_mode_prints_weights_steps_and_monotonic(monkeypatch, capsys):
     assert values["duty_bit4_ck0_ratio"] == pytest.approx(0.9625)
     assert values["least_duty_step_pct"] == pytest.approx(0.1)
     assert values["largest_duty_step_pct"] == pytest.approx(0.6)
+    assert values["middle_step_ck90_pct"] == pytest.approx(0.1)
+    assert values["middle_step_ck90_predicted_pct"] == pytest.approx(0.1)
     assert values["duty_bank_monotonic"] == 1
+
+
+def test_duty_bit_mode_catches_a_middle_step_that_superposition_misses(monkeypatch, capsys):
+    monkeypatch.setattr(quad, "measure_segments", fake_measure([0.005, 0.01, 0.021, 0.04, 0.077], below=-0.002))
+    quad.duty_bits(2)
+    values = figures(capsys.readouterr().out)
+    assert values["least_duty_step_pct"] == pytest.approx(0.1)
+    assert values["least_middle_step_pct"] == pytest.approx(-0.2)
+    assert values["duty_bank_monotonic"] == 0
 
 
 def test_duty_bit_mode_catches_a_broken_bank(monkeypatch, capsys):

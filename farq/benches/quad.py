@@ -305,12 +305,14 @@ def errors(rise, duty):
 
 
 def duty_bit_plans():
-    """(tag, plan) of each settled run of the duty-bit mode: mid code, then each duty bit flipped alone."""
+    """(tag, plan) of each settled run of the duty-bit mode: mid code, each duty bit flipped alone, the code below mid."""
     # one segment a run, so the codes stand from t=0 and settle with the divide-by-2 for START; the
     # selection is the bench's duty run, whose code 24 is bit 3 flipped
     mid = [trimrule.MID] * 4
     codes = [("mid", trimrule.MID)] + [(f"bit{index}", trimrule.MID ^ (1 << index))
                                        for index in range(trimrule.BITS)]
+    # bit 4 is read at code 0, far from mid, so the step below mid is also read directly
+    codes.append(("below", trimrule.MID - 1))
     return [(f"duty_{name}", [(name, mid, [code] * 4, 1, 0)]) for name, code in codes]
 
 
@@ -360,7 +362,8 @@ def duty_bits(jobs):
         raise spice.SimError(f"the detector's vdd/2 differs by {same * 1e6:.2f} uV between the runs of one "
                              "sample: they do not hold the same mismatch")
 
-    rise, duty = bit_weights(runs[0], runs[1:])
+    rise, duty = bit_weights(runs[0], runs[1:1 + trimrule.BITS])
+    middle = np.array(runs[0]["duty_frac"]) - np.array(runs[-1]["duty_frac"])
     binary_rise, binary_duty = binary_weights(rise), binary_weights(duty)
     if np.any(np.abs(binary_duty) < 1e-4):
         raise spice.SimError(f"the probe code moved a duty by less than 0.01 % a bit: "
@@ -375,6 +378,9 @@ def duty_bits(jobs):
             spice.figure(f"duty_bit{index}_{name}_ratio", ratio[index, output])
             spice.figure(f"edge_bit{index}_{name}_ps", 1e12 * rise[index, output])
             spice.figure(f"edge_bit{index}_{name}_binary_ps", 1e12 * binary_rise[index, output])
+    for output, name in enumerate(PHASES):
+        spice.figure(f"middle_step_{name}_pct", 100 * middle[output])
+        spice.figure(f"middle_step_{name}_predicted_pct", 100 * steps[trimrule.MID - 1, output])
     worst = np.unravel_index(int(np.argmin(steps)), steps.shape)
     log(f"least duty step {100 * least:.3f} % on {PHASES[worst[1]]} from code {worst[0]} to {worst[0] + 1}, "
         f"largest {100 * largest:.3f} %")
@@ -382,7 +388,9 @@ def duty_bits(jobs):
     spice.figure("duty_ratio_max", float(ratio.max()))
     spice.figure("least_duty_step_pct", 100 * least)
     spice.figure("largest_duty_step_pct", 100 * largest)
-    spice.figure("duty_bank_monotonic", int(least > 0))
+    spice.figure("least_middle_step_pct", 100 * float(middle.min()))
+    spice.figure("largest_middle_step_pct", 100 * float(middle.max()))
+    spice.figure("duty_bank_monotonic", int(least > 0 and middle.min() > 0))
     spice.report_time(start)
 
 
