@@ -15,7 +15,8 @@ CROSSING_BENCHES := vco divider pump
 VCTRLS := 0.5,0.9,1.3
 
 .PHONY: all setup netlists layout layout-plot test check lock lock-plots logic flow flow-plot phase-noise \
-	tuning-plot crossings crossings-check quad-mismatch quad-duty-bits quad-transient lock-long pump-mismatch clean
+	tuning-plot crossings crossings-check quad-mismatch quad-duty-bits quad-duty-sweep \
+	quad-transient lock-long pump-mismatch clean
 
 all: setup netlists
 
@@ -155,11 +156,18 @@ quad-mismatch: setup netlists
 	signoff sim signoff/farq.toml quad --corner tt_27c_1v80 --samples $(QUAD_SAMPLES) -j 1 \
 	  --out build/quad_mismatch
 
-# each duty bit's own weight and the step below mid code from seven settled runs a sample at tt; about 8 CPU minutes a sample, outside CI
+# each duty bit's own weight and the step below mid code, seven settled runs a sample at tt; about
+# 8 CPU minutes a sample, outside CI
 SAMPLES ?= 8
 quad-duty-bits: setup netlists layout
 	signoff sim long/long.toml quad_duty_bits --corner tt_27c_1v80 --samples $(SAMPLES) -j 1 \
 	  --out build/quad_duty_bits
+
+# the same with every duty code read directly, 32 settled runs a sample; about 35 CPU minutes a sample
+SWEEP_SAMPLES ?= 1
+quad-duty-sweep: setup netlists layout
+	signoff sim long/long.toml quad_duty_sweep --corner tt_27c_1v80 --samples $(SWEEP_SAMPLES) -j 1 \
+	  --out build/quad_duty_sweep
 
 # the whole trim on transistors with the trim logic in Icarus, one 18 us transient of the first
 # sample of a two-sample quad bench run; about 30 CPU hours, outside CI

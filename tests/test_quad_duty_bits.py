@@ -135,3 +135,27 @@ def test_garbled_trace_fails(tmp_path):
     trace.write_text(" ".join(names) + "\n1e-12 0.1 0.2\n")
     with pytest.raises(quad.edges.TraceError):
         quad.analyse(trace, plan)
+
+
+def test_sweep_reads_every_code_once():
+    codes = [code for _, code in quad.duty_bit_codes(sweep=True)]
+    assert sorted(codes) == list(range(trimrule.CODES))
+    assert [name for name, _ in quad.duty_bit_codes()] == ["mid", "bit0", "bit1", "bit2", "bit3", "bit4", "below"]
+
+
+def test_sweep_catches_a_step_that_superposition_misses(monkeypatch, capsys):
+    weights = [0.005, 0.01, 0.021, 0.04, 0.077]
+    measure = fake_measure(weights)
+
+    def dented(tag, plan):
+        runs = measure(tag, plan)
+        if plan[0][2][0] == 9:
+            runs[0]["duty_frac"] = [0.48 - 0.032 - 0.0075] * OUTPUTS
+        return runs
+    monkeypatch.setattr(quad, "measure_segments", dented)
+    quad.duty_bits(2, sweep=True)
+    values = figures(capsys.readouterr().out)
+    assert values["least_duty_step_pct"] == pytest.approx(0.1)
+    assert values["swept_least_step_pct"] == pytest.approx(-0.25)
+    assert values["superposition_error_pct"] == pytest.approx(0.75)
+    assert values["duty_bank_monotonic"] == 0

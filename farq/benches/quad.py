@@ -304,16 +304,23 @@ def errors(rise, duty):
     return spacings, max(abs(s - 90.0) for s in spacings), max(abs(d - 0.5) * 100 for d in duty)
 
 
-def duty_bit_plans():
-    """(tag, plan) of each settled run of the duty-bit mode: mid code, each duty bit flipped alone, the code below mid."""
-    # one segment a run, so the codes stand from t=0 and settle with the divide-by-2 for START; the
-    # selection is the bench's duty run, whose code 24 is bit 3 flipped
-    mid = [trimrule.MID] * 4
+def duty_bit_codes(sweep=False):
+    """(name, code) of each settled run of the duty-bit mode: mid code, each duty bit flipped alone, the code below mid."""
     codes = [("mid", trimrule.MID)] + [(f"bit{index}", trimrule.MID ^ (1 << index))
                                        for index in range(trimrule.BITS)]
     # bit 4 is read at code 0, far from mid, so the step below mid is also read directly
     codes.append(("below", trimrule.MID - 1))
-    return [(f"duty_{name}", [(name, mid, [code] * 4, 1, 0)]) for name, code in codes]
+    if sweep:
+        taken = {code for _, code in codes}
+        codes += [(f"code{code}", code) for code in range(trimrule.CODES) if code not in taken]
+    return codes
+
+
+def duty_bit_plans(sweep=False):
+    # one segment a run, so the codes stand from t=0 and settle with the divide-by-2 for START; the
+    # selection is the bench's duty run, whose code 24 is bit 3 flipped
+    mid = [trimrule.MID] * 4
+    return [(f"duty_{name}", [(name, mid, [code] * 4, 1, 0)]) for name, code in duty_bit_codes(sweep)]
 
 
 def bit_weights(mid, flipped):
@@ -342,19 +349,23 @@ def binary_weights(weights, probe=DUTY_PROBE):
     return np.outer([1 << index for index in range(trimrule.BITS)], slope)
 
 
+def bank(weights):
+    """Move from mid code at every code, by superposition of the bit weights, one column an output."""
+    return np.array([bit_moves(code) for code in range(trimrule.CODES)]) @ weights
+
+
 def bank_steps(weights):
-    """Move from each code to the next, by superposition of the bit weights, one column an output."""
-    values = np.array([bit_moves(code) for code in range(trimrule.CODES)]) @ weights
-    return np.diff(values, axis=0)
+    return np.diff(bank(weights), axis=0)
 
 
-def duty_bits(jobs):
+def duty_bits(jobs, sweep=False):
     start = time.time()
     spice.NICE = spice.BACKGROUND
 
     with ThreadPoolExecutor(max_workers=jobs) as pool:
-        futures = [pool.submit(measure_segments, tag, plan) for tag, plan in duty_bit_plans()]
+        futures = [pool.submit(measure_segments, tag, plan) for tag, plan in duty_bit_plans(sweep)]
         runs = [future.result()[0] for future in futures]
+    by_code = {code: run for (_, code), run in zip(duty_bit_codes(sweep), runs)}
     for run in runs:
         Plant.check_routing(run)
     same = max(abs(run["half0"] - runs[0]["half0"]) for run in runs)
@@ -363,7 +374,7 @@ def duty_bits(jobs):
                              "sample: they do not hold the same mismatch")
 
     rise, duty = bit_weights(runs[0], runs[1:1 + trimrule.BITS])
-    middle = np.array(runs[0]["duty_frac"]) - np.array(runs[-1]["duty_frac"])
+    middle = np.array(by_code[trimrule.MID]["duty_frac"]) - np.array(by_code[trimrule.MID - 1]["duty_frac"])
     binary_rise, binary_duty = binary_weights(rise), binary_weights(duty)
     if np.any(np.abs(binary_duty) < 1e-4):
         raise spice.SimError(f"the probe code moved a duty by less than 0.01 % a bit: "
@@ -390,7 +401,19 @@ def duty_bits(jobs):
     spice.figure("largest_duty_step_pct", 100 * largest)
     spice.figure("least_middle_step_pct", 100 * float(middle.min()))
     spice.figure("largest_middle_step_pct", 100 * float(middle.max()))
-    spice.figure("duty_bank_monotonic", int(least > 0 and middle.min() > 0))
+    monotonic = least > 0 and middle.min() > 0
+    if sweep:
+        measured = np.array([by_code[code]["duty_frac"] for code in range(trimrule.CODES)])
+        swept = np.diff(measured, axis=0)
+        missed = np.abs(measured[trimrule.MID] + bank(duty) - measured)
+        worst = np.unravel_index(int(np.argmin(swept)), swept.shape)
+        log(f"swept: least duty step {100 * swept.min():.3f} % on {PHASES[worst[1]]} from code {worst[0]} to "
+            f"{worst[0] + 1}, largest {100 * swept.max():.3f} %")
+        spice.figure("swept_least_step_pct", 100 * float(swept.min()))
+        spice.figure("swept_largest_step_pct", 100 * float(swept.max()))
+        spice.figure("superposition_error_pct", 100 * float(missed.max()))
+        monotonic = monotonic and swept.min() > 0
+    spice.figure("duty_bank_monotonic", int(monotonic))
     spice.report_time(start)
 
 
@@ -457,6 +480,7 @@ def arguments():
     parser = argparse.ArgumentParser(description="quad bench")
     parser.add_argument("--duty-bits", action="store_true",
                         help="each duty bit's own weight from settled runs, in place of the trim")
+    parser.add_argument("--sweep", action="store_true", help="with --duty-bits, every duty code read directly as well")
     parser.add_argument("--jobs", type=int, default=3, help="ngspice runs at once in the duty-bit mode")
     return parser.parse_args()
 
@@ -465,7 +489,7 @@ if __name__ == "__main__":
     options = arguments()
     try:
         if options.duty_bits:
-            duty_bits(options.jobs)
+            duty_bits(options.jobs, options.sweep)
         else:
             main()
     except (spice.SimError, edges.TraceError, clockmeas.ClockError, ValueError) as error:
