@@ -549,6 +549,140 @@ Duty bits disturb the converter's bias
    taken as binary weighted. The logic waits 32 or 64 clk cycles after each
    load, so the chip itself sees settled codes.
 
+   make quad-duty-bits measures each duty bit's own weight outside CI (bench
+   quad_duty_bits in long/long.toml, the quad bench with --duty-bits). For
+   each mismatch sample it makes seven settled runs of the path: at mid code,
+   at each single-bit code (17, 18, 20, 24 and 0) and at code 15. Each run
+   holds its codes from the start, is read after the bench's 22 ns, and uses
+   det_sel 1 and chop 0 like the bench's duty run. A bit's weight is its
+   move of duty and rising edge from the mid-code run, with the sign turned
+   for bit 4, which is read by clearing it at code 0. It is compared with
+   the binary weight that the bench takes from code 24. Code 24 flips bit 3
+   alone, so bit 3 reads 1 by construction. The steps between all 32 codes
+   are predicted from the bit weights by superposition, as in the bench's
+   plant, and the step from code 15 to 16 is read directly as well. Two runs
+   go at once.
+
+   The table gives the 8-sample run at tt_27c_1v80 (extracted divide-by-2,
+   commit 7f81868), with ranges over the four outputs. Across all samples
+   bits 1 and 2 lie within 0.92 to 1.11 of binary, bit 0 within 0.85 to
+   1.21 and bit 4 within 0.97 to 1.18. A duty bit also moves the rising
+   edge earlier, by 1.0 to 1.7 ps for bit 0, within 0.87 to 1.24 of its
+   binary weight. A first development run of samples 1 and 2 without the
+   code-15 run gave the same weights.
+
+   .. list-table::
+      :header-rows: 1
+      :widths: 8 11 12 12 11 11 12 11 12
+
+      * - Sample
+        - Bit 0 (%)
+        - Bits 0 to 2 against binary
+        - Bit 4 against binary
+        - Least step, superposition (%)
+        - Largest step, superposition (%)
+        - Step 15 to 16, read (%)
+        - Monotonic
+        - CPU (s)
+      * - 1
+        - 0.44 to 0.47
+        - 0.91 to 1.06
+        - 1.05 to 1.10
+        - 0.34
+        - 1.46
+        - 0.37 to 0.68
+        - yes
+        - 459
+      * - 2
+        - 0.52 to 0.68
+        - 0.91 to 1.21
+        - 1.05 to 1.18
+        - 0.31
+        - 2.18
+        - 0.41 to 0.67
+        - yes
+        - 404
+      * - 3
+        - 0.43 to 0.49
+        - 0.92 to 1.07
+        - 0.98 to 1.10
+        - 0.32
+        - 1.08
+        - 0.15 to 0.66
+        - yes
+        - 424
+      * - 4
+        - 0.42 to 0.48
+        - 0.94 to 1.04
+        - 1.03 to 1.07
+        - 0.41
+        - 0.96
+        - 0.36 to 0.67
+        - yes
+        - 438
+      * - 5
+        - 0.40 to 0.49
+        - 0.85 to 1.05
+        - 1.03 to 1.11
+        - 0.36
+        - 1.30
+        - 0.36 to 0.59
+        - yes
+        - 527
+      * - 6
+        - 0.41 to 0.50
+        - 0.92 to 1.11
+        - 0.98 to 1.11
+        - 0.33
+        - 1.15
+        - 0.24 to 0.74
+        - yes
+        - 594
+      * - 7
+        - 0.40 to 0.46
+        - 0.95 to 1.04
+        - 0.97 to 1.09
+        - 0.37
+        - 1.12
+        - 0.36 to 0.46
+        - yes
+        - 444
+      * - 8
+        - 0.42 to 0.49
+        - 0.90 to 1.08
+        - 1.03 to 1.09
+        - 0.36
+        - 1.20
+        - 0.38 to 0.59
+        - yes
+        - 536
+
+   Every bank is monotonic, by superposition and in the step read from code
+   15 to 16. The least predicted step is 0.31 to 0.41 %, between codes 1
+   and 8 in seven samples and at mid code in sample 6. The largest predicted
+   step always lies at mid code, 0.96 to 2.18 %, where the step read
+   directly is 0.15 to 0.74 %. A sample took 404 to 594 s of CPU and 227 to
+   310 s of wall time.
+
+   make quad-duty-sweep (bench quad_duty_sweep, --duty-bits --sweep) reads
+   all 32 codes directly, 32 settled runs a sample. In sample 2 (same run
+   conditions and commit b66683f) every step lies between 0.34 and 0.92 %,
+   the largest from code 0 to 1 and 0.34 to 0.74 % between codes 8 and 24.
+   The bank is close to linear, but the mean step below mid code is 5 to
+   18 % larger than the mean step from code 16 to 24. Superposition misses
+   the swept duty by up to 1.51 %, because bits 0 to 3 are read above mid
+   code and bit 4 is read at code 0, so at code 15 the lower bits are
+   counted at the smaller slope. The bench takes its binary weights from
+   the same slope above mid code, so its plant predicts the moves below mid
+   code short by as much.
+   The sweep took 2085 s of CPU and 1055 s of wall time for the sample.
+SWEEP1_PLACEHOLDER
+   The bank is monotonic in every sample, but its steps are about twice the
+   plan's 0.3 % a step. Near mid code, where the trim ends, half a step
+   reaches 0.37 %, against 0.15 % for half a step in the plan's duty
+   budget, so the steps are not well under the duty row's 1 %. The cells
+   were not changed.
+
 Comparator slow at the duty common mode
    The comparator's flip-point search at vdd/2 ran to its 100 mV limit in
    both directions when det was read 1.9 ns after the strobe. At that common

@@ -112,6 +112,8 @@ targets:
 | make lock-long | the whole IP on transistors from a 200 ps phase error for 0.6 us at tt_27c_1v80 (long/long.toml), outside CI; within 40 ps after 236 ns and 91 locked cycles on commit 7d88fd2, doc/img/lock_long_tt.png |
 | make pump-mismatch | the pump bench with 100 mismatch samples at each vctrl, outside CI, not yet run |
 | make quad-mismatch | the quad bench in 100 mismatch samples at tt_27c_1v80, outside CI, not yet run |
+| make quad-duty-bits | each duty bit's own weight and the duty bank's steps in SAMPLES mismatch samples (8 unless set) at tt_27c_1v80 (long/long.toml), outside CI, recorded in the design notes |
+| make quad-duty-sweep | the same with every duty code read directly, in SWEEP_SAMPLES samples (1 unless set), outside CI |
 | make quad-transient | the whole trim on transistors with the logic in Icarus, 18 us, outside CI, not yet run |
 
 ### Bench decks
@@ -140,6 +142,7 @@ its line.
 | loop | loop.sp, loop_settle.sp, model_bias.sp, model_vco.sp, model_filter_ac.sp, pump_static.sp, pump_transfer.sp |
 | quad | quad_path.sp, quad_comparator.sp with qdet_forced.sp |
 | qdet | qdet_average.sp, qdet_comparator.sp with qdet_forced.sp |
+| make quad-duty-bits, make quad-duty-sweep | quad_path.sp |
 | make quad-transient | quad_transient.sp, around the text of quad_path.sp |
 
 The dev_ decks (the converter on its clock and feedback paths, the detector's settled
@@ -158,6 +161,6 @@ decisions and the behavioural loop) are development decks that no bench runs.
 | farq/ | the Fosc solver, measurements, the logic bench's plant and the command benches |
 | farq/model/ | the phase-domain model: loop gain, cycle-by-cycle loop, block characterisation, noise, cold start, detector |
 | signoff/ | the sign-off configurations (specification and the divide-by-2 alone), their locked limits and the pending list |
-| long/ | configurations of runs outside CI: the long lock run and the crossings |
+| long/ | configurations of runs outside CI: the long lock run, the duty-bit run and the crossings |
 | doc/ | datasheet, design review, design notes, logic reference, corner crossings, plots in doc/img |
 | tests/ | pytest cases, the logic bench's cocotb cases and reset test, planted faults, test inputs in tests/cases |
