@@ -665,23 +665,25 @@ Duty bits disturb the converter's bias
    310 s of wall time.
 
    make quad-duty-sweep (bench quad_duty_sweep, --duty-bits --sweep) reads
-   all 32 codes directly, 32 settled runs a sample. In sample 2 (same run
-   conditions and commit b66683f) every step lies between 0.34 and 0.92 %,
-   the largest from code 0 to 1 and 0.34 to 0.74 % between codes 8 and 24.
-   The bank is close to linear, but the mean step below mid code is 5 to
-   18 % larger than the mean step from code 16 to 24. Superposition misses
-   the swept duty by up to 1.51 %, because bits 0 to 3 are read above mid
+   all 32 codes directly, 32 settled runs a sample. It was run for samples 1
+   and 2 under the same conditions on commit b66683f. Every step lies
+   between 0.34 and 0.74 % in sample 1 and between 0.34 and 0.92 % in sample
+   2, and between 0.34 and 0.74 % from code 8 to 24 in both. The bank is
+   close to linear, but the mean step below mid code is 5 to 18 % larger
+   than the mean step from code 16 to 24. Superposition misses the swept
+   duty by up to 0.78 and 1.51 %, because bits 0 to 3 are read above mid
    code and bit 4 is read at code 0, so at code 15 the lower bits are
    counted at the smaller slope. The bench takes its binary weights from
    the same slope above mid code, so its plant predicts the moves below mid
-   code short by as much.
-   The sweep took 2085 s of CPU and 1055 s of wall time for the sample.
-SWEEP1_PLACEHOLDER
+   code short by as much. The sweep took 1727 and 2085 s of CPU (883 and
+   1055 s of wall time).
+
    The bank is monotonic in every sample, but its steps are about twice the
-   plan's 0.3 % a step. Near mid code, where the trim ends, half a step
-   reaches 0.37 %, against 0.15 % for half a step in the plan's duty
-   budget, so the steps are not well under the duty row's 1 %. The cells
-   were not changed.
+   plan's 0.3 % a step. Between codes 8 and 24 half a step reaches 0.37 %,
+   against 0.15 % for half a step in the plan's duty budget, so the steps
+   are not well under the duty row's 1 %. The cells were not changed, and
+   the quad_duty_bits row stays open with make quad-duty-bits and make
+   quad-duty-sweep as its checks.
 
 Comparator slow at the duty common mode
    The comparator's flip-point search at vdd/2 ran to its 100 mV limit in

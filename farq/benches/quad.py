@@ -305,7 +305,7 @@ def errors(rise, duty):
 
 
 def duty_bit_codes(sweep=False):
-    """(name, code) of each settled run of the duty-bit mode: mid code, each duty bit flipped alone, the code below mid."""
+    """(name, code) of each settled run of the duty-bit mode: mid code, each bit flipped alone, the code below mid."""
     codes = [("mid", trimrule.MID)] + [(f"bit{index}", trimrule.MID ^ (1 << index))
                                        for index in range(trimrule.BITS)]
     # bit 4 is read at code 0, far from mid, so the step below mid is also read directly

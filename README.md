@@ -161,6 +161,6 @@ decisions and the behavioural loop) are development decks that no bench runs.
 | farq/ | the Fosc solver, measurements, the logic bench's plant and the command benches |
 | farq/model/ | the phase-domain model: loop gain, cycle-by-cycle loop, block characterisation, noise, cold start, detector |
 | signoff/ | the sign-off configurations (specification and the divide-by-2 alone), their locked limits and the pending list |
-| long/ | configurations of runs outside CI: the long lock run, the duty-bit run and the crossings |
+| long/ | configurations of runs outside CI: the long lock run, the duty-bit runs and the crossings |
 | doc/ | datasheet, design review, design notes, logic reference, corner crossings, plots in doc/img |
 | tests/ | pytest cases, the logic bench's cocotb cases and reset test, planted faults, test inputs in tests/cases |
