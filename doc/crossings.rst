@@ -182,7 +182,8 @@ vctrl held.
      - 1.794
      - 1.916
 
-Every row of the specification is met at every crossing. The reach rule
+Every row of the specification and the settling row are met at every
+crossing. The reach rule
 misses by 7.8 MHz downward at ff_m40c_1v89_rchigh (`Failures`_).
 
 Against the schematic run at commit 93e2b4b, which drove vtune directly

@@ -1183,8 +1183,65 @@ Settled decisions of the whole detector
    signal. The cause is not found. The skew differences moved by at most 0.95
    mV from the gate averages and 0.14 mV a strobe period.
 
-   The run must be repeated on the changed comparator, and the duty cases
-   need about 24 strobes or starting values nearer their settled averages.
+   make qdet-direct ran again at tt_27c_1v80 on commit eb043ae, on the
+   comparator with the lvt input pair and NAND latch, whose flip search
+   puts both flip points at -0.12 mV. Every run settled by the rule, and all
+   12 decisions agree with the prediction, the two skew cases that the
+   first run decided against it among them, since their differences of
+   9.73 and 9.67 mV now lie far from the flip point. The run took 2827 s
+   of CPU and 2833 s of wall time, one ngspice run at a time (218 to 243 s
+   a case). The table gives chop 0. At chop 1 every difference changes sign
+   and every decision is the same.
+
+   .. list-table::
+      :header-rows: 1
+      :widths: 22 20 20 20 18
+
+      * - Case
+        - avgp - avgq, gate averages (mV)
+        - avgp - avgq, last strobe (mV)
+        - Drift in the last strobe period (mV)
+        - Predicted and settled det
+      * - ck90_88_first
+        - -19.25
+        - -19.17
+        - 0.027
+        - 0
+      * - ck90_88_second
+        - 10.23
+        - 9.73
+        - 0.093
+        - 1
+      * - ck90_92_first
+        - 20.55
+        - 19.66
+        - 0.138
+        - 1
+      * - ck90_92_second
+        - -9.68
+        - -9.67
+        - 0.035
+        - 0
+      * - duty_ck0_49
+        - -17.41
+        - -24.36
+        - 0.546
+        - 0
+      * - duty_ck0_51
+        - 18.57
+        - 11.62
+        - 0.525
+        - 1
+
+   The skew differences at the last strobe lie within 0.06 mV of those of
+   the first run. The duty differences again moved 6.95 mV towards a lower
+   ck0 duty in both chop states and were still moving 0.53 and 0.55 mV a
+   strobe period, 0.045 of the distance to the flip point in duty_ck0_51,
+   just inside the rule. The eight strobes do not reach the duty path's
+   end, so the settled error found above (some 17 mV, about 0.9 % of duty,
+   below ck0's own average) stands, since it lies in the path and not in
+   the comparator. The duty cases need about 24 strobes or starting values
+   nearer their settled averages to read it in this check.
 
 Loop
 ----
@@ -1207,12 +1264,76 @@ Long lock run on transistors
    bench's 7800 because the large first corrections take short steps) and
    7030 s of wall time beside other work. doc/img/lock_long_tt.png shows it.
 
-   The other long runs are written as make targets and were not run:
-   make pump-mismatch (100 samples at three vctrl, about 300 static runs of
-   100 to 130 s of CPU each, some 10 CPU hours), make quad-mismatch (100
-   samples of 780 to 870 s each on KLU, some 23 CPU hours) and make
-   quad-transient (the whole trim on transistors with the logic in Icarus,
-   18 us, about 30 CPU hours). No result of theirs is recorded.
+   Of the other long runs, make pump-mismatch has run (below). make
+   quad-mismatch and make quad-transient are written and were not run, so
+   no result of theirs is recorded. A quad sample now takes 322 to 402 s of
+   CPU (quad bench on the lvt comparator, above), so the 100 samples of
+   make quad-mismatch come to about 10 CPU hours. make quad-transient (the
+   whole trim on transistors with the logic in Icarus, 18 us) was estimated
+   at about 30 CPU hours when the machine ran some three times slower than
+   it does now.
+
+Static phase error in 100 mismatch samples
+   The configuration of make pump-mismatch ran on commit ff6b131 (signoff
+   sim of the pump bench at tt_27c_1v80 with 100 samples and two jobs), so
+   every sample has a static run at vctrl 0.5, 0.9 and 1.3 V. Its first
+   eight samples give 34.5 ps at worst (sample 6 at 0.9 V), the worst
+   figure of the specification's eight-sample row in the clean-clone run of
+   e94704b. Over the
+   100 samples, 14 of the 300 static runs lie beyond the row's 40 ps, in
+   samples 26, 54, 67, 77, 83, 84 and 100, every one with fb leading.
+   Sample 67 is the worst at every vctrl and sample 26 the next.
+
+   .. list-table::
+      :header-rows: 1
+      :widths: 10 14 12 14 18 12 20
+
+      * - vctrl (V)
+        - No mismatch (ps)
+        - Mean (ps)
+        - Standard deviation (ps)
+        - Worst (ps, sample)
+        - Beyond 40 ps
+        - UP against DN (%), overlap (ps)
+      * - 0.5
+        - -7.3
+        - -7.0
+        - 17.1
+        - -54.6 (67)
+        - 2
+        - -8.5 to +5.1, 410 to 461
+      * - 0.9
+        - -19.2
+        - -19.4
+        - 14.0
+        - -53.7 (67)
+        - 5
+        - -5.5 to +6.9, 401 to 444
+      * - 1.3
+        - -15.3
+        - -16.2
+        - 17.1
+        - -66.7 (67)
+        - 7
+        - -3.3 to +8.9, 388 to 434
+
+   The mean stays at the error without mismatch, and the row's 40 ps lies
+   1.4 to 1.9 standard deviations from it on the leading side, so about
+   one run in twenty misses. Over the samples the error follows the UP
+   against DN mismatch and the idle buffer's tracking error, with a
+   correlation of -0.76 to -0.85 with each (the two move together). In
+   sample 67 UP lies 5.1 to 8.9 % above DN and the buffer 49 to 77 mV off
+   vctrl, and in sample 26 2.3 to 6.4 % and 36 to 61 mV. These are the
+   causes found in the eight samples (phase detector, pump and bias, static
+   phase error under mismatch), which the four flip-flops on each of qup
+   and qdn and the 60 uA idle buffer reduced but did not remove. No further
+   fix has been made. The overlap has a standard deviation of 9 to 10 ps,
+   and its correlation with the error is weaker (0.34 to 0.49).
+
+   The 300 sample runs took 37 to 78 s of CPU each, 13073 s in all, and
+   with the runs without mismatch and the plain run 3.7 CPU hours, in
+   138 minutes of wall time beside other runs. The target's estimate had
+   been some 10 CPU hours at 100 to 130 s a run.
 
 Pump dead for 20 ns after hold
    Hold pulled the pump's PMOS gate line to vdd and its NMOS gate line to

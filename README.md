@@ -113,7 +113,7 @@ targets:
 | make layout | the divide-by-2 in Magic, build/layout/div2.mag and div2.gds |
 | make layout-plot | doc/img/div2_layout.png from that GDS, with KLayout's Python ($PYTHON_EXE) |
 | make lock-long | the whole IP on transistors from a 200 ps phase error for 0.6 us at tt_27c_1v80 (long/long.toml), outside CI; within 40 ps after 236 ns and 91 locked cycles on commit 7d88fd2, doc/img/lock_long_tt.png |
-| make pump-mismatch | the pump bench with 100 mismatch samples at each vctrl, outside CI, not yet run |
+| make pump-mismatch | the pump bench with 100 mismatch samples at each vctrl, outside CI; on commit ff6b131 a worst static phase error of 66.7 ps, 14 of 300 runs beyond 40 ps (design notes) |
 | make quad-mismatch | the quad bench in 100 mismatch samples at tt_27c_1v80, outside CI, not yet run |
 | make quad-duty-bits | each duty bit's own weight and the duty bank's steps in SAMPLES mismatch samples (8 unless set) at tt_27c_1v80 (long/long.toml), outside CI, recorded in the design notes |
 | make quad-duty-sweep | the same with every duty code read directly, in SWEEP_SAMPLES samples (1 unless set), outside CI |
