@@ -270,11 +270,11 @@ run (divider_fosc0), since the bench does not print it in its summary.
      - 79.0
      - 61.7
      - 239.7
-   * - refitted constant k, extracted (schematic) (0.157 in the SiGe design)
-     - 0.183 (0.179)
-     - 0.192 (0.190)
-     - 0.176 (0.174)
-     - 0.192 (0.185)
+   * - refitted constant k, extracted and schematic (0.157 in the SiGe design)
+     - 0.183, 0.179
+     - 0.192, 0.190
+     - 0.176, 0.174
+     - 0.192, 0.185
    * - chain current (mA)
      - 1.75
      - 2.36
