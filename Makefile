@@ -148,7 +148,8 @@ lock-long: setup netlists layout
 qdet-direct: setup netlists
 	signoff sim long/long.toml qdet_direct --corner tt_27c_1v80 -j 1 --out build/qdet_direct
 
-# the pump's static phase error in 100 mismatch samples at each vctrl; about 2 CPU minutes a run
+# the pump's static phase error in 100 mismatch samples at each vctrl; about 40 to 80 s of CPU a run,
+# 3.7 CPU hours in all
 PUMP_SAMPLES ?= 100
 pump-mismatch: setup netlists layout
 	signoff sim signoff/farq.toml pump --corner tt_27c_1v80 --samples $(PUMP_SAMPLES) \

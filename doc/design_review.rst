@@ -368,9 +368,10 @@ Second review
      - Kvco is raised. The vco bench measures 326 to 392 MHz/V at the three
        corners, and the varactor bias tracks temperature, which holds the
        drift within 14 MHz there. With the full 35 MHz drift allowance the
-       upward reach at ss_125c_1v71 is 80.5 MHz against 91 MHz, and at two
-       crossings of the corner ranges the rule fails even with the measured
-       drift. The case stays open on the pending list.
+       upward reach at ss_125c_1v71 is 80.5 MHz against 91 MHz, and at one
+       crossing of the corner ranges (ff_m40c_1v89_rchigh, 7.8 MHz short
+       downward in the crossings run of commit ff6b131) the rule fails even
+       with the measured drift. The case stays open on the pending list.
      - The vco bench prints the reach and the temperature drift.
    * - S5
      - Chopped one-bit decisions
