@@ -309,7 +309,7 @@ set and the loop is closed at the nearer band.
 The timing below is from the logic bench (Icarus, with the plant drawn from the
 model's cycle-by-cycle loop and the band tables of the vco bench at commit
 92de5ef) and from the model bench's cold start, both in the clean-clone run of
-e94704b.
+92ae276.
 
 .. list-table::
    :header-rows: 1
@@ -318,8 +318,8 @@ e94704b.
    * - Case
      - Result
    * - cold start, model bench
-     - lock after 15.36 us at tt_27c_1v80 (band 5) and ff_m40c_1v89
-       (band 3), not run at ss_125c_1v71 (the bench stopped, see below)
+     - lock after 15.36 us at tt_27c_1v80, ss_125c_1v71 and ff_m40c_1v89,
+       on band 5, 6 and 3
    * - cold start, logic bench, band tables of the three corners
      - lock after 976 clk (15.6 us) on band 4, 6 and 2 at tt, ss and ff,
        vctrl at lock 0.994, 0.916 and 0.951 V
@@ -340,79 +340,38 @@ transistor figures of the trim are under `Quadrature outputs`_.
 Performance
 -----------
 
-Every figure in this section is from the clean-clone run of commit e94704b
-(``signoff run`` of each configuration in signoff/, started by .ci/run),
-unless its row names another run. In every bench that holds the divide-by-2
-it is simulated from its extracted layout (capacitance only), and every other
-cell from its schematic with estimated wire loads. "Transistors" below means
-that view. "Model" figures come from the phase-domain model with parameters
-from block simulations that the model bench made at the same corner. Every
-jitter and phase-noise figure is an estimate, because ngspice has no periodic
-noise analysis and its devices are silent in transient. Rows marked "project"
-are the project's own rows, the others are the specification's. Rows are
-judged at every corner unless a corner is named.
+Every figure in this section is from the clean-clone run of commit 92ae276
+(``make check`` started by .ci/run, which runs ``signoff run`` on
+signoff/farq.toml and signoff/div2.toml with their planted faults, and pytest
+beside them), unless its row names another run. In every bench that holds the
+divide-by-2 it is simulated from its extracted layout (capacitance only), and
+every other cell from its schematic with estimated wire loads. "Transistors"
+below means that view. "Model" figures come from the phase-domain model with
+parameters from block simulations that the model bench made at the same
+corner. Every jitter and phase-noise figure is an estimate, because ngspice
+has no periodic noise analysis and its devices are silent in transient. Rows
+marked "project" are the project's own rows, the others are the
+specification's. Rows are judged at every corner unless a corner is named.
 
-In that run signoff/div2.toml and signoff/crossings.toml passed, and
-signoff/farq.toml failed. The rows that failed or gave no figure are listed
-under `Open rows`_.
+In that run signoff/div2.toml passed, pytest passed its 609 tests, and
+signoff/farq.toml ended SIGNOFF OPEN. Every row of the specification was met
+except quadrature and duty after trim, which stand in signoff/pending and gave
+no value over the eight samples, because sample 3 of the quad bench stopped
+(see `Quadrature outputs`_). Each planted fault was caught by the row that it
+aims at: the filter's C1 at half its plates by the phase margin (47.0 degrees
+at ff_m40c_1v89), the replica source short of a finger by the static phase
+error (91.0 ps at ss_125c_1v71 and 1.3 V), and the logic's neighbour window
+keeping the farther band by 7 failed checks of the logic bench. The rows of
+signoff/pending are listed under `Open rows`_.
 
-Since that run the detector has its third form (a buffer of its own behind the
-selection switches for each gate pin) and skew bits 3 and 4 of the converters
-carry a few percent of extra weight. The clean-clone run of commit 7d88fd2,
-with these cells, was stopped after 85 minutes, once its loop, quad, model,
-flow and logic benches had finished, because it could no longer end within
-CI's two hours. Its figures, where they differ from those below, are these:
-
-.. list-table::
-   :header-rows: 1
-   :widths: 40 20 20 20
-
-   * - Figure (run of 7d88fd2)
-     - tt_27c_1v80
-     - ss_125c_1v71
-     - ff_m40c_1v89
-   * - loop bandwidth (MHz), model
-     - 5.10
-     - 3.84
-     - 4.52
-   * - phase margin (degrees), model
-     - 60.8
-     - 63.7
-     - 59.9
-   * - jitter (ps), model, estimate
-     - 0.948
-     - 2.15 (not a row)
-     - 0.723 (not a row)
-   * - cold start (us), model
-     - 15.36
-     - 15.36
-     - 15.36
-   * - locked cycles at the end of 36, transistors
-     - 23
-     - 32
-     - 34
-   * - power of the whole IP in lock (mW), transistors
-     - 24.5
-     - 21.0
-     - 28.8
-   * - model against transistors, phase step (%)
-     - 8.4
-     - 5.6
-     - 9.0
-   * - quadrature after trim, 8 samples (degrees)
-     - 0.32 to 2.08 in 7, sample 3 stopped
-     -
-     -
-   * - duty after trim, 8 samples (%)
-     - 0.46 to 0.96 in 7, sample 3 stopped
-     -
-     -
-
-Sample 3 of the quad bench stopped on its drift check (0.317 ps against
-0.3 ps), because the third detector's selection switches load the converter
-outputs by the selection. The loop bench's whole-IP runs have since been cut
-to 28 cycles near lock and 32 after the step, and the crossings' configuration
-runs outside CI (``make crossings-check``), both for CI time.
+The run took 46 minutes on 8 cores from the start of .ci/run to its last line,
+against the specification's aim of 30 minutes and the 45 minutes that it must
+stay under (ci_time, open). The loop bench's three corners and five quad
+samples started together and ended after 15 to 19 minutes. The model, logic,
+flow, vco and divider benches followed, and the pump's plain run at
+ff_m40c_1v89, the last to start, ended the specification check after
+41.5 minutes. The faults check took 4.6 minutes more. The crossings'
+configuration runs outside CI (``make crossings-check``).
 
 Oscillator
 ~~~~~~~~~~
@@ -487,9 +446,9 @@ vco bench, transistors.
 The tuning curves of the eight bands at tt_27c_1v80 are in
 doc/img/tuning_tt.png (the sweep of ``make tuning-plot`` on the corner files of
 the vco bench in the clean-clone run of commit 22a9e26, on the schematic
-divide-by-2). The bands of e94704b sit 12 to 26 MHz lower than in the clean-clone
-run of b883597 on the schematic divide-by-2, mostly from its drawn clock
-wiring.
+divide-by-2). With the drawn divide-by-2 the bands sit 12 to 26 MHz lower than
+in the clean-clone run of b883597 on its schematic, mostly from the drawn
+cell's clock wiring.
 
 Divider chain
 ~~~~~~~~~~~~~
@@ -573,10 +532,12 @@ Drawn divide-by-2
 
 signoff/div2.toml (kind analog) holds the drawn divide-by-2 alone. Its DRC
 found no violation, LVS matched 29 devices and 10 ports, and the extraction
-holds 201.5 fF of wiring. The cell covers 3738.8 um2. Its row is measured by
-the div2 bench on the extracted cell, driven by a differential sine through
-250 ohm a side, loaded by capacitors equal to the input capacitance of its
-next stages in the IP, with ib from a copy of the bias cell's V/R string.
+holds 201.5 fF of wiring. The cell covers 3738.8 um2. Its planted fault, with
+the load resistors' via2 left out of the layout script, was caught by LVS. Its
+row is measured by the div2 bench on the extracted cell, driven by a
+differential sine through 250 ohm a side, loaded by capacitors equal to the
+input capacitance of its next stages in the IP, with ib from a copy of the
+bias cell's V/R string.
 
 .. list-table::
    :header-rows: 1
@@ -658,21 +619,26 @@ overlap for 421 ps, and the vctrl ripple is 452 uV with Kvco 370 MHz/V. Under
 hold, with fb 5 % off, vctrl moved by less than 0.2 uV at every corner, and
 the slip flag was set on lag and on lead and cleared in lock at every corner.
 
+The mismatch row is met on the eight samples of CI. In 100 samples at each
+vctrl (``make pump-mismatch`` on commit ff6b131, outside CI, tt_27c_1v80), 14
+of the 300 static phase errors exceed 40 ps, the worst 66.7 ps at vctrl 1.3 V
+in sample 67.
+
 Loop on transistors
 ~~~~~~~~~~~~~~~~~~~
 
-loop bench. The whole IP on transistors runs at 7540 to 8284 s of CPU a
-simulated microsecond, so a lock from 200 ps over 0.6 us would take over an
-hour a corner. The bench splits as the specification allows, and every corner
-has three runs:
+loop bench. The whole IP on transistors ran at 4544 to 5025 s of CPU a
+simulated microsecond in this run, so a lock from 200 ps over 0.6 us would
+take some 50 CPU minutes a corner. The bench splits as the specification
+allows, and every corner has three runs:
 
-- The run near lock is the whole IP for 36 reference cycles from a 20 ps
+- The run near lock is the whole IP for 28 reference cycles from a 20 ps
   offset, and serves the lock and power rows.
-- The step run is the whole IP for 40 cycles from a 300 ps offset, and serves
+- The step run is the whole IP for 32 cycles from a 300 ps offset, and serves
   the model's agreement.
 - The settling run has the pump, filter, phase detector and bias as
   transistors and the oscillator and dividers fitted at the corner. It starts
-  200 ps from lock and serves no row.
+  200 ps from lock, runs for 600 ns with a 10 ps time step, and serves no row.
 
 Both whole-IP runs start from the band and vctrl preset of the oscillator's
 characterisation at the corner. A cycle counts as locked when it holds exactly
@@ -690,29 +656,29 @@ and within 40 ps of zero, and the pump's net charge opposes any deviation.
      - ss_125c_1v71
      - ff_m40c_1v89
      - Range, status
-   * - reference cycles locked at the end of the run near lock
+   * - reference cycles locked at the end of the run near lock (of 28)
      - at least 10
+     - 17
      - 24
-     - 32
-     - 34
-     - 24 to 34, met (also the row at tt alone)
-   * - model against transistors, phase-step response (%)
+     - 26
+     - 17 to 26, met (also the row at tt alone)
+   * - model against transistors, phase-step response over 32 cycles (%)
      - at most 20
-     - 8.3
-     - 5.6
-     - 9.0
-     - 5.6 to 9.0, met
+     - 8.2
+     - 5.9
+     - 8.8
+     - 5.9 to 8.8, met
    * - power of the whole IP in lock (mW)
      - at most 36, tt
-     - 27.5
-     - 23.9
-     - 32.0
+     - 24.5
+     - 21.0
+     - 28.8
      - met at tt, ss and ff are not rows
    * - phase error at the end of the run near lock (ps)
      -
-     - -10.6
-     - -19.3
-     - -15.6
+     - -13.2
+     - -20.7
+     - -17.0
      -
    * - vctrl at the end of the run near lock (V)
      -
@@ -720,30 +686,62 @@ and within 40 ps of zero, and the pump's net charge opposes any deviation.
      - 0.992
      - 0.905
      -
-   * - settling run, locked cycles and final phase error (ps)
+   * - first correction of the run near lock opposes the offset
      -
-     - 0, -40.7
-     - 2, -41.7
-     - 13, -35.1
-     - no row, open (settling_run)
+     - yes
+     - yes
+     - yes
+     -
+   * - settling run, locked cycles of 149 and final phase error (ps)
+     -
+     - 82, -13.3
+     - 66, -13.3
+     - 80, -16.1
+     - no row
+   * - settling run, within 10 ps of its final value after (ns)
+     -
+     - 268
+     - 332
+     - 276
+     - no row
+   * - whole-IP runs, CPU a simulated microsecond (s), near lock / step
+     -
+     - 4757 / 4839
+     - 4544 / 4610
+     - 5015 / 5025
+     -
 
 A negative phase error means that fb leads. The model's agreement is the
 largest difference between the model's and the step run's phase error, cycle
-by cycle over the 40 cycles, as a percentage of the step. Both trajectories
+by cycle over the 32 cycles, as a percentage of the step. Both trajectories
 are taken less the static phase error of the run near lock (the mean of its
 last 8 cycles). The model's cycle-by-cycle loop starts from the same band,
 vctrl and first phase error, with the parameters measured at the same corner
 and its oscillator linear about the settled lock point. The figure is printed
 only when the run near lock ends within a tenth of the step of zero. The
 oscillator starts about 25 MHz fast and settles over some 20 ns, which kicks
-the phase error of each whole-IP run by 30 to 45 ps in its first cycles, so
-the run near lock lasts 36 cycles.
+the phase error of each whole-IP run by 30 to 45 ps in its first cycles. The
+runs near lock and after the step were cut from 36 and 40 cycles to 28 and 32
+for CI time, which leaves 17 to 26 locked cycles at the end against the row's
+10.
+
+The settling run ends 13.3 to 16.1 ps with fb ahead, within 0.1, 7.4 and
+0.9 ps of the whole IP's run near lock at tt, ss and ff. Before commit
+6e59358 it ended 35 to 42 ps with fb ahead and 0, 2 and 13 locked cycles
+(clean-clone run of e94704b), because its deck let ngspice take steps of up
+to 200 ps. The fitted fb source follows time and the oscillator's phase, so
+ngspice stepped across most of each fb edge, and the phase detector was timed
+on a distorted edge. The deck now steps at 10 ps, and the fitted fb edge (a
+tanh of sharpness 27) rises like the whole IP's fb converter at tt_27c_1v80.
+The run undershoots its final value by about 30 ps near 110 ns and then
+follows the slow tail through R1 and C1, as the loop-gain model does.
 
 The lock transients are in doc/img/lock_tt.png, lock_ss.png and lock_ff.png,
-and the settling run at tt in lock_settle_tt.png. These plots are from the clean-clone
-run of commit b883597, on the schematic divide-by-2 (``make lock-plots`` on its
-loop folders). The step run and the model settle alike there, with an
-undershoot of about 36 ps near 100 ns and a slow tail through R1 and C1.
+and the settling run at tt in lock_settle_tt.png, drawn by farq.plots (the
+command of ``make lock-plots``) from the loop folders of the clean-clone run
+of 92ae276. The step run and the model fall alike from 300 ps and come to
+about 40 ps below the static phase error some 100 ns after the step at tt,
+where the 32 cycles end on the slow tail through R1 and C1.
 
 The whole lock from 200 ps was run once on transistors at tt_27c_1v80, outside
 CI (``make lock-long`` on commit 7d88fd2, 150 reference cycles). The phase
@@ -753,11 +751,11 @@ a final phase error of -11.4 ps and 27.5 mW (doc/img/lock_long_tt.png).
 Loop model
 ~~~~~~~~~~
 
-model bench. At ss_125c_1v71 the model bench stopped in this run, because the
-chain's first output with the drawn divide-by-2 came near 9 ns and the
-feedback transient's window, then 4 to 9.5 ns, held one retimer edge. The
-window now runs 7 to 15 ns (commit e65052b). The loop rows that need every
-corner were therefore not measured in the clean-clone run.
+model bench. The loop gain, phase margin and cold start come from the
+phase-domain model with the pump, oscillator, filter and paths measured at
+the corner. The bench computes noise and jitter at tt_27c_1v80 alone, where
+the jitter rows stand (``FARQ_MODEL_NOISE=all`` computes them at every
+corner).
 
 .. list-table::
    :header-rows: 1
@@ -772,37 +770,43 @@ corner were therefore not measured in the clean-clone run.
    * - loop bandwidth, open-loop unity gain (MHz)
      - 3.5 to 6.5
      - 5.10
-     - stopped
+     - 3.84
      - 4.52
-     - not measured
+     - 3.84 to 5.10, met
    * - phase margin (degrees)
      - at least 55
      - 60.8
-     - stopped
+     - 63.7
      - 59.9
-     - not measured
+     - 59.9 to 63.7, met
    * - jitter, 10 kHz to 100 MHz, rms (ps), estimate
      - at most 1.5, tt
-     - 0.947
-     - stopped
-     - 0.722
-     - met at tt, the others are not rows
+     - 0.948
+     -
+     -
+     - met
    * - jitter, stretch (ps), estimate
      - at most 1.2, tt
-     - 0.947
+     - 0.948
      -
      -
      - met
    * - cold start including band search (us), stretch
      - at most 20
      - 15.36
-     - stopped
      - 15.36
-     - not measured
+     - 15.36
+     - met
+   * - band at lock in the cold start
+     -
+     - 5
+     - 6
+     - 3
+     -
    * - reference spur, model (dBc)
      -
      - -69.5
-     - stopped
+     - -64.5
      - -74.8
      -
    * - pump gain near lock (uA), Kvco at lock (MHz/V)
@@ -818,15 +822,15 @@ corner were therefore not measured in the clean-clone run.
      - 725
      -
 
-The ss figures of the pump gain, Kvco and vtune capacitance come from the
-model bench's block runs, which ended before the feedback transient. The
-loop bench's own loop-gain figure, from the filter elements and the same
-block runs, gives 5.20, 3.98 and 4.57 MHz with 61.7, 64.4 and 60.5 degrees at
-tt, ss and ff. It is computed from the fitted element values, where the model
-bench's row uses the response measured at vctrl, and it reads 0.1 MHz above
-that row at tt. A development run of the model bench
-at ss_125c_1v71 on commit e65052b gave 3.84 MHz, 63.7 degrees, 2.16 ps of
-jitter and -64.5 dBc (README, results).
+The loop bench's own loop-gain figure, from the fitted filter elements and the
+same block runs, gives 5.20, 3.98 and 4.57 MHz with 61.7, 64.4 and 60.5
+degrees at tt, ss and ff. The model bench's row uses the response measured at
+vctrl with the pump connected, which adds the pump's own conductance and
+capacitance there (2.8 uS and 171 fF at tt) and reads 0.1 MHz lower at tt. The
+filter's measured response alone gives the element values' figures. The
+clean-clone run of 7d88fd2, which computed noise at every corner, gave a
+jitter of 2.15 ps at ss_125c_1v71 and 0.723 ps at ff_m40c_1v89 (estimates, not
+rows).
 
 Jitter by source
 ~~~~~~~~~~~~~~~~
@@ -837,6 +841,9 @@ transient, with the oscillator's own phase noise from its impulse sensitivity.
 The feedback edge leaves the divide-by-2 on the Q clock and passes the
 retimer, the fb converter and the fb flip-flop, each with its own term. The
 2/3 chain has no term, because the retimer samples its output on the Q clock.
+The tt column is from the clean-clone run of 92ae276. The ff column is from
+the clean-clone run of e94704b, on the second detector, since the model bench
+no longer computes noise at ff in CI.
 
 .. list-table::
    :header-rows: 1
@@ -845,16 +852,16 @@ retimer, the fb converter and the fb flip-flop, each with its own term. The
    * - Source, estimate
      - tt (ps)
      - tt share
-     - ff (ps)
+     - ff, e94704b (ps)
      - ff share
    * - pump
      - 0.807
-     - 72.7 %
+     - 72.5 %
      - 0.613
      - 72.1 %
    * - retimer, output and clock
-     - 0.343
-     - 13.1 %
+     - 0.345
+     - 13.3 %
      - 0.162
      - 5.1 %
    * - reference path and PFD flip-flop
@@ -883,7 +890,7 @@ retimer, the fb converter and the fb flip-flop, each with its own term. The
      - 0.246
      - 11.6 %
    * - fb converter
-     - 0.076
+     - 0.075
      - 0.6 %
      - 0.050
      - 0.5 %
@@ -893,7 +900,7 @@ retimer, the fb converter and the fb flip-flop, each with its own term. The
      - 0.032
      - 0.2 %
    * - total
-     - 0.947
+     - 0.948
      -
      - 0.722
      -
@@ -905,9 +912,9 @@ retimer, the fb converter and the fb flip-flop, each with its own term. The
 
 The free-running oscillator's phase noise, estimated by the same bench, is
 -91.0, -113.2 and -133.6 dBc/Hz at 0.1, 1 and 10 MHz at tt_27c_1v80, and
--72.0, -99.9 and -125.7 dBc/Hz at ff_m40c_1v89. The plot of phase noise by
-source (doc/img/phase_noise_tt.png) is from the clean-clone run of commit
-b883597, on the schematic divide-by-2.
+-72.0, -99.9 and -125.7 dBc/Hz at ff_m40c_1v89 in the run of e94704b. The plot
+of phase noise by source (doc/img/phase_noise_tt.png) is from the clean-clone
+run of commit b883597, on the schematic divide-by-2.
 
 The retimer's term is mostly the noise of its master latch. At the balanced
 bias point of its .noise run both latches are half on, so that noise reaches
@@ -924,7 +931,8 @@ The varactor gate bias is one lvt diode drop below vdd, so the oscillator moves
 with the supply at close to its Kvco. The vco bench reads the pushing in the
 centre band at vdd/2, and the model bench at its lock band and vtune. Each
 bench also gives the jitter that a supply noise of 100 nV/√Hz adds through the
-pushing, apart from the jitter row.
+pushing, apart from the jitter row. The model bench computes this at
+tt_27c_1v80 alone, with its other noise figures.
 
 .. list-table::
    :header-rows: 1
@@ -940,22 +948,24 @@ pushing, apart from the jitter row.
      - -334.7
    * - pushing, model bench at its lock band (MHz/V)
      - -341.9
-     - -284.3
-     - -268.5
+     - not computed
+     - not computed
    * - jitter of 100 nV/√Hz on vdd, model bench, jitter_supply_ps (ps)
      - 0.888
-     - stopped
-     - 0.731
+     - not computed
+     - not computed
    * - the same, vco bench (fs)
      - 815
      - 742
      - 734
 
-A ground-referred varactor bias that keeps its temperature tracking is not
-built (vco_pushing, open). The supply noise must therefore be kept well below
-100 nV/√Hz, above all beyond the loop bandwidth, where the loop does not
-correct the oscillator. At 100 nV/√Hz the supply adds about as much jitter as the
-whole jitter row's figure.
+In the clean-clone run of e94704b the model bench gave -284.3 and
+-268.5 MHz/V at ss_125c_1v71 and ff_m40c_1v89, and 0.731 ps of supply jitter
+at ff_m40c_1v89. A ground-referred varactor bias that keeps its temperature
+tracking is not built (vco_pushing, open). The supply noise must therefore be
+kept well below 100 nV/√Hz, above all beyond the loop bandwidth, where the
+loop does not correct the oscillator. At 100 nV/√Hz the supply adds about as
+much jitter as the whole jitter row's figure.
 
 Quadrature outputs
 ~~~~~~~~~~~~~~~~~~
@@ -965,11 +975,13 @@ divide-by-2, converters, detector and bias). The detector's null is measured
 with real edges in short runs, the converter edges at each code that the search
 visits in short runs, and the search run on those decisions. The spacing error
 is the worst of the four spacings from 90 degrees, the duty error the worst
-output's distance from 50 %.
+output's distance from 50 %. The comparator flip points are those of the
+sample's own comparator (lvt input pair and NAND latch) at the skew and duty
+common modes, found by the bench's flip search.
 
 .. list-table::
    :header-rows: 1
-   :widths: 10 18 18 18 18 18
+   :widths: 8 13 13 13 13 13 13 14
 
    * - Sample
      - Spacing before trim (deg)
@@ -977,54 +989,72 @@ output's distance from 50 %.
      - Duty before trim (%)
      - Duty after trim (%)
      - Decisions, passes
+     - Flip points, skew / duty (mV)
+     - Drift (ps)
    * - 1
-     - 6.32
-     - 1.66
-     - 2.20
-     - 0.84
-     - 160, 4
+     - 4.74
+     - 1.61
+     - 4.03
+     - 0.15
+     - 130, 3
+     - 10.4 / 5.7
+     - 0.166
    * - 2
-     - 2.50
-     - 2.43
-     - 4.16
-     - 0.72
-     - 130, 3
-   * - 3
-     - 7.95
+     - 8.83
+     - 1.02
      - 1.49
-     - 3.69
-     - 0.83
-     - 130, 3
-   * - 4
+     - 0.47
+     - 190, 5
+     - 19.3 / 6.9
+     - 0.210
+   * - 3
      - stopped
      - stopped
      - stopped
      - stopped
      -
+     -
+     - 0.323
+   * - 4
+     - 5.67
+     - 1.16
+     - 5.30
+     - 0.46
+     - 190, 5
+     - 5.5 / -5.0
+     - 0.246
    * - 5
-     - 12.46
-     - 3.00
-     - 2.82
-     - 0.44
+     - 10.73
+     - 0.42
+     - 5.51
+     - 0.72
      - 160, 4
+     - -3.2 / 2.5
+     - 0.212
    * - 6
-     - 11.32
-     - 1.68
-     - 3.63
-     - 0.85
+     - 9.01
+     - 1.55
+     - 6.26
+     - 0.52
      - 160, 4
+     - -6.0 / -4.3
+     - 0.253
    * - 7
-     - 11.36
-     - 1.60
-     - 4.34
-     - 0.73
-     - 160, 4
-   * - 8
-     - 8.79
-     - 3.24
-     - 3.72
-     - 0.98
+     - 10.49
+     - 3.32
+     - 5.07
+     - 0.65
      - 130, 3
+     - 1.8 / -0.8
+     - 0.223
+   * - 8
+     - 10.27
+     - 2.90
+     - 4.31
+     - 0.64
+     - 160, 4
+     - 14.2 / 10.7
+     - 0.254
 
 .. list-table::
    :header-rows: 1
@@ -1036,29 +1066,44 @@ output's distance from 50 %.
      - Status
    * - quadrature spacing error after trim, detector error included (deg)
      - at most 1.5
-     - 1.49 to 3.24 in 7 samples
-     - missed, open
+     - 0.42 to 3.32 in 7 samples
+     - met in samples 2, 4 and 5, missed, open
    * - duty error after trim (%)
      - at most 1
-     - 0.44 to 0.98 in 7 samples
-     - met in 7 samples, open
+     - 0.15 to 0.72 in 7 samples
+     - met in 7 samples, no figure over 8, open
    * - quadrature spacing error before trim (deg), stretch
      - printed
-     - 2.50 to 12.46
+     - 4.74 to 10.73 in 7 samples
      - not a limit
    * - duty error before trim (%), stretch
      - printed
-     - 2.20 to 4.34
+     - 1.49 to 6.26 in 7 samples
      - not a limit
 
-Sample 4 stopped on the bench's monotonic check, because ck180's skew code 16
-gave an edge 0.149 ps earlier than code 15, so it gave no figure. The spacing
-error after trim is set by the detector's local clock buffers, whose delay
-spread chopping does not cancel (design notes, quadrature trim).
+Sample 3 stopped on the bench's drift check, because its mid-code edges moved
+by 0.323 ps between the first segment and the last, against 0.3 ps. The
+detector's selection switches load the converter outputs by the selection,
+by about 1 fF with mismatch, and the mid-code edges of the other samples moved
+by 0.17 to 0.25 ps. Without a figure from sample 3 neither row has a
+value over the eight samples. Every skew bank is monotonic, with least steps
+of 0.18 to 0.48 ps, and the duty banks' least steps are 0.43 to 0.50 %. A
+sample took 339 to 377 s of CPU.
+
+The comparator's flip points with mismatch lie between -6.0 and 19.3 mV,
+and the trim takes the midpoint of the flip codes of the two chop states, so
+the comparator's offset cancels to within a code. The trimmed spacings lie
+within 0.05 to 0.78 degrees of the spacings that the bench's plant predicts
+from the same decisions, so the residual comes from the decisions
+themselves. The detector's nulls after chopping differ from zero in mismatch
+by the mismatch of each clock's local buffers and pass gates, which chopping
+does not cancel (design notes, quadrature trim).
 
 qdet bench, the detector alone on its schematic, with edges of known skew
 through 300 ohm at 88, 89, 91 and 92 degrees and 49 and 51 % duty, in both
-input orders and both chop states.
+input orders and both chop states. The comparator has the pfet_01v8_lvt
+input pair (2/1) and an inverter on each output ahead of a NAND set-reset
+latch, so both outputs see the same load in either held state.
 
 .. list-table::
    :header-rows: 1
@@ -1072,36 +1117,66 @@ input orders and both chop states.
      - Range, status
    * - detector null after chopping (deg)
      - at most 0.6
-     - 0.45
-     - 0.07
-     - 0.45
-     - 0.07 to 0.45, met
+     - 0.065
+     - 0.068
+     - 0.037
+     - 0.037 to 0.068, met
    * - wrong decisions in single chop states
      - 0
-     - 4
      - 0
-     - 4
-     - missed, open
+     - 0
+     - 0
+     - met
    * - null after chopping, 10 mV comparator offset (deg)
      - at most 0.6
-     - 0.45
-     - 0.07
-     - 0.45
-     - 0.07 to 0.45, met
+     - 0.065
+     - 0.068
+     - 0.037
+     - 0.037 to 0.068, met
    * - wrong decisions through chopping, 10 mV offset
      - 0
      - 0
      - 0
      - 0
      - met
+   * - duty null after chopping (%)
+     -
+     - 0.032
+     - 0.001
+     - 0.048
+     -
+   * - comparator flip point at vdd/4 and vdd/2 (mV)
+     -
+     - -0.12, -0.12
+     - 0.12, 0.12
+     - -0.12, -0.12
+     -
+   * - skew flip point with the 10 mV offset (mV)
+     -
+     - -9.96
+     - -9.96
+     - -9.73
+     -
 
-Every decision through chopping is right. The trim sets each code at the
-midpoint of the flip codes that it finds in the two chop states.
+Every decision is right in each chop state at every corner. The earlier
+comparator, with a pfet_01v8 input pair and a NOR latch, decided wrong 4 times
+at tt and at ff in the clean-clone run of e94704b (design notes, single chop
+states of the detector without mismatch). The flip points lie within the flip
+search's 0.23 mV step of zero at both common modes, and the offset copy moves
+the skew flip point by the whole 10 mV, which chopping then removes. The trim
+sets each code at the midpoint of the flip codes that it finds in the two chop
+states. The settled decisions of the whole detector were checked against these
+predictions outside CI (qdet_direct under `Open rows`_).
 
 Logic
 ~~~~~
 
-logic bench, no corners (Icarus around the model, once).
+logic bench, no corners (Icarus around the model, once), and flow bench, no
+corners (the stock OpenROAD flow, timed at the kit's slow and fast Liberty
+corners in one run). Every output of the logic leaves it from a flip-flop.
+The sequencer decodes en, hold, slip_clr and lock from its next state into
+their own flops, and det_sel and det_chop are registered after the choice
+between the trim and the detector register.
 
 .. list-table::
    :header-rows: 1
@@ -1125,22 +1200,25 @@ logic bench, no corners (Icarus around the model, once).
      - met
    * - setup slack, worse of slow and fast corners, 5 % derate (ns)
      - at least 0
-     - 0.355
+     - 1.984
      - met
    * - hold slack, same run (ns)
      - at least 0
-     - 0.156
+     - 0.146
      - met
    * - routing and antenna violations of the stock flow
      - 0
      - 0
      - met
 
-Verilator lint gave no warning and Yosys mapped the logic to 1259 generic
-cells in the same bench run. The flow figures come from the flow bench on
-commit dae1ada (signoff sim of that bench alone), where the routed logic
-holds 2081 cells (511 of them tap cells) in 14159 um2 at 37.2 % utilisation.
-Its constraints and their reasons are in doc/logic.rst.
+The bench's check of the output registers, on a flat Yosys synthesis, found no
+output bit driven by anything but a flip-flop. Verilator lint gave no warning
+and Yosys mapped the logic to 1297 generic cells in the same bench run, which
+took 304 s. In the flow bench the setup slack is 1.984 ns at slow and 3.047 ns
+at fast, and the hold slack 0.334 and 0.146 ns. The routed logic holds 2078
+cells in 14046 um2 at 37.1 % utilisation, with no routing DRC or antenna
+violation. The flow took 697 s of the bench's 703 s of wall time. The
+constraints and the paths that set the slacks are in doc/logic.rst.
 
 Power
 ~~~~~
@@ -1159,11 +1237,11 @@ cells that they hold, each in its own bench at the corner.
      - ss_125c_1v71
      - ff_m40c_1v89
    * - whole IP in lock, run near lock (mW)
-     - 27.5
-     - 23.9
-     - 32.0
+     - 24.5
+     - 21.0
+     - 28.8
    * - settling run, pump, filter, phase detector and bias (mW)
-     - 1.59
+     - 1.60
      - 1.26
      - 2.00
    * - oscillator cell, centre band at vdd/2, vco bench (mA)
@@ -1184,59 +1262,86 @@ cells that they hold, each in its own bench at the corner.
      - 0.52
 
 The output converters, the fb converter, the detector, the bias cell alone and
-the logic are not measured apart. The detector's wider buffers switch at
-2 GHz whether or not a trim runs, and account for most of the rise of the
-whole IP's power at tt from 24.6 mW in the clean-clone run of b883597 (design
-notes, divide-by-2 layout).
+the logic are not measured apart. The whole IP draws 3.0 mW less at tt than
+in the clean-clone run of e94704b (27.5 mW), because each gate pin of the
+third detector has its own small buffer behind the selection switches, where
+the second detector drove every pass gate from wide local buffers (design
+notes, quadrature trim).
 
 Crossings
 ~~~~~~~~~
 
-The clean-clone run held signoff/crossings.toml, whose two rows keep the case
-mended at ss_125c_1v71_rclow (ss transistors at 125 °C and 1.71 V with
-resistors and capacitors low). The divider bench there, on the extracted
-divide-by-2, gave 0 wrong counts and 18.9 dB of margin (limit 6 dB), with the
-least latch VSW/(VGS-VTH) at 1.21. The other crossings and benches were not
-rerun after the layout. doc/crossings.rst has every crossing's figures and
-says which run each comes from.
+The crossings of the corner ranges do not run in CI. ``make crossings`` runs
+the vco, divider and pump benches at the four crossings, and ``make
+crossings-check`` holds the rows of the case mended at ss_125c_1v71_rclow (ss
+transistors at 125 °C and 1.71 V with resistors and capacitors low). In the
+run of ``make crossings`` on commit ff6b131, on the extracted divide-by-2, the
+divider bench at ss_125c_1v71_rclow gave 0 wrong counts and 18.9 dB of margin
+(limit 6 dB), with the least latch VSW/(VGS-VTH) at 1.21. At
+ff_m40c_1v89_rchigh, where band 7, the highest, is the centre band, the
+oscillator's reach rule misses by 7.8 MHz downward (vco_reach, open).
+doc/crossings.rst has every crossing's figures and says which run each comes
+from.
 
 Open rows
 ~~~~~~~~~
 
-These rows failed or gave no figure in the clean-clone run, or stand open in
-signoff/pending. No limit has been revised.
+These rows stand open in signoff/pending. In the clean-clone run of 92ae276
+the quadrature and duty rows failed, and every other row of the
+specification was met. No limit has been revised.
 
 .. list-table::
    :header-rows: 1
-   :widths: 30 28 42
+   :widths: 24 40 36
 
-   * - Row
+   * - Row (pending key)
      - Best figure
      - State
-   * - quadrature after trim
-     - 1.49 deg (sample 3), 1.49 to 3.24 over 7 samples
-     - unmet against 1.5 deg, sample 4 stopped, pending
-   * - duty after trim
-     - 0.44 to 0.98 % in 7 samples
-     - met where measured, sample 4 stopped, pending
-   * - wrong detector decisions in single chop states
-     - 0 at ss, 4 at tt and ff
-     - unmet, pending
-   * - loop bandwidth, phase margin
-     - 5.10 and 4.52 MHz, 60.8 and 59.9 degrees at tt and ff
-     - not measured at ss in this run (model bench stopped)
-   * - cold start, stretch
-     - 15.36 us at tt and ff
-     - not measured at ss in this run
-   * - supply pushing (not a row)
-     - -335 to -372 MHz/V
-     - a quieter varactor bias is not built, pending
-   * - reach rule at ff_m40c_1v89_rchigh (project)
-     - -8.2 MHz
-     - missed at that crossing, pending
-   * - planted fault lpf_c1_half_plates
-     - none
-     - not judged, because its row (phase margin) had no figure at ss
+   * - quadrature after trim (farq:spec:quadrature)
+     - 0.42 to 3.32 degrees in 7 samples, met in samples 2, 4 and 5 (this
+       run). The clean-clone run of 7d88fd2 on the earlier comparator gave
+       0.32 to 2.08 degrees, met in 3 of 7
+     - missed against 1.5 degrees, sample 3 stops on the drift check
+   * - duty after trim (farq:spec:duty)
+     - 0.15 to 0.72 % in 7 samples (this run)
+     - met where measured, no figure over 8 samples, and possibly optimistic
+       by up to 0.9 % of duty (qdet_direct)
+   * - supply pushing, not a row (vco_pushing)
+     - -334.7 to -371.5 MHz/V (vco bench, this run)
+     - a ground-referred varactor bias is not built
+   * - reach with the band kept over temperature, project (vco_reach)
+     - met at the three corners (19.5 to 36.3 MHz, this run) and at three
+       crossings, -7.8 MHz at ff_m40c_1v89_rchigh (``make crossings`` on
+       ff6b131). With the plan's whole 35 MHz drift allowance the rule
+       misses downward by 7.0 MHz at tt_27c_1v80 and 9.5 MHz at
+       ff_m40c_1v89 (this run)
+     - missed at one crossing, which needs a wider tuning range at the top
+       band
+   * - CI time (ci_time)
+     - 46 minutes on 8 cores from start to last line (this run), of which the
+       specification check took 41 minutes and the faults check 4.6
+     - over the 30-minute aim and 1 minute over the 45 minutes that CI must
+       stay under
+   * - settled decisions of the whole detector (qdet_direct)
+     - 12 of 12 settled decisions agree with the qdet bench's predictions
+       (``make qdet-direct`` on commit eb043ae, lvt comparator), 10 of 12 on
+       ebfa8d8 with the earlier comparator. The duty differences settle some
+       7 mV towards a lower ck0 duty than the gate averages
+     - the duty path settles below ck0's own average, cause not found
+   * - duty bank steps (quad_duty_bits)
+     - monotonic in 8 samples (``make quad-duty-bits`` on 7f81868), steps
+       of 0.34 to 0.92 % read at every code of samples 1 and 2 (``make
+       quad-duty-sweep`` on b66683f)
+     - steps about twice the plan's 0.3 %
+   * - long runs outside CI (long_runs)
+     - ``make lock-long`` on 7d88fd2 (91 locked cycles of 150). ``make
+       pump-mismatch`` on ff6b131 put 14 of 300 static phase errors above
+       40 ps, the worst 66.7 ps at vctrl 1.3 V in sample 67
+     - make quad-mismatch and make quad-transient not run
+   * - crossings outside CI (crossings_ci)
+     - 0 wrong counts and 18.9 dB of margin at ss_125c_1v71_rclow (``make
+       crossings`` on ff6b131)
+     - the crossings' configuration runs by ``make crossings-check``
 
 Plots
 -----
@@ -1252,17 +1357,24 @@ Plots
        ``make tuning-plot`` on the vco bench of the clean-clone run of
        22a9e26, schematic divide-by-2
    * - doc/img/lock_tt.png, lock_ss.png, lock_ff.png
-     - the whole-IP runs and the model at each corner, ``make lock-plots`` on
-       the loop folders of the clean-clone run of b883597, schematic
+     - the whole-IP runs near lock and after the step, and the model, at
+       each corner, drawn by farq.plots (as ``make lock-plots`` does) from
+       the loop folders of the clean-clone run of 92ae276, extracted
        divide-by-2
    * - doc/img/lock_settle_tt.png
      - the settling run at tt_27c_1v80, same run
+   * - doc/img/lock_long_tt.png
+     - the whole IP from 200 ps at tt_27c_1v80, ``make lock-long`` on
+       commit 7d88fd2
    * - doc/img/phase_noise_tt.png
      - phase noise by source at tt_27c_1v80, model bench of the clean-clone
        run of b883597, estimate
    * - doc/img/div2_layout.png
      - the drawn divide-by-2, ``make layout-plot`` from the GDS of
        ``make layout``
+   * - doc/img/logic_routed.png
+     - the routed logic, ``make flow-plot`` from the GDS of the flow bench's
+       development run on commit e41ad03
 
 .. image:: img/lock_tt.png
 
@@ -1273,7 +1385,7 @@ Port from the SiGe design
 
 The SiGe radar synthesizer paper describes a 4.8 to 6.8 GHz integer-N PLL in
 0.13 um SiGe BiCMOS. Each row gives one of its choices, what replaces it in
-FARQ and why. Figures of FARQ are from the clean-clone run of e94704b.
+FARQ and why. Figures of FARQ are from the clean-clone run of 92ae276.
 
 .. list-table::
    :header-rows: 1
@@ -1318,7 +1430,7 @@ FARQ and why. Figures of FARQ are from the clean-clone run of e94704b.
      - 1.8 V ±5 %
      - the supply of the chip's 1.8 V devices. With no bipolar core there is
        no Vceo limit, and the top-biased tank needs no divider
-     - whole IP 27.5 mW at tt
+     - whole IP 24.5 mW at tt
    * - 6.56 GHz centre, 4.8 to 6.8 GHz range, 34 %, about 350 MHz/V
        (abstract, section III, Fig. 9)
      - 4.0 GHz, 3.92 to 4.08 GHz at every corner in 8 bands
@@ -1347,7 +1459,7 @@ FARQ and why. Figures of FARQ are from the clean-clone run of e94704b.
        cap_mim_m3_1
      - the specification sets the loop at 5 MHz with a 250 MHz reference, a
        wide loop that suppresses the oscillator's own noise
-     - 5.10 and 4.52 MHz at tt and ff, 60.8 and 59.9 degrees
+     - 3.84 to 5.10 MHz and 59.9 to 63.7 degrees over the three corners
    * - bipolar latch gain criterion, met because VSW is at least four times
        VT = 26 mV, and its MOS form with the first-order gm (section II.B,
        eq. 5 and 6)
@@ -1357,5 +1469,6 @@ FARQ and why. Figures of FARQ are from the clean-clone run of e94704b.
        above the overdrive is what switches the pairs fully (section II.B).
        Dropping the factor of 2 keeps a margin of 2 in loop gain
      - worst latch, the first 2/3 cell's output latch, 2.11, 1.45 and 2.72 at
-       tt, ss and ff (divider bench), 1.21 at ss_125c_1v71_rclow (crossings),
+       tt, ss and ff (divider bench), 1.21 at ss_125c_1v71_rclow (``make
+       crossings`` on ff6b131),
        divide-by-2 latches 1.74 at ss

@@ -22,15 +22,11 @@ a CML divider chain in which every cell is sized from its own self-oscillation f
 
 ## Results
 
-Figures come from two clean-clone runs of `.ci/run` (which runs `make check`), from the bench
-and corner named: the run of commit e94704b, and, where a cell is marked †, the run of commit
-7d88fd2, which has the detector's third form and the skew banks' extra weight. The second run
-was stopped after 85 minutes, once its loop, quad, model, flow and logic benches had finished
-and it could no longer end within CI's two hours, so its vco, divider, pump and qdet figures do
-not exist and those rows quote the first run. The divide-by-2 is its extracted layout in every
-bench that holds it, every other cell is its schematic, and model figures are computed from
-block simulations at the same corner. Every jitter figure is an estimate. Units are those of
-the limit. Rows marked open stand in signoff/pending. The datasheet gives every row with its
+Figures come from the clean-clone run of commit 92ae276 (`.ci/run`, which runs `make check`),
+from the bench and corner named. The divide-by-2 is its extracted layout in every bench that
+holds it, every other cell is its schematic, and model figures are computed from block
+simulations at the same corner. Every jitter figure is an estimate. Units are those of the
+limit. Rows marked open stand in signoff/pending. The datasheet gives every row with its
 source, the mismatch samples, power by block and the jitter by source.
 
 | row | limit | tt_27c_1v80 | ss_125c_1v71 | ff_m40c_1v89 | bench |
@@ -47,37 +43,45 @@ source, the mismatch samples, power by block and the jitter by source.
 | static phase error, vctrl 0.5 / 0.9 / 1.3 V | ≤ 40 ps | 7.3 / 19.2 / 15.3 | 3.6 / 16.4 / 1.2 | 9.9 / 22.2 / 22.0 | pump |
 | static phase error, 8 mismatch samples | ≤ 40 ps | 34.5 worst | | | pump |
 | reference spur | ≤ -45 dBc | -69.5 | -67.6 | -72.3 | pump |
-| loop bandwidth | 3.5 to 6.5 MHz | 5.10 † | 3.84 † | 4.52 † | model |
-| phase margin | ≥ 55° | 60.8 † | 63.7 † | 59.9 † | model |
-| jitter, 10 kHz to 100 MHz, estimate | ≤ 1.5 ps (stretch 1.2) | 0.948 † | 2.15 † (not a row) | 0.723 † (not a row) | model |
-| cold start including band search (stretch) | ≤ 20 us | 15.36 † | 15.36 † | 15.36 † | model |
-| logic bench failures, cases, unknown bits after reset | 0, ≥ 6, 0 | 0, 15, 0 † | | | logic, no corners |
-| reference cycles locked at the end, run near lock (36 cycles) | ≥ 10 | 23 † | 32 † | 34 † | loop |
-| phase error at the end of the run near lock, ps | | -11.7 † | -19.5 † | -15.7 † | loop |
-| power in lock, whole IP | ≤ 36 mW | 24.5 † | 21.0 † (not a row) | 28.8 † (not a row) | loop |
-| model against transistors, phase step (40 cycles) | ≤ 20 % | 8.4 † | 5.6 † | 9.0 † | loop |
-| quadrature after trim, 8 mismatch samples | ≤ 1.5° | 0.32 to 2.08 in 7 samples †, met in 3, unmet | | | quad, open |
-| duty after trim, 8 mismatch samples | ≤ 1 % | 0.46 to 0.96 in 7 samples †, sample 3 stopped | | | quad, open |
-| quadrature and duty before trim (stretch) | | 4.3 to 11.6°, 1.6 to 4.0 % † | | | quad |
-| detector null after chopping (project row) | ≤ 0.6° | 0.45 | 0.07 | 0.45 | qdet |
-| wrong decisions in single chop states (project row) | 0 | 4, unmet | 0 | 4, unmet | qdet |
+| loop bandwidth | 3.5 to 6.5 MHz | 5.10 | 3.84 | 4.52 | model |
+| phase margin | ≥ 55° | 60.8 | 63.7 | 59.9 | model |
+| jitter, 10 kHz to 100 MHz, estimate | ≤ 1.5 ps (stretch 1.2) | 0.948 | | | model |
+| cold start including band search (stretch) | ≤ 20 us | 15.36 | 15.36 | 15.36 | model |
+| logic bench failures, cases, unknown bits after reset | 0, ≥ 6, 0 | 0, 15, 0 | | | logic, no corners |
+| reference cycles locked at the end, run near lock (28 cycles) | ≥ 10 | 17 | 24 | 26 | loop |
+| phase error at the end of the run near lock, ps | | -13.2 | -20.7 | -17.0 | loop |
+| power in lock, whole IP | ≤ 36 mW | 24.5 | 21.0 (not a row) | 28.8 (not a row) | loop |
+| model against transistors, phase step (32 cycles) | ≤ 20 % | 8.2 | 5.9 | 8.8 | loop |
+| settling run from 200 ps, locked cycles of 149 and final phase error in ps (not a row) | | 82, -13.3 | 66, -13.3 | 80, -16.1 | loop |
+| quadrature after trim, 8 mismatch samples | ≤ 1.5° | 0.42 to 3.32 in 7 samples, met in samples 2, 4 and 5, sample 3 stopped | | | quad, open |
+| duty after trim, 8 mismatch samples | ≤ 1 % | 0.15 to 0.72 in 7 samples, sample 3 stopped | | | quad, open |
+| quadrature and duty before trim (stretch) | | 4.7 to 10.7°, 1.5 to 6.3 % in 7 samples | | | quad |
+| detector null after chopping (project row) | ≤ 0.6° | 0.065 | 0.068 | 0.037 | qdet |
+| wrong decisions in single chop states (project row) | 0 | 0 | 0 | 0 | qdet |
+| null after chopping, 10 mV offset copy (project row) | ≤ 0.6° | 0.065 | 0.068 | 0.037 | qdet |
 | wrong decisions through chopping, 10 mV offset copy (project row) | 0 | 0 | 0 | 0 | qdet |
-| logic setup slack, worse of slow and fast Liberty, 5 % derate | ≥ 0 ns | 0.355 † | | | flow, no corners |
-| logic hold slack, same corners and derate | ≥ 0 ns | 0.156 † | | | flow, no corners |
-| logic routing and antenna violations | 0 | 0 † | | | flow, no corners |
+| logic setup slack, worse of slow and fast Liberty, 5 % derate | ≥ 0 ns | 1.984 | | | flow, no corners |
+| logic hold slack, same corners and derate | ≥ 0 ns | 0.146 | | | flow, no corners |
+| logic routing and antenna violations | 0 | 0 | | | flow, no corners |
 
-In the run of 7d88fd2 sample 3 of the quad bench stopped on its drift check (0.317 ps against
-0.3), because the detector's selection switches now load the converter outputs by the
-selection. The qdet figures above are from the run of e94704b, on the second detector;
-development runs of the qdet bench through signoff sim on the third gave nulls after
-chopping of 0.06, 0.07 and 0.04 degrees and 6, 0 and 4 wrong single-chop decisions at tt, ss
-and ff. With the comparator's lvt input pair and NAND latch, development runs of the qdet
-bench gave no wrong decision at any corner and nulls after chopping of 0.065, 0.068 and 0.037
-degrees (design notes, single chop states of the detector). No clean-clone run of the
-comparator has been made. Since 7d88fd2 the loop bench's whole-IP runs last 28 cycles near
-lock and 32 after the step (design notes, CI time). No clean-clone run of those decks has
-been made. A development run of the loop bench at tt_27c_1v80 on commit e567762 gave 17
-locked cycles, 8.2 % against the model and 24.5 mW.
+The run ended SIGNOFF OPEN. signoff/div2.toml passed, pytest passed its 609 tests, and every
+row of signoff/farq.toml was met except quadrature and duty after trim, which stand in
+signoff/pending. Every planted fault was caught. The run took 46 minutes on 8 cores from the
+start of `.ci/run` to its last line, against the specification's aim of 30 minutes and the
+45 minutes that CI must stay under (ci_time, open).
+
+Sample 3 of the quad bench stopped on its drift check (0.323 ps against 0.3), because the
+detector's selection switches load the converter outputs by the selection, so neither the
+quadrature nor the duty row has a figure over the eight samples. The qdet rows are measured
+on the detector's comparator with the lvt input pair and a NAND latch. The logic's outputs
+all leave it from flip-flops, which the logic bench checks on a flat synthesis, and the flow
+figures come from the flow bench of the same run. The model bench computes jitter at
+tt_27c_1v80 alone, and the clean-clone run of 7d88fd2 gave 2.15 ps at ss_125c_1v71 and
+0.723 ps at ff_m40c_1v89 (not rows). The loop bench's whole-IP runs last 28 reference cycles
+near lock and 32 after the step. Its settling run, with the pump, filter, phase detector and
+bias as transistors and the oscillator and dividers fitted at the corner, now steps at 10 ps
+with an fb edge fitted to the whole IP's, and ends in lock at every corner (design notes,
+settling run stepped across its fb edges).
 
 ## Using it
 
@@ -92,11 +96,11 @@ clone these two commands set up the Python environment and run the typical lock 
     make lock LOCK_CORNERS=tt_27c_1v80   # the drawn divide-by-2, then the loop bench at tt and its plots
     make test                            # pytest
 
-Without `LOCK_CORNERS`, `make lock` runs the loop bench at the three corners, about 30 minutes
-each. The benches simulate the extracted divide-by-2, so `make lock` first draws it with `make
-layout`. `make check` draws the layout, then runs pytest and `signoff run` on the
-specification and the drawn divide-by-2 side by side, and prints the specification's verdict
-last. Each target sets up build/venv from
+Without `LOCK_CORNERS`, `make lock` runs the loop bench at the three corners, about 15 minutes
+each (903 to 968 s in the clean-clone run of 92ae276). The benches simulate the extracted
+divide-by-2, so `make lock` first draws it with `make layout`. `make check` draws the layout,
+then runs pytest and `signoff run` on the specification and the drawn divide-by-2 side by
+side, and prints the specification's verdict last. Each target sets up build/venv from
 requirements.txt on first use (numpy, scipy, control, matplotlib, pytest, cocotb). Other
 targets:
 
@@ -118,7 +122,7 @@ targets:
 | make quad-duty-bits | each duty bit's own weight and the duty bank's steps in SAMPLES mismatch samples (8 unless set) at tt_27c_1v80 (long/long.toml), outside CI, recorded in the design notes |
 | make quad-duty-sweep | the same with every duty code read directly, in SWEEP_SAMPLES samples (1 unless set), outside CI |
 | make quad-transient | the whole trim on transistors with the logic in Icarus, 18 us, outside CI, not yet run |
-| make qdet-direct | settled strobes of the whole detector in six qdet cases at tt_27c_1v80 against the qdet bench's predictions (long/long.toml), outside CI; 10 of 12 agreed on commit ebfa8d8 (design notes) |
+| make qdet-direct | settled strobes of the whole detector in six qdet cases at tt_27c_1v80 against the qdet bench's predictions (long/long.toml), outside CI; 12 of 12 agreed on commit eb043ae with the lvt comparator, 10 of 12 on ebfa8d8 before it (design notes) |
 
 ### Bench decks
 
