@@ -357,11 +357,12 @@ In that run signoff/div2.toml passed, pytest passed its 609 tests, and
 signoff/farq.toml ended SIGNOFF OPEN. Every row of the specification was met
 except quadrature and duty after trim, which stand in signoff/pending and gave
 no value over the eight samples, because sample 3 of the quad bench stopped
-(see `Quadrature outputs`_). Each planted fault was caught by the row that it
-aims at: the filter's C1 at half its plates by the phase margin (47.0 degrees
-at ff_m40c_1v89), the replica source short of a finger by the static phase
-error (91.0 ps at ss_125c_1v71 and 1.3 V), and the logic's neighbour window
-keeping the farther band by 7 failed checks of the logic bench. The rows of
+(see `Quadrature outputs`_). The stretch rows before trim had no value for the
+same reason. Each planted fault was caught by the row that it aims at: the
+filter's C1 at half its plates by the phase margin (47.0 degrees at
+ff_m40c_1v89), the replica source short of a finger by the static phase error
+(91.0 ps at ss_125c_1v71 and 1.3 V), and the logic's neighbour window keeping
+the farther band by 7 failed checks of the logic bench. The rows of
 signoff/pending are listed under `Open rows`_.
 
 The run took 46 minutes on 8 cores from the start of .ci/run to its last line,
@@ -369,8 +370,8 @@ against the specification's aim of 30 minutes and the 45 minutes that it must
 stay under (ci_time, open). The loop bench's three corners and five quad
 samples started together and ended after 15 to 19 minutes. The model, logic,
 flow, vco and divider benches followed, and the pump's plain run at
-ff_m40c_1v89, the last to start, ended the specification check after
-41.5 minutes. The faults check took 4.6 minutes more. The crossings'
+ff_m40c_1v89, started 34 minutes into the run, ended the specification check
+at 41.6 minutes. The faults check took 4.6 minutes more. The crossings'
 configuration runs outside CI (``make crossings-check``).
 
 Oscillator
@@ -1287,8 +1288,9 @@ Open rows
 ~~~~~~~~~
 
 These rows stand open in signoff/pending. In the clean-clone run of 92ae276
-the quadrature and duty rows failed, and every other row of the
-specification was met. No limit has been revised.
+the quadrature and duty rows failed, and every other row was met except the
+two stretch rows before trim, which had no value for the same reason. No
+limit has been revised.
 
 .. list-table::
    :header-rows: 1
