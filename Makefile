@@ -59,8 +59,9 @@ test: setup
 	$(PYTHON) -m pytest -q tests
 
 # signoff gives each of the three faults a third of its jobs, and the model bench that the filter
-# fault runs needs three corners at once
-SIGNOFF_JOBS ?= 9
+# fault runs needs three corners at once. Twelve jobs start the pump's runs, which come last in the
+# rows' order, before the slower benches ahead of them have ended
+SIGNOFF_JOBS ?= 12
 
 # pytest and the divide-by-2's configuration run beside the main one, whose verdict prints last
 check: setup netlists layout
