@@ -248,8 +248,8 @@ stays in the project.
        centre band from -40 to 125 °C at both supply ends.
      - vco_reach (least reach left at least 0 MHz) at every corner. With
        the plan's full 35 MHz allowance in place of the measured drift the
-       rule still misses downward by 9.5 MHz at tt and 11.6 MHz at ff,
-       which the vco bench prints.
+       rule still misses downward by 7.0 MHz at tt and 9.5 MHz at ff
+       (clean-clone run of 92ae276), which the vco bench prints.
    * - L8
      - Supply pushing
      - The varactor gate bias follows vdd, so the oscillator moves by about
