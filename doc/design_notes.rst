@@ -1870,6 +1870,30 @@ CI time
    days, and the CPU seconds in this entry compare only within one day's
    runs, since the same deck took about three times as long on some days.
 
+   The clean-clone run of commit 92ae276 took 46 minutes on 8 cores from
+   the start of .ci/run to its last line (SIGNOFF OPEN, exit 0), on a day
+   when the machine ran the decks above at their faster speed. Its
+   specification check took 2473 s and its faults check 277 s, with pytest
+   and the divide-by-2's configuration beside them. The loop benches ended
+   after 15 to 16 minutes, the first six quad samples after 18 (two at once
+   a slot, at low priority), and the model, logic, flow, vco and divider
+   benches by 34 minutes. The pump's runs come last in the rows' order and
+   began after 25 minutes, and its plain run at ff_m40c_1v89 set the end of
+   the specification check: its 2 us hold run took 465 s of wall time
+   (401 s of CPU, against 174 s at tt_27c_1v80), begun once the 24 mismatch
+   runs had been placed. The benches' own CPU in that run, from the figures
+   they print (the loop's whole-IP runs, model, pump, qdet, quad and vco) and
+   their wall time where they print none (divider, flow and logic), comes to
+   about 19000 s, with some 4000 s of the loop's characterisation and
+   settling runs estimated, and the faults check kept every core busy for
+   its 277 s. That is about 42 minutes of 8 cores with no idle core, so
+   the 45-minute bound holds only with every core busy from start to end,
+   and the aim of 30 minutes would need about a third less CPU. Three
+   quarters of it is in the runs that the specification asks for at every
+   corner: the whole IP on transistors (about 1250 s a corner), the eight
+   quad samples (2500 s), the pump's 24 mismatch runs and plain runs
+   (3000 s) and the model.
+
 Bench decks
    The deck text of every bench stands in benches/, and the scripts fill
    its braced fields. The qdet bench's average and comparator decks and the
