@@ -1886,11 +1886,11 @@ CI time
    their wall time where they print none (divider, flow and logic), comes to
    about 19000 s, with some 4000 s of the loop's characterisation and
    settling runs estimated, and the faults check kept every core busy for
-   its 277 s. That is about 42 minutes of 8 cores with no idle core, so
-   the 45-minute bound holds only with every core busy from start to end,
-   and the aim of 30 minutes would need about a third less CPU. Three
-   quarters of it is in the runs that the specification asks for at every
-   corner: the whole IP on transistors (about 1250 s a corner), the eight
+   its 277 s. The specification check alone is about 40 minutes of 8
+   cores with no idle core, so the 45-minute bound holds only with every
+   core busy from start to end, and the aim of 30 minutes would need about a
+   third less CPU. More than half of it is in the runs that the
+   specification asks for at every corner or sample: the whole IP on transistors (about 1250 s a corner), the eight
    quad samples (2500 s), the pump's 24 mismatch runs and plain runs
    (3000 s) and the model.
 
