@@ -367,7 +367,9 @@ signoff/pending are listed under `Open rows`_.
 
 The run took 46 minutes on 8 cores from the start of .ci/run to its last line,
 against the specification's aim of 30 minutes and the 45 minutes that it must
-stay under (ci_time, open). The loop bench's three corners and five quad
+stay under (ci_time, open). A second clean-clone run, of commit c03270d with
+twelve signoff jobs in place of nine, printed every figure the same and took
+45.4 minutes. The loop bench's three corners and five quad
 samples started together and ended after 15 to 19 minutes. The model, logic,
 flow, vco and divider benches followed, and the pump's plain run at
 ff_m40c_1v89, started 34 minutes into the run, ended the specification check
@@ -1321,8 +1323,9 @@ limit has been revised.
        band
    * - CI time (ci_time)
      - 46 minutes on 8 cores from start to last line (this run), of which the
-       specification check took 41 minutes and the faults check 4.6
-     - over the 30-minute aim and 1 minute over the 45 minutes that CI must
+       specification check took 41 minutes and the faults check 4.6, and
+       45.4 minutes in the clean-clone run of c03270d with twelve jobs
+     - over the 30-minute aim and just over the 45 minutes that CI must
        stay under
    * - settled decisions of the whole detector (qdet_direct)
      - 12 of 12 settled decisions agree with the qdet bench's predictions

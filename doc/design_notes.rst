@@ -1894,6 +1894,14 @@ CI time
    quad samples (2500 s), the pump's 24 mismatch runs and plain runs
    (3000 s) and the model.
 
+   make check now gives signoff twelve jobs, so that the pump's runs,
+   which come last in the rows' order, start while the slower benches ahead
+   of them still run. The clean-clone run of commit c03270d printed every
+   figure of the run of 92ae276 unchanged and took 45.4 minutes: its
+   specification check took 2374 s, 99 s less, with the pump's plain runs
+   ended after 36 minutes, and its faults check 332 s, 55 s more, with four
+   jobs to each fault in place of three.
+
 Bench decks
    The deck text of every bench stands in benches/, and the scripts fill
    its braced fields. The qdet bench's average and comparator decks and the

@@ -67,8 +67,9 @@ source, the mismatch samples, power by block and the jitter by source.
 The run ended SIGNOFF OPEN. signoff/div2.toml passed, pytest passed its 609 tests, and every
 row of signoff/farq.toml was met except quadrature and duty after trim, which stand in
 signoff/pending. Every planted fault was caught. The run took 46 minutes on 8 cores from the
-start of `.ci/run` to its last line, against the specification's aim of 30 minutes and the
-45 minutes that CI must stay under (ci_time, open).
+start of `.ci/run` to its last line, and a second clean-clone run, on commit c03270d with twelve
+signoff jobs in place of nine, gave every figure the same and took 45.4 minutes, against the
+specification's aim of 30 minutes and the 45 minutes that CI must stay under (ci_time, open).
 
 Sample 3 of the quad bench stopped on its drift check (0.323 ps against 0.3), because the
 detector's selection switches load the converter outputs by the selection, so neither the
