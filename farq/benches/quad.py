@@ -193,11 +193,9 @@ class Plant:
                                  "segment: the path has not settled, or the detector's selection loads the clocks")
 
         self.weights = {}
+        rise, duty = bit_weights(mid, [by_name[f"skew{index}"] for index in range(trimrule.BITS)])
         for index in range(trimrule.BITS):
-            run = by_name[f"skew{index}"]
-            sign = 1 if bit(trimrule.MID ^ (1 << index), index) else -1
-            self.weights["skew", index] = (sign * wrap(np.array(run["rise"]) - self.rise0),
-                                           sign * (np.array(run["duty_frac"]) - self.duty0))
+            self.weights["skew", index] = (rise[index], duty[index])
         # the duty bits are taken as binary weighted, from the slope to the probe code
         steps = DUTY_PROBE - trimrule.MID
         for index in range(trimrule.BITS):
@@ -294,6 +292,14 @@ class Plant:
         return int(held) ^ chop
 
 
+def check_same_mismatch(runs, half):
+    """Every run of one sample must read the detector's vdd/2 as half does, or it holds other mismatch."""
+    same = max(abs(run["half0"] - half) for run in runs)
+    if same > 20e-6:
+        raise spice.SimError(f"the detector's vdd/2 differs by {same * 1e6:.2f} uV between the runs of one "
+                             "sample: they do not hold the same mismatch")
+
+
 def wrap(difference):
     """A difference of edge times folded into half a period either way."""
     return (np.asarray(difference) + PERIOD / 2) % PERIOD - PERIOD / 2
@@ -368,10 +374,7 @@ def duty_bits(jobs, sweep=False):
     by_code = {code: run for (_, code), run in zip(duty_bit_codes(sweep), runs)}
     for run in runs:
         Plant.check_routing(run)
-    same = max(abs(run["half0"] - runs[0]["half0"]) for run in runs)
-    if same > 20e-6:
-        raise spice.SimError(f"the detector's vdd/2 differs by {same * 1e6:.2f} uV between the runs of one "
-                             "sample: they do not hold the same mismatch")
+    check_same_mismatch(runs, runs[0]["half0"])
 
     rise, duty = bit_weights(runs[0], runs[1:1 + trimrule.BITS])
     middle = np.array(by_code[trimrule.MID]["duty_frac"]) - np.array(by_code[trimrule.MID - 1]["duty_frac"])
@@ -444,10 +447,7 @@ def main():
     # the whole path again at the trimmed codes
     trimmed = measure_segments("confirm", [("trimmed", skew, duty, 2, 1)])[0]
     Plant.check_routing(trimmed)
-    same = max(abs(run["half0"] - plant.half) for run in (duty_run, trimmed))
-    if same > 20e-6:
-        raise spice.SimError(f"the detector's vdd/2 differs by {same * 1e6:.2f} uV between the runs of one "
-                             "sample: they do not hold the same mismatch")
+    check_same_mismatch((duty_run, trimmed), plant.half)
     spacings_after, spacing_post, duty_post = errors(trimmed["rise"], trimmed["duty_frac"])
     log(f"after trim: spacings {[round(s, 2) for s in spacings_after]} degrees, duties "
         f"{[round(100 * float(d), 2) for d in trimmed['duty_frac']]} %")
