@@ -17,6 +17,16 @@ SECTION = re.compile(r"\*\* \{(\w+)\}")
 # parameters that every corner header defines
 HEADER_PARAMETERS = ("vdd",)
 FAILED = re.compile(r"error|failed|aborted|singular|timestep too small|not found|no such", re.I)
+# ngspice's own accounting, which 'rusage all' prints after the analyses
+ACCOUNTING = {
+    "equations": "Circuit Equations",
+    "timepoints": "Transient timepoints",
+    "rejected": "Rejected timepoints",
+    "iterations": "Transient iterations",
+    "analysis_s": "Total analysis time (seconds)",
+    "load_s": "Transient load time",
+}
+ACCOUNTING_LINE = re.compile(r"^(%s) = ([-+0-9.eE]+)\s*$" % "|".join(re.escape(v) for v in ACCOUNTING.values()))
 
 
 class SimError(RuntimeError):
@@ -140,15 +150,39 @@ RUNS = []
 _LOCK = threading.Lock()
 
 
+def accounted(text):
+    """The deck with 'rusage all' as the last command of its .control block, ahead of any quit."""
+    lines = text.split("\n")
+    starts = [k for k, line in enumerate(lines) if line.strip().lower() == ".control"]
+    if not starts:
+        return text
+    for k in range(starts[-1] + 1, len(lines)):
+        if lines[k].strip().lower() in ("quit", "exit", ".endc"):
+            return "\n".join(lines[:k] + ["rusage all"] + lines[k:])
+    return text
+
+
+def accounting(log_text):
+    """ngspice's accounting from a run's log, summed over its analyses; empty without rusage."""
+    found = {}
+    names = {line: key for key, line in ACCOUNTING.items()}
+    for line in log_text.splitlines():
+        match = ACCOUNTING_LINE.match(line.strip())
+        if match:
+            found[names[match.group(1)]] = float(match.group(2))
+    return found
+
+
 def run(name, text, expect, cwd=None):
     """Run one deck in batch mode; return every 'name = value' it printed.
 
     Raises SimError when ngspice fails, prints an error, or leaves any
-    expected value unprinted or not finite.
+    expected value unprinted or not finite. ngspice's accounting of the run
+    comes back under keys that begin with an underscore.
     """
     cwd = Path(cwd or workdir())
     path = cwd / f"{name}.sp"
-    path.write_text(text)
+    path.write_text(accounted(text))
     log = cwd / f"{name}.log"
     niceness = NICE
     start = time.time()
@@ -184,8 +218,10 @@ def run(name, text, expect, cwd=None):
         raise SimError(f"{name}: no value for {', '.join(missing)}; see {log}")
     values["_wall_s"] = elapsed
     values["_cpu_s"] = cpu
+    counts = accounting(text)
+    values.update({f"_{key}": value for key, value in counts.items()})
     with _LOCK:
-        RUNS.append((name, elapsed, cpu))
+        RUNS.append((name, elapsed, cpu, counts))
     return values
 
 
@@ -196,9 +232,22 @@ def figure(name, value):
     print(f"{name} = {value:.6g}", flush=True)
 
 
+def describe(name, wall, cpu, counts):
+    """One log line of a run's time and ngspice's accounting of it."""
+    line = f"{name}: {wall:.1f} s wall, {cpu:.1f} s CPU"
+    points = counts.get("timepoints", 0)
+    if points:
+        line += (f", {points:.0f} time points ({counts.get('rejected', 0):.0f} rejected), "
+                 f"{counts.get('iterations', 0) / points:.2f} iterations a point, "
+                 f"{1e3 * cpu / points:.2f} ms a point")
+    if "equations" in counts:
+        line += f", {counts['equations']:.0f} equations"
+    return line
+
+
 def report_time(start):
     """Log each ngspice run's wall and CPU time, and print the bench's own as figures."""
-    for name, wall, cpu in RUNS:
-        print(f"{name}: {wall:.1f} s wall, {cpu:.1f} s CPU", file=sys.stderr, flush=True)
+    for name, wall, cpu, counts in RUNS:
+        print(describe(name, wall, cpu, counts), file=sys.stderr, flush=True)
     figure("wall_s", time.time() - start)
-    figure("cpu_s", sum(cpu for _, _, cpu in RUNS))
+    figure("cpu_s", sum(cpu for _, _, cpu, _ in RUNS))

@@ -58,13 +58,46 @@ def test_run_logs_its_time(tmp_path, monkeypatch, capsys):
     monkeypatch.setattr(spice, "RUNS", [])
     values = spice.run("divider", divider(), expect=["vmid"], cwd=tmp_path)
     assert values["_cpu_s"] >= 0 and values["_wall_s"] > 0
-    assert [name for name, _, _ in spice.RUNS] == ["divider"]
+    assert [name for name, _, _, _ in spice.RUNS] == ["divider"]
     spice.report_time(0.0)
     captured = capsys.readouterr()
     assert captured.err.startswith("divider: ")
     figures = dict(line.split(" = ") for line in captured.out.splitlines())
     assert set(figures) == {"wall_s", "cpu_s"}
     assert float(figures["cpu_s"]) == pytest.approx(values["_cpu_s"], abs=1e-5)
+
+
+def test_run_keeps_ngspice_accounting(tmp_path):
+    text = divider("tran 1n 100n 0 1n")
+    values = spice.run("divider", text, expect=["vmid"], cwd=tmp_path)
+    assert "rusage all" in (tmp_path / "divider.sp").read_text()
+    # two nodes, the source branch and ground
+    assert values["_equations"] == 4
+    assert 100 <= values["_timepoints"] <= 200
+    assert values["_rejected"] == 0
+    assert values["_iterations"] >= values["_timepoints"]
+
+
+def test_accounting_goes_last_in_control_ahead_of_quit():
+    text = "t\n.control\ntran 1p 1n\nquit\n.endc\n.end\n"
+    assert spice.accounted(text) == "t\n.control\ntran 1p 1n\nrusage all\nquit\n.endc\n.end\n"
+    text = "t\n.control\nop\n.endc\n.end\n"
+    assert spice.accounted(text) == "t\n.control\nop\nrusage all\n.endc\n.end\n"
+    assert spice.accounted("t\nv1 a 0 1\n.op\n.end\n") == "t\nv1 a 0 1\n.op\n.end\n"
+
+
+def test_accounting_sums_nothing_that_is_not_printed():
+    log = "Circuit Equations = 12\nTransient timepoints = 40\nRejected timepoints = 2\nStack = 0 bytes.\n"
+    assert spice.accounting(log) == {"equations": 12, "timepoints": 40, "rejected": 2}
+    assert spice.accounting("garbled\n= 3\n") == {}
+
+
+def test_describe_gives_points_and_iterations():
+    line = spice.describe("vco", 2.0, 1.0, {"timepoints": 1000, "rejected": 3, "iterations": 3500,
+                                            "equations": 90})
+    assert line == ("vco: 2.0 s wall, 1.0 s CPU, 1000 time points (3 rejected), 3.50 iterations a point, "
+                    "1.00 ms a point, 90 equations")
+    assert spice.describe("op", 1.0, 0.5, {}) == "op: 1.0 s wall, 0.5 s CPU"
 
 
 def test_run_rejected_deck(tmp_path):
