@@ -14,7 +14,7 @@ CROSSINGS := ss_m40c_1v71 ff_125c_1v71 ss_125c_1v71_rclow ff_m40c_1v89_rchigh
 CROSSING_BENCHES := vco divider pump
 VCTRLS := 0.5,0.9,1.3
 
-.PHONY: all setup netlists layout layout-plot test check lock lock-plots logic flow flow-plot phase-noise \
+.PHONY: all setup netlists layout layout-plot test check check-run lock lock-plots logic flow flow-plot phase-noise \
 	tuning-plot crossings crossings-check quad-mismatch quad-duty-bits quad-duty-sweep \
 	quad-transient lock-long pump-mismatch qdet-direct clean
 
@@ -58,14 +58,24 @@ layout-plot: layout
 test: setup
 	$(PYTHON) -m pytest -q tests
 
-# signoff gives each of the three faults a third of its jobs, and the model bench that the filter
-# fault runs needs three corners at once. Twelve jobs start the pump's runs, which come last in the
-# rows' order, before the slower benches ahead of them have ended
-SIGNOFF_JOBS ?= 12
+# one signoff job a core; the benches run at most two simulations each, so no core runs more than
+# about two at once. signoff gives each of the three faults a third of its jobs
+SIGNOFF_JOBS ?= $(shell nproc)
 
-# pytest and the divide-by-2's configuration run beside the main one, whose verdict prints last
-check: setup netlists layout
+# make check times itself: GNU time's CPU is that of every process below it
+check:
 	@mkdir -p build
+	@/usr/bin/time -f "%e %U %S" -o build/check_time.txt $(MAKE) --no-print-directory check-run; \
+	status=$$?; \
+	tail -n 1 build/check_time.txt | awk -v cores=$$(nproc) 'NF == 3 { found = 1; printf \
+	  "make check: %.0f s of wall time, %.0f s of CPU (user %.0f s, system %.0f s) on %d cores\n", \
+	  $$1, $$2 + $$3, $$2, $$3, cores } END { exit !found }' || \
+	  { echo "make check: no time was recorded"; status=1; }; \
+	echo "signoff run signoff/farq.toml, last line again"; tail -n 1 build/check_farq.log; \
+	exit $$status
+
+# pytest and the divide-by-2's configuration run beside the main one
+check-run: setup netlists layout
 	$(PYTHON) -m pytest -q tests > build/check_pytest.log 2>&1 & tests=$$!; \
 	signoff run signoff/div2.toml > build/check_div2.log 2>&1 & div2=$$!; \
 	{ signoff run -j $(SIGNOFF_JOBS) signoff/farq.toml; echo $$? > build/check_farq.status; } 2>&1 \
@@ -73,7 +83,6 @@ check: setup netlists layout
 	wait $$tests; tests=$$?; wait $$div2; div2=$$?; \
 	echo "pytest"; cat build/check_pytest.log; \
 	echo "signoff run signoff/div2.toml"; cat build/check_div2.log; \
-	echo "signoff run signoff/farq.toml, last line again"; tail -n 1 build/check_farq.log; \
 	[ $$tests -eq 0 ] && [ $$div2 -eq 0 ] && [ $$farq -eq 0 ]
 
 # one corner at a time, since each loop bench runs two whole-IP simulations side by side

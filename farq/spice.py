@@ -140,6 +140,15 @@ def bench_deck(name, includes=(), params=None, title=None, **fields):
     return text
 
 
+def parallel_runs(most=2):
+    """ngspice runs that a bench keeps going at once: up to most, and one a core pair.
+
+    signoff runs one bench a core, so a bench of two runs at once puts about two
+    simulations on each core, and on a machine of two or three cores a bench runs one.
+    """
+    return max(1, min(most, len(os.sched_getaffinity(0)) // 2))
+
+
 # niceness of every ngspice run; the loop bench's runs set the sign-off's length, so the
 # other benches raise it for theirs
 NICE = 0

@@ -187,3 +187,9 @@ def test_a_field_that_only_a_section_holds_is_refused_without_it(tmp_path, monke
     (tmp_path / "deck.sp").write_text("one part\n{supply}\n")
     with pytest.raises(spice.SimError, match="no field level"):
         spice.template("deck.sp", level=1.8)
+
+
+def test_parallel_runs_follow_the_cores(monkeypatch):
+    for cores, most, expected in ((8, 2, 2), (8, 3, 3), (4, 3, 2), (3, 2, 1), (2, 2, 1), (1, 2, 1)):
+        monkeypatch.setattr(spice.os, "sched_getaffinity", lambda pid, n=cores: set(range(n)))
+        assert spice.parallel_runs(most) == expected
