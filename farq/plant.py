@@ -4,7 +4,6 @@ import math
 import tomllib
 from bisect import bisect_left
 
-import numpy as np
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -82,6 +81,60 @@ class Tuning:
         return frequency
 
 
+def _phi(z):
+    if abs(z) < 1e-4:
+        return 1 + z / 2 + z * z / 6, 0.5 + z / 6 + z * z / 24
+    growth = math.expm1(z)
+    return growth / z, (growth - z) / (z * z)
+
+
+class FloatLoop(cycles.PhaseLoop):
+    """The model's PhaseLoop on Python floats.
+
+    The plant steps the loop about a hundred thousand times a case, and numpy's calls on
+    three-element arrays cost more than the arithmetic, so the state is a list and the
+    filter's modes are unpacked once.
+    """
+
+    def __init__(self, *args, **options):
+        super().__init__(*args, **options)
+        self.state = [float(value) for value in self.state]
+        self.modes = {}
+
+    def _unpacked(self):
+        held = self.held
+        if held not in self.modes:
+            p = self.params
+            eigenvalues, vectors, inverse, gh = cycles._modes(
+                p.r1_ohm, p.c1_f, p.c2_f, p.r3_ohm, p.c_tune_f, self.hold_ohm if held else 0.0)
+            self.modes[held] = (tuple(float(value) for value in eigenvalues),
+                                tuple(tuple(float(value) for value in row) for row in vectors),
+                                tuple(float(row[0]) for row in inverse),
+                                tuple(tuple(float(value) for value in row) for row in inverse),
+                                gh)
+        return self.modes[held]
+
+    def _step(self, state, dt, slope, rate):
+        p = self.params
+        eigenvalues, vectors, drive_column, inverse, gh = self._unpacked()
+        drive = (self._current() + gh * 0.5 * p.vdd_v) / p.c2_f
+        v0, v1, v2 = state[0], state[1], state[2]
+        modal_voltages = []
+        modal_areas = []
+        for eigenvalue, row, column in zip(eigenvalues, inverse, drive_column):
+            modal_state = row[0] * v0 + row[1] * v1 + row[2] * v2
+            modal_drive = column * drive
+            z = eigenvalue * dt
+            phi1, phi2 = _phi(z)
+            modal_voltages.append(math.exp(z) * modal_state + dt * phi1 * modal_drive)
+            modal_areas.append(dt * phi1 * modal_state + dt * dt * phi2 * modal_drive)
+        voltages = [row[0] * modal_voltages[0] + row[1] * modal_voltages[1] + row[2] * modal_voltages[2]
+                    for row in vectors]
+        tune = vectors[2]
+        area = tune[0] * modal_areas[0] + tune[1] * modal_areas[1] + tune[2] * modal_areas[2]
+        return [*voltages, state[3] + rate * dt + slope * area]
+
+
 @dataclass
 class Chunk:
     fb_edges_s: list
@@ -130,12 +183,13 @@ class Plant:
         elif not self.dead:
             if self.loop is None:
                 # the oscillator starts under hold, vctrl at vdd/2
-                self.loop = cycles.PhaseLoop(self.params, self.tuning, band, self.params.vdd_v / 2)
+                self.loop = FloatLoop(self.params, self.tuning, band, self.params.vdd_v / 2)
                 self.chunks = 0
             record = self.loop.advance(REFERENCES_PER_CLK, hold=bool(hold), band=band)
             # the model's filter has no rails, so the pump's range is imposed here
             state = self.loop.state
-            state[:3] = np.clip(state[:3], HEADROOM_V, self.params.vdd_v - HEADROOM_V)
+            for node in range(3):
+                state[node] = min(max(state[node], HEADROOM_V), self.params.vdd_v - HEADROOM_V)
             start = (self.chunks * REFERENCES_PER_CLK - 0.5) / REFERENCE_HZ
             edges = [edge - start for edge in record.fb_edges_s]
             if record.slip.any() and not hold:
@@ -151,21 +205,42 @@ class Plant:
         return Chunk(edges, self.slip_flag, self.det, self.vctrl_v)
 
 
-OUTPUTS = ("en", "hold", "band", "slip_clr", "lock", "det_sel", "det_chop",
-           "skew0", "skew1", "skew2", "skew3", "duty0", "duty1", "duty2", "duty3",
-           "icp", "p", "rdata")
+# the fields of the testbench's observed bus, most significant first, and their widths
+OUTPUTS = (("en", 1), ("hold", 1), ("band", 3), ("slip_clr", 1), ("lock", 1), ("det_sel", 3),
+           ("det_chop", 1), ("skew0", 5), ("skew1", 5), ("skew2", 5), ("skew3", 5), ("duty0", 5),
+           ("duty1", 5), ("duty2", 5), ("duty3", 5), ("icp", 2), ("p", 3), ("rdata", 8))
+SLOTS = 8
+SLOT_BITS = 16
+HIGH_PS = round(0.5e12 / REFERENCE_HZ)
 
 
-def read(dut, name):
-    """An output as an integer, or None when any bit is unknown."""
-    value = getattr(dut, name).value
-    if not value.is_resolvable:
-        return None
-    return int(value)
+def unpack(bits):
+    """{output: integer, or None when any of its bits is unknown} from the observed bus."""
+    values = {}
+    position = 0
+    for name, width in OUTPUTS:
+        field = bits[position:position + width]
+        position += width
+        values[name] = int(field, 2) if field.strip("01") == "" else None
+    if position != len(bits):
+        raise ValueError(f"the observed bus has {len(bits)} bits, the outputs {position}")
+    return values
+
+
+def plan(rises_ps, toggle):
+    """The fb_plan word: a toggle bit, the count of fb rises and their offsets in ps."""
+    if len(rises_ps) > SLOTS:
+        raise ValueError(f"{len(rises_ps)} fb rises in one clk period, the testbench takes {SLOTS}")
+    word = (toggle << 4 | len(rises_ps)) << (SLOTS * SLOT_BITS)
+    for slot, offset in enumerate(rises_ps):
+        if not 0 <= offset < (1 << SLOT_BITS) - HIGH_PS:
+            raise ValueError(f"fb rise at {offset} ps is outside the testbench's range")
+        word |= offset << (slot * SLOT_BITS)
+    return word
 
 
 async def drive(dut, plant, watch=None):
-    """Run the plant against the dut from now on, one clk period a chunk.
+    """Run the plant against the testbench from now on, one clk period a chunk.
 
     Starts the clk half a chunk later. watch(outputs, chunk) is called after each
     chunk with the outputs read at its start.
@@ -177,8 +252,6 @@ async def drive(dut, plant, watch=None):
 
     chunk_ps = round(CLK_S * 1e12)
     start = round(get_sim_time("ps"))
-    pending = []
-    dut.fb.value = 0
     dut.slip.value = 0
     dut.det.value = 0
 
@@ -187,32 +260,21 @@ async def drive(dut, plant, watch=None):
         Clock(dut.clk, chunk_ps, unit="ps").start()
 
     start_soon(clock())
+    observed = dut.observed
     index = 0
     while True:
-        here = start + index * chunk_ps
-        outputs = {name: read(dut, name) for name in OUTPUTS}
-        value = {name: (0 if outputs[name] is None else outputs[name]) for name in OUTPUTS}
+        outputs = unpack(str(observed.value))
+        value = {name: (0 if level is None else level) for name, level in outputs.items()}
         result = plant.chunk(value["en"], value["hold"], value["band"], value["slip_clr"],
                              [value[f"skew{k}"] for k in range(4)],
                              [value[f"duty{k}"] for k in range(4)],
                              value["det_sel"], value["det_chop"])
         dut.slip.value = result.slip
         dut.det.value = result.det
-        period_ps = round(1e12 / REFERENCE_HZ)
-        for edge in result.fb_edges_s:
-            rise = here + round(edge * 1e12)
-            pending += [(rise, 1), (rise + period_ps // 2, 0)]
-        pending.sort()
-        end = here + chunk_ps
-        while pending and pending[0][0] < end:
-            moment, level = pending.pop(0)
-            now = round(get_sim_time("ps"))
-            if moment > now:
-                await Timer(moment - now, "ps")
-            dut.fb.value = level
-        now = round(get_sim_time("ps"))
-        if end > now:
-            await Timer(end - now, "ps")
+        dut.fb_plan.value = plan([round(edge * 1e12) for edge in result.fb_edges_s], index & 1)
+
+        end = start + (index + 1) * chunk_ps
+        await Timer(end - round(get_sim_time("ps")), "ps")
         if watch is not None:
             watch(outputs, result)
         index += 1

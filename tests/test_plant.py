@@ -122,11 +122,14 @@ def test_dead_or_disabled_oscillator_gives_no_edge():
 def test_slip_is_sticky_until_cleared():
     model = make(3.9e9)
     held_chunks(model, 10)
-    chunks = held_chunks(model, 40, hold=0)
-    assert chunks[-1].slip == 1
-    assert held_chunks(model, 1, hold=0, slip_clr=1)[0].slip in (0, 1)
-    cleared = held_chunks(model, 1, hold=1, slip_clr=1)[0]
-    assert cleared.slip == 0
+    slipping = held_chunks(model, 40, hold=0)
+    first = next(k for k, chunk in enumerate(slipping) if chunk.slip)
+    assert all(chunk.slip == 1 for chunk in slipping[first:])
+
+    # no slip is detected under hold, so only slip_clr can lower the flag
+    assert all(chunk.slip == 1 for chunk in held_chunks(model, 20))
+    assert held_chunks(model, 1, slip_clr=1)[0].slip == 0
+    assert all(chunk.slip == 0 for chunk in held_chunks(model, 20))
 
 
 def test_det_comes_from_the_detector_with_the_codes():
@@ -136,3 +139,49 @@ def test_det_comes_from_the_detector_with_the_codes():
     # six steps earlier (2.4 degrees) turns the answer
     codes = [16, 10, 16, 16]
     assert held_chunks(model, 60, det_sel=5, skew_codes=codes)[-1].det == 0
+
+
+def test_float_loop_follows_the_model():
+    _, params = plant.load_loop(LOOP_CASE, OSCILLATOR)
+    tuning = plant.Tuning(straight(4.05e9), params.vdd_v)
+    reference = cycles.PhaseLoop(params, tuning, 4, 0.9)
+    loop = plant.FloatLoop(params, tuning, 4, 0.9)
+    for hold in (True, False, False, True, False):
+        expected = reference.advance(40, hold=hold)
+        got = loop.advance(40, hold=hold)
+        assert got.fb_edges_s == pytest.approx(expected.fb_edges_s, rel=0, abs=1e-15)
+        assert list(got.slip) == list(expected.slip)
+        assert loop.state == pytest.approx(list(reference.state), rel=1e-9, abs=1e-9)
+
+
+def test_observed_bus_unpacks_in_order():
+    widths = [width for _, width in plant.OUTPUTS]
+    values = {name: (1 << width) - 1 - k % 2 for k, (name, width) in enumerate(plant.OUTPUTS)}
+    bits = "".join(format(values[name], f"0{width}b") for name, width in plant.OUTPUTS)
+    assert len(bits) == sum(widths) == 64
+    assert plant.unpack(bits) == values
+    unknown = plant.unpack("x" + bits[1:])
+    assert unknown["en"] is None and unknown["hold"] == values["hold"]
+    assert plant.unpack(bits[:5] + "z" + bits[6:])["slip_clr"] is None
+    with pytest.raises(ValueError):
+        plant.unpack(bits + "0")
+
+
+def test_testbench_concatenates_the_outputs_in_the_same_order():
+    text = (Path(__file__).parent / "logic" / "logic_bench.sv").read_text()
+    concatenation = text.split("assign observed = {")[1].split("}")[0]
+    assert [name.strip() for name in concatenation.split(",")] == [name for name, _ in plant.OUTPUTS]
+
+
+def test_fb_plan_holds_the_rises():
+    word = plant.plan([0, 4000, 15999], 1)
+    low = (1 << plant.SLOT_BITS) - 1
+    assert [word >> (k * plant.SLOT_BITS) & low for k in range(3)] == [0, 4000, 15999]
+    assert word >> (plant.SLOTS * plant.SLOT_BITS) == 1 << 4 | 3
+    assert plant.plan([], 0) == 0
+    with pytest.raises(ValueError):
+        plant.plan([100] * (plant.SLOTS + 1), 0)
+    with pytest.raises(ValueError):
+        plant.plan([-1], 0)
+    with pytest.raises(ValueError):
+        plant.plan([(1 << plant.SLOT_BITS) - plant.HIGH_PS], 0)

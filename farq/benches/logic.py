@@ -15,6 +15,7 @@ from farq import spice
 ROOT = Path(__file__).resolve().parents[2]
 RTL = sorted((ROOT / "rtl").glob("*.sv"))
 TOP = "farq_logic"
+TESTBENCH = ROOT / "tests" / "logic" / "logic_bench.sv"
 CASES_MODULE = "logic_cases"
 # every case the bench must run; one that does not run counts as failed
 CASES = [
@@ -78,8 +79,8 @@ def cases(folder):
     if build.exists():
         shutil.rmtree(build)
     runner = get_runner("icarus")
-    runner.build(sources=RTL, hdl_toplevel=TOP, build_dir=build, timescale=("1ps", "1ps"),
-                 log_file=folder / "cases_build.log")
+    runner.build(sources=[*RTL, TESTBENCH], hdl_toplevel=TESTBENCH.stem, build_dir=build,
+                 timescale=("1ps", "1ps"), log_file=folder / "cases_build.log")
     # the runner hands its own sys.path to the simulator's Python
     for entry in (str(ROOT), str(ROOT / "tests" / "logic")):
         if entry not in sys.path:
@@ -87,7 +88,7 @@ def cases(folder):
     results = build / "results.xml"
     log = folder / "cases.log"
     try:
-        runner.test(test_module=CASES_MODULE, hdl_toplevel=TOP, build_dir=build, test_dir=build,
+        runner.test(test_module=CASES_MODULE, hdl_toplevel=TESTBENCH.stem, build_dir=build, test_dir=build,
                     results_xml=str(results), extra_env={"FARQ_ROOT": str(ROOT)},
                     timescale=("1ps", "1ps"), log_file=log, seed=1)
     except SystemExit as error:

@@ -78,10 +78,10 @@ class Watch:
             self.locks.append((self.chunk, outputs["band"], result.vctrl_v))
         if last["lock"] and not outputs["lock"]:
             self.drops.append(self.chunk)
-        if int(dut.u_window.done.value):
-            self.windows.append({"chunk": self.chunk, "count": int(dut.u_window.count.value),
+        if int(dut.core.u_window.done.value):
+            self.windows.append({"chunk": self.chunk, "count": int(dut.core.u_window.count.value),
                                  "band": outputs["band"], "hold": outputs["hold"],
-                                 "slip": int(dut.u_sequencer.slip.value)})
+                                 "slip": int(dut.core.u_sequencer.slip.value)})
 
     def count_windows(self, hold):
         return [window for window in self.windows if window["hold"] == hold]
@@ -169,9 +169,9 @@ async def read(dut, address):
 
 
 def status(dut):
-    return {"lock": int(dut.lock.value), "cal_fail": int(dut.u_sequencer.cal_fail.value),
-            "state": int(dut.u_sequencer.state.value), "band": int(dut.band.value),
-            "hold": int(dut.hold.value), "trim_done": int(dut.u_trim.done.value)}
+    return {"lock": int(dut.lock.value), "cal_fail": int(dut.core.u_sequencer.cal_fail.value),
+            "state": int(dut.core.u_sequencer.state.value), "band": int(dut.band.value),
+            "hold": int(dut.hold.value), "trim_done": int(dut.core.u_trim.done.value)}
 
 
 async def wait_for(dut, condition, bound, step=8):
@@ -521,7 +521,7 @@ async def reset_during_search(dut):
     model = plant.Plant(params, plant.Tuning(table, params.vdd_v))
     watch = await begin(dut, model, control=RUN | AUTO_RECAL)
     await ClockCycles(dut.clk, START + 2 * WINDOW + 30)
-    outcome.check(status(dut)["hold"] == 1 and int(dut.u_sequencer.state.value) == 2,
+    outcome.check(status(dut)["hold"] == 1 and int(dut.core.u_sequencer.state.value) == 2,
                   f"not searching when reset comes: {status(dut)}")
 
     # reset acts at once, between clk edges
