@@ -30,6 +30,8 @@ export SKIP_CTS_REPAIR_TIMING = 1
 export POST_CTS_TCL = $(LOGIC_ROOT)/flow/post_cts.tcl
 export LOGIC_SDC = $(SDC_FILE)
 
+export PRE_GLOBAL_ROUTE_TCL = $(LOGIC_ROOT)/flow/global_route.tcl
+
 # Global routing has already found the pins' access points, so detailed routing reuses them
 # and saves a second search of one to two minutes.
 export DETAILED_ROUTE_ARGS = -no_pin_access -droute_end_iter 64 -verbose 1

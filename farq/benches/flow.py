@@ -23,7 +23,6 @@ SCRIPT = ROOT / "flow" / "run.sh"
 TIMING = ROOT / "flow" / "timing.tcl"
 SDC = ROOT / "flow" / "constraint.sdc"
 TOOLS = ("make", "yosys", "openroad", "klayout")
-CORES = 2
 
 # corner: the kit's Liberty and the extraction rules for its wiring
 CORNERS = {
@@ -156,7 +155,8 @@ def worst(by_corner, kind):
 
 def run_flow(folder):
     log = folder / "flow.log"
-    environment = dict(os.environ, NUM_CORES=str(CORES))
+    # the flow's threads, as many as a bench's own runs
+    environment = dict(os.environ, NUM_CORES=str(spice.parallel_runs()))
     with open(log, "w") as output:
         result = subprocess.run([str(SCRIPT)], cwd=ROOT, stdout=output, stderr=subprocess.STDOUT,
                                 env=environment)
