@@ -2,6 +2,7 @@ import json
 import os
 import re
 from pathlib import Path
+from types import SimpleNamespace
 
 import pytest
 
@@ -118,3 +119,27 @@ def test_corner_files_exist_in_the_kit():
     for liberty, rules in flow.CORNERS.values():
         assert (kit / "libs.ref" / "sky130_fd_sc_hd" / "lib" / liberty).is_file()
         assert (kit / "libs.tech" / "openlane" / f"rules.openrcx.sky130A.{rules}.calibre").is_file()
+
+
+@pytest.mark.parametrize("cores, threads", [(1, 1), (2, 1), (3, 1), (4, 2), (8, 2), (64, 2)])
+def test_flow_threads_follow_the_machine(tmp_path, monkeypatch, cores, threads):
+    seen = {}
+
+    def stopped(command, cwd, stdout, stderr, env):
+        seen.update(env)
+        return SimpleNamespace(returncode=2)
+
+    monkeypatch.setattr(flow.subprocess, "run", stopped)
+    monkeypatch.setattr(os, "sched_getaffinity", lambda pid: set(range(cores)))
+    with pytest.raises(flow.BenchError, match="exit 2"):
+        flow.run_flow(tmp_path)
+    assert seen["NUM_CORES"] == str(threads)
+
+
+def test_global_routing_hook_is_set_and_present():
+    config = (flow.ROOT / "flow" / "config.mk").read_text()
+    hook = re.search(r"^export PRE_GLOBAL_ROUTE_TCL = \$\(LOGIC_ROOT\)/(\S+)$", config, re.M)
+    assert hook
+    script = (flow.ROOT / hook.group(1)).read_text()
+    assert re.search(r"^set_global_routing_layer_adjustment met1 0\.\d+$", script, re.M)
+    assert re.search(r"^set_routing_layers -signal met1-met4 -clock met3-met4$", script, re.M)
