@@ -30,6 +30,7 @@ export SKIP_CTS_REPAIR_TIMING = 1
 export POST_CTS_TCL = $(LOGIC_ROOT)/flow/post_cts.tcl
 export LOGIC_SDC = $(SDC_FILE)
 
+# routing layers and metal 1 capacity
 export PRE_GLOBAL_ROUTE_TCL = $(LOGIC_ROOT)/flow/global_route.tcl
 
 # Global routing has already found the pins' access points, so detailed routing reuses them

@@ -1,3 +1,5 @@
+import subprocess
+
 import pytest
 
 from farq.benches import logic
@@ -84,3 +86,10 @@ def test_output_drivers_of_a_small_netlist():
                                                      "y[4]: no driver"]
     with pytest.raises(logic.BenchError):
         logic.output_drivers(netlist, "other")
+
+
+def test_testbench_builds_around_the_logic(tmp_path):
+    result = subprocess.run(["iverilog", "-g2012", "-o", str(tmp_path / "bench.vvp"), "-s",
+                             logic.TESTBENCH.stem, *map(str, logic.RTL), str(logic.TESTBENCH)],
+                            capture_output=True, text=True)
+    assert result.returncode == 0, result.stderr
