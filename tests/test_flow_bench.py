@@ -134,6 +134,7 @@ def test_flow_threads_follow_the_machine(tmp_path, monkeypatch, cores, threads):
     with pytest.raises(flow.BenchError, match="exit 2"):
         flow.run_flow(tmp_path)
     assert seen["NUM_CORES"] == str(threads)
+    assert seen["OMP_WAIT_POLICY"] == "PASSIVE"
 
 
 def test_global_routing_hook_is_set_and_present():

@@ -155,8 +155,9 @@ def worst(by_corner, kind):
 
 def run_flow(folder):
     log = folder / "flow.log"
-    # the flow's threads, as many as a bench's own runs
-    environment = dict(os.environ, NUM_CORES=str(spice.parallel_runs()))
+    # The flow gets as many threads as a bench has runs. Idle OpenMP threads must sleep,
+    # because on a loaded machine global placement's spinning threads tripled its CPU time.
+    environment = dict(os.environ, NUM_CORES=str(spice.parallel_runs()), OMP_WAIT_POLICY="PASSIVE")
     with open(log, "w") as output:
         result = subprocess.run([str(SCRIPT)], cwd=ROOT, stdout=output, stderr=subprocess.STDOUT,
                                 env=environment)
