@@ -289,10 +289,9 @@ def main():
         spice.report_time(start)
         return
 
-    # three ngspice runs at once, although signoff's -j counts the bench as one. The spur run
-    # waits for the static offset. The vctrl path is measured by the model bench at the lock
-    # vctrl, which puts it in the loop.
-    with ThreadPoolExecutor(max_workers=3) as pool:
+    # the spur run waits for the static offset; the vctrl path is measured by the model
+    # bench at the lock vctrl, which puts it in the loop
+    with ThreadPoolExecutor(max_workers=spice.parallel_runs()) as pool:
         hold_job = pool.submit(hold_drift, folder)
         static_job = pool.submit(static_phase_error, folder, vdd, vdd / 2)
         checks_job = pool.submit(oscillator_and_slip, folder, vdd)
