@@ -44,13 +44,14 @@ def test_transfer_deck_moves_fb_by_the_offset():
     assert float(fb.group(1)) - float(ref.group(1)) == pytest.approx(7.0, abs=0.002)
 
 
-def test_hold_deck_runs_fb_five_percent_slow_for_two_microseconds():
+def test_hold_deck_slips_fb_through_every_phase_of_ref_twice():
     _, body = pump.hold_deck()
     fb = re.search(r"^vfb fb_src 0 pwl\(([^)]*)\)", body, re.M).group(1).split()
     times = [float(word.rstrip("p")) * 1e-12 for word in fb[0::2]]
     rises = np.array(times[1:-1:4]) + pump.EDGE / 2
     assert np.diff(rises) == pytest.approx(pump.PERIOD * 1.05)
-    assert rises[-1] - rises[0] >= 2e-6
+    lag = (rises[-1] - rises[0]) * (1 - 1 / 1.05)
+    assert lag >= 2 * pump.PERIOD
     stop = float(re.search(r"^tran 10p ([\d.]+)n", body, re.M).group(1)) * 1e-9
     assert stop > rises[-1] + pump.PERIOD
 

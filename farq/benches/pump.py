@@ -28,13 +28,17 @@ SMALL_SETTLE = 6
 VCO_BAND = (1, 1, 0)
 VCO_TUNE = (-0.05, 0.05)
 VCO_STEP = "4.4p"
-VCO_SETTLE = 28e-9
-VCO_STOP = 40e-9
+# the slow bias nodes of the tank still move the frequency after the kick, but both tune
+# points move alike: from 16 ns the gain is within 0.05 % of its value read from 28 ns
+VCO_SETTLE = 16e-9
+VCO_STOP = 26e-9
 VCO_CYCLES = 32
-# fb runs 5 % slow under hold for 2 us, and the clocks go on three cycles past that
-HOLD_TIME = 2e-6
-HOLD_STOP = START + HOLD_TIME + 3 * PERIOD
+# fb runs 5 % slow under hold, so its phase against ref sweeps a whole period every 21 ref
+# cycles; the hold lasts two sweeps, and the clocks go on three cycles past that
 HOLD_SLOW = 1.05
+HOLD_SWEEPS = 2
+HOLD_TIME = HOLD_SWEEPS * PERIOD * HOLD_SLOW / (HOLD_SLOW - 1)
+HOLD_STOP = START + HOLD_TIME + 3 * PERIOD
 SPUR_RELEASE = 5
 SPUR_CYCLES = 8
 SLIP_STEP = 2e-9
