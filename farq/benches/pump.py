@@ -28,10 +28,11 @@ SMALL_SETTLE = 6
 VCO_BAND = (1, 1, 0)
 VCO_TUNE = (-0.05, 0.05)
 VCO_STEP = "4.4p"
-# the slow bias nodes of the tank still move the frequency after the kick, but both tune
-# points move alike: from 16 ns the gain is within 0.05 % of its value read from 28 ns
-VCO_SETTLE = 16e-9
-VCO_STOP = 26e-9
+# the band switches' bottom plates and the varactor gate bias settle for tens of ns after
+# the kick, but both tune points move alike: from 20 ns the gain is within 0.12 % of its value
+# read from 28 ns at the three sign-off corners
+VCO_SETTLE = 20e-9
+VCO_STOP = 30e-9
 VCO_CYCLES = 32
 # fb runs 5 % slow under hold, so its phase against ref sweeps a whole period every 21 ref
 # cycles; the hold lasts two sweeps, and the clocks go on three cycles past that
