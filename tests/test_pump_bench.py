@@ -56,6 +56,15 @@ def test_hold_deck_slips_fb_through_every_phase_of_ref_twice():
     assert stop > rises[-1] + pump.PERIOD
 
 
+def test_spur_record_holds_the_cycles_read_after_release():
+    (_, body), rises = pump.spur_deck(1.8, -19e-12)
+    stop = float(re.search(r"^tran 2p ([\d.]+)n", body, re.M).group(1)) * 1e-9
+    release = float(re.search(r"^vgate gate 0 pwl\(0 1 ([\d.]+)n", body, re.M).group(1)) * 1e-9
+    start = rises[pump.SPUR_RELEASE + 2] - pump.PERIOD / 2
+    assert release == pytest.approx(start - 2 * pump.PERIOD, abs=1e-12)
+    assert start + (pump.SPUR_CYCLES - 2) * pump.PERIOD < stop
+
+
 def test_transfer_deck_reads_as_before_the_shared_text(tmp_path, monkeypatch):
     # tests/cases/decks/pump_transfer.sp was written by pump.transfer_deck(0.9, 7e-12) on commit bfe922a,
     # before the pump decks took their common text from benches/pump_common.sp

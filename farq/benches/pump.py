@@ -40,7 +40,8 @@ HOLD_SLOW = 1.05
 HOLD_SWEEPS = 2
 HOLD_TIME = HOLD_SWEEPS * PERIOD * HOLD_SLOW / (HOLD_SLOW - 1)
 HOLD_STOP = START + HOLD_TIME + 3 * PERIOD
-SPUR_RELEASE = 5
+# vctrl is held for the same two warm-up cycles as the static run, then floats
+SPUR_RELEASE = 2
 SPUR_CYCLES = 8
 SLIP_STEP = 2e-9
 SLIP_LOCK = 4
@@ -183,7 +184,7 @@ def small_signal(folder, vdd, vctrl):
 
 
 def spur_deck(vdd, error):
-    count = SPUR_RELEASE + SPUR_CYCLES + 2
+    count = SPUR_RELEASE + SPUR_CYCLES
     rises = START + PERIOD * np.arange(count)
     stop = rises[-1] + PERIOD
     release = rises[SPUR_RELEASE] - PERIOD / 2
