@@ -29,13 +29,15 @@ VCO_BAND = (1, 1, 0)
 VCO_TUNE = (-0.05, 0.05)
 VCO_STEP = "4.4p"
 # the band switches' bottom plates and the varactor gate bias settle for tens of ns after
-# the kick, but both tune points move alike: from 20 ns the gain is within 0.12 % of its value
-# read from 28 ns at the three sign-off corners
+# the kick. Both tune points move alike, and the gain read from 20 ns is within 0.12 % of its
+# value from 28 ns at the three sign-off corners.
 VCO_SETTLE = 20e-9
 VCO_STOP = 30e-9
 VCO_CYCLES = 32
 # fb runs 5 % slow under hold, so its phase against ref sweeps a whole period every 21 ref
-# cycles; the hold lasts two sweeps, and the clocks go on three cycles past that
+# cycles. vctrl starts at the hold divider's own operating point and does not drift, so the
+# figure is the peak of the clock feedthrough, which every sweep reaches. The hold lasts two
+# sweeps, and the clocks go on three cycles past that.
 HOLD_SLOW = 1.05
 HOLD_SWEEPS = 2
 HOLD_TIME = HOLD_SWEEPS * PERIOD * HOLD_SLOW / (HOLD_SLOW - 1)
@@ -295,8 +297,8 @@ def main():
         spice.report_time(start)
         return
 
-    # the spur run waits for the static offset; the vctrl path is measured by the model
-    # bench at the lock vctrl, which puts it in the loop
+    # the spur run waits for the static offset. The model bench measures the vctrl path at
+    # the lock vctrl, which puts it in the loop.
     with ThreadPoolExecutor(max_workers=spice.parallel_runs()) as pool:
         hold_job = pool.submit(hold_drift, folder)
         static_job = pool.submit(static_phase_error, folder, vdd, vdd / 2)
