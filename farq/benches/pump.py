@@ -28,14 +28,22 @@ SMALL_SETTLE = 6
 VCO_BAND = (1, 1, 0)
 VCO_TUNE = (-0.05, 0.05)
 VCO_STEP = "4.4p"
-VCO_SETTLE = 28e-9
-VCO_STOP = 40e-9
+# the band switches' bottom plates and the varactor gate bias settle for tens of ns after
+# the kick. Both tune points move alike, and the gain read from 20 ns is within 0.12 % of its
+# value from 28 ns at the three sign-off corners.
+VCO_SETTLE = 20e-9
+VCO_STOP = 30e-9
 VCO_CYCLES = 32
-# fb runs 5 % slow under hold for 2 us, and the clocks go on three cycles past that
-HOLD_TIME = 2e-6
-HOLD_STOP = START + HOLD_TIME + 3 * PERIOD
+# fb runs 5 % slow under hold, so its phase against ref sweeps a whole period every 21 ref
+# cycles. vctrl starts at the hold divider's own operating point and does not drift, so the
+# figure is the peak of the clock feedthrough, which every sweep reaches. The hold lasts two
+# sweeps, and the clocks go on three cycles past that.
 HOLD_SLOW = 1.05
-SPUR_RELEASE = 5
+HOLD_SWEEPS = 2
+HOLD_TIME = HOLD_SWEEPS * PERIOD * HOLD_SLOW / (HOLD_SLOW - 1)
+HOLD_STOP = START + HOLD_TIME + 3 * PERIOD
+# vctrl is held for the same two warm-up cycles as the static run, then floats
+SPUR_RELEASE = 2
 SPUR_CYCLES = 8
 SLIP_STEP = 2e-9
 SLIP_LOCK = 4
@@ -178,7 +186,7 @@ def small_signal(folder, vdd, vctrl):
 
 
 def spur_deck(vdd, error):
-    count = SPUR_RELEASE + SPUR_CYCLES + 2
+    count = SPUR_RELEASE + SPUR_CYCLES
     rises = START + PERIOD * np.arange(count)
     stop = rises[-1] + PERIOD
     release = rises[SPUR_RELEASE] - PERIOD / 2
@@ -289,10 +297,9 @@ def main():
         spice.report_time(start)
         return
 
-    # three ngspice runs at once, although signoff's -j counts the bench as one. The spur run
-    # waits for the static offset. The vctrl path is measured by the model bench at the lock
-    # vctrl, which puts it in the loop.
-    with ThreadPoolExecutor(max_workers=3) as pool:
+    # the spur run waits for the static offset. The model bench measures the vctrl path at
+    # the lock vctrl, which puts it in the loop.
+    with ThreadPoolExecutor(max_workers=spice.parallel_runs()) as pool:
         hold_job = pool.submit(hold_drift, folder)
         static_job = pool.submit(static_phase_error, folder, vdd, vdd / 2)
         checks_job = pool.submit(oscillator_and_slip, folder, vdd)
