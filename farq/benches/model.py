@@ -109,13 +109,48 @@ def noise_wanted():
     return os.environ.get("SIGNOFF_PROCESS") == "tt" or os.environ.get("FARQ_MODEL_NOISE") == "all"
 
 
+def cold_start(params, table, measure, gain):
+    """Cold start on the band table, measuring only the points that it reads.
+
+    The tuning is linear between neighbouring points of a band, so each vtune reads the
+    two points of its own segment. A point not measured yet stands in along the lock
+    band's gain until the search reads it. It is then measured and the cold start run
+    again, so the result is the one that the whole table would give.
+    """
+    grid = sorted({vtune for row in table.values() for vtune in row} | set(blocks.TABLE_VTUNES))
+    while True:
+        filled = {}
+        for band, row in table.items():
+            filled[band] = {}
+            for vtune in grid:
+                nearest = min(row, key=lambda known: abs(known - vtune))
+                filled[band][vtune] = row.get(vtune, row[nearest] + gain * (vtune - nearest))
+        whole = cycles.table_tuning(filled)
+        wanted = set()
+
+        def tuning(band, vtune):
+            k = int(np.clip(np.searchsorted(grid, vtune) - 1, 0, len(grid) - 2))
+            wanted.update((band, point) for point in grid[k:k + 2] if point not in table[band])
+            return whole(band, vtune)
+
+        try:
+            start = coldstart.cold_start(params, tuning)
+        except ValueError:
+            if not wanted:
+                raise
+        if not wanted:
+            return start
+        for (band, vtune), frequency in measure(wanted).items():
+            table[band][vtune] = frequency
+
+
 def run(folder, vdd, args):
     figures = {}
     point = blocks.lock_point(vdd, folder)
-    # the pump's static and transfer runs take longest, and the noise runs need only the
-    # lock point, so they go on beside them two at a time
-    with ThreadPoolExecutor(max_workers=1) as lane, ThreadPoolExecutor(max_workers=2) as pool:
-        pump_job = lane.submit(blocks.pump_at_lock, folder, vdd, point.preset_v)
+    # the pump's static and transfer runs take longest and wait on each other, and the
+    # noise runs need only the lock point, so they go on beside them
+    with ThreadPoolExecutor(max_workers=spice.parallel_runs()) as pool:
+        pump_job = pool.submit(blocks.pump_at_lock, folder, vdd, point.preset_v)
         runs = noise_runs(folder, vdd, point, pool) if noise_wanted() else None
         result = blocks.characterise_at(vdd, folder, point, pump_job, pool)
     params = result.params
@@ -135,7 +170,16 @@ def run(folder, vdd, args):
     figures["spur_dbc"] = spur
     figures["ripple_uv"] = ripple * 1e6
 
-    start = coldstart.cold_start(params, cycles.table_tuning(result.table))
+    table = {band: {vdd / 2: frequency} for band, frequency in enumerate(point.middle)}
+    for band, row in result.table.items():
+        table[band].update(row)
+    searches = iter(range(2, 100))
+
+    def measure(points):
+        name = f"vco_table_{next(searches)}"
+        return blocks.table_points(point.top, vdd, folder, points, name)
+
+    start = cold_start(params, table, measure, params.kvco_hz_per_v)
     figures["lock_time_us"] = start.lock_time_s * 1e6
     figures["lock_band"] = start.band
     figures["lock_vctrl_v"] = start.vctrl_v
@@ -187,7 +231,7 @@ def run(folder, vdd, args):
 
     (folder / "model_params.json").write_text(json.dumps(
         {"params": params.to_dict(), "band": result.band, "preset_v": result.preset_v,
-         "table": {str(b): {str(v): f for v, f in row.items()} for b, row in result.table.items()}},
+         "table": {str(b): {str(v): f for v, f in row.items()} for b, row in table.items()}},
         indent=1))
     return figures
 

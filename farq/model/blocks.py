@@ -156,15 +156,15 @@ def sweep(top, vdd, folder, middle=None):
 def fit_oscillator(top, vdd, folder, band, preset):
     """Settled frequency, gain and vtune capacitance of the chosen band near its preset.
 
-    Each run lasts long enough for the varactor bias to settle after start-up, and is read
-    over its last SETTLED_WINDOW. The capacitance comes from a run whose vtune ramps by RAMP
-    over RAMP_TIME against a flat one of the same length.
+    Each run lasts SETTLED_TIME, long enough for the varactor bias to settle after start-up,
+    and is read over its last SETTLED_WINDOW. The capacitance comes from a run whose vtune
+    ramps by RAMP over the RAMP_TIME that ends the run, against a flat one of the same length.
     """
     folder = Path(folder)
     currents = bias_currents(vdd, folder)
     low, high = preset, preset + 0.05
-    start = SETTLED_TIME - SETTLED_WINDOW
-    stop = start + RAMP_TIME
+    stop = SETTLED_TIME
+    start = stop - RAMP_TIME
     # the capacitance runs drive vtune itself, so the filter's own plates stay out
     sources = {"flat": f"vtune vtune 0 {low:.6f}",
                "ramp": (f"vtune vtune 0 pwl(0 {low - RAMP:.6f} {start:.6e} {low - RAMP:.6f} "
@@ -204,20 +204,21 @@ def vtune_current(path):
     return edges.window_mean(traces["time"], traces["i(vtune)"], rises[0], rises[-1])
 
 
-def band_table(top, vdd, folder):
-    """Frequency of every band at vdd/2 and at each of TABLE_VTUNES, from the sweep's runs."""
+def table_points(top, vdd, folder, points, name="vco_table"):
+    """Frequency of each (band, vtune) in points, from runs as long as the band sweep's."""
     folder = Path(folder)
     currents = bias_currents(vdd, folder)
-    runs = [(band, vtune) for band in range(8) for vtune in TABLE_VTUNES]
-    spice.run("vco_table", spice.deck("* oscillator bands across vtune",
-                                      vco_deck(top, vdd, runs, currents=currents,
-                                               prefix="table"),
-                                      top["sweep_includes"]),
+    runs = sorted(points)
+    spice.run(name, spice.deck("* oscillator bands across vtune",
+                               vco_deck(top, vdd, runs, currents=currents, prefix=name),
+                               top["sweep_includes"]),
               [f"run_{k}" for k in range(len(runs))], cwd=folder)
-    table = {band: {} for band in range(8)}
-    for k, (band, vtune) in enumerate(runs):
-        table[band][vtune] = tank_frequency(folder / f"table_{k}.dat")
-    return table
+    return {run: tank_frequency(folder / f"{name}_{k}.dat") for k, run in enumerate(runs)}
+
+
+def table_side(vdd, vtune):
+    """The point of TABLE_VTUNES that bounds vtune's segment of a band's row with vdd/2."""
+    return TABLE_VTUNES[0] if vtune < vdd / 2 else TABLE_VTUNES[-1]
 
 
 def filter_deck(c_vtune):
@@ -395,15 +396,17 @@ def characterise(vdd, folder, top=None):
 def characterise_at(vdd, folder, point, pump_job, pool):
     """The characterisation at the lock point once the pump's runs in pump_job are done.
 
-    The band table and the filter's .ac run go to pool meanwhile.
+    The lock band's row of the band table, from vdd/2 to the TABLE_VTUNES point beyond the
+    preset, and the filter's .ac run go to pool meanwhile. The band search's other points
+    are left to whoever runs it.
     """
     folder = Path(folder)
-    table_job = pool.submit(band_table, point.top, vdd, folder)
+    side = table_side(vdd, point.preset_v)
+    table_job = pool.submit(table_points, point.top, vdd, folder, [(point.band, side)])
     response_job = pool.submit(filter_response, folder, point.c_vtune_f)
-    table = table_job.result()
+    table = {point.band: {vdd / 2: point.middle[point.band],
+                          side: table_job.result()[(point.band, side)]}}
     response, input_response = response_job.result()
-    for code, frequency in enumerate(point.middle):
-        table[code][vdd / 2] = frequency
     guess = {"r1_ohm": 4.5e3, "c1_f": 37e-12, "c2_f": 0.5e-12, "r3_ohm": 600.0, "c3_f": 0.5e-12}
     values, error = fit_filter(response, input_response, point.c_vtune_f, guess)
     if error > 0.02:
