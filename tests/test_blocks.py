@@ -192,3 +192,31 @@ def test_feedback_slews_take_the_retimed_pulse(tmp_path):
     slews = {}
     blocks.feedback_slews(path, slews)
     assert slews["retimer"] == pytest.approx(5e9, rel=1e-6)
+
+
+def fake_bands(monkeypatch, frequencies):
+    measured = []
+
+    def table_points(top, vdd, folder, points, name="vco_table"):
+        measured.extend(band for band, _ in points)
+        return {(band, vtune): frequencies[band] for band, vtune in points}
+
+    monkeypatch.setattr(blocks, "table_points", table_points)
+    return measured
+
+
+@pytest.mark.parametrize("lowest, nearest", [(3.68e9, 5), (3.50e9, 7), (3.98e9, 0), (3.71e9, 4)])
+def test_band_search_finds_the_band_nearest_the_target(monkeypatch, tmp_path, lowest, nearest):
+    frequencies = [lowest + 70e6 * band for band in range(8)]
+    measured = fake_bands(monkeypatch, frequencies)
+    middle = blocks.nearest_bands(blocks.TRANSISTOR, 1.8, tmp_path)
+    assert min(middle, key=lambda band: abs(middle[band] - blocks.F_TARGET)) == nearest
+    assert len(measured) == len(set(measured)) < 8 or nearest in (0, 7)
+
+
+def test_band_search_measures_every_band_where_they_do_not_rise(monkeypatch, tmp_path):
+    frequencies = [3.70e9, 3.77e9, 3.84e9, 3.91e9, 3.95e9, 3.90e9, 4.03e9, 4.12e9]
+    measured = fake_bands(monkeypatch, frequencies)
+    middle = blocks.nearest_bands(blocks.TRANSISTOR, 1.8, tmp_path)
+    assert sorted(measured) == list(range(8))
+    assert min(middle, key=lambda band: abs(middle[band] - blocks.F_TARGET)) == 6

@@ -19,8 +19,9 @@ def lazy(whole):
         measured.extend(points)
         return {(band, vtune): whole[band][vtune] for band, vtune in points}
 
-    table = {band: {0.9: row[0.9]} for band, row in whole.items()}
-    return bench.cold_start(FIRST_CUT, table, measure, 220e6), table, measured
+    table = {band: {} for band in whole}
+    table[4][0.9], table[5][0.9] = whole[4][0.9], whole[5][0.9]
+    return bench.cold_start(FIRST_CUT, table, measure, 220e6, {0.5, 0.9, 1.3}), table, measured
 
 
 @pytest.fixture(scope="module")
@@ -32,7 +33,7 @@ def both():
 def test_cold_start_on_the_points_it_reads_equals_the_whole_table(both):
     whole, expected, (found, table, measured) = both
     assert found == expected
-    assert len(measured) == len(set(measured)) < 16
+    assert len(measured) == len(set(measured)) < 22
     for band, vtune in measured:
         assert table[band][vtune] == whole[band][vtune]
 

@@ -109,22 +109,25 @@ def noise_wanted():
     return os.environ.get("SIGNOFF_PROCESS") == "tt" or os.environ.get("FARQ_MODEL_NOISE") == "all"
 
 
-def cold_start(params, table, measure, gain):
+def cold_start(params, table, measure, gain, grid):
     """Cold start on the band table, measuring only the points that it reads.
 
-    The tuning is linear between neighbouring points of a band, so each vtune reads the
-    two points of its own segment. A point not measured yet stands in along the lock
-    band's gain until the search reads it. It is then measured and the cold start run
-    again, so the result is the one that the whole table would give.
+    The tuning is linear between neighbouring points of grid, so each vtune reads the two
+    points of its own segment. A point not measured yet stands in along gain from the
+    band's nearest point, or along the measured bands for a band with none, until the
+    search reads it. It is then measured and the cold start run again, so the result is
+    the one that the whole table would give.
     """
-    grid = sorted({vtune for row in table.values() for vtune in row} | set(blocks.TABLE_VTUNES))
+    grid = sorted(grid)
     while True:
+        known = sorted(band for band, row in table.items() if row)
+        middle = len(grid) // 2
+        slope, offset = np.polyfit(known, [stand_in(table[band], grid[middle], gain)
+                                           for band in known], 1)
         filled = {}
         for band, row in table.items():
-            filled[band] = {}
-            for vtune in grid:
-                nearest = min(row, key=lambda known: abs(known - vtune))
-                filled[band][vtune] = row.get(vtune, row[nearest] + gain * (vtune - nearest))
+            row = row or {grid[middle]: offset + slope * band}
+            filled[band] = {vtune: stand_in(row, vtune, gain) for vtune in grid}
         whole = cycles.table_tuning(filled)
         wanted = set()
 
@@ -142,6 +145,11 @@ def cold_start(params, table, measure, gain):
             return start
         for (band, vtune), frequency in measure(wanted).items():
             table[band][vtune] = frequency
+
+
+def stand_in(row, vtune, gain):
+    nearest = min(row, key=lambda known: abs(known - vtune))
+    return row.get(vtune, row[nearest] + gain * (vtune - nearest))
 
 
 def run(folder, vdd, args):
@@ -170,7 +178,9 @@ def run(folder, vdd, args):
     figures["spur_dbc"] = spur
     figures["ripple_uv"] = ripple * 1e6
 
-    table = {band: {vdd / 2: frequency} for band, frequency in enumerate(point.middle)}
+    table = {band: {} for band in range(8)}
+    for band, frequency in point.middle.items():
+        table[band][vdd / 2] = frequency
     for band, row in result.table.items():
         table[band].update(row)
     searches = iter(range(2, 100))
@@ -179,7 +189,8 @@ def run(folder, vdd, args):
         name = f"vco_table_{next(searches)}"
         return blocks.table_points(point.top, vdd, folder, points, name)
 
-    start = cold_start(params, table, measure, params.kvco_hz_per_v)
+    start = cold_start(params, table, measure, params.kvco_hz_per_v,
+                       {vdd / 2, *blocks.TABLE_VTUNES})
     figures["lock_time_us"] = start.lock_time_s * 1e6
     figures["lock_band"] = start.band
     figures["lock_vctrl_v"] = start.vctrl_v

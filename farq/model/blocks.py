@@ -29,6 +29,7 @@ RAMP = 0.1
 RAMP_TIME = 24e-9
 TUNE_STEP = 0.2
 TABLE_VTUNES = (0.5, 1.3)
+SEARCH_BAND = 4
 AC_START, AC_STOP, AC_POINTS = 1e3, 10e9, 40
 
 TRANSISTOR = {
@@ -115,18 +116,32 @@ def tank_frequency(path):
     return (len(rises) - 1) / (rises[-1] - rises[0])
 
 
-def band_frequencies(top, vdd, folder):
-    """Frequency of each band at vdd/2."""
+def band_frequencies(top, vdd, folder, bands=range(8), name="vco_bands"):
+    """Frequency of each of bands at vdd/2, by band."""
     folder = Path(folder)
-    currents = bias_currents(vdd, folder)
-    runs = [(band, vdd / 2) for band in range(8)]
-    spice.run("vco_bands", spice.deck("* oscillator bands at vdd/2",
-                                      vco_deck(top, vdd, runs, currents=currents),
-                                      top["sweep_includes"]),
-              [f"run_{k}" for k in range(len(runs))], cwd=folder)
-    middle = [tank_frequency(folder / f"vco_{k}.dat") for k in range(len(runs))]
-    for band, frequency in enumerate(middle):
+    points = table_points(top, vdd, folder, [(band, vdd / 2) for band in bands], name)
+    middle = {band: frequency for (band, _), frequency in points.items()}
+    for band, frequency in middle.items():
         log(f"band {band}: {frequency / 1e9:.4f} GHz at vtune {vdd / 2:.3f} V")
+    return middle
+
+
+def nearest_bands(top, vdd, folder):
+    """Frequencies at vdd/2 of the bands from SEARCH_BAND up to the two that bracket F_TARGET.
+
+    The frequency rises with the band code, so the band nearest F_TARGET is one of those
+    two. Should the measured bands not rise, every band is measured.
+    """
+    middle = band_frequencies(top, vdd, folder, [SEARCH_BAND], "vco_band_0")
+    direction = 1 if middle[SEARCH_BAND] < F_TARGET else -1
+    band = SEARCH_BAND
+    while 0 <= band + direction < 8 and (middle[band] - F_TARGET) * direction < 0:
+        band += direction
+        middle |= band_frequencies(top, vdd, folder, [band], f"vco_band_{len(middle)}")
+    codes = sorted(middle)
+    if any(middle[a] >= middle[b] for a, b in zip(codes, codes[1:])):
+        log("the bands measured do not rise with the code, so every band is measured")
+        middle |= band_frequencies(top, vdd, folder, [b for b in range(8) if b not in middle])
     return middle
 
 
@@ -136,7 +151,7 @@ def sweep(top, vdd, folder, middle=None):
     currents = bias_currents(vdd, folder)
     if middle is None:
         middle = band_frequencies(top, vdd, folder)
-    band = int(np.argmin(np.abs(np.array(middle) - F_TARGET)))
+    band = min(middle, key=lambda code: abs(middle[code] - F_TARGET))
 
     step = TUNE_STEP if middle[band] < F_TARGET else -TUNE_STEP
     spice.run("vco_gain", spice.deck("* oscillator gain of the chosen band",
@@ -209,7 +224,7 @@ def table_points(top, vdd, folder, points, name="vco_table"):
     folder = Path(folder)
     currents = bias_currents(vdd, folder)
     runs = sorted(points)
-    spice.run(name, spice.deck("* oscillator bands across vtune",
+    spice.run(name, spice.deck("* oscillator at each band and vtune",
                                vco_deck(top, vdd, runs, currents=currents, prefix=name),
                                top["sweep_includes"]),
               [f"run_{k}" for k in range(len(runs))], cwd=folder)
@@ -218,7 +233,7 @@ def table_points(top, vdd, folder, points, name="vco_table"):
 
 def table_side(vdd, vtune):
     """The point of TABLE_VTUNES that bounds vtune's segment of a band's row with vdd/2."""
-    return TABLE_VTUNES[0] if vtune < vdd / 2 else TABLE_VTUNES[-1]
+    return TABLE_VTUNES[0] if vtune <= vdd / 2 else TABLE_VTUNES[-1]
 
 
 def filter_deck(c_vtune):
@@ -371,7 +386,7 @@ class LockPoint:
     preset_v: float
     gain: float
     c_vtune_f: float
-    middle: list
+    middle: dict
     currents: dict
 
 
@@ -379,7 +394,7 @@ def lock_point(vdd, folder, top=None):
     """The band nearest F_TARGET and its settled preset, gain and vtune capacitance."""
     top = top or TRANSISTOR
     folder = Path(folder)
-    middle = band_frequencies(top, vdd, folder)
+    middle = nearest_bands(top, vdd, folder)
     band, preset, _ = sweep(top, vdd, folder, middle)
     preset, gain, c_vtune = fit_oscillator(top, vdd, folder, band, preset)
     return LockPoint(top, band, preset, gain, c_vtune, middle, bias_currents(vdd, folder))
