@@ -171,10 +171,9 @@ def sweep(top, vdd, folder, middle=None):
 def fit_oscillator(top, vdd, folder, band, preset):
     """Settled frequency, gain and vtune capacitance of the chosen band near its preset.
 
-    The frequency runs last SETTLED_TIME, long enough for the varactor bias to settle after
-    start-up, and are read over their last SETTLED_WINDOW. The capacitance comes from a run
-    whose vtune ramps by RAMP over RAMP_TIME from the end of that settling against a flat
-    one of the same length, both read over their last SETTLED_WINDOW.
+    Each run lasts long enough for the varactor bias to settle after start-up, and is read
+    over its last SETTLED_WINDOW. The capacitance comes from a run whose vtune ramps by RAMP
+    over RAMP_TIME against a flat one of the same length.
     """
     folder = Path(folder)
     currents = bias_currents(vdd, folder)
@@ -185,12 +184,10 @@ def fit_oscillator(top, vdd, folder, band, preset):
     sources = {"flat": f"vtune vtune 0 {low:.6f}",
                "ramp": (f"vtune vtune 0 pwl(0 {low - RAMP:.6f} {start:.6e} {low - RAMP:.6f} "
                         f"{stop:.6e} {low:.6f})")}
-    # the frequencies settle within 5 kHz by SETTLED_TIME, while the varactor current still
-    # drifts by some 20 nA (0.4 % of the capacitance), so only the capacitance runs go on
     with ThreadPoolExecutor(max_workers=spice.parallel_runs()) as pool:
         jobs = [pool.submit(spice.run, "vco_fit", spice.deck(
             "* settled oscillator near the preset",
-            vco_deck(top, vdd, [(band, low), (band, high)], SETTLED_TIME, currents=currents),
+            vco_deck(top, vdd, [(band, low), (band, high)], stop, currents=currents),
             top["sweep_includes"]), ["run_0", "run_1"], folder)]
         jobs += [pool.submit(spice.run, f"vco_{name}", spice.deck(
             f"* oscillator with a {name} vtune",
