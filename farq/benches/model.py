@@ -1,6 +1,7 @@
 """Model bench: block characterisation at the corner, then the phase-domain model."""
 
 import argparse
+import itertools
 import json
 import math
 import os
@@ -183,7 +184,7 @@ def run(folder, vdd, args):
         table[band][vdd / 2] = frequency
     for band, row in result.table.items():
         table[band].update(row)
-    searches = iter(range(2, 100))
+    searches = itertools.count(2)
 
     def measure(points):
         name = f"vco_table_{next(searches)}"

@@ -440,7 +440,7 @@ def characterise_at(vdd, folder, point, pump_job, pool):
 
 
 def measure_loop(vdd, folder):
-    """LoopParams at the 4.0 GHz lock point, the band table, the band and its vtune preset."""
+    """LoopParams at the 4.0 GHz lock point, the lock band's table row, the band and its preset."""
     result = characterise(vdd, folder)
     return result.params, result.table, result.band, result.preset_v
 
