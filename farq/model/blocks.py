@@ -29,6 +29,7 @@ RAMP = 0.1
 RAMP_TIME = 24e-9
 TUNE_STEP = 0.2
 TABLE_VTUNES = (0.5, 1.3)
+SEARCH_BAND = 4
 AC_START, AC_STOP, AC_POINTS = 1e3, 10e9, 40
 
 TRANSISTOR = {
@@ -115,18 +116,32 @@ def tank_frequency(path):
     return (len(rises) - 1) / (rises[-1] - rises[0])
 
 
-def band_frequencies(top, vdd, folder):
-    """Frequency of each band at vdd/2."""
+def band_frequencies(top, vdd, folder, bands=range(8), name="vco_bands"):
+    """Frequency of each of bands at vdd/2, by band."""
     folder = Path(folder)
-    currents = bias_currents(vdd, folder)
-    runs = [(band, vdd / 2) for band in range(8)]
-    spice.run("vco_bands", spice.deck("* oscillator bands at vdd/2",
-                                      vco_deck(top, vdd, runs, currents=currents),
-                                      top["sweep_includes"]),
-              [f"run_{k}" for k in range(len(runs))], cwd=folder)
-    middle = [tank_frequency(folder / f"vco_{k}.dat") for k in range(len(runs))]
-    for band, frequency in enumerate(middle):
+    points = table_points(top, vdd, folder, [(band, vdd / 2) for band in bands], name)
+    middle = {band: frequency for (band, _), frequency in points.items()}
+    for band, frequency in middle.items():
         log(f"band {band}: {frequency / 1e9:.4f} GHz at vtune {vdd / 2:.3f} V")
+    return middle
+
+
+def nearest_bands(top, vdd, folder):
+    """Frequencies at vdd/2 of the bands from SEARCH_BAND up to the two that bracket F_TARGET.
+
+    The frequency rises with the band code, so the band nearest F_TARGET is one of those
+    two. Should the measured bands not rise, every band is measured.
+    """
+    middle = band_frequencies(top, vdd, folder, [SEARCH_BAND], "vco_band_0")
+    direction = 1 if middle[SEARCH_BAND] < F_TARGET else -1
+    band = SEARCH_BAND
+    while 0 <= band + direction < 8 and (middle[band] - F_TARGET) * direction < 0:
+        band += direction
+        middle |= band_frequencies(top, vdd, folder, [band], f"vco_band_{len(middle)}")
+    codes = sorted(middle)
+    if any(middle[a] >= middle[b] for a, b in zip(codes, codes[1:])):
+        log("the bands measured do not rise with the code, so every band is measured")
+        middle |= band_frequencies(top, vdd, folder, [b for b in range(8) if b not in middle])
     return middle
 
 
@@ -136,7 +151,7 @@ def sweep(top, vdd, folder, middle=None):
     currents = bias_currents(vdd, folder)
     if middle is None:
         middle = band_frequencies(top, vdd, folder)
-    band = int(np.argmin(np.abs(np.array(middle) - F_TARGET)))
+    band = min(middle, key=lambda code: abs(middle[code] - F_TARGET))
 
     step = TUNE_STEP if middle[band] < F_TARGET else -TUNE_STEP
     spice.run("vco_gain", spice.deck("* oscillator gain of the chosen band",
@@ -169,7 +184,7 @@ def fit_oscillator(top, vdd, folder, band, preset):
     sources = {"flat": f"vtune vtune 0 {low:.6f}",
                "ramp": (f"vtune vtune 0 pwl(0 {low - RAMP:.6f} {start:.6e} {low - RAMP:.6f} "
                         f"{stop:.6e} {low:.6f})")}
-    with ThreadPoolExecutor(max_workers=2) as pool:
+    with ThreadPoolExecutor(max_workers=spice.parallel_runs()) as pool:
         jobs = [pool.submit(spice.run, "vco_fit", spice.deck(
             "* settled oscillator near the preset",
             vco_deck(top, vdd, [(band, low), (band, high)], stop, currents=currents),
@@ -204,20 +219,21 @@ def vtune_current(path):
     return edges.window_mean(traces["time"], traces["i(vtune)"], rises[0], rises[-1])
 
 
-def band_table(top, vdd, folder):
-    """Frequency of every band at vdd/2 and at each of TABLE_VTUNES, from the sweep's runs."""
+def table_points(top, vdd, folder, points, name="vco_table"):
+    """Frequency of each (band, vtune) in points, from runs as long as the band sweep's."""
     folder = Path(folder)
     currents = bias_currents(vdd, folder)
-    runs = [(band, vtune) for band in range(8) for vtune in TABLE_VTUNES]
-    spice.run("vco_table", spice.deck("* oscillator bands across vtune",
-                                      vco_deck(top, vdd, runs, currents=currents,
-                                               prefix="table"),
-                                      top["sweep_includes"]),
+    runs = sorted(points)
+    spice.run(name, spice.deck("* oscillator at each band and vtune",
+                               vco_deck(top, vdd, runs, currents=currents, prefix=name),
+                               top["sweep_includes"]),
               [f"run_{k}" for k in range(len(runs))], cwd=folder)
-    table = {band: {} for band in range(8)}
-    for k, (band, vtune) in enumerate(runs):
-        table[band][vtune] = tank_frequency(folder / f"table_{k}.dat")
-    return table
+    return {run: tank_frequency(folder / f"{name}_{k}.dat") for k, run in enumerate(runs)}
+
+
+def table_side(vdd, vtune):
+    """The point of TABLE_VTUNES that bounds vtune's segment of a band's row with vdd/2."""
+    return TABLE_VTUNES[0] if vtune <= vdd / 2 else TABLE_VTUNES[-1]
 
 
 def filter_deck(c_vtune):
@@ -370,7 +386,7 @@ class LockPoint:
     preset_v: float
     gain: float
     c_vtune_f: float
-    middle: list
+    middle: dict
     currents: dict
 
 
@@ -378,7 +394,7 @@ def lock_point(vdd, folder, top=None):
     """The band nearest F_TARGET and its settled preset, gain and vtune capacitance."""
     top = top or TRANSISTOR
     folder = Path(folder)
-    middle = band_frequencies(top, vdd, folder)
+    middle = nearest_bands(top, vdd, folder)
     band, preset, _ = sweep(top, vdd, folder, middle)
     preset, gain, c_vtune = fit_oscillator(top, vdd, folder, band, preset)
     return LockPoint(top, band, preset, gain, c_vtune, middle, bias_currents(vdd, folder))
@@ -395,15 +411,17 @@ def characterise(vdd, folder, top=None):
 def characterise_at(vdd, folder, point, pump_job, pool):
     """The characterisation at the lock point once the pump's runs in pump_job are done.
 
-    The band table and the filter's .ac run go to pool meanwhile.
+    The lock band's row of the band table, from vdd/2 to the TABLE_VTUNES point beyond the
+    preset, and the filter's .ac run go to pool meanwhile. The band search's other points
+    are left to whoever runs it.
     """
     folder = Path(folder)
-    table_job = pool.submit(band_table, point.top, vdd, folder)
+    side = table_side(vdd, point.preset_v)
+    table_job = pool.submit(table_points, point.top, vdd, folder, [(point.band, side)])
     response_job = pool.submit(filter_response, folder, point.c_vtune_f)
-    table = table_job.result()
+    table = {point.band: {vdd / 2: point.middle[point.band],
+                          side: table_job.result()[(point.band, side)]}}
     response, input_response = response_job.result()
-    for code, frequency in enumerate(point.middle):
-        table[code][vdd / 2] = frequency
     guess = {"r1_ohm": 4.5e3, "c1_f": 37e-12, "c2_f": 0.5e-12, "r3_ohm": 600.0, "c3_f": 0.5e-12}
     values, error = fit_filter(response, input_response, point.c_vtune_f, guess)
     if error > 0.02:
@@ -422,7 +440,7 @@ def characterise_at(vdd, folder, point, pump_job, pool):
 
 
 def measure_loop(vdd, folder):
-    """LoopParams at the 4.0 GHz lock point, the band table, the band and its vtune preset."""
+    """LoopParams at the 4.0 GHz lock point, the lock band's table row, the band and its preset."""
     result = characterise(vdd, folder)
     return result.params, result.table, result.band, result.preset_v
 
