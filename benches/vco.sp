@@ -25,8 +25,9 @@ cnext_qp qp vss 35f
 cnext_qn qn vss 35f
 
 ** A differential charge kick starts the oscillation. Forcing tp and tn with .ic would
-** leave charge on the varactor coupling capacitors and pull the gate bias.
-ikick tn tp pulse(0 5m 10p 10p 10p 50p 1)
+** leave charge on the varactor coupling capacitors and pull the gate bias, so only the
+** divider's swing table presets them, to the common mode in oscillation.
+{start}
 {temperature}
 .control
 set num_threads=1

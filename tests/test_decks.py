@@ -49,6 +49,7 @@ def bench_decks(tmp_path):
         vco.band_deck(4, vdd, REFERENCES, []), vco.ramp_deck(4, vdd, REFERENCES, 0.1),
         vco.gain_deck(4, vdd, REFERENCES), vco.corner_deck(4, 1.71, -40),
         vco.push_deck(4, 0.9, 1.85, REFERENCES), vco.settling_deck(5, 4, vdd, REFERENCES, "vco_settling.txt"),
+        vco.swing_deck(4, REFERENCES),
         tuningcurves.band_deck(4, REFERENCES), quadtransient.deck(tmp_path, 2e-6, vdd),
         spice.deck(*pump.static_deck(0.9)[0]), spice.deck(*pump.transfer_deck(0.9, 5e-12)[0]),
         spice.deck(*pump.spur_deck(vdd, 5e-12)[0]), spice.deck(*pump.vco_deck(vdd)),

@@ -170,8 +170,7 @@ def least_swing(fin):
 
 def vco_swing():
     """Least tank swing of the bands and vtunes that reach the sensed range, and the frequency where it occurs."""
-    vdd = float(os.environ.get("SIGNOFF_VDD") or vco.supply())
-    _, table, swings = vco.band_tables(vdd, vco.reference_currents(), vco.device_pairs())
+    table, swings = vco.swing_tables(vco.reference_currents())
     swing, (band, freq) = tuning.least_swing_in_range(table, swings, *SENSE_FREQUENCIES)
     log(f"least tank swing {swing * 1e3:.1f} mV in band {band} at {freq / 1e9:.3f} GHz")
     return swing, freq
@@ -279,9 +278,8 @@ def input_capacitances():
 def main():
     start = time.time()
     spice.NICE = spice.BACKGROUND
-    # the band table runs two at a time of its own, before the pool
     tank, f_vco = vco_swing()
-    with ThreadPoolExecutor(max_workers=2) as pool:
+    with ThreadPoolExecutor(max_workers=spice.parallel_runs()) as pool:
         ratio_jobs = [pool.submit(ratio_run, ratio) for ratio in RATIOS]
         sense_jobs = [pool.submit(least_swing, fin) for fin in SENSE_FREQUENCIES]
         fosc_jobs = {source: [pool.submit(fosc_run, i, scale, source) for i, scale in enumerate(LOAD_SCALES)]
@@ -336,7 +334,7 @@ def main():
     for block in ("div2", "mmd", "ret"):
         spice.figure(f"current_{block}_ma", 1e3 * values[f"idd_{block}"])
     spice.figure("current_ma", 1e3 * sum(values[f"idd_{block}"] for block in ("div2", "mmd", "ret")))
-    spice.figure("wall_s", time.time() - start)
+    spice.report_time(start)
 
 
 if __name__ == "__main__":

@@ -18,6 +18,21 @@ STEP = "4.4p"
 SETTLE = 28e-9
 STOP = 40e-9
 
+KICK = "ikick tn tp pulse(0 5m 10p 10p 10p 50p 1)"
+
+# Swing table for the divider: a coarse scout finds the tank common mode in oscillation, and the
+# run proper starts there with a stronger kick. Frequencies come out within about 0.5 MHz of the
+# band runs, swings within about 1 mV. The first guess is from band 5 at tt.
+SCOUT_STEP = "10p"
+SCOUT_STOP = 6e-9
+SCOUTS = 1
+PRESET_KICK = "ikick tn tp pulse(0 15m 10p 10p 10p 50p 1)"
+PRESET_SETTLE = 4e-9
+PRESET_STOP = 14e-9
+COMMON_DROP = -0.121
+COMMON_SLOPE = -0.063
+COMMON_TOLERANCE = 3e-3
+
 # settling run: start-up in a neighbour band, then the change into the centre band
 CHANGE = 60e-9
 SETTLING_STOP = 120e-9
@@ -132,7 +147,7 @@ def frequency_lines(tag, start=SETTLE, cycles=32):
 
 
 def oscillator_deck(run, band, vtune, references, analysis, source="", vdd=None, bits_source=None,
-                    temp=None, title=None):
+                    temp=None, title=None, start=KICK):
     """benches/vco.sp: the oscillator, its coil and the divide-by-2 from bench sources.
 
     A source given in place of vvt drives vtune itself. With vdd given, every
@@ -148,7 +163,7 @@ def oscillator_deck(run, band, vtune, references, analysis, source="", vdd=None,
                             tune=source or f"vvt vctrl 0 {vtune}\nxlpf vctrl vtune vss lpf",
                             ib=f"{references['ib']:.4g}", ib_div2=f"{references['ib_div2']:.4g}",
                             temperature=None if temp is None else f".temp {temp}",
-                            analysis="\n".join(analysis))
+                            start=start, analysis="\n".join(analysis))
 
 
 def band_deck(band, vdd, reference, pairs):
@@ -160,6 +175,57 @@ def band_deck(band, vdd, reference, pairs):
         control += [f"let swing_{tag} = vecmax(v(tp) - v(tn))", f"echo swing_{tag} = $&swing_{tag}"]
         control += stress_lines(pairs, tag)
     return oscillator_deck(f"band {band}", band, VTUNES[1], reference, control)
+
+
+def swing_deck(band, reference):
+    """One band at every vtune point from a preset of the tank common mode, for its frequency and swing.
+
+    Each point starts from the last one's common mode, shifted as the first guess is, and a
+    coarse scout run refines it. miss_TAG is how far the run's own common mode lies
+    from the preset.
+    """
+    control = ["let operating = 0", "let common = 0", "let miss = 0", "let shift = 0", "op",
+               "let operating = v(tp)"]
+    for index, vtune in enumerate(VTUNES):
+        tag = f"b{band}_{index}"
+        guess = COMMON_DROP + COMMON_SLOPE * (vtune - VTUNES[1])
+        setting = ["alterparam common = $&common", "reset", f"alter vvt dc = {vtune}"]
+        control.append(f"let common = operating + {guess:.4f} + shift")
+        for _ in range(SCOUTS):
+            control += [*setting, f"tran {SCOUT_STEP} {ns(SCOUT_STOP)} 0 {SCOUT_STEP}",
+                        f"meas tran sa_{tag} when v(tp)=v(tn) rise=8",
+                        f"meas tran sb_{tag} when v(tp)=v(tn) rise=20",
+                        f"meas tran sc_{tag} avg v(tp) from=sa_{tag} to=sb_{tag}", f"let common = sc_{tag}"]
+        control += [*setting,
+                    f"tran {STEP} {ns(PRESET_STOP)} {ns(PRESET_SETTLE)} {STEP}",
+                    *frequency_lines(tag, PRESET_SETTLE),
+                    f"meas tran cm_{tag} avg v(tp) from=ta_{tag} to=tb_{tag}",
+                    f"let miss = cm_{tag} - common", f"echo miss_{tag} = $&miss",
+                    f"let swing_{tag} = vecmax(v(tp) - v(tn))", f"echo swing_{tag} = $&swing_{tag}",
+                    f"let shift = cm_{tag} - operating - ({guess:.4f})"]
+    start = "\n".join([".param common=0.75", ".ic v(tp)={common} v(tn)={common}", PRESET_KICK])
+    return oscillator_deck(f"band {band}, swing from a preset", band, VTUNES[1], reference, control,
+                           title=f"* vco bench, band {band} swing from a preset", start=start)
+
+
+def swing_tables(reference):
+    """Frequency and swing tables of every band at every vtune point, from preset runs."""
+    def run_band(band):
+        expect = [f"{kind}_b{band}_{index}" for kind in ("f", "swing", "miss") for index in range(len(VTUNES))]
+        values = spice.run(f"vco_swing{band}", swing_deck(band, reference), expect)
+        for index in range(len(VTUNES)):
+            miss = values[f"miss_b{band}_{index}"]
+            if abs(miss) > COMMON_TOLERANCE:
+                raise spice.SimError(f"vco_swing{band}: the tank common mode at vtune {VTUNES[index]} V lies "
+                                     f"{miss * 1e3:.1f} mV from its preset")
+        return values
+
+    with ThreadPoolExecutor(max_workers=spice.parallel_runs()) as pool:
+        results = list(pool.map(run_band, BANDS))
+    values = {key: value for result in results for key, value in result.items()}
+    table = tuning.table_from_values(values, BANDS, VTUNES)
+    swings = tuning.table_from_values(values, BANDS, VTUNES, name="swing_b{band}_{index}")
+    return table, swings
 
 
 def ramp_deck(band, vdd, reference, ramp):
@@ -260,8 +326,7 @@ def band_tables(vdd, reference, pairs):
                   for index in range(len(VTUNES))]
         return spice.run(f"vco_band{band}", band_deck(band, vdd, reference, pairs), expect)
 
-    # two ngspice runs at a time
-    with ThreadPoolExecutor(max_workers=2) as pool:
+    with ThreadPoolExecutor(max_workers=spice.parallel_runs()) as pool:
         results = list(pool.map(run_band, BANDS))
     values = {key: value for result in results for key, value in result.items()}
     table = tuning.table_from_values(values, BANDS, VTUNES)
@@ -293,7 +358,7 @@ def main():
     ends = [(supply_end, temp) for supply_end in SUPPLY_ENDS for temp in TEMPERATURES]
     jobs += [(f"vco_{end_key(supply_end, temp)}",
               corner_deck(band, supply_end, temp), ["f_low", "f_hold", "f_high"]) for supply_end, temp in ends]
-    with ThreadPoolExecutor(max_workers=2) as pool:
+    with ThreadPoolExecutor(max_workers=spice.parallel_runs()) as pool:
         runs = dict(zip((job[0] for job in jobs), pool.map(lambda job: spice.run(*job), jobs)))
     for (supply_end, temp), (name, _, _) in zip(ends, jobs[-len(ends):]):
         log = (spice.workdir() / f"{name}.log").read_text()
