@@ -48,7 +48,7 @@ def test_swing_deck_presets_every_point_and_the_settling_run_does_not(corner):
     assert ".ic v(tp)={common} v(tn)={common}" in text
     assert vco.PRESET_KICK in text
     assert text.count(f"tran {vco.STEP} ") == len(vco.VTUNES)
-    assert text.count(f"tran {vco.SCOUT_STEP} ") == len(vco.VTUNES) * vco.SCOUTS
+    assert text.count(f"tran {vco.SCOUT_STEP} ") == len(vco.VTUNES)
     settling = vco.settling_deck(5, 4, 1.8, REFERENCE, "vco_settling.txt")
     assert vco.KICK in settling
     assert ".ic" not in settling

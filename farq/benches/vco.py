@@ -20,12 +20,11 @@ STOP = 40e-9
 
 KICK = "ikick tn tp pulse(0 5m 10p 10p 10p 50p 1)"
 
-# Swing table for the divider: a coarse scout finds the tank common mode in oscillation, and the
-# run proper starts there with a stronger kick. Frequencies come out within about 0.5 MHz of the
-# band runs, swings within about 1 mV. The first guess is from band 5 at tt.
+# Swing table for the divider: a 10 ps scout finds the tank common mode in oscillation, and the
+# run proper starts there with a stronger kick and reads after 4 ns. Its frequencies lie within
+# 0.5 MHz of the band runs and its swings within 1 mV. The first guess is from band 5 at tt.
 SCOUT_STEP = "10p"
 SCOUT_STOP = 6e-9
-SCOUTS = 1
 PRESET_KICK = "ikick tn tp pulse(0 15m 10p 10p 10p 50p 1)"
 PRESET_SETTLE = 4e-9
 PRESET_STOP = 14e-9
@@ -190,13 +189,12 @@ def swing_deck(band, reference):
         tag = f"b{band}_{index}"
         guess = COMMON_DROP + COMMON_SLOPE * (vtune - VTUNES[1])
         setting = ["alterparam common = $&common", "reset", f"alter vvt dc = {vtune}"]
-        control.append(f"let common = operating + {guess:.4f} + shift")
-        for _ in range(SCOUTS):
-            control += [*setting, f"tran {SCOUT_STEP} {ns(SCOUT_STOP)} 0 {SCOUT_STEP}",
-                        f"meas tran sa_{tag} when v(tp)=v(tn) rise=8",
-                        f"meas tran sb_{tag} when v(tp)=v(tn) rise=20",
-                        f"meas tran sc_{tag} avg v(tp) from=sa_{tag} to=sb_{tag}", f"let common = sc_{tag}"]
-        control += [*setting,
+        control += [f"let common = operating + {guess:.4f} + shift",
+                    *setting, f"tran {SCOUT_STEP} {ns(SCOUT_STOP)} 0 {SCOUT_STEP}",
+                    f"meas tran sa_{tag} when v(tp)=v(tn) rise=8",
+                    f"meas tran sb_{tag} when v(tp)=v(tn) rise=20",
+                    f"meas tran sc_{tag} avg v(tp) from=sa_{tag} to=sb_{tag}", f"let common = sc_{tag}",
+                    *setting,
                     f"tran {STEP} {ns(PRESET_STOP)} {ns(PRESET_SETTLE)} {STEP}",
                     *frequency_lines(tag, PRESET_SETTLE),
                     f"meas tran cm_{tag} avg v(tp) from=ta_{tag} to=tb_{tag}",
