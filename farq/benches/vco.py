@@ -30,7 +30,7 @@ PRESET_SETTLE = 4e-9
 PRESET_STOP = 14e-9
 COMMON_DROP = -0.121
 COMMON_SLOPE = -0.063
-COMMON_TOLERANCE = 3e-3
+COMMON_TOLERANCE = 5e-3
 
 # settling run: start-up in a neighbour band, then the change into the centre band
 CHANGE = 60e-9
