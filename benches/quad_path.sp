@@ -31,9 +31,6 @@ rtankp tankp inp 250
 rtankn tankn inn 250
 xdiv2 inp inn en ib_div2 ip in qp qn vdd vss div2
 
-* the master latch starts in one state, as noise would leave it, not balanced
-.ic v(ip)={vdd} v(in)={vdd-0.3}
-
 * the chain and retimer clock inputs as unbiased twins on both phases, so I and Q carry equal loads
 xtwin_mmd_q qp qn vss vss vss twin_mqfp twin_mqfn twin_mqmp twin_mqmn vss vss vdd vss div23
 xtwin_ret_q vss vss ip in twin_rqp twin_rqn vss vss vdd vss retime

@@ -5,6 +5,8 @@
 ** trim_harness.vvp with iverilog in the folder where ngspice runs
 .param fin=4e9 amp=0.4 tankcm={tankcm} clkdelay=4n
 {path}
+* the master latch starts in one state, as noise would leave it, not balanced
+.ic v(ip)={vdd} v(in)={vdd-0.3}
 * the logic held in reset while the divider and converters settle
 vrst rst_n 0 pwl(0 0 40n 0 40.1n {supply})
 .model to_logic adc_bridge(in_low=0.8 in_high=1.0)

@@ -1,8 +1,10 @@
 import argparse
 import os
+import re
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
 
 import numpy as np
 
@@ -30,6 +32,16 @@ CYCLES = 1
 STEP = 4e-12
 DUTY_PROBE = 24
 EDGE = 100e-12
+
+# Each run settles alone at a coarse step up to WARMUP, and the run that is read carries on
+# from its node voltages at STEP, so only the last 2 ns before the first segment and the
+# segments themselves take the fine step. WARMUP is a whole number of tank periods, so the tank
+# sources restart at the same phase. A shorter fine lead of 0.5 ns left 0.0018 % of duty and
+# 0.08 mV on the gates in the first segment against a run made wholly at STEP.
+WARMUP = 20e-9
+WARMUP_STEP = 10e-12
+STROBE_DELAY = 4e-9
+STROBE_PERIOD = 16e-9
 
 # code changes land between the tank's zero crossings, where a corner of a PWL source once
 # stopped the time step at a crossing
@@ -72,51 +84,106 @@ def segments():
     return result
 
 
-def staircase(values, vdd):
+def staircase(values, vdd, origin=0.0):
     """PWL text stepping through one value a segment, each change a 100 ps ramp just after the segment's start."""
     points = [(0.0, values[0])]
     for index, value in enumerate(values[1:], 1):
-        at = START + index * SEGMENT + SHIFT
+        at = START - origin + index * SEGMENT + SHIFT
         points += [(at, values[index - 1]), (at + EDGE, value)]
     return "pwl(" + " ".join(f"{t:.5g} {vdd * v:.4g}" for t, v in points) + ")"
 
 
-def code_sources(plan, vdd):
+def code_sources(plan, vdd, origin=0.0):
     lines = []
     for output in range(4):
         for kind, column in (("s", 1), ("d", 2)):
             for index in range(trimrule.BITS):
                 values = [bit(step[column][output], index) for step in plan]
-                lines.append(f"v{kind}{output}_{index} {kind}{output}_{index} 0 {staircase(values, vdd)}")
+                lines.append(f"v{kind}{output}_{index} {kind}{output}_{index} 0 {staircase(values, vdd, origin)}")
     selects = [step[3] for step in plan]
     for index in range(3):
-        lines.append(f"vsel{index} sel{index} 0 {staircase([bit(s, index) for s in selects], vdd)}")
-    lines.append(f"vchop chop 0 {staircase([step[4] for step in plan], vdd)}")
+        lines.append(f"vsel{index} sel{index} 0 {staircase([bit(s, index) for s in selects], vdd, origin)}")
+    lines.append(f"vchop chop 0 {staircase([step[4] for step in plan], vdd, origin)}")
     return "\n".join(lines)
 
 
-def path_deck(tag, plan, trace):
+def path_text(plan, origin, initial, control):
     vdd = supply()
-    stop = START + len(plan) * SEGMENT
+    body = (spice.ROOT / "benches" / "quad_path.sp").read_text()
+    params = {"fin": f"{F_TANK:.6g}", "amp": AMPLITUDE, "tankcm": f"{vdd / 2:.3f}",
+              "clkdelay": f"{(STROBE_DELAY - origin) % STROBE_PERIOD:.5g}"}
+    return "\n".join([body, code_sources(plan, vdd, origin), initial, ".control", "set num_threads=1",
+                      *control, ".endc"]), params
+
+
+def warmup_deck(tag, plan, state):
+    """The path at the first segment's codes and selection up to WARMUP, and its node voltages at the end."""
+    # the master latch starts in one state, as noise would leave it, not balanced
+    initial = ".ic v(ip)={vdd} v(in)={vdd-0.3}"
+    control = ["save all", f"tran {WARMUP_STEP:.3g} {WARMUP:.5g} {WARMUP - 2 * WARMUP_STEP:.5g} {WARMUP_STEP:.3g}",
+               "set filetype=ascii", f"write {state}",
+               # the detector's vdd/2 at the initial operating point, by which runs of one sample are compared
+               f"tran {WARMUP_STEP:.3g} {WARMUP_STEP:.3g}", "let half0 = v(xqdet.half)[0]", 'echo "half0 = $&half0"']
+    text, params = path_text(plan[:1], 0.0, initial, control)
+    return spice.deck(f"* quad bench, {tag} warm-up", text, INCLUDES, params)
+
+
+def sourced_nodes(text):
+    """Nodes that a voltage source of the deck's top level drives."""
+    nodes = set()
+    for line in text.lower().splitlines():
+        fields = line.split()
+        if len(fields) >= 3 and fields[0].startswith("v"):
+            nodes.update(fields[1:3])
+    return nodes - {"0"}
+
+
+def final_voltages(path):
+    """Node voltages at the last point of an ascii raw file, device-internal nodes left out."""
+    text = Path(path).read_text()
+    head, _, values = text.partition("Values:")
+    if not values:
+        raise spice.SimError(f"{path}: no values in the raw file")
+    names = re.findall(r"^\s*\d+\s+(\S+)\s+\S+\s*$", head.partition("Variables:")[2], re.M)
+    numbers = values.split()
+    width = len(names) + 1
+    if not names or len(numbers) < width or len(numbers) % width:
+        raise spice.SimError(f"{path}: {len(numbers)} numbers under {len(names)} vectors")
+    voltages = {}
+    for name, value in zip(names, numbers[-width + 1:]):
+        match = re.fullmatch(r"v\((.+)\)", name)
+        if match and "#" not in name:
+            voltages[match.group(1)] = float(value)
+    return voltages
+
+
+def initial_conditions(voltages, sourced):
+    pairs = [f"v({node})={value:.9g}" for node, value in voltages.items() if node.lower() not in sourced]
+    return "\n".join(".ic " + " ".join(pairs[k:k + 8]) for k in range(0, len(pairs), 8))
+
+
+def path_deck(tag, plan, trace, voltages):
+    origin = WARMUP
+    stop = START - origin + len(plan) * SEGMENT
     vectors = [f"v({name})" for name in PHASES] + ["v(xqdet.gp)", "v(xqdet.gq)", "v(xqdet.half)",
                                                     "v(xqdet.rp)", "v(xqdet.rq)"]
-    control = [".control", "set num_threads=1", f"save {' '.join(vectors)}",
-               f"tran {STEP:.3g} {stop:.5g} 0 {STEP:.3g}", "set wr_singlescale", "set wr_vecnames",
-               f"wrdata {trace} {' '.join(vectors)}", ".endc"]
-    body = (spice.ROOT / "benches" / "quad_path.sp").read_text()
-    params = {"fin": f"{F_TANK:.6g}", "amp": AMPLITUDE, "tankcm": f"{vdd / 2:.3f}", "clkdelay": "4n"}
-    text = body + "\n" + code_sources(plan, vdd) + "\n" + "\n".join(control)
+    control = [f"save {' '.join(vectors)}", f"tran {STEP:.3g} {stop:.5g} 0 {STEP:.3g}", "set wr_singlescale",
+               "set wr_vecnames", f"wrdata {trace} {' '.join(vectors)}"]
+    text, params = path_text(plan, origin, "", control)
+    text = text.replace("\n.control\n", "\n" + initial_conditions(voltages, sourced_nodes(text)) + "\n.control\n", 1)
     return spice.deck(f"* quad bench, {tag}", text, INCLUDES, params)
 
 
 def measure_segments(tag, plan):
     """Rising edges, duties, gate averages and the detector's vdd/2 in each segment."""
+    state = f"quad_{tag}_warmup.raw"
+    half0 = spice.run(f"quad_{tag}_warmup", warmup_deck(tag, plan, state), ["half0"])["half0"]
     trace = f"quad_{tag}.txt"
-    spice.run(f"quad_{tag}", path_deck(tag, plan, trace), [])
-    return analyse(spice.workdir() / trace, plan)
+    spice.run(f"quad_{tag}", path_deck(tag, plan, trace, final_voltages(spice.workdir() / state)), [])
+    return analyse(spice.workdir() / trace, plan, START - WARMUP, half0)
 
 
-def analyse(trace, plan):
+def analyse(trace, plan, first=START, half0=None):
     vdd = supply()
     names = [f"v({name})" for name in PHASES] + ["v(xqdet.gp)", "v(xqdet.gq)", "v(xqdet.half)",
                                                   "v(xqdet.rp)", "v(xqdet.rq)"]
@@ -124,7 +191,7 @@ def analyse(trace, plan):
     time_axis = traces["time"]
     results = []
     for index, step in enumerate(plan):
-        begin = START + index * SEGMENT + SETTLE
+        begin = first + index * SEGMENT + SETTLE
         rises, duties, means = [], [], []
         for name in PHASES:
             value = traces[f"v({name})"]
@@ -144,8 +211,9 @@ def analyse(trace, plan):
                                      f"({1e3 * earlier:.1f} and {1e3 * gates[key]:.1f} mV a quarter period apart)")
         ripple = {key: float(np.ptp(traces[f"v(xqdet.{key})"][(time_axis > start) & (time_axis < stop)]))
                   for key in ("rp", "rq")}
-        results.append({"name": step[0], "skew": step[1], "duty": step[2], "sel": step[3],
-                        "chop": step[4], "half0": float(traces["v(xqdet.half)"][0]), "rise": rises, "duty_frac": duties, "mean_v": means, "gate": gates, "ripple": ripple})
+        results.append({"name": step[0], "skew": step[1], "duty": step[2], "sel": step[3], "chop": step[4],
+                        "half0": float(traces["v(xqdet.half)"][0]) if half0 is None else half0, "rise": rises,
+                        "duty_frac": duties, "mean_v": means, "gate": gates, "ripple": ripple})
     return results
 
 
@@ -427,7 +495,7 @@ def main():
     vdd = supply()
 
     mid = [trimrule.MID] * 4
-    with ThreadPoolExecutor(max_workers=3) as pool:
+    with ThreadPoolExecutor(max_workers=spice.parallel_runs()) as pool:
         path_job = pool.submit(measure_segments, "characterise", segments())
         duty_job = pool.submit(measure_segments, "duty", [("duty", mid, [DUTY_PROBE] * 4, 1, 0)])
         comparator_job = pool.submit(comparator, tag)
@@ -481,7 +549,8 @@ def arguments():
     parser.add_argument("--duty-bits", action="store_true",
                         help="each duty bit's own weight from settled runs, in place of the trim")
     parser.add_argument("--sweep", action="store_true", help="with --duty-bits, every duty code read directly as well")
-    parser.add_argument("--jobs", type=int, default=3, help="ngspice runs at once in the duty-bit mode")
+    parser.add_argument("--jobs", type=int, default=spice.parallel_runs(),
+                        help="ngspice runs at once in the duty-bit mode")
     return parser.parse_args()
 
 
