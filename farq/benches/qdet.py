@@ -68,23 +68,58 @@ def cases():
     return result
 
 
-def average_deck(case, chop):
+def clock_pulse(delay, width):
+    return f"0 {supply():.3f} {delay} {EDGE:.3g} {EDGE:.3g} {width} {PERIOD:.3g}"
+
+
+def average_lines(case, chop):
+    """The control lines that set one case and chop state, run it and print its averages."""
     name, ck90, ck180, duty0, duty90, select, _ = case
-    levels = {f"sel{k}": f"{(select >> k & 1) * supply():.3f}" for k in range(3)}
-    return spice.bench_deck("qdet_average.sp", case=name, chop=chop, chop_level=f"{chop * supply():.3f}",
-                            finish=f"{STOP + 50e-12:.4g}", start=f"{START:.4g}", stop=f"{STOP:.4g}",
-                            **levels, **clock_fields(ck90, ck180, duty0, duty90))
+    vdd = supply()
+    fields = clock_fields(ck90, ck180, duty0, duty90)
+    lines = [f"alter @v{clock}[pulse] = [ {clock_pulse(fields[f'{clock}_delay'], fields[f'{clock}_width'])} ]"
+             for clock in ("ck0", "ck90", "ck180", "ck270")]
+    lines += [f"alter vsel{k} dc = {(select >> k & 1) * vdd:.3f}" for k in range(3)]
+    lines += [f"alter vchop dc = {chop * vdd:.3f}", f"tran 2p {STOP + 50e-12:.4g} 0 2p"]
+    for key, vector in (("gp", "v(xdut.gp)"), ("gq", "v(xdut.gq)"), ("clock0", "v(ck0)"), ("clock90", "v(ck90)")):
+        lines.append(f"meas tran {key} avg {vector} from={START:.4g} to={STOP:.4g}")
+    lines.append("let half = v(xdut.half)[0]")
+    tag = f"{name}_chop{chop}"
+    lines += [f'echo "{tag}_{key} = $&{key}"' for key in ("gp", "gq", "clock0", "clock90", "half")]
+    lines.append("destroy all")
+    return lines
+
+
+def averages_deck(runs):
+    cases = "\n".join(line for case, chop in runs for line in average_lines(case, chop))
+    return spice.bench_deck("qdet_average.sp", runs=", ".join(f"{case[0]} at chop {chop}" for case, chop in runs),
+                            edge=f"{EDGE:.3g}", period=f"{PERIOD:.3g}", cases=cases)
+
+
+def average_deck(case, chop):
+    return averages_deck([(case, chop)])
+
+
+def inputs(case, chop, values):
+    """Settled averages on the comparator's first and second inputs."""
+    tag = f"{case[0]}_chop{chop}"
+    select = case[5]
+    if select >= 4:
+        return values[f"{tag}_gp"], values[f"{tag}_gq"]
+    own = values[f"{tag}_clock0"] if select == 0 else values[f"{tag}_clock90"]
+    half = values[f"{tag}_half"]
+    return (own, half) if chop == 0 else (half, own)
+
+
+def run_averages(name, runs):
+    expect = [f"{case[0]}_chop{chop}_{key}" for case, chop in runs
+              for key in ("gp", "gq", "clock0", "clock90", "half")]
+    values = spice.run(name, averages_deck(runs), expect)
+    return {(case[0], chop): inputs(case, chop, values) for case, chop in runs}
 
 
 def path_inputs(case, chop):
-    """Settled averages on the comparator's first and second inputs."""
-    expect = ["gp", "gq", "clock0", "clock90", "half"]
-    values = spice.run(f"qdet_{case[0]}_chop{chop}", average_deck(case, chop), expect)
-    select = case[5]
-    if select >= 4:
-        return values["gp"], values["gq"]
-    own = values["clock0"] if select == 0 else values["clock90"]
-    return (own, values["half"]) if chop == 0 else (values["half"], own)
+    return run_averages(f"qdet_{case[0]}_chop{chop}", [(case, chop)])[case[0], chop]
 
 
 def forced(instance, vdd):
@@ -153,12 +188,15 @@ def judge(name, averages, flip):
 def main():
     start = time.time()
     spice.NICE = spice.BACKGROUND
-    jobs = [(case, chop) for case in cases() for chop in (0, 1)]
-    with ThreadPoolExecutor(max_workers=2) as pool:
+    # one deck a chop state, since reading the PDK costs about as much as a case's run
+    with ThreadPoolExecutor(max_workers=spice.parallel_runs()) as pool:
+        average_jobs = [pool.submit(run_averages, f"qdet_averages_chop{chop}", [(case, chop) for case in cases()])
+                        for chop in (0, 1)]
         plain_job = pool.submit(flips, "qdet")
         offset_job = pool.submit(flips, "qdet_offset", offset_copy())
-        average_jobs = [pool.submit(path_inputs, case, chop) for case, chop in jobs]
-        averages = {(case[0], chop): job.result() for (case, chop), job in zip(jobs, average_jobs)}
+        averages = {}
+        for job in average_jobs:
+            averages.update(job.result())
         plain = plain_job.result()
         offset = offset_job.result()
 
