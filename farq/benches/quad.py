@@ -37,7 +37,8 @@ EDGE = 100e-12
 # from its node voltages at STEP, so only the last 2 ns before the first segment and the
 # segments themselves take the fine step. WARMUP is a whole number of tank periods, so the tank
 # sources restart at the same phase. A shorter fine lead of 0.5 ns left 0.0018 % of duty and
-# 0.08 mV on the gates in the first segment against a run made wholly at STEP.
+# 0.08 mV on the gates in the first segment against a run made wholly at STEP, and a 20 ps
+# warm-up moved the trimmed spacings by up to 0.008 degrees against 0.002 at 10 ps.
 WARMUP = 20e-9
 WARMUP_STEP = 10e-12
 STROBE_DELAY = 4e-9
