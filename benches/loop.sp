@@ -33,6 +33,7 @@ ikick 0 x1.tp pulse(0 100u 0 10p 10p 40p)
 .save v(ref) v(fb) v(x1.tp) v(x1.tn) v(x1.vctrl) v(x1.vtune) v(x1.up) v(x1.dn) i(vdd)
 .control
 set num_threads=1
+{early_stop}
 tran 1p {stop} 0 {step}
 set wr_singlescale
 set wr_vecnames

@@ -27,7 +27,7 @@ def read_cycles(folder, name=lock.CYCLE_FILE):
 
 RUNS = {
     "whole": (lock.CYCLE_FILE, lock.TRACE_FILE, lock.COLUMNS["vctrl"], "near lock"),
-    "step": ("step_cycles.csv", "step.dat", lock.COLUMNS["vctrl"], "from the step"),
+    "step": ("step_cycles.csv", lock.TRACE_FILE, lock.COLUMNS["vctrl"], "from the step"),
     "settle": ("settle_cycles.csv", "settle.dat", "v(vctrl)", "settling run"),
     "long": (lock.CYCLE_FILE, lock.TRACE_FILE, lock.COLUMNS["vctrl"], "from 200 ps"),
 }
@@ -35,8 +35,8 @@ MODEL_FILE = "model_cycles.csv"
 
 
 def lock_figure(folder, output, run="whole"):
-    """Phase error per cycle and vctrl of one run; the whole-IP figure adds the step run
-    and the model's response to it where the folder holds them."""
+    """Phase error per cycle and vctrl of one run; the whole-IP figure adds the cycles after
+    the reference step and the model's response to them where the folder holds them."""
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
@@ -46,16 +46,20 @@ def lock_figure(folder, output, run="whole"):
         shown.append("step")
     figure, (top, bottom) = plt.subplots(2, 1, sharex=True, figsize=(5.0, 3.6), dpi=120)
 
-    for name in shown:
-        cycle_name, trace_name, column, label = RUNS[name]
-        cycles = read_cycles(folder, cycle_name)
+    tables = [read_cycles(folder, RUNS[name][0]) for name in shown]
+    # each part of a shared trace is drawn in the colour of the cycles that it holds
+    bounds = [-np.inf] + [table["ref_edge_ns"][0] - 2.0 for table in tables[1:]] + [np.inf]
+    for k, (name, cycles) in enumerate(zip(shown, tables)):
+        _, trace_name, column, label = RUNS[name]
         raw = edges.read_wrdata(folder / trace_name, [column])
         line, = top.plot(cycles["ref_edge_ns"], cycles["phase_error_ps"], ".-", markersize=3,
                          linewidth=0.8, label=label)
         locked = cycles["locked"] > 0
         top.plot(cycles["ref_edge_ns"][locked], cycles["phase_error_ps"][locked], "o",
                  markersize=4, markerfacecolor="none", color=line.get_color())
-        bottom.plot(raw["time"] * 1e9, raw[column], linewidth=0.6, color=line.get_color())
+        time = raw["time"] * 1e9
+        part = (time >= bounds[k]) & (time <= bounds[k + 1])
+        bottom.plot(time[part], raw[column][part], linewidth=0.6, color=line.get_color())
 
     if "step" in shown and (folder / MODEL_FILE).is_file():
         model = read_cycles(folder, MODEL_FILE)
@@ -84,7 +88,7 @@ def main(argv=None):
     parser.add_argument("folder")
     parser.add_argument("--output", default="doc/img/lock_tt.png")
     parser.add_argument("--run", choices=sorted(RUNS), default="whole",
-                        help="the whole-IP runs, the step run alone or the settling run")
+                        help="the whole-IP run, its cycles after the step alone or the settling run")
     args = parser.parse_args(argv)
     try:
         lock_figure(args.folder, args.output, args.run)

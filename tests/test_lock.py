@@ -318,29 +318,32 @@ def test_step_error_refuses_bad_input(model, transistor, offset):
         lock.step_error_pct(model, transistor, offset)
 
 
-def test_lock_figure_with_the_step_run_and_the_model(tmp_path):
+def write_lock_and_step(folder):
+    """One trace judged in two parts, as the loop bench judges its lock cycles and the
+    cycles after its reference step."""
+    traces = loop_traces(step_errors())
+    write_run(folder, traces)
+    split = FIRST + 20 * PERIOD + 0.5e-9
+    early = traces["time"] <= split
+    parts = [{role: value[keep] for role, value in traces.items()} for keep in (early, ~early)]
+    lock.write_cycles(lock.judge(parts[0], VDD, min_cycles=10), folder)
+    lock.write_cycles(lock.judge(parts[1], VDD, min_cycles=10), folder, "step_cycles.csv")
+
+
+def test_lock_figure_with_the_step_cycles_and_the_model(tmp_path):
     from farq import plots
 
-    write_run(tmp_path, loop_traces(step_errors()))
-    assert lock.main([str(tmp_path)]) == 0
-    (tmp_path / lock.TRACE_FILE).rename(tmp_path / "step.dat")
-    (tmp_path / lock.CYCLE_FILE).rename(tmp_path / "step_cycles.csv")
-    write_run(tmp_path, loop_traces(np.full(50, 5e-12)))
-    assert lock.main([str(tmp_path)]) == 0
+    write_lock_and_step(tmp_path)
     (tmp_path / plots.MODEL_FILE).write_text(
-        "ref_edge_ns,transistor_ps,model_ps\n10.0,205.0,205.0\n14.0,205.0,190.0\n")
+        "ref_edge_ns,transistor_ps,model_ps\n94.0,205.0,205.0\n98.0,205.0,190.0\n")
     output = plots.lock_figure(tmp_path, tmp_path / "lock.png")
     assert output.read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"
+    assert plots.main([str(tmp_path), "--run", "step", "--output", str(tmp_path / "step.png")]) == 0
 
 
 def test_lock_figure_with_a_garbled_model_table_fails(tmp_path):
     from farq import plots
 
-    write_run(tmp_path, loop_traces(step_errors()))
-    assert lock.main([str(tmp_path)]) == 0
-    (tmp_path / lock.TRACE_FILE).rename(tmp_path / "step.dat")
-    (tmp_path / lock.CYCLE_FILE).rename(tmp_path / "step_cycles.csv")
-    write_run(tmp_path, loop_traces(np.full(50, 5e-12)))
-    assert lock.main([str(tmp_path)]) == 0
+    write_lock_and_step(tmp_path)
     (tmp_path / plots.MODEL_FILE).write_text("ref_edge_ns,transistor_ps,model_ps\n10.0,x,1\n")
     assert plots.main([str(tmp_path), "--output", str(tmp_path / "lock.png")]) == 1

@@ -1,3 +1,5 @@
+import re
+
 import numpy as np
 import pytest
 
@@ -138,19 +140,26 @@ def test_model_against_a_step_run_with_a_static_offset(tmp_path):
     assert table[7, 1] - table[7, 2] == pytest.approx(19, abs=0.2)
 
 
-def test_step_figures_need_a_step_ten_times_the_residual(tmp_path):
+def test_step_figures_need_a_step_ten_times_the_ripple(tmp_path):
     errors = model_step(190e-12) + 10e-12
     ok = loop.step_figures(run_near_lock(10e-12, 8e-12), step_run(errors), PARAMS, TABLE, 4,
                            0.9, tmp_path)
     assert ok["step_error_pct"] == pytest.approx(0.0, abs=0.1)
-    assert ok["step_residual_pct"] == pytest.approx(100 * 18 / 190, rel=1e-3)
-    too_small = loop.step_figures(run_near_lock(10e-12, 10e-12), step_run(errors), PARAMS,
+    assert ok["step_residual_pct"] == pytest.approx(100 * 8 / 190, rel=1e-3)
+    too_small = loop.step_figures(run_near_lock(10e-12, 20e-12), step_run(errors), PARAMS,
                                   TABLE, 4, 0.9, tmp_path)
     assert "step_error_pct" not in too_small
     assert too_small["step_offset_ps"] == pytest.approx(10)
 
 
-def test_step_figures_need_forty_cycles(tmp_path):
+def test_a_static_offset_alone_does_not_stop_the_comparison(tmp_path):
+    errors = model_step(190e-12) - 25e-12
+    found = loop.step_figures(run_near_lock(-25e-12, 1e-12), step_run(errors), PARAMS, TABLE,
+                              4, 0.9, tmp_path)
+    assert found["step_error_pct"] == pytest.approx(0.0, abs=0.1)
+
+
+def test_step_figures_need_every_cycle(tmp_path):
     errors = (model_step(190e-12) + 10e-12)[:30]
     found = loop.step_figures(run_near_lock(10e-12, 1e-12), step_run(errors), PARAMS, TABLE, 4,
                               0.9, tmp_path)
@@ -171,3 +180,63 @@ def test_the_model_runs_on_the_settled_fit_not_the_short_band_table(tmp_path):
     assert found == pytest.approx(0.0, abs=0.1)
     tuning = loop.local_tuning(PARAMS, 4)
     assert tuning(4, 0.95) == pytest.approx(4e9 + 0.05 * 380e6)
+
+
+# whole-IP deck and its trace
+
+PERIOD = 1 / loop.F_REF
+
+
+def test_reference_steps_after_the_lock_cycles():
+    start = 6e-9
+    step_at = start + (loop.LOCK_CYCLES + 0.75) * PERIOD
+    times = loop.transitions(start, PERIOD, loop.LOCK_CYCLES + 33, step_at, loop.REF_STEP)
+    rises, falls = times[0::2], times[1::2]
+    assert len(rises) == loop.LOCK_CYCLES + 33
+    assert np.allclose(np.diff(rises[:loop.LOCK_CYCLES + 1]), PERIOD)
+    assert rises[loop.LOCK_CYCLES + 1] - rises[loop.LOCK_CYCLES] == pytest.approx(
+        PERIOD + loop.REF_STEP)
+    assert np.allclose(np.diff(rises[loop.LOCK_CYCLES + 1:]), PERIOD)
+    assert np.allclose(falls - rises, PERIOD / 2)
+
+
+def pwl_points(text):
+    values = re.sub(r"[()+\n]|pwl", " ", text).replace("{vdd}", str(VDD)).split()
+    points = np.array(values, dtype=float).reshape(-1, 2)
+    return points[:, 0], points[:, 1]
+
+
+def test_pwl_source_has_real_edges():
+    times = loop.transitions(4e-9, PERIOD, 3)
+    time, level = pwl_points(loop.pwl(times))
+    assert np.all(np.diff(time) > 0)
+    sample = np.interp([4e-9 + loop.EDGE_TIME / 2, 5e-9, 6e-9 + loop.EDGE_TIME / 2, 7e-9],
+                       time, level)
+    assert np.allclose(sample, [VDD / 2, VDD, VDD / 2, 0])
+
+
+def test_pre_run_deck_stops_after_the_first_fb_edge():
+    title, body = loop.loop_body("pre-run", 5, 0.9, ["x1.vctrl"], "method=trap", "pre.dat",
+                                 loop.PRE_RUN_TIME, early_stop="stop when v(fb) > 1.44")
+    lines = body.splitlines()
+    assert lines.index("stop when v(fb) > 1.44") < next(
+        k for k, line in enumerate(lines) if line.startswith("tran "))
+    assert "vref ref_source 0 0" in lines
+
+
+def test_loop_deck_runs_to_its_last_edge_with_the_step_bound():
+    times = loop.transitions(6e-9, PERIOD, 4)
+    _, body = loop.loop_body("run", 5, 0.9, ["x1.vctrl"], "method=trap", lock.TRACE_FILE,
+                             20e-9, loop.pwl(times), loop.pwl(times[:2]))
+    assert not any(line.startswith("stop when") for line in body.splitlines())
+    tran = [line.split() for line in body.splitlines() if line.startswith("tran ")]
+    assert len(tran) == 1 and float(tran[0][2]) == 20e-9 and float(tran[0][4]) == loop.STEP
+    assert set(re.findall(r"\{(\w+)\}", body)) == {"vdd"}
+
+
+def test_window_keeps_every_trace_in_step():
+    time = np.linspace(0, 20e-9, 2001)
+    traces = {"time": time, "ref": np.sin(time), "fb": np.cos(time)}
+    part = loop.window(traces, 10e-9, 12e-9)
+    assert part["time"][0] >= 10e-9 and part["time"][-1] <= 12e-9
+    assert all(len(values) == len(part["time"]) for values in part.values())

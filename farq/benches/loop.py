@@ -2,11 +2,9 @@
 
 import argparse
 import os
-import resource
 import sys
 import time
-from concurrent.futures import ProcessPoolExecutor, ThreadPoolExecutor
-from dataclasses import dataclass
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -22,14 +20,12 @@ RUN_TIME = 600e-9
 STEP = blocks.STEP
 LOCK_OFFSET = 20e-12
 # the oscillator starts some 25 MHz fast and settles over about 20 ns, which kicks the phase
-# error by 30 to 45 ps in the first cycles of every whole-IP run; 28 cycles leave 15 to 26
-# locked at the end
-LOCK_CYCLES = 28
-LOCK_MIN_CYCLES = 12
-# the static offset and ripple of the whole IP, some 20 ps, must stay under a tenth of the step
-STEP_OFFSET = 300e-12
+# error by 30 to 45 ps in the first cycles; at tt the loop counts as locked from cycle 11 on
+LOCK_CYCLES = 22
+REF_STEP = 200e-12
 STEP_CYCLES = 32
-STEP_TRACE_FILE = "step.dat"
+# the last reference edge that a run needs is complete this long before it ends
+END_MARGIN = 0.25e-9
 STEP_CYCLE_FILE = "step_cycles.csv"
 MODEL_CYCLE_FILE = "model_cycles.csv"
 SETTLE_FILE = "settle.dat"
@@ -155,21 +151,32 @@ def settle_traces(folder):
     return traces, np.interp(cycles, total, time)
 
 
-def loop_body(run, band, preset, nets, options, stop, trace, reference_start=None):
-    """The whole IP with its stimulus; without reference_start the reference stays low."""
-    if reference_start is None:
-        reference = clock = "0"
-    else:
-        high = 1 / (2 * F_REF) - EDGE_TIME
-        reference = (f"pulse(0 {{vdd}} {reference_start:.6e} {EDGE_TIME:.3g} "
-                     f"{EDGE_TIME:.3g} {high:.6e} {1 / F_REF:.6e})")
-        clock = (f"pulse(0 {{vdd}} {reference_start:.6e} {EDGE_TIME:.3g} "
-                 f"{EDGE_TIME:.3g} {2 / F_REF - EDGE_TIME:.6e} {4 / F_REF:.6e})")
+def transitions(start, period, count, step_at=np.inf, step=0.0):
+    """Start times of the rising and falling edges of count periods of a clock, those from
+    step_at on delayed by step."""
+    times = start + 0.5 * period * np.arange(2 * count)
+    return np.where(times >= step_at, times + step, times)
+
+
+def pwl(times):
+    """A pwl source, low at first, that toggles at each of times with an EDGE_TIME ramp."""
+    points = ["0 0"]
+    for k, time in enumerate(times):
+        low, high = ("0", "{vdd}") if k % 2 == 0 else ("{vdd}", "0")
+        points.append(f"{time:.9e} {low} {time + EDGE_TIME:.9e} {high}")
+    lines = [" ".join(points[k:k + 4]) for k in range(0, len(points), 4)]
+    return "pwl(" + "\n+ ".join(lines) + ")"
+
+
+def loop_body(run, band, preset, nets, options, trace, stop, reference=None, clock=None,
+              early_stop=None):
+    """The whole IP with its stimulus; without reference and clock both stay low."""
     bits = {f"b{k}": "hi" if bit else "0" for k, bit in enumerate(band_bits(band))}
     return spice.template("loop.sp", run=run, hold_end=f"{HOLD_TIME:.4g}",
-                          hold_released=f"{HOLD_TIME + EDGE_TIME:.4g}", reference=reference, clock=clock,
-                          **bits, initial=" ".join(f"v({net})={preset:.6f}" for net in nets), options=options,
-                          stop=f"{stop:.6e}", step=f"{STEP:.4g}", trace=trace)
+                          hold_released=f"{HOLD_TIME + EDGE_TIME:.4g}", reference=reference or "0",
+                          clock=clock or "0", **bits,
+                          initial=" ".join(f"v({net})={preset:.6f}" for net in nets), options=options,
+                          early_stop=early_stop, stop=f"{stop:.6e}", step=f"{STEP:.4g}", trace=trace)
 
 
 def reference_timing(folder, vdd, offset):
@@ -197,67 +204,49 @@ def reference_timing(folder, vdd, offset):
     return first - offset - 0.5 * EDGE_TIME
 
 
-@dataclass
-class WholeRun:
-    name: str
-    offset: float
-    cycles: int
-    trace: str
-    cycle_file: str
-    min_cycles: int
-
-
-def timed_run(name, text, folder):
-    """One deck in a worker process, with the CPU time of its ngspice."""
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    start = time.time()
-    values = spice.run(name, text, ["stop_time"], cwd=folder)
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    cpu = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
-    return values, cpu, time.time() - start
-
-
-def pre_run(top, folder, band, preset, nets):
-    """The whole IP from the preset with the reference held low, up to its first fb edges."""
+def pre_run(top, vdd, folder, band, preset, nets):
+    """The whole IP from the preset with the reference held low, up to its first fb edge."""
     title, body = loop_body("pre-run with the reference held low", band, preset, nets, top["options"],
-                            PRE_RUN_TIME, PRE_RUN_FILE)
+                            PRE_RUN_FILE, PRE_RUN_TIME,
+                            early_stop=f"stop when v(fb) > {0.8 * vdd:.4g}")
     spice.run("loop_pre", spice.deck(title, body, top["includes"]), ["stop_time"], cwd=folder)
 
 
-def transistor_runs(top, vdd, folder, band, preset, nets, runs, jobs):
-    """The whole IP from a preset, once for each run, the reference offset ahead of the
-    first fb edge. One pre-run serves every offset, and the runs share jobs processes."""
-    decks = []
-    for run in runs:
-        reference_start = reference_timing(folder, vdd, run.offset)
-        stop = reference_start + (run.cycles + 1) / F_REF
-        log(f"{run.name} run: reference starts at {reference_start * 1e9:.4f} ns, "
-            f"{run.cycles} cycles from a {run.offset * 1e12:.0f} ps offset")
-        title, body = loop_body(f"whole IP from a {run.offset * 1e12:.0f} ps phase offset", band, preset, nets,
-                                top["options"], stop, run.trace, reference_start)
-        decks.append((spice.deck(title, body, top["includes"]), stop))
+def whole_run(top, vdd, folder, band, preset, nets, offset, lock_cycles, ref_step=0.0,
+              step_cycles=0):
+    """The whole IP from the preset, the reference offset ahead of the first fb edge for
+    lock_cycles cycles, then delayed by ref_step for step_cycles more.
 
-    with ProcessPoolExecutor(max_workers=jobs) as pool:
-        futures = [pool.submit(timed_run, run.name, text, folder)
-                   for run, (text, _) in zip(runs, decks)]
-        outcomes = [future.result() for future in futures]
+    Returns the traces, the first reference edge and the CPU seconds a simulated us.
+    """
+    pre_run(top, vdd, folder, band, preset, nets)
+    start = reference_timing(folder, vdd, offset)
+    period = 1 / F_REF
+    cycles = lock_cycles + (1 + step_cycles if step_cycles else 0)
+    step_at = start + (lock_cycles + 0.75) * period
+    last_edge = start + cycles * period + (ref_step if step_cycles else 0.0)
+    stop = last_edge + END_MARGIN
+    reference = pwl(transitions(start, period, cycles + 1, step_at, ref_step))
+    clock = pwl(transitions(start, 4 * period, cycles // 4 + 2, step_at, ref_step))
+    run = f"whole IP, {lock_cycles} cycles from a {offset * 1e12:.0f} ps phase offset"
+    if step_cycles:
+        run += f" and {step_cycles} after a {ref_step * 1e12:.0f} ps reference step"
+    log(f"{run}: reference starts at {start * 1e9:.4f} ns")
+    title, body = loop_body(run, band, preset, nets, top["options"], lock.TRACE_FILE, stop,
+                            reference, clock)
+    values = spice.run("loop", spice.deck(title, body, top["includes"]), ["stop_time"], cwd=folder)
+    if values["stop_time"] < stop * (1 - 1e-6):
+        raise edges.TraceError(f"whole-IP run stopped at {values['stop_time'] * 1e9:.3f} ns "
+                               f"of {stop * 1e9:.3f} ns")
+    cpu_per_us = values["_cpu_s"] / (stop * 1e6)
+    log(f"whole-IP run: {values['_cpu_s']:.1f} s of CPU for {stop * 1e9:.1f} ns simulated, "
+        f"{cpu_per_us:.1f} s of CPU per us")
+    return lock.load_run(folder, STEP), start, cpu_per_us
 
-    results = {}
-    for run, (_, stop), (values, cpu, wall) in zip(runs, decks, outcomes):
-        if values["stop_time"] < stop * (1 - 1e-6):
-            raise edges.TraceError(f"{run.name} run stopped at {values['stop_time'] * 1e9:.3f} ns "
-                                   f"of {stop * 1e9:.3f} ns")
-        cpu_per_us = cpu / (stop * 1e6)
-        message = (f"{run.name} run: {cpu:.1f} s of CPU and {wall:.1f} s of wall time for "
-                   f"{stop * 1e6:.4f} us simulated, {cpu_per_us:.1f} s of CPU per us")
-        log(message)
-        with (folder / "loop_cpu.log").open("a") as handle:
-            handle.write(message + "\n")
-        traces = lock.load_run(folder, STEP, run.trace)
-        result = lock.judge(traces, vdd, min_cycles=run.min_cycles)
-        lock.write_cycles(result, folder, run.cycle_file)
-        results[run.name] = (result, cpu_per_us)
-    return results
+
+def window(traces, start, stop):
+    keep = (traces["time"] >= start) & (traces["time"] <= stop)
+    return {role: values[keep] for role, values in traces.items()}
 
 
 def settling_run(vdd, folder, preset, gain, capacitance, nets):
@@ -297,20 +286,22 @@ def model_comparison(folder, params, table, band, preset, step, offset):
 
 
 def step_figures(result, step, params, table, band, preset, folder):
-    """Figures of the step run, and its comparison with the model where the step is large
-    enough: the static offset and ripple of the run near lock under a tenth of it."""
+    """Figures of the cycles after the step, and their comparison with the model where the
+    step is large enough: the ripple of the lock cycles about their static phase error under
+    a tenth of it. The step starts from those cycles and the comparison takes their static
+    phase error off, so the offset itself does not count."""
     offset = result.phase_error_final
-    residual = float(np.max(np.abs(result.phase_error[-lock.FINAL_CYCLES:])))
+    residual = float(np.max(np.abs(result.phase_error[-lock.FINAL_CYCLES:] - offset)))
     size = abs(step.phase_error[0] - offset)
     figures = {"step_first_error_ps": step.phase_error[0] * 1e12,
                "step_offset_ps": offset * 1e12,
                "step_residual_pct": 100 * residual / size}
     if len(step.phase_error) < STEP_CYCLES:
-        log(f"loop: no step_error_pct: the step run has {len(step.phase_error)} cycles, "
+        log(f"loop: no step_error_pct: {len(step.phase_error)} cycles after the step, "
             f"{STEP_CYCLES} needed")
     elif not residual < 0.1 * size:
-        log(f"loop: no step_error_pct: the run near lock ends within {residual * 1e12:.1f} ps "
-            f"of zero, over a tenth of the {size * 1e12:.1f} ps step")
+        log(f"loop: no step_error_pct: the lock cycles end within {residual * 1e12:.1f} ps "
+            f"of their static phase error, over a tenth of the {size * 1e12:.1f} ps step")
     else:
         try:
             figures["step_error_pct"] = model_comparison(folder, params, table, band, preset,
@@ -325,11 +316,6 @@ def main(argv=None):
     parser.add_argument("--top", choices=sorted(TOPS), default="transistor")
     parser.add_argument("--full", action="store_true",
                         help="one run of the whole IP from 200 ps for 0.6 us, in place of the split")
-    parser.add_argument("--cycles", type=int, default=STEP_CYCLES,
-                        help="reference cycles of the step run; the model comparison "
-                             f"needs {STEP_CYCLES}")
-    parser.add_argument("--jobs", type=int, default=2,
-                        help="whole-IP runs at once")
     args = parser.parse_args(argv)
     top = TOPS[args.top]
     split = not args.full and args.top == "transistor"
@@ -340,7 +326,6 @@ def main(argv=None):
             raise spice.SimError("SIGNOFF_VDD is not set; run the bench through signoff")
         vdd = float(os.environ["SIGNOFF_VDD"])
         folder = spice.workdir()
-        (folder / "loop_cpu.log").unlink(missing_ok=True)
 
         point = blocks.lock_point(vdd, folder, top)
         band, preset, gain, capacitance = point.band, point.preset_v, point.gain, point.c_vtune_f
@@ -351,35 +336,25 @@ def main(argv=None):
                        cvtune_ff=capacitance * 1e15)
 
         if not split:
-            whole = WholeRun("loop", START_OFFSET, round(RUN_TIME * F_REF), lock.TRACE_FILE,
-                             lock.CYCLE_FILE, lock.MIN_CYCLES)
-            pre_run(top, folder, band, preset, nets)
-            result, cpu_per_us = transistor_runs(top, vdd, folder, band, preset, nets, [whole],
-                                                 1)["loop"]
+            traces, _, cpu_per_us = whole_run(top, vdd, folder, band, preset, nets, START_OFFSET,
+                                              round(RUN_TIME * F_REF))
+            result = lock.judge(traces, vdd)
+            lock.write_cycles(result, folder)
         else:
-            log(f"whole-IP runs, {args.jobs} at once: one started near lock for the lock "
-                f"rows and power, one from a {STEP_OFFSET * 1e12:.0f} ps step for the model")
-            runs = [WholeRun("lock", LOCK_OFFSET, LOCK_CYCLES, lock.TRACE_FILE, lock.CYCLE_FILE,
-                             LOCK_MIN_CYCLES),
-                    WholeRun("step", STEP_OFFSET, args.cycles, STEP_TRACE_FILE, STEP_CYCLE_FILE,
-                             LOCK_MIN_CYCLES)]
-            # the whole-IP runs need only the band and preset, so the rest is measured meanwhile
-            def whole_ip():
-                pre_run(top, folder, band, preset, nets)
-                return transistor_runs(top, vdd, folder, band, preset, nets, runs, args.jobs)
-
-            # the characterisation keeps full priority too, since the model comparison waits
-            # for it
+            # the whole-IP run needs only the band and preset, so the rest is measured meanwhile
             with ThreadPoolExecutor(max_workers=1) as background:
-                whole_job = background.submit(whole_ip)
+                whole_job = background.submit(whole_run, top, vdd, folder, band, preset, nets,
+                                              LOCK_OFFSET, LOCK_CYCLES, REF_STEP, STEP_CYCLES)
                 log("settling run: pump, filter, phase detector and bias as transistors, "
                     "oscillator and dividers fitted at this corner")
                 settle = settling_run(vdd, folder, preset, gain, capacitance, nets)
+                # the characterisation keeps full priority too, since the model comparison
+                # waits for it
                 with ThreadPoolExecutor(max_workers=1) as lane, \
                         ThreadPoolExecutor(max_workers=1) as pool:
                     pump_job = lane.submit(blocks.pump_at_lock, folder, vdd, preset)
                     model = blocks.characterise_at(vdd, folder, point, pump_job, pool)
-                results = whole_job.result()
+                traces, ref_start, cpu_per_us = whole_job.result()
             params, table = model.params, model.table
             figures.update(icp_ua=params.icp_a * 1e6,
                            model_bandwidth_mhz=bandwidth_hz(params) / 1e6,
@@ -388,13 +363,16 @@ def main(argv=None):
                 figures[f"settle_{name}"] = value
             figures["settle_first_error_ps"] = settle.phase_error[0] * 1e12
 
-            result, cpu_per_us = results["lock"]
-            step, step_cpu_per_us = results["step"]
+            # the lock cycles end with the last reference edge before the delayed ones
+            lock_end = ref_start + LOCK_CYCLES / F_REF + 0.5e-9
+            result = lock.judge(window(traces, 0.0, lock_end), vdd, min_cycles=LOCK_CYCLES)
+            lock.write_cycles(result, folder)
+            step = lock.judge(window(traces, lock_end, np.inf), vdd, min_cycles=STEP_CYCLES)
+            lock.write_cycles(step, folder, STEP_CYCLE_FILE)
             figures["first_correction_ok"] = int(
                 np.sign(result.net_up[0] - np.mean(result.net_up[-lock.FINAL_CYCLES:]))
                 == np.sign(result.deviation[0]) and abs(result.deviation[0]) > lock.CHARGE_DEADBAND)
             figures["step_locked_cycles"] = step.locked_cycles
-            figures["step_cpu_s_per_us"] = step_cpu_per_us
             figures.update(step_figures(result, step, params, table, band, preset, folder))
         figures.update(lock.figures(result))
         figures["first_error_ps"] = result.phase_error[0] * 1e12
@@ -407,7 +385,7 @@ def main(argv=None):
     for name, value in figures.items():
         if name not in missing:
             spice.figure(name, value)
-    spice.figure("wall_s", time.time() - start)
+    spice.report_time(start)
     if missing:
         log(f"loop: no value for {', '.join(missing)}")
     return 0
