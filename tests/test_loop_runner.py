@@ -215,12 +215,17 @@ def test_pwl_source_has_real_edges():
     assert np.allclose(sample, [VDD / 2, VDD, VDD / 2, 0])
 
 
-def test_pre_run_deck_stops_after_the_first_fb_edge():
-    title, body = loop.loop_body("pre-run", 5, 0.9, ["x1.vctrl"], "method=trap", "pre.dat",
-                                 loop.PRE_RUN_TIME, early_stop="stop when v(fb) > 1.44")
-    lines = body.splitlines()
-    assert lines.index("stop when v(fb) > 1.44") < next(
-        k for k, line in enumerate(lines) if line.startswith("tran "))
+def test_pre_run_deck_stops_after_the_first_fb_edge(tmp_path, monkeypatch):
+    written = {}
+    monkeypatch.setattr(loop.spice, "deck", lambda title, body, includes: body)
+    monkeypatch.setattr(loop.spice, "run", lambda name, text, expect, cwd: written.update(
+        {name: text}) or {"stop_time": 7e-9})
+    loop.pre_run(loop.TOPS["behavioural"], VDD, tmp_path, 5, 0.9, ["x1.vctrl"])
+    lines = written["loop_pre"].splitlines()
+    stop = next(k for k, line in enumerate(lines) if line.startswith("stop when"))
+    assert lines[stop].split() == ["stop", "when", "time", ">", "1.1e-09", "when", "v(fb)", ">",
+                                   "1.44"]
+    assert stop < next(k for k, line in enumerate(lines) if line.startswith("tran "))
     assert "vref ref_source 0 0" in lines
 
 

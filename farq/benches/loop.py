@@ -208,7 +208,8 @@ def pre_run(top, vdd, folder, band, preset, nets):
     """The whole IP from the preset with the reference held low, up to its first fb edge."""
     title, body = loop_body("pre-run with the reference held low", band, preset, nets, top["options"],
                             PRE_RUN_FILE, PRE_RUN_TIME,
-                            early_stop=f"stop when v(fb) > {0.8 * vdd:.4g}")
+                            early_stop=f"stop when time > {HOLD_TIME + EDGE_TIME:.4g} "
+                                       f"when v(fb) > {0.8 * vdd:.4g}")
     spice.run("loop_pre", spice.deck(title, body, top["includes"]), ["stop_time"], cwd=folder)
 
 
