@@ -20,8 +20,8 @@ RUN_TIME = 600e-9
 STEP = blocks.STEP
 LOCK_OFFSET = 20e-12
 # the oscillator starts some 25 MHz fast and settles over about 20 ns, which kicks the phase
-# error by 30 to 45 ps in the first cycles; at tt the loop counts as locked from cycle 11 on
-LOCK_CYCLES = 22
+# error by 30 to 45 ps in the first cycles; at tt the last 16 of 18 cycles count as locked
+LOCK_CYCLES = 18
 REF_STEP = 200e-12
 STEP_CYCLES = 32
 # the last reference edge that a run needs is complete this long before it ends
