@@ -20,7 +20,9 @@ RUN_TIME = 600e-9
 STEP = blocks.STEP
 LOCK_OFFSET = 20e-12
 # the oscillator starts some 25 MHz fast and settles over about 20 ns, which kicks the phase
-# error by 30 to 45 ps in the first cycles; at tt the last 16 of 18 cycles count as locked
+# error by 30 to 45 ps in the first cycles; at tt the last 16 of 18 cycles count as locked.
+# Holding the loop open while the tank settles does not save these cycles, because at
+# ss_125c_1v71 vctrl sags some 45 mV in 30 ns with the pump held.
 LOCK_CYCLES = 18
 REF_STEP = 200e-12
 STEP_CYCLES = 32
