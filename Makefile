@@ -85,7 +85,7 @@ check-run: setup netlists layout
 	echo "signoff run signoff/div2.toml"; cat build/check_div2.log; \
 	[ $$tests -eq 0 ] && [ $$div2 -eq 0 ] && [ $$farq -eq 0 ]
 
-# one corner at a time, since each loop bench runs two whole-IP simulations side by side
+# one corner at a time, since each loop bench runs its whole-IP run beside the settling run
 lock: setup netlists layout
 	for corner in $(LOCK_CORNERS); do \
 	  signoff sim signoff/farq.toml loop --corner $$corner --out $(LOCK_OUT)/$$corner || exit 1; \
