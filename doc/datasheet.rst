@@ -365,16 +365,14 @@ ff_m40c_1v89), the replica source short of a finger by the static phase error
 the farther band by 7 failed checks of the logic bench. The rows of
 signoff/pending are listed under `Open rows`_.
 
-The run took 46 minutes on 8 cores from the start of .ci/run to its last line,
-against the specification's aim of 30 minutes and the 45 minutes that it must
-stay under (ci_time, open). A second clean-clone run, of commit c03270d with
-twelve signoff jobs in place of nine, printed every figure the same and took
-45.4 minutes. The loop bench's three corners and five quad
-samples started together and ended after 15 to 19 minutes. The model, logic,
-flow, vco and divider benches followed, and the pump's plain run at
-ff_m40c_1v89, started 34 minutes into the run, ended the specification check
-at 41.6 minutes. The faults check took 4.6 minutes more. The crossings'
-configuration runs outside CI (``make crossings-check``).
+The clean-clone run of commit f28dbfd, after the benches were cut for CI
+time, took 34.0 minutes and 14245 s of CPU on 8 cores from the start of
+.ci/run to its last line, against the specification's aim of 30 minutes and
+CI's own limit of 120 minutes (ci_time, open). Its specification check took
+1622 s and its faults check 396 s. It printed the figures of this section to
+their last digit, except the loop's, the divider bench's least tank swing and
+the flow's slacks, which this section gives from that run. The crossings' configuration runs
+outside CI (``make crossings-check``).
 
 Oscillator
 ~~~~~~~~~~
@@ -490,9 +488,9 @@ divider bench, transistors. The margin is the least tank swing that reaches
      -
    * - least tank swing in range (mV)
      -
-     - 695.8
-     - 758.1
-     - 679.0
+     - 695.6
+     - 757.3
+     - 678.8
      -
    * - retimer setup / hold (ps)
      -
@@ -630,24 +628,27 @@ in sample 67.
 Loop on transistors
 ~~~~~~~~~~~~~~~~~~~
 
-loop bench. The whole IP on transistors ran at 4544 to 5025 s of CPU a
-simulated microsecond in this run, so a lock from 200 ps over 0.6 us would
-take some 50 CPU minutes a corner. The bench splits as the specification
-allows, and every corner has three runs:
+loop bench, in the clean-clone run of commit f28dbfd. The whole IP on
+transistors ran at 4112 to 4611 s of CPU a simulated microsecond, so a lock
+from 200 ps over 0.6 us would take some 45 CPU minutes a corner. The bench
+splits as the specification allows, and every corner has two runs:
 
-- The run near lock is the whole IP for 28 reference cycles from a 20 ps
-  offset, and serves the lock and power rows.
-- The step run is the whole IP for 32 cycles from a 300 ps offset, and serves
-  the model's agreement.
+- The whole-IP run starts from the band and vctrl preset of the oscillator's
+  characterisation at the corner. A pre-run with the reference held low
+  stops at the first fb edge, and the run starts the reference 20 ps ahead
+  of that edge. Its first 18 reference cycles serve the lock rows, the
+  first correction and power. Every reference and control-clock edge is
+  then delayed by 200 ps, and the 32 cycles that follow serve the model's
+  agreement.
 - The settling run has the pump, filter, phase detector and bias as
   transistors and the oscillator and dividers fitted at the corner. It starts
-  200 ps from lock, runs for 600 ns with a 10 ps time step, and serves no row.
+  200 ps from lock, runs for 600 ns with a 10 ps time step, and serves the
+  lock_settling row.
 
-Both whole-IP runs start from the band and vctrl preset of the oscillator's
-characterisation at the corner. A cycle counts as locked when it holds exactly
-16 oscillator periods (the tank's phase advance, which must agree with 16
-times that of fb), its phase error lies within 10 ps of the run's final value
-and within 40 ps of zero, and the pump's net charge opposes any deviation.
+A cycle counts as locked when it holds exactly 16 oscillator periods (the
+tank's phase advance, which must agree with 16 times that of fb), its phase
+error lies within 10 ps of the final value of its cycles and within 40 ps
+of zero, and the pump's net charge opposes any deviation.
 
 .. list-table::
    :header-rows: 1
@@ -659,47 +660,53 @@ and within 40 ps of zero, and the pump's net charge opposes any deviation.
      - ss_125c_1v71
      - ff_m40c_1v89
      - Range, status
-   * - reference cycles locked at the end of the run near lock (of 28)
+   * - reference cycles locked at the end of the lock cycles (of 18)
      - at least 10
-     - 17
-     - 24
-     - 26
-     - 17 to 26, met (also the row at tt alone)
-   * - model against transistors, phase-step response over 32 cycles (%)
+     - 16
+     - 14
+     - 15
+     - 14 to 16, met (also the row at tt alone)
+   * - first correction has the sign of the phase error
+     - 1
+     - 1
+     - 1
+     - 1
+     - met
+   * - model against transistors, 200 ps phase step over 32 cycles (%)
      - at most 20
-     - 8.2
      - 5.9
-     - 8.8
-     - 5.9 to 8.8, met
+     - 4.1
+     - 6.3
+     - 4.1 to 6.3, met
    * - power of the whole IP in lock (mW)
      - at most 36, tt
      - 24.5
      - 21.0
      - 28.8
      - met at tt, ss and ff are not rows
-   * - phase error at the end of the run near lock (ps)
+   * - settling run, locked cycles of 149
+     - at least 10
+     - 82
+     - 66
+     - 80
+     - 66 to 82, met
+   * - phase error at the end of the lock cycles (ps)
      -
-     - -13.2
-     - -20.7
-     - -17.0
+     - -20.2
+     - -21.5
+     - -19.4
      -
-   * - vctrl at the end of the run near lock (V)
+   * - vctrl at the end of the lock cycles (V)
      -
      - 0.895
-     - 0.992
+     - 0.993
      - 0.905
      -
-   * - first correction of the run near lock opposes the offset
+   * - settling run, final phase error (ps)
      -
-     - yes
-     - yes
-     - yes
-     -
-   * - settling run, locked cycles of 149 and final phase error (ps)
-     -
-     - 82, -13.3
-     - 66, -13.3
-     - 80, -16.1
+     - -13.3
+     - -13.3
+     - -16.1
      - no row
    * - settling run, within 10 ps of its final value after (ns)
      -
@@ -707,29 +714,32 @@ and within 40 ps of zero, and the pump's net charge opposes any deviation.
      - 332
      - 276
      - no row
-   * - whole-IP runs, CPU a simulated microsecond (s), near lock / step
+   * - whole-IP run, CPU a simulated microsecond (s)
      -
-     - 4757 / 4839
-     - 4544 / 4610
-     - 5015 / 5025
+     - 4345
+     - 4112
+     - 4611
      -
 
 A negative phase error means that fb leads. The model's agreement is the
-largest difference between the model's and the step run's phase error, cycle
-by cycle over the 32 cycles, as a percentage of the step. Both trajectories
-are taken less the static phase error of the run near lock (the mean of its
-last 8 cycles). The model's cycle-by-cycle loop starts from the same band,
-vctrl and first phase error, with the parameters measured at the same corner
-and its oscillator linear about the settled lock point. The figure is printed
-only when the run near lock ends within a tenth of the step of zero. The
-oscillator starts about 25 MHz fast and settles over some 20 ns, which kicks
-the phase error of each whole-IP run by 30 to 45 ps in its first cycles. The
-runs near lock and after the step were cut from 36 and 40 cycles to 28 and 32
-for CI time, which leaves 17 to 26 locked cycles at the end against the row's
-10.
+largest difference between the model's and the transistors' phase error,
+cycle by cycle over the 32 cycles after the step, as a percentage of the
+step. Both trajectories are taken less the static phase error of the lock
+cycles (the mean of their last 8). The model's cycle-by-cycle loop starts
+from the same band, vctrl and first phase error, with the parameters
+measured at the same corner and its oscillator linear about the settled lock
+point. The figure is printed only when the ripple of the lock cycles about
+their static phase error stays under a tenth of the step. The oscillator
+starts about 25 MHz fast and settles over some 20 ns, which kicks the phase
+error by 30 to 45 ps in the first cycles, and the lock cycles still return
+from that kick when the step comes, so their final phase error reads 1 to 7
+ps further from zero than the 28-cycle runs of earlier commits (design
+notes, CPU of the sign-off).
 
 The settling run ends 13.3 to 16.1 ps with fb ahead, within 0.1, 7.4 and
-0.9 ps of the whole IP's run near lock at tt, ss and ff. Before commit
+0.9 ps of the whole IP's 28-cycle runs near lock of the clean-clone run of
+92ae276 at tt, ss and ff (6.8, 8.2 and 3.3 ps of its lock cycles in the run of
+f28dbfd, which end while still returning from the start-up kick). Before commit
 6e59358 it ended 35 to 42 ps with fb ahead and 0, 2 and 13 locked cycles
 (clean-clone run of e94704b), because its deck let ngspice take steps of up
 to 200 ps. The fitted fb source follows time and the oscillator's phase, so
@@ -740,11 +750,10 @@ The run undershoots its final value by about 30 ps near 110 ns and then
 follows the slow tail through R1 and C1, as the loop-gain model does.
 
 The lock transients are in doc/img/lock_tt.png, lock_ss.png and lock_ff.png,
-and the settling run at tt in lock_settle_tt.png, drawn by farq.plots (the
-command of ``make lock-plots``) from the loop folders of the clean-clone run
-of 92ae276. The step run and the model fall alike from 300 ps and come to
-about 40 ps below the static phase error some 100 ns after the step at tt,
-where the 32 cycles end on the slow tail through R1 and C1.
+drawn by farq.plots (the command of ``make lock-plots``) from the loop folders
+of the clean-clone run of f28dbfd, and the settling run at tt in
+lock_settle_tt.png, from the clean-clone run of 92ae276, whose settling run
+is the same deck.
 
 The whole lock from 200 ps was run once on transistors at tt_27c_1v80, outside
 CI (``make lock-long`` on commit 7d88fd2, 150 reference cycles). The phase
@@ -1203,11 +1212,11 @@ between the trim and the detector register.
      - met
    * - setup slack, worse of slow and fast corners, 5 % derate (ns)
      - at least 0
-     - 1.984
+     - 1.965
      - met
    * - hold slack, same run (ns)
      - at least 0
-     - 0.146
+     - 0.147
      - met
    * - routing and antenna violations of the stock flow
      - 0
@@ -1217,10 +1226,11 @@ between the trim and the detector register.
 The bench's check of the output registers, on a flat Yosys synthesis, found no
 output bit driven by anything but a flip-flop. Verilator lint gave no warning
 and Yosys mapped the logic to 1297 generic cells in the same bench run, which
-took 304 s. In the flow bench the setup slack is 1.984 ns at slow and 3.047 ns
-at fast, and the hold slack 0.334 and 0.146 ns. The routed logic holds 2078
-cells in 14046 um2 at 37.1 % utilisation, with no routing DRC or antenna
-violation. The flow took 697 s of the bench's 703 s of wall time. The
+took 46 s in the clean-clone run of f28dbfd. In the flow bench of that run the
+setup slack is 1.965 ns at slow and 3.046 ns at fast, and the hold slack 0.335
+and 0.147 ns. The routed logic holds 2078 cells in 14046 um2 at 37.1 %
+utilisation, with no routing DRC or antenna violation. The flow took 226 s of
+the bench's 230 s of wall time. The
 constraints and the paths that set the slacks are in doc/logic.rst.
 
 Power
@@ -1239,7 +1249,7 @@ cells that they hold, each in its own bench at the corner.
      - tt_27c_1v80
      - ss_125c_1v71
      - ff_m40c_1v89
-   * - whole IP in lock, run near lock (mW)
+   * - whole IP in lock, lock cycles (mW)
      - 24.5
      - 21.0
      - 28.8
@@ -1322,11 +1332,11 @@ limit has been revised.
      - missed at one crossing, which needs a wider tuning range at the top
        band
    * - CI time (ci_time)
-     - 46 minutes on 8 cores from start to last line (this run), of which the
-       specification check took 41 minutes and the faults check 4.6, and
-       45.4 minutes in the clean-clone run of c03270d with twelve jobs
-     - over the 30-minute aim and just over the 45 minutes that CI must
-       stay under
+     - 34.0 minutes and 14245 s of CPU on 8 cores from start to last line
+       (clean-clone run of f28dbfd), 0.80 of the run before the cut by
+       ngspice's work
+     - over the 30-minute aim and within CI's 120-minute limit on 8 cores;
+       the third of the CPU that a 2-core machine needs is not reached
    * - settled decisions of the whole detector (qdet_direct)
      - 12 of 12 settled decisions agree with the qdet bench's predictions
        (``make qdet-direct`` on commit eb043ae, lvt comparator), 10 of 12 on

@@ -1902,6 +1902,304 @@ CI time
    ended after 36 minutes, and its faults check 332 s, 55 s more, with four
    jobs to each fault in place of three.
 
+CPU of the sign-off
+   The clean-clone run of commit 1190426 took 113 of CI's 120 minutes on one
+   8-core machine, with 769 CPU minutes of user time, and 46 minutes on
+   another, so a slower machine or one with fewer cores could not land it.
+   The benches were cut against their CPU with every row, sample, corner,
+   vctrl point and fault kept and no limit moved. Every ngspice
+   run now ends with ``rusage all``, and each bench's log gives every run's
+   wall and CPU seconds, time points, iterations a point and equations.
+   ``python -m farq.profile`` runs the decks of a sign-off run again alone
+   with the same accounting. make check prints its own wall and CPU time, of
+   every process below it, ahead of the specification's verdict. signoff
+   runs one job a core (``nproc``), and a bench keeps at most two ngspice
+   runs going, one on a machine of under four cores (spice.parallel_runs).
+
+   CPU seconds of one deck moved by up to 40 % between runs on the shared
+   machine with its load (the pump's transfer run took 6.2 to 6.6 ms a time
+   point in the run before, beside six development runs, and 4.0 to 4.3 ms
+   in a quieter one), while a deck's time points and Newton iterations are
+   the same in every run. The table gives the ngspice work of each group of
+   decks, over every corner, sample and fault that runs it, as the sum of
+   Newton iterations times circuit equations in millions, which does not
+   depend on the load.
+
+   .. list-table::
+      :header-rows: 1
+      :widths: 10 50 10 14 14
+
+      * - Bench
+        - Decks
+        - Runs
+        - Before
+        - After
+      * - loop
+        - whole IP: pre-run, lock and step runs, then pre-run and one run
+        - 9, 6
+        - 5747
+        - 4535
+      * - loop
+        - settling run, oscillator and dividers fitted
+        - 3
+        - 1847
+        - 1847
+      * - loop
+        - pump static and transfer runs at the lock vctrl
+        - 6
+        - 1099
+        - 1099
+      * - loop
+        - oscillator characterisation and band table
+        - 18, 24
+        - 803
+        - 434
+      * - pump
+        - static runs (33 of the rows, 3 plain, 9 of the replica fault)
+        - 45
+        - 4894
+        - 4894
+      * - pump
+        - hold run
+        - 3
+        - 1840
+        - 161
+      * - pump
+        - spur, oscillator gain and slip flag
+        - 9
+        - 464
+        - 350
+      * - model
+        - pump static and transfer runs (with the filter fault)
+        - 12
+        - 2197
+        - 2197
+      * - model
+        - oscillator characterisation and band table (with the filter fault)
+        - 36, 54
+        - 1603
+        - 1059
+      * - model
+        - impulse sensitivity runs, tt
+        - 6
+        - 1146
+        - 1146
+      * - model
+        - path transients and pushing, tt
+        - 10
+        - 333
+        - 333
+      * - quad
+        - path runs: characterise, duty, confirm (warm-ups after)
+        - 23, 46
+        - 3813
+        - 2637
+      * - quad
+        - comparator
+        - 8
+        - 256
+        - 256
+      * - qdet
+        - gate averages (24 decks a corner, then 2)
+        - 72, 6
+        - 770
+        - 770
+      * - qdet
+        - flip searches
+        - 6
+        - 168
+        - 168
+      * - vco
+        - every deck, unchanged
+        - 69
+        - 3363
+        - 3363
+      * - divider
+        - band table for the tank swing (band decks, then swing decks)
+        - 24, 24
+        - 1704
+        - 201
+      * - divider
+        - ratio, sensitivity, self-oscillation and input decks
+        - 78
+        - 1036
+        - 1036
+      * - 
+        - ngspice in all
+        - 
+        - 33080
+        - 26485
+
+   The run before is a clean clone of commit 56a3b89, which is 1190426 with
+   the accounting lines and the two rows added to the locked limits, run by
+   .ci/run with twelve jobs at nice 19 beside the development runs of this
+   work. At that priority its three loop benches reached signoff's 90-minute
+   time-out, so the loop bench of the same clone then ran apart at the three
+   corners at once on a quiet machine (5124 s of CPU), and its row in the
+   table is that run. The run after is a clean clone of f28dbfd by
+   .ci/run, alone on the same 8-core machine.
+
+   Loop. One whole-IP run replaces the lock and step runs, and the pre-run
+   stops at the first fb edge in place of running 16 ns. The run starts 20
+   ps ahead of that edge as the lock run did, reads 18 reference cycles for
+   the lock rows and power, then delays every reference and control-clock
+   edge by 200 ps and reads 32 cycles for the model comparison. The
+   reference and clock are pwl sources that list every edge, because after
+   ``alter`` of a pulse source ngspice does not set its breakpoints again
+   and the edges fell 1 to 2.5 ps off a time point. Whole-IP time went from
+   277, 283 and 273 ns to 218, 223 and 214 ns at tt, ss and ff. The 18
+   cycles were chosen on the tt trace, where a count over the first 12 to
+   22 cycles gave 9 to 18 locked, and give 16, 14 and 15 locked cycles
+   against 17, 24 and 26 over 28 before. phase_error_final is now the mean
+   of cycles 10 to 17, which still return from the start-up kick, so it
+   reads -20.2, -21.5 and -19.4 ps against -13.2, -20.7 and -17.0. The
+   model comparison now reads a 200 ps step taken from lock in place of a
+   300 ps offset from the preset, and gives 5.9, 4.2 and 6.3 % against 8.2,
+   5.9 and 8.8. Its validity check changed with it: the ripple of the lock
+   cycles about their static phase error, which the comparison subtracts,
+   must stay under a tenth of the step, where before the largest phase
+   error of the run near lock had to, which a 200 ps step at ss (about -21
+   ps of offset) could not meet. Ten cycles started after the tank settles
+   with the pump held, as the plan's revision asked, were tried and did not
+   lock: with hold asserted for 16 ns vctrl sags by 47 mV at ss, and the ten
+   cycles gave 9 of 14 locked at ss and 11 of 14 at ff, where the tank was
+   still 4 MHz fast. Power, first_correction_ok and the settling run are
+   unchanged.
+
+   Pump. The hold record is two whole slips of fb against the reference
+   (168 ns and three cycles) in place of 2 us. Written out, the 2 us record
+   showed vctrl ending within 1 nV of its start, so the figure is the peak
+   of the clock feedthrough, which every 84 ns slip reaches (67 to 68 nV),
+   and it moved from 67.86 to 67.51 nV at tt and not at all at ss and ff.
+   The oscillator gain is read from 20 ns after the kick in place of 28 ns
+   (within 0.12 % at ss, 0.01 % at tt), and the spur run holds vctrl for
+   two warm-up cycles in place of five and stops after the cycles it reads.
+   The spur moved by at most 0.014 dB and Kvco by at most 0.5 MHz/V. The
+   static deck, 33 runs of the rows and 9 of the replica fault, is
+   unchanged.
+
+   Model. The band search at vdd/2, which the loop bench shares, starts at
+   band 4 and steps until two measured bands bracket 4.0 GHz (2, 4 and 3
+   runs at tt, ss and ff in place of 8). The shared characterisation
+   measures the lock band's one table point that the loop bench reads, and
+   the cold start measures the further points that its band search reads,
+   then runs again, which gives the result of the whole table (a pytest
+   checks it on a bent table). The oscillator, bias and filter decks took
+   35 % fewer time points at every corner, and every figure of the bench
+   printed the same to six digits at the three corners. A short loop-gain
+   bench of its own for the filter fault is not possible: every locked row
+   of the model reads a figure named model.*, a figure's prefix is its
+   bench's name, and a fault either reruns its row's bench at every corner
+   or runs a command of its own, which would no longer show that the
+   phase_margin row catches it. Noise and the impulse sensitivity function
+   already run at tt alone, so the fault's ss and ff runs are the loop-gain
+   part.
+
+   Quad and qdet. Each of the quad bench's three path runs warms up to 20
+   ns at a 10 ps step (50 steps a 2 GHz cycle), writes its node voltages,
+   and the run that is read starts from them with .ic 2 ns ahead of the
+   first segment at 4 ps, with every segment at its old time. The edges
+   moved by at most 0.004 ps against a whole run at 4 ps, and in samples 1
+   and 2 the spacing after trim by at most 0.0021 degrees, with every trim
+   code and decision the same. The qdet bench runs the twelve cases of a
+   chop state in one deck, each from its own operating point, with every
+   figure bit-identical.
+
+   Divider. Its swing table no longer runs the eight band decks of the vco
+   bench again. A 10 ps scout run a vtune point finds the tank's common
+   mode in oscillation, and the read run at 4.4 ps starts there, waits 4 ns
+   and reads the same 32 cycles. The bench stops when the run's own common
+   mode lands more than 5 mV from the preset (2.5 mV at worst, at ff). Two
+   figures moved: the tank swing by 0.2 mV and the sensitivity margin by
+   0.003 dB.
+
+   Logic and flow. The plant steps the loop on Python floats (FloatLoop),
+   and a testbench (tests/logic/logic_bench.sv) makes the fb pulses from one
+   word a clk period and shows the outputs on one bus, so cocotb wakes once a
+   period in place of about nine times. Every case note is the same line for
+   line. The flow keeps 90 % of metal 1 free in global routing and routes
+   signals on metal 1 to 4 (flow/global_route.tcl), so detailed routing ends
+   in four iterations in place of seven, and OpenMP threads sleep when idle,
+   because global placement's spinning threads tripled its CPU on a loaded
+   machine. Every stage up to clock-tree synthesis gives the same database,
+   and the setup slack at slow moved from 1.984 to 1.965 ns on the slip
+   input, whose wire follows the new global routes.
+
+   Tried and not kept, each moving a figure past what the deck's own
+   numerical error allows, or saving nothing:
+
+   - Pump static run at 12.5 to 20 ps or with truncation-error control:
+     charges moved by 0.5 fC or more. The 10 ps run's own error against a
+     5 ps run is 0.36 ps of static error and 0.19 fC of charge.
+   - A pacer source that held the step near 11 ps only around the clock
+     edges: 35 % fewer iterations, but the gain near lock read 310 to 313
+     uA against 306.2, and the model takes its pump current from it.
+   - One cycle an offset in the static run in place of two (31 s against
+     59 s of CPU at vctrl 0.9 V): the static error moved by 0.34 ps, the
+     gain near lock by 1.5 % and the DN current by 2.2 %, and in one
+     mismatch sample the charge at zero offset read -13.3 fC.
+   - Device bypass (bypass=1): the static error moved by 1.3 ps and the
+     vco frequency by 1.07 MHz, for no saving.
+   - vco band decks started near their swing: a preset of the tank's common
+     mode leaves the varactor gates and the open band switches' drains to
+     recover over about 20 ns, so with a 10 ns wait frequencies erred by -90
+     to +130 kHz against 64 ns runs, where the 28 ns runs err by +16 to +60
+     kHz. A restart from written node voltages cannot set the 462 internal
+     body nodes of the kit's devices, and snsave and snload lost the
+     corner's temperature at ss.
+   - Model fit runs of 40 ns in place of 54 ns (vtune capacitance +0.4 %),
+     kick runs from 20 ns (isf_rms -0.5 %, 100 kHz noise -0.6 dB).
+   - Quad warm-up at 20 ps (spacings moved by up to 0.008 degrees), qdet
+     averages at 2.5 ps (null moved by 0.008 degrees), qdet flip search at
+     100 ps (skew flip point moved by 1.64 mV at ff).
+
+   The two clean-clone runs, on the same machine one after the other:
+
+   .. list-table::
+      :header-rows: 1
+      :widths: 40 30 30
+
+      * - Figure
+        - Before (56a3b89)
+        - After (f28dbfd)
+      * - .ci/run, wall time
+        - 127 minutes at nice 19 beside six development runs, loop benches
+          timed out
+        - 34.0 minutes alone on 8 cores
+      * - .ci/run, CPU (user and system, GNU time)
+        - 16966 s, with the loop benches' whole-IP runs cut off, and 5124 s
+          for the loop bench run apart
+        - 14245 s
+      * - specification check, wall
+        - 6418 s
+        - 1622 s
+      * - faults check, wall
+        - 1178 s
+        - 396 s
+      * - ngspice work, millions of iterations times equations
+        - 33080
+        - 26485
+      * - verdict
+        - SIGNOFF FAIL (the loop rows timed out), faults 3 of 3
+        - SIGNOFF OPEN (quadrature and duty pending), faults 3 of 3, div2
+          PASS
+
+   By ngspice's work the run after takes 0.80 of the run before. By CPU
+   seconds the ratio lies between 14245 / 22090 = 0.64, if the loop benches
+   of the run before had spent nothing before their time-out, and
+   14245 / 16966 = 0.84, and the loaded machine made the run before dearer
+   a time point than the run after (the unchanged vco decks took 1747 s of
+   CPU before and 1368 s after). The aim of a third, and the quarter that a
+   2-core machine would need, are not reached: on 2 cores this run would
+   take about two hours of CPU at this machine's speed. The CPU that is left
+   lies in runs that were kept as they are, each for a reason above: the
+   pump's static and transfer runs (8190 of the 26485, in the pump, model
+   and loop benches), the whole-IP run and the settling run (6382), the vco
+   bench (3363), the quad paths (2893) and the impulse sensitivity runs
+   (1146). In the run after, the loop benches took 966 to 1048 s of wall time,
+   and the pump's plain runs and the qdet bench, which the rows' order
+   starts last, ended the specification check.
+
 Bench decks
    The deck text of every bench stands in benches/, and the scripts fill
    its braced fields. The qdet bench's average and comparator decks and the

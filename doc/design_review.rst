@@ -386,3 +386,66 @@ Second review
        by up to 3 ns.
      - A second flop samples DN on the undelayed reference edge.
      - The pump bench tests slip of both signs.
+
+Review of the landed IP
+-----------------------
+
+The landed IP (commit 1190426) was read by four reviewers, each on one part,
+from the netlists, the bench code and the traces and logs of one clean-clone
+CI run on an 8-core machine. The cases below are those repaired so far. The
+other cases of that review (V2 to V19, W1, W2, W4 and W5) are not repaired
+yet, and the rows that they bear on keep their pending entries.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 16 32 6 30 26
+
+   * - Case
+     - Name
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - V1
+     - CI time
+     - The clean-clone run took 113 of CI's 120 minutes (769 CPU minutes),
+       with the loop at about 3000 CPU s a corner, eight quad samples, the
+       vco and model benches, 36 pump static runs and three 2 us hold runs,
+       and faults that rerun the model and the pump's static rows, so a
+       slower or smaller machine cannot land it.
+     - high
+     - Every ngspice run reports its own accounting, signoff runs one job a
+       core and each bench at most two simulations, one whole-IP run serves
+       the lock rows and the model comparison, and the pump, model, quad,
+       qdet, divider, logic and flow benches were cut with every row, sample,
+       corner and fault kept. The clean-clone run after took 34.0
+       minutes and 14245 s of CPU on 8 cores, 0.80 of the run before by
+       ngspice's work; the third that the fix aims at is not reached, and
+       ci_time stays open.
+     - make check prints its wall and CPU time; the design notes (CPU of the
+       sign-off) compare the clean-clone runs before and after.
+   * - V20
+     - A test that cannot fail, and cocotb on a fresh machine
+     - tests/test_plant.py asserted that slip is 0 or 1, which cannot fail;
+       cocotb loads libpython, which .ci/run neither installed nor checked,
+       and was not pinned though the bench uses its 2.x interface.
+     - low
+     - The test checks that slip stays set under hold until slip_clr and then
+       stays clear; .ci/run installs the libpython of the interpreter that
+       the venv is made from and checks that the loader finds it;
+       requirements.txt pins cocotb to 2.x.
+     - test_slip_is_sticky_until_cleared; .ci/run on a clean clone with an
+       empty HOME.
+   * - W3
+     - Two whole-IP runs a corner
+     - A whole-IP run from 200 ps needs about 300 ns, some 50 CPU minutes a
+       corner on a slow machine, and the lock and step runs each simulated
+       the start-up again.
+     - high
+     - One whole-IP run a corner: the pre-run stops at the first fb edge, the
+       run reads 18 reference cycles from 20 ps for the lock rows and power,
+       then steps the reference by 200 ps and reads 32 cycles for the model
+       comparison (about 215 ns). The settling run from a phase error stays.
+       Ten cycles started after the oscillator settles with the pump held did
+       not lock at ss and ff (design notes, CPU of the sign-off).
+     - The loop bench's rows at three corners; tests/test_loop_runner.py.

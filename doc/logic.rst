@@ -129,8 +129,11 @@ Verification
 ------------
 
 The logic bench (farq/benches/logic.py, `make logic`) runs the cases of
-tests/logic/logic_cases.py in cocotb on Icarus at 1 ps resolution. The plant
-(farq/plant.py) draws fb from the cycle-by-cycle loop of the model with the band
+tests/logic/logic_cases.py in cocotb on Icarus at 1 ps resolution, around the
+testbench tests/logic/logic_bench.sv. cocotb writes one word each clk period
+that tells the testbench where the fb rises of that period fall, and reads
+every output on one 64-bit bus, so it wakes once a period. The plant
+(farq/plant.py, stepped on plain floats) draws fb from the cycle-by-cycle loop of the model with the band
 tables and oscillator figures of the vco bench at each corner
 (tests/cases/logic), imposes the pump's range of 0.2 V to vdd - 0.2 V on the
 filter, and draws det from the detector model (farq/model/detector.py), whose
@@ -171,7 +174,9 @@ reset_during_search        outputs at their reset values at once, then lock on b
 
 The reset test found 0 unknown output bits in 592 checks, Verilator gave no
 warning, Yosys mapped the logic to 1297 generic cells and every output bit came
-from a flip-flop. The bench took 154 s.
+from a flip-flop. The bench took 154 s on commit e41ad03, and 46 s with the
+testbench word and the float plant in the clean-clone run of f28dbfd, with
+every case note the same line for line.
 
 The registered logic was also compared in Icarus with the logic of commit
 bfe922a, whose controls were decoded after the flops, over 438936 clk of
@@ -195,8 +200,13 @@ end, which calls the read_slang command built into Yosys. The core is filled to
 Liberty with 0.1 ns of setup and hold margin. Timing repair waits until the clock
 tree is built (flow/post_cts.tcl), where the SDC is read again, because the port
 delays count from the mean clock arrival at the registers (``at_mean_arrival`` of
-signoff's sdc.tcl). Detailed routing reuses the pin access points that global
-routing found.
+signoff's sdc.tcl). Before global routing, flow/global_route.tcl keeps 90 %
+of metal 1 free and routes signals on metal 1 to 4 and the clock on metal 3
+and 4, because with the platform's 20 % the detailed router spent seven
+iterations, the last two on 14 metal 1 shorts in one spot. Detailed routing
+reuses the pin access points that global routing found. The flow's OpenMP
+threads sleep when idle, because on a loaded machine global placement's
+spinning threads tripled its CPU time.
 
 The flow bench (farq/benches/flow.py, ``make flow``) runs the script and then
 times the routed block at each corner alone, in one OpenROAD session a corner
@@ -265,3 +275,12 @@ on 2 cores beside other work (a load average of 4 to 5 on 8 cores), of which
 the flow took 292 s, global routing 36 s and detailed routing 201 s in seven
 iterations. doc/img/logic_routed.png shows metal 1 to metal 5 of the block
 routed in that run and is drawn by ``make flow-plot`` from the flow's GDS.
+
+With the routing hook above, the flow bench of the clean-clone run of f28dbfd
+gave the same placement, cells, area and utilisation, with 1.965 and 3.046 ns
+of setup slack and 0.335 and 0.147 ns of hold slack at slow and fast. The
+least setup slack is now on the slip input into its synchroniser, whose wire
+from the port follows the new global routes. Detailed routing took four
+iterations (357, 109, 73 and 11 violations, then none), and the flow 226 s of
+the bench's 230 s of wall time on 2 threads. The plot above was not drawn
+again.

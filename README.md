@@ -22,7 +22,7 @@ a CML divider chain in which every cell is sized from its own self-oscillation f
 
 ## Results
 
-Figures come from the clean-clone run of commit 92ae276 (`.ci/run`, which runs `make check`),
+Figures come from the clean-clone run of commit f28dbfd (`.ci/run`, which runs `make check`),
 from the bench and corner named. The divide-by-2 is its extracted layout in every bench that
 holds it, every other cell is its schematic, and model figures are computed from block
 simulations at the same corner. Every jitter figure is an estimate. Units are those of the
@@ -48,11 +48,12 @@ source, the mismatch samples, power by block and the jitter by source.
 | jitter, 10 kHz to 100 MHz, estimate | ≤ 1.5 ps (stretch 1.2) | 0.948 | | | model |
 | cold start including band search (stretch) | ≤ 20 us | 15.36 | 15.36 | 15.36 | model |
 | logic bench failures, cases, unknown bits after reset | 0, ≥ 6, 0 | 0, 15, 0 | | | logic, no corners |
-| reference cycles locked at the end, run near lock (28 cycles) | ≥ 10 | 17 | 24 | 26 | loop |
-| phase error at the end of the run near lock, ps | | -13.2 | -20.7 | -17.0 | loop |
+| reference cycles locked at the end of the lock cycles (18 cycles) | ≥ 10 | 16 | 14 | 15 | loop |
+| phase error at the end of the lock cycles, ps | | -20.2 | -21.5 | -19.4 | loop |
 | power in lock, whole IP | ≤ 36 mW | 24.5 | 21.0 (not a row) | 28.8 (not a row) | loop |
-| model against transistors, phase step (32 cycles) | ≤ 20 % | 8.2 | 5.9 | 8.8 | loop |
-| settling run from 200 ps, locked cycles of 149 and final phase error in ps (not a row) | | 82, -13.3 | 66, -13.3 | 80, -16.1 | loop |
+| model against transistors, 200 ps phase step (32 cycles) | ≤ 20 % | 5.9 | 4.1 | 6.3 | loop |
+| settling run from 200 ps, locked cycles of 149 and final phase error in ps | ≥ 10 cycles | 82, -13.3 | 66, -13.3 | 80, -16.1 | loop |
+| first correction of the whole-IP run has the sign of its phase error | 1 | 1 | 1 | 1 | loop |
 | quadrature after trim, 8 mismatch samples | ≤ 1.5° | 0.42 to 3.32 in 7 samples, met in samples 2, 4 and 5, sample 3 stopped | | | quad, open |
 | duty after trim, 8 mismatch samples | ≤ 1 % | 0.15 to 0.72 in 7 samples, sample 3 stopped | | | quad, open |
 | quadrature and duty before trim (stretch) | | 4.7 to 10.7°, 1.5 to 6.3 % in 7 samples | | | quad |
@@ -60,16 +61,17 @@ source, the mismatch samples, power by block and the jitter by source.
 | wrong decisions in single chop states (project row) | 0 | 0 | 0 | 0 | qdet |
 | null after chopping, 10 mV offset copy (project row) | ≤ 0.6° | 0.065 | 0.068 | 0.037 | qdet |
 | wrong decisions through chopping, 10 mV offset copy (project row) | 0 | 0 | 0 | 0 | qdet |
-| logic setup slack, worse of slow and fast Liberty, 5 % derate | ≥ 0 ns | 1.984 | | | flow, no corners |
-| logic hold slack, same corners and derate | ≥ 0 ns | 0.146 | | | flow, no corners |
+| logic setup slack, worse of slow and fast Liberty, 5 % derate | ≥ 0 ns | 1.965 | | | flow, no corners |
+| logic hold slack, same corners and derate | ≥ 0 ns | 0.147 | | | flow, no corners |
 | logic routing and antenna violations | 0 | 0 | | | flow, no corners |
 
-The run ended SIGNOFF OPEN. signoff/div2.toml passed, pytest passed its 609 tests, and every
+The run ended SIGNOFF OPEN. signoff/div2.toml passed, pytest passed its 651 tests, and every
 row of signoff/farq.toml was met except quadrature and duty after trim, which stand in
-signoff/pending. Every planted fault was caught. The run took 46 minutes on 8 cores from the
-start of `.ci/run` to its last line, and a second clean-clone run, on commit c03270d with twelve
-signoff jobs in place of nine, gave every figure the same and took 45.4 minutes, against the
-specification's aim of 30 minutes and the 45 minutes that CI must stay under (ci_time, open).
+signoff/pending. Every planted fault was caught. The run took 34.0 minutes and 14245 s of CPU
+on 8 cores from the start of `.ci/run` to its last line, against the specification's aim of 30
+minutes and CI's own limit of 120 minutes (ci_time, open). Its CPU is 0.80 of the run of the
+commit before the CPU cut by ngspice's work, where a third is aimed at (design notes, CPU of the
+sign-off).
 
 Sample 3 of the quad bench stopped on its drift check (0.323 ps against 0.3), because the
 detector's selection switches load the converter outputs by the selection, so neither the
@@ -78,8 +80,9 @@ on the detector's comparator with the lvt input pair and a NAND latch. The logic
 all leave it from flip-flops, which the logic bench checks on a flat synthesis, and the flow
 figures come from the flow bench of the same run. The model bench computes jitter at
 tt_27c_1v80 alone, and the clean-clone run of 7d88fd2 gave 2.15 ps at ss_125c_1v71 and
-0.723 ps at ff_m40c_1v89 (not rows). The loop bench's whole-IP runs last 28 reference cycles
-near lock and 32 after the step. Its settling run, with the pump, filter, phase detector and
+0.723 ps at ff_m40c_1v89 (not rows). The loop bench's one whole-IP run a corner reads 18
+reference cycles from a 20 ps offset for the lock rows and power, then steps the reference by
+200 ps and reads 32 cycles for the model comparison. Its settling run, with the pump, filter, phase detector and
 bias as transistors and the oscillator and dividers fitted at the corner, now steps at 10 ps
 with an fb edge fitted to the whole IP's, and ends in lock at every corner (design notes,
 settling run stepped across its fb edges).
@@ -97,11 +100,15 @@ clone these two commands set up the Python environment and run the typical lock 
     make lock LOCK_CORNERS=tt_27c_1v80   # the drawn divide-by-2, then the loop bench at tt and its plots
     make test                            # pytest
 
-Without `LOCK_CORNERS`, `make lock` runs the loop bench at the three corners, about 15 minutes
-each (903 to 968 s in the clean-clone run of 92ae276). The benches simulate the extracted
+Without `LOCK_CORNERS`, `make lock` runs the loop bench at the three corners, about 17 minutes
+each (966 to 1048 s in the clean-clone run of f28dbfd). The benches simulate the extracted
 divide-by-2, so `make lock` first draws it with `make layout`. `make check` draws the layout,
 then runs pytest and `signoff run` on the specification and the drawn divide-by-2 side by
-side, and prints the specification's verdict last. Each target sets up build/venv from
+side, and prints its own wall and CPU time and then the specification's verdict last. A whole
+check costs about 14000 s of CPU (14245 s in the clean-clone run of f28dbfd), which took 34
+minutes on 8 cores; signoff runs one job a core and each bench at most two simulations, so on
+a machine of fewer cores the time grows about as the CPU over the cores, some two hours of
+this machine's speed on 2 cores. Each target sets up build/venv from
 requirements.txt on first use (numpy, scipy, control, matplotlib, pytest, cocotb). Other
 targets:
 
