@@ -33,16 +33,6 @@ Values:
 """
 
 
-@pytest.fixture
-def corner(tmp_path, monkeypatch):
-    header, cells = tmp_path / "header.spice", tmp_path / "cells.spice"
-    header.write_text("* tt_27c_1v80\n.param vdd=1.8\n")
-    cells.write_text("* cells\n")
-    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
-    monkeypatch.setenv("SIGNOFF_NETLIST", str(cells))
-    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
-
-
 def test_last_point_is_read_without_device_nodes_or_currents(tmp_path):
     raw = tmp_path / "state.raw"
     raw.write_text(RAW)
