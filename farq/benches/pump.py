@@ -45,7 +45,9 @@ HOLD_STOP = START + HOLD_TIME + 3 * PERIOD
 # vctrl is held for the same two warm-up cycles as the static run, then floats
 SPUR_RELEASE = 2
 SPUR_CYCLES = 8
-SLIP_STEP = 2e-9
+# fb early, on time and late by the static phase error allowed in lock, then slips of either sign
+SLIP_OFFSETS = (-40e-12, 0.0, 40e-12)
+SLIP_STEP = 1.5e-9
 SLIP_LOCK = 4
 SLIP_SET = 3
 SLIP_NAMES = ("lock_first", "lag_set", "lock_again", "lead_set")
@@ -244,14 +246,15 @@ def hold_drift(folder):
     return values["hold_drift"]
 
 
-def slip_schedule():
+def slip_schedule(offset=0.0):
     """Phase of fb against ref for each cycle: lock, lag, lock, lead."""
-    phases = [0.0] * SLIP_LOCK + [SLIP_STEP] * SLIP_SET + [0.0] * SLIP_LOCK + [-SLIP_STEP] * SLIP_SET
+    phases = ([offset] * SLIP_LOCK + [SLIP_STEP] * SLIP_SET + [offset] * SLIP_LOCK
+              + [-SLIP_STEP] * SLIP_SET)
     return START + PERIOD * np.arange(len(phases)), np.array(phases)
 
 
-def slip_deck():
-    rises, phases = slip_schedule()
+def slip_deck(offset=0.0):
+    rises, phases = slip_schedule(offset)
     stop = rises[-1] + PERIOD
     ends = [rises[k] + PERIOD / 2 for k in (SLIP_LOCK - 1, SLIP_LOCK + SLIP_SET - 1,
                                           2 * SLIP_LOCK + SLIP_SET - 1, len(rises) - 1)]
@@ -266,19 +269,34 @@ def slip_deck():
         again_from=ns(clear_again + 2e-9), again_to=ns(ends[2]), lead_at=ns(ends[3]))
 
 
-def oscillator_and_slip(folder, vdd):
-    return vco_gain(folder, vdd), slip_checks(folder, vdd)
+def slip_tag(offset):
+    picoseconds = round(offset * 1e12)
+    side = "late" if picoseconds > 0 else "early" if picoseconds < 0 else "at"
+    return f"{side}_{abs(picoseconds)}ps"
 
 
-def slip_checks(folder, vdd):
-    values = spice.run("slip", spice.deck(*slip_deck()), expect=SLIP_NAMES, cwd=folder)
+def slip_run(folder, vdd, offset):
+    """Flag levels with fb held at offset in lock, then after a lag and a lead slip."""
+    tag = slip_tag(offset)
+    values = spice.run(f"slip_{tag}", spice.deck(*slip_deck(offset)), expect=SLIP_NAMES, cwd=folder)
+    log(f"slip, fb {tag}: " + ", ".join(f"{name} {values[name]:.3f} V" for name in SLIP_NAMES))
     high = {name: values[name] > vdd / 2 for name in SLIP_NAMES}
-    log("slip: " + ", ".join(f"{name} {values[name]:.3f} V" for name in SLIP_NAMES))
     return {
-        "slip_set_lag": float(high["lag_set"] and not high["lock_first"]),
-        "slip_set_lead": float(high["lead_set"] and not high["lock_again"]),
-        "slip_clear_lock": float(not high["lock_first"] and not high["lock_again"]),
+        f"slip_clear_{tag}": float(not high["lock_first"] and not high["lock_again"]),
+        f"slip_set_lag_{tag}": float(high["lag_set"]),
+        f"slip_set_lead_{tag}": float(high["lead_set"]),
     }
+
+
+def slip_jobs(pool, folder, vdd):
+    return [pool.submit(slip_run, folder, vdd, offset) for offset in SLIP_OFFSETS]
+
+
+def slip_checks(jobs):
+    """The flag at every offset of SLIP_OFFSETS, and 1 as slip_flag_ok when each is right."""
+    result = {name: value for job in jobs for name, value in job.result().items()}
+    result["slip_flag_ok"] = float(all(result.values()))
+    return result
 
 
 def main():
@@ -291,6 +309,14 @@ def main():
         raise spice.SimError("SIGNOFF_VDD is not set; run the bench through signoff")
     vctrl = os.environ.get("SIGNOFF_VCTRL")
 
+    if os.environ.get("SIGNOFF_SLIPS"):
+        with ThreadPoolExecutor(max_workers=spice.parallel_runs()) as pool:
+            slips = slip_checks(slip_jobs(pool, folder, vdd))
+        for name, value in slips.items():
+            spice.figure(name, value)
+        spice.report_time(start)
+        return
+
     if vctrl:
         result = static_phase_error(folder, vdd, float(vctrl))
         print_static(result)
@@ -302,11 +328,13 @@ def main():
     with ThreadPoolExecutor(max_workers=spice.parallel_runs()) as pool:
         hold_job = pool.submit(hold_drift, folder)
         static_job = pool.submit(static_phase_error, folder, vdd, vdd / 2)
-        checks_job = pool.submit(oscillator_and_slip, folder, vdd)
+        gain_job = pool.submit(vco_gain, folder, vdd)
+        slips_running = slip_jobs(pool, folder, vdd)
         static = static_job.result()
         spur_job = pool.submit(ripple, folder, vdd, static["error"])
+        slips = slip_checks(slips_running)
         amplitude = spur_job.result()
-        gain, slips = checks_job.result()
+        gain = gain_job.result()
         drift = hold_job.result()
 
     spice.figure("spur_dbc", pumpmeas.spur_dbc(gain, amplitude, FREF))
