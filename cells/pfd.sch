@@ -31,20 +31,12 @@ C {sky130_stdcells/and2_1.sym} 800 0 0 0 {name=xboth VGND=vss VNB=vss VPB=vdd VP
 C {devices/lab_pin.sym} 740 -20 0 0 {name=l9 lab=qup}
 C {devices/lab_pin.sym} 740 20 0 0 {name=l10 lab=qdn}
 C {devices/lab_pin.sym} 860 0 0 0 {name=l11 lab=both}
-T {both flops set} 860 50 0 0 0.2 0.2 {}
-C {sky130_stdcells/buf_1.sym} 1200 0 0 0 {name=xrdly0 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
-C {devices/lab_pin.sym} 1160 0 0 0 {name=l12 lab=both}
-C {devices/lab_pin.sym} 1240 0 0 0 {name=l13 lab=bothd0}
-T {reset delay against the dead zone, one stage left the charge nonlinear near zero offset} 1260 50 0 0 0.2 0.2 {}
-C {sky130_stdcells/buf_1.sym} 1600 0 0 0 {name=xrdly1 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
-C {devices/lab_pin.sym} 1560 0 0 0 {name=l14 lab=bothd0}
-C {devices/lab_pin.sym} 1640 0 0 0 {name=l15 lab=bothd1}
-T {second reset delay stage} 1660 50 0 0 0.2 0.2 {}
-C {sky130_stdcells/nor2_1.sym} 2000 0 0 0 {name=xrst VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
-C {devices/lab_pin.sym} 1940 -20 0 0 {name=l16 lab=bothd1}
+T {both flops set; this gate, xrst and the flops' reset-to-Q are the reset delay against the dead zone} 860 50 0 0 0.2 0.2 {}
+C {sky130_stdcells/nor2_2.sym} 2000 0 0 0 {name=xrst VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
+C {devices/lab_pin.sym} 1940 -20 0 0 {name=l16 lab=both}
 C {devices/lab_pin.sym} 1940 20 0 0 {name=l17 lab=hold}
 C {devices/lab_pin.sym} 2060 0 0 0 {name=l18 lab=rstb}
-T {hold keeps both flops in reset} 2060 50 0 0 0.2 0.2 {}
+T {hold keeps both flops in reset, nor2_2 for the eight reset pins} 2060 50 0 0 0.2 0.2 {}
 C {sky130_stdcells/inv_1.sym} 2400 0 0 0 {name=xupi VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
 C {devices/lab_pin.sym} 2360 0 0 0 {name=l19 lab=qup}
 C {devices/lab_pin.sym} 2440 0 0 0 {name=l20 lab=nup}
@@ -69,11 +61,11 @@ C {sky130_stdcells/inv_1.sym} 1200 300 0 0 {name=xdni VGND=vss VNB=vss VPB=vdd V
 C {devices/lab_pin.sym} 1160 300 0 0 {name=l29 lab=qdn}
 C {devices/lab_pin.sym} 1240 300 0 0 {name=l30 lab=ndn}
 T {mirror of the up path} 1260 350 0 0 0.2 0.2 {}
-C {sky130_stdcells/nand2_2.sym} 1600 300 0 0 {name=xdno VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
+C {sky130_stdcells/nand2_4.sym} 1600 300 0 0 {name=xdno VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
 C {devices/lab_pin.sym} 1540 280 0 0 {name=l31 lab=ndn}
 C {devices/lab_pin.sym} 1540 320 0 0 {name=l32 lab=vdd}
 C {devices/lab_pin.sym} 1660 300 0 0 {name=l33 lab=dn}
-T {series pull-down slows the dn fall to meet upb, which rises one stage later} 1660 350 0 0 0.2 0.2 {}
+T {nand2_4, whose faster dn edges balance the up switch's charge at zero offset} 1660 350 0 0 0.2 0.2 {}
 C {sky130_stdcells/inv_2.sym} 2000 300 0 0 {name=xdnbi VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
 C {devices/lab_pin.sym} 1960 300 0 0 {name=l34 lab=qdn}
 C {devices/lab_pin.sym} 2040 300 0 0 {name=l35 lab=ndnb}
@@ -90,30 +82,17 @@ C {sky130_stdcells/inv_1.sym} 0 600 0 0 {name=xclr VGND=vss VNB=vss VPB=vdd VPWR
 C {devices/lab_pin.sym} -40 600 0 0 {name=l40 lab=slip_clr}
 C {devices/lab_pin.sym} 40 600 0 0 {name=l41 lab=clrb}
 T {slip_clr active high} 60 650 0 0 0.2 0.2 {}
-C {sky130_stdcells/clkdlybuf4s50_1.sym} 400 600 0 0 {name=xsdly0 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
-C {devices/lab_pin.sym} 360 600 0 0 {name=l42 lab=ref}
-C {devices/lab_pin.sym} 440 600 0 0 {name=l43 lab=refd0}
-T {three cells sample 1.2 ns after ref, past the lock pulses at ss} 460 650 0 0 0.2 0.2 {}
-C {sky130_stdcells/clkdlybuf4s50_1.sym} 800 600 0 0 {name=xsdly1 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
-C {devices/lab_pin.sym} 760 600 0 0 {name=l44 lab=refd0}
-C {devices/lab_pin.sym} 840 600 0 0 {name=l45 lab=refd1}
-T {second slip delay cell} 860 650 0 0 0.2 0.2 {}
-C {sky130_stdcells/clkdlybuf4s50_1.sym} 1200 600 0 0 {name=xsdly2 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
-C {devices/lab_pin.sym} 1160 600 0 0 {name=l46 lab=refd1}
-C {devices/lab_pin.sym} 1240 600 0 0 {name=l47 lab=refd}
-T {third slip delay cell} 1260 650 0 0 0.2 0.2 {}
-C {sky130_stdcells/or3_1.sym} 1600 600 0 0 {name=xany VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
-C {devices/lab_pin.sym} 1540 560 0 0 {name=l48 lab=qup}
-C {devices/lab_pin.sym} 1540 600 0 0 {name=l49 lab=qdn}
-C {devices/lab_pin.sym} 1540 640 0 0 {name=l50 lab=slip}
-C {devices/lab_pin.sym} 1660 600 0 0 {name=l51 lab=anyup}
+C {sky130_stdcells/or2_1.sym} 1600 600 0 0 {name=xany VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
+C {devices/lab_pin.sym} 1540 580 0 0 {name=l48 lab=qup}
+C {devices/lab_pin.sym} 1540 620 0 0 {name=l50 lab=slip}
+C {devices/lab_pin.sym} 1660 600 0 0 {name=l51 lab=upany}
 T {slip feeds back, so the flag sticks} 1660 650 0 0 0.2 0.2 {}
 C {sky130_stdcells/dfrtp_1.sym} 2000 600 0 0 {name=xslate VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
-C {devices/lab_pin.sym} 1910 580 0 0 {name=l52 lab=refd}
-C {devices/lab_pin.sym} 1910 600 0 0 {name=l53 lab=anyup}
+C {devices/lab_pin.sym} 1910 580 0 0 {name=l52 lab=fb}
+C {devices/lab_pin.sym} 1910 600 0 0 {name=l53 lab=upany}
 C {devices/lab_pin.sym} 1910 620 0 0 {name=l54 lab=clrb}
 C {devices/lab_pin.sym} 2090 580 0 0 {name=l55 lab=slate}
-T {up or dn still high after the delay} 2060 650 0 0 0.2 0.2 {}
+T {fb finds qup set: ref led by more than a clock-to-Q and an or2} 2060 650 0 0 0.2 0.2 {}
 C {sky130_stdcells/or2_1.sym} 2400 600 0 0 {name=xearly VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
 C {devices/lab_pin.sym} 2340 580 0 0 {name=l56 lab=qdn}
 C {devices/lab_pin.sym} 2340 620 0 0 {name=l57 lab=slip}
@@ -124,27 +103,12 @@ C {devices/lab_pin.sym} 2710 580 0 0 {name=l59 lab=ref}
 C {devices/lab_pin.sym} 2710 600 0 0 {name=l60 lab=dnany}
 C {devices/lab_pin.sym} 2710 620 0 0 {name=l61 lab=clrb}
 C {devices/lab_pin.sym} 2890 580 0 0 {name=l62 lab=searly}
-T {catches an fb lead that ref resets before the late sample} 2860 650 0 0 0.2 0.2 {}
+T {ref finds qdn set: the twin of xslate for an fb lead} 2860 650 0 0 0.2 0.2 {}
 C {sky130_stdcells/or2_1.sym} 0 900 0 0 {name=xslip VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
 C {devices/lab_pin.sym} -60 880 0 0 {name=l63 lab=slate}
 C {devices/lab_pin.sym} -60 920 0 0 {name=l64 lab=searly}
 C {devices/lab_pin.sym} 60 900 0 0 {name=l65 lab=slip}
 T {sticky flag out} 60 950 0 0 0.2 0.2 {}
-C {sky130_stdcells/dfrtp_1.sym} 400 900 0 0 {name=xdmyflop VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
-C {devices/lab_pin.sym} 310 880 0 0 {name=l66 lab=fb}
-C {devices/lab_pin.sym} 310 900 0 0 {name=l67 lab=vss}
-C {devices/lab_pin.sym} 310 920 0 0 {name=l68 lab=vss}
-C {devices/lab_pin.sym} 490 880 0 0 {name=l69 lab=dmyq}
-T {dummy, gives fb the load of xsearly on ref} 460 950 0 0 0.2 0.2 {}
-C {sky130_stdcells/clkdlybuf4s50_1.sym} 800 900 0 0 {name=xdmydly VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
-C {devices/lab_pin.sym} 760 900 0 0 {name=l70 lab=fb}
-C {devices/lab_pin.sym} 840 900 0 0 {name=l71 lab=dmyd}
-T {dummy, gives fb the load of xsdly0 on ref} 860 950 0 0 0.2 0.2 {}
-C {sky130_stdcells/or2_1.sym} 1200 900 0 0 {name=xdmyor VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
-C {devices/lab_pin.sym} 1140 880 0 0 {name=l72 lab=qup}
-C {devices/lab_pin.sym} 1140 920 0 0 {name=l73 lab=vss}
-C {devices/lab_pin.sym} 1260 900 0 0 {name=l74 lab=dmyo}
-T {dummy, gives qup the load of xearly on qdn} 1260 950 0 0 0.2 0.2 {}
 C {devices/capa.sym} 1600 900 0 0 {name=cwire1 m=1 value=3f footprint=1206 device="ceramic capacitor"}
 C {devices/lab_pin.sym} 1600 870 0 0 {name=l75 lab=ref}
 C {devices/lab_pin.sym} 1600 930 0 0 {name=l76 lab=vss}

@@ -72,17 +72,26 @@ def test_state_carries_over_between_calls():
     assert second.ref_edge_s[0] == pytest.approx(25 * PERIOD)
 
 
-@pytest.mark.parametrize("vctrl, slips", [(0.0, True), (1.8, False)])
-def test_frequency_offset_pulls_in(vctrl, slips):
-    # 200 MHz below the target at vctrl 0 V, so fb lags and UP stays high past 1 ns and slips;
-    # 196 MHz above at 1.8 V, where the DN pulses pull in before fb leads by a whole period
+@pytest.mark.parametrize("vctrl, slow", [(0.0, True), (1.8, False)])
+def test_frequency_offset_pulls_in(vctrl, slow):
+    # 200 MHz below the target at vctrl 0 V, so fb lags; 196 MHz above at 1.8 V, so fb leads.
+    # Either way the error passes the slip window by the fourth cycle, and the loop pulls in
     tuning = table_tuning({0: {0.0: 3.80e9, 1.8: 4.196e9}})
     record = PhaseLoop(FIRST_CUT, tuning, 0, vctrl).advance(300)
-    assert record.slip[:20].any() == slips
-    assert (record.vco_periods[:3].mean() < 15.5) == slips
+    assert not record.slip[:3].any()
+    assert record.slip[3:20].all()
+    assert (record.vco_periods[:3].mean() < 15.5) == slow
     assert not record.slip[-50:].any()
     assert np.all(np.abs(record.phase_error_s[-20:]) < 1e-12)
     assert record.vtune_v[-1] == pytest.approx(0.909, abs=2e-3)
+
+
+@pytest.mark.parametrize("error, slips", [(0.40e-9, False), (0.50e-9, True), (-0.40e-9, False),
+                                           (-0.50e-9, True)])
+def test_slip_window_on_either_side(error, slips):
+    tuning = table_tuning(linear_table(FIRST_CUT.kvco_hz_per_v))
+    record = PhaseLoop(FIRST_CUT, tuning, 0, 0.9, error).advance(1)
+    assert bool(record.slip[0]) == slips
 
 
 def test_hold_ties_vctrl_to_half_supply_and_frees_on_a_reference_edge():

@@ -53,7 +53,7 @@ def bench_decks(tmp_path):
         tuningcurves.band_deck(4, REFERENCES), quadtransient.deck(tmp_path, 2e-6, vdd),
         spice.deck(*pump.static_deck(0.9)[0]), spice.deck(*pump.transfer_deck(0.9, 5e-12)[0]),
         spice.deck(*pump.spur_deck(vdd, 5e-12)[0]), spice.deck(*pump.vco_deck(vdd)),
-        spice.deck(*pump.hold_deck()), spice.deck(*pump.slip_deck()),
+        spice.deck(*pump.hold_deck()), spice.deck(*pump.slip_deck(1.8, 40e-12)),
         div2.deck("tail reference", ["op"], Branch()),
         spice.deck(*loop.loop_body("pre-run", 4, 0.89, nets, "method=trap klu", "loop_pre.dat", 16e-9,
                                       early_stop="stop when time > 1.1n when v(fb) > 1.44")),

@@ -51,6 +51,8 @@ SLIP_STEP = 1.5e-9
 SLIP_LOCK = 4
 SLIP_SET = 3
 SLIP_NAMES = ("lock_first", "lag_set", "lock_again", "lead_set")
+# time from each sample clock to its flop input rising in lock, before which the flag is held clear
+CLEAR_NAMES = ("lag_clear", "lead_clear")
 # bias, pump and clock drivers of every pump deck
 SHARED = ("pump_common.sp",)
 
@@ -253,7 +255,7 @@ def slip_schedule(offset=0.0):
     return START + PERIOD * np.arange(len(phases)), np.array(phases)
 
 
-def slip_deck(offset=0.0):
+def slip_deck(vdd, offset=0.0):
     rises, phases = slip_schedule(offset)
     stop = rises[-1] + PERIOD
     ends = [rises[k] + PERIOD / 2 for k in (SLIP_LOCK - 1, SLIP_LOCK + SLIP_SET - 1,
@@ -265,7 +267,7 @@ def slip_deck(offset=0.0):
         clear_set=ns(clear_again + 0.1e-9), clear_again_end=ns(clear_again + 1e-9),
         clear_again_released=ns(clear_again + 1.1e-9),
         ref_clock=clock_pwl(rises, stop), fb_clock=clock_pwl(rises + phases, stop), stop=ns(stop),
-        lock_from=ns(START + 2e-9), lock_to=ns(ends[0]), lag_at=ns(ends[1]),
+        half=f"{vdd / 2:.4f}", lock_from=ns(START + 2e-9), lock_to=ns(ends[0]), lag_at=ns(ends[1]),
         again_from=ns(clear_again + 2e-9), again_to=ns(ends[2]), lead_at=ns(ends[3]))
 
 
@@ -278,14 +280,17 @@ def slip_tag(offset):
 def slip_run(folder, vdd, offset):
     """Flag levels with fb held at offset in lock, then after a lag and a lead slip."""
     tag = slip_tag(offset)
-    values = spice.run(f"slip_{tag}", spice.deck(*slip_deck(offset)), expect=SLIP_NAMES, cwd=folder)
-    log(f"slip, fb {tag}: " + ", ".join(f"{name} {values[name]:.3f} V" for name in SLIP_NAMES))
+    values = spice.run(f"slip_{tag}", spice.deck(*slip_deck(vdd, offset)), expect=SLIP_NAMES + CLEAR_NAMES,
+                       cwd=folder)
+    log(f"slip, fb {tag}: " + ", ".join(f"{name} {values[name]:.3f} V" for name in SLIP_NAMES)
+        + ", " + ", ".join(f"{name} {values[name] * 1e12:.0f} ps" for name in CLEAR_NAMES))
     high = {name: values[name] > vdd / 2 for name in SLIP_NAMES}
-    return {
+    flags = {
         f"slip_clear_{tag}": float(not high["lock_first"] and not high["lock_again"]),
         f"slip_set_lag_{tag}": float(high["lag_set"]),
         f"slip_set_lead_{tag}": float(high["lead_set"]),
     }
+    return flags, {name: values[name] for name in CLEAR_NAMES}
 
 
 def slip_jobs(pool, folder, vdd):
@@ -293,9 +298,12 @@ def slip_jobs(pool, folder, vdd):
 
 
 def slip_checks(jobs):
-    """The flag at every offset of SLIP_OFFSETS, and 1 as slip_flag_ok when each is right."""
-    result = {name: value for job in jobs for name, value in job.result().items()}
+    """The flag at every offset of SLIP_OFFSETS, 1 as slip_flag_ok when each is right, and the
+    least time in ps from a sample clock to its input rising in lock."""
+    runs = [job.result() for job in jobs]
+    result = {name: value for flags, _ in runs for name, value in flags.items()}
     result["slip_flag_ok"] = float(all(result.values()))
+    result["slip_clear_least_ps"] = min(min(times.values()) for _, times in runs) * 1e12
     return result
 
 

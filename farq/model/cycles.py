@@ -5,7 +5,9 @@ advance exactly through the filter's modes, with the tuning curve linearised ove
 piece of at most MAX_PIECE of a reference period (the switched, sampled view of the pump
 and filter in Gardner, Charge-Pump Phase-Lock Loops). The PFD is the two-flip-flop
 tri-state detector: a reference edge sets UP, an fb edge sets DN, and both high start a
-reset that lasts reset_s and swallows any edge that comes during it.
+reset that lasts reset_s and swallows any edge that comes during it. A slip is an fb edge
+that finds UP set for longer than the slip window, or a reference edge that finds DN set
+that long, as the phase detector's slip flip-flops sample them.
 """
 
 import math
@@ -21,7 +23,8 @@ from farq.model.loop import LoopParams
 RESET_S = 0.45e-9
 # Thevenin resistance of the pump's hold divider (two res_high_po of about 18.4 kohm)
 HOLD_OHM = 9.2e3
-SLIP_DELAY_S = 1e-9
+# the slip flip-flops' window at tt: a phase flop's clock-to-Q and an or2 (pump bench)
+SLIP_WINDOW_S = 0.45e-9
 MAX_PIECE = 1 / 16
 SLOPE_STEP_V = 1e-3
 # the pump's cascodes leave it no current within this much of either rail
@@ -128,6 +131,8 @@ class PhaseLoop:
         self.state[3] = (-frequency * (phase_error_s + 0.5 * self.period)) % params.n
         self.next_ref = 0
         self.up = self.dn = False
+        self.up_since = self.dn_since = None
+        self.slipped = False
         self.reset_end = None
         self.armed = True
         self.held = False
@@ -198,7 +203,11 @@ class PhaseLoop:
         self.fb_count += 1
         self.time += guess
         fb_edges.append(self.time)
+        if not self.held and self.up and self.time - self.up_since > SLIP_WINDOW_S:
+            self.slipped = True
         if self.armed and not self.held and self.reset_end is None:
+            if not self.dn:
+                self.dn_since = self.time
             self.dn = True
             self._maybe_reset()
         return True
@@ -210,20 +219,21 @@ class PhaseLoop:
     def _reference_edge(self):
         if self.held:
             return
+        if self.dn and self.time - self.dn_since > SLIP_WINDOW_S:
+            self.slipped = True
         if not self.armed:
             self.armed = True
         if self.reset_end is None:
+            if not self.up:
+                self.up_since = self.time
             self.up = True
             self._maybe_reset()
 
-    def _run_until(self, stop, fb_edges, slip_at=None):
-        slip = False
+    def _run_until(self, stop, fb_edges):
         while self.time < stop:
             target = stop
             if self.reset_end is not None:
                 target = min(target, self.reset_end)
-            if slip_at is not None:
-                target = min(target, slip_at)
             dt = target - self.time
             longest = MAX_PIECE * self.period
             current = self._current()
@@ -238,10 +248,6 @@ class PhaseLoop:
             if self.reset_end is not None and target == self.reset_end:
                 self.up = self.dn = False
                 self.reset_end = None
-            if slip_at is not None and target == slip_at:
-                slip = self.up or self.dn
-                slip_at = None
-        return slip
 
     def advance(self, cycles, hold=False, band=None):
         """Run that many reference cycles, each from half a period before its edge to half after."""
@@ -265,13 +271,14 @@ class PhaseLoop:
         for _ in range(cycles):
             edge = self.next_ref * self.period
             start_phase = self._total_phase()
+            self.slipped = False
             self._run_until(edge, fb_edges)
             columns["ref"].append(edge)
             columns["vctrl"].append(self.state[0])
             columns["vtune"].append(self.state[2])
             self._reference_edge()
-            slip = self._run_until(edge + 0.5 * self.period, fb_edges, edge + SLIP_DELAY_S)
-            columns["slip"].append(slip)
+            self._run_until(edge + 0.5 * self.period, fb_edges)
+            columns["slip"].append(self.slipped)
             columns["periods"].append(self._total_phase() - start_phase)
             self.next_ref += 1
 
