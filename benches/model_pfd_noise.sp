@@ -8,7 +8,7 @@ vclk clk 0 dc 0 ac 1
 xflop clk vdd vdd 0 0 vdd vdd q sky130_fd_sc_hd__dfrtp_1
 * the slip sampler and the reset gate load q in the PFD
 cq q 0 5f
-bsense s_flop 0 v = v(xflop.a_27_47#)
+bsense s_flop 0 v = v(xflop.a_27_47)
 .control
 set num_threads=1
 set wr_singlescale

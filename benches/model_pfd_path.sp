@@ -23,8 +23,8 @@ vicp0 icp0 0 {vdd}
 vicp1 icp1 0 0
 vclr slip_clr 0 0
 vhold hold 0 0
-bsense_pfd_ref s_pfd_ref 0 v = v(xpfd.xup.a_27_47#)
-bsense_pfd_fb s_pfd_fb 0 v = v(xpfd.xdn.a_27_47#)
+bsense_pfd_ref s_pfd_ref 0 v = v(xpfd.xup.a_27_47)
+bsense_pfd_fb s_pfd_fb 0 v = v(xpfd.xdn.a_27_47)
 vpin vctrl 0 {vctrl}
 vref ref_src 0 {ref_clock}
 rref ref_src ref_in 100

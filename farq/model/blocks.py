@@ -684,7 +684,7 @@ def filter_noise(folder, c_vtune):
 PATH_TIME = 16e-9
 PATH_STEP = 1 / (100 * F_TARGET)
 EDGE_TIME = 100e-12
-PFD_NODES = {"pfd_ref": "v(xpfd.xup.a_27_47#)", "pfd_fb": "v(xpfd.xdn.a_27_47#)"}
+PFD_NODES = {"pfd_ref": "v(xpfd.xup.a_27_47)", "pfd_fb": "v(xpfd.xdn.a_27_47)"}
 CML_NODES = {"div2": ("v(ip)", "v(in)"), "converter": ("v(xc2c.pp)", "v(xc2c.pn)")}
 
 # feedback path after the divide-by-2: sensed pair and the instance whose own noise counts
