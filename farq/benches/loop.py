@@ -18,9 +18,11 @@ F_REF = blocks.F_REF
 START_OFFSET = 200e-12
 RUN_TIME = 600e-9
 STEP = blocks.STEP
-LOCK_OFFSET = 20e-12
-# the oscillator starts some 25 MHz fast and settles over about 20 ns, which kicks the phase
-# error by 30 to 45 ps in the first cycles; at tt the last 16 of 18 cycles count as locked.
+# the oscillator starts some 25 MHz fast and settles over about 20 ns, which takes 30 to 45 ps
+# off the phase error in the first cycles. The lock point sits 6 to 15 ps late at vctrl 0.9 V,
+# so a start 50 ps late lands near it; from 20 ps the loop rang and at tt only 8 of 18 cycles
+# counted as locked.
+LOCK_OFFSET = 50e-12
 # Holding the loop open while the tank settles does not save these cycles, because at
 # ss_125c_1v71 vctrl sags some 45 mV in 30 ns with the pump held.
 LOCK_CYCLES = 18
