@@ -61,11 +61,11 @@ C {sky130_stdcells/inv_1.sym} 1200 300 0 0 {name=xdni VGND=vss VNB=vss VPB=vdd V
 C {devices/lab_pin.sym} 1160 300 0 0 {name=l29 lab=qdn}
 C {devices/lab_pin.sym} 1240 300 0 0 {name=l30 lab=ndn}
 T {mirror of the up path} 1260 350 0 0 0.2 0.2 {}
-C {sky130_stdcells/nand2_4.sym} 1600 300 0 0 {name=xdno VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
+C {sky130_stdcells/nand2_2.sym} 1600 300 0 0 {name=xdno VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
 C {devices/lab_pin.sym} 1540 280 0 0 {name=l31 lab=ndn}
 C {devices/lab_pin.sym} 1540 320 0 0 {name=l32 lab=vdd}
 C {devices/lab_pin.sym} 1660 300 0 0 {name=l33 lab=dn}
-T {nand2_4, whose faster dn edges balance the up switch's charge at zero offset} 1660 350 0 0 0.2 0.2 {}
+T {with xdno1, a nand2 of three units: its dn edges balance the up switch's charge at zero offset} 1660 350 0 0 0.2 0.2 {}
 C {sky130_stdcells/inv_2.sym} 2000 300 0 0 {name=xdnbi VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
 C {devices/lab_pin.sym} 1960 300 0 0 {name=l34 lab=qdn}
 C {devices/lab_pin.sym} 2040 300 0 0 {name=l35 lab=ndnb}
@@ -169,3 +169,8 @@ C {devices/lab_pin.sym} 1910 1500 0 0 {name=l108 lab=vdd}
 C {devices/lab_pin.sym} 1910 1520 0 0 {name=l109 lab=rstb}
 C {devices/lab_pin.sym} 2090 1480 0 0 {name=l110 lab=qdn}
 T {twin of xdn, output shorted to qdn} 2060 1550 0 0 0.2 0.2 {}
+C {sky130_stdcells/nand2_1.sym} 800 1200 0 0 {name=xdno1 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
+C {devices/lab_pin.sym} 740 1180 0 0 {name=l111 lab=ndn}
+C {devices/lab_pin.sym} 740 1220 0 0 {name=l112 lab=vdd}
+C {devices/lab_pin.sym} 860 1200 0 0 {name=l113 lab=dn}
+T {third unit of the dn driver, output shorted to dn} 860 1250 0 0 0.2 0.2 {}

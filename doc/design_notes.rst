@@ -418,8 +418,10 @@ Buffer pairs in triode
 UP and DN skew
    The slip flip-flops loaded the ref pin and skewed UP against DN by
    29 ps, and drivers with different stage counts skewed the switches by a
-   further 78 ps. Dummy loads balance fb against the reference, upb takes
-   three stages and dn uses a nand2_2 to slow its falling edge.
+   further 78 ps. Dummy loads then balanced fb against the reference, upb
+   took three stages and dn a nand2_2 to slow its falling edge. The slip
+   flip-flops now load ref and fb alike (Slip sample inside the reset
+   pulse).
 
 Ripple from switches inside the cascodes
    Switches placed inside the cascodes made the PMOS cascode slow to turn
@@ -433,12 +435,15 @@ No model at ff and -40 C
 
 Slip sample inside the lock pulse
    A slip sample 0.8 ns after the reference edge caught the normal lock
-   pulses. It samples at about 1.2 ns.
+   pulses. It was moved to about 1.2 ns, and has since been replaced (Slip
+   sample inside the reset pulse).
 
 Nonlinear charge near lock
    With one buffer in the reset path, the net charge was nonlinear near zero
    offset under mismatch (-38.5 ps in one sample at vctrl = 1.3 V). Two
-   buffers make it linear (5.2 ps in that sample).
+   buffers made it linear on the kit's plain cell netlists (5.2 ps in that
+   sample). The extracted cells are slow enough that the reset path needs
+   no buffer (Slip sample inside the reset pulse).
 
 Bias start-up stuck when cold
    The start-up shorted the PMOS gate line to the NMOS gate line and stuck at
@@ -486,6 +491,24 @@ Charge read before the bench settled
    idle node had settled, which biased each reading by 0.5 to 2 fC and made
    a false kink near lock. Offsets now run smallest first and alternate in
    sign, and the slope near lock is flat within about 15 %.
+
+Slip sample inside the reset pulse
+   With the kit's cells simulated from their extracted layouts, the slip
+   flag set in every locked cycle at ss_125c_1v71, and with fb on time or
+   40 ps late at tt_27c_1v80, so the logic never asserted lock there. The
+   flag sampled the or of qup and qdn on ref delayed by three
+   clkdlybuf4s50_1, a path of other cells than the detector's own reset,
+   and at ss the sample came before that or fell. The same parasitics
+   stretched the UP and DN overlap from 424 to about 680 ps at tt. Each
+   slip flip-flop now samples the other side's phase flop on its own
+   clock, fb on qup and ref on qdn, through the or2 that keeps the flag
+   sticky. The sample comes ahead of the reset that its edge starts, so
+   the window is a clock-to-Q and an or2 on either side and tracks the
+   phase flops themselves. The reset runs from the and2 through a nor2_2
+   with no buffers, and dn is driven by a nand2_4, which moved the static
+   phase error at zero mismatch and vctrl 0.9 V from -21 to +9 ps at tt.
+   The fault is covered by the rows slip_flag and slip_flag_cold of the
+   pump bench.
 
 Converters and detector
 -----------------------

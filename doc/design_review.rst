@@ -449,3 +449,24 @@ yet, and the rows that they bear on keep their pending entries.
        Ten cycles started after the oscillator settles with the pump held did
        not lock at ss and ff (design notes, CPU of the sign-off).
      - The loop bench's rows at three corners; tests/test_loop_runner.py.
+
+Found in later runs
+-------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 16 32 6 30 26
+
+   * - Case
+     - Name
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - X1
+     - Slip sample in the reset pulse
+     - With extracted kit cells the flag set in every locked cycle at
+       ss_125c_1v71.
+     - high
+     - fb samples qup and ref samples qdn, before the reset they start.
+     - Rows slip_flag and slip_flag_cold.

@@ -19,10 +19,10 @@ START_OFFSET = 200e-12
 RUN_TIME = 600e-9
 STEP = blocks.STEP
 # the oscillator starts some 25 MHz fast and settles over about 20 ns, which takes 30 to 45 ps
-# off the phase error in the first cycles. The lock point sits 6 to 15 ps late at vctrl 0.9 V,
-# so a start 50 ps late lands near it; from 20 ps the loop rang and at tt only 8 of 18 cycles
-# counted as locked.
-LOCK_OFFSET = 50e-12
+# off the phase error in the first cycles, so the whole-IP run starts this much later than the
+# offset at which the pump's charge balances. A fixed 20 ps start rang once that offset moved
+# from -20 to +9 ps, and at tt only 8 of the 18 cycles counted as locked.
+START_KICK = 40e-12
 # Holding the loop open while the tank settles does not save these cycles, because at
 # ss_125c_1v71 vctrl sags some 45 mV in 30 ns with the pump held.
 LOCK_CYCLES = 18
@@ -346,18 +346,20 @@ def main(argv=None):
             result = lock.judge(traces, vdd)
             lock.write_cycles(result, folder)
         else:
-            # the whole-IP run needs only the band and preset, so the rest is measured meanwhile
-            with ThreadPoolExecutor(max_workers=1) as background:
+            # the whole-IP run needs the band, the preset and the pump's offset at the preset,
+            # so the rest is measured meanwhile
+            with ThreadPoolExecutor(max_workers=1) as background, \
+                    ThreadPoolExecutor(max_workers=1) as lane:
+                pump_job = lane.submit(blocks.pump_at_lock, folder, vdd, preset)
+                offset = pump_job.result()["offset"] + START_KICK
                 whole_job = background.submit(whole_run, top, vdd, folder, band, preset, nets,
-                                              LOCK_OFFSET, LOCK_CYCLES, REF_STEP, STEP_CYCLES)
+                                              offset, LOCK_CYCLES, REF_STEP, STEP_CYCLES)
                 log("settling run: pump, filter, phase detector and bias as transistors, "
                     "oscillator and dividers fitted at this corner")
                 settle = settling_run(vdd, folder, preset, gain, capacitance, nets)
                 # the characterisation keeps full priority too, since the model comparison
                 # waits for it
-                with ThreadPoolExecutor(max_workers=1) as lane, \
-                        ThreadPoolExecutor(max_workers=1) as pool:
-                    pump_job = lane.submit(blocks.pump_at_lock, folder, vdd, preset)
+                with ThreadPoolExecutor(max_workers=1) as pool:
                     model = blocks.characterise_at(vdd, folder, point, pump_job, pool)
                 traces, ref_start, cpu_per_us = whole_job.result()
             params, table = model.params, model.table
