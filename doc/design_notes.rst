@@ -505,10 +505,15 @@ Slip sample inside the reset pulse
    sticky. The sample comes ahead of the reset that its edge starts, so
    the window is a clock-to-Q and an or2 on either side and tracks the
    phase flops themselves. The reset runs from the and2 through a nor2_2
-   with no buffers, and dn is driven by a nand2_4, which moved the static
-   phase error at zero mismatch and vctrl 0.9 V from -21 to +9 ps at tt.
-   The fault is covered by the rows slip_flag and slip_flag_cold of the
-   pump bench.
+   with no buffers, which gives about 470 ps of overlap at tt.
+
+   The dn driver sets where the pump's charge balances. A nand2_2 left the
+   static phase error 6 to 21 ps early at tt, a nand2_4 left it 9 to 16 ps
+   late, and 25 of the 300 static phase errors of the 100-sample run passed
+   40 ps with the nand2_4. A nand2_2 and a nand2_1 in parallel put it at
+   +6, -3 and +1.5 ps at vctrl 0.5, 0.9 and 1.3 V (development runs of the
+   pump bench's decks on commit 8c9c92f). The fault is covered by the rows
+   slip_flag and slip_flag_cold of the pump bench.
 
 Converters and detector
 -----------------------
@@ -1399,8 +1404,15 @@ Start-up kick in the whole-IP runs
    of its final value. A run near lock of 24 cycles from 20 ps ended with 12
    to 16 locked cycles, and one started 10 ps behind the pump bench's
    zero-charge offset with only 10 or 11, because the kick dominates and the
-   whole IP's own offset differs from the pump bench's. The run near lock now
-   lasts 36 cycles from 20 ps.
+   whole IP's own offset differs from the pump bench's. The run near lock
+   then lasted 36 cycles from 20 ps, and later became the first 18 cycles of
+   the single whole-IP run (CPU of the sign-off). Once the mended phase
+   detector moved the zero-charge offset from about -20 to +9 ps, the loop
+   rang from 20 ps and only 8 of the 18 cycles counted as locked at
+   tt_27c_1v80 (loop bench on commit 9c98f0b). The run now starts 40 ps
+   behind the offset that the characterisation's pump run measures at the
+   preset, so that the kick brings it near lock (16 and 14 locked cycles at
+   tt_27c_1v80 and ss_125c_1v71 from a 50 ps start on commit a204847).
 
 Ringing beyond the model
    From 200 ps the settling run rings at about 10 MHz with +-280 ps before it

@@ -123,12 +123,7 @@ def test_slip_checks_pass_only_when_every_offset_is_right():
         assert pump.slip_checks([Done(bad), Done(slip_result("a"))])["slip_flag_ok"] == 0.0
 
 
-def test_slip_run_reads_the_flag_against_half_supply(tmp_path, monkeypatch):
-    header, cells = tmp_path / "header.spice", tmp_path / "cells.spice"
-    header.write_text("* corner\n")
-    cells.write_text("* cells\n")
-    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
-    monkeypatch.setenv("SIGNOFF_NETLIST", str(cells))
+def test_slip_run_reads_the_flag_against_half_supply(corner, tmp_path, monkeypatch):
     levels = {"lock_first": 0.02, "lag_set": 1.7, "lock_again": 0.95, "lead_set": 1.7,
               "lag_clear": 420e-12, "lead_clear": 380e-12}
     asked = []
