@@ -1363,6 +1363,53 @@ Static phase error in 100 mismatch samples
    138 minutes of wall time beside other runs. The target's estimate had
    been some 10 CPU hours at 100 to 130 s a run.
 
+   The same configuration ran again on commit 8c9c92f, with the kit's cells
+   extracted from their layouts and the mended phase detector (slip sample
+   inside the reset pulse). Its first eight samples are those of the
+   specification's row. Over the 100 samples, 6 of the 300 static runs lie
+   beyond 40 ps, in samples 19, 21, 23, 74 and 86, all but sample 23 at
+   vctrl 1.3 V with fb lagging, against 14 before.
+
+   .. list-table::
+      :header-rows: 1
+      :widths: 10 14 12 14 18 12 20
+
+      * - vctrl (V)
+        - No mismatch (ps)
+        - Mean (ps)
+        - Standard deviation (ps)
+        - Worst (ps, sample)
+        - Beyond 40 ps
+        - UP against DN (%), overlap (ps)
+      * - 0.5
+        - +6.0
+        - +8.4
+        - 16.7
+        - +51.1 (19)
+        - 4
+        - -9.2 to +5.0, 453 to 500
+      * - 0.9
+        - -3.2
+        - -1.2
+        - 14.4
+        - -36.5 (6)
+        - 0
+        - -5.7 to +7.2, 446 to 487
+      * - 1.3
+        - +1.5
+        - +3.6
+        - 16.4
+        - +46.4 (19)
+        - 2
+        - -3.3 to +9.3, 433 to 481
+
+   The mean now lies within 9 ps of zero, so the tails on both sides are
+   about two standard deviations inside the row. The error follows the UP
+   against DN mismatch and the idle buffer's tracking error less closely
+   than before (correlation -0.38 to -0.60), and the spread is still that of
+   the plain run. The 300 sample runs took 15848 s of CPU, 270 CPU minutes
+   with the rest, in 65 minutes of wall time beside a clean-clone CI run.
+
 Pump dead for 20 ns after hold
    Hold pulled the pump's PMOS gate line to vdd and its NMOS gate line to
    vss, and the replica loop took about 20 ns to recover after release.

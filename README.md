@@ -24,8 +24,9 @@ a CML divider chain in which every cell is sized from its own self-oscillation f
 
 Figures come from the clean-clone run of commit f28dbfd (`.ci/run`, which runs `make check`),
 from the bench and corner named. The divide-by-2 is its extracted layout in every bench that
-holds it, every other cell is its schematic, and model figures are computed from block
-simulations at the same corner. Every jitter figure is an estimate. Units are those of the
+holds it, the kit's standard cells inside the phase detector and the quadrature detector are
+extracted from the kit's own cell layouts (junction areas and wiring capacitance), every other
+cell is its schematic, and model figures are computed from block simulations at the same corner. Every jitter figure is an estimate. Units are those of the
 limit. Rows marked open stand in signoff/pending. The datasheet gives every row with its
 source, the mismatch samples, power by block and the jitter by source.
 
