@@ -8,10 +8,12 @@ pair them the other ways that the specification's ranges allow. Slow
 transistors lose most overdrive when cold, fast ones run hottest at the
 low supply, and the passives move the V/R tail currents, the divider's RC
 and the filter's margin independently of the transistors. Each block's
-shortest bench runs once at each crossing, outside CI. The vco, divider and
-pump figures below are from ``make crossings`` on commit ff6b131, after the
+shortest bench runs once at each crossing, outside CI. The vco and divider
+figures below are from ``make crossings`` on commit ff6b131, after the
 layout, so each of these benches simulates the extracted divide-by-2
-(capacitance only) with every other cell from its schematic. The
+(capacitance only) with every other cell from its schematic. The pump
+figures are from commit 91e335c, which also simulates the phase detector's
+kit cells from their extracted layouts. The
 detector's cases were not run again after the layout, and their figures
 are from the schematic divide-by-2 at commit 0538490.
 
@@ -355,11 +357,14 @@ the detector's own bench measures.
 Pump, phase detector and filter
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-pump bench at commit ff6b131, the plain run (spur, hold drift and slip
-flags) and the run at each vctrl. The specification's rows are
-static_phase_error (magnitude, at each vctrl) and reference_spur. A static
-phase error is positive when fb lags. The UP and DN currents and their
-overlap are from the runs at each vctrl.
+pump bench at commit 91e335c, with the phase detector's kit cells extracted
+from their layouts, the plain run (spur, hold drift and slip flag) and the
+run at each vctrl (``signoff sim`` of long/crossings.toml, as ``make
+crossings`` runs it for the pump). The specification's rows are
+static_phase_error (magnitude, at each vctrl) and reference_spur, and the
+crossings' configuration holds the slip flag at every crossing (row
+slip_flag). A static phase error is positive when fb lags. The UP and DN
+currents and their overlap are from the runs at each vctrl.
 
 .. list-table::
    :header-rows: 1
@@ -371,55 +376,69 @@ overlap are from the runs at each vctrl.
      - ss_125c_1v71_rclow
      - ff_m40c_1v89_rchigh
    * - static phase error at vctrl 0.5, 0.9, 1.3 V (ps, magnitude at most 40)
-     - -16.7, -29.5, -19.6
-     - -13.0, -20.1, -7.6
-     - -5.0, -15.2, +6.1
-     - -10.1, -23.1, -22.4
+     - +8.2, -0.3, +9.0
+     - +1.0, -3.8, +8.6
+     - +10.1, +3.6, +24.8
+     - +1.6, -7.5, -6.2
    * - UP and DN current at vctrl 0.9 V (uA)
-     - 248, 252
-     - 312, 311
-     - 315, 313
-     - 279, 283
+     - 250, 251
+     - 318, 312
+     - 317, 314
+     - 282, 284
    * - UP against DN over vctrl 0.5 to 1.3 V (%)
-     - -4.8 to -0.7
-     - -3.1 to +4.0
-     - -4.2 to +2.5
-     - -2.9 to +0.9
+     - -4.2 to +0.2
+     - -1.9 to +5.5
+     - -4.0 to +3.2
+     - -2.5 to +1.3
    * - UP and DN overlap at vctrl 0.9 V (ps)
-     - 564
-     - 391
-     - 593
-     - 313
+     - 655
+     - 424
+     - 668
+     - 345
    * - buffer tracking error over vctrl 0.5 to 1.3 V (mV)
-     - -5.7 to +12.0
-     - +2.2 to +28.4
-     - -0.6 to +24.0
-     - +4.4 to +21.0
+     - +0.4 to +18.6
+     - +5.5 to +32.4
+     - +4.4 to +29.1
+     - +7.2 to +24.2
    * - reference spur (dBc, at most -45)
-     - -67.9
-     - -66.4
-     - -62.9
-     - -79.1
+     - -74.6
+     - -71.6
+     - -71.5
+     - -94.1
    * - vctrl ripple (uV), Kvco (MHz/V)
-     - 432, 468
-     - 761, 313
-     - 1055, 339
-     - 204, 271
-   * - hold drift (mV), slip flag lag, lead, clear
-     - 0.0001, 1, 1, 1
-     - 0.0001, 1, 1, 1
-     - 0.0002, 1, 1, 1
-     - 0.0001, 1, 1, 1
+     - 199, 468
+     - 418, 313
+     - 391, 339
+     - 36, 272
+   * - hold drift (mV)
+     - 0.00002
+     - 0.00007
+     - 0.00005
+     - 0.00003
+   * - slip flag right in every case (1), least time from a slip sample
+       clock to its input rising in lock (ps)
+     - 1, 634
+     - 1, 371
+     - 1, 621
+     - 1, 314
 
-Both rows are met at every crossing. The largest static phase error is
-29.5 ps at ss_m40c_1v71 and vctrl 0.9 V, 10.5 ps inside the row. Against
-the schematic runs (commit 56b1bae, and acbc6aa for the plain run at
-ss_m40c_1v71 and ff_m40c_1v89_rchigh), every figure repeats within its last
-printed digit except Kvco, which fell by 4 to 6 MHz/V, and the spur, up to
-0.15 dB lower.
+Every row is met at every crossing. The largest static phase error is
+24.8 ps at ss_125c_1v71_rclow and vctrl 1.3 V, 15.2 ps inside the row. The
+slip flag is clear in lock with fb 40 ps early, on time and 40 ps late and
+set on 1.5 ns slips of either sign at every crossing, and the least time
+from a sample clock to its input is 314 ps, at ff_m40c_1v89_rchigh.
 
 Failures
 --------
+
+Slip flag in lock at the slow crossing
+   With the kit's cells extracted from their layouts, the slip flag set in
+   lock with fb 40 ps early, on time and 40 ps late at ss_m40c_1v71, as at
+   ss_125c_1v71 (the pump bench's slip runs of commit f3a72a1), because its
+   late sample came inside the phase detector's own reset pulse. The
+   detector was mended at all corners (design notes, slip sample inside
+   the reset pulse), and the configuration keeps the slip flag's row at
+   every crossing.
 
 Divide-by-2 self-oscillation at ss_125c_1v71_rclow
    The divider bench stopped at ss_125c_1v71_rclow because the

@@ -580,9 +580,11 @@ of ``make layout``). The rest of the IP is not drawn, so no other area exists.
 Pump, phase detector and filter
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-pump bench, transistors. The static phase error is the offset at which the
-pump's net charge a cycle is zero, given as a magnitude. The spur follows from
-the vctrl ripple at lock and the measured Kvco.
+pump bench, transistors, in the clean-clone run of commit 8c9c92f. The
+phase detector's kit cells are simulated from their extracted layouts. The
+static phase error is the offset at which the pump's net charge a cycle is
+zero, given as a magnitude. The spur follows from the vctrl ripple at lock and
+the measured Kvco.
 
 .. list-table::
    :header-rows: 1
@@ -596,34 +598,54 @@ the vctrl ripple at lock and the measured Kvco.
      - Range, status
    * - static phase error at vctrl 0.5 / 0.9 / 1.3 V (ps)
      - at most 40
-     - 7.3 / 19.2 / 15.3
-     - 3.6 / 16.4 / 1.2
-     - 9.9 / 22.2 / 22.0
-     - 1.2 to 22.2, met
+     - 6.0 / 3.2 / 1.5
+     - 9.7 / 1.8 / 16.4
+     - 3.2 / 6.0 / 5.5
+     - 1.5 to 16.4, met
    * - static phase error, 8 mismatch samples at each vctrl (ps)
      - at most 40
-     - 1.7 to 34.5
+     - 0.9 to 36.5
      -
      -
      - worst sample 6 at 0.9 V, met
    * - reference spur (dBc)
      - at most -45
-     - -69.5
-     - -67.6
-     - -72.3
-     - -72.3 to -67.6, met
+     - -80.0
+     - -75.4
+     - -92.6
+     - -92.6 to -75.4, met
+   * - slip flag clear in lock with fb 40 ps early, on time and 40 ps late,
+       set on 1.5 ns slips of either sign (project)
+     - 1
+     - 1
+     - 1
+     - 1
+     - met, and 1 at ss, 1.71 V and -40 °C (row slip_flag_cold)
 
-In the mismatch run the worst magnitude at each vctrl is 25.3, 34.5 and
-34.2 ps (0.5, 0.9 and 1.3 V), all in sample 6. At tt_27c_1v80 and vctrl 0.9 V
-the pump gives 295.4 uA UP and 298.0 uA DN (-0.87 %), the UP and DN pulses
-overlap for 421 ps, and the vctrl ripple is 452 uV with Kvco 370 MHz/V. Under
-hold, with fb 5 % off, vctrl moved by less than 0.2 uV at every corner, and
-the slip flag was set on lag and on lead and cleared in lock at every corner.
+The static phase error is +6.0, -3.2 and +1.5 ps at tt_27c_1v80 (positive
+when fb lags). At vctrl 0.9 V the pump gives 299.1 uA UP and 300.1 uA DN
+(-0.33 %), the UP and DN pulses overlap for 466 ps (667 ps at ss_125c_1v71,
+345 ps at ff_m40c_1v89), and the vctrl ripple is 136 uV with Kvco
+370 MHz/V. Under hold, with fb 5 % off, vctrl moved by less than 0.1 uV at
+every corner.
 
-The mismatch row is met on the eight samples of CI. In 100 samples at each
-vctrl (``make pump-mismatch`` on commit ff6b131, outside CI, tt_27c_1v80), 14
-of the 300 static phase errors exceed 40 ps, the worst 66.7 ps at vctrl 1.3 V
-in sample 67.
+The slip flag is two kit flip-flops. fb clocks one, which samples qup, and
+the reference clocks the other, which samples qdn, each through an or2 that
+feeds the flag back so that it sticks until slip_clr. A sample is taken ahead
+of the reset that its own edge starts, so the flag sets when one input leads
+the other by more than a phase flop's clock-to-Q and an or2. In the slip runs
+slip_clr is released 1.1 ns after a reference edge, fb is held 40 ps early, on
+time or 40 ps late for four cycles, then 1.5 ns late and, after a second
+clear, 1.5 ns early. In lock the sampled input rises at least 422, 621 and
+314 ps after its sample clock at tt_27c_1v80, ss_125c_1v71 and ff_m40c_1v89,
+and 634 ps at ss, 1.71 V and -40 °C. The flag needs fb edges to see a lag, so
+a stopped oscillator is caught by the fb count instead.
+
+The mismatch row is met on the eight samples of CI, whose worst is 36.5 ps
+with fb leading (sample 6 at 0.9 V). In 100 samples at each vctrl (``make
+pump-mismatch`` on commit 8c9c92f, outside CI, tt_27c_1v80), 6 of the 300
+static phase errors exceed 40 ps, the worst 51.1 ps at vctrl 0.5 V in sample
+19 (pump_mismatch_yield, open).
 
 Loop on transistors
 ~~~~~~~~~~~~~~~~~~~
