@@ -40,8 +40,11 @@ TRANSISTOR = {
     "div2": "div2",
     "lpf": "lpf",
     "coil": True,
-    # KLU runs the whole transistor IP about a quarter faster, the small behavioural deck slower
-    "options": "method=trap klu",
+    # KLU runs the whole transistor IP about a quarter faster, the small behavioural deck slower.
+    # With vctrl held by .ic, the operating point at ff_m40c_1v89 failed every gmin and source
+    # step once the kit's cells were extracted, and the transient op that followed ran for over
+    # an hour; a gmin factor of 3 lets true gmin stepping finish in seconds.
+    "options": "method=trap klu gminfactor=3",
 }
 
 def log(message):
