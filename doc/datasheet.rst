@@ -657,8 +657,10 @@ splits as the specification allows, and every corner has two runs:
 
 - The whole-IP run starts from the band and vctrl preset of the oscillator's
   characterisation at the corner. A pre-run with the reference held low
-  stops at the first fb edge, and the run starts the reference 20 ps ahead
-  of that edge. Its first 18 reference cycles serve the lock rows, the
+  stops at the first fb edge, and the run starts the reference ahead of that
+  edge by the pump's zero-charge offset at the preset plus 40 ps, which the
+  oscillator's start-up kick takes off in the first cycles. Its first 18
+  reference cycles serve the lock rows, the
   first correction and power. Every reference and control-clock edge is
   then delayed by 200 ps, and the 32 cycles that follow serve the model's
   agreement.
@@ -875,9 +877,10 @@ transient, with the oscillator's own phase noise from its impulse sensitivity.
 The feedback edge leaves the divide-by-2 on the Q clock and passes the
 retimer, the fb converter and the fb flip-flop, each with its own term. The
 2/3 chain has no term, because the retimer samples its output on the Q clock.
-The tt column is from the clean-clone run of 92ae276. The ff column is from
-the clean-clone run of e94704b, on the second detector, since the model bench
-no longer computes noise at ff in CI.
+The tt column is from the clean-clone run of 8d8bcd4, with the phase
+detector's kit cells extracted from their layouts. The ff column is from the
+clean-clone run of e94704b, on the second detector and the kit's plain cell
+netlists, since the model bench no longer computes noise at ff in CI.
 
 .. list-table::
    :header-rows: 1
@@ -889,52 +892,52 @@ no longer computes noise at ff in CI.
      - ff, e94704b (ps)
      - ff share
    * - pump
-     - 0.807
-     - 72.5 %
+     - 0.838
+     - 60.7 %
      - 0.613
      - 72.1 %
    * - retimer, output and clock
-     - 0.345
-     - 13.3 %
+     - 0.344
+     - 10.2 %
      - 0.162
      - 5.1 %
    * - reference path and PFD flip-flop
-     - 0.216
-     - 5.2 %
+     - 0.388
+     - 13.0 %
      - 0.152
      - 4.5 %
    * - fb flip-flop
-     - 0.216
-     - 5.2 %
+     - 0.389
+     - 13.1 %
      - 0.152
      - 4.5 %
    * - output path
      - 0.112
-     - 1.4 %
+     - 1.1 %
      - 0.075
      - 1.1 %
    * - filter
      - 0.084
-     - 0.8 %
+     - 0.6 %
      - 0.059
      - 0.7 %
    * - oscillator
      - 0.077
-     - 0.7 %
+     - 0.5 %
      - 0.246
      - 11.6 %
    * - fb converter
      - 0.075
-     - 0.6 %
+     - 0.5 %
      - 0.050
      - 0.5 %
    * - divide-by-2 on the feedback path
      - 0.052
-     - 0.3 %
+     - 0.2 %
      - 0.032
      - 0.2 %
    * - total
-     - 0.948
+     - 1.075
      -
      - 0.722
      -
@@ -949,6 +952,12 @@ The free-running oscillator's phase noise, estimated by the same bench, is
 -72.0, -99.9 and -125.7 dBc/Hz at ff_m40c_1v89 in the run of e94704b. The plot
 of phase noise by source (doc/img/phase_noise_tt.png) is from the clean-clone
 run of commit b883597, on the schematic divide-by-2.
+
+The pump's term follows its on-time, the UP and DN overlap and the static
+offset (469 ps at tt_27c_1v80 in this run). The two flip-flop terms were
+0.216 ps each on the kit's plain cell netlists. On the extracted cells their
+sensed clock node slews at 14.5 V/ns with 1.35 uV/rtHz of node noise at
+3.16 MHz, which gives 0.388 ps each.
 
 The retimer's term is mostly the noise of its master latch. At the balanced
 bias point of its .noise run both latches are half on, so that noise reaches
@@ -1005,7 +1014,8 @@ Quadrature outputs
 ~~~~~~~~~~~~~~~~~~
 
 quad bench at tt_27c_1v80, 8 mismatch samples, transistors (extracted
-divide-by-2, converters, detector and bias). The detector's null is measured
+divide-by-2, converters, detector and bias, the detector's kit cells from
+their extracted layouts), in the clean-clone run of 8d8bcd4. The detector's null is measured
 with real edges in short runs, the converter edges at each code that the search
 visits in short runs, and the search run on those decisions. The spacing error
 is the worst of the four spacings from 90 degrees, the duty error the worst
@@ -1026,69 +1036,69 @@ common modes, found by the bench's flip search.
      - Flip points, skew / duty (mV)
      - Drift (ps)
    * - 1
-     - 4.74
-     - 1.61
+     - 4.75
+     - 1.59
      - 4.03
      - 0.15
      - 130, 3
-     - 10.4 / 5.7
-     - 0.166
+     - 10.7 / 5.5
+     - 0.154
    * - 2
-     - 8.83
-     - 1.02
-     - 1.49
+     - 8.84
+     - 1.05
+     - 1.48
      - 0.47
      - 190, 5
-     - 19.3 / 6.9
-     - 0.210
+     - 21.0 / 6.7
+     - 0.153
    * - 3
-     - stopped
-     - stopped
-     - stopped
-     - stopped
-     -
-     -
-     - 0.323
+     - 7.43
+     - 0.51
+     - 4.14
+     - 0.70
+     - 220, 6
+     - -4.8 / 2.0
+     - 0.262
    * - 4
-     - 5.67
-     - 1.16
-     - 5.30
+     - 5.64
+     - 1.17
+     - 5.29
      - 0.46
      - 190, 5
-     - 5.5 / -5.0
-     - 0.246
+     - 5.7 / -5.3
+     - 0.183
    * - 5
-     - 10.73
-     - 0.42
+     - 10.75
+     - 0.57
      - 5.51
-     - 0.72
-     - 160, 4
-     - -3.2 / 2.5
-     - 0.212
+     - 0.73
+     - 220, 6
+     - -4.1 / 2.7
+     - 0.151
    * - 6
-     - 9.01
-     - 1.55
+     - 9.05
+     - 1.53
      - 6.26
      - 0.52
-     - 160, 4
-     - -6.0 / -4.3
-     - 0.253
+     - 130, 3
+     - -5.0 / -4.3
+     - 0.199
    * - 7
-     - 10.49
-     - 3.32
+     - 10.46
+     - 3.96
      - 5.07
      - 0.65
      - 130, 3
-     - 1.8 / -0.8
-     - 0.223
+     - 2.9 / -0.6
+     - 0.237
    * - 8
-     - 10.27
-     - 2.90
-     - 4.31
+     - 10.28
+     - 2.80
+     - 4.32
      - 0.64
-     - 160, 4
-     - 14.2 / 10.7
-     - 0.254
+     - 130, 3
+     - 16.5 / 11.4
+     - 0.209
 
 .. list-table::
    :header-rows: 1
@@ -1100,40 +1110,39 @@ common modes, found by the bench's flip search.
      - Status
    * - quadrature spacing error after trim, detector error included (deg)
      - at most 1.5
-     - 0.42 to 3.32 in 7 samples
-     - met in samples 2, 4 and 5, missed, open
+     - 0.51 to 3.96
+     - met in samples 2 to 5, missed, open
    * - duty error after trim (%)
      - at most 1
-     - 0.15 to 0.72 in 7 samples
-     - met in 7 samples, no figure over 8, open
+     - 0.15 to 0.73
+     - met
    * - quadrature spacing error before trim (deg), stretch
      - printed
-     - 4.74 to 10.73 in 7 samples
+     - 4.75 to 10.75
      - not a limit
    * - duty error before trim (%), stretch
      - printed
-     - 1.49 to 6.26 in 7 samples
+     - 1.48 to 6.26
      - not a limit
 
-Sample 3 stopped on the bench's drift check, because its mid-code edges moved
-by 0.323 ps between the first segment and the last, against 0.3 ps. The
-detector's selection switches load the converter outputs by the selection,
-by about 1 fF with mismatch, and the mid-code edges of the other samples moved
-by 0.17 to 0.25 ps. Without a figure from sample 3 neither row has a
-value over the eight samples. Every skew bank is monotonic, with least steps
-of 0.18 to 0.48 ps, and the duty banks' least steps are 0.43 to 0.50 %. A
-sample took 339 to 377 s of CPU.
+Every sample ran to the end. The detector's selection switches load the
+converter outputs by the selection, by about 1 fF with mismatch, and the
+mid-code edges moved by 0.15 to 0.26 ps between the first segment and the
+last, inside the bench's 0.3 ps drift check. Every skew bank is monotonic,
+with least steps of 0.19 to 0.43 ps, and the duty banks' least steps are
+0.43 to 0.50 %. A sample took 313 to 364 s of CPU.
 
-The comparator's flip points with mismatch lie between -6.0 and 19.3 mV,
+The comparator's flip points with mismatch lie between -5.3 and 21.0 mV,
 and the trim takes the midpoint of the flip codes of the two chop states, so
 the comparator's offset cancels to within a code. The trimmed spacings lie
-within 0.05 to 0.78 degrees of the spacings that the bench's plant predicts
+within 0.04 to 0.75 degrees of the spacings that the bench's plant predicts
 from the same decisions, so the residual comes from the decisions
 themselves. The detector's nulls after chopping differ from zero in mismatch
 by the mismatch of each clock's local buffers and pass gates, which chopping
 does not cancel (design notes, quadrature trim).
 
-qdet bench, the detector alone on its schematic, with edges of known skew
+qdet bench, the detector alone on its schematic with its kit cells extracted
+from their layouts, with edges of known skew
 through 300 ohm at 88, 89, 91 and 92 degrees and 49 and 51 % duty, in both
 input orders and both chop states. The comparator has the pfet_01v8_lvt
 input pair (2/1) and an inverter on each output ahead of a NAND set-reset
@@ -1321,10 +1330,9 @@ from.
 Open rows
 ~~~~~~~~~
 
-These rows stand open in signoff/pending. In the clean-clone run of 92ae276
-the quadrature and duty rows failed, and every other row was met except the
-two stretch rows before trim, which had no value for the same reason. No
-limit has been revised.
+These rows stand open in signoff/pending. In the clean-clone run of 8d8bcd4
+the quadrature row failed, and every other row was met. No limit has been
+revised.
 
 .. list-table::
    :header-rows: 1
@@ -1334,14 +1342,10 @@ limit has been revised.
      - Best figure
      - State
    * - quadrature after trim (farq:spec:quadrature)
-     - 0.42 to 3.32 degrees in 7 samples, met in samples 2, 4 and 5 (this
-       run). The clean-clone run of 7d88fd2 on the earlier comparator gave
-       0.32 to 2.08 degrees, met in 3 of 7
-     - missed against 1.5 degrees, sample 3 stops on the drift check
-   * - duty after trim (farq:spec:duty)
-     - 0.15 to 0.72 % in 7 samples (this run)
-     - met where measured, no figure over 8 samples, and possibly optimistic
-       by up to 0.9 % of duty (qdet_direct)
+     - 0.51 to 3.96 degrees in 8 samples, met in samples 2 to 5 (this run).
+       The clean-clone run of 7d88fd2 on the earlier comparator gave 0.32 to
+       2.08 degrees, met in 3 of 7
+     - missed against 1.5 degrees
    * - supply pushing, not a row (vco_pushing)
      - -334.7 to -371.5 MHz/V (vco bench, this run)
      - a ground-referred varactor bias is not built
@@ -1371,10 +1375,14 @@ limit has been revised.
        quad-duty-sweep`` on b66683f)
      - steps about twice the plan's 0.3 %
    * - long runs outside CI (long_runs)
-     - ``make lock-long`` on 7d88fd2 (91 locked cycles of 150). ``make
-       pump-mismatch`` on ff6b131 put 14 of 300 static phase errors above
-       40 ps, the worst 66.7 ps at vctrl 1.3 V in sample 67
+     - ``make lock-long`` on 7d88fd2 (91 locked cycles of 150)
      - make quad-mismatch and make quad-transient not run
+   * - static phase error in 100 mismatch samples (pump_mismatch_yield)
+     - 6 of 300 static phase errors above 40 ps, the worst 51.1 ps at vctrl
+       0.5 V in sample 19 (``make pump-mismatch`` on 8c9c92f), against 14 of
+       300 and 66.7 ps on ff6b131
+     - the eight samples of CI meet the row, 2 % of the runs of the long one
+       do not
    * - crossings outside CI (crossings_ci)
      - 0 wrong counts and 18.9 dB of margin at ss_125c_1v71_rclow (``make
        crossings`` on ff6b131)
@@ -1453,15 +1461,15 @@ FARQ and why. Figures of FARQ are from the clean-clone run of 92ae276.
      - no bipolar device is used in the port. The replica loop gives the
        matching and the cascodes the headroom over vctrl 0.5 to 1.3 V at
        1.71 V
-     - UP against DN -0.87 % at vctrl 0.9 V (tt), static phase error at most
-       22.2 ps, spur at most -67.6 dBc
+     - UP against DN -0.33 % at vctrl 0.9 V (tt), static phase error at most
+       16.4 ps, spur at most -75.4 dBc
    * - CML phase detector and pump at 200 mV swing, fed by the divided signal
        at CML level (section I)
-     - tri-state PFD of kit flip-flops with a reset delay, fed through a
-       CML-to-CMOS converter at mid codes
+     - tri-state PFD of kit flip-flops, whose reset gates give the reset
+       delay, fed through a CML-to-CMOS converter at mid codes
      - the kit's standard cells are CMOS, and a PFD of kit flip-flops needs a
        delay in its reset against the dead zone
-     - UP and DN overlap 421 ps at tt, spur -69.5 dBc at tt
+     - UP and DN overlap 466 ps at tt, spur -80.0 dBc at tt
    * - 2.0 V supply (2.0 to 2.3 V), with a base divider ratio of 2/3 against
        the NPN's 1.6 V Vceo (abstract, section II.A, section III, Table I)
      - 1.8 V ±5 %

@@ -1071,6 +1071,11 @@ Quad bench on the lvt comparator
    sample took 322 to 402 s of CPU, within the plan's 10 minutes a sample
    (780 s on the machine of the earlier measurements).
 
+   With the detector's kit cells extracted from their layouts (clean-clone
+   run of 8d8bcd4), the mid-code edges of sample 3 move by 0.262 ps and every
+   sample runs to the end. Quadrature after trim is 0.51 to 3.96 degrees,
+   met in samples 2 to 5, and duty 0.15 to 0.73 %, met in all eight.
+
 Settled decisions of the whole detector
    The qdet and quad benches predict each decision from the gate averages of
    a 2.6 ns run and the comparator's flip point with forced inputs, and

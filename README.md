@@ -22,7 +22,7 @@ a CML divider chain in which every cell is sized from its own self-oscillation f
 
 ## Results
 
-Figures come from the clean-clone run of commit f28dbfd (`.ci/run`, which runs `make check`),
+Figures come from the clean-clone run of commit 8d8bcd4 (`.ci/run`, which runs `make check`),
 from the bench and corner named. The divide-by-2 is its extracted layout in every bench that
 holds it, the kit's standard cells inside the phase detector and the quadrature detector are
 extracted from the kit's own cell layouts (junction areas and wiring capacitance), every other
@@ -41,12 +41,13 @@ source, the mismatch samples, power by block and the jitter by source.
 | wrong divider ratios, P = 8 to 15 | 0 | 0 | 0 | 0 | divider |
 | divide-by-2 sensitivity margin | ≥ 6 dB | 26.9 | 9.9 | 23.0 | divider |
 | divide-by-2 least swing, drawn cell alone | ≤ 360 mV | 33.3 | 243.2 | 32.2 | div2 (signoff/div2.toml), extracted |
-| static phase error, vctrl 0.5 / 0.9 / 1.3 V | ≤ 40 ps | 7.3 / 19.2 / 15.3 | 3.6 / 16.4 / 1.2 | 9.9 / 22.2 / 22.0 | pump |
-| static phase error, 8 mismatch samples | ≤ 40 ps | 34.5 worst | | | pump |
-| reference spur | ≤ -45 dBc | -69.5 | -67.6 | -72.3 | pump |
-| loop bandwidth | 3.5 to 6.5 MHz | 5.10 | 3.84 | 4.52 | model |
-| phase margin | ≥ 55° | 60.8 | 63.7 | 59.9 | model |
-| jitter, 10 kHz to 100 MHz, estimate | ≤ 1.5 ps (stretch 1.2) | 0.948 | | | model |
+| static phase error, vctrl 0.5 / 0.9 / 1.3 V | ≤ 40 ps | 6.0 / 3.2 / 1.5 | 9.7 / 1.8 / 16.4 | 3.2 / 6.0 / 5.5 | pump |
+| static phase error, 8 mismatch samples | ≤ 40 ps | 36.5 worst | | | pump |
+| reference spur | ≤ -45 dBc | -80.0 | -75.4 | -92.6 | pump |
+| slip flag clear in lock with fb 40 ps early, on time and late, set on 1.5 ns slips (project row) | 1 | 1 | 1, and 1 at -40 °C | 1 | pump |
+| loop bandwidth | 3.5 to 6.5 MHz | 5.06 | 3.82 | 4.44 | model |
+| phase margin | ≥ 55° | 60.9 | 63.7 | 59.9 | model |
+| jitter, 10 kHz to 100 MHz, estimate | ≤ 1.5 ps (stretch 1.2) | 1.075 | | | model |
 | cold start including band search (stretch) | ≤ 20 us | 15.36 | 15.36 | 15.36 | model |
 | logic bench failures, cases, unknown bits after reset | 0, ≥ 6, 0 | 0, 15, 0 | | | logic, no corners |
 | reference cycles locked at the end of the lock cycles (18 cycles) | ≥ 10 | 16 | 14 | 15 | loop |
@@ -55,9 +56,9 @@ source, the mismatch samples, power by block and the jitter by source.
 | model against transistors, 200 ps phase step (32 cycles) | ≤ 20 % | 5.9 | 4.1 | 6.3 | loop |
 | settling run from 200 ps, locked cycles of 149 and final phase error in ps | ≥ 10 cycles | 82, -13.3 | 66, -13.3 | 80, -16.1 | loop |
 | first correction of the whole-IP run has the sign of its phase error | 1 | 1 | 1 | 1 | loop |
-| quadrature after trim, 8 mismatch samples | ≤ 1.5° | 0.42 to 3.32 in 7 samples, met in samples 2, 4 and 5, sample 3 stopped | | | quad, open |
-| duty after trim, 8 mismatch samples | ≤ 1 % | 0.15 to 0.72 in 7 samples, sample 3 stopped | | | quad, open |
-| quadrature and duty before trim (stretch) | | 4.7 to 10.7°, 1.5 to 6.3 % in 7 samples | | | quad |
+| quadrature after trim, 8 mismatch samples | ≤ 1.5° | 0.51 to 3.96, met in samples 2 to 5 | | | quad, open |
+| duty after trim, 8 mismatch samples | ≤ 1 % | 0.15 to 0.73 | | | quad |
+| quadrature and duty before trim (stretch) | | 4.8 to 10.8°, 1.5 to 6.3 % | | | quad |
 | detector null after chopping (project row) | ≤ 0.6° | 0.065 | 0.068 | 0.037 | qdet |
 | wrong decisions in single chop states (project row) | 0 | 0 | 0 | 0 | qdet |
 | null after chopping, 10 mV offset copy (project row) | ≤ 0.6° | 0.065 | 0.068 | 0.037 | qdet |
@@ -66,27 +67,28 @@ source, the mismatch samples, power by block and the jitter by source.
 | logic hold slack, same corners and derate | ≥ 0 ns | 0.147 | | | flow, no corners |
 | logic routing and antenna violations | 0 | 0 | | | flow, no corners |
 
-The run ended SIGNOFF OPEN. signoff/div2.toml passed, pytest passed its 651 tests, and every
-row of signoff/farq.toml was met except quadrature and duty after trim, which stand in
-signoff/pending. Every planted fault was caught. The run took 34.0 minutes and 14245 s of CPU
+The run ended SIGNOFF OPEN. signoff/div2.toml passed, pytest passed its PYTESTN tests, and every
+row of signoff/farq.toml was met except quadrature after trim, which stands in
+signoff/pending. Every planted fault was caught. The run took CIMIN minutes and CICPU s of CPU
 on 8 cores from the start of `.ci/run` to its last line, against the specification's aim of 30
-minutes and CI's own limit of 120 minutes (ci_time, open). Its CPU is 0.80 of the run of the
-commit before the CPU cut by ngspice's work, where a third is aimed at (design notes, CPU of the
-sign-off).
+minutes and CI's own limit of 120 minutes (ci_time, open).
 
-Sample 3 of the quad bench stopped on its drift check (0.323 ps against 0.3), because the
-detector's selection switches load the converter outputs by the selection, so neither the
-quadrature nor the duty row has a figure over the eight samples. The qdet rows are measured
-on the detector's comparator with the lvt input pair and a NAND latch. The logic's outputs
-all leave it from flip-flops, which the logic bench checks on a flat synthesis, and the flow
-figures come from the flow bench of the same run. The model bench computes jitter at
-tt_27c_1v80 alone, and the clean-clone run of 7d88fd2 gave 2.15 ps at ss_125c_1v71 and
-0.723 ps at ff_m40c_1v89 (not rows). The loop bench's one whole-IP run a corner reads 18
-reference cycles from a 20 ps offset for the lock rows and power, then steps the reference by
-200 ps and reads 32 cycles for the model comparison. Its settling run, with the pump, filter, phase detector and
-bias as transistors and the oscillator and dividers fitted at the corner, now steps at 10 ps
-with an fb edge fitted to the whole IP's, and ends in lock at every corner (design notes,
-settling run stepped across its fb edges).
+Every quad sample ran to the end. Quadrature after trim is met in samples 2 to 5 and reaches
+3.96° in sample 7, and duty after trim is met in every sample. The detector's settled duty
+path is still listed (qdet_direct). The qdet rows are measured on the detector's comparator
+with the lvt input pair and a NAND latch. The phase detector's slip flag is sampled by fb on
+qup and by the reference on qdn, ahead of the reset that each edge starts, so it is clear in
+lock and sets on a 1.5 ns slip of either sign at every corner and at the four crossings
+(doc/crossings.rst). In the pump bench's 100 mismatch samples at each vctrl (make
+pump-mismatch on commit 8c9c92f) 6 of the 300 static phase errors pass 40 ps, the worst
+51.1 ps. The logic's outputs all leave it from flip-flops, which the logic bench checks on a
+flat synthesis, and the flow figures come from the flow bench of the same run. The model bench
+computes jitter at tt_27c_1v80 alone. The loop bench's one whole-IP run a corner starts 40 ps
+behind the pump's zero-charge offset at the preset and reads 18 reference cycles for the lock
+rows and power, then steps the reference by 200 ps and reads 32 cycles for the model
+comparison. Its settling run, with the pump, filter, phase detector and bias as transistors
+and the oscillator and dividers fitted at the corner, steps at 10 ps with an fb edge fitted to
+the whole IP's, and ends in lock at every corner.
 
 ## Using it
 
@@ -126,7 +128,7 @@ targets:
 | make layout | the divide-by-2 in Magic, build/layout/div2.mag and div2.gds |
 | make layout-plot | doc/img/div2_layout.png from that GDS, with KLayout's Python ($PYTHON_EXE) |
 | make lock-long | the whole IP on transistors from a 200 ps phase error for 0.6 us at tt_27c_1v80 (long/long.toml), outside CI; within 40 ps after 236 ns and 91 locked cycles on commit 7d88fd2, doc/img/lock_long_tt.png |
-| make pump-mismatch | the pump bench with 100 mismatch samples at each vctrl, outside CI; on commit ff6b131 a worst static phase error of 66.7 ps, 14 of 300 runs beyond 40 ps (design notes) |
+| make pump-mismatch | the pump bench with 100 mismatch samples at each vctrl, outside CI; on commit 8c9c92f a worst static phase error of 51.1 ps, 6 of 300 runs beyond 40 ps (design notes) |
 | make quad-mismatch | the quad bench in 100 mismatch samples at tt_27c_1v80, outside CI, not yet run |
 | make quad-duty-bits | each duty bit's own weight and the duty bank's steps in SAMPLES mismatch samples (8 unless set) at tt_27c_1v80 (long/long.toml), outside CI, recorded in the design notes |
 | make quad-duty-sweep | the same with every duty code read directly, in SWEEP_SAMPLES samples (1 unless set), outside CI |
