@@ -20,8 +20,7 @@ RUN_TIME = 600e-9
 STEP = blocks.STEP
 # the oscillator starts some 25 MHz fast and settles over about 20 ns, which takes 30 to 45 ps
 # off the phase error in the first cycles, so the whole-IP run starts this much later than the
-# offset at which the pump's charge balances. A fixed 20 ps start rang once that offset moved
-# from -20 to +9 ps, and at tt only 8 of the 18 cycles counted as locked.
+# offset at which the pump's charge balances at the preset
 START_KICK = 40e-12
 # Holding the loop open while the tank settles does not save these cycles, because at
 # ss_125c_1v71 vctrl sags some 45 mV in 30 ns with the pump held.

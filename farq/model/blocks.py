@@ -41,9 +41,9 @@ TRANSISTOR = {
     "lpf": "lpf",
     "coil": True,
     # KLU runs the whole transistor IP about a quarter faster, the small behavioural deck slower.
-    # With vctrl held by .ic, the operating point at ff_m40c_1v89 failed every gmin and source
-    # step once the kit's cells were extracted, and the transient op that followed ran for over
-    # an hour; a gmin factor of 3 lets true gmin stepping finish in seconds.
+    # With vctrl held by .ic, the operating point at ff_m40c_1v89 on the extracted kit cells
+    # fails every gmin and source step at the default factor, and the transient op that follows
+    # runs for over an hour. A gmin factor of 3 lets true gmin stepping finish in seconds.
     "options": "method=trap klu gminfactor=3",
 }
 
