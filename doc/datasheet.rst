@@ -650,9 +650,9 @@ static phase errors exceed 40 ps, the worst 51.1 ps at vctrl 0.5 V in sample
 Loop on transistors
 ~~~~~~~~~~~~~~~~~~~
 
-loop bench, in the clean-clone run of commit f28dbfd. The whole IP on
-transistors ran at 4112 to 4611 s of CPU a simulated microsecond, so a lock
-from 200 ps over 0.6 us would take some 45 CPU minutes a corner. The bench
+loop bench, in the clean-clone run of commit 8d8bcd4. The whole IP on
+transistors ran at 4954 to 5629 s of CPU a simulated microsecond, so a lock
+from 200 ps over 0.6 us would take some 55 CPU minutes a corner. The bench
 splits as the specification allows, and every corner has two runs:
 
 - The whole-IP run starts from the band and vctrl preset of the oscillator's
@@ -687,9 +687,9 @@ of zero, and the pump's net charge opposes any deviation.
    * - reference cycles locked at the end of the lock cycles (of 18)
      - at least 10
      - 16
-     - 14
+     - 13
      - 15
-     - 14 to 16, met (also the row at tt alone)
+     - 13 to 16, met (also the row at tt alone)
    * - first correction has the sign of the phase error
      - 1
      - 1
@@ -698,27 +698,27 @@ of zero, and the pump's net charge opposes any deviation.
      - met
    * - model against transistors, 200 ps phase step over 32 cycles (%)
      - at most 20
-     - 5.9
-     - 4.1
-     - 6.3
-     - 4.1 to 6.3, met
+     - 6.2
+     - 4.5
+     - 5.2
+     - 4.5 to 6.2, met
    * - power of the whole IP in lock (mW)
      - at most 36, tt
-     - 24.5
-     - 21.0
-     - 28.8
+     - 24.6
+     - 21.1
+     - 28.9
      - met at tt, ss and ff are not rows
    * - settling run, locked cycles of 149
      - at least 10
-     - 82
-     - 66
-     - 80
-     - 66 to 82, met
+     - 84
+     - 69
+     - 81
+     - 69 to 84, met
    * - phase error at the end of the lock cycles (ps)
      -
-     - -20.2
-     - -21.5
-     - -19.4
+     - -1.1
+     - -2.4
+     - -3.8
      -
    * - vctrl at the end of the lock cycles (V)
      -
@@ -728,21 +728,21 @@ of zero, and the pump's net charge opposes any deviation.
      -
    * - settling run, final phase error (ps)
      -
-     - -13.3
-     - -13.3
-     - -16.1
+     - +3.5
+     - +6.3
+     - +0.9
      - no row
    * - settling run, within 10 ps of its final value after (ns)
      -
-     - 268
-     - 332
-     - 276
+     - 260
+     - 320
+     - 272
      - no row
    * - whole-IP run, CPU a simulated microsecond (s)
      -
-     - 4345
-     - 4112
-     - 4611
+     - 5358
+     - 4954
+     - 5629
      -
 
 A negative phase error means that fb leads. The model's agreement is the
@@ -756,28 +756,24 @@ point. The figure is printed only when the ripple of the lock cycles about
 their static phase error stays under a tenth of the step. The oscillator
 starts about 25 MHz fast and settles over some 20 ns, which kicks the phase
 error by 30 to 45 ps in the first cycles, and the lock cycles still return
-from that kick when the step comes, so their final phase error reads 1 to 7
-ps further from zero than the 28-cycle runs of earlier commits (design
-notes, CPU of the sign-off).
+from that kick when the step comes.
 
-The settling run ends 13.3 to 16.1 ps with fb ahead, within 0.1, 7.4 and
-0.9 ps of the whole IP's 28-cycle runs near lock of the clean-clone run of
-92ae276 at tt, ss and ff (6.8, 8.2 and 3.3 ps of its lock cycles in the run of
-f28dbfd, which end while still returning from the start-up kick). Before commit
-6e59358 it ended 35 to 42 ps with fb ahead and 0, 2 and 13 locked cycles
-(clean-clone run of e94704b), because its deck let ngspice take steps of up
-to 200 ps. The fitted fb source follows time and the oscillator's phase, so
-ngspice stepped across most of each fb edge, and the phase detector was timed
-on a distorted edge. The deck now steps at 10 ps, and the fitted fb edge (a
-tanh of sharpness 27) rises like the whole IP's fb converter at tt_27c_1v80.
-The run undershoots its final value by about 30 ps near 110 ns and then
-follows the slow tail through R1 and C1, as the loop-gain model does.
+The settling run ends 0.9 to 6.3 ps with fb lagging, within 4.6, 8.8 and
+4.7 ps of the whole IP's lock cycles at tt, ss and ff, which end while still
+returning from the start-up kick. Before commit 6e59358 it ended 35 to 42 ps
+with fb ahead and 0, 2 and 13 locked cycles (clean-clone run of e94704b),
+because its deck let ngspice take steps of up to 200 ps. The fitted fb source
+follows time and the oscillator's phase, so ngspice stepped across most of
+each fb edge, and the phase detector was timed on a distorted edge. The deck
+now steps at 10 ps, and the fitted fb edge (a tanh of sharpness 27) rises like
+the whole IP's fb converter at tt_27c_1v80. The run undershoots its final value
+near 110 ns and then follows the slow tail through R1 and C1, as the
+loop-gain model does.
 
 The lock transients are in doc/img/lock_tt.png, lock_ss.png and lock_ff.png,
 drawn by farq.plots (the command of ``make lock-plots``) from the loop folders
-of the clean-clone run of f28dbfd, and the settling run at tt in
-lock_settle_tt.png, from the clean-clone run of 92ae276, whose settling run
-is the same deck.
+of the clean-clone run of 8d8bcd4, and the settling run at tt in
+lock_settle_tt.png, from the same run.
 
 The whole lock from 200 ps was run once on transistors at tt_27c_1v80, outside
 CI (``make lock-long`` on commit 7d88fd2, 150 reference cycles). The phase

@@ -50,11 +50,11 @@ source, the mismatch samples, power by block and the jitter by source.
 | jitter, 10 kHz to 100 MHz, estimate | ≤ 1.5 ps (stretch 1.2) | 1.075 | | | model |
 | cold start including band search (stretch) | ≤ 20 us | 15.36 | 15.36 | 15.36 | model |
 | logic bench failures, cases, unknown bits after reset | 0, ≥ 6, 0 | 0, 15, 0 | | | logic, no corners |
-| reference cycles locked at the end of the lock cycles (18 cycles) | ≥ 10 | 16 | 14 | 15 | loop |
-| phase error at the end of the lock cycles, ps | | -20.2 | -21.5 | -19.4 | loop |
-| power in lock, whole IP | ≤ 36 mW | 24.5 | 21.0 (not a row) | 28.8 (not a row) | loop |
-| model against transistors, 200 ps phase step (32 cycles) | ≤ 20 % | 5.9 | 4.1 | 6.3 | loop |
-| settling run from 200 ps, locked cycles of 149 and final phase error in ps | ≥ 10 cycles | 82, -13.3 | 66, -13.3 | 80, -16.1 | loop |
+| reference cycles locked at the end of the lock cycles (18 cycles) | ≥ 10 | 16 | 13 | 15 | loop |
+| phase error at the end of the lock cycles, ps | | -1.1 | -2.4 | -3.8 | loop |
+| power in lock, whole IP | ≤ 36 mW | 24.6 | 21.1 (not a row) | 28.9 (not a row) | loop |
+| model against transistors, 200 ps phase step (32 cycles) | ≤ 20 % | 6.2 | 4.5 | 5.2 | loop |
+| settling run from 200 ps, locked cycles of 149 and final phase error in ps | ≥ 10 cycles | 84, +3.5 | 69, +6.3 | 81, +0.9 | loop |
 | first correction of the whole-IP run has the sign of its phase error | 1 | 1 | 1 | 1 | loop |
 | quadrature after trim, 8 mismatch samples | ≤ 1.5° | 0.51 to 3.96, met in samples 2 to 5 | | | quad, open |
 | duty after trim, 8 mismatch samples | ≤ 1 % | 0.15 to 0.73 | | | quad |
