@@ -340,39 +340,43 @@ transistor figures of the trim are under `Quadrature outputs`_.
 Performance
 -----------
 
-Every figure in this section is from the clean-clone run of commit 92ae276
-(``make check`` started by .ci/run, which runs ``signoff run`` on
-signoff/farq.toml and signoff/div2.toml with their planted faults, and pytest
-beside them), unless its row names another run. In every bench that holds the
-divide-by-2 it is simulated from its extracted layout (capacitance only), and
-every other cell from its schematic with estimated wire loads. "Transistors"
-below means that view. "Model" figures come from the phase-domain model with
-parameters from block simulations that the model bench made at the same
-corner. Every jitter and phase-noise figure is an estimate, because ngspice
-has no periodic noise analysis and its devices are silent in transient. Rows
-marked "project" are the project's own rows, the others are the
-specification's. Rows are judged at every corner unless a corner is named.
+Every figure in this section is from a clean-clone run (``make check``
+started by .ci/run, which runs ``signoff run`` on signoff/farq.toml and
+signoff/div2.toml with their planted faults, and pytest beside them), as each
+subsection names. In every bench that holds the divide-by-2 it is simulated
+from its extracted layout (capacitance only). The kit's standard cells inside
+the phase detector and the quadrature detector are simulated from the kit's
+own cell layouts, extracted with junction areas and wiring capacitance, from
+the clean-clone run of 8d8bcd4 on, and every other cell from its schematic
+with estimated wire loads. "Transistors" below means that view. "Model"
+figures come from the phase-domain model with parameters from block
+simulations that the model bench made at the same corner. Every jitter and
+phase-noise figure is an estimate, because ngspice has no periodic noise
+analysis and its devices are silent in transient. Rows marked "project" are
+the project's own rows, the others are the specification's. Rows are judged
+at every corner unless a corner is named.
 
-In that run signoff/div2.toml passed, pytest passed its 609 tests, and
-signoff/farq.toml ended SIGNOFF OPEN. Every row of the specification was met
-except quadrature and duty after trim, which stand in signoff/pending and gave
-no value over the eight samples, because sample 3 of the quad bench stopped
-(see `Quadrature outputs`_). The stretch rows before trim had no value for the
-same reason. Each planted fault was caught by the row that it aims at: the
+In the clean-clone run of 8d8bcd4 signoff/div2.toml passed, pytest passed its
+662 tests, and every row of signoff/farq.toml was met except quadrature after
+trim, which stands in signoff/pending. Its specification check took 1882 s on
+8 cores. The run was stopped during its fault runs, because the duty row,
+now met over the eight samples, still had a pending entry, which is removed.
+The oscillator, divider, flow and logic figures of this section are the same
+to their last digit as in the clean-clone run of f28dbfd. In the clean-clone
+run of 92ae276 each planted fault was caught by the row that it aims at: the
 filter's C1 at half its plates by the phase margin (47.0 degrees at
 ff_m40c_1v89), the replica source short of a finger by the static phase error
 (91.0 ps at ss_125c_1v71 and 1.3 V), and the logic's neighbour window keeping
-the farther band by 7 failed checks of the logic bench. The rows of
-signoff/pending are listed under `Open rows`_.
+the farther band by 7 failed checks of the logic bench. With the mended phase
+detector the replica fault gives 40.7 to 66.4 ps at ss_125c_1v71 (development
+runs of the pump bench's static deck). The rows of signoff/pending are listed
+under `Open rows`_.
 
-The clean-clone run of commit f28dbfd, after the benches were cut for CI
-time, took 34.0 minutes and 14245 s of CPU on 8 cores from the start of
-.ci/run to its last line, against the specification's aim of 30 minutes and
-CI's own limit of 120 minutes (ci_time, open). Its specification check took
-1622 s and its faults check 396 s. It printed the figures of this section to
-their last digit, except the loop's, the divider bench's least tank swing and
-the flow's slacks, which this section gives from that run. The crossings' configuration runs
-outside CI (``make crossings-check``).
+The clean-clone run of commit f28dbfd took 34.0 minutes and 14245 s of CPU on
+8 cores from the start of .ci/run to its last line, against the
+specification's aim of 30 minutes and CI's own limit of 120 minutes (ci_time,
+open). Its specification check took 1622 s and its faults check 396 s. The
+crossings' configuration runs outside CI (``make crossings-check``).
 
 Oscillator
 ~~~~~~~~~~
