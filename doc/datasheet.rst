@@ -584,7 +584,7 @@ of ``make layout``). The rest of the IP is not drawn, so no other area exists.
 Pump, phase detector and filter
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-pump bench, transistors, in the clean-clone run of commit 8c9c92f. The
+pump bench, transistors, in the clean-clone run of commit 8d8bcd4. The
 phase detector's kit cells are simulated from their extracted layouts. The
 static phase error is the offset at which the pump's net charge a cycle is
 zero, given as a magnitude. The spur follows from the vctrl ripple at lock and
