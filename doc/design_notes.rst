@@ -1474,6 +1474,17 @@ Ringing beyond the model
    loop as a second path from vctrl, above), and the ss settling run no
    longer rings.
 
+Operating point at ff on the extracted cells
+   With the kit's cells extracted from their layouts, the operating point
+   of the whole-IP pre-run at ff_m40c_1v89, with vctrl, vtune and the
+   filter's middle node held by .ic, failed dynamic and true gmin stepping
+   and source stepping, and the transient op that followed had run 67 CPU
+   minutes when the clean-clone run of 8c9c92f was stopped. The whole-IP
+   decks now step gmin by a factor of 3, with which true gmin stepping
+   finishes in about 18 s and the pre-run reaches its first fb edge at
+   4.79 ns (development run of that deck). The same operating point without
+   .ic converged at the default factor.
+
 Settling run stepped across its fb edges
    The settling run ended 41.7 and 37.0 ps with fb ahead at tt_27c_1v80 and
    ff_m40c_1v89, with 0 and 10 locked cycles (loop bench, clean-clone run of
@@ -1570,6 +1581,12 @@ Settling run stepped across its fb edges
 
 Model
 -----
+
+Flip-flop clock node renamed by the extraction
+   The model bench senses each phase flop's inner clock node, a_27_47# in
+   the kit's plain netlist. The extracted cell names it a_27_47, so the
+   path deck's sense sources read an unknown node and its operating point
+   failed. The bench and its decks use the extracted name.
 
 Filter fit not unique
    The transimpedance from vctrl to vtune alone fitted a second set of
