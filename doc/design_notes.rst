@@ -2304,6 +2304,16 @@ CPU of the sign-off
    and the pump's plain runs and the qdet bench, which the rows' order
    starts last, ended the specification check.
 
+   The clean-clone run of 8c1f023, with the kit's cells of the phase
+   detector and the quadrature detector extracted from their layouts and
+   the mended phase detector, took 38.4 minutes and 16259 s of CPU on 8
+   cores (.ci/run, machine otherwise idle), against 14245 s for f28dbfd.
+   Its specification check took 1877 s and its faults check 410 s. In the
+   run of 8d8bcd4 the whole-IP runs cost 4954 to 5629 s of CPU a simulated
+   microsecond, against
+   4112 to 4611 s on the plain cell netlists, and the loop bench now waits
+   for the pump's run at the preset before its whole-IP run starts.
+
 Bench decks
    The deck text of every bench stands in benches/, and the scripts fill
    its braced fields. The qdet bench's average and comparator decks and the

@@ -68,11 +68,11 @@ source, the mismatch samples, power by block and the jitter by source.
 | logic routing and antenna violations | 0 | 0 | | | flow, no corners |
 
 In that run signoff/div2.toml passed, pytest passed its 662 tests, and every row of
-signoff/farq.toml was met except quadrature after trim, which stands in signoff/pending. Its
-specification check took 1882 s on 8 cores. The run was stopped during its fault runs, because
-the pending entry of the duty row, which is now met, had become stale and is removed. The last
-whole clean-clone run, of commit f28dbfd, took 34.0 minutes and 14245 s of CPU against the
-specification's aim of 30 minutes and CI's own limit of 120 minutes (ci_time, open).
+signoff/farq.toml was met except quadrature after trim, which stands in signoff/pending. The
+clean-clone run of 8c1f023, the same circuits and benches with the stale pending entry of the
+duty row removed, ended SIGNOFF OPEN with every planted fault caught, in 38.4 minutes and
+16259 s of CPU on 8 cores, against the specification's aim of 30 minutes and CI's own limit of
+120 minutes (ci_time, open).
 
 Every quad sample ran to the end. Quadrature after trim is met in samples 2 to 5 and reaches
 3.96° in sample 7, and duty after trim is met in every sample. The detector's settled duty
